@@ -1,0 +1,1 @@
+# Gwatta: layout primitives for switching RF power stages on IHP SG13G2

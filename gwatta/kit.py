@@ -1,0 +1,373 @@
+# Kit data
+
+
+from __future__ import annotations
+
+import difflib
+import functools
+import json
+import math
+import os
+import re
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+
+class KitError(Exception):
+    """A kit value is missing or unparsable; the message names file, key and line."""
+
+
+_MODELS = "libs.tech/ngspice/models"
+
+# Where each kind of value lives inside a kit. Paths and names only, no values.
+_KITS = {
+    "ihp-sg13g2": {
+        "layers": "libs.tech/klayout/tech/sg13g2.lyp",
+        "rules": "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
+        "rules_key": "drc_rules",
+        "lef": "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
+        # device -> (parameter file, model card)
+        "devices": {
+            "sg13_lv_nmos": (f"{_MODELS}/sg13g2_moslv_parm.lib", "sg13g2_lv_nmos_psp"),
+            "sg13_lv_pmos": (f"{_MODELS}/sg13g2_moslv_parm.lib", "sg13g2_lv_pmos_psp"),
+            "sg13_hv_nmos": (f"{_MODELS}/sg13g2_moshv_parm.lib", "sg13g2_hv_nmos_psp"),
+            "sg13_hv_pmos": (f"{_MODELS}/sg13g2_moshv_parm.lib", "sg13g2_hv_pmos_psp"),
+        },
+        # group -> (corner file, section prefix)
+        "corners": {
+            "mos_lv": (f"{_MODELS}/cornerMOSlv.lib", "mos_"),
+            "mos_hv": (f"{_MODELS}/cornerMOShv.lib", "mos_"),
+            "res": (f"{_MODELS}/cornerRES.lib", "res_"),
+            "cap": (f"{_MODELS}/cornerCAP.lib", "cap_"),
+        },
+    },
+}
+
+VOLTAGE_KEYS = ("vds", "vgs", "vgd", "vgb", "vdb", "vsb")
+_TERMINAL = {"drain": "d", "gate": "g", "source": "s", "bulk": "b", "body": "b", "substrate": "b"}
+
+_SOURCE_RE = re.compile(r"^\s*(\d+)\s*/\s*(\d+)\s*$")
+_SOA_RE = re.compile(r"\bV([DGSB])([DGSB])_MAX\s*=\s*('[^']*'|\{[^}]*\}|[^\s=]+)", re.I)
+_HEADER_RE = re.compile(
+    r"^\*\s*maximum\s+(drain|gate|source|bulk|body|substrate)\s*-\s*"
+    r"(drain|gate|source|bulk|body|substrate)\s+voltage\s*:\s*(.*?)\s*$",
+    re.I,
+)
+_HEADER_VALUE_RE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*V?$")
+
+
+def _close(word, choices):
+    """' (close: a, b)' for an error message, or ''."""
+    near = difflib.get_close_matches(word, list(choices), n=4, cutoff=0.6)
+    return f" (close: {', '.join(near)})" if near else ""
+
+
+def _voltage_key(a, b):
+    """Canonical key ('vds', ...) for terminals a, b, or None."""
+    for key in ("v" + a + b, "v" + b + a):
+        if key in VOLTAGE_KEYS:
+            return key
+    return None
+
+
+def _number(raw):
+    """float(raw) if raw is a finite number, else None."""
+    try:
+        value = float(raw)
+    except (TypeError, ValueError):
+        return None
+    return value if math.isfinite(value) else None
+
+
+class Kit:
+    """One process kit, read from ``pdk_root/name`` (default ``$PDK_ROOT/ihp-sg13g2``)."""
+
+    def __init__(self, name="ihp-sg13g2", pdk_root=None):
+        if name not in _KITS:
+            raise KitError(f"unknown kit {name!r}: gwatta reads only {', '.join(sorted(_KITS))}")
+        if pdk_root is None:
+            pdk_root = os.environ.get("PDK_ROOT", "")
+            if not pdk_root.strip():
+                raise KitError(
+                    f"PDK_ROOT is not set: set it to the folder that holds {name} "
+                    f"(the kit is read from $PDK_ROOT/{name}), or pass pdk_root"
+                )
+        root = Path(pdk_root).expanduser() / name
+        if not root.is_dir():
+            raise KitError(f"kit folder {root} does not exist (pdk_root {pdk_root})")
+        self.name = name
+        self.root = root
+        self._where = _KITS[name]
+        self._texts = {}  # path -> file text, each file read once
+        self._parsed = {}  # (kind, path) -> parsed table
+
+    def __repr__(self):
+        return f"Kit({self.name!r}, root={str(self.root)!r})"
+
+    # -- files ---------------------------------------------------------------
+
+    def _path(self, rel):
+        return self.root / rel
+
+    def _text(self, rel):
+        path = self._path(rel)
+        if path not in self._texts:
+            try:
+                self._texts[path] = path.read_text(encoding="utf-8")
+            except FileNotFoundError:
+                raise KitError(f"kit file missing: {path}") from None
+            except (OSError, UnicodeDecodeError) as err:
+                raise KitError(f"kit file unreadable: {path}: {err}") from None
+        return self._texts[path]
+
+    def _table(self, kind, rel, parse):
+        key = (kind, rel)
+        if key not in self._parsed:
+            self._parsed[key] = parse(self._path(rel), self._text(rel))
+        return self._parsed[key]
+
+    # -- layers --------------------------------------------------------------
+
+    @staticmethod
+    def _parse_layers(path, text):
+        try:
+            tree = ET.fromstring(text)
+        except ET.ParseError as err:
+            line, col = err.position
+            raise KitError(f"{path}:{line}:{col}: not a layer-properties XML file: {err}") from None
+        table = {}  # (layer, purpose) -> list of (layer, datatype), or error text
+        for entry in tree.iter():
+            if entry.tag not in ("properties", "group-members"):
+                continue
+            full = (entry.findtext("name") or "").strip()
+            layer, dot, purpose = full.partition(".")
+            if not dot or not layer or not purpose:
+                continue
+            source = entry.findtext("source") or ""
+            m = _SOURCE_RE.match(source)
+            value = (int(m[1]), int(m[2])) if m else f"source {source.strip()!r} is not layer/datatype"
+            table.setdefault((layer, purpose), []).append(value)
+        return table
+
+    def layer(self, name, purpose="drawing"):
+        """(layer, datatype) of ``name.purpose`` as named in the .lyp (drawing, pin, label, text, ...)."""
+        rel = self._where["layers"]
+        table = self._table("layers", rel, self._parse_layers)
+        path = self._path(rel)
+        values = table.get((name, purpose))
+        if values is None:
+            purposes = sorted(p for (n, p) in table if n == name)
+            if purposes:
+                hint = f"; {name} has purposes {', '.join(purposes)}"
+            else:
+                hint = f"; no layer {name}" + _close(name, {n for (n, _) in table})
+            raise KitError(f"{path}: no entry {name}.{purpose}{hint}")
+        for value in values:
+            if isinstance(value, str):
+                raise KitError(f"{path}: entry {name}.{purpose}: {value}")
+        if len(set(values)) > 1:
+            raise KitError(f"{path}: entry {name}.{purpose} is given twice, as {sorted(set(values))}")
+        return values[0]
+
+    # -- design rules --------------------------------------------------------
+
+    def _parse_rules(self, path, text):
+        def pairs(items):
+            out = {}
+            for key, value in items:
+                out.setdefault(key, []).append(value)
+            return out
+
+        try:
+            data = json.loads(text, object_pairs_hook=pairs)
+        except json.JSONDecodeError as err:
+            line = (text.splitlines() or [""])[min(err.lineno, len(text.splitlines())) - 1].strip()
+            raise KitError(f"{path}:{err.lineno}: unparsable JSON ({err.msg}) at: {line}") from None
+        top = self._where["rules_key"]
+        rules = data.get(top) if isinstance(data, dict) else None
+        if not rules or len(rules) != 1 or not isinstance(rules[0], dict):
+            raise KitError(f"{path}: no single object {top!r} at top level")
+        return rules[0]
+
+    def rule(self, name):
+        """Value of design rule ``name`` ("Cnt.a" or "Cnt_a"), in um for lengths."""
+        rel = self._where["rules"]
+        rules = self._table("rules", rel, self._parse_rules)
+        path = self._path(rel)
+        key = name.replace(".", "_")
+        if key not in rules:
+            raise KitError(f"{path}: no rule {key!r}" + _close(key, rules))
+        values = rules[key]
+        if len(values) > 1:
+            raise KitError(f"{path}: rule {key!r} is given {len(values)} times: {values}")
+        value = values[0]
+        number = None if isinstance(value, bool) or not isinstance(value, (int, float)) else _number(value)
+        if number is None:
+            raise KitError(f"{path}: rule {key!r} is {value!r}, not a number")
+        return number
+
+    @functools.cached_property
+    def grid(self):
+        """Manufacturing grid in um, rule "grid" of the rule file."""
+        grid = self.rule("grid")
+        if grid <= 0:
+            raise KitError(f"{self._path(self._where['rules'])}: rule 'grid' is {grid}, not positive")
+        return grid
+
+    # -- current density -----------------------------------------------------
+
+    @staticmethod
+    def _parse_lef(path, text):
+        clean = re.sub(r"#[^\n]*", "", text)  # comments out, line numbers kept
+        blocks = {}  # layer -> list of [(tokens, line)] of its DCCURRENTDENSITY statements
+        block_re = re.compile(r"^[ \t]*LAYER[ \t]+(\S+)[ \t]*$(.*?)^[ \t]*END[ \t]+\1[ \t]*$", re.M | re.S)
+        for m in block_re.finditer(clean):
+            densities = []
+            offset = m.start(2)
+            for statement in m[2].split(";"):
+                tokens = statement.split()
+                if tokens:
+                    if tokens[0].upper() == "DCCURRENTDENSITY":
+                        line = clean.count("\n", 0, offset + len(statement) - len(statement.lstrip())) + 1
+                        densities.append((tokens, line))
+                offset += len(statement) + 1
+            blocks.setdefault(m[1], []).append(densities)
+        return blocks
+
+    def current_density(self, layer):
+        """DC average current limit of ``layer``: mA/um for a routing layer, mA per cut for a via."""
+        rel = self._where["lef"]
+        blocks = self._table("lef", rel, self._parse_lef)
+        path = self._path(rel)
+        if layer not in blocks:
+            raise KitError(f"{path}: no LAYER {layer}" + _close(layer, blocks))
+        if len(blocks[layer]) > 1:
+            raise KitError(f"{path}: LAYER {layer} is defined {len(blocks[layer])} times")
+        densities = blocks[layer][0]
+        if not densities:
+            raise KitError(f"{path}: LAYER {layer} has no DCCURRENTDENSITY")
+        if len(densities) > 1:
+            raise KitError(f"{path}: LAYER {layer} has {len(densities)} DCCURRENTDENSITY statements")
+        tokens, line = densities[0]
+        value = _number(tokens[2]) if len(tokens) == 3 and tokens[1].upper() == "AVERAGE" else None
+        if value is None:
+            raise KitError(
+                f"{path}:{line}: LAYER {layer}: DCCURRENTDENSITY of {layer} is "
+                f"'{' '.join(tokens)}', not 'DCCURRENTDENSITY AVERAGE <number>'"
+            )
+        return value
+
+    # -- device voltage maxima -----------------------------------------------
+
+    @staticmethod
+    def _parse_cards(path, text):
+        """card name -> list of (key, raw value, line, what) statements (list of lists if duplicated)."""
+        lines = text.splitlines()
+        cards = {}
+        for i, line in enumerate(lines):
+            m = re.match(r"^\s*\.model\s+(\S+)", line, re.I)
+            if not m:
+                continue
+            statements = []
+            # The header is the comment block directly above the card: it ends at
+            # the first line above that is neither a comment nor blank, so the
+            # comments of an earlier card never count for this one.
+            j = i - 1
+            while j >= 0 and (not lines[j].strip() or lines[j].lstrip().startswith("*")):
+                h = _HEADER_RE.match(lines[j].strip())
+                if h:
+                    key = _voltage_key(_TERMINAL[h[1].lower()], _TERMINAL[h[2].lower()])
+                    if key:
+                        v = _HEADER_VALUE_RE.match(h[3])
+                        statements.append((key, v[1] if v else h[3], j + 1, "header statement"))
+                j -= 1
+            # The card: its continuation lines, comments and blank lines skipped.
+            k = i + 1
+            while k < len(lines):
+                body = lines[k].strip()
+                if body.startswith("+"):
+                    body = re.sub(r"(\s\$|;).*$", "", body[1:])
+                    for s in _SOA_RE.finditer(body):
+                        key = _voltage_key(s[1].lower(), s[2].lower())
+                        if key:
+                            statements.append((key, s[3], k + 1, f"SOA parameter {s[0].split('=')[0].strip()}"))
+                elif body and not body.startswith("*"):
+                    break
+                k += 1
+            cards.setdefault(m[1], []).append(statements)
+        return cards
+
+    def voltage_max(self, device):
+        """Voltage maxima {vds, vgs, vgd, vgb, vdb, vsb} of ``device`` (e.g. "sg13_lv_nmos"), in V.
+
+        Each is the lowest of the card's SOA parameter and any header statement for it.
+        """
+        devices = self._where["devices"]
+        if device not in devices:
+            raise KitError(f"unknown device {device!r}: kit {self.name} maps {', '.join(devices)}")
+        rel, card = devices[device]
+        cards = self._table("cards", rel, self._parse_cards)
+        path = self._path(rel)
+        if card not in cards:
+            raise KitError(f"{path}: no .model {card} (for {device})")
+        if len(cards[card]) > 1:
+            raise KitError(f"{path}: .model {card} is defined {len(cards[card])} times")
+        limits = {}
+        for key, raw, line, what in cards[card][0]:
+            value = _number(raw)
+            if value is None:
+                raise KitError(f"{path}:{line}: {what} of .model {card} is {raw!r}, not a number")
+            limits[key] = min(value, limits.get(key, value))
+        missing = [key for key in VOLTAGE_KEYS if key not in limits]
+        if missing:
+            raise KitError(f"{path}: .model {card} states no maximum for {', '.join(missing)}")
+        return {key: limits[key] for key in VOLTAGE_KEYS}
+
+    # -- corner sections -----------------------------------------------------
+
+    @staticmethod
+    def _parse_sections(path, text):
+        """section name (lower case) -> (name as written, line); unterminated ones raise."""
+        sections, open_ = {}, None
+        for n, line in enumerate(text.splitlines(), 1):
+            m = re.match(r"^\s*\.lib\s+(\S+)\s*$", line, re.I)
+            if m:
+                if open_:
+                    raise KitError(f"{path}:{n}: .LIB {m[1]} opens inside .LIB {open_[0]} (line {open_[1]})")
+                open_ = (m[1], n)
+                sections.setdefault(m[1].lower(), []).append(open_)
+            elif re.match(r"^\s*\.endl\b", line, re.I):
+                if not open_:
+                    raise KitError(f"{path}:{n}: .ENDL without .LIB")
+                open_ = None
+        if open_:
+            raise KitError(f"{path}:{open_[1]}: .LIB {open_[0]} has no .ENDL")
+        return sections
+
+    def corner_lib(self, group, corner):
+        """(file, section) to ``.lib`` for ``corner`` ("tt", "ss", "typ", "wcs", ...) of ``group``.
+
+        Groups: mos_lv, mos_hv, res, cap. A full section name ("mos_tt") is taken as is.
+        """
+        groups = self._where["corners"]
+        if group not in groups:
+            raise KitError(f"unknown corner group {group!r}: kit {self.name} has {', '.join(groups)}")
+        rel, prefix = groups[group]
+        sections = self._table("sections", rel, self._parse_sections)
+        path = self._path(rel)
+        wanted = corner if corner.lower().startswith(prefix) else prefix + corner
+        found = sections.get(wanted.lower())
+        if not found:
+            raise KitError(
+                f"{path}: no section .LIB {wanted} for {group} corner {corner!r}; "
+                f"sections: {', '.join(s[0][0] for s in sections.values())}"
+            )
+        if len(found) > 1:
+            raise KitError(f"{path}: .LIB {wanted} is defined {len(found)} times (lines {[n for _, n in found]})")
+        return path, found[0][0]
+
+
+@functools.cache
+def default() -> Kit:
+    """The kit of this environment, ``Kit()`` made once."""
+    return Kit()

@@ -1,0 +1,155 @@
+# Cascode stack in its guard ring
+
+import klayout.db as db
+
+from gwatta import kit as kitdata
+from gwatta.layout import guard_ring, switch_array
+from gwatta.layout.geometry import Canvas, LayoutError, new_layout, rule_nm, DBU
+
+CLEARANCE_NM = 700
+
+
+def split(fingers, rows, what):
+    if rows < 1 or fingers % rows:
+        raise LayoutError(f"{fingers} {what} fingers do not split evenly into {rows} rows")
+    return fingers // rows
+
+
+class Rows:
+    """Switch arrays stacked bottom to top, right edges aligned, inside one p+ ring with a rung between rows."""
+
+    def __init__(self, canvas, kit):
+        self.canvas, self.kit = canvas, kit
+        self.placed = []
+
+    def add(self, array, group):
+        self.placed.append((array, group))
+
+    def build(self, ring_width=guard_ring.RING_UM, kind="p"):
+        canvas, kit = self.canvas, self.kit
+        ring = round(ring_width / DBU)
+        width = max(array.cell.bbox().width() for array, _ in self.placed)
+        self.offsets, rungs, y = [], [], 0
+        for index, (array, group) in enumerate(self.placed):
+            box = array.cell.bbox()
+            if index:
+                rungs.append(y + CLEARANCE_NM)
+                y += 2 * CLEARANCE_NM + ring
+            else:
+                y += CLEARANCE_NM
+            dx = CLEARANCE_NM + width - box.right
+            dy = y - box.bottom
+            canvas.place(array.cell, dx, dy)
+            self.offsets.append((dx, dy))
+            y += box.height()
+        inner_width = width + 2 * CLEARANCE_NM
+        inner_height = y + CLEARANCE_NM
+        ring_cell = guard_ring.draw(inner_width * DBU, inner_height * DBU, kind, ring_width,
+                                    [r * DBU for r in rungs], name=f"{canvas.cell.name}_ring", kit=kit,
+                                    layout=canvas.layout, labels=False)
+        canvas.place(ring_cell.cell)
+        return ring_cell
+
+    def port_box(self, index, name):
+        array, _ = self.placed[index]
+        dx, dy = self.offsets[index]
+        left, bottom, right, top = array.ports[name].box
+        return left + dx, bottom + dy, right + dx, top + dy
+
+    def join(self, indices, name, metal, label=None):
+        """One bar over the same port of several rows, which lie in a column."""
+        boxes = [self.port_box(i, name) for i in indices]
+        left = min(b[0] for b in boxes)
+        right = max(b[2] for b in boxes)
+        if any(b[0] != left or b[2] != right for b in boxes):
+            raise LayoutError(f"port {name} of rows {indices} is not in one column")
+        bottom, top = min(b[1] for b in boxes), max(b[3] for b in boxes)
+        self.canvas.box(metal, left, bottom, right, top)
+        if label:
+            self.canvas.port(label, metal, *boxes[-1])
+
+    def join_gates(self, indices, label):
+        """Metal2 bar over the left side of each row's gate ring, with Via1 where it lands."""
+        kit, canvas = self.kit, self.canvas
+        via, via_space, via_end = rule_nm(kit, "V1_a"), rule_nm(kit, "V1_b"), rule_nm(kit, "V1_c1")
+        rings = []
+        for i in indices:
+            array, _ = self.placed[i]
+            dx, dy = self.offsets[i]
+            left, bottom, right, top = array.ports["g"].box
+            rings.append((left + dx, bottom + dy, top + dy, array.cell.bbox(canvas.index("Metal1")).top + dy))
+        left = rings[0][0]
+        if len(rings) > 1:
+            canvas.box("Metal2", left, rings[0][1], left + 300, rings[-1][3])
+            for ring_left, bottom, _, top in rings:
+                canvas.cuts("Via1", ring_left + 55, bottom + via_end, ring_left + 245, top - via_end, via, via_space)
+        array, _ = self.placed[indices[-1]]
+        dx, dy = self.offsets[indices[-1]]
+        left, bottom, right, top = array.ports["g"].box
+        canvas.port(label, "Metal1", left + dx, bottom + dy, right + dx, top + dy)
+
+
+def draw(lv_fingers=100, hv_fingers=200, width=10.0, lv_length=None, hv_length=None, lv_rows=1, hv_rows=2,
+         spine=switch_array.SPINE_UM, name="cascode_stack", kit=None, layout=None):
+    """sg13_lv_nmos common-source rows under sg13_hv_nmos common-gate rows, sharing the node x."""
+    kit = kit or kitdata.default()
+    layout = layout or new_layout()
+    lv_length = lv_length if lv_length is not None else kit.rule("Gat_a1")
+    hv_length = hv_length if hv_length is not None else kit.rule("Gat_a3")
+    lv_row = split(lv_fingers, lv_rows, "lv")
+    hv_row = split(hv_fingers, hv_rows, "hv")
+    canvas = Canvas(layout, name, kit)
+
+    # rows
+    lv = switch_array.draw("sg13_lv_nmos", lv_row, width, lv_length, name=f"{name}_lv", source_left=True,
+                           kit=kit, layout=layout, labels=False, spine=spine)
+    hv = switch_array.draw("sg13_hv_nmos", hv_row, width, hv_length, name=f"{name}_hv", source_left=False,
+                           kit=kit, layout=layout, labels=False, spine=spine)
+    rows = Rows(canvas, kit)
+    for _ in range(lv_rows):
+        rows.add(lv, "lv")
+    for _ in range(hv_rows):
+        rows.add(hv, "hv")
+    ring = rows.build()
+
+    # nets between rows
+    lv_index = list(range(lv_rows))
+    hv_index = list(range(lv_rows, lv_rows + hv_rows))
+    rows.join(lv_index, "s", "Metal3", "s")
+    rows.join(hv_index, "d", "Metal3", "d")
+    x_bottom = rows.port_box(lv_index[0], "d")
+    x_top = rows.port_box(hv_index[-1], "s")
+    if x_bottom[0] != x_top[0] or x_bottom[2] != x_top[2]:
+        raise LayoutError("the x spines of the lv and hv rows are not aligned")
+    canvas.box("Metal3", x_bottom[0], x_bottom[1], x_bottom[2], x_top[3])
+    canvas.port("x", "Metal3", *x_bottom)
+    rows.join_gates(lv_index, "g_cs")
+    rows.join_gates(hv_index, "g_cg")
+    ring_port = ring.ports["vss"].box
+    canvas.port("vss", "Metal1", *ring_port)
+
+    spice = (f".subckt {name} d g_cg x g_cs s vss\n"
+             f"XM1 x g_cs s vss sg13_lv_nmos w={lv_fingers * width:g}u l={lv_length:g}u ng={lv_fingers}\n"
+             f"XM2 d g_cg x vss sg13_hv_nmos w={hv_fingers * width:g}u l={hv_length:g}u ng={hv_fingers}\n"
+             f".ends {name}\n")
+    return canvas.primitive(spice)
+
+
+def ringed_array(model="sg13_lv_nmos", fingers=4, width=2.0, length=None, name=None, kit=None, layout=None):
+    """One switch array alone in a guard ring, its body on the ring: p+ to vss for nmos, n+ to vdd for pmos."""
+    kit = kit or kitdata.default()
+    layout = layout or new_layout()
+    array = switch_array.draw(model, fingers, width, length, name=f"{name}_array" if name else None, kit=kit,
+                              layout=layout, labels=False)
+    canvas = Canvas(layout, name or f"{array.cell.name}_ringed", kit)
+    rows = Rows(canvas, kit)
+    rows.add(array, "only")
+    kind = "n" if switch_array.device(model).pmos else "p"
+    ring = rows.build(kind=kind)
+    body = "vdd" if kind == "n" else "vss"
+    for port in ("d", "g", "s"):
+        canvas.port(port, array.ports[port].layer, *rows.port_box(0, port))
+    canvas.port(body, "Metal1", *ring.ports[body].box)
+    device = array.spice.splitlines()[1].split(None, 1)[1].replace(" b ", f" {body} ", 1)
+    spice = f".subckt {canvas.cell.name} d g s {body}\nXM1 {device}\n.ends {canvas.cell.name}\n"
+    return canvas.primitive(spice)

@@ -1,0 +1,175 @@
+# Multi-finger MOS switch array
+
+from dataclasses import dataclass
+
+from gwatta import kit as kitdata
+from gwatta.layout.geometry import (Canvas, LayoutError, new_layout, on_grid, rule_nm,
+                                    snap_down, grid_nm)
+
+MAX_FINGER_UM = 10.0
+MIN_FINGER_UM = 1.0
+BAR_TARGET_NM = 1000
+SPINE_UM = 1.0
+BAR_METALS = ("Metal3", "Metal4")
+
+
+@dataclass(frozen=True)
+class Device:
+    model: str
+    thick: bool
+    pmos: bool
+    min_length_rule: str
+
+
+DEVICES = {
+    "sg13_lv_nmos": Device("sg13_lv_nmos", False, False, "Gat_a1"),
+    "sg13_lv_pmos": Device("sg13_lv_pmos", False, True, "Gat_a2"),
+    "sg13_hv_nmos": Device("sg13_hv_nmos", True, False, "Gat_a3"),
+}
+
+
+def device(model):
+    if model not in DEVICES:
+        raise LayoutError(f"unknown device {model!r}; switch_array draws {', '.join(DEVICES)}")
+    return DEVICES[model]
+
+
+def check_sizes(model, fingers, width, length, kit):
+    """Finger count, width and length as nm, refused when a rule or the model range breaks."""
+    spec = device(model)
+    if not isinstance(fingers, int) or fingers < 1:
+        raise LayoutError(f"fingers = {fingers!r}; at least one finger is needed")
+    width_nm = on_grid("finger width", width, kit)
+    length_nm = on_grid("gate length", length, kit)
+    if width > MAX_FINGER_UM + 1e-9:
+        raise LayoutError(f"finger width {width} um is over the model's {MAX_FINGER_UM} um")
+    if width < MIN_FINGER_UM - 1e-9:
+        raise LayoutError(f"finger width {width} um is under {MIN_FINGER_UM} um, the narrowest that takes two strap bars")
+    minimum = kit.rule(spec.min_length_rule)
+    if length < minimum - 1e-9:
+        raise LayoutError(f"gate length {length} um is under {minimum} um for {model} ({spec.min_length_rule})")
+    return width_nm, length_nm
+
+
+def draw(model="sg13_lv_nmos", fingers=4, width=2.0, length=None, name=None, source_left=True,
+         kit=None, layout=None, labels=True, spine=SPINE_UM):
+    """Fingers side by side on one Activ, source and drain straps combed on Metal3.
+
+    The gate is strapped on Metal1 at both ends of every finger and the two straps are joined
+    at both sides into one ring. Sources are even diffusion columns, drains odd ones.
+    """
+    kit = kit or kitdata.default()
+    spec = device(model)
+    if length is None:
+        length = kit.rule(spec.min_length_rule)
+    width_nm, length_nm = check_sizes(model, fingers, width, length, kit)
+    layout = layout or new_layout()
+    name = name or f"{model}_{fingers}x{width_nm}n_{length_nm}n"
+    canvas = Canvas(layout, name, kit, labels)
+    step = grid_nm(kit)
+
+    # rules
+    cont, cont_space = rule_nm(kit, "Cnt_a"), rule_nm(kit, "Cnt_b")
+    cont_active, cont_poly = rule_nm(kit, "Cnt_c"), rule_nm(kit, "Cnt_d")
+    cont_gate = rule_nm(kit, "Cnt_f")
+    endcap = rule_nm(kit, "Gat_c")
+    via, via_space = rule_nm(kit, "V1_a"), rule_nm(kit, "V1_b")
+    via_end = rule_nm(kit, "V1_c1")
+    metal_space_wide = rule_nm(kit, "Mn_e")
+    m1_space_wide = rule_nm(kit, "M1_e")
+
+    # finger pitch
+    outer = cont_active + cont + cont_gate
+    inner = cont + 2 * cont_gate
+    pitch = length_nm + inner
+    active_right = 2 * outer + fingers * length_nm + (fingers - 1) * inner
+    gates = [outer + i * pitch for i in range(fingers)]
+    columns = [cont_active + cont // 2] + [g + length_nm + cont_gate + cont // 2 for g in gates]
+    strap = snap_down(min(300, pitch - m1_space_wide), 2 * step)
+
+    # active and gates
+    canvas.box("Activ", 0, 0, active_right, width_nm)
+    poly_pad = max(0, (cont + 2 * cont_poly - length_nm + 1) // 2)
+    poly_pad = -(-poly_pad // step) * step
+    gate_reach = endcap + 70
+    bar = cont + 2 * cont_poly
+    for g in gates:
+        canvas.box("GatPoly", g, -gate_reach, g + length_nm, width_nm + gate_reach)
+    poly_left, poly_right = gates[0] - poly_pad, gates[-1] + length_nm + poly_pad
+    for bottom in (-gate_reach - bar, width_nm + gate_reach):
+        canvas.box("GatPoly", poly_left, bottom, poly_right, bottom + bar)
+        canvas.cuts("Cont", poly_left + cont_poly, bottom + cont_poly, poly_right - cont_poly, bottom + cont_poly + cont,
+                    cont, cont_space)
+
+    # source and drain columns
+    for x in columns:
+        canvas.cuts("Cont", x - cont // 2, cont_active, x + cont // 2, width_nm - cont_active, cont, cont_space)
+        left, right = x - strap // 2, x + strap // 2
+        canvas.box("Metal1", left, 0, right, width_nm)
+        canvas.box("Metal2", left, 0, right, width_nm)
+        canvas.cuts("Via1", x - via // 2, via_end, x + via // 2, width_nm - via_end, via, via_space)
+
+    # gate ring on Metal1
+    ring = 300
+    ring_left = columns[0] - strap // 2 - m1_space_wide - ring
+    ring_right = columns[-1] + strap // 2 + m1_space_wide + ring
+    low, high = -gate_reach - bar, width_nm + gate_reach + bar
+    canvas.box("Metal1", ring_left, low, ring_right, -gate_reach)
+    canvas.box("Metal1", ring_left, width_nm + gate_reach, ring_right, high)
+    canvas.box("Metal1", ring_left, low, ring_left + ring, high)
+    canvas.box("Metal1", ring_right - ring, low, ring_right, high)
+
+    # comb bars on Metal3 and Metal4
+    gap = max(metal_space_wide, 300)
+    count = max(2, round((width_nm + gap) / (BAR_TARGET_NM + gap)))
+    count += count % 2
+    bar_height = snap_down((width_nm + gap) // count - gap, step)
+    if bar_height < via + 2 * via_end:
+        raise LayoutError(f"finger width {width} um leaves {bar_height} nm strap bars, under a via's {via + 2 * via_end} nm")
+    strip_left, strip_right = columns[0] - strap // 2, columns[-1] + strap // 2
+    spine_nm = on_grid("spine width", spine, kit)
+    left_spine = (strip_left - gap - spine_nm, strip_left - gap)
+    right_spine = (strip_right + gap, strip_right + gap + spine_nm)
+    first, second = (left_spine, right_spine) if source_left else (right_spine, left_spine)
+    span = (count - 1) * (bar_height + gap) + bar_height
+    offset = snap_down((width_nm - span) // 2, step)
+    for j in range(count):
+        bottom = offset + j * (bar_height + gap)
+        top = bottom + bar_height
+        source = j % 2 == 0
+        spine = first if source else second
+        if spine is left_spine:
+            bar = (left_spine[0], bottom, strip_right, top)
+        else:
+            bar = (strip_left, bottom, right_spine[1], top)
+        for metal in BAR_METALS:
+            canvas.box(metal, *bar)
+        canvas.cuts("Via3", bar[0] + via_end, bottom + via_end, bar[2] - via_end, top - via_end, via, via_space)
+        for k, x in enumerate(columns):
+            if (k % 2 == 0) == source:
+                canvas.cuts("Via2", x - via // 2, bottom + via_end, x + via // 2, top - via_end, via, via_space)
+    for spine in (left_spine, right_spine):
+        for metal in BAR_METALS:
+            canvas.box(metal, spine[0], offset, spine[1], offset + span)
+
+    # thick oxide and pmos implants
+    if spec.thick:
+        extension = max(rule_nm(kit, "TGO_a"), rule_nm(kit, "TGO_c"))
+        canvas.box("ThickGateOx", min(0, poly_left) - extension, low - extension,
+                   max(active_right, poly_right) + extension, high + extension)
+    if spec.pmos:
+        implant = max(rule_nm(kit, "pSD_i"), rule_nm(kit, "pSD_c"))
+        canvas.box("pSD", -implant, -implant, active_right + implant, width_nm + implant)
+        well = max(rule_nm(kit, "NW_c"), implant) + 200
+        canvas.box("NWell", -well, -well, active_right + well, width_nm + well)
+
+    # ports
+    canvas.port("g", "Metal1", ring_left, low, ring_right, -gate_reach)
+    canvas.port("s", "Metal3", first[0], offset, first[1], offset + span)
+    canvas.port("d", "Metal3", second[0], offset, second[1], offset + span)
+
+    total = fingers * width_nm / 1000
+    spice = (f".subckt {name} d g s b\n"
+             f"XM1 d g s b {model} w={total:g}u l={length_nm / 1000:g}u ng={fingers}\n"
+             f".ends {name}\n")
+    return canvas.primitive(spice)
