@@ -11,7 +11,7 @@ PRIMITIVES = {
     "sw_lv_small": lambda layout: cascode_stack.ringed_array("sg13_lv_nmos", 4, 2.0, name="sw_lv_small", layout=layout),
     "sw_hv_small": lambda layout: cascode_stack.ringed_array("sg13_hv_nmos", 4, 2.0, name="sw_hv_small", layout=layout),
     "sw_pmos_small": lambda layout: cascode_stack.ringed_array("sg13_lv_pmos", 4, 2.0, name="sw_pmos_small", layout=layout),
-    "cascode_full": lambda layout: cascode_stack.draw(100, 200, 10.0, lv_rows=2, hv_rows=4, spine=4.0,
+    "cascode_full": lambda layout: cascode_stack.draw(100, 200, 10.0, lv_rows=2, hv_rows=4, spine=8.0,
                                                          name="cascode_full", layout=layout),
 }
 

@@ -4,9 +4,13 @@ import klayout.db as db
 
 from gwatta import kit as kitdata
 from gwatta.layout import guard_ring, switch_array
-from gwatta.layout.geometry import Canvas, LayoutError, new_layout, rule_nm, DBU
+from gwatta.layout.geometry import DBU, Canvas, LayoutError, grid_nm, new_layout, rule_nm, snap_down
 
 CLEARANCE_NM = 700
+
+# TopMetal2 needs a slit above 30 um, and wide lines want 5 um apart.
+STRIPE_NM = 20000
+STRIPE_GAP_NM = 5000
 
 
 def split(fingers, rows, what):
@@ -91,7 +95,12 @@ class Rows:
 
 def draw(lv_fingers=100, hv_fingers=200, width=10.0, lv_length=None, hv_length=None, lv_rows=1, hv_rows=2,
          spine=switch_array.SPINE_UM, name="cascode_stack", kit=None, layout=None):
-    """sg13_lv_nmos common-source rows under sg13_hv_nmos common-gate rows, sharing the node x."""
+    """sg13_lv_nmos common-source rows between sg13_hv_nmos common-gate rows, sharing the node x.
+
+    The lv rows sit in the middle so that x runs at most half the stack. Sources rise to a
+    TopMetal1 plate over the lv rows, drains to TopMetal1 plates over the hv rows joined on
+    TopMetal2, and x stays on Metal3 and Metal4 spines at both sides of every row.
+    """
     kit = kit or kitdata.default()
     layout = layout or new_layout()
     lv_length = lv_length if lv_length is not None else kit.rule("Gat_a1")
@@ -101,32 +110,66 @@ def draw(lv_fingers=100, hv_fingers=200, width=10.0, lv_length=None, hv_length=N
     canvas = Canvas(layout, name, kit)
 
     # rows
-    lv = switch_array.draw("sg13_lv_nmos", lv_row, width, lv_length, name=f"{name}_lv", source_left=True,
-                           kit=kit, layout=layout, labels=False, spine=spine)
-    hv = switch_array.draw("sg13_hv_nmos", hv_row, width, hv_length, name=f"{name}_hv", source_left=False,
-                           kit=kit, layout=layout, labels=False, spine=spine)
+    lv = switch_array.draw("sg13_lv_nmos", lv_row, width, lv_length, name=f"{name}_lv", kit=kit, layout=layout,
+                           labels=False, spine=spine, plate="s")
+    hv = switch_array.draw("sg13_hv_nmos", hv_row, width, hv_length, name=f"{name}_hv", kit=kit, layout=layout,
+                           labels=False, spine=spine, plate="d")
+    below = hv_rows // 2
+    order = [hv] * below + [lv] * lv_rows + [hv] * (hv_rows - below)
     rows = Rows(canvas, kit)
-    for _ in range(lv_rows):
-        rows.add(lv, "lv")
-    for _ in range(hv_rows):
-        rows.add(hv, "hv")
+    for array in order:
+        rows.add(array, "lv" if array is lv else "hv")
     ring = rows.build()
+    lv_index = [i for i, array in enumerate(order) if array is lv]
+    hv_index = [i for i, array in enumerate(order) if array is hv]
+    groups = [[i for i in hv_index if i < lv_index[0]], [i for i in hv_index if i > lv_index[-1]]]
+    groups = [group for group in groups if group]
 
-    # nets between rows
-    lv_index = list(range(lv_rows))
-    hv_index = list(range(lv_rows, lv_rows + hv_rows))
-    rows.join(lv_index, "s", "Metal3", "s")
-    rows.join(hv_index, "d", "Metal3", "d")
-    x_bottom = rows.port_box(lv_index[0], "d")
-    x_top = rows.port_box(hv_index[-1], "s")
-    if x_bottom[0] != x_top[0] or x_bottom[2] != x_top[2]:
-        raise LayoutError("the x spines of the lv and hv rows are not aligned")
-    canvas.box("Metal3", x_bottom[0], x_bottom[1], x_bottom[2], x_top[3])
-    canvas.port("x", "Metal3", *x_bottom)
+    # x on both sides
+    x_port = None
+    for side in ("", "_left"):
+        other = {"lv": "d", "hv": "s"}
+        boxes = [rows.port_box(i, other[rows.placed[i][1]] + side) for i in range(len(order))]
+        left = min(box[0] for box in boxes)
+        right = max(box[2] for box in boxes)
+        column = (left, left + (boxes[0][2] - boxes[0][0])) if side else (right - (boxes[0][2] - boxes[0][0]), right)
+        for metal in switch_array.BAR_METALS:
+            canvas.box(metal, column[0], boxes[0][1], column[1], boxes[-1][3])
+            for box in boxes:
+                canvas.box(metal, min(box[0], column[0]), box[1], max(box[2], column[1]), box[3])
+        if not side:
+            x_port = (column[0], boxes[lv_index[0]][1], column[1], boxes[lv_index[0]][3])
+    canvas.port("x", "Metal3", *x_port)
+
+    # source plate
+    plates = [rows.port_box(i, "s") for i in lv_index]
+    source = (min(b[0] for b in plates), plates[0][1], max(b[2] for b in plates), plates[-1][3])
+    canvas.box("TopMetal1", *source)
+    canvas.port("s", "TopMetal1", *source)
+
+    # drain plates joined by TopMetal2 stripes
+    top_via, top_space, top_enclosure = rule_nm(kit, "TV2_a"), rule_nm(kit, "TV2_b"), rule_nm(kit, "TV2_c")
+    drains = []
+    for group in groups:
+        plates = [rows.port_box(i, "d") for i in group]
+        box = (min(b[0] for b in plates), plates[0][1], max(b[2] for b in plates), plates[-1][3])
+        canvas.box("TopMetal1", *box)
+        drains.append(box)
+    left, right = min(b[0] for b in drains), max(b[2] for b in drains)
+    count = -(-(right - left + STRIPE_GAP_NM) // (STRIPE_NM + STRIPE_GAP_NM))
+    stripe = snap_down((right - left - (count - 1) * STRIPE_GAP_NM) // count, grid_nm(kit))
+    for k in range(count):
+        x0 = left + k * (stripe + STRIPE_GAP_NM)
+        canvas.box("TopMetal2", x0, drains[0][1], x0 + stripe, drains[-1][3])
+        for box in drains:
+            canvas.cuts("TopVia2", max(x0, box[0]) + top_enclosure, box[1] + top_enclosure,
+                        min(x0 + stripe, box[2]) - top_enclosure, box[3] - top_enclosure, top_via, top_space)
+    canvas.port("d", "TopMetal2", left, drains[0][1], left + stripe, drains[-1][3])
+
+    # gates and ring
     rows.join_gates(lv_index, "g_cs")
     rows.join_gates(hv_index, "g_cg")
-    ring_port = ring.ports["vss"].box
-    canvas.port("vss", "Metal1", *ring_port)
+    canvas.port("vss", "Metal1", *ring.ports["vss"].box)
 
     spice = (f".subckt {name} d g_cg x g_cs s vss\n"
              f"XM1 x g_cs s vss sg13_lv_nmos w={lv_fingers * width:g}u l={lv_length:g}u ng={lv_fingers}\n"

@@ -3,12 +3,12 @@
 from dataclasses import dataclass
 
 from gwatta import kit as kitdata
-from gwatta.layout.geometry import (Canvas, LayoutError, new_layout, on_grid, rule_nm,
+from gwatta.layout.geometry import (DBU, Canvas, LayoutError, Port, new_layout, on_grid, rule_nm,
                                     snap_down, grid_nm)
 
 MAX_FINGER_UM = 10.0
 MIN_FINGER_UM = 1.0
-BAR_TARGET_NM = 1000
+BAR_TARGET_NM = 1400
 SPINE_UM = 1.0
 BAR_METALS = ("Metal3", "Metal4")
 
@@ -52,11 +52,14 @@ def check_sizes(model, fingers, width, length, kit):
 
 
 def draw(model="sg13_lv_nmos", fingers=4, width=2.0, length=None, name=None, source_left=True,
-         kit=None, layout=None, labels=True, spine=SPINE_UM):
-    """Fingers side by side on one Activ, source and drain straps combed on Metal3.
+         kit=None, layout=None, labels=True, spine=SPINE_UM, plate=None):
+    """Fingers side by side on one Activ, source and drain straps on Metal3 and Metal4 bars.
 
     The gate is strapped on Metal1 at both ends of every finger and the two straps are joined
-    at both sides into one ring. Sources are even diffusion columns, drains odd ones.
+    at both sides into one ring. Sources are even diffusion columns, drains odd ones. With no
+    plate, source and drain bars comb into spines on opposite sides. With plate "s" or "d",
+    that net's bars rise through Metal5 to a TopMetal1 plate over the row, and the other
+    net's bars run into spines on both sides.
     """
     kit = kit or kitdata.default()
     spec = device(model)
@@ -119,8 +122,8 @@ def draw(model="sg13_lv_nmos", fingers=4, width=2.0, length=None, name=None, sou
     canvas.box("Metal1", ring_left, low, ring_left + ring, high)
     canvas.box("Metal1", ring_right - ring, low, ring_right, high)
 
-    # comb bars on Metal3 and Metal4
-    gap = max(metal_space_wide, 300)
+    # strap bars on Metal3 and Metal4
+    gap = metal_space_wide
     count = max(2, round((width_nm + gap) / (BAR_TARGET_NM + gap)))
     count += count % 2
     bar_height = snap_down((width_nm + gap) // count - gap, step)
@@ -133,12 +136,17 @@ def draw(model="sg13_lv_nmos", fingers=4, width=2.0, length=None, name=None, sou
     first, second = (left_spine, right_spine) if source_left else (right_spine, left_spine)
     span = (count - 1) * (bar_height + gap) + bar_height
     offset = snap_down((width_nm - span) // 2, step)
+    if plate not in (None, "s", "d"):
+        raise LayoutError(f"plate = {plate!r}; the plate carries 's' or 'd'")
     for j in range(count):
         bottom = offset + j * (bar_height + gap)
         top = bottom + bar_height
-        source = j % 2 == 0
-        spine = first if source else second
-        if spine is left_spine:
+        net = "s" if j % 2 == 0 else "d"
+        if plate == net:
+            bar = (strip_left, bottom, strip_right, top)
+        elif plate:
+            bar = (left_spine[0], bottom, right_spine[1], top)
+        elif (first if net == "s" else second) is left_spine:
             bar = (left_spine[0], bottom, strip_right, top)
         else:
             bar = (strip_left, bottom, right_spine[1], top)
@@ -146,11 +154,23 @@ def draw(model="sg13_lv_nmos", fingers=4, width=2.0, length=None, name=None, sou
             canvas.box(metal, *bar)
         canvas.cuts("Via3", bar[0] + via_end, bottom + via_end, bar[2] - via_end, top - via_end, via, via_space)
         for k, x in enumerate(columns):
-            if (k % 2 == 0) == source:
+            if (k % 2 == 0) == (net == "s"):
                 canvas.cuts("Via2", x - via // 2, bottom + via_end, x + via // 2, top - via_end, via, via_space)
+        if plate == net:
+            top_via, top_space = rule_nm(kit, "TV1_a"), rule_nm(kit, "TV1_b")
+            top_enclosure = rule_nm(kit, "TV1_d")
+            middle = snap_down((bottom + top) // 2, step)
+            canvas.box("Metal5", *bar)
+            canvas.cuts("Via4", bar[0] + via_end, bottom + via_end, bar[2] - via_end, top - via_end, via, via_space)
+            canvas.cuts("TopVia1", bar[0] + top_enclosure, middle - top_via // 2, bar[2] - top_enclosure,
+                        middle + top_via // 2, top_via, top_space)
     for spine in (left_spine, right_spine):
         for metal in BAR_METALS:
             canvas.box(metal, spine[0], offset, spine[1], offset + span)
+    if plate:
+        margin = rule_nm(kit, "TV1_d")
+        plate_box = (strip_left, offset - margin, strip_right, offset + span + margin)
+        canvas.box("TopMetal1", *plate_box)
 
     # thick oxide and pmos implants
     if spec.thick:
@@ -165,8 +185,15 @@ def draw(model="sg13_lv_nmos", fingers=4, width=2.0, length=None, name=None, sou
 
     # ports
     canvas.port("g", "Metal1", ring_left, low, ring_right, -gate_reach)
-    canvas.port("s", "Metal3", first[0], offset, first[1], offset + span)
-    canvas.port("d", "Metal3", second[0], offset, second[1], offset + span)
+    if plate:
+        other = "d" if plate == "s" else "s"
+        canvas.port(plate, "TopMetal1", *plate_box)
+        canvas.port(other, "Metal3", right_spine[0], offset, right_spine[1], offset + span)
+        left_box = (left_spine[0], offset, left_spine[1], offset + span)
+        canvas.ports[f"{other}_left"] = Port(other, "Metal3", left_box[0] * DBU, left_box[1] * DBU, left_box)
+    else:
+        canvas.port("s", "Metal3", first[0], offset, first[1], offset + span)
+        canvas.port("d", "Metal3", second[0], offset, second[1], offset + span)
 
     total = fingers * width_nm / 1000
     spice = (f".subckt {name} d g s b\n"
