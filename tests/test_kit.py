@@ -1,4 +1,4 @@
-"""gwatta.kit reads each kind of kit value; checked against the kit files read a second, simple way."""
+# Kit data tests
 
 import re
 import shutil

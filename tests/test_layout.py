@@ -11,6 +11,7 @@ from gwatta.layout import cascode_stack, guard_ring, switch_array
 from gwatta.layout.geometry import LayoutError, new_layout
 
 ROOT = Path(__file__).resolve().parent.parent
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 
 @pytest.fixture(scope="module")
@@ -193,11 +194,55 @@ def test_every_port_labelled_in_top_cell(kit, name):
     primitive = build.PRIMITIVES[name](layout)
     ports = primitive.spice.splitlines()[0].split()[2:]
     labels = {}
-    for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
+    for metal in METALS:
         labels.update(texts(primitive.cell, kit, metal))
     print(f"{name}: ports {ports}, labels {sorted(labels)}")
     assert sorted(labels) == sorted(ports)
     for child in primitive.cell.each_child_cell():
         child_cell = layout.cell(child)
-        for metal in ("Metal1", "Metal3"):
+        for metal in METALS:
             assert not texts(child_cell, kit, metal), f"label in subcell {child_cell.name}"
+
+
+# plate strapping
+@pytest.mark.parametrize("plate", ["s", "d"])
+def test_plate_takes_exactly_its_net(kit, plate):
+    array = switch_array.draw("sg13_lv_nmos", 6, 4.0, plate=plate)
+    active = region(array.cell, kit, "Activ")
+    contacts = region(array.cell, kit, "Cont") & active
+    columns = sorted({c.bbox().center().x for c in contacts.each()})
+    sources = set(columns[0::2])
+    raised = region(array.cell, kit, "Metal5")
+    under, beside = 0, 0
+    for cut in region(array.cell, kit, "Via2").each():
+        x = cut.bbox().center().x
+        if raised.interacting(db.Region(cut)).is_empty():
+            beside += 1
+            assert (x in sources) == (plate == "d"), f"Via2 at {x} joins the wrong net to the spines"
+        else:
+            under += 1
+            assert (x in sources) == (plate == "s"), f"Via2 at {x} joins the wrong net to the plate"
+    print(f"plate {plate}: {under} Via2 under the plate net, {beside} to the spines")
+    assert under and beside
+    plate_metal = region(array.cell, kit, "TopMetal1")
+    assert not (region(array.cell, kit, "TopVia1") & plate_metal).is_empty()
+
+
+def test_plate_refuses_gate():
+    with pytest.raises(LayoutError, match="plate"):
+        switch_array.draw("sg13_lv_nmos", 2, 2.0, plate="g")
+
+
+def test_stack_drains_join_on_top_metal(kit):
+    stack = cascode_stack.draw(8, 16, 2.0, lv_rows=2, hv_rows=4, name="stack_plates")
+    first_top = region(stack.cell, kit, "TopMetal1")
+    second_top = region(stack.cell, kit, "TopMetal2")
+    top_vias = region(stack.cell, kit, "TopVia2")
+    plates = list(first_top.each())
+    print(f"{len(plates)} TopMetal1 plates, {second_top.count()} TopMetal2 stripes")
+    assert len(plates) == 3
+    landed = [p for p in plates if not (db.Region(p) & top_vias).is_empty()]
+    assert len(landed) == 2, "both hv plates and only they take TopVia2"
+    source = [p for p in plates if p not in landed][0]
+    lv = [g for g in gates(stack.cell, kit) if g.bbox().width() == 130]
+    assert all(source.bbox().contains(g.bbox().center()) for g in lv)

@@ -58,6 +58,10 @@ def say(message):
     print(message, flush=True)
 
 
+def runs(times):
+    return f"{len(times)} run{'s' if len(times) > 1 else ''}"
+
+
 def timed(label, once):
     times = [once()]
     say(f"  {label} run 1: {times[0]:.2f} s")
@@ -170,7 +174,7 @@ def extract(name, cell_folder):
 
     say(f"extract {name}: {shlex.join(command)} (in {folder})")
     median, times = timed(f"magic {name}", once)
-    say(f"  magic {name}: median {median:.2f} s of {len(times)}")
+    say(f"  magic {name}: median {median:.2f} s of {runs(times)}")
     return folder / "flat.spice", median, times
 
 
@@ -237,7 +241,7 @@ def transient(name, solver, netlist, nodes, cell, models):
     text = TEMPLATE.read_text()
     for field, value in {"MODELS": models, "NETLIST": netlist, "SOLVER": solver, "NODES": " ".join(nodes), "CELL": cell}.items():
         text = text.replace(f"@{field}@", str(value))
-    if "@" in text:
+    if re.search(r"@\w+@", text):
         fail(f"{TEMPLATE} has a field that the script does not fill")
     deck.write_text(text)
     log = deck.with_suffix(".log")
@@ -277,7 +281,7 @@ def transient(name, solver, netlist, nodes, cell, models):
 
     say(f"transient {name} ({solver}): ngspice -b {deck.name} (in {folder})")
     median, times = timed(f"ngspice {name} {solver}", once)
-    say(f"  ngspice {name} {solver}: median {median:.2f} s of {len(times)}")
+    say(f"  ngspice {name} {solver}: median {median:.2f} s of {runs(times)}")
     return median, times, figures
 
 
@@ -296,19 +300,20 @@ def main():
         if not shutil.which(tool):
             fail(f"{tool} is not on the PATH")
 
-    # record the machine
-    cores, model = machine()
-    say(f"date {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC, nproc {cores}, {model}")
-    magic = tool_version(["magic", "--version"], r"[0-9]+\.[0-9]+\.[0-9]+")
-    ngspice = tool_version(["ngspice", "-v"], r"ngspice-[0-9]+")
-    say(f"Magic {magic}, {ngspice}")
-
-    # take copies before anything else can empty signoff's folder
+    # copy signoff's files before its next run empties the folder
     if RUN.exists():
         shutil.rmtree(RUN)
     RUN.mkdir(parents=True)
     sources = copy_sources(args.signoff.resolve(), args.layout.resolve())
     cell_folder = sources / "cells" / CELL
+    say(f"copied {args.signoff}/cells/{CELL}, {args.signoff}/netlists/{CELL}.spice and {args.layout} to {sources}")
+
+    # record the machine
+    cores, model = machine()
+    say(f"date {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC, nproc {cores}, {model}")
+    magic = tool_version(["magic", "--version"], r"[0-9]+\.[0-9]+\.[0-9]+")
+    ngspice = tool_version(["ngspice", "-v"], r"ngspice-[0-9]+")
+    say(f"Magic {magic}, {ngspice}, load average {os.getloadavg()[0]:.2f}")
     schematic = parse(SCHEMATIC)
     labels = label_ports(cell_folder / "flat.gds", sources / f"{CELL}.gds", schematic["ports"])
     say(f"labels: {', '.join(f'{label} = {port}' for label, port in sorted(labels.items()))}")
@@ -321,9 +326,11 @@ def main():
     shutil.copy2(kit / "ngspice" / ".spiceinit", RUN / "tran" / ".spiceinit")
     netlists = {"schematic": (SCHEMATIC, [BENCH_NODES[port] for port in schematic["ports"]], schematic["cell"])}
     sizes = {"schematic": schematic}
-    # The benches simulate signoff's own netlist, which it reduces from the rc extraction.
-    simulated = [("rc_signoff", sources / "netlists" / f"{CELL}.spice")]
-    for name, netlist in [(name, netlist) for name, (netlist, _, _) in extractions.items()] + simulated:
+    extracted = {name: netlist for name, (netlist, _, _) in extractions.items()}
+
+    # The benches simulate signoff's own netlist, which it reduces from its rc extraction.
+    extracted["rc_signoff"] = sources / "netlists" / f"{CELL}.spice"
+    for name, netlist in extracted.items():
         netlists[name] = bench_netlist(name, netlist, labels)
         sizes[name] = parse(netlists[name][0])
         if sizes[name]["fingers"] != schematic["fingers"]:
@@ -340,9 +347,9 @@ def main():
     # summarise
     say("\nsummary (median wall time)")
     for name, (_, seconds, times) in extractions.items():
-        say(f"  magic {name:9} {seconds:8.2f} s  ({len(times)} runs)")
+        say(f"  magic   {name:10}        {seconds:8.2f} s  ({runs(times)})")
     for (name, solver), (seconds, times, figures) in results.items():
-        say(f"  ngspice {name:9} {solver:6} {seconds:8.2f} s  ({len(times)} runs), v(d) {figures['vd_min']:.3f} to {figures['vd_max']:.3f} V")
+        say(f"  ngspice {name:10} {solver:6} {seconds:8.2f} s  ({runs(times)}), v(d) {figures['vd_min']:.3f} to {figures['vd_max']:.3f} V")
     say(f"\nfinger limits, taking run time as linear in the finger count "
         f"(steady {STEADY_PERIODS} periods in {STEADY_SECONDS:.0f} s, gate {GATE_PERIODS} periods in {GATE_SECONDS:.0f} s)")
     for (name, solver), (seconds, _, _) in results.items():
@@ -351,11 +358,12 @@ def main():
         if sizes[name]["mos"] == fingers:
             steady = math.floor(STEADY_SECONDS / (STEADY_PERIODS * per_finger))
             gate = math.floor(GATE_SECONDS / (GATE_PERIODS * per_finger))
-            say(f"  {name:9} {solver:6} {per_finger * 1e3:7.2f} ms per finger and period, steady {steady} fingers, gate {gate} fingers")
+            say(f"  {name:10} {solver:6} {per_finger * 1e3:7.2f} ms per finger and period, steady {steady} fingers, gate {gate} fingers")
         else:
             # Merged fingers share one instance, so the finger count no longer sets the run time.
-            say(f"  {name:9} {solver:6} {sizes[name]['mos']} instances for {fingers} fingers, "
+            say(f"  {name:10} {solver:6} {sizes[name]['mos']} instances for {fingers} fingers, "
                 f"{seconds * STEADY_PERIODS / PERIODS:.2f} s for a steady run, {seconds * GATE_PERIODS / PERIODS:.2f} s for a gate run")
+    say(f"load average {os.getloadavg()[0]:.2f}")
     say("budget: done")
 
 

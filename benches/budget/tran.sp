@@ -1,5 +1,5 @@
 * cascode_full 10-period transient at 1.8 GHz for the run-time budget
-* tools/budget.py fills the @NAME@ fields and runs the deck in build/budget
+* A template, filled in and run by tools/budget.py
 
 .lib @MODELS@/cornerMOSlv.lib mos_tt
 .lib @MODELS@/cornerMOShv.lib mos_tt

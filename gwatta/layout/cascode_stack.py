@@ -1,7 +1,5 @@
 # Cascode stack in its guard ring
 
-import klayout.db as db
-
 from gwatta import kit as kitdata
 from gwatta.layout import guard_ring, switch_array
 from gwatta.layout.geometry import DBU, Canvas, LayoutError, grid_nm, new_layout, rule_nm, snap_down
@@ -59,18 +57,6 @@ class Rows:
         dx, dy = self.offsets[index]
         left, bottom, right, top = array.ports[name].box
         return left + dx, bottom + dy, right + dx, top + dy
-
-    def join(self, indices, name, metal, label=None):
-        """One bar over the same port of several rows, which lie in a column."""
-        boxes = [self.port_box(i, name) for i in indices]
-        left = min(b[0] for b in boxes)
-        right = max(b[2] for b in boxes)
-        if any(b[0] != left or b[2] != right for b in boxes):
-            raise LayoutError(f"port {name} of rows {indices} is not in one column")
-        bottom, top = min(b[1] for b in boxes), max(b[3] for b in boxes)
-        self.canvas.box(metal, left, bottom, right, top)
-        if label:
-            self.canvas.port(label, metal, *boxes[-1])
 
     def join_gates(self, indices, label):
         """Metal2 bar over the left side of each row's gate ring, with Via1 where it lands."""

@@ -11,8 +11,6 @@ Both commands install what they need (a Python venv in `build/venv` with numpy, 
 | `make` | Builds every layout and netlist into `build/`, then runs `signoff run` on every configuration in `signoff/` |
 | `make test` | Runs the tests (pytest), then the same builds and sign-off runs, whole |
 
-`make budget` repeats the run-time measurements of `doc/budgets.md`. It takes several minutes.
-
 ## Tools
 
 The project needs these tools on the machine: KLayout, Magic, Netgen, ngspice 45 and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`. `signoff` is the project's sign-off. It judges DRC, LVS, extraction and the specification, and its last line gives the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, and nothing that ends OPEN is signed off.
