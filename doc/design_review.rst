@@ -114,7 +114,11 @@ reading of the plan with nothing simulated yet.
      - Breaks a budget, and row 4 if obeyed.
      - The finger count follows from measured extraction and run times.
      - ``doc/budgets.md``, measured extraction and run times of the full-size cascode
-       stack.
+       stack (``python3 tools/budget.py``). The measurement confirms the finding and goes
+       further: with one device per finger, even a capacitance-only extraction allows
+       about 420 fingers for one steady run, against the 760 that ``pa_core`` needs. The
+       choice between merged capacitance-only netlists for the benches and a smaller
+       design is open.
    * - 12
      - CI did not fit in 60 minutes.
      - Benches (3 corners, 20 samples, a 7-point band) and faults came to about 63 min
@@ -122,8 +126,8 @@ reading of the plan with nothing simulated yet.
      - Breaks the CI budget.
      - 15 min of margin, the band at three frequencies, mismatch samples on the duty rows
        only, and each part measured.
-     - ``doc/budgets.md``, measured extraction and run times of the full-size cascode
-       stack.
+     - ``doc/budgets.md``: the parts built so far are measured on two cores (CI whole in
+       83 s). The bench, fault and extraction parts of ``pa_core`` are not measured yet.
    * - 13
      - The last driver stage had about 2 ps of margin on row 4 at ss.
      - A stage that gives 30 ps at tt gives 43.8 ps at ss_hot_low, and 48 ps with 20 %

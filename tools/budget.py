@@ -31,6 +31,7 @@ REPEAT_BELOW = 60.0
 MAGIC_MINUTES = 20
 NGSPICE_MINUTES = 30
 MOST_CPU_PER_WALL = 1.1
+MIN_SWING = 0.5
 
 BENCH_NODES = {"d": "d", "g_cg": "g_cg", "x": "x", "g_cs": "g_cs", "s": "0", "vss": "0"}
 
@@ -268,14 +269,20 @@ def transient(name, solver, netlist, nodes, cell, models):
         found = re.search(r"^budget (.*)$", output, re.M)
         if not found:
             fail(f"ngspice ({name}, {solver}) printed no results; see {log}")
-        values = {key: float(value) for key, value in (word.split("=") for word in found[1].split())}
-        if abs(values["tend"] - PERIODS * PERIOD) > 1e-3 * PERIOD or values["points"] < PERIODS * PERIOD / MAX_STEP:
-            fail(f"ngspice ({name}, {solver}) stopped at {values['tend']:.4g} s after {values['points']:.0f} points; see {log}")
+        try:
+            values = {key: float(value) for key, value in (word.split("=") for word in found[1].split())}
+            ended, points, swing = values["tend"], values["points"], values["vd_max"] - values["vd_min"]
+        except (KeyError, ValueError):
+            fail(f"ngspice ({name}, {solver}) printed unreadable results '{found[1]}'; see {log}")
+        if abs(ended - PERIODS * PERIOD) > 1e-3 * PERIOD or points < PERIODS * PERIOD / MAX_STEP:
+            fail(f"ngspice ({name}, {solver}) stopped at {ended:.4g} s after {points:.0f} points; see {log}")
+        if swing < MIN_SWING:
+            fail(f"ngspice ({name}, {solver}) shows a drain swing of {swing:.3f} V, so the stack did not switch; see {log}")
         cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         if cpu > MOST_CPU_PER_WALL * seconds:
             fail(f"ngspice ({name}, {solver}) used {cpu:.1f} s of CPU in {seconds:.1f} s, so more than one thread")
         figures.update(values, cpu=cpu)
-        say(f"    ended at {values['tend'] * 1e9:.3f} ns after {values['points']:.0f} points, v(d) in the last period: "
+        say(f"    ended at {ended * 1e9:.3f} ns after {points:.0f} points, v(d) in the last period: "
             f"mean {values['vd_avg']:.3f} V, {values['vd_min']:.3f} to {values['vd_max']:.3f} V, CPU {cpu / seconds:.2f} of wall")
         return seconds
 

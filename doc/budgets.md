@@ -1,0 +1,142 @@
+# Run-time budgets
+
+CI must end within 60 minutes on a two-core machine, and 15 minutes of that are kept as margin. The parts share the rest as follows.
+
+| Part | Budget | Measured |
+|---|---|---|
+| set-up (apt, pip, klayout-pex venv) | 5 min | 39 s (pip only; no klayout-pex venv yet) |
+| build of every layout, netlist and view | 2 min | 0.7 s (primitives only) |
+| pytest, with its ngspice checks | 5 min | 1.7 s (no ngspice checks yet) |
+| signoff primitives | 4 min | 37 s |
+| signoff pa_core: DRC, LVS, extraction | 8 min | not measured yet (no layout) |
+| signoff pa_core: benches | 10 min | not measured yet (no benches) |
+| signoff pa_core: faults | 8 min | not measured yet (no faults) |
+| klayout-pex and re-simulation | 3 min | not measured yet (not built) |
+
+The measured column comes from the commands in "Sign-off runs" below, run on two cores of the machine named there.
+
+Inside the bench budget, each simulation of the extracted `pa_core` has a limit of its own on one core.
+
+| Run | Periods at 1.8 GHz | Limit |
+|---|---|---|
+| steady | 24 (10 turn-on ramp, 10 to steady state, 4 measured) | 90 s |
+| gate | 16 (10 turn-on ramp, 6 after it) | 20 s |
+
+Magic extracts every finger of a multi-finger device as a device of its own, so the finger count of `pa_core` is limited by these run times. The figures below are measured on the full-size cascode stack `cascode_full` and scaled to `pa_core`.
+
+## Measuring
+
+You measure from the repository root, after building the cell and running signoff's extraction:
+
+```
+python3 -m gwatta.build cascode_full
+signoff run signoff/primitives.toml --only pex
+python3 tools/budget.py
+```
+
+`tools/budget.py` first copies what signoff left for `cascode_full` (Magic scripts, command lines, `flat.gds` and the netlist that the benches simulate) and `build/gds/cascode_full.gds` into `build/budget/run/source`, because the next signoff run empties its own folder. It then extracts the cell again with Magic, counts the netlists, and runs a 10-period transient of each, one at a time and one thread each. Every run below a minute is repeated, and the median of three is reported. The script stops with a non-zero exit and a message when Magic or ngspice fails, a file is missing, a transient ends early, or ngspice uses more CPU time than 1.1 times its wall time. A whole run takes about 15 minutes.
+
+To measure a frozen copy while signoff is being run by someone else, point the script at it with `--signoff FOLDER` (a copy of `build/signoff/primitives`) and `--layout FILE`.
+
+### Testbench
+
+The deck is `benches/budget/tran.sp`. It is a timing load, not a tuned class-E operating point.
+
+| Item | Value |
+|---|---|
+| g_cs | pulse from 0 to 1.2 V, 555.6 ps period, 20 ps edges, 257.8 ps top (50 % duty at mid-swing) |
+| g_cg | 1.8 V |
+| s, vss | ground |
+| drain feed | 1 nH from 1.5 V to d |
+| shunt at d | 2 pF to ground |
+| load | 15 Ω to ground through a 100 pF DC block |
+| analysis | `tran 1p 5556p 0 2p` (10 periods, maximum step 2 ps) |
+| models | `cornerMOSlv.lib` and `cornerMOShv.lib`, section `mos_tt`, with the kit's `.spiceinit` |
+| threads | `set num_threads=1` |
+| solver | `.options sparse` (ngspice's default here) or `.options klu` |
+
+Each run prints its last time point and the drain voltage over the last period, which the script checks and reports.
+
+## Measured figures
+
+All figures were made by `python3 tools/budget.py` on 2026-12-21 at 19:33 UTC, on a machine with `nproc` 8 and an Intel(R) Xeon(R) Processor @ 2.00GHz, with Magic 8.3.629 and ngspice-45. `cascode_full` holds 100 fingers of sg13_lv_nmos (10 µm, L 0.13 µm) under 200 fingers of sg13_hv_nmos (10 µm, L 0.45 µm), 300 fingers in all.
+
+### Extraction
+
+| Extraction | Magic script | Wall time (median of 3) |
+|---|---|---|
+| R and C | signoff's `rc/extract.tcl` (extresist) | 12.2 s |
+| C only | signoff's `extract.tcl` | 3.7 s |
+| C only, parallel fingers merged | `extract.tcl` with `ext2spice merge conservative` added | 3.8 s |
+
+### Netlists
+
+| Netlist | MOS instances | Fingers | Resistors | Capacitors | Nodes |
+|---|---|---|---|---|---|
+| schematic (`design/cascode_full.spice`) | 2 | 300 | 0 | 0 | 6 |
+| Magic, R and C (`rc/flat.spice`) | 300 | 300 | 4017 | 2015 | 2600 |
+| signoff's netlist for the benches, from the R and C extraction | 300 | 300 | 3574 | 58 | 563 |
+| Magic, C only (`flat.spice`) | 300 | 300 | 0 | 15 | 6 |
+| Magic, C only, merged | 2 | 300 | 0 | 15 | 6 |
+
+### Transients
+
+Each run reached 5.556 ns with a mean drain voltage of 1.500 V over the last period.
+
+| Netlist | Solver | Runs | Wall time | v(d) in the last period | Wall time over three runs of the script |
+|---|---|---|---|---|---|
+| schematic | sparse | 3 | 0.58 s | 0.688 to 2.652 V | 0.54 to 0.69 s |
+| Magic, C only, merged | sparse | 3 | 0.69 s | 0.230 to 3.455 V | 0.53 to 0.69 s |
+| Magic, C only | sparse | 3 | 32.0 s | 0.230 to 3.455 V | 30.2 to 32.0 s |
+| Magic, C only | KLU | 3 | 26.9 s | 0.230 to 3.455 V | 24.7 to 29.1 s |
+| signoff's netlist | KLU | 1 | 87.5 s | 0.355 to 3.297 V | 63.4 to 87.5 s |
+| Magic, R and C | KLU | 1 | 65.5 s | 0.345 to 3.113 V | 49.8 to 80.4 s |
+| signoff's netlist | sparse | 1 | 199.6 s | 0.355 to 3.297 V | 172.3 to 199.6 s |
+| Magic, R and C | sparse | 1 | 181.1 s | 0.345 to 3.113 V | 152.4 to 181.1 s |
+
+The machine is a shared virtual machine, and the times vary between runs. The last column gives the range of the reported wall time over this run and two earlier runs of the script on the same files that day (one of them on a frozen copy given with `--signoff` and `--layout`). A long run can differ by half its time, so treat the limits below as rough.
+
+### Finger limits
+
+The limits assume that run time is linear in the number of fingers, with as many resistors and capacitors per finger as in `cascode_full`. The time per finger and period is the measured time divided by 300 fingers and 10 periods. It includes ngspice's start-up, which makes the limits slightly pessimistic. In a larger resistive network the matrix can fill more than linearly, which would make them optimistic.
+
+| Netlist | Solver | Time per finger and period | Steady limit (fingers) | Gate limit (fingers) |
+|---|---|---|---|---|
+| Magic, C only | sparse | 10.7 ms | 352 | 117 |
+| Magic, C only | KLU | 9.0 ms | 418 | 139 |
+| signoff's netlist | KLU | 29.2 ms | 128 | 42 |
+| Magic, R and C | KLU | 21.8 ms | 171 | 57 |
+| signoff's netlist | sparse | 66.5 ms | 56 | 18 |
+| Magic, R and C | sparse | 60.4 ms | 62 | 20 |
+
+With fingers merged, the run time no longer follows the finger count. `cascode_full` then takes 1.7 s for a steady run and 1.1 s for a gate run, about as long as its schematic (1.4 s and 0.9 s).
+
+## What this means for pa_core
+
+`pa_core` needs at least 760 fingers: 300 for the switch of each half and about 80 more for the last driver stage of each half, not counting the earlier driver stages. With `parasitics = "rc"` and no solver option, which is how signoff is set up today, one steady run allows about 56 fingers and one gate run about 18. KLU and C-only extraction do not close that gap either (418 and 139 fingers at best). The design does not fit the run-time budget with one device per finger, and the lead decides how to proceed. The options, in the order proposed:
+
+1. Simulate the benches on a C-only extraction with parallel fingers merged. A steady run of `cascode_full` then takes 1.7 s, and in this cell the merged netlist gives the same drain voltages as the unmerged one to the millivolt. The cost is the wiring resistance: the drain peaks at 3.455 V with C only against 3.297 V with signoff's R and C netlist, and its minimum is 0.230 V against 0.355 V. Signoff accepts a project netlist through its `extracted` key, which must match the schematic and hold at least half of Magic's capacitance.
+2. Keep one R and C steady run of `pa_core` at tt as a check of the C-only benches, outside the CI budget. Scaled from signoff's netlist with KLU, it takes 6 to 9 minutes at 760 fingers.
+3. Set `spice.options = "klu"` for every bench. It cuts the R and C run time by a factor of 2 to 3 and the C-only time by 8 to 18 %, but it does not close the gap on its own.
+4. Make the design smaller. Wider fingers cannot help, because `cascode_full` already uses 10 µm, the widest finger that the model's range allows.
+
+## Notes
+
+Signoff numbers the net labels of `flat.gds` (`label0x`, `label1x` and so on) in the layout's text order, not in the schematic's port order, and the numbering changed between two builds of the same cell. The script therefore maps each label by its position to the text in `build/gds/cascode_full.gds`, and it stops when the layout has changed since the extraction.
+
+Magic's plain extraction writes `.subckt flat` without ports, so the script adds the label nets as ports before the netlist is simulated.
+
+Signoff's netlist sets `pre_layout=0` on every device, and Magic's own netlists leave the model's default of 1. Compare drain voltages only between netlists of the same source.
+
+Without `set num_threads=1`, ngspice 45 evaluates the devices on two OpenMP threads. The kit's `.spiceinit` loads the PSP model from `$PDK_ROOT/$PDK`, so the script sets `PDK=ihp-sg13g2` for ngspice whatever the shell holds.
+
+## Sign-off runs
+
+| Run | Command | Wall time | Date and machine |
+|---|---|---|---|
+| set-up | `make venv` in a fresh clone | 39 s | 2026-12-21, two cores (`taskset -c 6,7`) of the machine above |
+| build | `make layouts` | 0.7 s | same |
+| pytest | `make pytest` | 1.7 s | same |
+| signoff primitives | `signoff run signoff/primitives.toml` | 37 s | same |
+| signoff pa_core | `signoff run signoff/pa_core.toml` | 1.3 s (nothing to extract or simulate yet) | same |
+| CI, whole | `taskset -c 6,7 bash .ci/run` in a fresh clone, empty HOME | 83 s | same |
