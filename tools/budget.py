@@ -179,6 +179,14 @@ def extract(name, cell_folder):
     return folder / "flat.spice", median, times
 
 
+def finger_limit(seconds, fingers, periods, budget):
+    """Most fingers whose run of the given periods fits the budget, from one measured 10-period run."""
+    if seconds <= 0 or fingers <= 0 or periods <= 0 or budget <= 0:
+        fail(f"no finger limit from {seconds} s, {fingers} fingers, {periods} periods and {budget} s")
+    per_finger = seconds / (fingers * PERIODS)
+    return math.floor(budget / (periods * per_finger) + 1e-9)
+
+
 def cards(path):
     joined = []
     for line in path.read_text().splitlines():
@@ -363,8 +371,8 @@ def main():
         fingers = sizes[name]["fingers"]
         per_finger = seconds / (fingers * PERIODS)
         if sizes[name]["mos"] == fingers:
-            steady = math.floor(STEADY_SECONDS / (STEADY_PERIODS * per_finger))
-            gate = math.floor(GATE_SECONDS / (GATE_PERIODS * per_finger))
+            steady = finger_limit(seconds, fingers, STEADY_PERIODS, STEADY_SECONDS)
+            gate = finger_limit(seconds, fingers, GATE_PERIODS, GATE_SECONDS)
             say(f"  {name:10} {solver:6} {per_finger * 1e3:7.2f} ms per finger and period, steady {steady} fingers, gate {gate} fingers")
         else:
             # Merged fingers share one instance, so the finger count no longer sets the run time.
