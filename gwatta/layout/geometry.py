@@ -55,11 +55,7 @@ def snap_down(nm, step):
     return (nm // step) * step
 
 
-def snap_up(nm, step):
-    return -((-nm) // step) * step
-
-
-def new_layout(kit=None):
+def new_layout():
     layout = db.Layout()
     layout.dbu = DBU
     return layout
@@ -86,9 +82,6 @@ class Canvas:
         self.cell.shapes(self.index(name, purpose)).insert(box)
         return box
 
-    def region(self, name, region, purpose="drawing"):
-        self.cell.shapes(self.index(name, purpose)).insert(region)
-
     def cuts(self, name, left, bottom, right, top, size, space):
         """Centred array of square cuts that fits in the box; returns the count."""
         columns = (right - left + space) // (size + space)
@@ -114,15 +107,9 @@ class Canvas:
             self.cell.shapes(self.index(metal, "text")).insert(db.Text(name, db.Trans(x, y)))
         self.ports[name] = Port(name, metal, x * DBU, y * DBU, (left, bottom, right, top))
 
-    def place(self, child, dx=0, dy=0, mirror_x=False):
-        trans = db.Trans(db.Trans.M0 if mirror_x else db.Trans.R0, dx, dy)
-        self.cell.insert(db.CellInstArray(child.cell_index(), trans))
+    def place(self, child, dx=0, dy=0):
+        self.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(dx, dy)))
 
     def primitive(self, spice):
         # Hold the layout too, because a cell dies with a layout that nothing else holds.
         return Primitive(self.cell, spice, self.ports, self.layout)
-
-    def bbox(self, name=None):
-        if name is None:
-            return self.cell.bbox()
-        return self.cell.bbox(self.index(name))

@@ -88,12 +88,15 @@ def draw(model="sg13_lv_nmos", fingers=4, width=2.0, length=None, name=None, sou
     active_right = 2 * outer + fingers * length_nm + (fingers - 1) * inner
     gates = [outer + i * pitch for i in range(fingers)]
     columns = [cont_active + cont // 2] + [g + length_nm + cont_gate + cont // 2 for g in gates]
+    # Strips stay at 0.3 um or under, where the plain metal space applies between them.
     strap = snap_down(min(300, pitch - m1_space_wide), 2 * step)
 
     # active and gates
     canvas.box("Activ", 0, 0, active_right, width_nm)
     poly_pad = max(0, (cont + 2 * cont_poly - length_nm + 1) // 2)
     poly_pad = -(-poly_pad // step) * step
+
+    # The gate straps sit 70 nm beyond the end cap, so their Metal1 clears the strips by the wide space.
     gate_reach = endcap + 70
     bar = cont + 2 * cont_poly
     for g in gates:
@@ -112,7 +115,7 @@ def draw(model="sg13_lv_nmos", fingers=4, width=2.0, length=None, name=None, sou
         canvas.box("Metal2", left, 0, right, width_nm)
         canvas.cuts("Via1", x - via // 2, via_end, x + via // 2, width_nm - via_end, via, via_space)
 
-    # gate ring on Metal1
+    # gate ring on Metal1, 0.3 um wide
     ring = 300
     ring_left = columns[0] - strap // 2 - m1_space_wide - ring
     ring_right = columns[-1] + strap // 2 + m1_space_wide + ring
