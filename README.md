@@ -29,5 +29,6 @@ The project needs these tools on the machine: KLayout, Magic, Netgen, ngspice 45
 | `design/` | Hand-written SPICE schematics of the cells |
 | `benches/` | ngspice decks for `signoff` |
 | `signoff/` | Sign-off configurations, the locked specification and the pending list |
-| `doc/` | Design review table, budgets |
+| `tools/budget.py` | Measures extraction and simulation time of the full-size cascode stack (`doc/budgets.md`) |
+| `doc/` | User guide of the primitives, design review table, budgets |
 | `tests/` | pytest; `tests/cases` for the project's own inputs, `tests/fixtures` for files from elsewhere, `tests/faults` for planted-bug patches |
