@@ -68,11 +68,11 @@ class Rows:
             dx, dy = self.offsets[i]
             left, bottom, right, top = array.ports["g"].box
             rings.append((left + dx, bottom + dy, top + dy, array.cell.bbox(canvas.index("Metal1")).top + dy))
-        left = rings[0][0]
+        left, width = rings[0][0], switch_array.GATE_RING_NM
         if len(rings) > 1:
-            canvas.box("Metal2", left, rings[0][1], left + 300, rings[-1][3])
+            canvas.box("Metal2", left, rings[0][1], left + width, rings[-1][3])
             for ring_left, bottom, _, top in rings:
-                canvas.cuts("Via1", ring_left + 55, bottom + via_end, ring_left + 245, top - via_end, via, via_space)
+                canvas.cuts("Via1", ring_left, bottom + via_end, ring_left + width, top - via_end, via, via_space)
         array, _ = self.placed[indices[-1]]
         dx, dy = self.offsets[indices[-1]]
         left, bottom, right, top = array.ports["g"].box
@@ -112,10 +112,10 @@ def draw(lv_fingers=100, hv_fingers=200, width=10.0, lv_length=None, hv_length=N
     groups = [group for group in groups if group]
 
     # x on both sides
+    x_net = {"lv": "d", "hv": "s"}
     x_port = None
     for side in ("", "_left"):
-        other = {"lv": "d", "hv": "s"}
-        boxes = [rows.port_box(i, other[rows.placed[i][1]] + side) for i in range(len(order))]
+        boxes = [rows.port_box(i, x_net[rows.placed[i][1]] + side) for i in range(len(order))]
         left = min(box[0] for box in boxes)
         right = max(box[2] for box in boxes)
         column = (left, left + (boxes[0][2] - boxes[0][0])) if side else (right - (boxes[0][2] - boxes[0][0]), right)

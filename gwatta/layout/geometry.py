@@ -99,10 +99,10 @@ class Canvas:
                 shapes.insert(db.Box(x, y, x + size, y + size))
         return columns * rows
 
-    def port(self, name, metal, left, bottom, right, top):
-        """Pin shape and label on a metal; a cell drawn for a parent only records where it is."""
+    def port(self, name, metal, left, bottom, right, top, label=True):
+        """Pin shape and label on a metal; a cell drawn for a parent, or label False, only records where it is."""
         x, y = (left + right) // 2, (bottom + top) // 2
-        if self.labels:
+        if self.labels and label:
             self.box(metal, left, bottom, right, top, purpose="pin")
             self.cell.shapes(self.index(metal, "text")).insert(db.Text(name, db.Trans(x, y)))
         self.ports[name] = Port(name, metal, x * DBU, y * DBU, (left, bottom, right, top))

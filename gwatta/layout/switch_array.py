@@ -3,13 +3,14 @@
 from dataclasses import dataclass
 
 from gwatta import kit as kitdata
-from gwatta.layout.geometry import (DBU, Canvas, LayoutError, Port, new_layout, on_grid, rule_nm,
+from gwatta.layout.geometry import (Canvas, LayoutError, new_layout, on_grid, rule_nm,
                                     snap_down, grid_nm)
 
 MAX_FINGER_UM = 10.0
 MIN_FINGER_UM = 1.0
 BAR_TARGET_NM = 1400
 SPINE_UM = 1.0
+GATE_RING_NM = 300
 BAR_METALS = ("Metal3", "Metal4")
 
 
@@ -115,8 +116,8 @@ def draw(model="sg13_lv_nmos", fingers=4, width=2.0, length=None, name=None, sou
         canvas.box("Metal2", left, 0, right, width_nm)
         canvas.cuts("Via1", x - via // 2, via_end, x + via // 2, width_nm - via_end, via, via_space)
 
-    # gate ring on Metal1, 0.3 um wide
-    ring = 300
+    # gate ring on Metal1
+    ring = GATE_RING_NM
     ring_left = columns[0] - strap // 2 - m1_space_wide - ring
     ring_right = columns[-1] + strap // 2 + m1_space_wide + ring
     low, high = -gate_reach - bar, width_nm + gate_reach + bar
@@ -192,8 +193,7 @@ def draw(model="sg13_lv_nmos", fingers=4, width=2.0, length=None, name=None, sou
         other = "d" if plate == "s" else "s"
         canvas.port(plate, "TopMetal1", *plate_box)
         canvas.port(other, "Metal3", right_spine[0], offset, right_spine[1], offset + span)
-        left_box = (left_spine[0], offset, left_spine[1], offset + span)
-        canvas.ports[f"{other}_left"] = Port(other, "Metal3", left_box[0] * DBU, left_box[1] * DBU, left_box)
+        canvas.port(f"{other}_left", "Metal3", left_spine[0], offset, left_spine[1], offset + span, label=False)
     else:
         canvas.port("s", "Metal3", first[0], offset, first[1], offset + span)
         canvas.port("d", "Metal3", second[0], offset, second[1], offset + span)
