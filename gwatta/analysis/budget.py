@@ -16,8 +16,8 @@ def bond_resistance(inductance, q, frequency):
     return 2 * math.pi * positive("frequency", frequency) * positive("inductance", inductance) / positive("q", q)
 
 
-def loss_budget(p_tin, r_tin, r_ds, r_l, transformer: Transformer, switch_loss=PARALLEL_SWITCH_LOSS,
-                feed_loss=PARALLEL_FEED_LOSS):
+def loss_budget(p_tin, r_tin, r_ds, r_l, transformer: Transformer, x_secondary=0.0,
+                switch_loss=PARALLEL_SWITCH_LOSS, feed_loss=PARALLEL_FEED_LOSS):
     """Power in each loss resistance for generated power p_tin into R_TIN (eqs. 4.19 to 4.24).
 
     The coefficients default to the parallel-circuit values of eqs. 4.19 and 4.21; pass the
@@ -27,7 +27,7 @@ def loss_budget(p_tin, r_tin, r_ds, r_l, transformer: Transformer, switch_loss=P
     for name, value in (("r_ds", r_ds), ("r_l", r_l)):
         if not (math.isfinite(value) and value >= 0):
             raise AnalysisError(f"{name} must be finite and not negative, got {value}")
-    shares = transformer.losses()
+    shares = transformer.losses(x_secondary)
     losses = {"switch": switch_loss * r_ds / r_tin * p_tin, "feed": feed_loss * r_l / r_tin * p_tin,
               "primary": shares["primary"] * p_tin, "secondary": shares["secondary"] * p_tin}
     p_load = shares["load"] * p_tin

@@ -119,8 +119,14 @@ class PushPull:
         if self.c_centre:
             net.capacitor("ct", "0", self.c_centre)
         half_r = t.r_primary / 2
-        net.branch("half_p", "dp", "ct", r=half_r, l=t.l_half, c=series)
-        net.branch("half_n", "ct", "dn", r=half_r, l=t.l_half, c=series)
+        if series is not None and self.c_centre:
+            raise AnalysisError("a centre-tap capacitor between two series capacitors leaves the tap without a DC path")
+
+        # Series capacitors with a floating tap carry one current, so they are drawn as one
+        # capacitor of half the value. Two would leave the tap's DC level undetermined.
+        series_p = None if series is None else series / 2
+        net.branch("half_p", "dp", "ct", r=half_r, l=t.l_half, c=series_p)
+        net.branch("half_n", "ct", "dn", r=half_r, l=t.l_half)
         net.branch("secondary", "0", "0", r=t.r_secondary + t.r_load, l=t.l_secondary, c=self.c_secondary)
         net.couple("half_p", "half_n", t.k_half)
         net.couple("half_p", "secondary", t.k_half_secondary)
@@ -257,11 +263,11 @@ class Tuning:
         return self.chosen is not None
 
 
-def _residual(stage, knobs, values, conditions):
-    changes = {}
-    for (name, scale), value in zip(knobs, values):
-        changes[name] = math.exp(value) if scale == "log" else value
+def _residual(stage, knobs, values, conditions, targets):
     try:
+        changes = {}
+        for (name, scale), value in zip(knobs, values):
+            changes[name] = math.exp(value) if scale == "log" else value
         changed = replace(stage, **changes)
         with np.errstate(all="ignore"):
             voltage, slope = closing(changed)
@@ -270,27 +276,32 @@ def _residual(stage, knobs, values, conditions):
     if not (math.isfinite(voltage) and math.isfinite(slope)):
         return np.full(len(conditions), 1e3), None
     figures = {"voltage": voltage / stage.vdd, "slope": slope / stage.vdd}
-    return np.array([figures[c] for c in conditions]), changed
+    return np.array([figures[c] - t for c, t in zip(conditions, targets)]), changed
 
 
-def tune(stage, knobs, starts, conditions=("voltage", "slope"), tolerance=1e-9):
-    """Adjust `knobs` of `stage` until the drain voltage and slope at closing vanish.
+def tune(stage, knobs, starts, conditions=("voltage", "slope"), targets=None, prefer=None, tolerance=1e-9):
+    """Adjust `knobs` of `stage` until the drain voltage and slope at closing meet `targets`.
 
-    Every start is tried. The chosen solution is the one reached from the first start that
-    converges (pass the closed-form estimate first); the others are kept in `found`,
-    without duplicates.
+    Targets are over VDD (voltage) and over VDD per radian (slope), zero by default, which
+    are the class-E switching conditions. Every start is tried and each distinct solution
+    kept in `found`. The chosen one is the first found, or the one with the highest
+    `prefer(result)` when that is given.
     """
-    if len(knobs) != len(conditions):
-        raise AnalysisError(f"{len(knobs)} knobs for {len(conditions)} conditions")
-    found, chosen, route = [], None, "no start converged"
+    targets = tuple(targets) if targets is not None else (0.0,) * len(conditions)
+    if len(knobs) != len(conditions) or len(targets) != len(conditions):
+        raise AnalysisError(f"{len(knobs)} knobs and {len(targets)} targets for {len(conditions)} conditions")
+    found, routes = [], []
     for number, start in enumerate(starts, 1):
         guess = [math.log(positive(name, start[name])) if scale == "log" else float(start[name])
                  for name, scale in knobs]
-        with np.errstate(all="ignore"):
-            answer = root(lambda u: _residual(stage, knobs, u, conditions)[0], guess, method="hybr",
-                          options={"xtol": 1e-12, "maxfev": 400})
-        residual, changed = _residual(stage, knobs, answer.x, conditions)
-        if changed is None or np.max(np.abs(residual)) > tolerance:
+        for method, options in (("hybr", {"xtol": 1e-12, "maxfev": 400}), ("lm", {"xtol": 1e-12, "maxiter": 400})):
+            with np.errstate(all="ignore"):
+                answer = root(lambda u: _residual(stage, knobs, u, conditions, targets)[0], guess, method=method,
+                              options=options)
+            residual, changed = _residual(stage, knobs, answer.x, conditions, targets)
+            if changed is not None and np.max(np.abs(residual)) <= tolerance:
+                break
+        else:
             continue
         values = tuple(getattr(changed, name) for name, _ in knobs)
         if any(all(abs(a - b) <= 1e-5 * max(abs(a), abs(b), 1e-15) for a, b in zip(values, other[0]))
@@ -301,8 +312,12 @@ def tune(stage, knobs, starts, conditions=("voltage", "slope"), tolerance=1e-9):
         except AnalysisError:
             continue
         found.append((values, result))
-        if chosen is None:
-            chosen = result
-            route = f"start {number} of {len(starts)}, {answer.nfev} evaluations, residual {np.max(np.abs(residual)):.1e}"
-    return Tuning(knobs=tuple(knobs), conditions=tuple(conditions), found=[r for _, r in found], chosen=chosen,
-                  route=route, starts=len(starts))
+        routes.append(f"start {number} of {len(starts)}, {method}, {answer.nfev} evaluations, "
+                      f"residual {np.max(np.abs(residual)):.1e}")
+    results = [result for _, result in found]
+    if not results:
+        return Tuning(tuple(knobs), tuple(conditions), [], None, f"none of {len(starts)} starts converged",
+                      len(starts))
+    pick = max(range(len(results)), key=lambda i: prefer(results[i])) if prefer else 0
+    route = routes[pick] if prefer is None else f"highest of {len(results)} solutions, {routes[pick]}"
+    return Tuning(tuple(knobs), tuple(conditions), results, results[pick], route, len(starts))

@@ -33,9 +33,6 @@ class Transformer:
             raise AnalysisError(f"coupling k must lie strictly between 0 and 1, got {self.k}")
         if not (math.isfinite(self.k_half) and -1 < self.k_half < 1):
             raise AnalysisError(f"k_half must lie strictly between -1 and 1, got {self.k_half}")
-        if self.k_half_secondary >= 1:
-            raise AnalysisError(f"k_half = {self.k_half} needs a half-to-secondary coupling of "
-                                f"{self.k_half_secondary:.3f}, which is not below 1")
 
     @property
     def omega(self):
@@ -96,7 +93,7 @@ class Transformer:
 
     # thesis forms, which take L_T2 = n^2 L_T1
     def thesis_current_ratio(self):
-        """Eq. 4.15: I_T2 / I_T1."""
+        """Eq. 4.15: I_T2 / I_T1, where I_T2 / n is the secondary current."""
         w, n, l1 = self.omega, self.n, self.l_primary
         return 1j * w * n * n * self.k * l1 / complex(self.r_secondary + self.r_load, w * n * n * l1)
 
