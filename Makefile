@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/pa_core.toml
 
-.PHONY: all test venv layouts signoff pytest budget clean
+.PHONY: all test venv layouts signoff pytest budget analysis clean
 
 all: layouts signoff
 
@@ -33,6 +33,9 @@ signoff: layouts
 
 budget: $(PY)
 	$(PY) tools/budget.py
+
+analysis: $(PY)
+	$(VENV)/bin/gwatta analyse --report doc/analysis.md
 
 clean:
 	rm -rf build

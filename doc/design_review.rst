@@ -4,7 +4,9 @@ Design review
 The review of the ``pa_core`` plan looked for failures in ordinary operation, at limits
 and mode changes, and against the CI budget. Rows 1 to 13 rest on cases worked in ngspice
 with the kit's models and in a finite-feed class-E solver, and rows 14 and 15 on a second
-reading of the plan with nothing simulated yet.
+reading of the plan with nothing simulated yet. Rows 16 to 20 come from the review of the
+reduced-netlist extraction, row 21 corrects row 1, and rows 22 to 24 come from the review
+of the operating point with the kit's stacks.
 
 .. list-table::
    :header-rows: 1
@@ -25,16 +27,23 @@ reading of the plan with nothing simulated yet.
      - Blocks the design.
      - The analysis chooses the operating point among the per-drain feed with partial
        secondary tuning, the centre-tap feed and sub-optimum tunings.
-     - Analysis test that the finite-feed solver finds no solution above 17.8 Ω and
-       matches both closed forms (hand analysis, not built yet, ``gwatta:analysis``).
+     - ``tests/test_analysis.py``: ``test_family_edge_with_one_nanohenry`` (no optimum
+       just above the family's edge, two just below it, none at 22.07 Ω),
+       ``test_family_reaches_the_rf_choke_form`` and
+       ``test_family_reaches_the_parallel_circuit``. The project's family ends at
+       ωL/R = 0.6316, that is 17.9 Ω with 1 nH (``doc/analysis.md``, "Closed forms").
+       Finding 21 limits this row to the sinusoidal-current model.
    * - 2
      - Conduction loss was taken with the RF-choke coefficient.
      - Eq. 4.20 (1.365 r_DS/R) gave 16 %. The finite feed needs eq. 4.19
        (3.138 r_DS/R), which gives 37 % at the same point.
      - Breaks the loss budget.
      - Loss coefficients come from the solver at the chosen q.
-     - Analysis tests of eqs. 4.19 to 4.21 at one point each (not built yet,
-       ``gwatta:analysis``).
+     - ``tests/test_analysis.py``: ``test_family_reaches_the_parallel_circuit``
+       (eqs. 4.19 and 4.21), ``test_family_reaches_the_rf_choke_form`` (eq. 4.20),
+       ``test_exact_solver_reproduces_the_rf_choke_form`` and
+       ``test_loss_budget_by_hand``. ``doc/analysis.md`` lists the exact solver's
+       coefficients beside the closed-form ones for each candidate.
    * - 3
      - The switch was sized from its small-signal on-resistance.
      - 0.6 mm of lv under 1.2 mm of hv carries 100 mA at 1 V at ss_hot_low, against a
@@ -164,6 +173,109 @@ reading of the plan with nothing simulated yet.
        row 6 at both ends of the k_h range and list k_h in the datasheet.
      - Steady bench with the three-winding matrix, row 6 at both ends of the k_h range
        (not built yet, ``pa_core:spec``).
+   * - 16
+     - A merged device gets a different mismatch than its separate fingers.
+     - The kit draws its width and length errors once per instance, unscaled by m or ng.
+       Over 100 samples at tt, σ(Id)/Id was 0.79 % for ``m=50`` against 0.14 % for 50
+       separate fingers (Vgs 1.2 V, Vds 0.1 V).
+     - Blocks an equality check, and judges the duty rows pessimistically.
+     - The merged group's spread is checked against the one-instance device (widest)
+       and the separate fingers (narrowest). The duty rows on the merged netlist are at
+       least as pessimistic as on Magic's fingers.
+     - Mismatch comparison of the reduced netlist (not built yet, ``pa_core:pex`` and
+       ``pa_core:spec``).
+   * - 17
+     - Figure faults would run on a stale or refused netlist.
+     - A layout-only ``driver_quarter_width`` leaves the reduced netlist of the clean GDS
+       in the copied build, so gate_edge stays near 40 ps at ss_hot_low and the fault is
+       missed. Rebuilt, a layout-only patch no longer matches the schematic that
+       ``extracted`` requires.
+     - Blocks three faults.
+     - Figure faults patch the schematic and the layout alike, and their build remakes
+       the GDS, Magic's netlist and the reduction. ``feedback_open_lvs`` stays
+       layout-only.
+     - Fault entries of the benches (not built yet, ``gwatta:fault:*``).
+   * - 18
+     - The bench and fault budgets had no room left.
+     - At 30 s a steady run, 10 s a gate run and 30 s a band run, the benches alone take
+       1,200 core-seconds, the whole 10-minute line on two cores.
+     - Breaks a budget.
+     - Limits of 15 s a steady run, 15 s a band run and 5 s a gate run on the reduced
+       netlist, fault rebuilds measured, and the size of the reduced ``pa_core``
+       measured at its first layout.
+     - ``doc/budgets.md`` (bench and fault parts not measured yet, ``pa_core:spec``).
+   * - 19
+     - The reference comparison did not exercise what the reduction of ``pa_core`` does.
+     - ``cascode_full`` has every net on a port, no pmos, cmim or rppd, and gate nets of
+       2 and 5 pieces. A prototype of the reduction failed on a net without a port and on
+       sg13_lv_pmos.
+     - Weakens a check.
+     - A second reference cell, ``ref_stage`` (two inverter stages with rppd feedback, a
+       cascode stack of at most 56 fingers, a cmim shunt, x internal, source on vss),
+       compared both ways in CI on every kind of figure.
+     - Reduction comparison in CI (not built yet, ``pa_core:pex``).
+   * - 20
+     - The strap check had no limit for contacts.
+     - The technology LEF gives DCCURRENTDENSITY for Via1 to TopVia2 but none for Cont,
+       through which every finger's current passes. For TopVia2 both readings of the
+       unit (10 and 8.1 mA per cut) are credible.
+     - Weakens a check.
+     - The unit of each cut figure and the contact limit are read from the kit's layout
+       rules document, with the section cited. A limit that cannot be read is reported
+       as unchecked and listed.
+     - Kit tests and the strap check (not built yet, ``gwatta:check:strap``).
+   * - 21
+     - Row 1 holds only under the sinusoidal-current assumption.
+     - With a 1 nH feed and a load of R and X as real elements (no series resonator),
+       zero-voltage, zero-slope solutions exist well above 17.8 Ω, the parallel-circuit
+       ratio needs an inductive X, and 15 to 19 % of the load power is at harmonics.
+       Closed-form values placed in that network leave the drain near 0.76 VDD at
+       closing.
+     - Misleads the choice of operating point.
+     - The analysis solves the exact periodic network, with the lumped transformer as its
+       load, and keeps the closed forms beside it.
+     - ``tests/test_analysis.py``: ``test_exact_solver_beyond_the_family_edge`` (a
+       solution at 22.07 Ω, an inductive X and 15 to 19 % harmonics at the
+       parallel-circuit ratio), ``test_closed_form_in_the_exact_network_loses_zero_voltage_switching``
+       (0.77 VDD at closing) and ``test_exact_solver_reproduces_the_rf_choke_form``. The
+       solver is held against ngspice with an ideal switch in
+       ``tests/test_analysis_spice.py`` (``test_bare_load_against_solver`` at 22.07 Ω and
+       ``test_transformer_load_against_solver``). ``doc/analysis.md``, "Bare R + jX
+       load".
+   * - 22
+     - A 1 Ω stack holds far more charge than the 1.4 pF shunt of the ideal-switch scan.
+     - 1.9 mm of lv under 3.8 mm of hv holds 15.9 pC from 0 to 4.1 V (3.9 pF on
+       average, 11.5 pF/V near 0.5 V). Retuned with kit stacks at tt, the best drain
+       efficiency was 21 % at 1 Ω and 31 % at 2 Ω.
+     - Blocks the design (rows pout and drain_eff).
+     - The trade of rows pout to pae against row 6 is measured with kit stacks sized at
+       ss_hot_low, as a curve of efficiency and power against the drain peak, and the
+       operating point is chosen from it.
+     - The row 6 study at schematic level (not built yet, ``gwatta:row6:study``). The
+       hand analysis flags each candidate whose shunt is below the stack's own
+       capacitance (``doc/analysis.md``, column "Shunt >= stack").
+   * - 23
+     - The cascode node overshoots far past vcas.
+     - In steady state x peaked at 2.3 to 2.4 V at tt and 2.7 to 2.9 V at the ff
+       corners, and vcas = 1.5 V still gave 1.9 V at tt. vds_lv, vgd_lv, vdb_lv and
+       vsb_hv fail at every corner.
+     - Breaks row 6.
+     - x is judged from kit transients at every corner, and the study holds it with
+       something that acts during the edges (capacitance from x to vss, a cascode gate
+       that follows the drain, a slower drain edge).
+     - The row 6 study and the steady bench's lv peaks (not built yet,
+       ``gwatta:row6:study`` and ``pa_core:spec``).
+   * - 24
+     - Turn-on from the idle state exceeds the stack.
+     - With the switch gates parked at vdd/2 a 1 Ω stack idles at 60 mA per half at tt
+       and 173 mA at ff_hot_high. Starting the drive from there gave a first drain peak
+       of 5.5 to 6.0 × VDD, and 3.5 to 3.7 × VDD even from zero idle current.
+     - Breaks row 6 over the run.
+     - An enable parks both switch gates at vss while idle, the turn-on peak is limited
+       (drive held until the chain is at full swing, a supply ramp or a soft start), and
+       the abrupt start is always reported.
+     - The steady bench from the idle state and the study's turn-on cases (not built
+       yet, ``gwatta:row6:study`` and ``pa_core:spec``).
 
 Equations 4.19 to 4.21 and the cascode-node loss of chapter 5 are those of *High
 Efficiency Switching CMOS Power Amplifiers for Wireless Communications*. The centre-tap

@@ -259,6 +259,17 @@ class Compiled:
         row[self._v[node]] = 1
         return row
 
+    def capacitor_voltage(self, name):
+        """Row over z that gives the voltage on the series capacitor of branch `name`."""
+        if name not in self._c:
+            raise AnalysisError(f"branch {name} has no series capacitor")
+        row = np.zeros(self.size + self.network.exo_size)
+        row[self._c[name]] = 1
+        return row
+
+    def has_capacitor(self, name):
+        return name in self._c
+
     def branch_current(self, name):
         if name not in self.names:
             raise AnalysisError(f"unknown branch {name}")

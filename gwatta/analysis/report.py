@@ -119,7 +119,7 @@ def candidate_section(vdd, r_on, devices):
               "P_gen per half (mW)", "I_DC per half (mA)", "Switch peak (mA)", "Peak / VDD", "Peak / VDD, k_half "
               "-0.2..0.6", "Harmonics (%)", "v_on (%)", "Drain eff. (%)", "PAE (%)", "Row 6 at 1.65 V",
               "Shunt >= stack"]
-    rows, closed_rows, notes = [], [], []
+    rows, closed_rows, notes, meeting = [], [], [], []
     for candidate in operating.candidates(vdd=vdd, r_on=r_on):
         if not candidate.rows:
             rows.append([candidate.label, "-", "no solution"] + [""] * (len(header) - 3))
@@ -138,6 +138,9 @@ def candidate_section(vdd, r_on, devices):
                              f"{f['harmonic_pct']:.1f}", f"{f['von_pct']:.1f}", f"{f['drain_eff_pct']:.1f}",
                              f"{f['pae_pct']:.1f}", "meets" if f["row6"] else "fails",
                              "yes" if f["shunt_ok"] else "no"])
+                if f["row6"]:
+                    meeting.append((candidate.label, row.branch, item.kind, f["drain_eff_pct"], f["p_out_low_mw"],
+                                    f["von_pct"]))
             if row.branch == 1 and row.closed:
                 c = row.closed
                 coefficients = row.result.loss_coefficients
@@ -149,6 +152,13 @@ def candidate_section(vdd, r_on, devices):
                                     f"{coefficients['feed']:.3f}"])
     say.append(_table(header, rows) + "\n")
     say.append("\n".join(f"- {note}" for note in notes) + "\n")
+    if meeting:
+        say.append("Rows that meet row 6 at 1.65 V with this switch:\n")
+        say.append("\n".join(f"- {label}, branch {branch}, {kind}: drain efficiency {eff:.1f} %, "
+                             f"{p_low:.1f} mW at 1.35 V, v_on {von:.1f} %" for label, branch, kind, eff, p_low, von
+                             in meeting) + "\n")
+    else:
+        say.append("No row meets row 6 at 1.65 V with this switch.\n")
     if closed_rows:
         say.append("Exact solution against the closed form at the same R_TIN per half (principal rows with a "
                    "closed-form point). Powers are for both halves, k is the loss coefficient of P = k r / R P_gen "

@@ -319,5 +319,8 @@ def tune(stage, knobs, starts, conditions=("voltage", "slope"), targets=None, pr
         return Tuning(tuple(knobs), tuple(conditions), [], None, f"none of {len(starts)} starts converged",
                       len(starts))
     pick = max(range(len(results)), key=lambda i: prefer(results[i])) if prefer else 0
-    route = routes[pick] if prefer is None else f"highest of {len(results)} solutions, {routes[pick]}"
+    if prefer is None or len(results) == 1:
+        route = routes[pick] if len(results) > 1 or prefer is None else f"the only solution, {routes[pick]}"
+    else:
+        route = f"highest of {len(results)} solutions, {routes[pick]}"
     return Tuning(tuple(knobs), tuple(conditions), results, results[pick], route, len(starts))
