@@ -125,7 +125,7 @@ def candidate_section(vdd, r_on, devices):
             rows.append([candidate.label, "-", "no solution"] + [""] * (len(header) - 3))
             notes.append(f"{candidate.label}: {candidate.note or candidate.route}")
             continue
-        notes.append(f"{candidate.label}: principal solution from {candidate.route}.")
+        notes.append(f"{candidate.label}: principal solution, {candidate.route}.")
         for row in candidate.rows:
             extra = [row] + (operating.sub_optimum(row) if row.branch == 1 else [])
             for item in extra:

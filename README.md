@@ -34,5 +34,5 @@ The project needs these tools on the machine: KLayout, Magic, Netgen, ngspice 45
 | `benches/` | ngspice decks for `signoff` |
 | `signoff/` | Sign-off configurations, the locked specification and the pending list |
 | `tools/budget.py` | Measures extraction and simulation time of the full-size cascode stack (`doc/budgets.md`) |
-| `doc/` | User guide of the primitives, hand analysis (generated), design review table, budgets |
+| `doc/` | User guides of the primitives and the class-E solver, hand analysis (generated), design review table, budgets |
 | `tests/` | pytest; `tests/cases` for the project's own inputs, `tests/fixtures` for files from elsewhere, `tests/faults` for planted-bug patches |
