@@ -6,7 +6,7 @@ CI must end within 60 minutes on a two-core machine, and 15 minutes of that are 
 |---|---|---|
 | set-up (apt, pip, klayout-pex venv) | 5 min | 39 s (pip only; no klayout-pex venv yet) |
 | build of every layout, netlist and view | 2 min | 0.7 s (primitives only) |
-| pytest, with its ngspice checks | 5 min | 1.7 s (no ngspice checks yet) |
+| pytest, with its ngspice checks | 5 min | 35 s (analysis and its ngspice checks included) |
 | signoff primitives | 4 min | 37 s |
 | signoff pa_core: DRC, LVS, extraction | 8 min | not measured yet (no layout) |
 | signoff pa_core: benches | 10 min | not measured yet (no benches) |
@@ -136,7 +136,7 @@ Without `set num_threads=1`, ngspice 45 evaluates the devices on two OpenMP thre
 |---|---|---|---|
 | set-up | `make venv` in a fresh clone | 39 s | 2026-12-21, two cores (`taskset -c 6,7`) of the machine above |
 | build | `make layouts` | 0.7 s | same |
-| pytest | `make pytest` | 1.7 s | same |
+| pytest | `make pytest` | 1.7 s, and 35 s (part of the CI run below) once the hand analysis and its ngspice checks were added | same |
 | signoff primitives | `signoff run signoff/primitives.toml` | 37 s | same |
 | signoff pa_core | `signoff run signoff/pa_core.toml` | 1.3 s (nothing to extract or simulate yet) | same |
-| CI, whole | `taskset -c 6,7 bash .ci/run` in a fresh clone, empty HOME | 83 s | same |
+| CI, whole | `taskset -c 6,7 bash .ci/run` in a fresh clone, empty HOME | 83 s, and 75 s with the hand analysis (pip's cache warm) | same |
