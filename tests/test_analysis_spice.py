@@ -156,9 +156,10 @@ def single_ended_params(design, result):
 def run_single_ended(design, folder):
     result = stage.solve(design)
     raw = simulate("analysis_single_ended.sp", single_ended_params(design, result), folder)
-    vectors = read_raw(raw, ["time", "v(d)", "i(lfeed)", "i(lload)"])
+    vectors = read_raw(raw, ["time", "v(d)", "i(lfeed)", "i(lload)", "i(vsense)"])
     time = vectors["time"].real
     drain, feed, load = vectors["v(d)"].real, vectors["i(lfeed)"].real, vectors["i(lload)"].real
+    switch = vectors["i(vsense)"].real
     start, stop, instants = last_periods()
     v_close, slope = steady(time, drain, instants)
     measured = {"v_close": v_close, "slope_close": slope,
@@ -166,6 +167,9 @@ def run_single_ended(design, folder):
                 "p_out": 0.5 * abs(fundamental(time, load, start, stop)) ** 2 * design.r,
                 "idc": mean(time, feed, start, stop),
                 "peak": drain[time >= start].max(),
+                "switch_peak": switch[time >= start].max(),
+                "switch_rms": math.sqrt(mean(time, switch**2, start, stop)),
+                "feed_rms": math.sqrt(mean(time, feed**2, start, stop)),
                 "drift": max(drift(time, feed), drift(time, load))}
     return result, measured
 
@@ -267,6 +271,9 @@ def test_bare_load_against_solver(tmp_path):
     # simulate and compare
     result, measured = run_single_ended(design, tmp_path)
     failures = check_against_solver(result, measured)
+    failures += misses({"switch_peak": (measured["switch_peak"], result.switch_peak),
+                        "switch_rms": (measured["switch_rms"], result.switch_rms),
+                        "feed_rms": (measured["feed_rms"], result.feed_rms)}, 0.01)
     assert not failures, failures
 
 
@@ -327,6 +334,9 @@ def test_transformer_load_against_solver(tmp_path):
                 "p_out": 0.5 * abs(fundamental(time, secondary, start, stop)) ** 2 * r_load,
                 "idc": mean(time, supply, start, stop),
                 "peak": drain[time >= start].max(),
+                "switch_peak": switch[time >= start].max(),
+                "switch_rms": math.sqrt(mean(time, switch**2, start, stop)),
+                "feed_rms": math.sqrt(mean(time, feed**2, start, stop)),
                 "drift": max(drift(time, vectors[name].real) for name in ("i(lfeedp)", "i(lfeedn)", "i(lsec)"))}
     failures = check_against_solver(result, measured, halves=2)
     assert not failures, failures

@@ -1,0 +1,1 @@
+# Hand analysis of the class-E stage

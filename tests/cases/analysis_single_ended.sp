@@ -9,7 +9,8 @@ Lfeed feed d {l_feed} ic={i_feed}
 
 * drain and switch
 Cshunt d 0 {c_shunt} ic={v_drain}
-Sdrain d 0 gate 0 switch
+Vsense d switch_d 0
+Sdrain switch_d 0 gate 0 switch
 .model switch sw vt=0.5 vh=0 ron={r_on} roff=1e9
 
 * The gate starts high and crosses 0.5 V exactly at duty and at the end of each period.
@@ -23,7 +24,7 @@ Rload load_c 0 {r_load}
 .control
 set num_threads=1
 tran 0.05p $&stop 0 0.25p uic
-write out.raw v(d) i(lfeed) i(lload)
+write out.raw v(d) i(lfeed) i(lload) i(vsense)
 .endc
 
 .end
