@@ -373,3 +373,17 @@ def test_devices_scale_with_on_resistance():
     assert near(devices.lv_width(1.0), 621 + 3104 / 2, 1e-12)
     assert near(devices.stack_capacitance(2.0), 1.95e-12, 1e-12)
     assert near(devices.driver_power(2.0, F), devices.driver_power(1.0, F) / 2, 1e-12)
+
+
+def test_a_floating_capacitor_cutset_has_no_periodic_state():
+    # two series capacitors around a node without capacitance hold a charge that nothing sets
+    net = Network(F)
+    net.branch("feed", "0", "d", r=0.2, l=1e-9, emf=1.5)
+    net.capacitor("d", "0", 3e-12)
+    net.branch("first", "d", "x", r=1.0, l=1e-9, c=5e-12)
+    net.branch("second", "x", "0", r=1.0, l=1e-9, c=5e-12)
+    net.branch("load", "d", "0", r=10.0, l=2e-9, c=20e-12)
+    net.switch("s", "d", 0.5)
+    with pytest.raises(AnalysisError, match="undamped"):
+        solution = Solution(net.compile(), schedule(F, 0.5, {"s": 0.0}))
+        solution.mean(solution.compiled.voltage("d"))

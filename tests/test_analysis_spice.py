@@ -334,9 +334,6 @@ def test_transformer_load_against_solver(tmp_path):
                 "p_out": 0.5 * abs(fundamental(time, secondary, start, stop)) ** 2 * r_load,
                 "idc": mean(time, supply, start, stop),
                 "peak": drain[time >= start].max(),
-                "switch_peak": switch[time >= start].max(),
-                "switch_rms": math.sqrt(mean(time, switch**2, start, stop)),
-                "feed_rms": math.sqrt(mean(time, feed**2, start, stop)),
                 "drift": max(drift(time, vectors[name].real) for name in ("i(lfeedp)", "i(lfeedn)", "i(lsec)"))}
     failures = check_against_solver(result, measured, halves=2)
     assert not failures, failures

@@ -59,10 +59,10 @@ class Solution:
             steps.append(step)
             transfer = step @ transfer
         exo0 = network.exo_at(0.0)
-        try:
-            x0 = np.linalg.solve(np.eye(n) - transfer[:n, :n], transfer[:n, n:] @ exo0)
-        except np.linalg.LinAlgError:
-            raise AnalysisError("no periodic steady state: the network has an undamped mode") from None
+        balance = np.eye(n) - transfer[:n, :n]
+        if not np.isfinite(balance).all() or np.linalg.cond(balance) > 1e12:
+            raise AnalysisError("no unique periodic steady state: the network has an undamped mode")
+        x0 = np.linalg.solve(balance, transfer[:n, n:] @ exo0)
         z = np.concatenate([x0, exo0])
         self.starts = []
         for step in steps:
@@ -93,7 +93,7 @@ class Solution:
         x0, e0 = start[:n], start[n:]
         free0 = x0 - forced @ e0
         rates, vectors = np.linalg.eig(a)
-        if rates.real.max() >= 0:
+        if rates.real.max() >= -1e-12 * np.abs(rates).max():
             raise AnalysisError("the network has an undamped or growing mode")
         if np.linalg.cond(vectors) > 1e12:
             raise AnalysisError("the network has a nearly defective mode; its moments are not reliable")
