@@ -33,8 +33,9 @@ class Branch:
 class Network:
     """Nodes with capacitance, R-L-C branches with mutual coupling, switches to ground.
 
-    Sources are written against the exosystem e = [1, cos wt, sin wt, cos 2wt, ...] of
-    `harmonics` harmonics, so DC and sinusoidal inputs stay inside one linear system.
+    The DC sources and the harmonics up to `harmonics` are held in the exosystem
+    e = [1, cos wt, sin wt, cos 2wt, ...], so DC and Fourier integrals stay inside one
+    linear system.
     """
 
     frequency: float
@@ -43,7 +44,6 @@ class Network:
     node_caps: dict[tuple[str, str], float] = field(default_factory=dict)
     couplings: dict[tuple[str, str], float] = field(default_factory=dict)
     switches: dict[str, tuple[str, float]] = field(default_factory=dict)
-    injections: dict[str, dict[int, float]] = field(default_factory=dict)
 
     # building
     def branch(self, name, a, b, r=0.0, l=0.0, c=None, emf=0.0):
@@ -80,11 +80,6 @@ class Network:
         if not (math.isfinite(r_on) and r_on > 0):
             raise AnalysisError(f"switch {name}: on-resistance must be above zero, got {r_on}")
         self.switches[name] = (node, float(r_on))
-        return self
-
-    def inject(self, node, terms):
-        """Current into `node`: {exosystem index: amplitude}, index 0 is DC."""
-        self.injections.setdefault(node, {}).update(terms)
         return self
 
     # exosystem
@@ -132,8 +127,7 @@ class Compiled:
         names = [branch.name for branch in branches]
         nodes = sorted({n for branch in branches for n in (branch.a, branch.b)}
                        | {n for key in network.node_caps for n in key}
-                       | {node for node, _ in network.switches.values()}
-                       | set(network.injections))
+                       | {node for node, _ in network.switches.values()})
         nodes = [node for node in nodes if node != GROUND]
 
         cap = np.zeros((len(nodes), len(nodes)))
@@ -172,8 +166,8 @@ class Compiled:
             row = incidence[index[node]]
             if any(row[j] != 0 for j in resistive):
                 raise AnalysisError(f"node {node} has no capacitance but meets a branch without inductance")
-            if any(n == node for n, _ in network.switches.values()) or node in network.injections:
-                raise AnalysisError(f"node {node} has no capacitance but holds a switch or a source")
+            if any(n == node for n, _ in network.switches.values()):
+                raise AnalysisError(f"node {node} has no capacitance but holds a switch")
             if not row.any():
                 raise AnalysisError(f"node {node} is connected to nothing")
 
@@ -229,11 +223,6 @@ class Compiled:
         base = np.zeros((size, size + exo))
         cap_inverse = np.linalg.inv(cap_sub)
         kcl = -a_sub @ current
-        for node, terms in network.injections.items():
-            for term, amplitude in terms.items():
-                if not 0 <= term < exo:
-                    raise AnalysisError(f"injection at {node}: exosystem index {term} is out of range")
-                kcl[self._v[node], size + term] += amplitude
         base[:n_v] = cap_inverse @ kcl
 
         drive = np.zeros((len(inductive), size + exo))
@@ -251,21 +240,22 @@ class Compiled:
         self.base = base
         self._cap_inverse = cap_inverse
 
+    def _state(self, index):
+        row = np.zeros(self.size + self.network.exo_size)
+        row[index] = 1
+        return row
+
     def voltage(self, node):
         """Row over z that gives the voltage of `node`."""
         if node not in self._v:
             raise AnalysisError(f"node {node} is not a capacitive node of the network")
-        row = np.zeros(self.size + self.network.exo_size)
-        row[self._v[node]] = 1
-        return row
+        return self._state(self._v[node])
 
     def capacitor_voltage(self, name):
         """Row over z that gives the voltage on the series capacitor of branch `name`."""
         if name not in self._c:
             raise AnalysisError(f"branch {name} has no series capacitor")
-        row = np.zeros(self.size + self.network.exo_size)
-        row[self._c[name]] = 1
-        return row
+        return self._state(self._c[name])
 
     def has_capacitor(self, name):
         return name in self._c

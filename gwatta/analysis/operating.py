@@ -5,7 +5,7 @@ from dataclasses import dataclass, field, replace
 
 from gwatta.analysis import closed_form
 from gwatta.analysis.budget import chain_loads, driver_power, efficiency, loss_budget
-from gwatta.analysis.stage import BondWire, PushPull, SingleEnded, solve, tune
+from gwatta.analysis.stage import BondWire, PushPull, solve, tune
 from gwatta.analysis.transformer import Transformer
 
 STACK_LIMIT = 4.5           # V, lv Vds 1.5 V plus hv Vds 3.0 V
@@ -58,10 +58,6 @@ class Row:
     closed: dict | None = None
     peaks_k_half: dict = field(default_factory=dict)
 
-    @property
-    def stage(self):
-        return self.result.stage
-
 
 @dataclass
 class Candidate:
@@ -73,7 +69,6 @@ class Candidate:
     knob: str
     route: str
     rows: list
-    note: str = ""
 
 
 def _efficiency(result):
@@ -120,11 +115,8 @@ def candidates(vdd=1.5, r_on=1.0, k_half=0.0, transformer=None):
         starts += _grid("c_shunt", "c_series", (0.7, 2, 5), (2, 5, 12, 30))
         tuning = tune(stage, (("c_shunt", "log"), ("c_series", "log")), starts, prefer=_efficiency)
         closed = _closed_for(z_half, frequency, vdd, bond.inductance)
-        note = ""
-        if not tuning.ok:
-            note = _no_series_note(z_half, vdd, r_on, frequency, bond)
         out.append(_candidate(f"drain feed, secondary {name}, series C", "drain", f"secondary {name}",
-                              "c_series", tuning, closed, z_half, vdd, note))
+                              "c_series", tuning, closed, z_half, vdd))
 
     # drain feed, no series capacitor, secondary tuned
     z_open = transformer.z_half(0.0)
@@ -146,28 +138,13 @@ def candidates(vdd=1.5, r_on=1.0, k_half=0.0, transformer=None):
     return out
 
 
-def _no_series_note(z_half, vdd, r_on, frequency, bond):
-    """Why no series capacitor tunes the stage: the bare-load optimum needs more reactance."""
-    bare = SingleEnded(r=z_half.real, x=z_half.imag, c_shunt=1e-12, vdd=vdd, frequency=frequency,
-                       feed=bond.inductance, r_on=r_on)
-    starts = [{"c_shunt": c * 1e-12, "x": x} for c in (1, 3, 6) for x in (-10, 0, 5, 10)]
-    found = tune(bare, (("c_shunt", "log"), ("x", "linear")), starts)
-    needs = sorted(result.stage.x for result in found.found)
-    if not needs:
-        return "No series capacitor meets both conditions, and the bare load R + jX has no solution either."
-    listed = ", ".join(f"{x:+.2f}" for x in needs)
-    return (f"No series capacitor meets both conditions. With R = {z_half.real:.2f} ohm as a bare R + jX load, "
-            f"the exact solutions need X = {listed} ohm, while the transformer alone gives {z_half.imag:+.2f} ohm "
-            "and a series capacitor can only lower it.")
-
-
-def _candidate(label, feed, tuning_name, knob, tuning, closed, z_half, vdd, note=""):
+def _candidate(label, feed, tuning_name, knob, tuning, closed, z_half, vdd):
     ordered = sorted(tuning.found, key=lambda result: result is not tuning.chosen)
     rows = [Row(label=label, branch=number, result=result, tuning_value=getattr(result.stage, knob),
                 kind="optimum" if result.harmonic_share < HARMONIC_RESONANCE else "optimum, harmonic resonance",
                 closed=_closed_figures(closed, z_half, result, vdd))
             for number, result in enumerate(ordered, 1)]
-    return Candidate(label=label, feed=feed, tuning=tuning_name, knob=knob, route=tuning.route, rows=rows, note=note)
+    return Candidate(label=label, feed=feed, tuning=tuning_name, knob=knob, route=tuning.route, rows=rows)
 
 
 def _closed_figures(point, z_half, result, vdd):

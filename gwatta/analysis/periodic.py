@@ -149,20 +149,11 @@ class Solution:
         return row(self.intervals[k].on) if callable(row) else row
 
     # waveforms
-    def value(self, row, time):
-        """Exact value of the signal at `time` in [0, period)."""
-        time = time % self.period
-        for k, interval in enumerate(self.intervals):
-            if time < interval.start + interval.duration or k == len(self.intervals) - 1:
-                z = expm(self.systems[k] * (time - interval.start)) @ self.starts[k]
-                return self._row(row, k) @ z
-        raise AssertionError("time outside the period")
-
     def before(self, row, time):
         """Value and slope of the signal just before `time`, the end of an interval."""
         for k, interval in enumerate(self.intervals):
             if abs(interval.start + interval.duration - time) < 1e-6 * self.period:
-                z = expm(self.systems[k] * interval.duration) @ self.starts[k]
+                z = self.starts[k + 1] if k + 1 < len(self.starts) else self.end
                 vector = self._row(row, k)
                 return vector @ z, vector @ (self.systems[k] @ z)
         raise AnalysisError(f"no interval ends at {time:g} s")

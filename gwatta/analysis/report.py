@@ -123,7 +123,7 @@ def candidate_section(vdd, r_on, devices):
     for candidate in operating.candidates(vdd=vdd, r_on=r_on):
         if not candidate.rows:
             rows.append([candidate.label, "-", "no solution"] + [""] * (len(header) - 3))
-            notes.append(f"{candidate.label}: {candidate.note or candidate.route}")
+            notes.append(f"{candidate.label}: {candidate.route}.")
             continue
         notes.append(f"{candidate.label}: principal solution, {candidate.route}.")
         for row in candidate.rows:
