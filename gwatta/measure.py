@@ -1,0 +1,468 @@
+# Bench measurements
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead
+
+
+class MeasureError(RuntimeError):
+    """A raw file, vector or value cannot give the figure asked for; the message names it."""
+
+
+# Rounding in start + periods / frequency may put a window a hair outside the data. A
+# window may pass the data by this fraction of its length and is clipped to it.
+SLACK = 1e-9
+
+
+# raw files
+def read(path, names):
+    """Vectors `names` and 'time' of an ngspice transient raw file as float arrays.
+
+    The names are matched case-insensitively and the arrays are keyed by the names as
+    given, plus 'time'.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    try:
+        raw = RawRead(path, verbose=False)
+        present = {name.lower(): name for name in raw.get_trace_names()}
+    except Exception as error:
+        raise MeasureError(f"{path} is not a readable raw file ({type(error).__name__}: {error})") from error
+
+    # find every vector asked for
+    wanted = list(dict.fromkeys(["time", *names]))
+    missing = [name for name in wanted if name.lower() not in present]
+    if missing:
+        listed = ", ".join(list(present.values())[:8])
+        raise MeasureError(f"{path.name} holds no vector {', '.join(missing)} (it holds {listed}, ...)")
+
+    # load them
+    vectors = {}
+    for name in wanted:
+        try:
+            wave = np.asarray(raw.get_trace(present[name.lower()]).get_wave(0))
+        except Exception as error:
+            raise MeasureError(f"{path.name}: vector {name} cannot be read ({type(error).__name__}: {error})") \
+                from error
+        if np.iscomplexobj(wave) and np.any(wave.imag != 0):
+            raise MeasureError(f"{path.name}: vector {name} is complex, which a transient never is")
+        vectors[name] = wave.real.astype(float)
+
+    # Read time as a trace, because RawRead.get_axis() refused the steady bench's binary
+    # file ("does not have an axis"). Take its magnitude, as spicelib does for LTspice.
+    for name in vectors:
+        if name.lower() == "time":
+            vectors[name] = np.abs(vectors[name])
+    time = vectors["time"]
+
+    # check the values
+    for name, values in vectors.items():
+        bad = np.flatnonzero(~np.isfinite(values))
+        if bad.size:
+            raise MeasureError(f"{path.name}: vector {name} holds {values[bad[0]]} at point {bad[0]}")
+        if values.size != time.size:
+            raise MeasureError(f"{path.name}: vector {name} has {values.size} points, time has {time.size}")
+    if time.size < 3:
+        raise MeasureError(f"{path.name} holds {time.size} points, at least 3 are needed")
+    steps = np.flatnonzero(np.diff(time) <= 0)
+    if steps.size:
+        index = steps[0]
+        raise MeasureError(f"{path.name}: time does not increase at point {index + 1} "
+                           f"({time[index]:.6g} s, then {time[index + 1]:.6g} s)")
+    return vectors
+
+
+# windows
+def window(time, frequency, periods):
+    """(start, stop) of the last `periods` whole periods, ending at the last time point."""
+    if frequency <= 0 or not np.isfinite(frequency):
+        raise MeasureError(f"frequency {frequency} Hz is not positive")
+    if periods < 1 or periods != int(periods):
+        raise MeasureError(f"{periods} periods is not a whole number of at least 1")
+    stop = float(time[-1])
+    length = periods / frequency
+    start = stop - length
+    if start < time[0] - SLACK * length:
+        raise MeasureError(f"the run lasts {(stop - time[0]) * frequency:.4f} periods, "
+                           f"shorter than the {periods} periods asked for")
+    return max(start, float(time[0])), stop
+
+
+def _inside(time, start, stop):
+    """Check that [start, stop] lies on the data; return it clipped to the data."""
+    if not stop > start:
+        raise MeasureError(f"window {start:.6g} s to {stop:.6g} s is empty")
+    slack = SLACK * (stop - start)
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise MeasureError(f"window {start:.6g} s to {stop:.6g} s runs past the data "
+                           f"({time[0]:.6g} s to {time[-1]:.6g} s)")
+    return max(start, time[0]), min(stop, time[-1])
+
+
+def _clip(time, values, start, stop):
+    """Samples inside [start, stop] with the end points interpolated."""
+    start, stop = _inside(time, start, stop)
+    inside = (time > start) & (time < stop)
+    times = np.concatenate([[start], time[inside], [stop]])
+    return times, np.interp(times, time, values)
+
+
+def mean(time, values, start, stop):
+    """Time average over [start, stop] by the trapezoid rule."""
+    times, samples = _clip(time, values, start, stop)
+    return float(np.trapezoid(samples, times) / (times[-1] - times[0]))
+
+
+# spectrum
+def harmonics(time, values, frequency, start, periods, count, points=512):
+    """Complex peak amplitudes of harmonics 0 to `count` over `periods` whole periods from `start`.
+
+    Index 0 is the mean. A term a cos(2 pi n f t + phi) gives a exp(j phi) at index n, with
+    the phase referred to t = 0 rather than to the start of the window.
+    """
+    if frequency <= 0 or not np.isfinite(frequency):
+        raise MeasureError(f"frequency {frequency} Hz is not positive")
+    if periods < 1 or periods != int(periods):
+        raise MeasureError(f"{periods} periods is not a whole number of at least 1")
+    periods = int(periods)
+    if count < 0 or count >= points / 2:
+        raise MeasureError(f"harmonic {count} is at or above the Nyquist limit of {points} points a period")
+    stop = start + periods / frequency
+    _inside(time, start, stop)
+
+    # resample onto a uniform grid, endpoint excluded
+    length = points * periods
+    grid = start + np.arange(length) / (points * frequency)
+    spectrum = np.fft.rfft(np.interp(grid, time, values)) / length
+
+    # pick every harmonic bin, refer the phase to t = 0
+    orders = np.arange(count + 1)
+    amplitudes = spectrum[orders * periods] * np.where(orders == 0, 1, 2)
+    return amplitudes * np.exp(-2j * np.pi * orders * frequency * start)
+
+
+# power
+def power(amplitude, resistance):
+    """Power in watts of a peak amplitude into `resistance`."""
+    if not resistance > 0:
+        raise MeasureError(f"resistance {resistance} ohm is not positive")
+    return float(abs(amplitude) ** 2 / (2 * resistance))
+
+
+def dbm(watts):
+    if not (np.isfinite(watts) and watts > 0):
+        raise MeasureError(f"power {watts} W has no level in dBm")
+    return float(10 * np.log10(watts / 1e-3))
+
+
+def dbc(harmonic_watts, fundamental_watts):
+    if not (np.isfinite(harmonic_watts) and harmonic_watts > 0):
+        raise MeasureError(f"harmonic power {harmonic_watts} W has no level in dBc")
+    if not (np.isfinite(fundamental_watts) and fundamental_watts > 0):
+        raise MeasureError(f"fundamental power {fundamental_watts} W has no level to refer to")
+    return float(10 * np.log10(harmonic_watts / fundamental_watts))
+
+
+# peaks
+def peak(values):
+    """Largest magnitude of an array."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values to take a peak of")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("values to take a peak of are not all finite")
+    return float(np.abs(values).max())
+
+
+def largest(figures):
+    """(name, value) of the largest figure; of equal figures the first inserted wins."""
+    if not figures:
+        raise MeasureError("no figures to pick the largest of")
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"figure {name} is {value}")
+    return max(figures.items(), key=lambda item: item[1])
+
+
+# edges and duty
+def crossings(time, values, level, rising):
+    """Instants where `values` cross `level` upward (rising) or downward, interpolated."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    above = values >= level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    before, after = values[index], values[index + 1]
+    return time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
+
+
+def _transitions(begins, ends, start, stop):
+    """Durations from each begin to the first end after it, where no later begin comes first."""
+    if begins.size == 0 or ends.size == 0:
+        return []
+    following = np.searchsorted(ends, begins, side="right")
+    found = following < ends.size
+    finish = ends[np.minimum(following, ends.size - 1)]
+    limit = np.append(begins[1:], np.inf)
+    whole = found & (finish < limit) & (begins >= start) & (finish <= stop)
+    return [float(duration) for duration in finish[whole] - begins[whole]]
+
+
+def edges(time, values, low, high, start, stop):
+    """Rise times (low to high) and fall times (high to low) of the whole transitions in [start, stop].
+
+    A rise runs from the last upward crossing of `low` to the first upward crossing of
+    `high` after it, and a fall likewise from `high` down to `low`. Both are in seconds.
+    """
+    if not low < high:
+        raise MeasureError(f"low threshold {low} is not below high threshold {high}")
+    _inside(time, start, stop)
+    rises = _transitions(crossings(time, values, low, True), crossings(time, values, high, True), start, stop)
+    falls = _transitions(crossings(time, values, high, False), crossings(time, values, low, False), start, stop)
+    if not rises or not falls:
+        raise MeasureError(f"{len(rises)} rises and {len(falls)} falls between {low} and {high} "
+                           f"from {start:.6g} s to {stop:.6g} s")
+    return rises, falls
+
+
+def duty(time, values, level, start, stop):
+    """Fraction of [start, stop] spent above `level`, with the crossings interpolated."""
+    times, samples = _clip(time, values, start, stop)
+    before, after = samples[:-1] - level, samples[1:] - level
+    steps = np.diff(times)
+
+    # take the share of every step above the level, linear within the step
+    with np.errstate(divide="ignore", invalid="ignore"):
+        share = np.where(before >= 0, np.where(after >= 0, 1.0, before / (before - after)),
+                         np.where(after >= 0, after / (after - before), 0.0))
+    return float(np.sum(share * steps) / (times[-1] - times[0]))
+
+
+def at(time, values, instants):
+    """Values interpolated at `instants`."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasureError(f"instants {instants.min():.6g} s to {instants.max():.6g} s run past the data "
+                           f"({time[0]:.6g} s to {time[-1]:.6g} s)")
+    return np.interp(instants, time, values)
+
+
+# switch-on
+def switch_on(time, gate, drain, level, start, stop):
+    """Drain values at every upward crossing of `level` by `gate` inside [start, stop]."""
+    _inside(time, start, stop)
+    instants = crossings(time, gate, level, True)
+    instants = instants[(instants >= start) & (instants <= stop)]
+    if instants.size == 0:
+        raise MeasureError(f"the gate never rises through {level} V from {start:.6g} s to {stop:.6g} s")
+    return at(time, drain, instants)
+
+
+# SPICE text
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    """A SPICE number with its scale suffix (1.8g, 3m, 10meg); units after the suffix are ignored."""
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise MeasureError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def _lines(text):
+    """Logical lines of a SPICE text, continuations joined, comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def parameters(text):
+    """Plain numbers of every .param line; a later line overrides an earlier one, expressions are left out."""
+    found = {}
+    for line in _lines(text):
+        if not line.lower().startswith(".param"):
+            continue
+        for name, value in re.findall(r"(\w+)\s*=\s*([^\s{}]+)(?=\s|$)", line[6:]):
+            try:
+                found[name.lower()] = number(value)
+            except MeasureError:
+                continue
+    return found
+
+
+def instance(text, name):
+    """Nets of the instance line `name` (an X line) and the cell it instantiates."""
+    for line in _lines(text):
+        words = line.split()
+        if words[0].lower() == name.lower():
+            nets = [word for word in words[1:] if "=" not in word]
+            return nets[:-1], nets[-1]
+    raise MeasureError(f"no instance {name} in the deck")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+
+
+def devices(text, cell, models):
+    """Ports of subcircuit `cell` and its MOS instances of the given models."""
+    ports, found, inside = None, [], False
+    for line in _lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports, inside = [word for word in words[2:] if "=" not in word], True
+            continue
+        if head == ".ends" and inside:
+            inside = False
+            continue
+        if inside and head.startswith("x"):
+            nets = [word for word in words[1:] if "=" not in word]
+            if nets and nets[-1] in models:
+                if len(nets) != 5:
+                    raise MeasureError(f"{words[0]} of model {nets[-1]} has {len(nets) - 1} terminals, not 4")
+                found.append(Device(words[0], nets[-1], *nets[:4]))
+    if ports is None:
+        raise MeasureError(f"no subcircuit {cell} in the netlist")
+    if not found:
+        raise MeasureError(f"subcircuit {cell} holds no device of {', '.join(sorted(models))}")
+    return ports, found
+
+
+PAIRS = {"ds": ("drain", "source"), "gd": ("gate", "drain"), "gs": ("gate", "source"),
+         "gb": ("gate", "bulk"), "db": ("drain", "bulk"), "sb": ("source", "bulk")}
+
+
+def terminal_peaks(devices, voltage):
+    """Largest abs voltage of each terminal pair over the devices, with the device that sets it.
+
+    `voltage(net)` returns the net's waveform against ground. The result maps each pair
+    name (ds, gd, ...) to (peak, device name).
+    """
+    if not devices:
+        raise MeasureError("no devices to take terminal peaks of")
+    cache = {}
+
+    def wave(net):
+        if net not in cache:
+            cache[net] = voltage(net)
+        return cache[net]
+
+    found = {}
+    for pair, (first, second) in PAIRS.items():
+        values = {device.name: peak(wave(getattr(device, first)) - wave(getattr(device, second)))
+                  for device in devices}
+        name, value = largest(values)
+        found[pair] = (value, name)
+    return found
+
+
+# testbench figures
+# nodes and sources of benches/steady.sp and benches/gate.sp
+CELL = "pa_core"
+INSTANCE = "xdut"
+LOAD = "v(load)"
+VSS = "vss"
+GATES = {"p": "g_p", "n": "g_n"}
+DRAINS = {"p": "drain_p", "n": "drain_n"}
+LOAD_OHM = 50.0
+MEASURED = 4
+MODELS = {"sg13_lv_nmos": "lv", "sg13_lv_pmos": "lv", "sg13_hv_nmos": "hv"}
+
+
+def probes(deck, schematic):
+    """Device list of the cell and a function from a cell net to its vector name."""
+    ports, found = devices(schematic, CELL, set(MODELS))
+    nets, cell = instance(deck, INSTANCE)
+    if cell != CELL or len(nets) != len(ports):
+        raise MeasureError(f"{INSTANCE} in the deck is {cell} with {len(nets)} nets; {CELL} has {len(ports)} ports")
+    outside = dict(zip(ports, nets))
+
+    def name(net):
+        return f"v({outside[net]})" if net in outside else f"v({INSTANCE}.{net})"
+    return found, name
+
+
+def steady_figures(raw, deck, schematic):
+    """Every steady.* figure of a steady run: raw file path, deck text as run, schematic text."""
+    values = parameters(deck)
+    vdd, vdd_pa, freq, p_in = (values[key] for key in ("vdd", "vdd_pa", "freq", "p_in"))
+    found, name = probes(deck, schematic)
+    nets = {net for device in found for net in (device.drain, device.gate, device.source, device.bulk)}
+    vss = name(VSS)
+    wanted = [LOAD, "i(vpa)", "i(vvdd)", "i(vcas)", vss] + sorted({name(net) for net in nets})
+    waves = read(raw, [wave for wave in wanted if wave != "v(0)"])
+    time = waves["time"]
+    start, stop = window(time, freq, MEASURED)
+
+    # output power and second harmonic
+    load = harmonics(time, waves[LOAD], freq, start, MEASURED, 2)
+    p_out = power(load[1], LOAD_OHM)
+    h2 = dbc(power(load[2], LOAD_OHM), p_out)
+
+    # DC powers; the cascode bias counts with the driver
+    p_stage = -vdd_pa * mean(time, waves["i(vpa)"], start, stop)
+    p_driver = -vdd * mean(time, waves["i(vvdd)"], start, stop) \
+        - values["vcas_nom"] * values["supply_scale"] * mean(time, waves["i(vcas)"], start, stop)
+    if not (p_stage > 0 and p_driver > 0):
+        raise MeasureError(f"DC power of the stage {p_stage} W or of the driver {p_driver} W is not positive")
+
+    # terminal peaks over the whole run
+    peaks = {}
+    for kind in ("lv", "hv"):
+        group = [device for device in found if MODELS[device.model] == kind]
+        for pair, (value, _) in terminal_peaks(group, lambda net: waves[name(net)]).items():
+            peaks[f"v{pair}_{kind}_peak_v"] = value
+
+    # drain at switch-on, against the block's vss
+    ground = waves[vss]
+    von = max(switch_on(time, waves[name(GATES[half])] - ground, waves[name(DRAINS[half])] - ground,
+                                0.5 * vdd, start, stop).max() for half in GATES)
+    bounce = np.ptp(ground[(time >= start) & (time <= stop)])
+
+    figures = {"pout_dbm": dbm(p_out), "drain_eff_pct": 100 * p_out / p_stage,
+               "pae_pct": 100 * (p_out - p_in) / (p_driver + p_stage),
+               "pdc_driver_mw": 1e3 * p_driver, "pdc_stage_mw": 1e3 * p_stage,
+               "idle_ma": -1e3 * waves["i(vpa)"][0]}
+    figures.update(peaks)
+    figures.update({"von_drain_pct": 100 * von / vdd_pa, "h2_dbc": h2, "vss_bounce_mv": 1e3 * bounce})
+    return figures
+
+
+def gate_figures(raw, deck, schematic):
+    """edge_ps, duty_p_pct and duty_n_pct of a gate run."""
+    values = parameters(deck)
+    vdd, freq = values["vdd"], values["freq"]
+    _, name = probes(deck, schematic)
+    waves = read(raw, [name(VSS)] + [name(net) for net in GATES.values()])
+    time = waves["time"]
+    start, stop = window(time, freq, MEASURED)
+    ground = waves[name(VSS)]
+
+    # slowest 20-80 edge of either gate, duty of each
+    slowest, figures = 0.0, {}
+    for half, net in GATES.items():
+        voltage = waves[name(net)] - ground
+        rises, falls = edges(time, voltage, 0.2 * vdd, 0.8 * vdd, start, stop)
+        slowest = max(slowest, max(rises), max(falls))
+        figures[f"duty_{half}_pct"] = 100 * duty(time, voltage, 0.5 * vdd, start, stop)
+    return {"edge_ps": 1e12 * slowest, **figures}
