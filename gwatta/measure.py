@@ -264,12 +264,14 @@ def switch_on(time, gate, drain, level, start, stop):
 
 
 # SPICE text
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "a": 1e-18}
 
 
 def number(text):
     """A SPICE number with its scale suffix (1.8g, 3m, 10meg); units after the suffix are ignored."""
-    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*",
+                         text.strip().lower())
     if not match:
         raise MeasureError(f"{text!r} is not a SPICE number")
     return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
@@ -289,17 +291,34 @@ def _lines(text):
     return lines
 
 
+class Parameters(dict):
+    """Deck parameters by lower-case name; asking for one that is not a plain number fails."""
+
+    def __missing__(self, key):
+        raise MeasureError(f"the deck sets no parameter {key}")
+
+    def __getitem__(self, key):
+        value = super().__getitem__(key)
+        if value is None:
+            raise MeasureError(f"the deck's parameter {key} is not a plain number")
+        return value
+
+
 def parameters(text):
-    """Plain numbers of every .param line; a later line overrides an earlier one, expressions are left out."""
-    found = {}
+    """Values of every .param line, as ngspice takes them: a later line overrides an earlier one.
+
+    An expression or a garbled value is kept as None, so that reading it fails rather than
+    returning an earlier plain value.
+    """
+    found = Parameters()
     for line in _lines(text):
         if not line.lower().startswith(".param"):
             continue
-        for name, value in re.findall(r"(\w+)\s*=\s*([^\s{}]+)(?=\s|$)", line[6:]):
+        for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:]):
             try:
                 found[name.lower()] = number(value)
             except MeasureError:
-                continue
+                found[name.lower()] = None
     return found
 
 
@@ -329,7 +348,7 @@ def devices(text, cell, models):
     for line in _lines(text):
         words = line.split()
         head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1] == cell:
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
             ports, inside = [word for word in words[2:] if "=" not in word], True
             continue
         if head == ".ends" and inside:
@@ -337,10 +356,10 @@ def devices(text, cell, models):
             continue
         if inside and head.startswith("x"):
             nets = [word for word in words[1:] if "=" not in word]
-            if nets and nets[-1] in models:
+            if nets and nets[-1].lower() in models:
                 if len(nets) != 5:
                     raise MeasureError(f"{words[0]} of model {nets[-1]} has {len(nets) - 1} terminals, not 4")
-                found.append(Device(words[0], nets[-1], *nets[:4]))
+                found.append(Device(words[0], nets[-1].lower(), *nets[:4]))
     if ports is None:
         raise MeasureError(f"no subcircuit {cell} in the netlist")
     if not found:
@@ -389,11 +408,20 @@ MEASURED = 4
 MODELS = {"sg13_lv_nmos": "lv", "sg13_lv_pmos": "lv", "sg13_hv_nmos": "hv"}
 
 
+GROUND = "v(0)"
+
+
+def _with_ground(waves):
+    """The vectors with the ground node added as zeros."""
+    waves[GROUND] = np.zeros_like(waves["time"])
+    return waves
+
+
 def probes(deck, schematic):
     """Device list of the cell and a function from a cell net to its vector name."""
     ports, found = devices(schematic, CELL, set(MODELS))
     nets, cell = instance(deck, INSTANCE)
-    if cell != CELL or len(nets) != len(ports):
+    if cell.lower() != CELL or len(nets) != len(ports):
         raise MeasureError(f"{INSTANCE} in the deck is {cell} with {len(nets)} nets; {CELL} has {len(ports)} ports")
     outside = dict(zip(ports, nets))
 
@@ -408,9 +436,10 @@ def steady_figures(raw, deck, schematic):
     vdd, vdd_pa, freq, p_in = (values[key] for key in ("vdd", "vdd_pa", "freq", "p_in"))
     found, name = probes(deck, schematic)
     nets = {net for device in found for net in (device.drain, device.gate, device.source, device.bulk)}
+    nets |= {VSS, *GATES.values(), *DRAINS.values()}
+    wanted = [LOAD, "i(vpa)", "i(vvdd)", "i(vcas)"] + sorted({name(net) for net in nets})
+    waves = _with_ground(read(raw, [wave for wave in wanted if wave != GROUND]))
     vss = name(VSS)
-    wanted = [LOAD, "i(vpa)", "i(vvdd)", "i(vcas)", vss] + sorted({name(net) for net in nets})
-    waves = read(raw, [wave for wave in wanted if wave != "v(0)"])
     time = waves["time"]
     start, stop = window(time, freq, MEASURED)
 
@@ -453,7 +482,8 @@ def gate_figures(raw, deck, schematic):
     values = parameters(deck)
     vdd, freq = values["vdd"], values["freq"]
     _, name = probes(deck, schematic)
-    waves = read(raw, [name(VSS)] + [name(net) for net in GATES.values()])
+    wanted = [name(VSS)] + [name(net) for net in GATES.values()]
+    waves = _with_ground(read(raw, [wave for wave in wanted if wave != GROUND]))
     time = waves["time"]
     start, stop = window(time, freq, MEASURED)
     ground = waves[name(VSS)]
