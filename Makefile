@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/pa_core.toml
 
-.PHONY: all test venv layouts signoff pytest budget analysis clean
+.PHONY: all test venv layouts signoff pytest budget analysis sizing schematic study clean
 
 all: layouts signoff
 
@@ -34,8 +34,25 @@ signoff: layouts
 budget: $(PY)
 	$(PY) tools/budget.py
 
-analysis: $(PY)
-	$(VENV)/bin/gwatta analyse --report doc/analysis.md
+CORNERS := tt ss_hot_low ff_cold_high ff_hot_high
+JOBS ?= 4
+
+analysis: schematic
+	$(VENV)/bin/gwatta analyse --report doc/analysis.md --schematic build/schematic
+
+schematic: $(PY)
+	@# signoff sim exits non-zero on a missed row, so every corner runs; the report refuses a missing value
+	@for corner in $(CORNERS); do \
+	  echo "== signoff sim steady gate --schematic --corner $$corner"; \
+	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/pa_core.toml steady gate --schematic \
+	    --corner $$corner --out build/schematic/$$corner -j $(JOBS) | grep -v '^row '; \
+	done
+
+study: $(PY)
+	$(VENV)/bin/gwatta study --jobs $(JOBS) --table build/study/table.md
+
+sizing: $(PY)
+	$(VENV)/bin/gwatta size --points 100 --seed 4 --jobs 6
 
 clean:
 	rm -rf build

@@ -17,8 +17,32 @@ def analyse(args):
     if args.report:
         path = Path(args.report)
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(report.build(vdd=args.vdd, r_ons=tuple(r_ons), devices=devices))
+        runs = Path(args.schematic) if args.schematic else None
+        path.write_text(report.build(vdd=args.vdd, r_ons=tuple(r_ons), devices=devices, schematic_runs=runs))
         print(f"analyse: wrote {path}", flush=True)
+    return 0
+
+
+def size(args):
+    from gwatta import sizing
+
+    command = "gwatta size " + " ".join(f"--{key.replace('_', '-')} {value}" for key, value in
+                                        (("points", args.points), ("seed", args.seed), ("jobs", args.jobs)))
+    sizing.run(args.points, args.seed, args.jobs, Path(args.work), output=Path(args.output), command=command,
+               log=lambda line: print(line, flush=True))
+    return 0
+
+
+def study(args):
+    from gwatta import sizing, study
+
+    point, _ = sizing.load(Path(args.sizing))
+    found = study.run(point, args.jobs, Path(args.work), log=lambda line: print(line, flush=True))
+    text = study.table(found)
+    print(text, flush=True)
+    if args.table:
+        Path(args.table).write_text(text)
+        print(f"study: wrote {args.table}", flush=True)
     return 0
 
 
@@ -30,11 +54,28 @@ def main(argv=None):
     command.add_argument("--r-on", type=float, action="append", help="switch on-resistance per half in ohm, "
                                                                       "repeatable (default 1 and 2)")
     command.add_argument("--report", help="also write the full report as Markdown to this file")
+    command.add_argument("--schematic", help="folder of the schematic runs (build/schematic) to add to the report")
     command.set_defaults(run=analyse)
+
+    command = commands.add_parser("size", help="transistor-level sizing of pa_core at every corner")
+    command.add_argument("--points", type=int, default=120, help="random points of the search (default 120)")
+    command.add_argument("--seed", type=int, default=1, help="seed of the search (default 1)")
+    command.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each (default 4)")
+    command.add_argument("--work", default="build/sizing", help="run folders (default build/sizing)")
+    command.add_argument("--output", default="design/pa_core.sizing.toml", help="sizing file to write")
+    command.set_defaults(run=size)
+
+    command = commands.add_parser("study", help="row 6 peaks at the fast corners: ramped, abrupt, supply ramp")
+    command.add_argument("--sizing", default="design/pa_core.sizing.toml", help="sizing file of the point")
+    command.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each (default 4)")
+    command.add_argument("--work", default="build/study", help="run folders (default build/study)")
+    command.add_argument("--table", help="also write the Markdown table to this file")
+    command.set_defaults(run=study)
     args = parser.parse_args(argv)
+    from gwatta.sizing import SizingError
     try:
         return args.run(args)
-    except AnalysisError as error:
+    except (AnalysisError, SizingError) as error:
         print(f"gwatta {args.command}: {error}", file=sys.stderr)
         return 2
 

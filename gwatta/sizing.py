@@ -1,0 +1,378 @@
+# Transistor-level sizing of pa_core
+
+import math
+import os
+import random
+import re
+import subprocess
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import asdict, dataclass, fields, replace
+from pathlib import Path
+
+from gwatta import measure
+from gwatta.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "design" / "pa_core.spice"
+STEADY = ROOT / "benches" / "steady.sp"
+LIMITS = ROOT / "signoff" / "pa_core.limits.toml"
+SIZING = ROOT / "design" / "pa_core.sizing.toml"
+
+# Width of one switch finger, the widest the model's range allows, and of one driver finger.
+SWITCH_FINGER = 10.0
+DRIVER_FINGER = 10.0
+FINGERS_PER_INSTANCE = 4
+
+# Design targets of the search: tighter than the specification, so margin is left for
+# extraction (edge) and mismatch (duty).
+TARGETS = {"edge_ps": 40.0, "duty_low": 49.0, "duty_high": 51.0, "pout_dbm": 17.0}
+
+
+class SizingError(RuntimeError):
+    """A sizing input is missing or wrong, or a run failed."""
+
+
+@dataclass(frozen=True)
+class Point:
+    """The knobs of one pa_core design point."""
+
+    lv_fingers: int
+    hv_ratio: float
+    series_units: int
+    c_secondary_pf: float
+    vcas: float
+    centre_units: int
+    last_stage_um: float
+    pn_ratio: float
+    taper: float
+
+
+# Search ranges. A first search of 120 points over 160 to 240 lv fingers, hv ratio 4 to 6, 2 to 6 series
+# units, 0.7 to 1.1 pF and one or two centre-tap units narrowed them.
+RANGES = {"lv_fingers": (200, 260), "hv_ratio": (4.0, 5.5), "series_units": (1, 4), "c_secondary_pf": (0.70, 0.90),
+          "vcas": (1.20, 1.90), "centre_units": (1, 1), "last_stage_um": (1000.0, 1500.0), "pn_ratio": (1.5, 2.2),
+          "taper": (3.0, 4.0)}
+# Each search point runs at the corner of the slowest gate edge and at the corner of the
+# lowest drain efficiency, both at k_half -0.2, and is judged on the worse of the two.
+SEARCH_CORNERS = ("ss_hot_low", "ff_hot_high")
+SEARCH_K_HALF = -0.2
+
+
+# corners
+def corners(path=LIMITS):
+    """Corners of the locked specification, by name."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"cannot read the corners from {path}: {error}") from error
+    found = {corner["name"]: corner for corner in data.get("corner", [])}
+    if not found:
+        raise SizingError(f"{path} holds no [[corner]]")
+    return found
+
+
+def header(corner, k_half, models):
+    """Model sections, temperature and parameters of one corner, as the first lines of a run."""
+    try:
+        lines = [f"* {corner['name']}, k_half {k_half}",
+                 f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
+                 f".lib {models}/cornerMOShv.lib mos_{corner['process']}",
+                 f".lib {models}/cornerRES.lib res_{corner['res']}",
+                 f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
+                 f".temp {corner['temp']}",
+                 f".param vdd={corner['vdd']}"]
+        lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    except KeyError as error:
+        raise SizingError(f"corner {corner.get('name', '?')} has no {error}") from error
+    lines += [f".param k_half={k_half}", ".include cells.spice"]
+    return "\n".join(lines) + "\n"
+
+
+# schematic sizes
+def instance_sizes(point):
+    """Parameters of each instance stem (both halves) for a design point."""
+    def fingers(width, finger):
+        count = max(1, round(width / finger))
+        if count >= FINGERS_PER_INSTANCE:
+            return {"w": f"{FINGERS_PER_INSTANCE * finger:g}u", "ng": str(FINGERS_PER_INSTANCE),
+                    "m": str(max(1, round(count / FINGERS_PER_INSTANCE)))}
+        return {"w": f"{count * finger:g}u", "ng": str(count), "m": "1"}
+
+    sizes = {"XMcs": fingers(SWITCH_FINGER * point.lv_fingers, SWITCH_FINGER),
+             "XMcg": fingers(SWITCH_FINGER * point.lv_fingers * point.hv_ratio, SWITCH_FINGER),
+             "XCse": {"m": str(point.series_units)},
+             "XCct": {"m": str(point.centre_units)}}
+    for stage in range(1, 5):
+        width = max(2.0, point.last_stage_um / point.taper ** (4 - stage))
+        sizes[f"XMn{stage}"] = fingers(width, min(DRIVER_FINGER, width))
+        sizes[f"XMp{stage}"] = fingers(width * point.pn_ratio, min(DRIVER_FINGER, width * point.pn_ratio))
+    return sizes
+
+
+def apply(text, sizes):
+    """The schematic with the parameters of every named instance stem replaced.
+
+    A stem names XMcs_p and XMcs_n together, or one shared instance such as XCdec. Every
+    stem and parameter must already be in the schematic.
+    """
+    seen = {stem: 0 for stem in sizes}
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"(X\w+?)(?:_[pn])?\s", line)
+        stem = match.group(1) if match else None
+        if stem in sizes:
+            seen[stem] += 1
+            for key, value in sizes[stem].items():
+                line, count = re.subn(rf"(?<=\s){key}=\S+", f"{key}={value}", line)
+                if count != 1:
+                    raise SizingError(f"{line.split()[0]} has no parameter {key}")
+        lines.append(line)
+    missing = [stem for stem, count in seen.items() if count == 0]
+    if missing:
+        raise SizingError(f"the schematic has no instance {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def read_sizes(text, stems):
+    """Parameters of the given stems as written in the schematic; both halves must agree."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"(X\w+?)(?:_[pn])?\s", line)
+        if not match or match.group(1) not in stems:
+            continue
+        values = dict(re.findall(r"(?<=\s)(\w+)=(\S+)", line))
+        stem = match.group(1)
+        if stem in found and found[stem] != values:
+            raise SizingError(f"the halves of {stem} differ: {found[stem]} and {values}")
+        found[stem] = values
+    return found
+
+
+def deck_settings(text, settings):
+    """The deck with its bench settings (.param values such as vcas_nom) replaced."""
+    for name, value in settings.items():
+        text, count = re.subn(rf"(^\.param\b.*?\s){name}=\S+", rf"\g<1>{name}={value}", text, flags=re.MULTILINE)
+        if count != 1:
+            raise SizingError(f"the deck sets {name} {count} times, not once")
+    return text
+
+
+def bench_settings(point):
+    return {"vcas_nom": f"{point.vcas:.3f}", "c_sec": f"{point.c_secondary_pf:.3f}p"}
+
+
+def finger_count(text):
+    """MOS fingers of the schematic: ng times m over every kit MOS instance."""
+    total = 0
+    for line in text.splitlines():
+        if re.search(r"\ssg13_(lv|hv)_[np]mos\s", line):
+            values = dict(re.findall(r"(?<=\s)(\w+)=(\S+)", line))
+            total += int(values.get("ng", 1)) * int(values.get("m", 1))
+    return total
+
+
+# runs
+def simulate(folder, point, corner, k_half, models, schematic=SCHEMATIC, deck=STEADY):
+    """One steady run of a design point; its steady figures and its gate edge and duty."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = apply(Path(schematic).read_text(), instance_sizes(point))
+    text = deck_settings(Path(deck).read_text(), bench_settings(point))
+    body = text.split("\n", 1)[1]
+    (folder / "cells.spice").write_text(cells)
+    (folder / "run.sp").write_text(header(corner, k_half, models) + body)
+
+    # run ngspice on one thread with the kit's own set-up
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    (folder / ".spiceinit").write_text((kit / ".spiceinit").read_text())
+    environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    try:
+        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=900,
+                             env=environment)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SizingError(f"ngspice did not finish in {folder}: {error}") from error
+    log = run.stdout + run.stderr
+    (folder / "run.log").write_text(log)
+    if run.returncode != 0 or re.search(r"^\s*error|fatal|timestep too small", log, re.IGNORECASE | re.MULTILINE):
+        raise SizingError(f"ngspice failed in {folder} (exit {run.returncode})")
+
+    # measure with the benches' own code
+    deck_run = (folder / "run.sp").read_text()
+    figures = measure.steady_figures(folder / "steady.raw", deck_run, cells)
+    figures.update(measure.gate_figures(folder / "steady.raw", deck_run, cells))
+    return figures
+
+
+def combine(runs):
+    """The worse figure of several runs: least power and efficiency, slowest edge, duty farthest from 50 %."""
+    if not runs:
+        raise SizingError("no runs to combine")
+    worst = {key: min(run[key] for run in runs) for key in ("drain_eff_pct", "pae_pct", "pout_dbm")}
+    worst["edge_ps"] = max(run["edge_ps"] for run in runs)
+    for key in ("duty_p_pct", "duty_n_pct"):
+        worst[key] = max((run[key] for run in runs), key=lambda value: abs(value - 50.0))
+    return worst
+
+
+def score(figures):
+    """(misses of the design targets, drain efficiency): larger is better in both, misses first."""
+    misses = 0.0
+    misses += max(0.0, figures["edge_ps"] - TARGETS["edge_ps"]) / 5
+    for half in ("p", "n"):
+        duty = figures[f"duty_{half}_pct"]
+        misses += max(0.0, TARGETS["duty_low"] - duty, duty - TARGETS["duty_high"])
+    misses += max(0.0, TARGETS["pout_dbm"] - figures["pout_dbm"])
+    return (-misses, figures["drain_eff_pct"])
+
+
+def draw(generator):
+    """A random design point inside RANGES."""
+    values = {}
+    for item in fields(Point):
+        low, high = RANGES[item.name]
+        if isinstance(low, int):
+            values[item.name] = generator.randint(low, high)
+        else:
+            values[item.name] = round(generator.uniform(low, high), 3)
+    values["lv_fingers"] = FINGERS_PER_INSTANCE * round(values["lv_fingers"] / FINGERS_PER_INSTANCE)
+    return Point(**values)
+
+
+def _job(arguments):
+    folder, point, corner, k_half, models = arguments
+    try:
+        return point, simulate(folder, point, corner, k_half, models), None
+    except (SizingError, MeasureError, OSError, KeyError) as error:
+        return point, None, str(error)
+
+
+def _search_job(arguments):
+    folder, point, table, models = arguments
+    runs = []
+    for name in SEARCH_CORNERS:
+        _, figures, error = _job((Path(folder) / name, point, table[name], SEARCH_K_HALF, models))
+        if error:
+            return point, None, f"{name}: {error}"
+        runs.append(figures)
+    return point, combine(runs), None
+
+
+def search(points, seed, jobs, work, models, start=None, log=print):
+    """Random search at the search corners; the best point by score, with every result."""
+    table = corners()
+    generator = random.Random(seed)
+    candidates = ([start] if start else []) + [draw(generator) for _ in range(points)]
+    arguments = [(Path(work) / f"search_{index:03d}", point, table, models) for index, point in enumerate(candidates)]
+    results = []
+    with ProcessPoolExecutor(jobs) as pool:
+        for index, (point, figures, error) in enumerate(pool.map(_search_job, arguments)):
+            if error:
+                log(f"  point {index:3d}: failed, {error}")
+                continue
+            results.append((point, figures))
+            log(f"  point {index:3d}: drain efficiency {figures['drain_eff_pct']:5.1f} %, "
+                f"{figures['pout_dbm']:5.2f} dBm, edge {figures['edge_ps']:5.1f} ps, "
+                f"duty {figures['duty_p_pct']:4.1f}/{figures['duty_n_pct']:4.1f} %")
+    if not results:
+        raise SizingError(f"none of the {len(candidates)} search runs gave figures")
+    best = max(results, key=lambda item: score(item[1]))
+    return best, results
+
+
+def confirm(point, jobs, work, models, k_halves=(-0.2, 0.0, 0.6), log=print):
+    """The point at every corner and k_half; figures by (corner, k_half)."""
+    table = corners()
+    keys = [(name, k_half) for name in table for k_half in k_halves]
+    arguments = [(Path(work) / f"confirm_{name}_{k_half:+.1f}", point, table[name], k_half, models)
+                 for name, k_half in keys]
+    found = {}
+    with ProcessPoolExecutor(jobs) as pool:
+        for key, (_, figures, error) in zip(keys, pool.map(_job, arguments)):
+            if error:
+                raise SizingError(f"run at {key[0]}, k_half {key[1]} failed: {error}")
+            found[key] = figures
+            log(f"  {key[0]:13s} k_half {key[1]:+.1f}: drain efficiency {figures['drain_eff_pct']:5.1f} %, "
+                f"PAE {figures['pae_pct']:5.1f} %, {figures['pout_dbm']:5.2f} dBm, edge {figures['edge_ps']:5.1f} ps")
+    return found
+
+
+# sizing file
+def write(path, point, figures, command, seed, points, fingers, start):
+    """design/pa_core.sizing.toml: the chosen knobs, the instance sizes and the figures of every corner."""
+    lines = ["# pa_core sizing, generated by gwatta.sizing. Do not edit it by hand.",
+             f"# Command: {command}",
+             "# Figures are of the schematic in the steady bench (gate edge and duty from the same run),",
+             "# one ngspice run per corner and k_half.",
+             "",
+             "[search]",
+             f"seed = {seed}",
+             f"points = {points}",
+             f"corners = {list(SEARCH_CORNERS)!r}".replace("'", '"'),
+             f"k_half = {SEARCH_K_HALF}",
+             f"start = {_inline(asdict(start)) if start else '{}'}",
+             "",
+             "[point]"]
+    lines += [f"{key} = {_value(value)}" for key, value in asdict(point).items()]
+    lines += ["", "[bench]"]
+    lines += [f'{key} = "{value}"' for key, value in bench_settings(point).items()]
+    lines += ["", "[instances]"]
+    lines += [f"{stem} = {_inline(values)}" for stem, values in instance_sizes(point).items()]
+    lines += ["", "[fingers]", f"mos = {fingers}"]
+    for (corner, k_half), values in figures.items():
+        lines += ["", "[[figures]]", f'corner = "{corner}"', f"k_half = {k_half}"]
+        lines += [f"{key} = {value:.6g}" for key, value in values.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def _value(value):
+    return f'"{value}"' if isinstance(value, str) else repr(value)
+
+
+def _inline(values):
+    return "{" + ", ".join(f"{key} = {_value(value)}" for key, value in values.items()) + "}"
+
+
+def load(path=SIZING):
+    """The sizing file as data; fails on a missing or garbled file."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+        point = Point(**data["point"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SizingError(f"cannot read the sizing from {path}: {error}") from error
+    return point, data
+
+
+def start_point():
+    """The search's first point, from the analysis candidate: drain feed, secondary tuned, series C.
+
+    doc/analysis.md gives that candidate a series capacitor of 20.4 pF (four 60 um units)
+    and a secondary capacitor of 0.93 pF (0.7 of w L_T2) at 1 ohm per half. The switch
+    starts at 2 mm of lv under 10 mm of hv, about 1 ohm at ss_hot_low.
+    """
+    return Point(lv_fingers=200, hv_ratio=5.0, series_units=4, c_secondary_pf=0.93, vcas=1.9, centre_units=1,
+                 last_stage_um=1200.0, pn_ratio=2.0, taper=3.5)
+
+
+def models_folder():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    folder = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    if not folder.is_dir():
+        raise SizingError(f"no ngspice models under {folder}")
+    return folder
+
+
+def run(points, seed, jobs, work, output=SIZING, command="gwatta size", log=print):
+    """Search, confirm at every corner, and write the sizing file."""
+    models = models_folder()
+    start = start_point()
+    log(f"search at {' and '.join(SEARCH_CORNERS)}, k_half {SEARCH_K_HALF}: {points} points and the start point, "
+        f"seed {seed}, {jobs} jobs")
+    (point, _), _ = search(points, seed, jobs, work, models, start=start, log=log)
+    log(f"chosen: {point}")
+    log("every corner and k_half:")
+    figures = confirm(point, jobs, work, models, log=log)
+    fingers = finger_count(apply(SCHEMATIC.read_text(), instance_sizes(point)))
+    write(output, point, figures, command, seed, points, fingers, start)
+    log(f"wrote {output}")
+    return point, figures

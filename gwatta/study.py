@@ -1,0 +1,88 @@
+# Row 6 study runs: peaks at the fast corners, abrupt turn-on and supply ramp
+
+import re
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from gwatta import sizing
+from gwatta.measure import MeasureError
+from gwatta.sizing import SizingError
+
+PEAKS = [f"v{pair}_{kind}_peak_v" for kind in ("lv", "hv") for pair in ("ds", "gd", "gs", "gb", "db", "sb")]
+LIMITS = {"lv": {"ds": 1.5, "gd": 1.6, "gs": 1.6, "gb": 1.6, "db": 1.6, "sb": 1.6},
+          "hv": {"ds": 3.0, "gd": 3.0, "gs": 3.0, "gb": 3.0, "db": 1.6, "sb": 1.6}}
+FAST = ("ff_cold_high", "ff_hot_high")
+
+# Abrupt start: full drive from the first instant. Supply ramp: full drive from the start
+# while the power-stage supply rises from 0 over SUPPLY_RAMP_PERIODS.
+ABRUPT_RAMP = 1e-3
+SUPPLY_RAMP_PERIODS = 10
+
+
+def limit(figure):
+    pair, kind = figure[1:3], figure.split("_")[1]
+    return LIMITS[kind][pair]
+
+
+def abrupt(deck):
+    """The steady deck with the drive at full amplitude from the start."""
+    return sizing.deck_settings(deck, {"ramp": f"{ABRUPT_RAMP:g}"})
+
+
+def supply_ramp(deck):
+    """The steady deck with full drive from the start and the power-stage supply ramped from 0."""
+    deck = abrupt(deck)
+    text, count = re.subn(r"^Vpa pa 0 \{vdd_pa\}$",
+                          f"Vpa pa 0 pwl(0 0 {{{SUPPLY_RAMP_PERIODS}*period}} {{vdd_pa}})", deck, flags=re.MULTILINE)
+    if count != 1:
+        raise SizingError("the deck has no line 'Vpa pa 0 {vdd_pa}' to ramp")
+    return text
+
+
+CASES = {"ramped drive": lambda deck: deck, "abrupt drive": abrupt, "supply ramp": supply_ramp}
+
+
+def _job(arguments):
+    folder, point, corner, k_half, models, case = arguments
+    deck = Path(folder) / "deck.sp"
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text(CASES[case](sizing.STEADY.read_text()))
+    try:
+        return sizing.simulate(folder, point, corner, k_half, models, deck=deck), None
+    except (SizingError, MeasureError, OSError, KeyError) as error:
+        return None, str(error)
+
+
+def run(point, jobs, work, k_halves=(-0.2, 0.0, 0.6), log=print):
+    """Peaks of every case at both fast corners and every k_half; figures by (case, corner, k_half)."""
+    table = sizing.corners()
+    models = sizing.models_folder()
+    keys = [(case, corner, k_half) for case in CASES for corner in FAST for k_half in k_halves]
+    arguments = [(Path(work) / f"{case.replace(' ', '_')}_{corner}_{k_half:+.1f}", point, table[corner], k_half,
+                  models, case) for case, corner, k_half in keys]
+    found = {}
+    with ProcessPoolExecutor(jobs) as pool:
+        for key, (figures, error) in zip(keys, pool.map(_job, arguments)):
+            if error:
+                raise SizingError(f"{key[0]} at {key[1]}, k_half {key[2]}: {error}")
+            found[key] = figures
+            log(f"  {key[0]:13s} {key[1]:13s} k_half {key[2]:+.1f}: drain {figures['vdb_hv_peak_v']:.2f} V, "
+                f"hv vds {figures['vds_hv_peak_v']:.2f} V, lv vds {figures['vds_lv_peak_v']:.2f} V")
+    return found
+
+
+def table(found):
+    """Markdown table: the largest value of each peak over k_half, per case and fast corner."""
+    columns = [(case, corner) for case in CASES for corner in FAST]
+    lines = ["| Figure | Limit (V) | " + " | ".join(f"{case}, {corner}" for case, corner in columns) + " |",
+             "|---|---|" + "---|" * len(columns)]
+    for figure in PEAKS:
+        cells = []
+        for case, corner in columns:
+            values = [figures[figure] for (c, k, _), figures in found.items() if c == case and k == corner]
+            if not values:
+                raise SizingError(f"no run of {case} at {corner}")
+            value = max(values)
+            cells.append(f"**{value:.2f}**" if value > limit(figure) else f"{value:.2f}")
+        lines.append(f"| {figure} | {limit(figure):g} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"

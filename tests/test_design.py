@@ -1,0 +1,94 @@
+# pa_core schematic against its sizing and the plan's rules
+
+import re
+from pathlib import Path
+
+import pytest
+
+from gwatta import measure, sizing
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "design" / "pa_core.spice"
+KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "cap_cmim", "rppd"}
+PORTS = ["in_p", "in_n", "out_p", "out_n", "drain_p", "drain_n", "vdd", "vcas", "ct", "vss"]
+CMIM_F_PER_UM2 = 1.5e-15
+CMIM_F_PER_UM = 40e-18
+
+
+def instances():
+    text = SCHEMATIC.read_text()
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("X"):
+            words = line.split()
+            nets = [word for word in words[1:] if "=" not in word]
+            found[words[0]] = (nets[:-1], nets[-1], dict(re.findall(r"(\w+)=(\S+)", line)))
+    return text, found
+
+
+def test_ports_and_kit_devices_only():
+    text, found = instances()
+    heads = re.findall(r"^\.subckt (\S+) (.*)$", text, re.MULTILINE)
+    assert heads == [("pa_core", " ".join(PORTS))]
+    models = {model for _, model, _ in found.values()}
+    print(f"  {len(found)} instances of {sorted(models)}")
+    assert models <= KIT
+
+
+def test_halves_are_equal():
+    _, found = instances()
+    for name, (nets, model, values) in found.items():
+        if name.endswith("_p"):
+            twin = found[name[:-2] + "_n"]
+            assert twin[1] == model and twin[2] == values, name
+            swapped = [net[:-2] + {"_p": "_n", "_n": "_p"}[net[-2:]] if net[-2:] in ("_p", "_n") else net
+                       for net in nets]
+            assert swapped == twin[0], name
+
+
+def test_one_substrate_ground():
+    _, found = instances()
+    bulks = {nets[3] for nets, model, _ in found.values() if model in ("sg13_lv_nmos", "sg13_hv_nmos")}
+    substrate = {nets[2] for nets, model, _ in found.values() if model == "rppd"}
+    assert bulks == {"vss"} and substrate == {"vss"}
+
+
+def test_decoupling_at_least_100_pf():
+    _, found = instances()
+    total = 0.0
+    for nets, model, values in found.values():
+        if model == "cap_cmim" and set(nets) == {"vdd", "vss"}:
+            w, l = measure.number(values["w"]) * 1e6, measure.number(values["l"]) * 1e6
+            total += int(values.get("m", 1)) * (w * l * CMIM_F_PER_UM2 + 2 * (w + l) * CMIM_F_PER_UM)
+    print(f"  vdd to vss: {total * 1e12:.1f} pF")
+    assert total >= 100e-12
+
+
+def test_cascode_bias_is_filtered():
+    _, found = instances()
+    resistor = [nets for nets, model, _ in found.values() if model == "rppd" and "vcas" in nets[:2]]
+    assert len(resistor) == 1
+    inner = [net for net in resistor[0][:2] if net != "vcas"][0]
+    assert any(model == "cap_cmim" and set(nets) == {inner, "vss"} for nets, model, _ in found.values())
+    gates = {nets[1] for nets, model, _ in found.values() if model == "sg13_hv_nmos"}
+    assert gates == {inner}
+
+
+def test_sizes_match_the_sizing_file():
+    point, data = sizing.load()
+    text = SCHEMATIC.read_text()
+    written = sizing.read_sizes(text, set(data["instances"]))
+    for stem, values in data["instances"].items():
+        for key, value in values.items():
+            assert written[stem][key] == value, f"{stem} {key}: schematic {written[stem][key]}, sizing {value}"
+    assert sizing.apply(text, sizing.instance_sizes(point)) == text
+    assert data["fingers"]["mos"] == sizing.finger_count(text)
+    print(f"  {len(data['instances'])} instance stems, {data['fingers']['mos']} MOS fingers")
+
+
+@pytest.mark.parametrize("bench", ["steady.sp", "gate.sp"])
+def test_bench_settings_match_the_sizing_file(bench):
+    _, data = sizing.load()
+    values = measure.parameters((ROOT / "benches" / bench).read_text())
+    for key, value in data["bench"].items():
+        assert values[key] == pytest.approx(measure.number(value), rel=1e-9), key

@@ -1,0 +1,58 @@
+# Row 6 study decks and table
+
+from pathlib import Path
+
+import pytest
+
+from gwatta import measure, study
+from gwatta.sizing import SizingError
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = (ROOT / "benches" / "steady.sp").read_text()
+
+
+def test_abrupt_drive_starts_at_full_amplitude():
+    text = study.abrupt(DECK)
+    assert measure.parameters(text)["ramp"] == pytest.approx(study.ABRUPT_RAMP)
+    assert measure.parameters(DECK)["ramp"] == 10
+
+
+def test_supply_ramp_ramps_only_the_power_stage_supply():
+    text = study.supply_ramp(DECK)
+    lines = [line for line in text.splitlines() if line.startswith("Vpa ")]
+    print(lines)
+    assert lines == [f"Vpa pa 0 pwl(0 0 {{{study.SUPPLY_RAMP_PERIODS}*period}} {{vdd_pa}})"]
+    assert "Vvdd vdd 0 {vdd}" in text
+
+
+def test_supply_ramp_refuses_a_deck_without_the_supply():
+    with pytest.raises(SizingError):
+        study.supply_ramp(DECK.replace("Vpa pa 0 {vdd_pa}", "Vpa pa 0 1.5"))
+
+
+def figures(value):
+    return {name: value for name in study.PEAKS}
+
+
+def test_table_takes_the_largest_over_k_half_and_marks_misses():
+    found = {}
+    for case in study.CASES:
+        for corner in study.FAST:
+            found[(case, corner, -0.2)] = figures(1.49)
+            found[(case, corner, 0.6)] = figures(1.51)
+    text = study.table(found)
+    print(text)
+    row = next(line for line in text.splitlines() if line.startswith("| vds_lv_peak_v"))
+    assert row.count("**1.51**") == 6
+    row = next(line for line in text.splitlines() if line.startswith("| vds_hv_peak_v"))
+    assert "**" not in row and row.count("1.51") == 6
+
+    # the same values in the other order
+    found = {key: figures(1.49 if key[2] == 0.6 else 1.51) for key in found}
+    assert study.table(found).count("**1.51**") == 6
+
+
+def test_table_refuses_a_missing_case():
+    found = {("ramped drive", "ff_cold_high", 0.0): figures(1.0)}
+    with pytest.raises(SizingError):
+        study.table(found)
