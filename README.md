@@ -11,7 +11,16 @@ Both commands install what they need (a Python venv in `build/venv` with numpy, 
 | `make` | Builds every layout and netlist into `build/`, then runs `signoff run` on every configuration in `signoff/` |
 | `make test` | Runs the tests (pytest), then the same builds and sign-off runs, whole |
 
-`make analysis` runs the hand analysis of the class-E stage (`gwatta analyse --report doc/analysis.md`, about a minute on one core) and rewrites `doc/analysis.md`. `build/venv/bin/gwatta analyse --r-on 2` prints the candidate table for one switch on-resistance without writing the report.
+The design commands below run outside CI, one thread per ngspice run, `JOBS` runs at once (default 4).
+
+| Command | Does | Time on 6 cores |
+|---|---|---|
+| `make sizing` | Sizes `pa_core` with transistor-level steady runs (`gwatta size`): a random search at ss_hot_low, then every corner, and writes `design/pa_core.sizing.toml` | about 15 min |
+| `make schematic` | Runs the steady and gate benches on the schematic with `signoff sim` at every corner into `build/schematic/CORNER` | about 1 min |
+| `make analysis` | Runs `make schematic`, then the hand analysis (`gwatta analyse`), and rewrites `doc/analysis.md` with both | about 2 min |
+| `make study` | Runs the row 6 turn-on cases at the fast corners (`gwatta study`) and writes `build/study/table.md` | about 1 min |
+
+`build/venv/bin/gwatta analyse --r-on 2` prints the candidate table for one switch on-resistance without writing the report. The sizing command writes the sizing file only. You copy its `[instances]` into `design/pa_core.spice` and its `[bench]` into both decks by hand, and `tests/test_design.py` fails until they agree.
 
 ## Tools
 
@@ -27,12 +36,15 @@ The project needs these tools on the machine: KLayout, Magic, Netgen, ngspice 45
 |---|---|
 | `gwatta/kit.py` | The kit as data: layers, design rules, current density, device voltage maxima, corner sections |
 | `gwatta/analysis/` | Class-E closed forms, the exact periodic solver of the switched stage, transformer and loss relations, the operating-point candidates and their report |
-| `gwatta/cli.py` | The `gwatta` command (`gwatta analyse`) |
+| `gwatta/cli.py` | The `gwatta` command (`gwatta analyse`, `gwatta size`, `gwatta study`) |
+| `gwatta/measure.py` | Figures of the testbenches from ngspice raw files: FFT, DC powers, terminal peaks, edges, duty, switch-on voltage |
+| `gwatta/sizing.py` | Transistor-level sizing of `pa_core` and its sizing file |
+| `gwatta/study.py` | Row 6 study runs: peaks at the fast corners with ramped, abrupt and supply-ramp starts |
 | `gwatta/layout/` | Geometry helpers and the primitives |
 | `gwatta/build.py` | Writes every layout and its netlist into `build/gds` |
-| `design/` | Hand-written SPICE schematics of the cells |
-| `benches/` | ngspice decks for `signoff` |
+| `design/` | Hand-written SPICE schematics of the cells (`pa_core.spice`), and the generated `pa_core.sizing.toml` |
+| `benches/` | ngspice decks for `signoff` (`steady.sp`, `gate.sp`) and their post script `post.py` |
 | `signoff/` | Sign-off configurations, the locked specification and the pending list |
 | `tools/budget.py` | Measures extraction and simulation time of the full-size cascode stack (`doc/budgets.md`) |
-| `doc/` | User guides of the primitives and the class-E solver, hand analysis (generated), design review table, budgets |
+| `doc/` | User guides of the primitives, the class-E solver and the testbenches, hand analysis and schematic figures (generated), row 6 study, design review table, budgets |
 | `tests/` | pytest; `tests/cases` for the project's own inputs, `tests/fixtures` for files from elsewhere, `tests/faults` for planted-bug patches |

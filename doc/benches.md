@@ -1,0 +1,69 @@
+# Testbenches of pa_core
+
+`pa_core` is judged in two ngspice testbenches, `benches/steady.sp` and `benches/gate.sp`. Both hold the same block and output network. `signoff` runs them at every corner of `signoff/pa_core.limits.toml` and supplies the models, the temperature, `{vdd}`, `{vdd_pa}`, `{supply_scale}` and `{k_half}`. After each run, `benches/post.py` reads the raw file and prints the figures as `name = number`.
+
+## Network
+
+Every supply and bias reaches the block through a bond wire of 1 nH with Q = 50 at 1.8 GHz (0.226 ohm in series), and vss through four of them in parallel. Every source is referred to the board ground, so the block sees the bounce of its own vss as it would on a board.
+
+| Element | Value | Note |
+|---|---|---|
+| Driver supply `Vvdd` | `{vdd}` | one bond wire to `vdd` |
+| Cascode bias `Vcas` | `vcas_nom` × `{supply_scale}` | one bond wire to `vcas` |
+| Power-stage supply `Vpa` | `{vdd_pa}` | one bond wire to each of `drain_p` and `drain_n` (the drain feed) |
+| vss | board ground | four bond wires |
+| Source | 100 ohm differential, available power `p_in` | sine at 1.8 GHz, amplitude ramped over `ramp` periods |
+| Primary | two halves of 1.5 nH/(1 + k_half), coupled by `{k_half}`, 1.695 ohm each | centre to the block's `ct`, held to ground by 10 Mohm |
+| Secondary | 12 nH, 13.57 ohm, coupling 2.25 nH/sqrt(12 nH × L_half) to each half | end-to-end k = 0.75 |
+| Secondary tuning | `c_sec`, lossless, in series with the load | |
+| Load | 50 ohm | |
+
+The bench settings are test conditions of the design and come from `design/pa_core.sizing.toml`:
+
+| Setting | Value |
+|---|---|
+| `vcas_nom` | 1.845 V at 1.0 × supply |
+| `c_sec` | 0.755 pF (about 0.8 of w L_T2 tuned out) |
+| `p_in` | 3 mW (4.8 dBm) available from the source |
+| `ramp` | 10 periods |
+
+The source's available power is 3 mW rather than 1 mW. With 1 mW, the bounce of vss at the second harmonic (finding 7) is a large share of the first stage's input, and the halves stop switching in antiphase.
+
+## Runs
+
+Each run starts from the DC operating point with no RF. The drive then ramps to full amplitude over 10 periods.
+
+| Bench | Periods | Measured over |
+|---|---|---|
+| steady | 24 (10 ramp, 14 after) | the last 4 periods; peaks over the whole run |
+| gate | 16 (10 ramp, 6 after) | the last 4 periods |
+
+## Figures
+
+| Figure | How it is measured |
+|---|---|
+| `pout_dbm` | 1.8 GHz component of the load voltage by FFT over the last 4 periods, into 50 ohm |
+| `drain_eff_pct` | output power over the mean power from `Vpa` |
+| `pae_pct` | (output power − `p_in`) over the mean power from `Vvdd`, `Vcas` and `Vpa` |
+| `pdc_driver_mw` | mean power from `Vvdd` and `Vcas` (the bias draws microwatts) |
+| `pdc_stage_mw` | mean power from `Vpa` |
+| `idle_ma` | current of `Vpa` at the DC operating point |
+| `v??_lv_peak_v`, `v??_hv_peak_v` | largest absolute terminal voltage of each pair over the whole run and over every device of that type, from the node voltages of the nets that the schematic gives each device |
+| `von_drain_pct` | drain voltage against vss where the gate of its switch rises through 0.5 × vdd, the largest over both halves and the last 4 periods, in percent of `{vdd_pa}` |
+| `h2_dbc` | second harmonic over fundamental of the load voltage |
+| `vss_bounce_mv` | peak-to-peak voltage of the block's vss against board ground over the last 4 periods |
+| `edge_ps` | slowest 20 % to 80 % of vdd transition, rising or falling, of either switch gate against vss |
+| `duty_p_pct`, `duty_n_pct` | time above 0.5 × vdd over the last 4 periods, for each gate against vss |
+
+The peak figures read the device list from `design/pa_core.spice`. A net that is a port of the block is probed at the bench node it is wired to (vss is `vss_i`), and an inner net as `xdut.NET`. The post script fails, and so voids the run, when the raw file, a vector, a parameter or a window is missing, or a value is not a number.
+
+## Running a bench by hand
+
+From the repository root, with the venv's python first on PATH:
+
+```
+PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/pa_core.toml steady gate --schematic --corner tt
+build/venv/bin/python benches/post.py steady --run build/signoff/pa_core/spec/steady/tt_k_half_0.0
+```
+
+`make schematic` runs both benches at every corner into `build/schematic/CORNER`, and `make analysis` turns those runs into the schematic table of `doc/analysis.md`.
