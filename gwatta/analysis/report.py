@@ -208,7 +208,8 @@ def build(vdd=1.5, r_ons=(1.0, 2.0), devices=operating.Devices(), root=Path(".")
         from gwatta.analysis import schematic
         parts.append(schematic.section(schematic_runs, root / "signoff" / "pa_core.limits.toml",
                                        schematic.sizing_section(root / "design" / "pa_core.sizing.toml")))
-    parts.append("## Not covered here\n\nThe cascode node, the driver's edges and the kit devices' nonlinear "
-                 "capacitance are not modelled. The transistor-level steady runs at every corner decide the "
-                 "operating point from these candidates.\n")
+    parts.append("## Not covered here\n\nThe ideal-switch analysis does not model the cascode node, the driver's "
+                 "edges or the kit devices' nonlinear capacitance. The transistor-level runs of the sizing and of "
+                 "the schematic section decide the operating point from its candidates. Neither covers the "
+                 "layout's wiring, which the extracted netlist adds.\n")
     return "\n".join(parts)

@@ -135,9 +135,13 @@ def sizing_section(path):
         raise AnalysisError(f"cannot read the sizing {path}: {error}") from error
     rows = [f"| {key} | {value:g} |" if isinstance(value, float) else f"| {key} | {value} |"
             for key, value in {**point, **bench}.items()]
+    corners = ", ".join(data.get("search", {}).get("corners", []))
     return "\n".join(["### Chosen point\n",
-                      f"From `{path}`, which `make sizing` writes. The switch is {point['lv_fingers']} fingers of "
-                      "10 um sg13_lv_nmos under the hv ratio times as many sg13_hv_nmos fingers.\n",
+                      f"From `design/{Path(path).name}`, which `make sizing` writes. A random "
+                      f"search judged each point at {corners} with k_half -0.2, on the worse of the two runs. The "
+                      f"switch is {point['lv_fingers']} fingers of 10 um sg13_lv_nmos under the hv ratio times as "
+                      "many sg13_hv_nmos fingers, and the driver's last stage is `last_stage_um` of nmos with "
+                      "`pn_ratio` times as much pmos, the earlier stages smaller by `taper` each.\n",
                       "| Knob | Value |", "|---|---|", *rows, "",
                       f"The schematic holds {fingers} MOS fingers, against the {FINGER_BUDGET} that doc/budgets.md "
                       "took for pa_core. The benches simulate the reduced netlist, whose size follows the gate "
