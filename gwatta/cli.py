@@ -34,11 +34,12 @@ def size(args):
 
 
 def study(args):
-    from gwatta import sizing, study
+    from gwatta import measure, sizing, study
 
     point, _ = sizing.load(Path(args.sizing))
     found = study.run(point, args.jobs, Path(args.work), log=lambda line: print(line, flush=True))
-    text = study.table(found)
+    text = ("Peaks over the whole run:\n\n" + study.table(found) + "\nPeaks over the last "
+            f"{measure.MEASURED} periods of the ramped drive:\n\n" + study.table(found, ("ramped drive",), steady=True))
     print(text, flush=True)
     if args.table:
         Path(args.table).write_text(text)

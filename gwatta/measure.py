@@ -496,3 +496,27 @@ def gate_figures(raw, deck, schematic):
         slowest = max(slowest, max(rises), max(falls))
         figures[f"duty_{half}_pct"] = 100 * duty(time, voltage, 0.5 * vdd, start, stop)
     return {"edge_ps": 1e12 * slowest, **figures}
+
+
+def peak_devices(raw, deck, schematic, periods=None):
+    """Each terminal peak with the device that sets it and the instant, over the whole run or
+    over the last `periods` periods: figure name to (value, device, time)."""
+    values = parameters(deck)
+    found, name = probes(deck, schematic)
+    nets = {net for device in found for net in (device.drain, device.gate, device.source, device.bulk)}
+    waves = _with_ground(read(raw, sorted({name(net) for net in nets} - {GROUND})))
+    time = waves["time"]
+    inside = np.ones(time.size, dtype=bool)
+    if periods is not None:
+        start, _ = window(time, values["freq"], periods)
+        inside = time >= start
+    result = {}
+    for kind in ("lv", "hv"):
+        group = [device for device in found if MODELS[device.model] == kind]
+        peaks = terminal_peaks(group, lambda net: waves[name(net)][inside])
+        for pair, (value, device_name) in peaks.items():
+            device = next(item for item in group if item.name == device_name)
+            first, second = PAIRS[pair]
+            difference = np.abs(waves[name(getattr(device, first))] - waves[name(getattr(device, second))])[inside]
+            result[f"v{pair}_{kind}_peak_v"] = (value, device_name, float(time[inside][np.argmax(difference)]))
+    return result

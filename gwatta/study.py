@@ -4,7 +4,7 @@ import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from gwatta import sizing
+from gwatta import measure, sizing
 from gwatta.measure import MeasureError
 from gwatta.sizing import SizingError
 
@@ -48,7 +48,11 @@ def _job(arguments):
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text(CASES[case](sizing.STEADY.read_text()))
     try:
-        return sizing.simulate(folder, point, corner, k_half, models, deck=deck), None
+        figures = sizing.simulate(folder, point, corner, k_half, models, deck=deck)
+        run, cells = (Path(folder) / "run.sp").read_text(), (Path(folder) / "cells.spice").read_text()
+        steady = measure.peak_devices(Path(folder) / "steady.raw", run, cells, periods=measure.MEASURED)
+        figures["steady"] = {figure: value for figure, (value, _, _) in steady.items()}
+        return figures, None
     except (SizingError, MeasureError, OSError, KeyError) as error:
         return None, str(error)
 
@@ -71,15 +75,19 @@ def run(point, jobs, work, k_halves=(-0.2, 0.0, 0.6), log=print):
     return found
 
 
-def table(found):
-    """Markdown table: the largest value of each peak over k_half, per case and fast corner."""
-    columns = [(case, corner) for case in CASES for corner in FAST]
+def table(found, cases=tuple(CASES), steady=False):
+    """Markdown table: the largest value of each peak over k_half, per case and fast corner.
+
+    With `steady`, the peaks of the last measured periods in place of the whole run.
+    """
+    columns = [(case, corner) for case in cases for corner in FAST]
     lines = ["| Figure | Limit (V) | " + " | ".join(f"{case}, {corner}" for case, corner in columns) + " |",
              "|---|---|" + "---|" * len(columns)]
     for figure in PEAKS:
         cells = []
         for case, corner in columns:
-            values = [figures[figure] for (c, k, _), figures in found.items() if c == case and k == corner]
+            values = [(figures["steady"] if steady else figures)[figure] for (c, k, _), figures in found.items()
+                      if c == case and k == corner]
             if not values:
                 raise SizingError(f"no run of {case} at {corner}")
             value = max(values)

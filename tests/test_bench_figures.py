@@ -396,3 +396,15 @@ def test_a_later_expression_hides_an_earlier_number():
 @pytest.mark.parametrize("text, value", [("1mil", 25.4e-6), ("2a", 2e-18), ("3meg", 3e6), ("4m", 4e-3)])
 def test_number_scales(text, value):
     assert measure.number(text) == pytest.approx(value, rel=1e-12)
+
+
+def test_peak_devices_name_the_device_and_keep_the_window(steady):
+    whole = measure.peak_devices(steady.raw, steady.deck, steady.cell)
+    last = measure.peak_devices(steady.raw, steady.deck, steady.cell, periods=4)
+    for figure, (value, device, instant) in whole.items():
+        print(f"  {figure}: {value:.3f} V by {device} at {instant * 1e9:.3f} ns; last 4 periods {last[figure][0]:.3f} V")
+        assert value == pytest.approx(STEADY[figure][0], abs=STEADY[figure][1])
+        assert last[figure][0] <= value + 1e-12
+    # XMb's -0.8 V out_n comes early, so the last periods give out_n - ct = 0.5 + 0.3 again
+    assert whole["vdb_lv_peak_v"][1] == "XMb" and whole["vdb_lv_peak_v"][2] < 1.4e-9
+    assert last["vdb_lv_peak_v"][0] < whole["vdb_lv_peak_v"][0]

@@ -56,3 +56,12 @@ def test_table_refuses_a_missing_case():
     found = {("ramped drive", "ff_cold_high", 0.0): figures(1.0)}
     with pytest.raises(SizingError):
         study.table(found)
+
+
+def test_table_of_the_steady_peaks_reads_their_own_values():
+    found = {(case, corner, 0.0): {**figures(4.0), "steady": figures(1.0)}
+             for case in study.CASES for corner in study.FAST}
+    text = study.table(found, ("ramped drive",), steady=True)
+    print(text)
+    row = next(line for line in text.splitlines() if line.startswith("| vds_hv_peak_v"))
+    assert row.endswith("| 1.00 | 1.00 |") and "ramped drive, ff_hot_high" in text and "abrupt" not in text
