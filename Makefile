@@ -25,11 +25,15 @@ layouts: $(PY)
 pytest: $(PY)
 	$(PY) -m pytest
 
+# pa_core has no layout yet, so its variant "schematic" judges every row on the schematic.
 signoff: layouts
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || status=1; \
-	done; exit $$status
+	done; \
+	echo "== signoff run signoff/pa_core.toml -D variant=schematic -D layout="; \
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/pa_core.toml -D variant=schematic -D layout= || status=1; \
+	exit $$status
 
 budget: $(PY)
 	$(PY) tools/budget.py

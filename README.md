@@ -8,7 +8,7 @@ Both commands install what they need (a Python venv in `build/venv` with numpy, 
 
 | Command | Does |
 |---|---|
-| `make` | Builds every layout and netlist into `build/`, then runs `signoff run` on every configuration in `signoff/` |
+| `make` | Builds every layout and netlist into `build/`, then runs `signoff run` on every configuration in `signoff/`, and on the variant `schematic` of `pa_core`, which judges every row on the schematic until the block is laid out |
 | `make test` | Runs the tests (pytest), then the same builds and sign-off runs, whole |
 
 The design commands below run outside CI, one thread per ngspice run, `JOBS` runs at once (default 4).

@@ -22,12 +22,12 @@ The bench settings are test conditions of the design and come from `design/pa_co
 
 | Setting | Value |
 |---|---|
-| `vcas_nom` | 1.845 V at 1.0 × supply |
-| `c_sec` | 0.755 pF (about 0.8 of w L_T2 tuned out) |
+| `vcas_nom` | 1.611 V at 1.0 × supply |
+| `c_sec` | 0.752 pF (tunes out 0.87 of w L_T2) |
 | `p_in` | 3 mW (4.8 dBm) available from the source |
 | `ramp` | 10 periods |
 
-The source's available power is 3 mW rather than 1 mW. With 1 mW, the bounce of vss at the second harmonic (finding 7) is a large share of the first stage's input, and the halves stop switching in antiphase.
+The source's available power is 3 mW, where the hand analysis took 1 mW. The bounce of vss at the second harmonic (finding 7) reaches the first stage as a common-mode input of 0.3 to 0.4 V amplitude and skews its duty. Without the cross-coupled inverters of `pa_core`, the gate duty read 55.4 % at tt and 59.4 % at ff_cold_high with 3 mW, and at ss_hot_low with 1 mW the halves stopped switching in antiphase (15 % drain efficiency). The chosen schematic still met rows 1 to 5 with 1 mW at tt, ss_hot_low and ff_cold_high (gate duty 50.0 to 52.1 %), so 3 mW is a margin, not a need. These runs were made with `gwatta.sizing.simulate` on edited copies of the deck and schematic, and are not repeated by any command of the project.
 
 ## Runs
 
