@@ -52,8 +52,12 @@ of the operating point with the kit's stacks.
      - Breaks rows pout and drain_eff.
      - The switch is sized from transistor-level steady runs at ss_hot_low, against the
        large-signal peak current and with the cascode-node loss in the budget.
-     - Transistor-level sizing run at every corner, recorded with
-       ``design/pa_core.sizing.toml`` (sizing, not built yet, ``gwatta:analysis``).
+     - ``make sizing`` (``gwatta size --points 100 --seed 4 --jobs 6``) judged 101 points
+       of the schematic in the steady bench at ss_hot_low and ff_hot_high, then ran the
+       chosen one at every corner and k_half, and wrote ``design/pa_core.sizing.toml``.
+       The switch is 2.0 mm of lv under 9.76 mm of hv per half. ``make schematic``
+       (``signoff sim``) gives at least 19.4 dBm and 42.1 % drain efficiency, both at
+       ss_hot_low with k_half −0.2 (``doc/analysis.md``, "Schematic level").
    * - 4
      - A vcas near 2.1 V lifts the cascode node above the lv limits.
      - The node x settles at 1.72 V with vcas at 2.31 V at ff and −40 °C, and at 1.5 to
@@ -61,16 +65,20 @@ of the operating point with the kit's stacks.
      - Breaks row 6 (vds_lv, vgd_lv).
      - Nominal vcas near 1.8 V or lower, or a self-biased cascode gate. The analysis
        prints x.
-     - Steady bench rows vds_lv and vgd_lv at ff_cold_high and ff_hot_high (benches not
-       built yet, ``pa_core:spec``).
+     - Steady bench rows vds_lv and vgd_lv at ff_cold_high and ff_hot_high
+       (``make schematic``). With vcas at 1.611 V nominal (1.77 V at ff), x stays at or
+       below 1.24 V over vss in steady state. Over the whole run it reaches 1.56 V in the
+       first period of the ramp at ff_hot_high, so vds_lv is missed by 0.06 V; vgd_lv is
+       met at 1.52 V (``doc/row6_study.md``, attempt 1).
    * - 5
      - The cascode node is higher at the hot fast corner than at the one fast corner in
        the lock.
      - At ff, x is about 60 mV higher at 125 °C than at −40 °C.
      - Breaks row 6.
      - Corner ff_hot_high is added to the lock.
-     - Corner ff_hot_high in ``signoff/pa_core.limits.toml``, run by every bench once the
-       benches exist (``pa_core:spec``).
+     - Corner ff_hot_high in ``signoff/pa_core.limits.toml``, run by both benches
+       (``make schematic``, and the variant ``schematic`` of ``signoff run`` in CI). In
+       steady state x peaks at 1.24 V at ff_hot_high against 1.20 V at ff_cold_high.
    * - 6
      - There is no on-chip decoupling, while every bench feeds the block through bond
        wires.
@@ -80,8 +88,12 @@ of the operating point with the kit's stacks.
      - Blocks the design (rows 4 and 6).
      - At least 100 pF of cap_cmim from vdd to vss, and decoupling or an rppd RC filter on
        vcas, inside ``pa_core``.
-     - Steady and gate benches with bond wires on every supply and bias (not built yet,
-       ``pa_core:spec``).
+     - Steady and gate benches with bond wires on every supply and bias
+       (``make schematic``). ``pa_core`` holds 100 pF of cap_cmim from vdd to vss and
+       filters vcas with 54 Ω and 20 pF. In steady state vdd stays 1.03 to 1.34 V over vss
+       at every corner, and the gate edges are 18 to 34 ps. A first filter of 2 kΩ and
+       11 pF (43 ns) left vcas 0.4 V low for the whole run, because the hv gates draw
+       charge when the stage starts switching, so the filter settles in about 1 ns now.
    * - 7
      - The common-mode second-harmonic current bounces a shared vss.
      - About 117 mA at 3.6 GHz through 0.5 nH moves vss by −0.29 to +0.41 V against the
@@ -89,7 +101,11 @@ of the operating point with the kit's stacks.
      - Breaks rows 4 to 6.
      - Four vss bond wires, sources referred to the board ground, and the vss bounce
        reported.
-     - Steady bench figure vss_bounce_mv (not built yet, ``pa_core:spec``).
+     - Steady bench figure vss_bounce_mv (``make schematic``): 340 mV peak to peak at
+       ss_hot_low up to 778 mV at ff_cold_high. The bounce reaches the first driver stage
+       as a common-mode input and skewed the gate duty to 59.4 % at ff_cold_high, so
+       ``pa_core`` holds cross-coupled inverters between the halves after stages 1 and 2
+       (``doc/benches.md``).
    * - 8
      - Row 6 was judged over the steady period only.
      - RF turn-on from idle gave a first drain peak of 6.46 V, 34 % above the steady
@@ -98,8 +114,10 @@ of the operating point with the kit's stacks.
      - Runs start from the DC operating point, the drive ramps up over 10 periods and
        peaks are taken over the whole run. The study reports an abrupt turn-on and a
        supply ramp.
-     - Steady bench peaks over the whole run (``pa_core:spec``) and the attempts in
-       ``doc/row6_study.md`` (``gwatta:row6:study``), neither written yet.
+     - Steady bench peaks over the whole run (``make schematic``), and the abrupt start
+       and the supply ramp of attempt 1 in ``doc/row6_study.md`` (``make study``). The
+       drain peaks at 10.5 V over vss with the ramped drive at ff_cold_high, 6.6 V with the
+       abrupt drive and 5.6 V with the supply ramp, against 5.6 V in steady state.
    * - 9
      - Row 6 bounded two of the six terminal pairs that the kit states.
      - The HV card gives VDB_MAX = 1.6 V, and the hv drain sits at 1.65 V at ff with
@@ -107,8 +125,9 @@ of the operating point with the kit's stacks.
      - Breaks row 6.
      - Twelve rows, each pair at the kit's lowest statement. vdb_hv is shown out of reach
        by analysis and stays an unmet binding row.
-     - The twelve peak figures of the steady bench (``pa_core:spec``) and the vdb_hv
-       analysis in the row 6 study (``gwatta:row6:study``), not built yet.
+     - The twelve peak figures of the steady bench at every corner (``make schematic``)
+       and the vdb_hv analysis of ``doc/row6_study.md``. vdb_hv stays a binding row,
+       missed and pending.
    * - 10
      - The project cannot add out_of_reach to a locked row.
      - ``signoff validate`` refused a locked row declared again by the project.
@@ -143,8 +162,9 @@ of the operating point with the kit's stacks.
        more gate capacitance.
      - Breaks row 4.
      - The last stage is sized for at most 40 ps at ss_hot_low after extraction.
-     - Gate bench row gate_edge at every corner on the extracted netlist (not built yet,
-       ``pa_core:spec``).
+     - Gate bench row gate_edge at ss_hot_low on the schematic: 33.4 ps, and at most
+       34.5 ps over 20 mismatch samples (``make schematic``), against the 40 ps that the
+       sizing aims at. On the extracted netlist it is not run yet (``pa_core-layout:spec``).
    * - 14
      - Straps that carry only RF current get a design current of zero.
      - Found by reading the plan, before any simulation. At 14 dBm with the secondary
@@ -171,8 +191,10 @@ of the operating point with the kit's stacks.
      - Can hide a row 6 failure.
      - State k_h and the full three-winding inductance matrix, use it in every bench, run
        row 6 at both ends of the k_h range and list k_h in the datasheet.
-     - Steady bench with the three-winding matrix, row 6 at both ends of the k_h range
-       (not built yet, ``pa_core:spec``).
+     - ``benches/steady.sp`` and ``benches/gate.sp`` model the primary as two halves
+       coupled by ``{k_half}`` and each coupled to the secondary, and the steady rows run
+       at k_half −0.2, 0 and 0.6 at every corner (``make schematic``). k_half is listed
+       in the datasheet once it exists (``gwatta:view:datasheet``).
    * - 16
      - A merged device gets a different mismatch than its separate fingers.
      - The kit draws its width and length errors once per instance, unscaled by m or ng.
@@ -182,8 +204,8 @@ of the operating point with the kit's stacks.
      - The merged group's spread is checked against the one-instance device (widest)
        and the separate fingers (narrowest). The duty rows on the merged netlist are at
        least as pessimistic as on Magic's fingers.
-     - Mismatch comparison of the reduced netlist (not built yet, ``pa_core:pex`` and
-       ``pa_core:spec``).
+     - Mismatch comparison of the reduced netlist (not built yet, ``pa_core-layout:pex``
+       and ``pa_core-layout:spec``).
    * - 17
      - Figure faults would run on a stale or refused netlist.
      - A layout-only ``driver_quarter_width`` leaves the reduced netlist of the clean GDS
@@ -203,7 +225,9 @@ of the operating point with the kit's stacks.
      - Limits of 15 s a steady run, 15 s a band run and 5 s a gate run on the reduced
        netlist, fault rebuilds measured, and the size of the reduced ``pa_core``
        measured at its first layout.
-     - ``doc/budgets.md`` (bench and fault parts not measured yet, ``pa_core:spec``).
+     - ``doc/budgets.md``: one steady run of the schematic takes 3 to 5 s on one core,
+       the variant ``schematic`` of ``signoff run`` is measured in CI, and the parts on
+       the reduced netlist are not measured yet (``pa_core-layout:spec``).
    * - 19
      - The reference comparison did not exercise what the reduction of ``pa_core`` does.
      - ``cascode_full`` has every net on a port, no pmos, cmim or rppd, and gate nets of
@@ -213,7 +237,7 @@ of the operating point with the kit's stacks.
      - A second reference cell, ``ref_stage`` (two inverter stages with rppd feedback, a
        cascode stack of at most 56 fingers, a cmim shunt, x internal, source on vss),
        compared both ways in CI on every kind of figure.
-     - Reduction comparison in CI (not built yet, ``pa_core:pex``).
+     - Reduction comparison in CI (not built yet, ``pa_core-layout:pex``).
    * - 20
      - The strap check had no limit for contacts.
      - The technology LEF gives DCCURRENTDENSITY for Via1 to TopVia2 but none for Cont,
@@ -263,8 +287,11 @@ of the operating point with the kit's stacks.
      - x is judged from kit transients at every corner, and the study holds it with
        something that acts during the edges (capacitance from x to vss, a cascode gate
        that follows the drain, a slower drain edge).
-     - The row 6 study and the steady bench's lv peaks (not built yet,
-       ``gwatta:row6:study`` and ``pa_core:spec``).
+     - The steady bench's lv peaks at every corner (``make schematic``) and attempt 1 of
+       ``doc/row6_study.md``. With vcas at 1.611 V nominal, x stays at or below 1.24 V
+       over vss in steady state at the fast corners, so in attempt 1 the overshoot of x
+       appears only in the first period of the ramp (1.56 V at ff_hot_high). The ways to
+       hold x during the edges are not tried yet (``gwatta:row6:study``).
    * - 24
      - Turn-on from the idle state exceeds the stack.
      - With the switch gates parked at vdd/2 a 1 Ω stack idles at 60 mA per half at tt
@@ -274,8 +301,11 @@ of the operating point with the kit's stacks.
      - An enable parks both switch gates at vss while idle, the turn-on peak is limited
        (drive held until the chain is at full swing, a supply ramp or a soft start), and
        the abrupt start is always reported.
-     - The steady bench from the idle state and the study's turn-on cases (not built
-       yet, ``gwatta:row6:study`` and ``pa_core:spec``).
+     - The steady bench from the DC operating point and the abrupt and supply-ramp
+       starts of attempt 1 in ``doc/row6_study.md`` (``make study``). Attempt 1 has no
+       enable yet, but its chain parks both gates within 8 mV of vss, so it idles below
+       0.1 mA. Its whole-run drain peak is 10.5 V at ff_cold_high, set by the ramp, not by
+       an idle current (``gwatta:row6:study``).
 
 Equations 4.19 to 4.21 and the cascode-node loss of chapter 5 are those of *High
 Efficiency Switching CMOS Power Amplifiers for Wireless Communications*. The centre-tap
