@@ -225,7 +225,7 @@ of the operating point with the kit's stacks.
      - Limits of 15 s a steady run, 15 s a band run and 5 s a gate run on the reduced
        netlist, fault rebuilds measured, and the size of the reduced ``pa_core``
        measured at its first layout.
-     - ``doc/budgets.md``: one steady run of the schematic takes 3 to 5 s on one core,
+     - ``doc/budgets.md``: one steady run of the schematic takes 5.1 to 5.5 s on one core,
        the variant ``schematic`` of ``signoff run`` is measured in CI, and the parts on
        the reduced netlist are not measured yet (``pa_core-layout:spec``).
    * - 19

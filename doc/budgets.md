@@ -6,10 +6,10 @@ CI must end within 60 minutes on a two-core machine, and 15 minutes of that are 
 |---|---|---|
 | set-up (apt, pip, klayout-pex venv) | 5 min | 39 s (pip only; no klayout-pex venv yet) |
 | build of every layout, netlist and view | 2 min | 0.7 s (primitives only) |
-| pytest, with its ngspice checks | 5 min | 35 s (analysis and its ngspice checks included) |
+| pytest, with its ngspice checks | 5 min | 37 s (analysis, measurements and their ngspice checks included) |
 | signoff primitives | 4 min | 37 s |
 | signoff pa_core: DRC, LVS, extraction | 8 min | not measured yet (no layout) |
-| signoff pa_core: benches | 10 min | not measured yet (no benches) |
+| signoff pa_core: benches | 10 min | 79 s on the schematic (variant `schematic`, 96 runs); not measured on the reduced netlist yet |
 | signoff pa_core: faults | 8 min | not measured yet (no faults) |
 | klayout-pex and re-simulation | 3 min | not measured yet (not built) |
 
@@ -111,6 +111,12 @@ The limits assume that run time is linear in the number of fingers, with as many
 
 With fingers merged, the run time no longer follows the finger count. `cascode_full` then takes 1.7 s for a steady run and 1.1 s for a gate run, about as long as its schematic (1.4 s and 0.9 s).
 
+## Schematic runs
+
+Until `pa_core` is laid out, CI runs its benches on the schematic, through the variant `schematic` of `signoff/pa_core.toml`: 12 steady runs, 4 gate runs and 80 gate runs of mismatch samples. On one core of the machine below, with nothing else running, one steady run of the schematic took 5.1 to 5.5 s (tt, ss_hot_low and ff_cold_high, ngspice and the post script) and one gate run 3.3 s (ngspice alone, ss_hot_low), measured with `taskset -c 5` around `gwatta.sizing.simulate` and ngspice on 2026-12-22.
+
+The schematic of `pa_core` holds 3,516 MOS fingers (`design/pa_core.sizing.toml`): 200 lv and 976 hv fingers of 10 um in the switch of each half, and the driver chains and cross-coupled inverters. That is 4.6 times the 760 fingers taken below, so the finger limits of one device per finger are far out of reach, and the benches must run on the reduced netlist.
+
 ## What this means for pa_core
 
 `pa_core` needs at least 760 fingers: 300 for the switch of each half and about 80 more for the last driver stage of each half, not counting the earlier driver stages. With `parasitics = "rc"` and no solver option, which is how signoff is set up today, one steady run allows about 56 fingers and one gate run about 18. KLU and C-only extraction do not close that gap either (418 and 139 fingers at best). The design does not fit the run-time budget with one device per finger, and the lead decides how to proceed. The options, in the order proposed:
@@ -136,7 +142,7 @@ Without `set num_threads=1`, ngspice 45 evaluates the devices on two OpenMP thre
 |---|---|---|---|
 | set-up | `make venv` in a fresh clone | 39 s | 2026-12-21, two cores (`taskset -c 6,7`) of the machine above |
 | build | `make layouts` | 0.7 s | same |
-| pytest | `make pytest` | 1.7 s, and 35 s (part of the CI run below) once the hand analysis and its ngspice checks were added | same |
+| pytest | `make pytest` | 1.7 s, 35 s once the hand analysis and its ngspice checks were added, and 37 s with the bench measurements (part of the CI runs below) | same |
 | signoff primitives | `signoff run signoff/primitives.toml` | 37 s | same |
-| signoff pa_core | `signoff run signoff/pa_core.toml` | 1.3 s (nothing to extract or simulate yet) | same |
-| CI, whole | `taskset -c 6,7 bash .ci/run` in a fresh clone, empty HOME | 83 s, and 75 s with the hand analysis (pip's cache warm) | same |
+| signoff pa_core | `signoff run signoff/pa_core.toml`, and with `-D variant=schematic -D layout=` | 1.3 s for the layout variant (no layout yet), 79 s for the schematic variant | same |
+| CI, whole | `taskset -c 6,7 bash .ci/run` in a fresh clone, empty HOME | 83 s, 75 s with the hand analysis (pip's cache warm), and 153 s with the schematic benches | same |
