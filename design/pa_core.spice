@@ -4,6 +4,7 @@
 * slows the internal gate node of one instance with many fingers (ng = 384 lags by about
 * 0.4 ns), which m copies of a few fingers do not, and Magic extracts the fingers apart.
 * Sizes are those of design/pa_core.sizing.toml; tests/test_design.py holds them equal.
+* No tap devices are written, because signoff's LVS takes ptap1 and ntap1 as wires.
 
 .subckt pa_core in_p in_n out_p out_n drain_p drain_n vdd vcas ct vss
 

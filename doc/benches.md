@@ -67,3 +67,5 @@ build/venv/bin/python benches/post.py steady --run build/signoff/pa_core/spec/st
 ```
 
 `make schematic` runs both benches at every corner into `build/schematic/CORNER`, and `make analysis` turns those runs into the schematic table of `doc/analysis.md`.
+
+`gwatta size` runs the same deck without signoff, with its own header of model sections, temperature and parameters (`gwatta.sizing.header`). On the chosen point, its figures in `design/pa_core.sizing.toml` agreed with those of `make schematic` to every printed digit, for pout, drain efficiency, PAE, vds_hv and vdb_hv at every corner and k_half.
