@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 from spicelib import RawRead
 
+from gwatta import measure
 from gwatta.analysis import closed_form, stage
 from gwatta.analysis.budget import bond_resistance
 from gwatta.analysis.transformer import Transformer
@@ -86,21 +87,14 @@ def misses(figures, tolerance):
 
 
 # steady-state figures of a transient
-def window(time, values, start, stop):
-    inside = (time > start) & (time < stop)
-    times = np.concatenate([[start], time[inside], [stop]])
-    return times, np.interp(times, time, values)
-
-
 def mean(time, values, start, stop):
-    times, samples = window(time, values, start, stop)
-    return np.trapezoid(samples, times) / (stop - start)
+    return measure.mean(time, values.real, start, stop)
 
 
 def fundamental(time, values, start, stop):
     """Complex amplitude of the fundamental over whole periods."""
-    times, samples = window(time, values, start, stop)
-    return 2 * np.trapezoid(samples * np.exp(-1j * OMEGA * times), times) / (stop - start)
+    periods = round((stop - start) * FREQUENCY)
+    return measure.harmonics(time, values.real, FREQUENCY, start, periods, 1)[1]
 
 
 def closing(time, voltage, instant):
