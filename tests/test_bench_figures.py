@@ -356,7 +356,7 @@ def test_post_fails_without_a_raw_file(steady, tmp_path):
     assert "steady.raw does not exist" in run.stderr and not run.stdout
 
 
-# findings, left failing
+# cases that first failed, mended in gwatta.measure and benches/post.py
 def test_steady_figures_read_the_switch_nets_themselves(steady):
     # Drop XMd, which leaves drain_n on no device. Every figure keeps its hand value.
     figures = measure.steady_figures(steady.raw, steady.deck, drop(steady.cell, "XMd "))
