@@ -1,13 +1,12 @@
 # Transistor-level sizing of pa_core
 
-import math
 import os
 import random
 import re
 import subprocess
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import asdict, dataclass, fields, replace
+from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
 from gwatta import measure
@@ -187,10 +186,10 @@ def simulate(folder, point, corner, k_half, models, schematic=SCHEMATIC, deck=ST
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     (folder / ".spiceinit").write_text((kit / ".spiceinit").read_text())
     environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    (folder / "steady.raw").unlink(missing_ok=True)
     try:
-        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=900,
-                             env=environment)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    except OSError as error:
         raise SizingError(f"ngspice did not finish in {folder}: {error}") from error
     log = run.stdout + run.stderr
     (folder / "run.log").write_text(log)
