@@ -92,3 +92,12 @@ def test_bench_settings_match_the_sizing_file(bench):
     values = measure.parameters((ROOT / "benches" / bench).read_text())
     for key, value in data["bench"].items():
         assert values[key] == pytest.approx(measure.number(value), rel=1e-9), key
+
+
+def test_sizing_figures_reproduce_at_tt(tmp_path):
+    point, data = sizing.load()
+    recorded = next(entry for entry in data["figures"] if entry["corner"] == "tt" and entry["k_half"] == 0.0)
+    figures = sizing.simulate(tmp_path, point, sizing.corners()["tt"], 0.0, sizing.models_folder())
+    for key in ("pout_dbm", "drain_eff_pct", "pae_pct", "vds_hv_peak_v", "edge_ps", "duty_p_pct"):
+        print(f"  {key}: {figures[key]:.6g}, sizing file {recorded[key]:.6g}")
+        assert figures[key] == pytest.approx(recorded[key], rel=1e-4), key
