@@ -155,7 +155,9 @@ of the operating point with the kit's stacks.
      - 15 min of margin, the band at three frequencies, mismatch samples on the duty rows
        only, and each part measured.
      - ``doc/budgets.md``: the parts built so far are measured on two cores (CI whole in
-       83 s, 164 s once the schematic benches joined). The bench, fault and extraction parts of ``pa_core`` are not measured yet.
+       83 s, and 164 s once the benches ran on the schematic of ``pa_core``). The benches
+       on the reduced netlist, the faults and the extraction of ``pa_core`` are not
+       measured yet.
    * - 13
      - The last driver stage had about 2 ps of margin on row 4 at ss.
      - A stage that gives 30 ps at tt gives 43.8 ps at ss_hot_low, and 48 ps with 20 %
