@@ -241,16 +241,32 @@ def draw(generator):
 def _job(arguments):
     folder, point, corner, k_half, models = arguments
     try:
-        return point, simulate(folder, point, corner, k_half, models), None
+        return simulate(folder, point, corner, k_half, models), None
     except (SizingError, MeasureError, OSError, KeyError) as error:
-        return point, None, str(error)
+        return None, str(error)
+
+
+def run_all(job, keys, arguments, jobs, describe, report):
+    """Every job on `jobs` processes, results by key; the first failed job stops it.
+
+    A job returns (figures, error). `describe(key)` names a run in the error, and
+    `report(key, figures)` gives the progress line of each.
+    """
+    found = {}
+    with ProcessPoolExecutor(jobs) as pool:
+        for key, (figures, error) in zip(keys, pool.map(job, arguments)):
+            if error:
+                raise SizingError(f"{describe(key)} failed: {error}")
+            found[key] = figures
+            report(key, figures)
+    return found
 
 
 def _search_job(arguments):
     folder, point, table, models = arguments
     runs = []
     for name in SEARCH_CORNERS:
-        _, figures, error = _job((Path(folder) / name, point, table[name], SEARCH_K_HALF, models))
+        figures, error = _job((Path(folder) / name, point, table[name], SEARCH_K_HALF, models))
         if error:
             return point, None, f"{name}: {error}"
         runs.append(figures)
@@ -285,15 +301,11 @@ def confirm(point, jobs, work, models, k_halves=(-0.2, 0.0, 0.6), log=print):
     keys = [(name, k_half) for name in table for k_half in k_halves]
     arguments = [(Path(work) / f"confirm_{name}_{k_half:+.1f}", point, table[name], k_half, models)
                  for name, k_half in keys]
-    found = {}
-    with ProcessPoolExecutor(jobs) as pool:
-        for key, (_, figures, error) in zip(keys, pool.map(_job, arguments)):
-            if error:
-                raise SizingError(f"run at {key[0]}, k_half {key[1]} failed: {error}")
-            found[key] = figures
-            log(f"  {key[0]:13s} k_half {key[1]:+.1f}: drain efficiency {figures['drain_eff_pct']:5.1f} %, "
-                f"PAE {figures['pae_pct']:5.1f} %, {figures['pout_dbm']:5.2f} dBm, edge {figures['edge_ps']:5.1f} ps")
-    return found
+    return run_all(_job, keys, arguments, jobs, lambda key: f"run at {key[0]}, k_half {key[1]}",
+                   lambda key, figures: log(
+                       f"  {key[0]:13s} k_half {key[1]:+.1f}: drain efficiency {figures['drain_eff_pct']:5.1f} %, "
+                       f"PAE {figures['pae_pct']:5.1f} %, {figures['pout_dbm']:5.2f} dBm, "
+                       f"edge {figures['edge_ps']:5.1f} ps"))
 
 
 # sizing file

@@ -1,7 +1,6 @@
 # Row 6 study runs: peaks at the fast corners, abrupt turn-on and supply ramp
 
 import re
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from gwatta import measure, sizing
@@ -64,15 +63,10 @@ def run(point, jobs, work, k_halves=(-0.2, 0.0, 0.6), log=print):
     keys = [(case, corner, k_half) for case in CASES for corner in FAST for k_half in k_halves]
     arguments = [(Path(work) / f"{case.replace(' ', '_')}_{corner}_{k_half:+.1f}", point, table[corner], k_half,
                   models, case) for case, corner, k_half in keys]
-    found = {}
-    with ProcessPoolExecutor(jobs) as pool:
-        for key, (figures, error) in zip(keys, pool.map(_job, arguments)):
-            if error:
-                raise SizingError(f"{key[0]} at {key[1]}, k_half {key[2]}: {error}")
-            found[key] = figures
-            log(f"  {key[0]:13s} {key[1]:13s} k_half {key[2]:+.1f}: drain {figures['vdb_hv_peak_v']:.2f} V, "
-                f"hv vds {figures['vds_hv_peak_v']:.2f} V, lv vds {figures['vds_lv_peak_v']:.2f} V")
-    return found
+    return sizing.run_all(_job, keys, arguments, jobs, lambda key: f"{key[0]} at {key[1]}, k_half {key[2]}",
+                          lambda key, figures: log(
+                              f"  {key[0]:13s} {key[1]:13s} k_half {key[2]:+.1f}: drain {figures['vdb_hv_peak_v']:.2f} V, "
+                              f"hv vds {figures['vds_hv_peak_v']:.2f} V, lv vds {figures['vds_lv_peak_v']:.2f} V"))
 
 
 def table(found, cases=tuple(CASES), steady=False):

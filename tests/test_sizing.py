@@ -142,3 +142,16 @@ def test_combine_takes_the_worse_run_in_either_order():
 def test_combine_refuses_no_runs():
     with pytest.raises(SizingError):
         sizing.combine([])
+
+
+# process pool
+def _square(value):
+    return (value * value, None) if value >= 0 else (None, "negative")
+
+
+def test_run_all_keeps_keys_and_stops_on_a_failed_job():
+    lines = []
+    found = sizing.run_all(_square, ["a", "b"], [2, 3], 2, str, lambda key, figures: lines.append(key))
+    assert found == {"a": 4, "b": 9} and lines == ["a", "b"]
+    with pytest.raises(SizingError, match="b failed: negative"):
+        sizing.run_all(_square, ["a", "b"], [2, -3], 2, str, lambda key, figures: None)
