@@ -1,12 +1,12 @@
 * pa_core gate testbench: the steady network, 6 periods after the RF ramp
 
 .param freq=1.8g period={1/freq} twopi=6.283185307
-.param vcas_nom=1.611 c_sec=0.752p p_in=3m ramp=10
+.param vcas_nom=1.611 c_sec=0.752p p_in=3m ramp=10 en_at=5
 .param v_src={sqrt(8*100*p_in)/2}
 .param l_bond=1n r_bond={twopi*freq*l_bond/50}
 .param l_half={1.5n/(1+k_half)} k_sec={2.25n/sqrt(12n*l_half)}
 
-Xdut in_p in_n out_p out_n drain_p drain_n vdd_i vcas_i ct vss_i pa_core
+Xdut in_p in_n out_p out_n drain_p drain_n vdd_i vcas_i ct en vss_i pa_core
 
 * driver supply and cascode bias, each through one bond wire
 Vvdd vdd 0 {vdd}
@@ -15,6 +15,9 @@ Rvdd vdd_w vdd_i {r_bond}
 Vcas vcas 0 {vcas_nom*supply_scale}
 Lcas vcas vcas_w {l_bond}
 Rcas vcas_w vcas_i {r_bond}
+
+* enable, raised `en_at` periods into the drive ramp
+Ven en 0 pwl(0 0 {en_at*period} 0 {en_at*period+50p} {vdd})
 
 * power-stage supply, one bond wire to each drain
 Vpa pa 0 {vdd_pa}

@@ -6,7 +6,7 @@
 * Sizes are those of design/pa_core.sizing.toml; tests/test_design.py holds them equal.
 * No tap devices are written, because signoff's LVS takes ptap1 and ntap1 as wires.
 
-.subckt pa_core in_p in_n out_p out_n drain_p drain_n vdd vcas ct vss
+.subckt pa_core in_p in_n out_p out_n drain_p drain_n vdd vcas ct en vss
 
 * P half: input coupling and driver chain
 XCin_p in_p a1_p cap_cmim w=30u l=30u m=1
@@ -17,7 +17,8 @@ XRf2_p a3_p a2_p vss rppd w=1u l=3.5u b=1
 XMn2_p a3_p a2_p vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=4
 XMp2_p a3_p a2_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=6
 XRf3_p a4_p a3_p vss rppd w=1u l=3.5u b=1
-XMn3_p a4_p a3_p vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=12
+XMn3_p a4_p a3_p s3 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=18
+XMpe3_p a4_p en_s vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=1
 XMp3_p a4_p a3_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=19
 XRf4_p g_p a4_p vss rppd w=1u l=3.5u b=1
 XMn4_p g_p a4_p vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=37
@@ -37,7 +38,8 @@ XRf2_n a3_n a2_n vss rppd w=1u l=3.5u b=1
 XMn2_n a3_n a2_n vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=4
 XMp2_n a3_n a2_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=6
 XRf3_n a4_n a3_n vss rppd w=1u l=3.5u b=1
-XMn3_n a4_n a3_n vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=12
+XMn3_n a4_n a3_n s3 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=18
+XMpe3_n a4_n en_s vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=1
 XMp3_n a4_n a3_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=19
 XRf4_n g_n a4_n vss rppd w=1u l=3.5u b=1
 XMn4_n g_n a4_n vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=37
@@ -60,6 +62,13 @@ XMxn3_p a3_n a3_p vss vss sg13_lv_nmos w=20u l=0.13u ng=2 m=3
 XMxp3_p a3_n a3_p vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=5
 XMxn3_n a3_p a3_n vss vss sg13_lv_nmos w=20u l=0.13u ng=2 m=3
 XMxp3_n a3_p a3_n vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=5
+
+* enable: stage 3 is a NAND of a3 and en_s, so a low en parks a4 high and both switch gates at vss
+* The enable reaches the shared footer through about 1 kohm, which with the footer's gate
+* holds the soft start to about 3 ns: the stage-3 pull-down, and so the switch on-time,
+* grows over some five periods, and the drain never takes the first full-width pulse.
+XRen en en_s vss rppd w=1u l=4u b=0
+XMe3 s3 en_s vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=36
 
 * supply decoupling, cascode bias filter, primary centre-tap capacitor
 * The bias filter settles in about 1 ns. The gate charge of the hv devices rises when the

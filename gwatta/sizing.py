@@ -23,9 +23,21 @@ SWITCH_FINGER = 10.0
 DRIVER_FINGER = 10.0
 FINGERS_PER_INSTANCE = 4
 
+# Stage 3 is a NAND with the enable. Its footer is shared by the halves, which pull down in
+# turn, so it is sized against one half's nmos. The enable's pull-up only holds a4 at idle.
+FOOTER_RATIO = 2.0
+ENABLE_PULLUP_UM = 40.0
+
+# Shunt capacitor unit from each drain to vss
+SHUNT_LINE = "XCsh_{half} drain_{half} vss cap_cmim w=30u l=30u m={units}"
+
 # Design targets of the search: tighter than the specification, so margin is left for
-# extraction (edge) and mismatch (duty).
-TARGETS = {"edge_ps": 40.0, "duty_low": 49.0, "duty_high": 51.0, "pout_dbm": 17.0}
+# extraction (edge), mismatch (duty) and wiring loss (efficiency).
+TARGETS = {"edge_ps": 40.0, "duty_low": 49.0, "duty_high": 51.0, "pout_dbm": 17.0, "drain_eff_pct": 42.0}
+
+# Row 6 figures that the search lowers. vdb_hv is left out, because the hv drain sits at the
+# supply over the substrate before any RF, and no sizing moves it.
+STRESS_EXCLUDED = ("steady.vdb_hv_peak_v",)
 
 
 class SizingError(RuntimeError):
@@ -45,17 +57,20 @@ class Point:
     last_stage_um: float
     pn_ratio: float
     taper: float
+    shunt_units: int = 0
+    nand_scale: float = 1.5
 
 
-# Search ranges. A first search of 120 points over 160 to 240 lv fingers, hv ratio 4 to 6, 2 to 6 series
-# units, 0.7 to 1.1 pF and one or two centre-tap units narrowed them.
-RANGES = {"lv_fingers": (200, 260), "hv_ratio": (4.0, 5.5), "series_units": (1, 4), "c_secondary_pf": (0.70, 0.90),
-          "vcas": (1.20, 1.90), "centre_units": (1, 1), "last_stage_um": (1000.0, 1500.0), "pn_ratio": (1.5, 2.2),
-          "taper": (3.0, 4.0)}
-# Each search point runs at the corner of the slowest gate edge and at the corner of the
-# lowest drain efficiency, both at k_half -0.2, and is judged on the worse of the two.
-SEARCH_CORNERS = ("ss_hot_low", "ff_hot_high")
-SEARCH_K_HALF = -0.2
+# Search ranges. The search of the first attempt (120 points over 160 to 240 lv fingers, hv
+# ratio 4 to 6, 2 to 6 series units, 0.7 to 1.1 pF) found efficiency alone; this one trades it
+# against the row 6 peaks, which fall as the secondary capacitor grows.
+RANGES = {"lv_fingers": (180, 280), "hv_ratio": (4.0, 6.0), "series_units": (1, 4), "c_secondary_pf": (0.70, 1.60),
+          "vcas": (1.30, 1.95), "centre_units": (1, 4), "last_stage_um": (1000.0, 1600.0), "pn_ratio": (1.4, 2.2),
+          "taper": (2.8, 4.0), "shunt_units": (0, 2), "nand_scale": (1.0, 2.5)}
+# Each search point runs where the gate edge and the drain efficiency are worst (ss_hot_low,
+# k_half -0.2) and where the drain peaks highest (ff_cold_high, k_half 0.6), and is judged on
+# the worse of the two.
+SEARCH_RUNS = (("ss_hot_low", -0.2), ("ff_cold_high", 0.6))
 
 
 # corners
@@ -69,6 +84,27 @@ def corners(path=LIMITS):
     if not found:
         raise SizingError(f"{path} holds no [[corner]]")
     return found
+
+
+def peak_limits(path=LIMITS):
+    """Row 6 limits of the locked specification: figure name (without steady.) to its maximum."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"cannot read the limits from {path}: {error}") from error
+    found = {row["figure"].split(".", 1)[1]: row["max"] for row in data.get("spec", [])
+             if row.get("figure", "").endswith("_peak_v") and row["figure"] not in STRESS_EXCLUDED}
+    if not found:
+        raise SizingError(f"{path} holds no peak rows")
+    return found
+
+
+def stress(figures, limits):
+    """The largest row 6 peak over its limit, as a ratio: 1.0 is at the limit."""
+    try:
+        return max(figures[name] / limit for name, limit in limits.items())
+    except KeyError as error:
+        raise SizingError(f"the run has no figure {error}") from error
 
 
 def header(corner, k_half, models):
@@ -104,17 +140,38 @@ def instance_sizes(point):
              "XCct": {"m": str(point.centre_units)}}
     for stage in range(1, 5):
         width = max(2.0, point.last_stage_um / point.taper ** (4 - stage))
-        sizes[f"XMn{stage}"] = fingers(width, min(DRIVER_FINGER, width))
+        pull_down = width * (point.nand_scale if stage == 3 else 1.0)
+        sizes[f"XMn{stage}"] = fingers(pull_down, min(DRIVER_FINGER, pull_down))
         sizes[f"XMp{stage}"] = fingers(width * point.pn_ratio, min(DRIVER_FINGER, width * point.pn_ratio))
+        if stage == 3:
+            sizes["XMe3"] = fingers(pull_down * FOOTER_RATIO, DRIVER_FINGER)
+    sizes["XMpe3"] = fingers(ENABLE_PULLUP_UM, DRIVER_FINGER)
+    sizes["XCsh"] = {"m": str(point.shunt_units)}
     return sizes
+
+
+def shunt(text, units):
+    """The schematic with a shunt of `units` cap_cmim units from each drain to vss, or none at 0."""
+    lines = [line for line in text.splitlines() if not line.startswith("XCsh_")]
+    if units > 0:
+        for half in ("p", "n"):
+            anchor = next((index for index, line in enumerate(lines) if line.startswith(f"XCse_{half} ")), None)
+            if anchor is None:
+                raise SizingError(f"the schematic has no XCse_{half} to place the shunt beside")
+            lines.insert(anchor + 1, SHUNT_LINE.format(half=half, units=units))
+    return "\n".join(lines) + "\n"
 
 
 def apply(text, sizes):
     """The schematic with the parameters of every named instance stem replaced.
 
     A stem names XMcs_p and XMcs_n together, or one shared instance such as XCdec. Every
-    stem and parameter must already be in the schematic.
+    stem and parameter must already be in the schematic, except the drain shunt XCsh, which
+    is written or left out by its unit count.
     """
+    sizes = dict(sizes)
+    if "XCsh" in sizes:
+        text = shunt(text, int(sizes.pop("XCsh")["m"]))
     seen = {stem: 0 for stem in sizes}
     lines = []
     for line in text.splitlines():
@@ -203,26 +260,30 @@ def simulate(folder, point, corner, k_half, models, schematic=SCHEMATIC, deck=ST
     return figures
 
 
-def combine(runs):
-    """The worse figure of several runs: least power and efficiency, slowest edge, duty farthest from 50 %."""
+def combine(runs, limits):
+    """The worse figure of several runs: least power and efficiency, slowest edge, duty farthest
+    from 50 %, highest row 6 stress."""
     if not runs:
         raise SizingError("no runs to combine")
     worst = {key: min(run[key] for run in runs) for key in ("drain_eff_pct", "pae_pct", "pout_dbm")}
     worst["edge_ps"] = max(run["edge_ps"] for run in runs)
+    worst["stress"] = max(stress(run, limits) for run in runs)
     for key in ("duty_p_pct", "duty_n_pct"):
         worst[key] = max((run[key] for run in runs), key=lambda value: abs(value - 50.0))
     return worst
 
 
 def score(figures):
-    """(misses of the design targets, drain efficiency): larger is better in both, misses first."""
+    """(misses of the design targets, row 6 stress, drain efficiency), larger is better: misses
+    first, then the lower stress, then the efficiency."""
     misses = 0.0
     misses += max(0.0, figures["edge_ps"] - TARGETS["edge_ps"]) / 5
     for half in ("p", "n"):
         duty = figures[f"duty_{half}_pct"]
         misses += max(0.0, TARGETS["duty_low"] - duty, duty - TARGETS["duty_high"])
     misses += max(0.0, TARGETS["pout_dbm"] - figures["pout_dbm"])
-    return (-misses, figures["drain_eff_pct"])
+    misses += max(0.0, TARGETS["drain_eff_pct"] - figures["drain_eff_pct"])
+    return (-misses, -round(figures["stress"], 2), figures["drain_eff_pct"])
 
 
 def draw(generator):
@@ -263,22 +324,24 @@ def run_all(job, keys, arguments, jobs, describe, report):
 
 
 def _search_job(arguments):
-    folder, point, table, models = arguments
+    folder, point, table, models, limits = arguments
     runs = []
-    for name in SEARCH_CORNERS:
-        figures, error = _job((Path(folder) / name, point, table[name], SEARCH_K_HALF, models))
+    for name, k_half in SEARCH_RUNS:
+        figures, error = _job((Path(folder) / f"{name}_{k_half:+.1f}", point, table[name], k_half, models))
         if error:
             return point, None, f"{name}: {error}"
         runs.append(figures)
-    return point, combine(runs), None
+    return point, combine(runs, limits), None
 
 
 def search(points, seed, jobs, work, models, start=None, log=print):
     """Random search at the search corners; the best point by score, with every result."""
     table = corners()
+    limits = peak_limits()
     generator = random.Random(seed)
     candidates = ([start] if start else []) + [draw(generator) for _ in range(points)]
-    arguments = [(Path(work) / f"search_{index:03d}", point, table, models) for index, point in enumerate(candidates)]
+    arguments = [(Path(work) / f"search_{index:03d}", point, table, models, limits)
+                 for index, point in enumerate(candidates)]
     results = []
     with ProcessPoolExecutor(jobs) as pool:
         for index, (point, figures, error) in enumerate(pool.map(_search_job, arguments)):
@@ -288,7 +351,7 @@ def search(points, seed, jobs, work, models, start=None, log=print):
             results.append((point, figures))
             log(f"  point {index:3d}: drain efficiency {figures['drain_eff_pct']:5.1f} %, "
                 f"{figures['pout_dbm']:5.2f} dBm, edge {figures['edge_ps']:5.1f} ps, "
-                f"duty {figures['duty_p_pct']:4.1f}/{figures['duty_n_pct']:4.1f} %")
+                f"duty {figures['duty_p_pct']:4.1f}/{figures['duty_n_pct']:4.1f} %, stress {figures['stress']:.2f}")
     if not results:
         raise SizingError(f"none of the {len(candidates)} search runs gave figures")
     best = max(results, key=lambda item: score(item[1]))
@@ -319,8 +382,7 @@ def write(path, point, figures, command, seed, points, fingers, start):
              "[search]",
              f"seed = {seed}",
              f"points = {points}",
-             f"corners = {list(SEARCH_CORNERS)!r}".replace("'", '"'),
-             f"k_half = {SEARCH_K_HALF}",
+             "runs = [" + ", ".join(f'{{corner = "{name}", k_half = {k_half}}}' for name, k_half in SEARCH_RUNS) + "]",
              f"start = {_inline(asdict(start)) if start else '{}'}",
              "",
              "[point]"]
@@ -355,14 +417,10 @@ def load(path=SIZING):
 
 
 def start_point():
-    """The search's first point, from the analysis candidate: drain feed, secondary tuned, series C.
-
-    doc/analysis.md gives that candidate a series capacitor of 20.4 pF (four 60 um units)
-    and a secondary capacitor of 0.93 pF (0.7 of w L_T2) at 1 ohm per half. The switch
-    starts at 2 mm of lv under 10 mm of hv, about 1 ohm at ss_hot_low.
-    """
-    return Point(lv_fingers=200, hv_ratio=5.0, series_units=4, c_secondary_pf=0.93, vcas=1.9, centre_units=1,
-                 last_stage_um=1200.0, pn_ratio=2.0, taper=3.5)
+    """The search's first point: the point of the first attempt (row 6 study), with the enable's
+    stage-3 pull-down at 1.5 times its width."""
+    return Point(lv_fingers=200, hv_ratio=4.871, series_units=2, c_secondary_pf=0.752, vcas=1.611, centre_units=1,
+                 last_stage_um=1471.778, pn_ratio=1.613, taper=3.16, shunt_units=0, nand_scale=1.5)
 
 
 def models_folder():
@@ -377,8 +435,8 @@ def run(points, seed, jobs, work, output=SIZING, command="gwatta size", log=prin
     """Search, confirm at every corner, and write the sizing file."""
     models = models_folder()
     start = start_point()
-    log(f"search at {' and '.join(SEARCH_CORNERS)}, k_half {SEARCH_K_HALF}: {points} points and the start point, "
-        f"seed {seed}, {jobs} jobs")
+    runs = " and ".join(f"{name} (k_half {k_half})" for name, k_half in SEARCH_RUNS)
+    log(f"search at {runs}: {points} points and the start point, seed {seed}, {jobs} jobs")
     (point, _), _ = search(points, seed, jobs, work, models, start=start, log=log)
     log(f"chosen: {point}")
     log("every corner and k_half:")

@@ -12,9 +12,10 @@ LIMITS = {"lv": {"ds": 1.5, "gd": 1.6, "gs": 1.6, "gb": 1.6, "db": 1.6, "sb": 1.
           "hv": {"ds": 3.0, "gd": 3.0, "gs": 3.0, "gb": 3.0, "db": 1.6, "sb": 1.6}}
 FAST = ("ff_cold_high", "ff_hot_high")
 
-# Abrupt start: full drive from the first instant. Supply ramp: full drive from the start
-# while the power-stage supply rises from 0 over SUPPLY_RAMP_PERIODS.
-ABRUPT_RAMP = 1e-3
+# Abrupt start: full drive and the enable from the first instant. Early enable: the enable
+# from the first instant while the drive ramps, so the chain starts with no drive. Supply ramp:
+# the abrupt start with the power-stage supply rising from 0 over SUPPLY_RAMP_PERIODS.
+FIRST_INSTANT = 1e-3
 SUPPLY_RAMP_PERIODS = 10
 
 
@@ -23,13 +24,18 @@ def limit(figure):
     return LIMITS[kind][pair]
 
 
+def early_enable(deck):
+    """The steady deck with the enable raised at the first instant, before any drive."""
+    return sizing.deck_settings(deck, {"en_at": f"{FIRST_INSTANT:g}"})
+
+
 def abrupt(deck):
-    """The steady deck with the drive at full amplitude from the start."""
-    return sizing.deck_settings(deck, {"ramp": f"{ABRUPT_RAMP:g}"})
+    """The steady deck with the drive at full amplitude and the enable raised from the start."""
+    return sizing.deck_settings(early_enable(deck), {"ramp": f"{FIRST_INSTANT:g}"})
 
 
 def supply_ramp(deck):
-    """The steady deck with full drive from the start and the power-stage supply ramped from 0."""
+    """The abrupt start with the power-stage supply ramped from 0."""
     deck = abrupt(deck)
     text, count = re.subn(r"^Vpa pa 0 \{vdd_pa\}$",
                           f"Vpa pa 0 pwl(0 0 {{{SUPPLY_RAMP_PERIODS}*period}} {{vdd_pa}})", deck, flags=re.MULTILINE)
@@ -38,7 +44,8 @@ def supply_ramp(deck):
     return text
 
 
-CASES = {"ramped drive": lambda deck: deck, "abrupt drive": abrupt, "supply ramp": supply_ramp}
+CASES = {"ramped drive": lambda deck: deck, "early enable": early_enable, "abrupt start": abrupt,
+         "supply ramp": supply_ramp}
 
 
 def _job(arguments):

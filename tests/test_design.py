@@ -10,7 +10,7 @@ from gwatta import measure, sizing
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "design" / "pa_core.spice"
 KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "cap_cmim", "rppd"}
-PORTS = ["in_p", "in_n", "out_p", "out_n", "drain_p", "drain_n", "vdd", "vcas", "ct", "vss"]
+PORTS = ["in_p", "in_n", "out_p", "out_n", "drain_p", "drain_n", "vdd", "vcas", "ct", "en", "vss"]
 CMIM_F_PER_UM2 = 1.5e-15
 CMIM_F_PER_UM = 40e-18
 
@@ -79,6 +79,9 @@ def test_sizes_match_the_sizing_file():
     text = SCHEMATIC.read_text()
     written = sizing.read_sizes(text, set(data["instances"]))
     for stem, values in data["instances"].items():
+        if stem == "XCsh" and values["m"] == "0":
+            assert stem not in written, "the sizing has no drain shunt, but the schematic has one"
+            continue
         for key, value in values.items():
             assert written[stem][key] == value, f"{stem} {key}: schematic {written[stem][key]}, sizing {value}"
     assert sizing.apply(text, sizing.instance_sizes(point)) == text

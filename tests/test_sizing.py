@@ -18,9 +18,12 @@ XCdec a vss cap_cmim w=30u l=30u m=75
 """
 
 
-def figures(drain_eff=45.0, edge=35.0, duty_p=50.0, duty_n=50.0, pout=19.0):
+LIMITS = {"vds_hv_peak_v": 3.0, "vds_lv_peak_v": 1.5}
+
+
+def figures(drain_eff=45.0, edge=35.0, duty_p=50.0, duty_n=50.0, pout=19.0, stress=1.2):
     return {"drain_eff_pct": drain_eff, "edge_ps": edge, "duty_p_pct": duty_p, "duty_n_pct": duty_n,
-            "pout_dbm": pout}
+            "pout_dbm": pout, "stress": stress}
 
 
 # schematic sizes
@@ -93,10 +96,17 @@ def test_score_prefers_efficiency_among_points_that_meet_the_targets():
     assert max([second, first], key=sizing.score) is second
 
 
-@pytest.mark.parametrize("missed", [figures(drain_eff=60.0, edge=40.5), figures(drain_eff=60.0, duty_p=52.2),
-                                    figures(drain_eff=60.0, duty_n=47.9), figures(drain_eff=60.0, pout=16.9)])
+def test_score_prefers_lower_stress_before_efficiency():
+    first, second = figures(drain_eff=48.0, stress=1.30), figures(drain_eff=42.5, stress=1.10)
+    assert max([first, second], key=sizing.score) is second
+    assert max([second, first], key=sizing.score) is second
+
+
+@pytest.mark.parametrize("missed", [figures(edge=40.5, stress=1.0), figures(duty_p=52.2, stress=1.0),
+                                    figures(duty_n=47.9, stress=1.0), figures(pout=16.9, stress=1.0),
+                                    figures(drain_eff=41.9, stress=1.0)])
 def test_score_puts_a_point_just_past_a_target_behind(missed):
-    kept = figures(drain_eff=40.0)
+    kept = figures(drain_eff=42.0, stress=1.5)
     assert max([missed, kept], key=sizing.score) is kept
     assert max([kept, missed], key=sizing.score) is kept
 
@@ -131,17 +141,55 @@ def test_load_refuses_a_missing_or_garbled_file(tmp_path, text):
 
 # search corners
 def test_combine_takes_the_worse_run_in_either_order():
-    slow = figures(drain_eff=44.0, edge=39.0, duty_p=49.2, duty_n=50.0, pout=19.0)
-    fast = figures(drain_eff=41.0, edge=25.0, duty_p=50.5, duty_n=51.1, pout=22.0)
+    slow = figures(drain_eff=44.0, edge=39.0, duty_p=49.2, duty_n=50.0, pout=19.0) | {
+        "vds_hv_peak_v": 3.12, "vds_lv_peak_v": 1.2}
+    fast = figures(drain_eff=41.0, edge=25.0, duty_p=50.5, duty_n=51.1, pout=22.0) | {
+        "vds_hv_peak_v": 2.7, "vds_lv_peak_v": 1.5}
     for runs in ([slow, fast], [fast, slow]):
-        worst = sizing.combine([{**run, "pae_pct": run["drain_eff_pct"] - 10} for run in runs])
+        worst = sizing.combine([{**run, "pae_pct": run["drain_eff_pct"] - 10} for run in runs], LIMITS)
         assert worst["drain_eff_pct"] == 41.0 and worst["pae_pct"] == 31.0 and worst["pout_dbm"] == 19.0
         assert worst["edge_ps"] == 39.0 and worst["duty_p_pct"] == 49.2 and worst["duty_n_pct"] == 51.1
+        assert worst["stress"] == pytest.approx(1.04)
 
 
 def test_combine_refuses_no_runs():
     with pytest.raises(SizingError):
-        sizing.combine([])
+        sizing.combine([], LIMITS)
+
+
+# row 6 stress
+def test_stress_is_the_largest_ratio_in_either_order():
+    for hv, lv in ((3.3, 1.5), (3.0, 1.65)):
+        assert sizing.stress({"vds_hv_peak_v": hv, "vds_lv_peak_v": lv}, LIMITS) == pytest.approx(1.1)
+
+
+def test_stress_refuses_a_run_without_a_peak():
+    with pytest.raises(SizingError):
+        sizing.stress({"vds_hv_peak_v": 3.3}, LIMITS)
+
+
+def test_peak_limits_leave_out_vdb_hv():
+    limits = sizing.peak_limits()
+    print(limits)
+    assert limits["vds_hv_peak_v"] == 3.0 and limits["vds_lv_peak_v"] == 1.5
+    assert "vdb_hv_peak_v" not in limits and len(limits) == 11
+
+
+def test_peak_limits_refuse_a_garbled_file(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]\n")
+    with pytest.raises(SizingError):
+        sizing.peak_limits(path)
+
+
+# drain shunt
+def test_shunt_is_written_beside_each_series_capacitor_or_left_out():
+    text = "XCse_p drain_p out_p cap_cmim w=60u l=60u m=2\nXCse_n drain_n out_n cap_cmim w=60u l=60u m=2\n"
+    with_shunt = sizing.shunt(text, 2).splitlines()
+    assert with_shunt[1] == "XCsh_p drain_p vss cap_cmim w=30u l=30u m=2" and with_shunt[3].startswith("XCsh_n ")
+    assert sizing.shunt("\n".join(with_shunt), 0) == text
+    with pytest.raises(SizingError):
+        sizing.shunt("XCse_p drain_p out_p cap_cmim w=60u l=60u m=2\n", 1)
 
 
 # process pool

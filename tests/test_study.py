@@ -11,10 +11,16 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = (ROOT / "benches" / "steady.sp").read_text()
 
 
-def test_abrupt_drive_starts_at_full_amplitude():
+def test_abrupt_start_has_full_drive_and_the_enable_at_once():
     text = study.abrupt(DECK)
-    assert measure.parameters(text)["ramp"] == pytest.approx(study.ABRUPT_RAMP)
-    assert measure.parameters(DECK)["ramp"] == 10
+    assert measure.parameters(text)["ramp"] == pytest.approx(study.FIRST_INSTANT)
+    assert measure.parameters(text)["en_at"] == pytest.approx(study.FIRST_INSTANT)
+    assert measure.parameters(DECK)["ramp"] == 10 and measure.parameters(DECK)["en_at"] == 5
+
+
+def test_early_enable_keeps_the_drive_ramp():
+    values = measure.parameters(study.early_enable(DECK))
+    assert values["en_at"] == pytest.approx(study.FIRST_INSTANT) and values["ramp"] == 10
 
 
 def test_supply_ramp_ramps_only_the_power_stage_supply():
@@ -43,13 +49,13 @@ def test_table_takes_the_largest_over_k_half_and_marks_misses():
     text = study.table(found)
     print(text)
     row = next(line for line in text.splitlines() if line.startswith("| vds_lv_peak_v"))
-    assert row.count("**1.51**") == 6
+    assert row.count("**1.51**") == 2 * len(study.CASES)
     row = next(line for line in text.splitlines() if line.startswith("| vds_hv_peak_v"))
-    assert "**" not in row and row.count("1.51") == 6
+    assert "**" not in row and row.count("1.51") == 2 * len(study.CASES)
 
     # the same values in the other order
     found = {key: figures(1.49 if key[2] == 0.6 else 1.51) for key in found}
-    assert study.table(found).count("**1.51**") == 6
+    assert study.table(found).count("**1.51**") == 2 * len(study.CASES)
 
 
 def test_table_refuses_a_missing_case():
