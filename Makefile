@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/pa_core.toml
 
-.PHONY: all test venv layouts signoff pytest budget analysis sizing schematic study clean
+.PHONY: all test venv layouts signoff pytest budget analysis sizing schematic study row6 cascode clean
 
 all: layouts signoff
 
@@ -54,6 +54,13 @@ schematic: $(PY)
 
 study: $(PY)
 	$(VENV)/bin/gwatta study --jobs $(JOBS) --table build/study/table.md
+
+cascode: $(PY)
+	$(VENV)/bin/gwatta cascode --jobs $(JOBS) --work build/cascode --table build/cascode/table.md
+
+row6: $(PY)
+	$(VENV)/bin/gwatta row6 --draws 120 --seed 6 --jobs $(JOBS) --work build/row6 --table build/row6/trade.md \
+	  --plot doc/row6_trade.png
 
 sizing: $(PY)
 	$(VENV)/bin/gwatta size --points 100 --seed 4 --jobs 6

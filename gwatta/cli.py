@@ -47,6 +47,37 @@ def study(args):
     return 0
 
 
+def cascode(args):
+    import time
+
+    from gwatta import cascode, sizing
+
+    command = f"gwatta cascode --jobs {args.jobs} --work {args.work} --table {args.table}"
+    point, _ = sizing.load(Path(args.sizing))
+    started = time.monotonic()
+    found = cascode.run(point, args.jobs, Path(args.work), log=lambda line: print(line, flush=True))
+    cascode.write_figures(Path(args.work) / "figures.csv", found)
+    text = cascode.report(found, command)
+    print(text, flush=True)
+    path = Path(args.table)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(f"cascode: wrote {path} and {Path(args.work) / 'figures.csv'} in {time.monotonic() - started:.0f} s",
+          flush=True)
+    return 0
+
+
+def row6(args):
+    from gwatta import row6
+
+    command = "gwatta row6 " + " ".join(f"--{key} {value}" for key, value in
+                                        (("draws", args.draws), ("seed", args.seed), ("jobs", args.jobs),
+                                         ("work", args.work), ("table", args.table), ("plot", args.plot)))
+    row6.run(args.draws, args.seed, args.jobs, Path(args.work), Path(args.table), Path(args.plot), command,
+             log=lambda line: print(line, flush=True))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gwatta")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -72,6 +103,24 @@ def main(argv=None):
     command.add_argument("--work", default="build/study", help="run folders (default build/study)")
     command.add_argument("--table", help="also write the Markdown table to this file")
     command.set_defaults(run=study)
+
+    command = commands.add_parser("cascode", help="cascode-node variants at every corner: x capacitor, gate "
+                                                  "follower, cascode bias")
+    command.add_argument("--sizing", default="design/pa_core.sizing.toml", help="sizing file of the point")
+    command.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each (default 2)")
+    command.add_argument("--work", default="build/cascode", help="run folders (default build/cascode)")
+    command.add_argument("--table", default="build/cascode/table.md", help="Markdown file of the tables "
+                                                                          "(default build/cascode/table.md)")
+    command.set_defaults(run=cascode)
+
+    command = commands.add_parser("row6", help="row 6 trade of drain efficiency against drain peak")
+    command.add_argument("--draws", type=int, default=120, help="random draws of the sweep (default 120)")
+    command.add_argument("--seed", type=int, default=1, help="seed of the sweep (default 1)")
+    command.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each (default 4)")
+    command.add_argument("--work", default="build/row6", help="run folders (default build/row6)")
+    command.add_argument("--table", default="build/row6/trade.md", help="Markdown file of the trade")
+    command.add_argument("--plot", default="doc/row6_trade.png", help="PNG plot of the trade")
+    command.set_defaults(run=row6)
     args = parser.parse_args(argv)
     from gwatta.sizing import SizingError
     try:

@@ -15,7 +15,7 @@ def test_abrupt_start_has_full_drive_and_the_enable_at_once():
     text = study.abrupt(DECK)
     assert measure.parameters(text)["ramp"] == pytest.approx(study.FIRST_INSTANT)
     assert measure.parameters(text)["en_at"] == pytest.approx(study.FIRST_INSTANT)
-    assert measure.parameters(DECK)["ramp"] == 10 and measure.parameters(DECK)["en_at"] == 5
+    assert measure.parameters(DECK)["ramp"] == 10 and measure.parameters(DECK)["en_at"] == 2.5
 
 
 def test_early_enable_keeps_the_drive_ramp():
