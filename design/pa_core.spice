@@ -11,10 +11,10 @@
 * P half: input coupling and driver chain
 XCin_p in_p a1_p cap_cmim w=30u l=30u m=1
 XRf1_p a2_p a1_p vss rppd w=1u l=3.5u b=1
-XMn1_p a2_p a1_p vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=1
+XMn1_p a2_p a1_p s12 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=1
 XMp1_p a2_p a1_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=2
 XRf2_p a3_p a2_p vss rppd w=1u l=3.5u b=1
-XMn2_p a3_p a2_p vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=4
+XMn2_p a3_p a2_p s12 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=4
 XMp2_p a3_p a2_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=6
 XRf3_p a4_p a3_p vss rppd w=1u l=3.5u b=1
 XMn3_p a4_p a3_p s3 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=18
@@ -32,10 +32,10 @@ XCse_p drain_p out_p cap_cmim w=60u l=60u m=2
 * N half: input coupling and driver chain
 XCin_n in_n a1_n cap_cmim w=30u l=30u m=1
 XRf1_n a2_n a1_n vss rppd w=1u l=3.5u b=1
-XMn1_n a2_n a1_n vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=1
+XMn1_n a2_n a1_n s12 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=1
 XMp1_n a2_n a1_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=2
 XRf2_n a3_n a2_n vss rppd w=1u l=3.5u b=1
-XMn2_n a3_n a2_n vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=4
+XMn2_n a3_n a2_n s12 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=4
 XMp2_n a3_n a2_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=6
 XRf3_n a4_n a3_n vss rppd w=1u l=3.5u b=1
 XMn3_n a4_n a3_n s3 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=18
@@ -54,13 +54,13 @@ XCse_n drain_n out_n cap_cmim w=60u l=60u m=2
 * They hold the two chains in antiphase against the bounce of vss at 3.6 GHz, which
 * reaches the first stage as a common-mode input and skews its duty. A pair stronger
 * than this at a2 latches at small drive.
-XMxn2_p a2_n a2_p vss vss sg13_lv_nmos w=20u l=0.13u ng=2 m=1
+XMxn2_p a2_n a2_p s12 vss sg13_lv_nmos w=20u l=0.13u ng=2 m=1
 XMxp2_p a2_n a2_p vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=2
-XMxn2_n a2_p a2_n vss vss sg13_lv_nmos w=20u l=0.13u ng=2 m=1
+XMxn2_n a2_p a2_n s12 vss sg13_lv_nmos w=20u l=0.13u ng=2 m=1
 XMxp2_n a2_p a2_n vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=2
-XMxn3_p a3_n a3_p vss vss sg13_lv_nmos w=20u l=0.13u ng=2 m=3
+XMxn3_p a3_n a3_p s12 vss sg13_lv_nmos w=20u l=0.13u ng=2 m=3
 XMxp3_p a3_n a3_p vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=5
-XMxn3_n a3_p a3_n vss vss sg13_lv_nmos w=20u l=0.13u ng=2 m=3
+XMxn3_n a3_p a3_n s12 vss sg13_lv_nmos w=20u l=0.13u ng=2 m=3
 XMxp3_n a3_p a3_n vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=5
 
 * enable: stage 3 is a NAND of a3 and en_s, so a low en parks a4 high and both switch gates at vss
@@ -69,6 +69,10 @@ XMxp3_n a3_p a3_n vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=5
 * grows over some five periods, and the drain never takes the first full-width pulse.
 XRen en en_s vss rppd w=1u l=4u b=0
 XMe3 s3 en_s vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=36
+
+* enable footer of stages 1 and 2 and the cross-coupled inverters
+* While en is low their outputs float up to vdd, so the self-biased stages draw no current.
+XMe12 s12 en vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=14
 
 * supply decoupling, cascode bias filter, primary centre-tap capacitor
 * The bias filter settles in about 1 ns. The gate charge of the hv devices rises when the

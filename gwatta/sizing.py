@@ -25,8 +25,10 @@ FINGERS_PER_INSTANCE = 4
 
 # Stage 3 is a NAND with the enable. Its footer is shared by the halves, which pull down in
 # turn, so it is sized against one half's nmos. The enable's pull-up only holds a4 at idle.
+# Stages 1 and 2 and the cross-coupled inverters (80 um of nmos per half) share a second footer.
 FOOTER_RATIO = 2.0
 ENABLE_PULLUP_UM = 40.0
+CROSS_COUPLED_NMOS_UM = 80.0
 
 # Shunt capacitor unit from each drain to vss
 SHUNT_LINE = "XCsh_{half} drain_{half} vss cap_cmim w=30u l=30u m={units}"
@@ -145,6 +147,8 @@ def instance_sizes(point):
         sizes[f"XMp{stage}"] = fingers(width * point.pn_ratio, min(DRIVER_FINGER, width * point.pn_ratio))
         if stage == 3:
             sizes["XMe3"] = fingers(pull_down * FOOTER_RATIO, DRIVER_FINGER)
+    first_stages = sum(max(2.0, point.last_stage_um / point.taper ** (4 - stage)) for stage in (1, 2))
+    sizes["XMe12"] = fingers(FOOTER_RATIO * (first_stages + CROSS_COUPLED_NMOS_UM), DRIVER_FINGER)
     sizes["XMpe3"] = fingers(ENABLE_PULLUP_UM, DRIVER_FINGER)
     sizes["XCsh"] = {"m": str(point.shunt_units)}
     return sizes
@@ -229,8 +233,8 @@ def finger_count(text):
 
 
 # runs
-def simulate(folder, point, corner, k_half, models, schematic=SCHEMATIC, deck=STEADY):
-    """One steady run of a design point; its steady figures and its gate edge and duty."""
+def run_deck(folder, point, corner, k_half, models, schematic=SCHEMATIC, deck=STEADY):
+    """One ngspice run of a deck on the sized schematic at a corner; its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells = apply(Path(schematic).read_text(), instance_sizes(point))
@@ -252,6 +256,14 @@ def simulate(folder, point, corner, k_half, models, schematic=SCHEMATIC, deck=ST
     (folder / "run.log").write_text(log)
     if run.returncode != 0 or re.search(r"^\s*error|fatal|timestep too small", log, re.IGNORECASE | re.MULTILINE):
         raise SizingError(f"ngspice failed in {folder} (exit {run.returncode})")
+    return log
+
+
+def simulate(folder, point, corner, k_half, models, schematic=SCHEMATIC, deck=STEADY):
+    """One steady run of a design point; its steady figures and its gate edge and duty."""
+    folder = Path(folder)
+    run_deck(folder, point, corner, k_half, models, schematic, deck)
+    cells = (folder / "cells.spice").read_text()
 
     # measure with the benches' own code
     deck_run = (folder / "run.sp").read_text()

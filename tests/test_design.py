@@ -104,3 +104,24 @@ def test_sizing_figures_reproduce_at_tt(tmp_path):
     for key in ("pout_dbm", "drain_eff_pct", "pae_pct", "vds_hv_peak_v", "edge_ps", "duty_p_pct"):
         print(f"  {key}: {figures[key]:.6g}, sizing file {recorded[key]:.6g}")
         assert figures[key] == pytest.approx(recorded[key], rel=1e-4), key
+
+
+def idle_run(folder, corner):
+    """DC operating point of the steady bench, enable low and no drive."""
+    point, _ = sizing.load()
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = (ROOT / "benches" / "steady.sp").read_text()
+    deck = re.sub(r"^\.control.*?^\.endc", ".control\nop\nprint v(xdut.g_p) v(xdut.g_n) v(vss_i) i(vpa) i(vvdd)\n.endc",
+                  deck, flags=re.MULTILINE | re.DOTALL)
+    (folder / "deck.sp").write_text(deck)
+    return sizing.run_deck(folder, point, sizing.corners()[corner], 0.0, sizing.models_folder(), deck=folder / "deck.sp")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot_low", "ff_cold_high", "ff_hot_high"])
+def test_enable_low_parks_both_gates_at_vss(tmp_path, corner):
+    log = idle_run(tmp_path, corner)
+    values = dict(re.findall(r"^(\S+) = (\S+)$", log, re.MULTILINE))
+    print(f"  {corner}: " + ", ".join(f"{key} {value}" for key, value in values.items()))
+    gates = [float(values[f"v(xdut.g_{half})"]) - float(values["v(vss_i)"]) for half in "pn"]
+    assert max(abs(gate) for gate in gates) < 0.01
+    assert abs(float(values["i(vpa)"])) < 1e-4
