@@ -72,7 +72,12 @@ XMe3 s3 en_s vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=36
 
 * enable footer of stages 1 and 2 and the cross-coupled inverters
 * While en is low their outputs float up to vdd, so the self-biased stages draw no current.
-XMe12 s12 en vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=14
+* en is driven against board ground, and the block's vss bounces by up to 0.8 V peak to peak
+* at 3.6 GHz, so the footer gate sits behind its own filter to vss. The filter is kept faster
+* than the soft start: the first stages must run before stage 3 pulls down, or the
+* cross-coupled inverters hold one switch on for periods.
+XRen12 en en_f vss rppd w=1u l=1u b=0
+XMe12 s12 en_f vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=14
 
 * supply decoupling, cascode bias filter, primary centre-tap capacitor
 * The bias filter settles in about 1 ns. The gate charge of the hv devices rises when the

@@ -27,9 +27,10 @@ def size(args):
     from gwatta import sizing
 
     command = "gwatta size " + " ".join(f"--{key.replace('_', '-')} {value}" for key, value in
-                                        (("points", args.points), ("seed", args.seed), ("jobs", args.jobs)))
+                                        (("points", args.points), ("rounds", args.rounds), ("seed", args.seed),
+                                         ("jobs", args.jobs)))
     sizing.run(args.points, args.seed, args.jobs, Path(args.work), output=Path(args.output), command=command,
-               log=lambda line: print(line, flush=True))
+               rounds=args.rounds, log=lambda line: print(line, flush=True))
     return 0
 
 
@@ -91,6 +92,7 @@ def main(argv=None):
 
     command = commands.add_parser("size", help="transistor-level sizing of pa_core at every corner")
     command.add_argument("--points", type=int, default=120, help="random points of the search (default 120)")
+    command.add_argument("--rounds", type=int, default=0, help="rounds of steps around the best point (default 0)")
     command.add_argument("--seed", type=int, default=1, help="seed of the search (default 1)")
     command.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each (default 4)")
     command.add_argument("--work", default="build/sizing", help="run folders (default build/sizing)")

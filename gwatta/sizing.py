@@ -35,11 +35,15 @@ SHUNT_LINE = "XCsh_{half} drain_{half} vss cap_cmim w=30u l=30u m={units}"
 
 # Design targets of the search: tighter than the specification, so margin is left for
 # extraction (edge), mismatch (duty) and wiring loss (efficiency).
-TARGETS = {"edge_ps": 40.0, "duty_low": 49.0, "duty_high": 51.0, "pout_dbm": 17.0, "drain_eff_pct": 42.0}
+TARGETS = {"edge_ps": 40.0, "duty_low": 49.0, "duty_high": 51.0, "pout_dbm": 17.0, "drain_eff_pct": 41.5}
 
 # Row 6 figures that the search lowers. vdb_hv is left out, because the hv drain sits at the
-# supply over the substrate before any RF, and no sizing moves it.
+# supply over the substrate before any RF, and no sizing moves it. Every other peak counts as
+# a target at its limit, except the two that the drain peak sets, which the search lowers as
+# far as the targets allow.
 STRESS_EXCLUDED = ("steady.vdb_hv_peak_v",)
+DRAIN_PEAKS = ("vds_hv_peak_v", "vgd_hv_peak_v")
+PEAK_WEIGHT = 10.0
 
 
 class SizingError(RuntimeError):
@@ -65,14 +69,18 @@ class Point:
 
 # Search ranges. The search of the first attempt (120 points over 160 to 240 lv fingers, hv
 # ratio 4 to 6, 2 to 6 series units, 0.7 to 1.1 pF) found efficiency alone; this one trades it
-# against the row 6 peaks, which fall as the secondary capacitor grows.
-RANGES = {"lv_fingers": (180, 280), "hv_ratio": (4.0, 6.0), "series_units": (1, 4), "c_secondary_pf": (0.70, 1.60),
-          "vcas": (1.30, 1.95), "centre_units": (1, 4), "last_stage_um": (1000.0, 1600.0), "pn_ratio": (1.4, 2.2),
-          "taper": (2.8, 4.0), "shunt_units": (0, 2), "nand_scale": (1.0, 2.5)}
+# against the row 6 peaks, which fall as the secondary capacitor grows. A search of 120 points
+# over wider ranges found that more than one centre-tap unit makes the efficiency swing with
+# k_half (35.5 to 42.8 % at ff_hot_high) and that a drain shunt costs more efficiency than it
+# takes off the peak, so both are held.
+RANGES = {"lv_fingers": (180, 280), "hv_ratio": (4.0, 6.0), "series_units": (1, 3), "c_secondary_pf": (0.70, 1.40),
+          "vcas": (1.45, 1.95), "centre_units": (1, 1), "last_stage_um": (1200.0, 1700.0), "pn_ratio": (1.3, 2.0),
+          "taper": (2.9, 3.6), "shunt_units": (0, 0), "nand_scale": (1.0, 2.2)}
 # Each search point runs where the gate edge and the drain efficiency are worst (ss_hot_low,
-# k_half -0.2) and where the drain peaks highest (ff_cold_high, k_half 0.6), and is judged on
-# the worse of the two.
-SEARCH_RUNS = (("ss_hot_low", -0.2), ("ff_cold_high", 0.6))
+# k_half -0.2), where the drain peaks highest (ff_cold_high, k_half 0.6) and where the
+# efficiency of the fast corners is lowest (ff_hot_high, k_half 0), and is judged on the worst.
+SEARCH_RUNS = (("ss_hot_low", -0.2), ("ff_cold_high", 0.6), ("ff_hot_high", 0.0))
+ROUND_POINTS = 6
 
 
 # corners
@@ -280,6 +288,8 @@ def combine(runs, limits):
     worst = {key: min(run[key] for run in runs) for key in ("drain_eff_pct", "pae_pct", "pout_dbm")}
     worst["edge_ps"] = max(run["edge_ps"] for run in runs)
     worst["stress"] = max(stress(run, limits) for run in runs)
+    others = {name: limit for name, limit in limits.items() if name not in DRAIN_PEAKS}
+    worst["peak_excess"] = max(max(0.0, stress(run, others) - 1.0) for run in runs)
     for key in ("duty_p_pct", "duty_n_pct"):
         worst[key] = max((run[key] for run in runs), key=lambda value: abs(value - 50.0))
     return worst
@@ -287,7 +297,8 @@ def combine(runs, limits):
 
 def score(figures):
     """(misses of the design targets, row 6 stress, drain efficiency), larger is better: misses
-    first, then the lower stress, then the efficiency."""
+    first, then the lower stress, then the efficiency. A peak other than the drain's counts one
+    miss for each tenth over its limit."""
     misses = 0.0
     misses += max(0.0, figures["edge_ps"] - TARGETS["edge_ps"]) / 5
     for half in ("p", "n"):
@@ -295,6 +306,7 @@ def score(figures):
         misses += max(0.0, TARGETS["duty_low"] - duty, duty - TARGETS["duty_high"])
     misses += max(0.0, TARGETS["pout_dbm"] - figures["pout_dbm"])
     misses += max(0.0, TARGETS["drain_eff_pct"] - figures["drain_eff_pct"])
+    misses += PEAK_WEIGHT * figures["peak_excess"]
     return (-misses, -round(figures["stress"], 2), figures["drain_eff_pct"])
 
 
@@ -307,6 +319,17 @@ def draw(generator):
             values[item.name] = generator.randint(low, high)
         else:
             values[item.name] = round(generator.uniform(low, high), 3)
+    values["lv_fingers"] = FINGERS_PER_INSTANCE * round(values["lv_fingers"] / FINGERS_PER_INSTANCE)
+    return Point(**values)
+
+
+def step(point, generator, scale=0.1):
+    """A point near `point`: each knob moved by a normal step of `scale` times its range, kept inside RANGES."""
+    values = asdict(point)
+    for name, value in values.items():
+        low, high = RANGES[name]
+        moved = min(high, max(low, value + generator.gauss(0.0, scale * (high - low))))
+        values[name] = round(moved) if isinstance(low, int) else round(moved, 3)
     values["lv_fingers"] = FINGERS_PER_INSTANCE * round(values["lv_fingers"] / FINGERS_PER_INSTANCE)
     return Point(**values)
 
@@ -346,26 +369,37 @@ def _search_job(arguments):
     return point, combine(runs, limits), None
 
 
-def search(points, seed, jobs, work, models, start=None, log=print):
-    """Random search at the search corners; the best point by score, with every result."""
+def search(points, seed, jobs, work, models, start=None, rounds=0, log=print):
+    """Random search at the search runs, then `rounds` rounds of ROUND_POINTS steps around the
+    best point so far; the best point by score, with every result."""
     table = corners()
     limits = peak_limits()
     generator = random.Random(seed)
-    candidates = ([start] if start else []) + [draw(generator) for _ in range(points)]
-    arguments = [(Path(work) / f"search_{index:03d}", point, table, models, limits)
-                 for index, point in enumerate(candidates)]
     results = []
-    with ProcessPoolExecutor(jobs) as pool:
+
+    def evaluate(candidates, pool):
+        arguments = [(Path(work) / f"search_{len(results) + index:03d}", point, table, models, limits)
+                     for index, point in enumerate(candidates)]
+        first = len(results)
         for index, (point, figures, error) in enumerate(pool.map(_search_job, arguments)):
             if error:
-                log(f"  point {index:3d}: failed, {error}")
+                log(f"  point {first + index:3d}: failed, {error}")
                 continue
             results.append((point, figures))
-            log(f"  point {index:3d}: drain efficiency {figures['drain_eff_pct']:5.1f} %, "
+            log(f"  point {first + index:3d}: drain efficiency {figures['drain_eff_pct']:5.1f} %, "
                 f"{figures['pout_dbm']:5.2f} dBm, edge {figures['edge_ps']:5.1f} ps, "
                 f"duty {figures['duty_p_pct']:4.1f}/{figures['duty_n_pct']:4.1f} %, stress {figures['stress']:.2f}")
+
+    # draw at random, then step around the best
+    with ProcessPoolExecutor(jobs) as pool:
+        evaluate(([start] if start else []) + [draw(generator) for _ in range(points)], pool)
+        for _ in range(rounds):
+            if not results:
+                break
+            best = max(results, key=lambda item: score(item[1]))[0]
+            evaluate([step(best, generator) for _ in range(ROUND_POINTS)], pool)
     if not results:
-        raise SizingError(f"none of the {len(candidates)} search runs gave figures")
+        raise SizingError(f"none of the {points} search points gave figures")
     best = max(results, key=lambda item: score(item[1]))
     return best, results
 
@@ -384,7 +418,7 @@ def confirm(point, jobs, work, models, k_halves=(-0.2, 0.0, 0.6), log=print):
 
 
 # sizing file
-def write(path, point, figures, command, seed, points, fingers, start):
+def write(path, point, figures, command, seed, points, fingers, start, rounds=0):
     """design/pa_core.sizing.toml: the chosen knobs, the instance sizes and the figures of every corner."""
     lines = ["# pa_core sizing, generated by gwatta.sizing. Do not edit it by hand.",
              f"# Command: {command}",
@@ -394,6 +428,8 @@ def write(path, point, figures, command, seed, points, fingers, start):
              "[search]",
              f"seed = {seed}",
              f"points = {points}",
+             f"rounds = {rounds}",
+             f"round_points = {ROUND_POINTS}",
              "runs = [" + ", ".join(f'{{corner = "{name}", k_half = {k_half}}}' for name, k_half in SEARCH_RUNS) + "]",
              f"start = {_inline(asdict(start)) if start else '{}'}",
              "",
@@ -443,17 +479,17 @@ def models_folder():
     return folder
 
 
-def run(points, seed, jobs, work, output=SIZING, command="gwatta size", log=print):
+def run(points, seed, jobs, work, output=SIZING, command="gwatta size", rounds=0, log=print):
     """Search, confirm at every corner, and write the sizing file."""
     models = models_folder()
     start = start_point()
     runs = " and ".join(f"{name} (k_half {k_half})" for name, k_half in SEARCH_RUNS)
     log(f"search at {runs}: {points} points and the start point, seed {seed}, {jobs} jobs")
-    (point, _), _ = search(points, seed, jobs, work, models, start=start, log=log)
+    (point, _), _ = search(points, seed, jobs, work, models, start=start, rounds=rounds, log=log)
     log(f"chosen: {point}")
     log("every corner and k_half:")
     figures = confirm(point, jobs, work, models, log=log)
     fingers = finger_count(apply(SCHEMATIC.read_text(), instance_sizes(point)))
-    write(output, point, figures, command, seed, points, fingers, start)
+    write(output, point, figures, command, seed, points, fingers, start, rounds)
     log(f"wrote {output}")
     return point, figures

@@ -21,9 +21,9 @@ XCdec a vss cap_cmim w=30u l=30u m=75
 LIMITS = {"vds_hv_peak_v": 3.0, "vds_lv_peak_v": 1.5}
 
 
-def figures(drain_eff=45.0, edge=35.0, duty_p=50.0, duty_n=50.0, pout=19.0, stress=1.2):
+def figures(drain_eff=45.0, edge=35.0, duty_p=50.0, duty_n=50.0, pout=19.0, stress=1.2, excess=0.0):
     return {"drain_eff_pct": drain_eff, "edge_ps": edge, "duty_p_pct": duty_p, "duty_n_pct": duty_n,
-            "pout_dbm": pout, "stress": stress}
+            "pout_dbm": pout, "stress": stress, "peak_excess": excess}
 
 
 # schematic sizes
@@ -104,9 +104,9 @@ def test_score_prefers_lower_stress_before_efficiency():
 
 @pytest.mark.parametrize("missed", [figures(edge=40.5, stress=1.0), figures(duty_p=52.2, stress=1.0),
                                     figures(duty_n=47.9, stress=1.0), figures(pout=16.9, stress=1.0),
-                                    figures(drain_eff=41.9, stress=1.0)])
+                                    figures(drain_eff=41.4, stress=1.0), figures(excess=0.01, stress=1.0)])
 def test_score_puts_a_point_just_past_a_target_behind(missed):
-    kept = figures(drain_eff=42.0, stress=1.5)
+    kept = figures(drain_eff=41.5, stress=1.5)
     assert max([missed, kept], key=sizing.score) is kept
     assert max([kept, missed], key=sizing.score) is kept
 
@@ -149,7 +149,7 @@ def test_combine_takes_the_worse_run_in_either_order():
         worst = sizing.combine([{**run, "pae_pct": run["drain_eff_pct"] - 10} for run in runs], LIMITS)
         assert worst["drain_eff_pct"] == 41.0 and worst["pae_pct"] == 31.0 and worst["pout_dbm"] == 19.0
         assert worst["edge_ps"] == 39.0 and worst["duty_p_pct"] == 49.2 and worst["duty_n_pct"] == 51.1
-        assert worst["stress"] == pytest.approx(1.04)
+        assert worst["stress"] == pytest.approx(1.04) and worst["peak_excess"] == 0.0
 
 
 def test_combine_refuses_no_runs():
@@ -203,3 +203,23 @@ def test_run_all_keeps_keys_and_stops_on_a_failed_job():
     assert found == {"a": 4, "b": 9} and lines == ["a", "b"]
     with pytest.raises(SizingError, match="b failed: negative"):
         sizing.run_all(_square, ["a", "b"], [2, -3], 2, str, lambda key, figures: None)
+
+
+# local steps
+def test_step_stays_inside_the_ranges_and_repeats_with_its_seed():
+    import random
+    point = sizing.start_point()
+    first = [sizing.step(point, random.Random(3), scale=2.0) for _ in range(20)]
+    again = [sizing.step(point, random.Random(3), scale=2.0) for _ in range(20)]
+    assert first == again
+    for moved in first:
+        for name, (low, high) in sizing.RANGES.items():
+            assert low <= getattr(moved, name) <= high, name
+        assert moved.lv_fingers % sizing.FINGERS_PER_INSTANCE == 0
+
+
+def test_combine_counts_the_excess_of_peaks_other_than_the_drain():
+    runs = [{"vds_hv_peak_v": 4.5, "vds_lv_peak_v": 1.56}, {"vds_hv_peak_v": 3.3, "vds_lv_peak_v": 1.44}]
+    for order in (runs, runs[::-1]):
+        worst = sizing.combine([figures() | run for run in order], LIMITS)
+        assert worst["stress"] == pytest.approx(1.5) and worst["peak_excess"] == pytest.approx(0.04)

@@ -12,6 +12,7 @@ Every supply and bias reaches the block through a bond wire of 1 nH with Q = 50 
 | Cascode bias `Vcas` | `vcas_nom` × `{supply_scale}` | one bond wire to `vcas` |
 | Power-stage supply `Vpa` | `{vdd_pa}` | one bond wire to each of `drain_p` and `drain_n` (the drain feed) |
 | vss | board ground | four bond wires |
+| Enable `Ven` | 0 until `en_at` periods, then `{vdd}` in 50 ps | straight to `en`, a logic input |
 | Source | 100 ohm differential, available power `p_in` | sine at 1.8 GHz, amplitude ramped over `ramp` periods |
 | Primary | two halves of 1.5 nH/(1 + k_half), coupled by `{k_half}`, 1.695 ohm each | centre to the block's `ct`, held to ground by 10 Mohm |
 | Secondary | 12 nH, 13.57 ohm, coupling 2.25 nH/sqrt(12 nH × L_half) to each half | end-to-end k = 0.75 |
@@ -26,12 +27,13 @@ The bench settings are test conditions of the design and come from `design/pa_co
 | `c_sec` | 0.752 pF (tunes out 0.87 of w L_T2) |
 | `p_in` | 3 mW (4.8 dBm) available from the source |
 | `ramp` | 10 periods |
+| `en_at` | 2.5 periods |
 
 The source's available power is 3 mW, where the hand analysis took 1 mW. The bounce of vss at the second harmonic (finding 7) reaches the first stage as a common-mode input of 0.3 to 0.4 V amplitude and skews its duty. Without the cross-coupled inverters of `pa_core`, the gate duty read 55.4 % at tt and 59.4 % at ff_cold_high with 3 mW, and at ss_hot_low with 1 mW the halves stopped switching in antiphase (15 % drain efficiency). The chosen schematic still met rows 1 to 5 with 1 mW at tt, ss_hot_low and ff_cold_high (gate duty 50.0 to 52.1 %), so 3 mW is a margin, not a need. These runs were made with `gwatta.sizing.simulate` on edited copies of the deck and schematic, and are not repeated by any command of the project.
 
 ## Runs
 
-Each run starts from the DC operating point with no RF. The drive then ramps to full amplitude over 10 periods.
+Each run starts from the DC operating point with no RF and `en` low, which is the idle state of the block. The drive then ramps to full amplitude over 10 periods, and `en` rises 2.5 periods into the ramp, once the driver chain swings rail to rail. The soft start of `pa_core` then lets the switch on-time grow over about five periods (doc/row6_study.md, section "Idle and turn-on").
 
 | Bench | Periods | Measured over |
 |---|---|---|
@@ -47,7 +49,7 @@ Each run starts from the DC operating point with no RF. The drive then ramps to 
 | `pae_pct` | (output power − `p_in`) over the mean power from `Vvdd`, `Vcas` and `Vpa` |
 | `pdc_driver_mw` | mean power from `Vvdd` and `Vcas` (the bias draws microwatts) |
 | `pdc_stage_mw` | mean power from `Vpa` |
-| `idle_ma` | current of `Vpa` at the DC operating point |
+| `idle_ma` | current of `Vpa` at the DC operating point, with `en` low |
 | `v??_lv_peak_v`, `v??_hv_peak_v` | largest absolute terminal voltage of each pair over the whole run and over every device of that type, from the node voltages of the nets that the schematic gives each device |
 | `von_drain_pct` | drain voltage against vss where the gate of its switch rises through 0.5 × vdd, the largest over both halves and the last 4 periods, in percent of `{vdd_pa}` |
 | `h2_dbc` | second harmonic over fundamental of the load voltage |
