@@ -221,5 +221,5 @@ def test_step_stays_inside_the_ranges_and_repeats_with_its_seed():
 def test_combine_counts_the_excess_of_peaks_other_than_the_drain():
     runs = [{"vds_hv_peak_v": 4.5, "vds_lv_peak_v": 1.56}, {"vds_hv_peak_v": 3.3, "vds_lv_peak_v": 1.44}]
     for order in (runs, runs[::-1]):
-        worst = sizing.combine([figures() | run for run in order], LIMITS)
+        worst = sizing.combine([figures() | {"pae_pct": 30.0} | run for run in order], LIMITS)
         assert worst["stress"] == pytest.approx(1.5) and worst["peak_excess"] == pytest.approx(0.04)
