@@ -29,8 +29,13 @@ def size(args):
     command = "gwatta size " + " ".join(f"--{key.replace('_', '-')} {value}" for key, value in
                                         (("points", args.points), ("rounds", args.rounds), ("seed", args.seed),
                                          ("jobs", args.jobs)))
+    command += "".join(f" --range {change}" for change in args.range or [])
+    command += f" --start {args.start}" if args.start else ""
+    command += "".join(f" --set {change}" for change in args.set or [])
+    start = sizing.load(Path(args.start))[0] if args.start else sizing.start_point()
     sizing.run(args.points, args.seed, args.jobs, Path(args.work), output=Path(args.output), command=command,
-               rounds=args.rounds, log=lambda line: print(line, flush=True))
+               rounds=args.rounds, ranges=sizing.with_ranges(args.range or []),
+               start=sizing.with_values(start, args.set or []), log=lambda line: print(line, flush=True))
     return 0
 
 
@@ -93,6 +98,9 @@ def main(argv=None):
     command = commands.add_parser("size", help="transistor-level sizing of pa_core at every corner")
     command.add_argument("--points", type=int, default=120, help="random points of the search (default 120)")
     command.add_argument("--rounds", type=int, default=0, help="rounds of steps around the best point (default 0)")
+    command.add_argument("--range", action="append", help="other bounds of one knob, NAME=LOW,HIGH (repeatable)")
+    command.add_argument("--start", help="sizing file whose point starts the search (default: the first attempt's)")
+    command.add_argument("--set", action="append", help="a knob of the start point, NAME=VALUE (repeatable)")
     command.add_argument("--seed", type=int, default=1, help="seed of the search (default 1)")
     command.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each (default 4)")
     command.add_argument("--work", default="build/sizing", help="run folders (default build/sizing)")

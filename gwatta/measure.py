@@ -411,7 +411,7 @@ MODELS = {"sg13_lv_nmos": "lv", "sg13_lv_pmos": "lv", "sg13_hv_nmos": "hv"}
 GROUND = "v(0)"
 
 
-def _with_ground(waves):
+def with_ground(waves):
     """The vectors with the ground node added as zeros."""
     waves[GROUND] = np.zeros_like(waves["time"])
     return waves
@@ -438,7 +438,7 @@ def steady_figures(raw, deck, schematic):
     nets = {net for device in found for net in (device.drain, device.gate, device.source, device.bulk)}
     nets |= {VSS, *GATES.values(), *DRAINS.values()}
     wanted = [LOAD, "i(vpa)", "i(vvdd)", "i(vcas)"] + sorted({name(net) for net in nets})
-    waves = _with_ground(read(raw, [wave for wave in wanted if wave != GROUND]))
+    waves = with_ground(read(raw, [wave for wave in wanted if wave != GROUND]))
     vss = name(VSS)
     time = waves["time"]
     start, stop = window(time, freq, MEASURED)
@@ -483,7 +483,7 @@ def gate_figures(raw, deck, schematic):
     vdd, freq = values["vdd"], values["freq"]
     _, name = probes(deck, schematic)
     wanted = [name(VSS)] + [name(net) for net in GATES.values()]
-    waves = _with_ground(read(raw, [wave for wave in wanted if wave != GROUND]))
+    waves = with_ground(read(raw, [wave for wave in wanted if wave != GROUND]))
     time = waves["time"]
     start, stop = window(time, freq, MEASURED)
     ground = waves[name(VSS)]
@@ -504,7 +504,7 @@ def peak_devices(raw, deck, schematic, periods=None):
     values = parameters(deck)
     found, name = probes(deck, schematic)
     nets = {net for device in found for net in (device.drain, device.gate, device.source, device.bulk)}
-    waves = _with_ground(read(raw, sorted({name(net) for net in nets} - {GROUND})))
+    waves = with_ground(read(raw, sorted({name(net) for net in nets} - {GROUND})))
     time = waves["time"]
     inside = np.ones(time.size, dtype=bool)
     if periods is not None:

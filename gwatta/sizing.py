@@ -65,6 +65,7 @@ class Point:
     taper: float
     shunt_units: int = 0
     nand_scale: float = 1.5
+    follow_units: int = 0
 
 
 # Search ranges. The search of the first attempt (120 points over 160 to 240 lv fingers, hv
@@ -75,7 +76,7 @@ class Point:
 # takes off the peak, so both are held.
 RANGES = {"lv_fingers": (180, 280), "hv_ratio": (4.0, 6.0), "series_units": (1, 3), "c_secondary_pf": (0.70, 1.40),
           "vcas": (1.45, 1.95), "centre_units": (1, 1), "last_stage_um": (1200.0, 1700.0), "pn_ratio": (1.3, 2.0),
-          "taper": (2.9, 3.6), "shunt_units": (0, 0), "nand_scale": (1.0, 2.2)}
+          "taper": (2.9, 3.6), "shunt_units": (0, 0), "nand_scale": (1.0, 2.2), "follow_units": (0, 0)}
 # Each search point runs where the gate edge and the drain efficiency are worst (ss_hot_low,
 # k_half -0.2), where the drain peaks highest (ff_cold_high, k_half 0.6) and where the
 # efficiency of the fast corners is lowest (ff_hot_high, k_half 0), and is judged on the worst.
@@ -159,7 +160,19 @@ def instance_sizes(point):
     sizes["XMe12"] = fingers(FOOTER_RATIO * (first_stages + CROSS_COUPLED_NMOS_UM), DRIVER_FINGER)
     sizes["XMpe3"] = fingers(ENABLE_PULLUP_UM, DRIVER_FINGER)
     sizes["XCsh"] = {"m": str(point.shunt_units)}
+    sizes["XCbot"] = {"m": str(point.follow_units)}
     return sizes
+
+
+def follower(text, bottom):
+    """The schematic with each cascode gate following its drain through a divider of one
+    cap_cmim unit over `bottom` units, or on vcas_f at 0."""
+    from gwatta import cascode
+
+    lines = [line for line in text.splitlines() if not re.match(r"X(Ctop|Cbot|Rcg)_[pn]\s", line)]
+    lines = [re.sub(r"^(XMcg_([pn])\s+\S+\s+)vcg_\2(?=\s)", r"\g<1>vcas_f", line) for line in lines]
+    text = "\n".join(lines) + "\n"
+    return cascode.follow_drain(text, bottom) if bottom > 0 else text
 
 
 def shunt(text, units):
@@ -178,12 +191,14 @@ def apply(text, sizes):
     """The schematic with the parameters of every named instance stem replaced.
 
     A stem names XMcs_p and XMcs_n together, or one shared instance such as XCdec. Every
-    stem and parameter must already be in the schematic, except the drain shunt XCsh, which
-    is written or left out by its unit count.
+    stem and parameter must already be in the schematic, except the drain shunt XCsh and the
+    cascode-gate divider XCbot, which are written or left out by their unit counts.
     """
     sizes = dict(sizes)
     if "XCsh" in sizes:
         text = shunt(text, int(sizes.pop("XCsh")["m"]))
+    if "XCbot" in sizes:
+        text = follower(text, int(sizes.pop("XCbot")["m"]))
     seen = {stem: 0 for stem in sizes}
     lines = []
     for line in text.splitlines():
@@ -310,11 +325,11 @@ def score(figures):
     return (-misses, -round(figures["stress"], 2), figures["drain_eff_pct"])
 
 
-def draw(generator):
-    """A random design point inside RANGES."""
+def draw(generator, ranges=RANGES):
+    """A random design point inside the ranges."""
     values = {}
     for item in fields(Point):
-        low, high = RANGES[item.name]
+        low, high = ranges[item.name]
         if isinstance(low, int):
             values[item.name] = generator.randint(low, high)
         else:
@@ -323,11 +338,11 @@ def draw(generator):
     return Point(**values)
 
 
-def step(point, generator, scale=0.1):
-    """A point near `point`: each knob moved by a normal step of `scale` times its range, kept inside RANGES."""
+def step(point, generator, scale=0.1, ranges=RANGES):
+    """A point near `point`: each knob moved by a normal step of `scale` times its range, kept inside the ranges."""
     values = asdict(point)
     for name, value in values.items():
-        low, high = RANGES[name]
+        low, high = ranges[name]
         moved = min(high, max(low, value + generator.gauss(0.0, scale * (high - low))))
         values[name] = round(moved) if isinstance(low, int) else round(moved, 3)
     values["lv_fingers"] = FINGERS_PER_INSTANCE * round(values["lv_fingers"] / FINGERS_PER_INSTANCE)
@@ -369,7 +384,7 @@ def _search_job(arguments):
     return point, combine(runs, limits), None
 
 
-def search(points, seed, jobs, work, models, start=None, rounds=0, log=print):
+def search(points, seed, jobs, work, models, start=None, rounds=0, ranges=RANGES, log=print):
     """Random search at the search runs, then `rounds` rounds of ROUND_POINTS steps around the
     best point so far; the best point by score, with every result."""
     table = corners()
@@ -392,12 +407,12 @@ def search(points, seed, jobs, work, models, start=None, rounds=0, log=print):
 
     # draw at random, then step around the best
     with ProcessPoolExecutor(jobs) as pool:
-        evaluate(([start] if start else []) + [draw(generator) for _ in range(points)], pool)
+        evaluate(([start] if start else []) + [draw(generator, ranges) for _ in range(points)], pool)
         for _ in range(rounds):
             if not results:
                 break
             best = max(results, key=lambda item: score(item[1]))[0]
-            evaluate([step(best, generator) for _ in range(ROUND_POINTS)], pool)
+            evaluate([step(best, generator, ranges=ranges) for _ in range(ROUND_POINTS)], pool)
     if not results:
         raise SizingError(f"none of the {points} search points gave figures")
     best = max(results, key=lambda item: score(item[1]))
@@ -418,7 +433,7 @@ def confirm(point, jobs, work, models, k_halves=(-0.2, 0.0, 0.6), log=print):
 
 
 # sizing file
-def write(path, point, figures, command, seed, points, fingers, start, rounds=0):
+def write(path, point, figures, command, seed, points, fingers, start, rounds=0, ranges=RANGES):
     """design/pa_core.sizing.toml: the chosen knobs, the instance sizes and the figures of every corner."""
     lines = ["# pa_core sizing, generated by gwatta.sizing. Do not edit it by hand.",
              f"# Command: {command}",
@@ -432,6 +447,7 @@ def write(path, point, figures, command, seed, points, fingers, start, rounds=0)
              f"round_points = {ROUND_POINTS}",
              "runs = [" + ", ".join(f'{{corner = "{name}", k_half = {k_half}}}' for name, k_half in SEARCH_RUNS) + "]",
              f"start = {_inline(asdict(start)) if start else '{}'}",
+             "ranges = {" + ", ".join(f"{name} = [{low!r}, {high!r}]" for name, (low, high) in ranges.items()) + "}",
              "",
              "[point]"]
     lines += [f"{key} = {_value(value)}" for key, value in asdict(point).items()]
@@ -479,17 +495,46 @@ def models_folder():
     return folder
 
 
-def run(points, seed, jobs, work, output=SIZING, command="gwatta size", rounds=0, log=print):
+def run(points, seed, jobs, work, output=SIZING, command="gwatta size", rounds=0, ranges=RANGES, start=None,
+        log=print):
     """Search, confirm at every corner, and write the sizing file."""
     models = models_folder()
-    start = start_point()
+    start = start or start_point()
     runs = " and ".join(f"{name} (k_half {k_half})" for name, k_half in SEARCH_RUNS)
-    log(f"search at {runs}: {points} points and the start point, seed {seed}, {jobs} jobs")
-    (point, _), _ = search(points, seed, jobs, work, models, start=start, rounds=rounds, log=log)
+    log(f"search at {runs}: {points} points, {rounds} rounds and the start point, seed {seed}, {jobs} jobs")
+    (point, _), _ = search(points, seed, jobs, work, models, start=start, rounds=rounds, ranges=ranges, log=log)
     log(f"chosen: {point}")
     log("every corner and k_half:")
     figures = confirm(point, jobs, work, models, log=log)
     fingers = finger_count(apply(SCHEMATIC.read_text(), instance_sizes(point)))
-    write(output, point, figures, command, seed, points, fingers, start, rounds)
+    write(output, point, figures, command, seed, points, fingers, start, rounds, ranges)
     log(f"wrote {output}")
     return point, figures
+
+
+def with_ranges(changes, ranges=RANGES):
+    """RANGES with some knobs given other bounds, from 'name=low,high' strings."""
+    found = dict(ranges)
+    for change in changes:
+        try:
+            name, bounds = change.split("=")
+            low, high = bounds.split(",")
+            kind = type(ranges[name][0])
+            found[name] = (kind(low), kind(high))
+        except (ValueError, KeyError) as error:
+            raise SizingError(f"cannot read the range {change!r}: {error}") from error
+        if found[name][0] > found[name][1]:
+            raise SizingError(f"the range {change!r} is empty")
+    return found
+
+
+def with_values(point, changes):
+    """The point with some knobs set, from 'name=value' strings."""
+    values = asdict(point)
+    for change in changes:
+        try:
+            name, value = change.split("=")
+            values[name] = type(values[name])(value)
+        except (ValueError, KeyError) as error:
+            raise SizingError(f"cannot read the setting {change!r}: {error}") from error
+    return Point(**values)

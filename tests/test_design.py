@@ -79,8 +79,8 @@ def test_sizes_match_the_sizing_file():
     text = SCHEMATIC.read_text()
     written = sizing.read_sizes(text, set(data["instances"]))
     for stem, values in data["instances"].items():
-        if stem == "XCsh" and values["m"] == "0":
-            assert stem not in written, "the sizing has no drain shunt, but the schematic has one"
+        if stem in ("XCsh", "XCbot") and values["m"] == "0":
+            assert stem not in written, f"the sizing has no {stem}, but the schematic has one"
             continue
         for key, value in values.items():
             assert written[stem][key] == value, f"{stem} {key}: schematic {written[stem][key]}, sizing {value}"

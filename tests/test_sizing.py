@@ -9,6 +9,7 @@ from gwatta import sizing
 from gwatta.sizing import Point, SizingError
 
 CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = """* two halves
 .subckt cell a b vss
 XMcs_p x_p a vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=50
@@ -223,3 +224,25 @@ def test_combine_counts_the_excess_of_peaks_other_than_the_drain():
     for order in (runs, runs[::-1]):
         worst = sizing.combine([figures() | {"pae_pct": 30.0} | run for run in order], LIMITS)
         assert worst["stress"] == pytest.approx(1.5) and worst["peak_excess"] == pytest.approx(0.04)
+
+
+# cascode-gate follower
+def test_follower_is_written_and_taken_out_again():
+    text = (ROOT / "design" / "pa_core.spice").read_text()
+    following = sizing.follower(text, 28)
+    lines = following.splitlines()
+    assert any(line.startswith("XCbot_p vcg_p vss cap_cmim") and line.endswith("m=28") for line in lines)
+    assert any(line.startswith("XMcg_n drain_n vcg_n x_n ") for line in lines)
+    assert sizing.follower(following, 0) == text
+    assert sizing.follower(following, 40).count("m=40") == 2
+
+
+def test_ranges_and_settings_from_the_command_line():
+    ranges = sizing.with_ranges(["follow_units=20,60", "vcas=1.5,1.9"])
+    assert ranges["follow_units"] == (20, 60) and ranges["vcas"] == (1.5, 1.9)
+    assert sizing.with_values(sizing.start_point(), ["follow_units=28"]).follow_units == 28
+    for bad in (["follow_units=60,20"], ["nothing=1,2"], ["vcas=1.5"]):
+        with pytest.raises(SizingError):
+            sizing.with_ranges(bad)
+    with pytest.raises(SizingError):
+        sizing.with_values(sizing.start_point(), ["follow_units=lots"])

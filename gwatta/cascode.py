@@ -1,0 +1,348 @@
+# Cascode-node variants of pa_core
+
+import csv
+import re
+import tomllib
+from dataclasses import dataclass, replace
+from pathlib import Path
+from typing import Callable
+
+import numpy as np
+
+from gwatta import measure, sizing, study
+from gwatta.measure import MeasureError
+from gwatta.sizing import SizingError
+
+HALVES = ("p", "n")
+K_HALVES = (-0.2, 0.0, 0.6)
+UNIT = "w=30u l=30u"
+SWITCH = re.compile(r"xmc[sg]_[pn]", re.IGNORECASE)
+
+# Each half's cascode gate node of the follower is biased from vcas_f through the same
+# rppd as XRcas. About 54 ohm against 30 to 60 pF settles within five periods. A slower
+# node would stay off its bias for the whole 24-period run, as vcas_f once did.
+FOLLOW_RESISTOR = "w=10u l=1.8u b=0"
+FOLLOW_TOP_UNITS = 1
+
+
+# schematic lines
+def _switches(text):
+    """Line index, drain, gate and cascode node of each half's hv device, checked against its lv switch."""
+    lines = text.splitlines()
+    found = {}
+    for half in HALVES:
+        lower = [(index, line.split()) for index, line in enumerate(lines)
+                 if line.split()[:1] == [f"XMcs_{half}"]]
+        upper = [(index, line.split()) for index, line in enumerate(lines)
+                 if line.split()[:1] == [f"XMcg_{half}"]]
+        if len(lower) != 1 or len(upper) != 1:
+            raise SizingError(f"the schematic has {len(lower)} XMcs_{half} and {len(upper)} XMcg_{half} lines, "
+                              "not one of each")
+        (_, switch), (index, cascode) = lower[0], upper[0]
+        if len(cascode) < 6 or cascode[5] != "sg13_hv_nmos" or switch[5:6] != ["sg13_lv_nmos"]:
+            raise SizingError(f"XMcg_{half} or XMcs_{half} is not written as drain gate source bulk model")
+        if cascode[3] != switch[1]:
+            raise SizingError(f"XMcg_{half} has source {cascode[3]}, but XMcs_{half} has drain {switch[1]}")
+        found[half] = {"index": index, "drain": cascode[1], "gate": cascode[2], "x": cascode[3]}
+    return lines, found
+
+
+def _insert(lines, replaced, added):
+    """The lines with `replaced[index]` in place of line `index` and `added[index]` after it.
+
+    Every added instance name must be new to the schematic.
+    """
+    names = {line.split()[0] for line in lines if line.split()}
+    for new in (line for group in added.values() for line in group):
+        if new.split()[0] in names:
+            raise SizingError(f"the schematic already has an instance {new.split()[0]}")
+    result = []
+    for index, line in enumerate(lines):
+        result.append(replaced.get(index, line))
+        result.extend(added.get(index, []))
+    return "\n".join(result) + "\n"
+
+
+def _units(units):
+    if not (isinstance(units, int) and units >= 1):
+        raise SizingError(f"{units!r} is not a whole number of capacitor units")
+    return units
+
+
+# variant a: capacitor on x
+def hold_x(text, units):
+    """The schematic with `units` cap_cmim units from each cascode node to vss."""
+    lines, found = _switches(text)
+    added = {switch["index"]: [f"XCx_{half} {switch['x']} vss cap_cmim {UNIT} m={_units(units)}"]
+             for half, switch in found.items()}
+    return _insert(lines, {}, added)
+
+
+# variant b: cascode gate that follows the drain
+def follow_drain(text, bottom, top=FOLLOW_TOP_UNITS):
+    """The schematic with each hv gate on its own node vcg_p / vcg_n, driven from its drain by a
+    divider of `top` over `bottom` cap_cmim units and biased from vcas_f through an rppd."""
+    lines, found = _switches(text)
+    replaced, added = {}, {}
+    for half, switch in found.items():
+        if switch["gate"] != "vcas_f":
+            raise SizingError(f"XMcg_{half} has gate {switch['gate']}, not vcas_f")
+        node = f"vcg_{half}"
+        replaced[switch["index"]] = re.sub(r"^(\S+\s+\S+\s+)vcas_f(?=\s)", rf"\g<1>{node}", lines[switch["index"]])
+        added[switch["index"]] = [f"XCtop_{half} {switch['drain']} {node} cap_cmim {UNIT} m={_units(top)}",
+                                  f"XCbot_{half} {node} vss cap_cmim {UNIT} m={_units(bottom)}",
+                                  f"XRcg_{half} {node} vcas_f vss rppd {FOLLOW_RESISTOR}"]
+    return _insert(lines, replaced, added)
+
+
+# variant c: cascode bias
+def cascode_bias(point, vcas):
+    return replace(point, vcas=vcas)
+
+
+@dataclass(frozen=True)
+class Variant:
+    name: str
+    folder: str
+    sizes: tuple
+    label: Callable
+    schematic: Callable = lambda text, size: text
+    point: Callable = lambda point, size: point
+
+
+UNCHANGED = Variant("unchanged design", "unchanged", (None,), lambda size: "unchanged")
+VARIANTS = (
+    Variant("capacitor from x to vss", "hold_x", (1, 2, 4), lambda size: f"m={size}", schematic=hold_x),
+    Variant(f"cascode gate following the drain (top m={FOLLOW_TOP_UNITS})", "follow_drain", (20, 28, 40),
+            lambda size: f"bottom m={size}", schematic=follow_drain),
+    Variant("cascode bias", "vcas", (1.7, 1.8, 1.9), lambda size: f"vcas {size:.2f} V", point=cascode_bias),
+)
+
+
+# switch devices
+def switches(found):
+    """The lv switches XMcs_* and hv cascode devices XMcg_* of a device list."""
+    chosen = [device for device in found if SWITCH.fullmatch(device.name)]
+    kinds = {measure.MODELS.get(device.model) for device in chosen}
+    if len(chosen) != 4 or kinds != {"lv", "hv"}:
+        raise MeasureError(f"the device list holds {', '.join(device.name for device in chosen) or 'no'} "
+                           "switch devices, not XMcs and XMcg of both halves")
+    return chosen
+
+
+PAIRS = {"lv": ("ds", "gd", "db"), "hv": ("sb", "ds", "gd")}
+PEAKS = ["x_peak_v"] + [f"v{pair}_{kind}_peak_v" for kind, pairs in PAIRS.items() for pair in pairs]
+
+
+def switch_peaks(raw, deck, schematic):
+    """Peaks of the switch devices over the whole run and over the last measured periods.
+
+    x_peak_v is the highest either cascode node rises over vss, the others are absolute
+    terminal voltages as in measure.terminal_peaks.
+    """
+    found, name = measure.probes(deck, schematic)
+    chosen = switches(found)
+    nets = {net for device in chosen for net in (device.drain, device.gate, device.source, device.bulk)}
+    nets.add(measure.VSS)
+    waves = measure.with_ground(measure.read(raw, sorted({name(net) for net in nets} - {measure.GROUND})))
+    time = waves["time"]
+    start, _ = measure.window(time, measure.parameters(deck)["freq"], measure.MEASURED)
+    nodes = [device.drain for device in chosen if measure.MODELS[device.model] == "lv"]
+
+    result = {}
+    for window, inside in (("whole", np.ones(time.size, dtype=bool)), ("last", time >= start)):
+        def voltage(net):
+            return waves[name(net)][inside]
+        figures = {"x_peak_v": max(float(np.max(voltage(node) - voltage(measure.VSS))) for node in nodes)}
+        for kind, pairs in PAIRS.items():
+            peaks = measure.terminal_peaks([device for device in chosen if measure.MODELS[device.model] == kind],
+                                           voltage)
+            figures.update({f"v{pair}_{kind}_peak_v": peaks[pair][0] for pair in pairs})
+        result[window] = figures
+    return result
+
+
+# runs
+def _job(arguments):
+    folder, point, corner, k_half, models, schematic, deck = arguments
+    try:
+        figures = sizing.simulate(folder, point, corner, k_half, models, schematic=schematic, deck=deck)
+        folder = Path(folder)
+        peaks = switch_peaks(folder / "steady.raw", (folder / "run.sp").read_text(),
+                             (folder / "cells.spice").read_text())
+        return {**figures, "switch": peaks["whole"], "switch_last": peaks["last"]}, None
+    except (SizingError, MeasureError, OSError, KeyError) as error:
+        return None, str(error)
+
+
+def run(point, jobs, work, variants=VARIANTS, k_halves=K_HALVES, log=print):
+    """Every variant and size, and the unchanged design, at every corner and k_half.
+
+    Figures by (variant folder, size, corner, k_half).
+    """
+    table = sizing.corners()
+    models = sizing.models_folder()
+    text = sizing.SCHEMATIC.read_text()
+    work = Path(work)
+
+    # Copy the testbench once, so that an edit to it during the runs reaches none of them.
+    work.mkdir(parents=True, exist_ok=True)
+    deck = work / "steady.sp"
+    deck.write_text(sizing.STEADY.read_text())
+
+    # write each variant's schematic
+    keys, arguments = [], []
+    for variant in (UNCHANGED, *variants):
+        for size in variant.sizes:
+            folder = work / (variant.folder if size is None else f"{variant.folder}_{size}")
+            folder.mkdir(parents=True, exist_ok=True)
+            schematic = folder / "pa_core.spice"
+            schematic.write_text(variant.schematic(text, size))
+            for corner in table:
+                for k_half in k_halves:
+                    keys.append((variant.folder, size, corner, k_half))
+                    arguments.append((folder / f"{corner}_{k_half:+.1f}", variant.point(point, size), table[corner],
+                                      k_half, models, schematic, deck))
+
+    log(f"{len(keys)} runs on {jobs} processes")
+    return sizing.run_all(_job, keys, arguments, jobs,
+                          lambda key: f"{key[0]} {key[1]} at {key[2]}, k_half {key[3]:+.1f}",
+                          lambda key, figures: log(
+                              f"  {key[0]:12s} {str(key[1] or ''):4s} {key[2]:13s} k_half {key[3]:+.1f}: "
+                              f"x {figures['switch']['x_peak_v']:.3f} / {figures['switch_last']['x_peak_v']:.3f} V, "
+                              f"hv vds {figures['switch_last']['vds_hv_peak_v']:.2f} V, "
+                              f"drain efficiency {figures['drain_eff_pct']:5.1f} %"))
+
+
+def write_figures(path, found):
+    """Every figure of every run as CSV, the switch peaks prefixed by their window."""
+    rows = []
+    for (variant, size, corner, k_half), figures in found.items():
+        row = {"variant": variant, "size": "" if size is None else size, "corner": corner, "k_half": k_half}
+        for key, value in figures.items():
+            if isinstance(value, dict):
+                row.update({f"{key}.{name}": number for name, number in value.items()})
+            else:
+                row[key] = value
+        rows.append(row)
+    columns = list(dict.fromkeys(column for row in rows for column in row))
+    with open(path, "w", newline="") as stream:
+        writer = csv.DictWriter(stream, columns)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+# table
+def spec_limits(path=sizing.LIMITS):
+    """Lower limits of rows 1 to 3 by figure name."""
+    try:
+        rows = tomllib.loads(Path(path).read_text())["spec"]
+        found = {row["figure"].split(".", 1)[1]: row["min"] for row in rows
+                 if row["figure"] in ("steady.pout_dbm", "steady.drain_eff_pct", "steady.pae_pct")}
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise SizingError(f"cannot read the limits of rows 1 to 3 from {path}: {error}") from error
+    if len(found) != 3:
+        raise SizingError(f"{path} gives {len(found)} of the limits of rows 1 to 3")
+    return found
+
+
+def peak_limit(figure):
+    if figure == "x_peak_v":
+        return min(study.LIMITS["lv"]["ds"], study.LIMITS["hv"]["sb"])
+    return study.limit(figure)
+
+
+def value(figures, key):
+    """A figure of one run; `key` is a figure name or WINDOW.NAME for the switch peaks."""
+    try:
+        if "." in key:
+            window, name = key.split(".")
+            number = figures[window][name]
+        else:
+            number = figures[key]
+    except (KeyError, TypeError) as error:
+        raise SizingError(f"a run has no figure {key}") from error
+    if not np.isfinite(number):
+        raise SizingError(f"figure {key} of a run is {number}")
+    return float(number)
+
+
+def worst(runs, key, lower=False):
+    """(value, corner, k_half) of the worst run: the largest, or with `lower` the smallest.
+
+    `runs` maps (corner, k_half) to figures. Of equal values the first run wins.
+    """
+    if not runs:
+        raise SizingError(f"no runs to take the worst {key} of")
+    pick = min if lower else max
+    (corner, k_half), number = pick(((where, value(figures, key)) for where, figures in runs.items()),
+                                    key=lambda item: item[1])
+    return number, corner, k_half
+
+
+def cell(number, corner, limit, lower=False, digits=3):
+    """A table cell: the value in bold when it misses its limit, with its corner."""
+    miss = number < limit if lower else number > limit
+    text = f"{number:.{digits}f}"
+    return f"**{text}** ({corner})" if miss else f"{text} ({corner})"
+
+
+WINDOWS = {"switch": "whole run", "switch_last": f"last {measure.MEASURED} periods"}
+NAMES = {"x_peak_v": "x over vss", "vds_lv_peak_v": "lv vds", "vgd_lv_peak_v": "lv vgd", "vdb_lv_peak_v": "lv vdb",
+         "vsb_hv_peak_v": "hv vsb", "vds_hv_peak_v": "hv vds", "vgd_hv_peak_v": "hv vgd"}
+RATINGS = {"pout_dbm": ("pout (dBm)", 2), "drain_eff_pct": ("drain efficiency (%)", 1), "pae_pct": ("PAE (%)", 1)}
+COST_CORNER = "ss_hot_low"
+
+
+def _runs(found, variant, size, corners):
+    runs = {(corner, k_half): figures for (name, value_size, corner, k_half), figures in found.items()
+            if name == variant and value_size == size}
+    missing = sorted({corner for corner in corners} - {corner for corner, _ in runs})
+    if missing or not runs:
+        raise SizingError(f"{variant} {size} has no run at {', '.join(missing) or 'any corner'}")
+    return runs
+
+
+def table(found, variant, corners, limits, baseline=UNCHANGED):
+    """Markdown table of one variant: the worst over corners and k_half of each figure, for
+    the unchanged design and every size."""
+    columns = [(baseline, None)] + [(variant, size) for size in variant.sizes]
+    runs = [_runs(found, item.folder, size, corners) for item, size in columns]
+    base = runs[0]
+
+    lines = ["| Figure | Limit | " + " | ".join(item.label(size) for item, size in columns) + " |",
+             "|---|---|" + "---|" * len(columns)]
+    for window, title in WINDOWS.items():
+        for figure in PEAKS:
+            limit = peak_limit(figure)
+            cells = [cell(*worst(case, f"{window}.{figure}")[:2], limit) for case in runs]
+            lines.append(f"| {NAMES[figure]}, {title} (V) | {limit:g} | " + " | ".join(cells) + " |")
+    for figure, (title, digits) in RATINGS.items():
+        cells = [cell(*worst(case, figure, lower=True)[:2], limits[figure], lower=True, digits=digits)
+                 for case in runs]
+        lines.append(f"| {title} | ≥ {limits[figure]:g} | " + " | ".join(cells) + " |")
+
+    # drain efficiency lost against the unchanged design, run by run
+    cells = []
+    for case in runs:
+        if set(case) != set(base):
+            raise SizingError(f"{variant.name} does not run at the corners and k_half of {baseline.name}")
+        losses = {where: {"loss": value(base[where], "drain_eff_pct") - value(figures, "drain_eff_pct")}
+                  for where, figures in case.items()}
+        at_corner = {where: item for where, item in losses.items() if where[0] == COST_CORNER}
+        number, corner, _ = worst(losses, "loss")
+        cells.append(f"{number:.1f} ({corner}), {worst(at_corner, 'loss')[0]:.1f} at {COST_CORNER}")
+    lines.append("| drain efficiency lost (points) | | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def report(found, command, variants=VARIANTS, corners=None):
+    """The Markdown file: one table per variant and the command that made them."""
+    corners = list(corners or sizing.corners())
+    limits = spec_limits()
+    text = [f"Made by `{command}`. Each cell is the worst over {', '.join(corners)} and k_half "
+            f"{', '.join(f'{k:g}' for k in K_HALVES)}, with its corner. Peaks are of XMcs and XMcg only, "
+            "and bold values miss their limit.", ""]
+    for variant in variants:
+        text += [f"### {variant.name[0].upper()}{variant.name[1:]}", "", table(found, variant, corners, limits)]
+    return "\n".join(text)
