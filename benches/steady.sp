@@ -58,6 +58,10 @@ Rload load 0 50
 * The drain feed leaves the primary without a DC path, so the tap is held to ground.
 Rct ct 0 10meg
 
+* About one ss_hot_low start in 60 to 100 stopped at the first step (timestep too small on
+* in_p) with the default abstol; 1e-10 A moved no figure by more than 0.001 points or 1 mV.
+.option abstol=1e-10
+
 .control
 set num_threads=1
 * 10 ramp periods, 14 to steady state and measured

@@ -15,6 +15,7 @@ from gwatta.measure import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "design" / "pa_core.spice"
 STEADY = ROOT / "benches" / "steady.sp"
+GATE = ROOT / "benches" / "gate.sp"
 LIMITS = ROOT / "signoff" / "pa_core.limits.toml"
 SIZING = ROOT / "design" / "pa_core.sizing.toml"
 
@@ -26,7 +27,9 @@ FINGERS_PER_INSTANCE = 4
 # Stage 3 is a NAND with the enable. Its footer is shared by the halves, which pull down in
 # turn, so it is sized against one half's nmos. The enable's pull-up only holds a4 at idle.
 # Stages 1 and 2 and the cross-coupled inverters (80 um of nmos per half) share a second footer.
-FOOTER_RATIO = 2.0
+# A footer of 4 against 2 took 1.8 ps off the gate-bench edge at ss_hot_low, with the time
+# constant of the soft start held.
+FOOTER_RATIO = 4.0
 ENABLE_PULLUP_UM = 40.0
 CROSS_COUPLED_NMOS_UM = 80.0
 
@@ -35,7 +38,7 @@ SHUNT_LINE = "XCsh_{half} drain_{half} vss cap_cmim w=30u l=30u m={units}"
 
 # Design targets of the search: tighter than the specification, so margin is left for
 # extraction (edge), mismatch (duty) and wiring loss (efficiency).
-TARGETS = {"edge_ps": 40.0, "duty_low": 49.0, "duty_high": 51.0, "pout_dbm": 17.0, "drain_eff_pct": 41.5}
+TARGETS = {"edge_ps": 40.0, "duty_low": 49.0, "duty_high": 51.0, "pout_dbm": 17.0, "drain_eff_pct": 42.0}
 
 # Row 6 figures that the search lowers. vdb_hv is left out, because the hv drain sits at the
 # supply over the substrate before any RF, and no sizing moves it. Every other peak counts as
@@ -73,14 +76,18 @@ class Point:
 # against the row 6 peaks, which fall as the secondary capacitor grows. A search of 120 points
 # over wider ranges found that more than one centre-tap unit makes the efficiency swing with
 # k_half (35.5 to 42.8 % at ff_hot_high) and that a drain shunt costs more efficiency than it
-# takes off the peak, so both are held.
+# takes off the peak, so both are held. The enable's NAND skews the gate duty, so the stage-3
+# pull-down may be narrower than the stage's own width.
 RANGES = {"lv_fingers": (180, 280), "hv_ratio": (4.0, 6.0), "series_units": (1, 3), "c_secondary_pf": (0.70, 1.40),
-          "vcas": (1.45, 1.95), "centre_units": (1, 1), "last_stage_um": (1200.0, 1700.0), "pn_ratio": (1.3, 2.0),
-          "taper": (2.9, 3.6), "shunt_units": (0, 0), "nand_scale": (1.0, 2.2), "follow_units": (0, 0)}
+          "vcas": (1.45, 1.95), "centre_units": (1, 1), "last_stage_um": (1200.0, 1700.0), "pn_ratio": (1.1, 1.9),
+          "taper": (2.9, 3.6), "shunt_units": (0, 0), "nand_scale": (0.6, 1.6), "follow_units": (0, 0)}
 # Each search point runs where the gate edge and the drain efficiency are worst (ss_hot_low,
 # k_half -0.2), where the drain peaks highest (ff_cold_high, k_half 0.6) and where the
-# efficiency of the fast corners is lowest (ff_hot_high, k_half 0), and is judged on the worst.
-SEARCH_RUNS = (("ss_hot_low", -0.2), ("ff_cold_high", 0.6), ("ff_hot_high", 0.0))
+# efficiency of the fast corners is lowest (ff_hot_high, k_half -0.2), and is judged on the worst.
+SEARCH_RUNS = (("ss_hot_low", -0.2), ("ff_cold_high", 0.6), ("ff_hot_high", -0.2))
+# The gate bench measures 6 periods after the drive ramp, before the enable's soft start and
+# the driver's self-bias have quite settled, so its edge at ss_hot_low is judged too.
+GATE_RUN = ("ss_hot_low", 0.0)
 ROUND_POINTS = 6
 
 
@@ -295,18 +302,26 @@ def simulate(folder, point, corner, k_half, models, schematic=SCHEMATIC, deck=ST
     return figures
 
 
-def combine(runs, limits):
-    """The worse figure of several runs: least power and efficiency, slowest edge, duty farthest
-    from 50 %, highest row 6 stress."""
+def gate(folder, point, corner, k_half, models, schematic=SCHEMATIC):
+    """One gate-bench run of a design point; its edge and duty."""
+    folder = Path(folder)
+    run_deck(folder, point, corner, k_half, models, schematic, GATE)
+    return measure.gate_figures(folder / "gate.raw", (folder / "run.sp").read_text(),
+                                (folder / "cells.spice").read_text())
+
+
+def combine(runs, limits, gates=()):
+    """The worse figure of several steady runs and gate runs: least power and efficiency, slowest
+    edge, duty farthest from 50 %, highest row 6 stress."""
     if not runs:
         raise SizingError("no runs to combine")
     worst = {key: min(run[key] for run in runs) for key in ("drain_eff_pct", "pae_pct", "pout_dbm")}
-    worst["edge_ps"] = max(run["edge_ps"] for run in runs)
+    worst["edge_ps"] = max(run["edge_ps"] for run in [*runs, *gates])
     worst["stress"] = max(stress(run, limits) for run in runs)
     others = {name: limit for name, limit in limits.items() if name not in DRAIN_PEAKS}
     worst["peak_excess"] = max(max(0.0, stress(run, others) - 1.0) for run in runs)
     for key in ("duty_p_pct", "duty_n_pct"):
-        worst[key] = max((run[key] for run in runs), key=lambda value: abs(value - 50.0))
+        worst[key] = max((run[key] for run in [*runs, *gates]), key=lambda value: abs(value - 50.0))
     return worst
 
 
@@ -381,7 +396,16 @@ def _search_job(arguments):
         if error:
             return point, None, f"{name}: {error}"
         runs.append(figures)
-    return point, combine(runs, limits), None
+    name, k_half = GATE_RUN
+    try:
+        edges = gate(Path(folder) / f"gate_{name}_{k_half:+.1f}", point, table[name], k_half, models)
+    except (SizingError, MeasureError, OSError, KeyError) as error:
+        return point, None, f"gate bench at {name}: {error}"
+
+    # drop the waveforms, which take some 35 MB a run
+    for raw in Path(folder).glob("*/*.raw"):
+        raw.unlink()
+    return point, combine(runs, limits, [edges]), None
 
 
 def search(points, seed, jobs, work, models, start=None, rounds=0, ranges=RANGES, log=print):
@@ -419,6 +443,23 @@ def search(points, seed, jobs, work, models, start=None, rounds=0, ranges=RANGES
     return best, results
 
 
+def _gate_job(arguments):
+    folder, point, corner, k_half, models = arguments
+    try:
+        return gate(folder, point, corner, k_half, models), None
+    except (SizingError, MeasureError, OSError, KeyError) as error:
+        return None, str(error)
+
+
+def confirm_gate(point, jobs, work, models, log=print):
+    """The gate bench of the point at every corner, k_half 0; figures by corner."""
+    table = corners()
+    arguments = [(Path(work) / f"confirm_gate_{name}", point, table[name], 0.0, models) for name in table]
+    return run_all(_gate_job, list(table), arguments, jobs, lambda key: f"gate run at {key}",
+                   lambda key, figures: log(f"  {key:13s} gate bench: edge {figures['edge_ps']:5.1f} ps, "
+                                            f"duty {figures['duty_p_pct']:5.2f}/{figures['duty_n_pct']:5.2f} %"))
+
+
 def confirm(point, jobs, work, models, k_halves=(-0.2, 0.0, 0.6), log=print):
     """The point at every corner and k_half; figures by (corner, k_half)."""
     table = corners()
@@ -433,12 +474,12 @@ def confirm(point, jobs, work, models, k_halves=(-0.2, 0.0, 0.6), log=print):
 
 
 # sizing file
-def write(path, point, figures, command, seed, points, fingers, start, rounds=0, ranges=RANGES):
+def write(path, point, figures, command, seed, points, fingers, start, rounds=0, ranges=RANGES, gates=None):
     """design/pa_core.sizing.toml: the chosen knobs, the instance sizes and the figures of every corner."""
     lines = ["# pa_core sizing, generated by gwatta.sizing. Do not edit it by hand.",
              f"# Command: {command}",
              "# Figures are of the schematic in the steady bench (gate edge and duty from the same run),",
-             "# one ngspice run per corner and k_half.",
+             "# one ngspice run per corner and k_half, and [[gate]] of the gate bench at k_half 0.",
              "",
              "[search]",
              f"seed = {seed}",
@@ -458,6 +499,9 @@ def write(path, point, figures, command, seed, points, fingers, start, rounds=0,
     lines += ["", "[fingers]", f"mos = {fingers}"]
     for (corner, k_half), values in figures.items():
         lines += ["", "[[figures]]", f'corner = "{corner}"', f"k_half = {k_half}"]
+        lines += [f"{key} = {value:.6g}" for key, value in values.items()]
+    for corner, values in (gates or {}).items():
+        lines += ["", "[[gate]]", f'corner = "{corner}"', "k_half = 0.0"]
         lines += [f"{key} = {value:.6g}" for key, value in values.items()]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -482,9 +526,10 @@ def load(path=SIZING):
 
 def start_point():
     """The search's first point: the point of the first attempt (row 6 study), with the enable's
-    stage-3 pull-down at 1.5 times its width."""
+    stage-3 pull-down at its width. A wider pull-down lengthens the gate duty at ff_cold_high by
+    about 3 points per unit of scale."""
     return Point(lv_fingers=200, hv_ratio=4.871, series_units=2, c_secondary_pf=0.752, vcas=1.611, centre_units=1,
-                 last_stage_um=1471.778, pn_ratio=1.613, taper=3.16, shunt_units=0, nand_scale=1.5)
+                 last_stage_um=1471.778, pn_ratio=1.613, taper=3.16, shunt_units=0, nand_scale=1.0)
 
 
 def models_folder():
@@ -506,8 +551,9 @@ def run(points, seed, jobs, work, output=SIZING, command="gwatta size", rounds=0
     log(f"chosen: {point}")
     log("every corner and k_half:")
     figures = confirm(point, jobs, work, models, log=log)
+    gates = confirm_gate(point, jobs, work, models, log=log)
     fingers = finger_count(apply(SCHEMATIC.read_text(), instance_sizes(point)))
-    write(output, point, figures, command, seed, points, fingers, start, rounds, ranges)
+    write(output, point, figures, command, seed, points, fingers, start, rounds, ranges, gates)
     log(f"wrote {output}")
     return point, figures
 

@@ -105,9 +105,9 @@ def test_score_prefers_lower_stress_before_efficiency():
 
 @pytest.mark.parametrize("missed", [figures(edge=40.5, stress=1.0), figures(duty_p=52.2, stress=1.0),
                                     figures(duty_n=47.9, stress=1.0), figures(pout=16.9, stress=1.0),
-                                    figures(drain_eff=41.4, stress=1.0), figures(excess=0.01, stress=1.0)])
+                                    figures(drain_eff=41.9, stress=1.0), figures(excess=0.01, stress=1.0)])
 def test_score_puts_a_point_just_past_a_target_behind(missed):
-    kept = figures(drain_eff=41.5, stress=1.5)
+    kept = figures(drain_eff=42.0, stress=1.5)
     assert max([missed, kept], key=sizing.score) is kept
     assert max([kept, missed], key=sizing.score) is kept
 
@@ -246,3 +246,13 @@ def test_ranges_and_settings_from_the_command_line():
             sizing.with_ranges(bad)
     with pytest.raises(SizingError):
         sizing.with_values(sizing.start_point(), ["follow_units=lots"])
+
+
+def test_combine_takes_edge_and_duty_from_the_gate_runs_too():
+    steady = figures(edge=38.0, duty_p=50.5, duty_n=50.2) | {"pae_pct": 30.0, "vds_hv_peak_v": 3.0,
+                                                             "vds_lv_peak_v": 1.2}
+    gates = [{"edge_ps": 41.0, "duty_p_pct": 49.2, "duty_n_pct": 50.1}]
+    worst = sizing.combine([steady], LIMITS, gates)
+    assert worst["edge_ps"] == 41.0 and worst["duty_p_pct"] == 49.2 and worst["duty_n_pct"] == 50.2
+    worst = sizing.combine([steady | {"edge_ps": 42.0}], LIMITS, gates)
+    assert worst["edge_ps"] == 42.0

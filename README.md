@@ -15,12 +15,14 @@ The design commands below run outside CI, one thread per ngspice run, `JOBS` run
 
 | Command | Does | Time on 6 cores |
 |---|---|---|
-| `make sizing` | Sizes `pa_core` with transistor-level steady runs (`gwatta size`): a random search at ss_hot_low, then every corner, and writes `design/pa_core.sizing.toml` | about 15 min |
+| `make sizing` | Sizes `pa_core` with transistor-level steady runs (`gwatta size`): a random search with steps around its best point, then every corner, and writes `design/pa_core.sizing.toml` | about 15 min |
 | `make schematic` | Runs the steady and gate benches on the schematic with `signoff sim` at every corner into `build/schematic/CORNER` | about 1 min |
 | `make analysis` | Runs `make schematic`, then the hand analysis (`gwatta analyse`), and rewrites `doc/analysis.md` with both | about 2 min |
 | `make study` | Runs the row 6 turn-on cases at the fast corners (`gwatta study`) and writes `build/study/table.md` | about 1 min |
+| `make row6` | Sweeps the tuning and switch size for the row 6 trade curve (`gwatta row6`), writes `build/row6/trade.md` and `doc/row6_trade.png` | about 25 min |
+| `make cascode` | Runs the cascode-node variants at every corner and k_half (`gwatta cascode`) and writes `build/cascode/table.md` | about 8 min |
 
-`build/venv/bin/gwatta analyse --r-on 2` prints the candidate table for one switch on-resistance without writing the report. The sizing command writes the sizing file only. You copy its `[instances]` into `design/pa_core.spice` and its `[bench]` into both decks by hand, and `tests/test_design.py` fails until they agree.
+`build/venv/bin/gwatta analyse --r-on 2` prints the candidate table for one switch on-resistance without writing the report. The sizing command writes the sizing file only. You copy its `[instances]` into `design/pa_core.spice` and its `[bench]` into both decks by hand, and `tests/test_design.py` fails until they agree. A drain shunt (`XCsh`) or a cascode-gate divider (`XCbot`) of 0 units is left out of the schematic. `gwatta size --range NAME=LOW,HIGH --start FILE --set NAME=VALUE` searches other bounds from another start point, which is how the attempts of `doc/row6_study.md` were made.
 
 ## Tools
 
@@ -39,7 +41,9 @@ The project needs these tools on the machine: KLayout, Magic, Netgen, ngspice 45
 | `gwatta/cli.py` | The `gwatta` command (`gwatta analyse`, `gwatta size`, `gwatta study`) |
 | `gwatta/measure.py` | Figures of the testbenches from ngspice raw files: FFT, DC powers, terminal peaks, edges, duty, switch-on voltage |
 | `gwatta/sizing.py` | Transistor-level sizing of `pa_core` and its sizing file |
-| `gwatta/study.py` | Row 6 study runs: peaks at the fast corners with ramped, abrupt and supply-ramp starts |
+| `gwatta/study.py` | Row 6 study runs: peaks at the fast corners with ramped, early-enable, abrupt and supply-ramp starts |
+| `gwatta/cascode.py` | Cascode-node variants of the schematic and the peaks of the switch devices |
+| `gwatta/row6.py` | The row 6 trade curve: drain efficiency and output power against the drain peak |
 | `gwatta/layout/` | Geometry helpers and the primitives |
 | `gwatta/build.py` | Writes every layout and its netlist into `build/gds` |
 | `design/` | Hand-written SPICE schematics of the cells (`pa_core.spice`), and the generated `pa_core.sizing.toml` |
