@@ -63,7 +63,7 @@ row6: $(PY)
 	  --plot doc/row6_trade.png
 
 sizing: $(PY)
-	$(VENV)/bin/gwatta size --points 100 --seed 4 --jobs 6
+	$(VENV)/bin/gwatta size --points 30 --rounds 16 --seed 12 --jobs 6 --start design/row6/attempt2_start.sizing.toml
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 * pa_core steady-state testbench: bond-wired supplies, 1:2 transformer into 50 ohm, RF ramped from idle
 
 .param freq=1.8g period={1/freq} twopi=6.283185307
-.param vcas_nom=1.611 c_sec=0.752p p_in=3m ramp=10 en_at=2.5
+.param vcas_nom=1.573 c_sec=0.837p p_in=3m ramp=10 en_at=2.5
 .param v_src={sqrt(8*100*p_in)/2}
 .param l_bond=1n r_bond={twopi*freq*l_bond/50}
 .param l_half={1.5n/(1+k_half)} k_sec={2.25n/sqrt(12n*l_half)}

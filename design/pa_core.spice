@@ -14,20 +14,20 @@ XRf1_p a2_p a1_p vss rppd w=1u l=3.5u b=1
 XMn1_p a2_p a1_p s12 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=1
 XMp1_p a2_p a1_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=2
 XRf2_p a3_p a2_p vss rppd w=1u l=3.5u b=1
-XMn2_p a3_p a2_p s12 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=4
-XMp2_p a3_p a2_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=6
+XMn2_p a3_p a2_p s12 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=3
+XMp2_p a3_p a2_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=4
 XRf3_p a4_p a3_p vss rppd w=1u l=3.5u b=1
-XMn3_p a4_p a3_p s3 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=18
+XMn3_p a4_p a3_p s3 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=12
 XMpe3_p a4_p en_s vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=1
-XMp3_p a4_p a3_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=19
+XMp3_p a4_p a3_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=14
 XRf4_p g_p a4_p vss rppd w=1u l=3.5u b=1
-XMn4_p g_p a4_p vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=37
-XMp4_p g_p a4_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=59
+XMn4_p g_p a4_p vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=30
+XMp4_p g_p a4_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=44
 
 * P half: cascode switch and series tuning capacitor
 XMcs_p x_p g_p vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=50
-XMcg_p drain_p vcas_f x_p vss sg13_hv_nmos w=40u l=0.45u ng=4 m=244
-XCse_p drain_p out_p cap_cmim w=60u l=60u m=2
+XMcg_p drain_p vcas_f x_p vss sg13_hv_nmos w=40u l=0.45u ng=4 m=270
+XCse_p drain_p out_p cap_cmim w=60u l=60u m=3
 
 * N half: input coupling and driver chain
 XCin_n in_n a1_n cap_cmim w=30u l=30u m=1
@@ -35,20 +35,20 @@ XRf1_n a2_n a1_n vss rppd w=1u l=3.5u b=1
 XMn1_n a2_n a1_n s12 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=1
 XMp1_n a2_n a1_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=2
 XRf2_n a3_n a2_n vss rppd w=1u l=3.5u b=1
-XMn2_n a3_n a2_n s12 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=4
-XMp2_n a3_n a2_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=6
+XMn2_n a3_n a2_n s12 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=3
+XMp2_n a3_n a2_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=4
 XRf3_n a4_n a3_n vss rppd w=1u l=3.5u b=1
-XMn3_n a4_n a3_n s3 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=18
+XMn3_n a4_n a3_n s3 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=12
 XMpe3_n a4_n en_s vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=1
-XMp3_n a4_n a3_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=19
+XMp3_n a4_n a3_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=14
 XRf4_n g_n a4_n vss rppd w=1u l=3.5u b=1
-XMn4_n g_n a4_n vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=37
-XMp4_n g_n a4_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=59
+XMn4_n g_n a4_n vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=30
+XMp4_n g_n a4_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=44
 
 * N half: cascode switch and series tuning capacitor
 XMcs_n x_n g_n vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=50
-XMcg_n drain_n vcas_f x_n vss sg13_hv_nmos w=40u l=0.45u ng=4 m=244
-XCse_n drain_n out_n cap_cmim w=60u l=60u m=2
+XMcg_n drain_n vcas_f x_n vss sg13_hv_nmos w=40u l=0.45u ng=4 m=270
+XCse_n drain_n out_n cap_cmim w=60u l=60u m=3
 
 * cross-coupled inverters between the halves, after stages 1 and 2
 * They hold the two chains in antiphase against the bounce of vss at 3.6 GHz, which
@@ -69,7 +69,7 @@ XMxp3_n a3_p a3_n vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=5
 * current reaches 70 % of its final value in the first of them, so the start is softened, not
 * ramped.
 XRen en en_s vss rppd w=1u l=3u b=0
-XMe3 s3 en_s vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=36
+XMe3 s3 en_s vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=47
 
 * enable footer of stages 1 and 2 and the cross-coupled inverters
 * While en is low their outputs float up to vdd, so the self-biased stages draw no current.
@@ -78,7 +78,7 @@ XMe3 s3 en_s vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=36
 * than the soft start: the first stages must run before stage 3 pulls down, or the
 * cross-coupled inverters hold one switch on for periods.
 XRen12 en en_f vss rppd w=1u l=1u b=0
-XMe12 s12 en_f vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=14
+XMe12 s12 en_f vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=24
 
 * supply decoupling, cascode bias filter, primary centre-tap capacitor
 * The bias filter settles in about 1 ns. The gate charge of the hv devices rises when the
