@@ -55,3 +55,18 @@ def test_section_refuses_a_row_without_values(tmp_path):
     write_runs(tmp_path, "row,where,value,unit,netlist\npout,tt k_half=0.0,20,dBm,schematic\n")
     with pytest.raises(AnalysisError, match="drain_eff"):
         schematic.section(tmp_path, LIMITS)
+
+
+def test_sizing_section_names_the_search_runs():
+    root = Path(__file__).resolve().parent.parent
+    text = schematic.sizing_section(root / "design" / "pa_core.sizing.toml")
+    print(text.splitlines()[2])
+    assert "ss_hot_low (k_half -0.2)" in text and "ff_cold_high (k_half 0.6)" in text
+
+
+@pytest.mark.parametrize("search", ["", "[search]\nseed = 1\n", "[search]\nruns = 3\n"])
+def test_sizing_section_refuses_a_file_without_search_runs(tmp_path, search):
+    path = tmp_path / "sizing.toml"
+    path.write_text(search + "[point]\nlv_fingers = 200\n[bench]\nc_sec = \"1p\"\n[fingers]\nmos = 10\n")
+    with pytest.raises(AnalysisError):
+        schematic.sizing_section(path)

@@ -135,10 +135,14 @@ def sizing_section(path):
         raise AnalysisError(f"cannot read the sizing {path}: {error}") from error
     rows = [f"| {key} | {value:g} |" if isinstance(value, float) else f"| {key} | {value} |"
             for key, value in {**point, **bench}.items()]
-    corners = ", ".join(data.get("search", {}).get("corners", []))
+    try:
+        runs = ", ".join(f"{run['corner']} (k_half {run['k_half']:g})" for run in data["search"]["runs"])
+    except (KeyError, TypeError) as error:
+        raise AnalysisError(f"the sizing {path} names no search runs: {error}") from error
     return "\n".join(["### Chosen point\n",
-                      f"From `design/{Path(path).name}`, which `make sizing` writes. A random "
-                      f"search judged each point at {corners} with k_half -0.2, on the worse of the two runs. The "
+                      f"From `design/{Path(path).name}`, which `make sizing` writes. The search judged each "
+                      f"point on the worst of the steady bench at {runs} and the gate bench at ss_hot_low, and "
+                      "the row 6 study (doc/row6_study.md, attempt 2) gives its targets. The "
                       f"switch is {point['lv_fingers']} fingers of 10 um sg13_lv_nmos under the hv ratio times as "
                       "many sg13_hv_nmos fingers, and the driver's last stage is `last_stage_um` of nmos with "
                       "`pn_ratio` times as much pmos, the earlier stages smaller by `taper` each.\n",
