@@ -100,6 +100,12 @@ def cascode_bias(point, vcas):
     return replace(point, vcas=vcas)
 
 
+# The sizing writes the follower from its own knob and takes out a divider that the knob does
+# not ask for, so variant b is set through the point.
+def follower_units(point, bottom):
+    return replace(point, follow_units=bottom)
+
+
 @dataclass(frozen=True)
 class Variant:
     name: str
@@ -114,7 +120,7 @@ UNCHANGED = Variant("unchanged design", "unchanged", (None,), lambda size: "unch
 VARIANTS = (
     Variant("capacitor from x to vss", "hold_x", (1, 2, 4), lambda size: f"m={size}", schematic=hold_x),
     Variant(f"cascode gate following the drain (top m={FOLLOW_TOP_UNITS})", "follow_drain", (20, 28, 40),
-            lambda size: f"bottom m={size}", schematic=follow_drain),
+            lambda size: f"bottom m={size}", point=follower_units),
     Variant("cascode bias", "vcas", (1.7, 1.8, 1.9), lambda size: f"vcas {size:.2f} V", point=cascode_bias),
 )
 

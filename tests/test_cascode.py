@@ -261,3 +261,15 @@ def test_report_names_its_command_and_every_variant():
     assert text.startswith("Made by `gwatta cascode --jobs 2`.")
     assert text.count("| Figure | Limit | unchanged |") == 3
     assert "bottom m=40" in text and "vcas 1.90 V" in text
+
+
+def test_follower_variant_survives_the_sizing():
+    from gwatta import sizing
+    variant = cascode.VARIANTS[1]
+    point = variant.point(sizing.start_point(), 28)
+    design = (Path(__file__).resolve().parent.parent / "design" / "pa_core.spice").read_text()
+    text = sizing.apply(variant.schematic(design, 28), sizing.instance_sizes(point))
+    lines = [line for line in text.splitlines() if line.startswith(("XCbot_", "XMcg_"))]
+    print(lines)
+    assert sum(line.startswith("XCbot_") and line.endswith("m=28") for line in lines) == 2
+    assert all(" vcg_" in line for line in lines if line.startswith("XMcg_"))
