@@ -277,9 +277,14 @@ of the operating point with the kit's stacks.
      - The trade of rows pout to pae against row 6 is measured with kit stacks sized at
        ss_hot_low, as a curve of efficiency and power against the drain peak, and the
        operating point is chosen from it.
-     - The row 6 study at schematic level (not built yet, ``gwatta:row6:study``). The
-       hand analysis flags each candidate whose shunt is below the stack's own
-       capacitance (``doc/analysis.md``, column "Shunt >= stack").
+     - The trade curve of ``doc/row6_study.md`` (``make row6``: ``gwatta row6 --draws 120
+       --seed 6``, commit fcdd30d, tables in ``doc/row6_trade.md``, plot
+       ``doc/row6_trade.png``). Every front point whose steady drain peak at ff_hot_high is
+       below 4.5 V stays below 40 % drain efficiency at ss_hot_low, and the one point that
+       meets vds_hv in steady state reaches 34 %. The operating point is chosen from the three
+       attempts of the same document (attempt 2, ``make sizing``). The hand analysis flags
+       each candidate whose shunt is below the stack's own capacitance (``doc/analysis.md``,
+       column "Shunt >= stack").
    * - 23
      - The cascode node overshoots far past vcas.
      - In steady state x peaked at 2.3 to 2.4 V at tt and 2.7 to 2.9 V at the ff
@@ -289,11 +294,14 @@ of the operating point with the kit's stacks.
      - x is judged from kit transients at every corner, and the study holds it with
        something that acts during the edges (capacitance from x to vss, a cascode gate
        that follows the drain, a slower drain edge).
-     - The steady bench's lv peaks at every corner (``make schematic``) and attempt 1 of
-       ``doc/row6_study.md``. With vcas at 1.611 V nominal, x stays at or below 1.24 V
-       over vss in steady state at the fast corners, so in attempt 1 the overshoot of x
-       appears only in the first period of the ramp (1.56 V at ff_hot_high). The ways to
-       hold x during the edges are not tried yet (``gwatta:row6:study``).
+     - The cascode-node cases of ``doc/row6_study.md`` (``make cascode``: ``gwatta cascode``
+       on the chosen point, every corner and k_half −0.2, 0 and 0.6, tables in
+       ``doc/row6_cascode.md``): a capacitor from x to vss, a cascode gate that follows the
+       drain and the cascode bias. With the kit's stacks x stays below its 1.5 V share in
+       steady state, so the overshoot of this row does not appear. The follower lifts x
+       toward 1.5 V and, with 20 or 28 units, meets vgd_hv, at a cost of 4.4 to 6.4 points
+       of drain efficiency (attempt 3 searched the tuning around it). The steady bench's lv peaks at every corner are in ``doc/analysis.md``
+       (``make schematic``).
    * - 24
      - Turn-on from the idle state exceeds the stack.
      - With the switch gates parked at vdd/2 a 1 Ω stack idles at 60 mA per half at tt
@@ -303,11 +311,14 @@ of the operating point with the kit's stacks.
      - An enable parks both switch gates at vss while idle, the turn-on peak is limited
        (drive held until the chain is at full swing, a supply ramp or a soft start), and
        the abrupt start is always reported.
-     - The steady bench from the DC operating point and the abrupt and supply-ramp
-       starts of attempt 1 in ``doc/row6_study.md`` (``make study``). Attempt 1 has no
-       enable yet, but its chain parks both gates within 8 mV of vss, so it idles below
-       0.1 mA. Its whole-run drain peak is 10.5 V at ff_cold_high, set by the ramp, not by
-       an idle current (``gwatta:row6:study``).
+     - ``pa_core`` has an enable, ``en``, that parks both switch gates at vss, and every
+       bench starts from that idle state (``tests/test_design.py``,
+       ``test_enable_low_parks_both_gates_at_vss``: gates within 0.4 mV of vss, at most
+       52 uA from the power-stage supply, at every corner). The drive is held by ``en`` until
+       the chain swings rail to rail, and a soft start opens the stage-3 footer over about
+       two periods. ``make study`` reports the ramped drive, an early enable, the abrupt
+       start and the supply ramp at both fast corners (``doc/row6_study.md``, section "Idle
+       and turn-on"). The whole-run peak still exceeds the steady peak by up to 0.6 V.
 
 Equations 4.19 to 4.21 and the cascode-node loss of chapter 5 are those of *High
 Efficiency Switching CMOS Power Amplifiers for Wireless Communications*. The centre-tap

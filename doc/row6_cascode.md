@@ -1,70 +1,70 @@
-Made by `gwatta cascode --jobs 2 --work build/cascode --table build/cascode/table.md`. Each cell is the worst over tt, ss_hot_low, ff_cold_high, ff_hot_high and k_half -0.2, 0, 0.6, with its corner. Peaks are of XMcs and XMcg only, and bold values miss their limit.
+Made by `gwatta cascode --jobs 7 --work build/cascode --table build/cascode/table.md`. Each cell is the worst over tt, ss_hot_low, ff_cold_high, ff_hot_high and k_half -0.2, 0, 0.6, with its corner. Peaks are of XMcs and XMcg only, and bold values miss their limit.
 
 ### Capacitor from x to vss
 
 | Figure | Limit | unchanged | m=1 | m=2 | m=4 |
 |---|---|---|---|---|---|
-| x over vss, whole run (V) | 1.5 | 1.307 (ff_cold_high) | 1.299 (ff_cold_high) | 1.293 (ff_cold_high) | 1.286 (ff_cold_high) |
-| lv vds, whole run (V) | 1.5 | 1.307 (ff_cold_high) | 1.299 (ff_cold_high) | 1.293 (ff_cold_high) | 1.286 (ff_cold_high) |
-| lv vgd, whole run (V) | 1.6 | 1.413 (ff_cold_high) | 1.410 (ff_cold_high) | 1.407 (ff_cold_high) | 1.401 (ff_cold_high) |
-| lv vdb, whole run (V) | 1.6 | 1.307 (ff_cold_high) | 1.299 (ff_cold_high) | 1.293 (ff_cold_high) | 1.286 (ff_cold_high) |
-| hv vsb, whole run (V) | 1.6 | 1.307 (ff_cold_high) | 1.299 (ff_cold_high) | 1.293 (ff_cold_high) | 1.286 (ff_cold_high) |
-| hv vds, whole run (V) | 3 | **4.839** (ff_cold_high) | **4.816** (ff_cold_high) | **4.788** (ff_cold_high) | **4.721** (ff_cold_high) |
-| hv vgd, whole run (V) | 3 | **4.116** (ff_cold_high) | **4.083** (ff_cold_high) | **4.047** (ff_cold_high) | **3.965** (ff_cold_high) |
-| x over vss, last 4 periods (V) | 1.5 | 1.243 (ff_hot_high) | 1.231 (ff_hot_high) | 1.219 (ff_hot_high) | 1.202 (ff_hot_high) |
-| lv vds, last 4 periods (V) | 1.5 | 1.243 (ff_hot_high) | 1.231 (ff_hot_high) | 1.219 (ff_hot_high) | 1.202 (ff_hot_high) |
-| lv vgd, last 4 periods (V) | 1.6 | 1.288 (ff_cold_high) | 1.286 (ff_cold_high) | 1.285 (ff_cold_high) | 1.282 (ff_cold_high) |
-| lv vdb, last 4 periods (V) | 1.6 | 1.243 (ff_hot_high) | 1.231 (ff_hot_high) | 1.219 (ff_hot_high) | 1.202 (ff_hot_high) |
-| hv vsb, last 4 periods (V) | 1.6 | 1.243 (ff_hot_high) | 1.231 (ff_hot_high) | 1.219 (ff_hot_high) | 1.202 (ff_hot_high) |
-| hv vds, last 4 periods (V) | 3 | **4.361** (ff_cold_high) | **4.326** (ff_cold_high) | **4.295** (ff_cold_high) | **4.240** (ff_cold_high) |
-| hv vgd, last 4 periods (V) | 3 | **3.613** (ff_cold_high) | **3.570** (ff_cold_high) | **3.531** (ff_cold_high) | **3.463** (ff_cold_high) |
-| pout (dBm) | ≥ 14 | 19.49 (ss_hot_low) | 19.46 (ss_hot_low) | 19.42 (ss_hot_low) | 19.36 (ss_hot_low) |
-| drain efficiency (%) | ≥ 40 | 41.6 (ss_hot_low) | 40.7 (ss_hot_low) | **39.9** (ss_hot_low) | **37.8** (ff_hot_high) |
-| PAE (%) | ≥ 25 | 29.9 (ss_hot_low) | 29.3 (ss_hot_low) | 28.8 (ss_hot_low) | 27.8 (ss_hot_low) |
-| drain efficiency lost (points) | | 0.0 (tt), 0.0 at ss_hot_low | 1.5 (ff_hot_high), 1.1 at ss_hot_low | 2.8 (ff_hot_high), 2.1 at ss_hot_low | 5.3 (ff_cold_high), 4.0 at ss_hot_low |
+| x over vss, whole run (V) | 1.5 | 1.274 (ff_cold_high) | 1.266 (ff_cold_high) | 1.261 (ff_cold_high) | 1.254 (ff_cold_high) |
+| lv vds, whole run (V) | 1.5 | 1.274 (ff_cold_high) | 1.266 (ff_cold_high) | 1.261 (ff_cold_high) | 1.254 (ff_cold_high) |
+| lv vgd, whole run (V) | 1.6 | 1.408 (ff_cold_high) | 1.405 (ff_cold_high) | 1.402 (ff_cold_high) | 1.396 (ff_cold_high) |
+| lv vdb, whole run (V) | 1.6 | 1.274 (ff_cold_high) | 1.266 (ff_cold_high) | 1.261 (ff_cold_high) | 1.254 (ff_cold_high) |
+| hv vsb, whole run (V) | 1.6 | 1.274 (ff_cold_high) | 1.266 (ff_cold_high) | 1.261 (ff_cold_high) | 1.254 (ff_cold_high) |
+| hv vds, whole run (V) | 3 | **4.810** (ff_cold_high) | **4.739** (ff_cold_high) | **4.669** (ff_cold_high) | **4.533** (ff_cold_high) |
+| hv vgd, whole run (V) | 3 | **4.117** (ff_cold_high) | **4.037** (ff_cold_high) | **3.959** (ff_cold_high) | **3.810** (ff_cold_high) |
+| x over vss, last 4 periods (V) | 1.5 | 1.187 (ff_hot_high) | 1.177 (ff_hot_high) | 1.169 (ff_hot_high) | 1.152 (ff_hot_high) |
+| lv vds, last 4 periods (V) | 1.5 | 1.187 (ff_hot_high) | 1.177 (ff_hot_high) | 1.169 (ff_hot_high) | 1.152 (ff_hot_high) |
+| lv vgd, last 4 periods (V) | 1.6 | 1.292 (ff_cold_high) | 1.290 (ff_cold_high) | 1.288 (ff_cold_high) | 1.284 (ff_cold_high) |
+| lv vdb, last 4 periods (V) | 1.6 | 1.187 (ff_hot_high) | 1.177 (ff_hot_high) | 1.169 (ff_hot_high) | 1.152 (ff_hot_high) |
+| hv vsb, last 4 periods (V) | 1.6 | 1.187 (ff_hot_high) | 1.177 (ff_hot_high) | 1.169 (ff_hot_high) | 1.152 (ff_hot_high) |
+| hv vds, last 4 periods (V) | 3 | **4.189** (ff_cold_high) | **4.151** (ff_cold_high) | **4.114** (ff_cold_high) | **4.038** (ff_cold_high) |
+| hv vgd, last 4 periods (V) | 3 | **3.445** (ff_cold_high) | **3.399** (ff_cold_high) | **3.355** (ff_cold_high) | **3.265** (ff_cold_high) |
+| pout (dBm) | ≥ 14 | 19.58 (ss_hot_low) | 19.56 (ss_hot_low) | 19.53 (ss_hot_low) | 19.48 (ss_hot_low) |
+| drain efficiency (%) | ≥ 40 | 41.9 (ss_hot_low) | 41.1 (ff_hot_high) | 40.0 (ff_hot_high) | **38.0** (ff_hot_high) |
+| PAE (%) | ≥ 25 | 31.7 (ss_hot_low) | 31.2 (ss_hot_low) | 30.7 (ss_hot_low) | 29.8 (ss_hot_low) |
+| drain efficiency lost (points) | | 0.0 (tt), 0.0 at ss_hot_low | 1.3 (ff_hot_high), 0.9 at ss_hot_low | 2.5 (ff_hot_high), 1.7 at ss_hot_low | 4.9 (ff_cold_high), 3.3 at ss_hot_low |
 
 ### Cascode gate following the drain (top m=1)
 
 | Figure | Limit | unchanged | bottom m=20 | bottom m=28 | bottom m=40 |
 |---|---|---|---|---|---|
-| x over vss, whole run (V) | 1.5 | 1.307 (ff_cold_high) | **1.522** (ff_hot_high) | 1.427 (ff_hot_high) | 1.343 (ff_hot_high) |
-| lv vds, whole run (V) | 1.5 | 1.307 (ff_cold_high) | **1.522** (ff_hot_high) | 1.427 (ff_hot_high) | 1.343 (ff_hot_high) |
-| lv vgd, whole run (V) | 1.6 | 1.413 (ff_cold_high) | 1.520 (ff_hot_high) | 1.426 (ff_hot_high) | 1.404 (ff_cold_high) |
-| lv vdb, whole run (V) | 1.6 | 1.307 (ff_cold_high) | 1.522 (ff_hot_high) | 1.427 (ff_hot_high) | 1.343 (ff_hot_high) |
-| hv vsb, whole run (V) | 1.6 | 1.307 (ff_cold_high) | 1.522 (ff_hot_high) | 1.427 (ff_hot_high) | 1.343 (ff_hot_high) |
-| hv vds, whole run (V) | 3 | **4.839** (ff_cold_high) | **3.700** (ff_cold_high) | **3.837** (ff_cold_high) | **3.945** (ff_cold_high) |
-| hv vgd, whole run (V) | 3 | **4.116** (ff_cold_high) | 2.894 (ff_cold_high) | **3.051** (ff_cold_high) | **3.177** (ff_cold_high) |
-| x over vss, last 4 periods (V) | 1.5 | 1.243 (ff_hot_high) | **1.522** (ff_hot_high) | 1.427 (ff_hot_high) | 1.343 (ff_hot_high) |
-| lv vds, last 4 periods (V) | 1.5 | 1.243 (ff_hot_high) | **1.522** (ff_hot_high) | 1.427 (ff_hot_high) | 1.343 (ff_hot_high) |
-| lv vgd, last 4 periods (V) | 1.6 | 1.288 (ff_cold_high) | 1.520 (ff_hot_high) | 1.426 (ff_hot_high) | 1.346 (ff_hot_high) |
-| lv vdb, last 4 periods (V) | 1.6 | 1.243 (ff_hot_high) | 1.522 (ff_hot_high) | 1.427 (ff_hot_high) | 1.343 (ff_hot_high) |
-| hv vsb, last 4 periods (V) | 1.6 | 1.243 (ff_hot_high) | 1.522 (ff_hot_high) | 1.427 (ff_hot_high) | 1.343 (ff_hot_high) |
-| hv vds, last 4 periods (V) | 3 | **4.361** (ff_cold_high) | **3.202** (ff_cold_high) | **3.325** (ff_cold_high) | **3.442** (ff_cold_high) |
-| hv vgd, last 4 periods (V) | 3 | **3.613** (ff_cold_high) | 2.382 (ff_cold_high) | 2.527 (ff_cold_high) | 2.662 (ff_cold_high) |
-| pout (dBm) | ≥ 14 | 19.49 (ss_hot_low) | 18.57 (ss_hot_low) | 18.79 (ss_hot_low) | 18.95 (ss_hot_low) |
-| drain efficiency (%) | ≥ 40 | 41.6 (ss_hot_low) | **36.2** (ss_hot_low) | **37.8** (ss_hot_low) | **39.0** (ss_hot_low) |
-| PAE (%) | ≥ 25 | 29.9 (ss_hot_low) | 25.2 (ss_hot_low) | 26.5 (ss_hot_low) | 27.4 (ss_hot_low) |
-| drain efficiency lost (points) | | 0.0 (tt), 0.0 at ss_hot_low | 5.7 (ss_hot_low), 5.7 at ss_hot_low | 3.9 (ss_hot_low), 3.9 at ss_hot_low | 3.8 (ff_hot_high), 2.6 at ss_hot_low |
+| x over vss, whole run (V) | 1.5 | 1.274 (ff_cold_high) | 1.466 (ff_hot_high) | 1.374 (ff_hot_high) | 1.293 (ff_hot_high) |
+| lv vds, whole run (V) | 1.5 | 1.274 (ff_cold_high) | 1.466 (ff_hot_high) | 1.374 (ff_hot_high) | 1.293 (ff_hot_high) |
+| lv vgd, whole run (V) | 1.6 | 1.408 (ff_cold_high) | 1.465 (ff_hot_high) | 1.404 (ff_cold_high) | 1.401 (ff_cold_high) |
+| lv vdb, whole run (V) | 1.6 | 1.274 (ff_cold_high) | 1.466 (ff_hot_high) | 1.374 (ff_hot_high) | 1.293 (ff_hot_high) |
+| hv vsb, whole run (V) | 1.6 | 1.274 (ff_cold_high) | 1.466 (ff_hot_high) | 1.374 (ff_hot_high) | 1.293 (ff_hot_high) |
+| hv vds, whole run (V) | 3 | **4.810** (ff_cold_high) | **3.523** (ff_cold_high) | **3.703** (ff_cold_high) | **3.864** (ff_cold_high) |
+| hv vgd, whole run (V) | 3 | **4.117** (ff_cold_high) | 2.728 (ff_cold_high) | 2.927 (ff_cold_high) | **3.104** (ff_cold_high) |
+| x over vss, last 4 periods (V) | 1.5 | 1.187 (ff_hot_high) | 1.466 (ff_hot_high) | 1.374 (ff_hot_high) | 1.293 (ff_hot_high) |
+| lv vds, last 4 periods (V) | 1.5 | 1.187 (ff_hot_high) | 1.466 (ff_hot_high) | 1.374 (ff_hot_high) | 1.293 (ff_hot_high) |
+| lv vgd, last 4 periods (V) | 1.6 | 1.292 (ff_cold_high) | 1.465 (ff_hot_high) | 1.373 (ff_hot_high) | 1.296 (ff_hot_high) |
+| lv vdb, last 4 periods (V) | 1.6 | 1.187 (ff_hot_high) | 1.466 (ff_hot_high) | 1.374 (ff_hot_high) | 1.293 (ff_hot_high) |
+| hv vsb, last 4 periods (V) | 1.6 | 1.187 (ff_hot_high) | 1.466 (ff_hot_high) | 1.374 (ff_hot_high) | 1.293 (ff_hot_high) |
+| hv vds, last 4 periods (V) | 3 | **4.189** (ff_cold_high) | **3.100** (ff_cold_high) | **3.215** (ff_cold_high) | **3.318** (ff_cold_high) |
+| hv vgd, last 4 periods (V) | 3 | **3.445** (ff_cold_high) | 2.288 (ff_cold_high) | 2.422 (ff_cold_high) | 2.542 (ff_cold_high) |
+| pout (dBm) | ≥ 14 | 19.58 (ss_hot_low) | 18.55 (ss_hot_low) | 18.82 (ss_hot_low) | 19.02 (ss_hot_low) |
+| drain efficiency (%) | ≥ 40 | 41.9 (ss_hot_low) | **36.0** (ss_hot_low) | **37.9** (ss_hot_low) | **39.3** (ss_hot_low) |
+| PAE (%) | ≥ 25 | 31.7 (ss_hot_low) | 26.4 (ss_hot_low) | 27.9 (ss_hot_low) | 29.0 (ss_hot_low) |
+| drain efficiency lost (points) | | 0.0 (tt), 0.0 at ss_hot_low | 6.4 (ss_hot_low), 6.4 at ss_hot_low | 4.4 (ss_hot_low), 4.4 at ss_hot_low | 3.2 (ff_cold_high), 2.9 at ss_hot_low |
 
 ### Cascode bias
 
 | Figure | Limit | unchanged | vcas 1.70 V | vcas 1.80 V | vcas 1.90 V |
 |---|---|---|---|---|---|
-| x over vss, whole run (V) | 1.5 | 1.307 (ff_cold_high) | 1.388 (ff_cold_high) | 1.479 (ff_cold_high) | **1.569** (ff_cold_high) |
-| lv vds, whole run (V) | 1.5 | 1.307 (ff_cold_high) | 1.388 (ff_cold_high) | 1.479 (ff_cold_high) | **1.569** (ff_cold_high) |
-| lv vgd, whole run (V) | 1.6 | 1.413 (ff_cold_high) | 1.409 (ff_cold_high) | 1.453 (ff_hot_high) | 1.563 (ff_hot_high) |
-| lv vdb, whole run (V) | 1.6 | 1.307 (ff_cold_high) | 1.388 (ff_cold_high) | 1.479 (ff_cold_high) | 1.569 (ff_cold_high) |
-| hv vsb, whole run (V) | 1.6 | 1.307 (ff_cold_high) | 1.388 (ff_cold_high) | 1.479 (ff_cold_high) | 1.569 (ff_cold_high) |
-| hv vds, whole run (V) | 3 | **4.839** (ff_cold_high) | **4.808** (ff_cold_high) | **4.755** (ff_cold_high) | **4.695** (ff_cold_high) |
-| hv vgd, whole run (V) | 3 | **4.116** (ff_cold_high) | **4.073** (ff_cold_high) | **4.010** (ff_cold_high) | **3.940** (ff_cold_high) |
-| x over vss, last 4 periods (V) | 1.5 | 1.243 (ff_hot_high) | 1.341 (ff_hot_high) | 1.450 (ff_hot_high) | **1.558** (ff_hot_high) |
-| lv vds, last 4 periods (V) | 1.5 | 1.243 (ff_hot_high) | 1.341 (ff_hot_high) | 1.450 (ff_hot_high) | **1.558** (ff_hot_high) |
-| lv vgd, last 4 periods (V) | 1.6 | 1.288 (ff_cold_high) | 1.343 (ff_hot_high) | 1.453 (ff_hot_high) | 1.563 (ff_hot_high) |
-| lv vdb, last 4 periods (V) | 1.6 | 1.243 (ff_hot_high) | 1.341 (ff_hot_high) | 1.450 (ff_hot_high) | 1.558 (ff_hot_high) |
-| hv vsb, last 4 periods (V) | 1.6 | 1.243 (ff_hot_high) | 1.341 (ff_hot_high) | 1.450 (ff_hot_high) | 1.558 (ff_hot_high) |
-| hv vds, last 4 periods (V) | 3 | **4.361** (ff_cold_high) | **4.295** (ff_cold_high) | **4.276** (ff_cold_high) | **4.294** (ff_cold_high) |
-| hv vgd, last 4 periods (V) | 3 | **3.613** (ff_cold_high) | **3.536** (ff_cold_high) | **3.506** (ff_cold_high) | **3.510** (ff_cold_high) |
-| pout (dBm) | ≥ 14 | 19.49 (ss_hot_low) | 19.58 (ss_hot_low) | 19.63 (ss_hot_low) | 19.64 (ss_hot_low) |
-| drain efficiency (%) | ≥ 40 | 41.6 (ss_hot_low) | 41.5 (ff_hot_high) | 40.0 (ff_hot_high) | **38.5** (ff_hot_high) |
-| PAE (%) | ≥ 25 | 29.9 (ss_hot_low) | 30.1 (ss_hot_low) | 29.9 (ss_hot_low) | 29.3 (ff_hot_high) |
-| drain efficiency lost (points) | | 0.0 (tt), 0.0 at ss_hot_low | 1.5 (ff_cold_high), -0.1 at ss_hot_low | 3.1 (ff_cold_high), 0.4 at ss_hot_low | 5.0 (ff_cold_high), 1.3 at ss_hot_low |
+| x over vss, whole run (V) | 1.5 | 1.274 (ff_cold_high) | 1.388 (ff_cold_high) | 1.479 (ff_cold_high) | **1.569** (ff_cold_high) |
+| lv vds, whole run (V) | 1.5 | 1.274 (ff_cold_high) | 1.388 (ff_cold_high) | 1.479 (ff_cold_high) | **1.569** (ff_cold_high) |
+| lv vgd, whole run (V) | 1.6 | 1.408 (ff_cold_high) | 1.402 (ff_cold_high) | 1.440 (ff_hot_high) | 1.551 (ff_hot_high) |
+| lv vdb, whole run (V) | 1.6 | 1.274 (ff_cold_high) | 1.388 (ff_cold_high) | 1.479 (ff_cold_high) | 1.569 (ff_cold_high) |
+| hv vsb, whole run (V) | 1.6 | 1.274 (ff_cold_high) | 1.388 (ff_cold_high) | 1.479 (ff_cold_high) | 1.569 (ff_cold_high) |
+| hv vds, whole run (V) | 3 | **4.810** (ff_cold_high) | **4.786** (ff_cold_high) | **4.722** (ff_cold_high) | **4.703** (ff_cold_high) |
+| hv vgd, whole run (V) | 3 | **4.117** (ff_cold_high) | **4.079** (ff_cold_high) | **4.003** (ff_cold_high) | **3.976** (ff_cold_high) |
+| x over vss, last 4 periods (V) | 1.5 | 1.187 (ff_hot_high) | 1.324 (ff_hot_high) | 1.431 (ff_hot_high) | **1.539** (ff_hot_high) |
+| lv vds, last 4 periods (V) | 1.5 | 1.187 (ff_hot_high) | 1.324 (ff_hot_high) | 1.431 (ff_hot_high) | **1.539** (ff_hot_high) |
+| lv vgd, last 4 periods (V) | 1.6 | 1.292 (ff_cold_high) | 1.329 (ff_hot_high) | 1.440 (ff_hot_high) | 1.551 (ff_hot_high) |
+| lv vdb, last 4 periods (V) | 1.6 | 1.187 (ff_hot_high) | 1.324 (ff_hot_high) | 1.431 (ff_hot_high) | 1.539 (ff_hot_high) |
+| hv vsb, last 4 periods (V) | 1.6 | 1.187 (ff_hot_high) | 1.324 (ff_hot_high) | 1.431 (ff_hot_high) | 1.539 (ff_hot_high) |
+| hv vds, last 4 periods (V) | 3 | **4.189** (ff_cold_high) | **4.031** (ff_cold_high) | **3.963** (ff_cold_high) | **3.963** (ff_cold_high) |
+| hv vgd, last 4 periods (V) | 3 | **3.445** (ff_cold_high) | **3.271** (ff_cold_high) | **3.193** (ff_cold_high) | **3.178** (ff_cold_high) |
+| pout (dBm) | ≥ 14 | 19.58 (ss_hot_low) | 19.71 (ss_hot_low) | 19.75 (ss_hot_low) | 19.76 (ss_hot_low) |
+| drain efficiency (%) | ≥ 40 | 41.9 (ss_hot_low) | 40.5 (ff_hot_high) | **38.9** (ff_hot_high) | **37.2** (ff_hot_high) |
+| PAE (%) | ≥ 25 | 31.7 (ss_hot_low) | 31.8 (ss_hot_low) | 31.0 (ff_hot_high) | 29.9 (ff_hot_high) |
+| drain efficiency lost (points) | | 0.0 (tt), 0.0 at ss_hot_low | 2.3 (ff_cold_high), 0.2 at ss_hot_low | 4.2 (ff_cold_high), 1.0 at ss_hot_low | 6.1 (ff_cold_high), 2.1 at ss_hot_low |

@@ -1,12 +1,155 @@
 # Row 6 study
 
-Row 6 bounds the peak voltage of every terminal pair of every MOS device of `pa_core`, over the whole run from the idle state through RF turn-on to steady state. The limits are 1.5 V drain to source and 1.6 V for every other pair of the lv devices, and 3.0 V for the drain, gate and source pairs and 1.6 V for the bulk pairs of the hv devices. This document records each attempt of the design against row 6, with its design, its figures at the fast corners with +10 % supply and the runs that made them.
+Row 6 bounds the peak voltage of every terminal pair of every MOS device of `pa_core`, over the whole run from the idle state through RF turn-on to steady state. The limits are 1.5 V drain to source and 1.6 V for every other pair of the lv devices, and 3.0 V for the drain, gate and source pairs and 1.6 V for the bulk pairs of the hv devices. This study measures what the stack's own charge makes row 6 cost in drain efficiency, tries two ways to hold the cascode node, gives the block an enable and a soft start, and records three attempts at the schematic level. Attempt 2 is the chosen point of `design/pa_core.sizing.toml` and `design/pa_core.spice`.
+
+## Result
+
+Attempt 2 meets rows pout, drain_eff, pae, gate_edge, duty_p and duty_n at every corner, and every pair of row 6 except three, all on the hv device. The worst figure is over every corner and k_half = −0.2, 0 and 0.6, over the whole run. The best figure of a miss is the lowest that any run of this study reached, with what it cost.
+
+| Row | Limit | Attempt 2, worst | Status | Best figure of the study |
+|---|---|---|---|---|
+| vds_lv | 1.5 V | 1.49 V (ff_cold_high, stage-4 nmos at turn-on) | met, 14 mV of margin | |
+| vgd_lv, vgs_lv, vgb_lv | 1.6 V | 1.50, 1.53, 1.55 V (tt, stage 1, which sees the bounce of vss) | met | |
+| vdb_lv, vsb_lv | 1.6 V | 1.49, 1.27 V (vsb_lv: stage 1's source on the first footer, as the footer turns on) | met | |
+| vds_hv | 3.0 V | 4.81 V (ff_cold_high, k_half 0.6) | **missed** | 3.10 V at 34 % drain efficiency (trade curve, front 1); 4.22 V with every other binding row met (the start point of attempt 2) |
+| vgd_hv | 3.0 V | 4.12 V (ff_cold_high, k_half 0.6) | **missed** | 2.36 V at 34 % drain efficiency (front 1); 2.89 V with the cascode-gate follower at 36 %; 3.49 V with every other binding row met (the start point of attempt 2) |
+| vgs_hv, vgb_hv | 3.0 V | 1.81, 1.87 V | met | |
+| vdb_hv | 1.6 V | 5.66 V (ff_cold_high, k_half 0.6) | **missed**, out of reach by analysis | 1.65 V before any RF, for any design (section "vdb_hv is out of reach by analysis"); 4.11 V over the whole run (front 1) |
+| vsb_hv | 1.6 V | 1.27 V | met | |
+
+No run of the study met vds_hv or vgd_hv with drain efficiency at or above 40 % at every corner. Over the whole run vds_hv stays above 3.0 V even where the steady-state peak meets it (front 1: 2.90 V in steady state, 3.10 V over the run), because the first periods after turn-on overshoot by 0.2 to 0.6 V. These three rows stay pending, each narrowed to its own key with the figures above.
+
+## Trade curve
+
+The trade curve asks how much drain efficiency a lower drain peak costs with the kit's stacks. `gwatta row6` (`make row6`) draws 120 points at random (seed 6) over the series, secondary and centre-tap capacitors, a shunt capacitor from each drain to vss, the cascode bias, the lv finger count and the hv-to-lv ratio, with the driver held. Each draw runs the steady bench at ss_hot_low and ff_hot_high, k_half 0. The draws are binned by their steady drain peak over vss at ff_hot_high in steps of 0.25 V, and each bin keeps its draw of highest drain efficiency at ss_hot_low. Every kept point is then run at every corner and k_half. The run took 18.5 min on three cores, on the schematic and benches of commit fcdd30d (attempt 1's driver with the enable, stage-3 pull-down at 1.5).
+
+![Drain efficiency and output power against the steady drain peak at ff_hot_high](row6_trade.png)
+
+| Front point | Drain peak at ff_hot_high (V) | Drain efficiency at ss_hot_low (%) | Drain efficiency at ff_hot_high (%) | pout at ss_hot_low (dBm) | Worst drain efficiency (%) | Worst vds_hv, whole run (V) | Worst vgd_hv, whole run (V) |
+|---|---|---|---|---|---|---|---|
+| 0 | 3.44 | 31.2 | 34.1 | 19.7 | 31.2 | 3.66 | 2.90 |
+| 1 | 3.52 | 34.3 | 35.6 | 19.6 | 34.0 | 3.10 | 2.36 |
+| 2 | 3.92 | 37.3 | 39.6 | 20.2 | 36.6 | 3.76 | 3.05 |
+| 3 | 4.22 | 37.8 | 38.6 | 19.9 | 31.6 | 3.71 | 2.99 |
+| 4 | 4.36 | 39.2 | 41.0 | 20.9 | 38.8 | 4.16 | 3.40 |
+| 5 | 4.68 | 40.6 | 41.5 | 20.4 | 33.9 | 4.07 | 3.34 |
+| 7 | 5.21 | 40.8 | 46.4 | 18.7 | 36.8 | 4.65 | 3.94 |
+| 9 | 5.73 | 43.6 | 43.3 | 19.7 | 34.2 | 5.02 | 4.31 |
+
+The full tables, with the knobs of every point and each row 6 peak at its worst corner, are in `doc/row6_trade.md`, a copy of the table that the command wrote. The curve reads as follows:
+
+- Between 3.5 and 4.75 V of drain peak, drain efficiency at ss_hot_low rises by about 2.5 points for each 0.5 V. Above 5.5 V it levels off near 43 %. Output power stays at 19 to 21 dBm at ss_hot_low.
+- The drain must stay below about 4.5 V over vss for vds_hv to meet 3.0 V with x at 1.5 V. Every front point below 4.5 V at ff_hot_high is below 40 % at ss_hot_low, and below 39 % at its worst corner.
+- ff_cold_high sets the highest drain peak of every front point, 0.3 to 0.5 V above ff_hot_high.
+- Only front point 1 meets vds_hv in steady state (2.90 V), at 34 % drain efficiency, and its whole-run peak is 3.10 V.
+- The low-peak points carry a drain shunt of 2 or 3 units and a secondary capacitor of 1.1 to 1.7 pF. Points with more than one centre-tap unit swing with k_half, which is why their worst efficiency falls far below their ss_hot_low value.
+- Tightening the simulator's relative tolerance to 1e-4 moved the efficiency at ff_hot_high by up to 0.5 points, so the bench's default tolerance carries about that error in efficiency.
+
+## Cascode node
+
+The cascode node x is set by the drain edges through the hv device's capacitances, not by vcas. `gwatta cascode` (`make cascode`) runs three ways to hold it on the chosen point, each at three sizes, at every corner and k_half −0.2, 0 and 0.6 (120 runs, 135 s on seven cores, commit efa7d95). The peaks below are of the switch devices alone (`XMcs` and `XMcg`), because the driver sets the lv peaks of the whole block. The source and both bulks of the switch are on vss, so lv vds, lv vdb and hv vsb all equal x over vss.
+
+| Way to hold x | Size | x over vss, whole run (V) | hv vds, whole run / steady (V) | hv vgd, whole run (V) | Drain efficiency, worst (%) | pout at ss_hot_low (dBm) |
+|---|---|---|---|---|---|---|
+| none (attempt 2) | | 1.27 | **4.81** / **4.19** | **4.12** | 41.9 | 19.6 |
+| cap_cmim from x to vss | 1 unit | 1.27 | **4.74** / **4.15** | **4.04** | 41.1 | 19.6 |
+| | 2 units | 1.26 | **4.67** / **4.11** | **3.96** | 40.0 | 19.5 |
+| | 4 units | 1.25 | **4.53** / **4.04** | **3.81** | **38.0** | 19.5 |
+| cascode gate following the drain, 1 unit over N units | N = 20 | 1.47 | **3.52** / **3.10** | 2.73 | **36.0** | 18.6 |
+| | N = 28 | 1.37 | **3.70** / **3.22** | 2.93 | **37.9** | 18.8 |
+| | N = 40 | 1.29 | **3.86** / **3.32** | **3.10** | **39.3** | 19.0 |
+| cascode bias | 1.70 V | 1.39 | **4.79** / **4.03** | **4.08** | 40.5 | 19.7 |
+| | 1.80 V | 1.48 | **4.72** / **3.96** | **4.00** | **38.9** | 19.8 |
+| | 1.90 V | **1.57** | **4.70** / **3.96** | **3.98** | **37.2** | 19.8 |
+
+Each figure is the worst over every corner and k_half, and bold values miss the limit. Every lv peak of the switch stays below its limit except x at vcas 1.90 V. The full tables, with the corner of each worst value, are in `doc/row6_cascode.md`, a copy of the table that the command wrote.
+
+- With the kit's stacks x stays below its 1.5 V share in steady state (1.19 V at most), so the overshoot of x that an earlier coarse search saw does not appear. x does not limit row 6. The drain does, through vds_hv = drain − x.
+- A capacitor from x to vss slows x on the drain edge, which is the wrong way: x should rise toward 1.5 V while the drain peaks. Four units take 0.28 V off vds_hv for 3.3 to 4.9 points of drain efficiency.
+- A cascode gate that follows the drain lifts x toward 1.5 V and takes the gate up with the drain. It takes 0.95 to 1.3 V off vds_hv, and with 20 or 28 units it meets vgd_hv. It costs 2.9 to 6.4 points of drain efficiency and 0.6 to 1.0 dB of output power at ss_hot_low, so no size meets row drain_eff. Attempt 3 searched the tuning around it.
+- A higher vcas lifts x in steady state but barely moves the whole-run drain peak, and it costs efficiency.
+
+## Idle and turn-on
+
+### Enable
+
+`pa_core` has an enable input `en` (vdd logic). While `en` is low, both switch gates sit at vss and the block draws almost nothing from either supply.
+
+| Part | Instance | Action while en is low |
+|---|---|---|
+| Stage 3 | `XMn3_p/n` on the shared footer `XMe3`, pull-up `XMpe3_p/n` | stage 3 is a NAND of a3 and en_s, so a4 is held high and stage 4 holds g at vss |
+| Stage-3 footer filter | `XRen` (rppd, about 0.85 kohm) | with the footer's gate it makes the soft start, a time constant near 3 ns |
+| First-stage footer | `XMe12`, behind `XRen12` (rppd, about 0.33 kohm) | stages 1 and 2 and the cross-coupled inverters lose their path to vss, so their outputs float up to vdd and the self-biased stages draw no current |
+
+The stage-3 footer is shared by the halves, which pull down in turn, and is four times as wide as one half's stage-3 nmos. The first-stage footer is four times the nmos of one half's stages 1 and 2 and cross-coupled inverters. Both footer gates sit behind their own rppd, because `en` is driven against the board ground while the block's vss bounces by up to 0.8 V peak to peak at 3.6 GHz. With the first footer on `en` directly, its vgs reached 1.78 V (vgs_lv). The first-stage filter must be faster than the soft start: with the first stages and stage 3 on one slow filter, the cross-coupled inverters held one switch on at turn-on and vds_hv reached 9.35 V.
+
+The idle state is the DC operating point of the steady bench with `en` low (`tests/test_design.py`, `test_enable_low_parks_both_gates_at_vss`, on the chosen schematic):
+
+| Corner | Switch gates over vss | Power-stage supply current | Driver supply current |
+|---|---|---|---|
+| tt | 0.27 mV | 0.2 uA | 1.07 mA |
+| ss_hot_low | 0.33 mV | 1.6 uA | 0.86 mA |
+| ff_cold_high | 0.27 mV | 0.06 uA | 1.32 mA |
+| ff_hot_high | 0.39 mV | 52 uA | 1.39 mA |
+
+The driver's idle current is that of the last feedback resistors, which see a4 high and g low (1.1 mA for both halves at tt). Without the first-stage footer the self-biased stages drew 15 mA at tt and 46 mA at ff_hot_high while idle.
+
+### Turn-on
+
+Every bench starts from the idle state. The drive ramps over 10 periods, and `en` rises 2.5 periods into the ramp, once the chain swings rail to rail. The stage-3 footer then opens over about two periods: on the start point of attempt 2 at ff_cold_high, the power-stage current reached 70 % of its final value in the first period after the gates started to switch. The filter time constant was chosen from three values on the start point of attempt 2:
+
+| XRen length (rppd, w 1 um) | Whole-run vds_hv, ff_cold_high, k_half 0.6 | Steady vds_hv | Gate-bench edge, ss_hot_low |
+|---|---|---|---|
+| 1 um (0.33 kohm) | 9.10 V | 3.84 V | 40.5 ps |
+| 2 um (0.59 kohm) | 5.41 V | 3.79 V | 40.4 ps |
+| 4 um (1.1 kohm) | 4.22 V | 3.74 V | 44.8 ps |
+
+A slower start lowers the turn-on peak, and a faster one lets the gate bench, which measures only 6 periods after the ramp, settle. The chosen 3 um with a stage-3 footer of four (against two) held the 4 um peak (4.22 V) and took 1.8 ps off the edge. These runs were made with `gwatta.sizing.simulate` on edited copies of the schematic, and are not repeated by any command of the project.
+
+`make study` (`gwatta study`) runs four starts on the chosen point at both fast corners and every k_half. The ramped drive is the steady bench. The early enable raises `en` at the first instant, before any drive. The abrupt start has full drive and `en` from the first instant. The supply ramp is the abrupt start with the power-stage supply ramped from 0 over 10 periods. Each cell is the largest over k_half, over the whole run, and bold values miss the limit.
+
+| Figure | Limit (V) | ramped drive, ff_cold_high | ramped drive, ff_hot_high | early enable, ff_cold_high | early enable, ff_hot_high | abrupt start, ff_cold_high | abrupt start, ff_hot_high | supply ramp, ff_cold_high | supply ramp, ff_hot_high |
+|---|---|---|---|---|---|---|---|---|---|
+| vds_lv_peak_v | 1.5 | 1.49 | 1.47 | 1.46 | 1.47 | 1.50 | 1.48 | 1.43 | 1.44 |
+| vgd_lv_peak_v | 1.6 | 1.47 | 1.44 | 1.44 | 1.44 | **1.70** | **1.71** | **1.69** | **1.70** |
+| vgs_lv_peak_v | 1.6 | 1.49 | 1.47 | 1.46 | 1.47 | **1.72** | **1.74** | **1.71** | **1.74** |
+| vgb_lv_peak_v | 1.6 | 1.52 | 1.50 | 1.46 | 1.47 | **1.95** | **1.90** | **1.95** | **1.90** |
+| vdb_lv_peak_v | 1.6 | 1.49 | 1.47 | 1.46 | 1.47 | 1.50 | 1.48 | 1.43 | 1.44 |
+| vsb_lv_peak_v | 1.6 | 1.27 | 1.18 | 1.27 | 1.17 | 1.28 | 1.19 | 1.28 | 1.19 |
+| vds_hv_peak_v | 3 | **4.81** | **4.20** | **4.98** | **4.74** | **4.64** | **4.25** | **4.13** | **3.86** |
+| vgd_hv_peak_v | 3 | **4.12** | **3.53** | **4.29** | **4.08** | **3.94** | **3.57** | **3.38** | **3.15** |
+| vgs_hv_peak_v | 3 | 1.81 | 1.79 | 1.81 | 1.79 | 1.81 | 1.79 | 2.09 | 2.09 |
+| vgb_hv_peak_v | 3 | 1.87 | 1.87 | 1.87 | 1.88 | 1.87 | 1.88 | 2.17 | 2.19 |
+| vdb_hv_peak_v | 1.6 | **5.66** | **5.19** | **5.83** | **5.76** | **5.57** | **5.22** | **5.39** | **5.12** |
+| vsb_hv_peak_v | 1.6 | 1.27 | 1.24 | 1.27 | 1.24 | 1.27 | 1.25 | 1.38 | 1.44 |
+
+The table comes from `make study` (`gwatta study --jobs 2`) on the chosen schematic and sizing of commit 0ee5593.
+
+The runs read as follows, with the devices from `gwatta.measure.peak_devices` on the same runs:
+
+- In the ramped drive the whole-run hv peaks exceed those of steady state (section "Figures" of attempt 2) by 0.62 V at ff_cold_high and 0.31 V at ff_hot_high. They fall in the first periods after the footer opens.
+- Raising `en` before any drive costs up to 0.54 V of vds_hv at ff_hot_high, so the bench holds `en` until the chain swings rail to rail.
+- Full drive into the idle block breaks the lv gate pairs of stage 1 (vgb_lv up to 1.95 V in `XMn1_p`, within 0.5 ns of the start). While idle, the stage-1 input sits near vdd, because its feedback resistor ties it to a2, which floats up while the first footer is off, and the drive swings it further. The drive must therefore stay small while `en` is low. The bench raises `en` at 25 % of full amplitude, and there vgb_lv stays at 1.52 V.
+- The supply ramp gives the lowest hv peaks of the four (vds_hv 4.13 V at ff_cold_high), but it is also a full drive into the idle block, with the same stage-1 peaks.
+
+### Gate duty and edge
+
+The enable's NAND and footers change the gate bench. With the sizes of attempt 1 held (stage-3 pull-down at its own width), the gate bench gave:
+
+| Corner | Edge without enable (ps) | Edge with enable (ps) | Duty without enable (%) | Duty with enable (%) |
+|---|---|---|---|---|
+| tt | 24.0 | 28.5 | 50.9 / 51.1 | 50.7 / 50.5 |
+| ss_hot_low | 33.4 | 41.3 | 49.8 / 49.8 | 49.0 / 48.5 |
+| ff_cold_high | 18.0 | 21.5 | 51.2 / 51.4 | 51.1 / 51.0 |
+| ff_hot_high | 21.5 | 25.8 | 50.9 / 50.9 | 50.5 / 50.5 |
+
+The enable slows the gate edge by 3.5 to 8 ps, most at ss_hot_low, and shortens the duty by up to 1.3 points. Part of the slower edge at ss_hot_low is settling: 6 periods after the ramp the soft start and the driver's self-bias have not quite settled, and the steady bench, which measures 14 periods after the ramp, read 33.0 ps at ss_hot_low on the schematic of commit 29237df. The sizing of attempt 2 therefore judges the edge and duty on the gate bench itself, and its gate edge is 40.1 ps at ss_hot_low. These gate runs were made with edited copies of the schematic and benches of commits ac6113f (without) and eaede0c (with), and are not repeated by any command of the project.
 
 ## Attempt 1: sub-optimum class E on the stack's own capacitance
 
 ### Design
 
-Attempt 1 is the operating point of `design/pa_core.sizing.toml`, chosen for drain efficiency with nothing done yet to limit the peaks.
+Attempt 1 is the first operating point, chosen for drain efficiency with nothing done yet to limit the peaks. Its schematic and sizing are kept as `design/row6/attempt1.spice` and `design/row6/attempt1.sizing.toml` (`gwatta size --points 100 --seed 4 --jobs 6` on commit 9f4cafa).
 
 | Part | Choice |
 |---|---|
@@ -19,7 +162,31 @@ Attempt 1 is the operating point of `design/pa_core.sizing.toml`, chosen for dra
 | Cascode gate | vcas 1.611 V at 1.0 × supply, filtered on chip by 54 ohm and 20 pF |
 | Driver | four self-biased inverter stages per half, cross-coupled inverters after stages 1 and 2, no enable |
 
-The waveform approach is a sub-optimum class E. The random search of `gwatta size` maximised the drain efficiency at ss_hot_low and ff_hot_high, and took whatever peak that gave. The drain closes well above the supply (`von_drain_pct` 85 to 160 %, `doc/analysis.md`), and in steady state it peaks at about 3.3 × VDD over vss. Without an enable, the self-biased chain parks each switch gate where the trip points of its stages put it. In the chosen schematic both gates sit within 8 mV of vss at every corner, so the idle current is below 0.1 mA.
+The waveform approach is a sub-optimum class E. The random search of `gwatta size` maximised the drain efficiency at ss_hot_low and ff_hot_high, and took whatever peak that gave. The drain closes well above the supply (`von_drain_pct` 85 to 160 %, `doc/analysis.md`), and in steady state it peaks at about 3.3 × VDD over vss. Without an enable, the self-biased chain parks each switch gate where the trip points of its stages put it. In its schematic the DC operating point puts both gates within 8 mV of vss at every corner, but only because the cross-coupled inverters rest at their balanced point, where the driver draws 36 mA at tt. A real start can leave the pairs on either side.
+
+### Figures
+
+From `design/row6/attempt1.sizing.toml`: the worst over k_half of each figure at each corner, over the whole run, with the edge and duty of the steady bench. Bold values miss the limit.
+
+| Figure | Limit | tt | ss_hot_low | ff_cold_high | ff_hot_high |
+|---|---|---|---|---|---|
+| pout (dBm) | ≥ 14 | 21.5 | 19.4 | 23.0 | 22.5 |
+| drain efficiency (%) | ≥ 40 | 45.7 | 42.1 | 46.2 | 43.0 |
+| PAE (%) | ≥ 25 | 34.0 | 30.2 | 34.8 | 31.8 |
+| gate edge (ps) | ≤ 50 | 23.3 | 32.7 | 17.9 | 21.4 |
+| duty (%) | 47 to 53 | 51.2 | 49.6 | 51.4 | 51.0 |
+| vds_lv (V) | 1.5 | 1.35 | 1.17 | 1.47 | **1.56** |
+| vgd_lv (V) | 1.6 | 1.50 | 1.37 | 1.52 | 1.48 |
+| vgs_lv (V) | 1.6 | 1.54 | 1.40 | 1.59 | 1.44 |
+| vgb_lv (V) | 1.6 | 1.54 | 1.40 | 1.59 | 1.44 |
+| vdb_lv (V) | 1.6 | 1.35 | 1.17 | 1.47 | 1.56 |
+| vsb_lv (V) | 1.6 | 0.00 | 0.00 | 0.00 | 0.00 |
+| vds_hv (V) | 3.0 | **7.53** | **4.10** | **9.29** | **5.20** |
+| vgd_hv (V) | 3.0 | **6.83** | **3.33** | **8.67** | **4.53** |
+| vgs_hv (V) | 3.0 | 1.66 | 1.43 | 1.88 | 1.85 |
+| vgb_hv (V) | 3.0 | 1.96 | 1.71 | 2.14 | 2.24 |
+| vdb_hv (V) | 1.6 | **8.48** | **4.75** | **10.47** | **6.15** |
+| vsb_hv (V) | 1.6 | 1.35 | 1.10 | 1.32 | 1.56 |
 
 ### Peaks at the fast corners
 
@@ -57,36 +224,101 @@ The second table gives the peaks of the last 4 periods of the ramped drive, whic
 | vdb_hv_peak_v | 1.6 | **5.61** | **5.27** |
 | vsb_hv_peak_v | 1.6 | 1.20 | 1.24 |
 
-Both tables come from `make study` (`gwatta study --jobs 7`) on the schematic and sizing of commit 9f4cafa. The devices that set the peaks of the ramped drive at k_half = 0.6 were read from the same runs with `gwatta.measure.peak_devices`:
+The two tables above come from `make study` (`gwatta study --jobs 7`) on the schematic and sizing of commit 9f4cafa, whose abrupt drive had full drive from the first instant and no enable. The devices that set the peaks of the ramped drive at k_half = 0.6 were read from the same runs with `gwatta.measure.peak_devices`:
 
 - In steady state the hv devices set every hv peak, and the lv peaks come from the driver. The last stage's nmos sets vds_lv (1.37 to 1.38 V) and the first stage sets vgs_lv, because the bounce of vss adds to its input.
 - The cascode node x stays at or below 1.24 V over vss in steady state (vsb_hv), with vcas at 1.77 V at both fast corners. It reaches 1.56 V only in the first period of the ramp at ff_hot_high, where it sets vds_lv and vdb_lv over the whole run.
 - The whole-run drain peak of the ramped drive at ff_cold_high (10.0 to 10.5 V over vss) falls in period 3 to 4. While the drive is still small, the cross-coupled pair after stage 1 holds its state, so one switch stays on for 1.9 periods. The current in its feed bond wire then rises to 0.76 A, and the drain flies back when the switch opens. The abrupt drive skips that stage of the ramp and peaks at 6.6 V. The supply ramp peaks at 5.6 V, the lowest of the three.
 
-### vdb_hv is out of reach by analysis
+## Attempt 2: enable, soft start and a search for the least stress (chosen)
 
-Every hv device of `pa_core` has its bulk on vss, the one substrate ground of the block. Its drain is wired to the power-stage supply through the feed bond wire, so at the DC operating point, before any RF, |Vdb| equals the supply: 1.65 V at ff_cold_high and ff_hot_high, above the 1.6 V limit. This holds for any design whose hv drain carries the supply, whatever its tuning, and the RF swing only adds to it. vdb_hv stays a binding row, printed as unmet, with its best figure the steady-state peak of the best attempt (5.27 V at ff_hot_high for attempt 1).
+### Design
 
-### Rows at schematic level
+Attempt 2 keeps the topology of attempt 1 and adds the enable and soft start of section "Idle and turn-on". Its sizing search asks for the least row 6 stress that leaves every other binding row with margin. `gwatta size` scores each point first on its misses of these design targets, judged on the worst of the steady bench at ss_hot_low (k_half −0.2), ff_cold_high (k_half 0.6) and ff_hot_high (k_half −0.2) and the gate bench at ss_hot_low:
 
-| Row | Attempt 1, worst over every corner and k_half | Limit | Status |
-|---|---|---|---|
-| vds_lv | 1.56 V (ff_hot_high, turn-on) | 1.5 V | missed |
-| vgd_lv | 1.52 V | 1.6 V | met |
-| vgs_lv, vgb_lv | 1.59 V (ff_cold_high) | 1.6 V | met, 6 mV of margin |
-| vdb_lv | 1.56 V | 1.6 V | met |
-| vsb_lv | 0 V | 1.6 V | met (every lv source is on its bulk) |
-| vds_hv | 9.29 V (ff_cold_high, turn-on) | 3.0 V | missed, 4.42 V in steady state |
-| vgd_hv | 8.67 V (ff_cold_high, turn-on) | 3.0 V | missed, 3.67 V in steady state |
-| vgs_hv | 1.88 V | 3.0 V | met |
-| vgb_hv | 2.24 V | 3.0 V | met |
-| vdb_hv | 10.47 V (ff_cold_high, turn-on) | 1.6 V | missed, out of reach by analysis |
-| vsb_hv | 1.56 V (ff_hot_high, turn-on) | 1.6 V | met |
+| Target | Value |
+|---|---|
+| drain efficiency | at least 42 % |
+| output power | at least 17 dBm |
+| gate edge | at most 40 ps |
+| gate duty | 49 to 51 % |
+| every row 6 peak but vds_hv, vgd_hv and vdb_hv | at its limit, one miss for each tenth over |
 
-The worst values are those of `doc/analysis.md` (section "Schematic level", from `make schematic` on the same commit), which also runs tt and ss_hot_low. The tt corner shows the turn-on peak too (7.5 V vds_hv). `signoff/pending` carries the four missed rows under their own keys.
+Among points with equal misses it takes the lowest stress, the largest ratio of a row 6 peak to its limit with vdb_hv left out, and then the higher drain efficiency. The search ran in two steps:
 
-### What attempt 2 must change
+1. `gwatta size --points 40 --rounds 14 --seed 9 --jobs 5` with a drain efficiency target of 41.5 %, ff_hot_high at k_half 0 and the edge of the steady bench, on commit fcdd30d. Its point is `design/row6/attempt2_start.sizing.toml`. It reached a stress of 1.41 (vds_hv 4.22 V, vgd_hv 3.49 V), but left 0.6 points of drain efficiency at ff_hot_high, k_half −0.2, and 43 to 45 ps of gate edge in the gate bench.
+2. `gwatta size --points 30 --rounds 16 --seed 12 --jobs 6 --start design/row6/attempt2_start.sizing.toml` (`make sizing`), with the targets above, on commit ae76aec. It wrote `design/pa_core.sizing.toml`, kept as `design/row6/attempt2.sizing.toml`.
 
-- An enable that parks both gates at vss and holds the drive until the chain is at full swing, so that the cross-coupled pair cannot hold one switch on during turn-on, and a soft start of the supply, which gave the lowest whole-run peak.
-- A drain peak near 2.6 × VDD or lower in steady state: vds_hv must come down from 4.42 V to 3.0 V, so the drain must stay below about 4.5 V over vss with x at its 1.5 V share. The trade curve of drain efficiency against drain peak decides how much tuning toward a lower peak rows 1 to 3 can pay for, since row 2 has 2.1 points of margin at schematic level.
-- The bounce of vss (340 to 780 mV peak to peak) enters row 6 through the first stage's input and the driver's lv devices. A termination of the common-mode second harmonic at the drains would lower it.
+Each step draws its points at random and then takes rounds of six steps around the best point so far.
+
+| Part | Choice |
+|---|---|
+| Switch | 200 lv fingers under 1080 hv fingers of 10 um per half |
+| Series tuning | 16.2 pF of cap_cmim (3 units of 60 um) between each drain and the primary |
+| Secondary tuning | 0.837 pF |
+| Centre tap | 1.35 pF |
+| Cascode bias | vcas 1.573 V at 1.0 × supply |
+| Driver | last stage 1200 um of nmos, P/N 1.465, taper 3.151, stage-3 pull-down at 1.228 times its width |
+| Enable | NAND in stage 3, two footers, soft start near 3 ns |
+
+### Figures
+
+From `design/pa_core.sizing.toml`: the worst over k_half of each figure at each corner, over the whole run, edge and duty from the gate bench. Bold values miss the limit.
+
+| Figure | Limit | tt | ss_hot_low | ff_cold_high | ff_hot_high |
+|---|---|---|---|---|---|
+| pout (dBm) | ≥ 14 | 21.7 | 19.6 | 23.2 | 22.8 |
+| drain efficiency (%) | ≥ 40 | 45.3 | 41.9 | 45.7 | 42.3 |
+| PAE (%) | ≥ 25 | 35.4 | 31.7 | 36.3 | 33.1 |
+| gate edge (ps) | ≤ 50 | 25.8 | 40.1 | 19.7 | 23.4 |
+| duty (%) | 47 to 53 | 50.8 | 50.3 | 51.0 | 50.9 |
+| vds_lv (V) | 1.5 | 1.35 | 1.18 | 1.49 | 1.47 |
+| vgd_lv (V) | 1.6 | 1.50 | 1.41 | 1.47 | 1.44 |
+| vgs_lv (V) | 1.6 | 1.53 | 1.43 | 1.49 | 1.47 |
+| vgb_lv (V) | 1.6 | 1.55 | 1.46 | 1.52 | 1.50 |
+| vdb_lv (V) | 1.6 | 1.35 | 1.18 | 1.49 | 1.47 |
+| vsb_lv (V) | 1.6 | 1.14 | 1.00 | 1.27 | 1.18 |
+| vds_hv (V) | 3.0 | **4.11** | **3.14** | **4.81** | **4.20** |
+| vgd_hv (V) | 3.0 | **3.36** | 2.37 | **4.12** | **3.53** |
+| vgs_hv (V) | 3.0 | 1.58 | 1.36 | 1.81 | 1.79 |
+| vgb_hv (V) | 3.0 | 1.66 | 1.46 | 1.87 | 1.87 |
+| vdb_hv (V) | 1.6 | **4.91** | **3.73** | **5.66** | **5.19** |
+| vsb_hv (V) | 1.6 | 1.13 | 1.00 | 1.27 | 1.24 |
+
+The hv device sets all three misses, at the first periods after turn-on. In steady state the worst vds_hv is 4.19 V and vgd_hv 3.45 V (ff_cold_high, k_half 0.6). Against attempt 1, the enable and soft start took vds_hv from 9.29 to 4.81 V and vds_lv from 1.56 to 1.49 V, and the search kept 1.9 points of drain efficiency and 9.9 ps of gate edge. The start point of the search shows what 1.3 points of efficiency and 3 to 5 ps of edge buy: 0.6 V off vds_hv and vgd_hv.
+
+## Attempt 3: a cascode gate that follows the drain
+
+### Design
+
+Attempt 3 puts each half's hv gate on its own node, driven from its drain by a divider of one cap_cmim unit over `follow_units` units to vss and biased from vcas_f through an rppd of 54 ohm (section "Cascode node", variant b). The gate then rises with the drain, which lifts x toward its 1.5 V share and takes vgd_hv down. `gwatta size --points 40 --rounds 14 --seed 11 --jobs 5 --range follow_units=16,60 --start build/attempt2b/pa_core.sizing.toml --set follow_units=40` searched it from the start point of attempt 2 (the file that is now `design/row6/attempt2_start.sizing.toml`), with the first step's targets, on commit fcdd30d. It chose 44 units, and its record is `design/row6/attempt3.sizing.toml`. Edge and duty below are of the steady bench.
+
+| Figure | Limit | tt | ss_hot_low | ff_cold_high | ff_hot_high |
+|---|---|---|---|---|---|
+| pout (dBm) | ≥ 14 | 21.1 | 19.1 | 22.5 | 22.1 |
+| drain efficiency (%) | ≥ 40 | 44.1 | 41.2 | 44.1 | 41.1 |
+| PAE (%) | ≥ 25 | 32.7 | 29.4 | 33.2 | 30.2 |
+| gate edge (ps) | ≤ 50 | 29.7 | 42.0 | 22.5 | 27.2 |
+| duty (%) | 47 to 53 | 50.1 | 48.8 | 50.6 | 50.3 |
+| vds_lv (V) | 1.5 | 1.36 | 1.20 | 1.49 | 1.49 |
+| vgd_lv (V) | 1.6 | 1.40 | **1.61** | 1.46 | 1.46 |
+| vgs_lv (V) | 1.6 | 1.41 | **1.64** | 1.49 | 1.49 |
+| vgb_lv (V) | 1.6 | 1.46 | **1.66** | 1.49 | 1.49 |
+| vdb_lv (V) | 1.6 | 1.36 | 1.20 | 1.49 | 1.49 |
+| vsb_lv (V) | 1.6 | 1.13 | 1.00 | 1.25 | 1.19 |
+| vds_hv (V) | 3.0 | **3.73** | **4.62** | **3.93** | **3.82** |
+| vgd_hv (V) | 3.0 | 2.95 | **3.81** | **3.16** | **3.10** |
+| vgs_hv (V) | 3.0 | 1.44 | 1.30 | 1.56 | 1.55 |
+| vgb_hv (V) | 3.0 | 1.85 | 1.70 | 2.11 | 2.09 |
+| vdb_hv (V) | 1.6 | **4.79** | **5.51** | **5.22** | **5.15** |
+| vsb_hv (V) | 1.6 | 1.21 | 1.07 | 1.36 | 1.36 |
+
+The follower brings the peaks of the fast corners down (vds_hv 3.82 to 3.93 V, vgd_hv 3.10 to 3.16 V) but fails at ss_hot_low. There the drain overshoots at turn-on to 5.5 V over vss (vds_hv 4.62 V at 4.8 ns, against 2.47 V in steady state). The search's own run at ss_hot_low, k_half −0.2, already showed 4.42 V. The cause of the overshoot was not traced. The first stage also breaks vgs_lv and vgd_lv at ss_hot_low (1.64 and 1.61 V). At equal drain efficiency the follower costs 1.2 to 1.4 dB of output power against attempt 2's start point, and its steady-bench gate edge (42.0 ps at ss_hot_low) is the slowest of the three attempts.
+
+## Choice
+
+Attempt 2 is chosen. It is the only attempt that meets every binding row but the three hv peaks at every corner, with margin on the rows that the layout will take from: 1.9 points of drain efficiency, 6.7 of PAE, 9.9 ps of gate edge and 2.0 points of duty. Its start point has lower hv peaks, but 0.6 points of drain efficiency is no margin for the wiring loss to come. Attempt 3 has the lowest hv peaks at the fast corners, but misses lv rows and overshoots at ss_hot_low.
+
+## vdb_hv is out of reach by analysis
+
+Every hv device of `pa_core` has its bulk on vss, the one substrate ground of the block. Its drain is wired to the power-stage supply through the feed bond wire, so at the DC operating point, before any RF, |Vdb| equals the supply: 1.65 V at ff_cold_high and ff_hot_high, above the 1.6 V limit. This holds for any design whose hv drain carries the supply, whatever its tuning, and the RF swing only adds to it. vdb_hv stays a binding row, printed as unmet.
