@@ -256,3 +256,8 @@ def test_combine_takes_edge_and_duty_from_the_gate_runs_too():
     assert worst["edge_ps"] == 41.0 and worst["duty_p_pct"] == 49.2 and worst["duty_n_pct"] == 50.2
     worst = sizing.combine([steady | {"edge_ps": 42.0}], LIMITS, gates)
     assert worst["edge_ps"] == 42.0
+
+
+def test_gate_run_without_models_fails(tmp_path):
+    with pytest.raises(SizingError):
+        sizing.gate(tmp_path / "gate", sizing.start_point(), sizing.corners()["tt"], 0.0, tmp_path / "no_models")

@@ -12,7 +12,7 @@ Attempt 2 meets rows pout, drain_eff, pae, gate_edge, duty_p and duty_n at every
 | vgd_lv, vgs_lv, vgb_lv | 1.6 V | 1.50, 1.53, 1.55 V (tt, stage 1, which sees the bounce of vss) | met | |
 | vdb_lv, vsb_lv | 1.6 V | 1.49, 1.27 V (vsb_lv: stage 1's source on the first footer, as the footer turns on) | met | |
 | vds_hv | 3.0 V | 4.81 V (ff_cold_high, k_half 0.6) | **missed** | 3.10 V at 34 % drain efficiency (trade curve, front 1); 4.22 V with every other binding row met (the start point of attempt 2) |
-| vgd_hv | 3.0 V | 4.12 V (ff_cold_high, k_half 0.6) | **missed** | 2.36 V at 34 % drain efficiency (front 1); 2.89 V with the cascode-gate follower at 36 %; 3.49 V with every other binding row met (the start point of attempt 2) |
+| vgd_hv | 3.0 V | 4.12 V (ff_cold_high, k_half 0.6) | **missed** | 2.36 V at 34 % drain efficiency (front 1); 2.73 V with the cascode-gate follower of 20 units at 36 % (section "Cascode node"); 3.49 V with every other binding row met (the start point of attempt 2) |
 | vgs_hv, vgb_hv | 3.0 V | 1.81, 1.87 V | met | |
 | vdb_hv | 1.6 V | 5.66 V (ff_cold_high, k_half 0.6) | **missed**, out of reach by analysis | 1.65 V before any RF, for any design (section "vdb_hv is out of reach by analysis"); 4.11 V over the whole run (front 1) |
 | vsb_hv | 1.6 V | 1.27 V | met | |
@@ -38,7 +38,7 @@ The trade curve asks how much drain efficiency a lower drain peak costs with the
 
 The full tables, with the knobs of every point and each row 6 peak at its worst corner, are in `doc/row6_trade.md`, a copy of the table that the command wrote. The curve reads as follows:
 
-- Between 3.5 and 4.75 V of drain peak, drain efficiency at ss_hot_low rises by about 2.5 points for each 0.5 V. Above 5.5 V it levels off near 43 %. Output power stays at 19 to 21 dBm at ss_hot_low.
+- Between 3.5 and 4.75 V of drain peak, drain efficiency at ss_hot_low rises by about 2.5 points for each 0.5 V. From 5.5 to 6.5 V it stays between 40 and 44 %, and above 6.5 V it falls. Output power stays at 19 to 21 dBm at ss_hot_low.
 - The drain must stay below about 4.5 V over vss for vds_hv to meet 3.0 V with x at 1.5 V. Every front point below 4.5 V at ff_hot_high is below 40 % at ss_hot_low, and below 39 % at its worst corner.
 - ff_cold_high sets the highest drain peak of every front point, 0.3 to 0.5 V above ff_hot_high.
 - Only front point 1 meets vds_hv in steady state (2.90 V), at 34 % drain efficiency, and its whole-run peak is 3.10 V.
@@ -125,9 +125,9 @@ A slower start lowers the turn-on peak, and a faster one lets the gate bench, wh
 
 The table comes from `make study` (`gwatta study --jobs 2`) on the chosen schematic and sizing of commit 0ee5593.
 
-The runs read as follows, with the devices from `gwatta.measure.peak_devices` on the same runs:
+The runs read as follows. The device named below was read with `gwatta.measure.peak_devices` from the abrupt start at ff_cold_high, k_half 0.
 
-- In the ramped drive the whole-run hv peaks exceed those of steady state (section "Figures" of attempt 2) by 0.62 V at ff_cold_high and 0.31 V at ff_hot_high. They fall in the first periods after the footer opens.
+- In the ramped drive the whole-run hv peaks exceed those of steady state (section "Figures" of attempt 2) by 0.62 V at ff_cold_high and 0.31 V at ff_hot_high. In the confirming runs of the sizing they fall 3.4 to 5.1 ns into the run, two to six periods after the footer opens.
 - Raising `en` before any drive costs up to 0.54 V of vds_hv at ff_hot_high, so the bench holds `en` until the chain swings rail to rail.
 - Full drive into the idle block breaks the lv gate pairs of stage 1 (vgb_lv up to 1.95 V in `XMn1_p`, within 0.5 ns of the start). While idle, the stage-1 input sits near vdd, because its feedback resistor ties it to a2, which floats up while the first footer is off, and the drive swings it further. The drive must therefore stay small while `en` is low. The bench raises `en` at 25 % of full amplitude, and there vgb_lv stays at 1.52 V.
 - The supply ramp gives the lowest hv peaks of the four (vds_hv 4.13 V at ff_cold_high), but it is also a full drive into the idle block, with the same stage-1 peaks.
@@ -246,7 +246,7 @@ Attempt 2 keeps the topology of attempt 1 and adds the enable and soft start of 
 
 Among points with equal misses it takes the lowest stress, the largest ratio of a row 6 peak to its limit with vdb_hv left out, and then the higher drain efficiency. The search ran in two steps:
 
-1. `gwatta size --points 40 --rounds 14 --seed 9 --jobs 5` with a drain efficiency target of 41.5 %, ff_hot_high at k_half 0 and the edge of the steady bench, on commit fcdd30d. Its point is `design/row6/attempt2_start.sizing.toml`. It reached a stress of 1.41 (vds_hv 4.22 V, vgd_hv 3.49 V), but left 0.6 points of drain efficiency at ff_hot_high, k_half −0.2, and 43 to 45 ps of gate edge in the gate bench.
+1. `gwatta size --points 40 --rounds 14 --seed 9 --jobs 5` with a drain efficiency target of 41.5 %, ff_hot_high at k_half 0 and the edge of the steady bench, on commit fcdd30d. Its point is `design/row6/attempt2_start.sizing.toml`. It reached a stress of 1.41 (vds_hv 4.22 V, vgd_hv 3.49 V), but left 0.6 points of drain efficiency at ff_hot_high, k_half −0.2, and a gate-bench edge of 44.8 ps at ss_hot_low.
 2. `gwatta size --points 30 --rounds 16 --seed 12 --jobs 6 --start design/row6/attempt2_start.sizing.toml` (`make sizing`), with the targets above, on commit ae76aec. It wrote `design/pa_core.sizing.toml`, kept as `design/row6/attempt2.sizing.toml`.
 
 Each step draws its points at random and then takes rounds of six steps around the best point so far.
@@ -317,7 +317,7 @@ The follower brings the peaks of the fast corners down (vds_hv 3.82 to 3.93 V, v
 
 ## Choice
 
-Attempt 2 is chosen. It is the only attempt that meets every binding row but the three hv peaks at every corner, with margin on the rows that the layout will take from: 1.9 points of drain efficiency, 6.7 of PAE, 9.9 ps of gate edge and 2.0 points of duty. Its start point has lower hv peaks, but 0.6 points of drain efficiency is no margin for the wiring loss to come. Attempt 3 has the lowest hv peaks at the fast corners, but misses lv rows and overshoots at ss_hot_low.
+Attempt 2 is chosen. It is the only attempt that meets every binding row but the three hv peaks at every corner, with margin on the rows that the layout will take from: 1.9 points of drain efficiency, 6.7 of PAE, 9.9 ps of gate edge and 1.5 points of duty over the 20 mismatch samples (`doc/analysis.md`). Its start point has lower hv peaks, but 0.6 points of drain efficiency is no margin for the wiring loss to come. Attempt 3 has the lowest hv peaks at the fast corners, but misses lv rows and overshoots at ss_hot_low.
 
 ## vdb_hv is out of reach by analysis
 
