@@ -2,7 +2,6 @@
 
 import csv
 import re
-import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 from typing import Callable
@@ -241,12 +240,9 @@ def write_figures(path, found):
 # table
 def spec_limits(path=sizing.LIMITS):
     """Lower limits of rows 1 to 3 by figure name."""
-    try:
-        rows = tomllib.loads(Path(path).read_text())["spec"]
-        found = {row["figure"].split(".", 1)[1]: row["min"] for row in rows
-                 if row["figure"] in ("steady.pout_dbm", "steady.drain_eff_pct", "steady.pae_pct")}
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise SizingError(f"cannot read the limits of rows 1 to 3 from {path}: {error}") from error
+    names = ("pout_dbm", "drain_eff_pct", "pae_pct")
+    bounds = sizing.spec_bounds(path)
+    found = {name: bounds[name][0] for name in names if name in bounds and bounds[name][0] is not None}
     if len(found) != 3:
         raise SizingError(f"{path} gives {len(found)} of the limits of rows 1 to 3")
     return found
@@ -254,7 +250,7 @@ def spec_limits(path=sizing.LIMITS):
 
 def peak_limit(figure):
     if figure == "x_peak_v":
-        return min(study.LIMITS["lv"]["ds"], study.LIMITS["hv"]["sb"])
+        return min(study.limit("vds_lv_peak_v"), study.limit("vsb_hv_peak_v"))
     return study.limit(figure)
 
 

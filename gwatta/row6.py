@@ -6,7 +6,6 @@ import random
 import re
 import shutil
 import subprocess
-import tomllib
 from dataclasses import asdict, fields
 from pathlib import Path
 
@@ -44,12 +43,8 @@ FLOORS = ("pout_dbm", "drain_eff_pct", "pae_pct")
 
 def minima(path=sizing.LIMITS):
     """Lower limits of the FLOORS figures in the locked specification."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-        found = {row["figure"].split(".", 1)[1]: float(row["min"]) for row in data.get("spec", [])
-                 if row.get("figure", "").split(".", 1)[-1] in FLOORS and "min" in row}
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise SizingError(f"cannot read the lower limits from {path}: {error}") from error
+    bounds = sizing.spec_bounds(path)
+    found = {name: float(bounds[name][0]) for name in FLOORS if name in bounds and bounds[name][0] is not None}
     missing = [name for name in FLOORS if name not in found]
     if missing:
         raise SizingError(f"{path} gives no lower limit of {', '.join(missing)}")

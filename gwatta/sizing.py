@@ -104,16 +104,23 @@ def corners(path=LIMITS):
     return found
 
 
+def spec_bounds(path=LIMITS):
+    """Every row of the locked specification: figure name (without its bench) to (min, max),
+    None where the row has no such bound."""
+    try:
+        rows = tomllib.loads(Path(path).read_text())["spec"]
+        found = {row["figure"].split(".", 1)[1]: (row.get("min"), row.get("max")) for row in rows}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, IndexError, AttributeError) as error:
+        raise SizingError(f"cannot read the rows of {path}: {error}") from error
+    return found
+
+
 def peak_limits(path=LIMITS):
     """Row 6 limits of the locked specification: figure name (without steady.) to its maximum."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"cannot read the limits from {path}: {error}") from error
-    found = {row["figure"].split(".", 1)[1]: row["max"] for row in data.get("spec", [])
-             if row.get("figure", "").endswith("_peak_v") and row["figure"] not in STRESS_EXCLUDED}
-    if not found:
-        raise SizingError(f"{path} holds no peak rows")
+    found = {name: high for name, (_, high) in spec_bounds(path).items()
+             if name.endswith("_peak_v") and f"steady.{name}" not in STRESS_EXCLUDED}
+    if not found or None in found.values():
+        raise SizingError(f"{path} holds no peak rows, or one without a maximum")
     return found
 
 
@@ -364,10 +371,10 @@ def step(point, generator, scale=0.1, ranges=RANGES):
     return Point(**values)
 
 
-def _job(arguments):
+def _job(arguments, run=None):
     folder, point, corner, k_half, models = arguments
     try:
-        return simulate(folder, point, corner, k_half, models), None
+        return (run or simulate)(folder, point, corner, k_half, models), None
     except (SizingError, MeasureError, OSError, KeyError) as error:
         return None, str(error)
 
@@ -444,11 +451,7 @@ def search(points, seed, jobs, work, models, start=None, rounds=0, ranges=RANGES
 
 
 def _gate_job(arguments):
-    folder, point, corner, k_half, models = arguments
-    try:
-        return gate(folder, point, corner, k_half, models), None
-    except (SizingError, MeasureError, OSError, KeyError) as error:
-        return None, str(error)
+    return _job(arguments, gate)
 
 
 def confirm_gate(point, jobs, work, models, log=print):

@@ -8,8 +8,6 @@ from gwatta.measure import MeasureError
 from gwatta.sizing import SizingError
 
 PEAKS = [f"v{pair}_{kind}_peak_v" for kind in ("lv", "hv") for pair in ("ds", "gd", "gs", "gb", "db", "sb")]
-LIMITS = {"lv": {"ds": 1.5, "gd": 1.6, "gs": 1.6, "gb": 1.6, "db": 1.6, "sb": 1.6},
-          "hv": {"ds": 3.0, "gd": 3.0, "gs": 3.0, "gb": 3.0, "db": 1.6, "sb": 1.6}}
 FAST = ("ff_cold_high", "ff_hot_high")
 
 # Abrupt start: full drive and the enable from the first instant. Early enable: the enable
@@ -20,8 +18,11 @@ SUPPLY_RAMP_PERIODS = 10
 
 
 def limit(figure):
-    pair, kind = figure[1:3], figure.split("_")[1]
-    return LIMITS[kind][pair]
+    """The specification's maximum of a row 6 figure."""
+    try:
+        return sizing.spec_bounds()[figure][1]
+    except KeyError as error:
+        raise SizingError(f"the specification has no row of {figure}") from error
 
 
 def early_enable(deck):

@@ -261,3 +261,13 @@ def test_combine_takes_edge_and_duty_from_the_gate_runs_too():
 def test_gate_run_without_models_fails(tmp_path):
     with pytest.raises(SizingError):
         sizing.gate(tmp_path / "gate", sizing.start_point(), sizing.corners()["tt"], 0.0, tmp_path / "no_models")
+
+
+def test_spec_bounds_of_the_locked_rows_and_a_garbled_file(tmp_path):
+    bounds = sizing.spec_bounds()
+    assert bounds["drain_eff_pct"] == (40.0, None) and bounds["vds_hv_peak_v"] == (None, 3.0)
+    path = tmp_path / "limits.toml"
+    for text in ("[[spec]\n", "[[spec]]\nmax = 1.0\n", "[[spec]]\nfigure = 'nodot'\nmax = 1.0\n"):
+        path.write_text(text)
+        with pytest.raises(SizingError):
+            sizing.spec_bounds(path)
