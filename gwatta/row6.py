@@ -24,7 +24,6 @@ K_HALVES = (-0.2, 0.0, 0.6)
 WEAK = "ss_hot_low"
 FAST = "ff_hot_high"
 BIN_V = 0.25
-MIN_POUT_DBM = 14.0
 DRAIN = "steady.vdb_hv_peak_v"
 DRAIN_TARGET_V = 4.5
 
@@ -154,12 +153,18 @@ def bin_of(peak):
     return math.floor(peak / BIN_V)
 
 
+def min_pout():
+    """The specification's floor of output power, which a front point must reach at WEAK."""
+    return minima()["pout_dbm"]
+
+
 def front(draws):
     """Indices of the front, by rising bin of the drain peak at FAST.
 
-    Each bin keeps the draw of highest drain efficiency at WEAK among those with at least
-    MIN_POUT_DBM there. Of equal efficiencies the earlier draw is kept.
+    Each bin keeps the draw of highest drain efficiency at WEAK among those that reach the
+    output-power floor there. Of equal efficiencies the earlier draw is kept.
     """
+    floor = min_pout()
     best = {}
     for index, runs in enumerate(draws):
         try:
@@ -167,7 +172,7 @@ def front(draws):
         except KeyError as error:
             raise SizingError(f"draw {index} has no run at {error}") from error
         efficiency, drain = value(weak, "drain_eff_pct"), value(fast, DRAIN)
-        if value(weak, "pout_dbm") < MIN_POUT_DBM:
+        if value(weak, "pout_dbm") < floor:
             continue
         key = bin_of(drain)
         if key not in best or efficiency > best[key][1]:
@@ -263,7 +268,7 @@ def source(paths):
 
 
 def report(points, draws, ranks, confirmed, seed, command, plot_path, base, origin):
-    kept = sum(value(runs[WEAK], "pout_dbm") >= MIN_POUT_DBM for runs in draws)
+    kept = sum(value(runs[WEAK], "pout_dbm") >= min_pout() for runs in draws)
     held = ", ".join(f"{name} {_knob(base, name)}" for name in asdict(base) if name not in knobs())
     commit, changed = origin
     state = f"commit {commit}" + (f" with uncommitted changes to {', '.join(changed)}" if changed else "")
@@ -275,7 +280,7 @@ def report(points, draws, ranks, confirmed, seed, command, plot_path, base, orig
         f"{' and '.join(SWEEP_CORNERS)}, k_half {SWEEP_K_HALF:g}. The drain peak is the peak of vdb_hv over the "
         f"last {measure.MEASURED} periods, which is the drain against vss because the hv bulk is vss. The draws "
         f"are binned by their drain peak at {FAST} in steps of {BIN_V:g} V. Each bin keeps the draw of highest "
-        f"drain efficiency at {WEAK} among those with at least {MIN_POUT_DBM:g} dBm there ({kept} of "
+        f"drain efficiency at {WEAK} among those with at least {min_pout():g} dBm there ({kept} of "
         f"{len(draws)} draws). The drain must stay below about {DRAIN_TARGET_V:g} V for vds_hv to meet 3.0 V.",
         "",
         f"The held knobs are {held}. The schematic, the steady bench and the sizing file are those of {state}, "
@@ -373,7 +378,7 @@ def run(draws, seed, jobs, work, table_path, plot_path, command, log=print):
     # pick the front and run it everywhere
     ranks = front(found)
     if not ranks:
-        raise SizingError(f"no draw reaches {MIN_POUT_DBM:g} dBm at {WEAK}")
+        raise SizingError(f"no draw reaches {min_pout():g} dBm at {WEAK}")
     log(f"front: {len(ranks)} points, draws {', '.join(str(index) for index in ranks)}")
     confirmed = confirm([points[index] for index in ranks], jobs, work, models, table, sources, log=log)
 
