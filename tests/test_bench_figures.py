@@ -11,6 +11,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import run_ngspice
 from gwatta import measure
 from gwatta.measure import MeasureError
 
@@ -20,7 +21,6 @@ CELL = CASES / "figures_cell.spice"
 STEADY_DECK = CASES / "figures_steady.sp"
 GATE_DECK = CASES / "figures_gate.sp"
 POST = REPO / "benches" / "post.py"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 FREQUENCY = 1.8e9
 
 # Device nets against vss: out_p -0.4 V, ct -0.3 V, well 1.0 V, and out_n 0, then -0.8 V
@@ -99,24 +99,7 @@ def drop(text, *starts):
 
 def simulate(folder, deck, raw):
     """Run the deck text `deck` as run.sp in `folder` next to the figure cell; return the raw file."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    (folder / "run.sp").write_text(deck)
-    shutil.copy(CELL, folder / CELL.name)
-    shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-
-    # run on one thread, check the log
-    settings = {"PDK": "ihp-sg13g2", "PDK_ROOT": str(PDK_ROOT), "OMP_NUM_THREADS": "1"}
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=60,
-                         env=os.environ | settings)
-    log = run.stdout + run.stderr
-    (folder / "ngspice.log").write_text(log)
-    if run.returncode != 0 or re.search(r"^\s*error|fatal|timestep too small", log, re.IGNORECASE | re.MULTILINE):
-        pytest.fail(f"ngspice failed in {folder} with exit {run.returncode}:\n{log[-3000:]}")
-    if not (folder / raw).is_file():
-        pytest.fail(f"ngspice wrote no {raw} in {folder}")
-    print(f"  ngspice wrote {raw}, {(folder / raw).stat().st_size} bytes")
-    return folder / raw
+    return run_ngspice(folder, deck, CELL, raw)
 
 
 def post(*options, cwd, environment=None):

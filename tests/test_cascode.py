@@ -1,15 +1,13 @@
 # Cascode-node variants
 
 import math
-import os
 import re
-import shutil
-import subprocess
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
+from conftest import run_ngspice
 from gwatta import cascode, measure, sizing
 from gwatta.measure import MeasureError
 from gwatta.sizing import SizingError
@@ -19,7 +17,6 @@ CASES = REPO / "tests" / "cases"
 SCHEMATIC = (CASES / "cascode_schematic.spice").read_text()
 CELL = CASES / "cascode_cell.spice"
 DECK = CASES / "cascode_steady.sp"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 # Peaks of tests/cases/cascode_steady.sp by hand. x_p reaches 1.55 V early and holds 1.2 V,
 # x_n holds 1.3 V, drain_p pulses to 4.0 V with 4.5 V before the last 4 periods, and
@@ -117,20 +114,7 @@ def test_switches_keep_only_the_cascode_devices():
 
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder = tmp_path_factory.mktemp("cascode")
-    shutil.copy(DECK, folder / "run.sp")
-    shutil.copy(CELL, folder / CELL.name)
-    shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    settings = {"PDK": "ihp-sg13g2", "PDK_ROOT": str(PDK_ROOT), "OMP_NUM_THREADS": "1"}
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=60,
-                            env=os.environ | settings)
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^\s*error|fatal|timestep too small", log, re.IGNORECASE | re.MULTILINE):
-        pytest.fail(f"ngspice failed in {folder} with exit {result.returncode}:\n{log[-3000:]}")
-    print(f"  ngspice wrote {(folder / 'steady.raw').stat().st_size} bytes")
-    return folder / "steady.raw"
+    return run_ngspice(tmp_path_factory.mktemp("cascode"), DECK.read_text(), CELL, "steady.raw")
 
 
 def test_switch_peaks_by_hand(run):
