@@ -2,14 +2,17 @@
 
 import argparse
 import sys
+import time
 from pathlib import Path
 
+from gwatta import measure, sizing
+from gwatta.analysis import operating, report
 from gwatta.analysis.closed_form import AnalysisError
+from gwatta.bench import RunError
+from gwatta.studies import cascode, trade, turnon
 
 
 def analyse(args):
-    from gwatta.analysis import operating, report
-
     devices = operating.Devices()
     r_ons = args.r_on or [1.0, 2.0]
     for r_on in r_ons:
@@ -24,8 +27,6 @@ def analyse(args):
 
 
 def size(args):
-    from gwatta import sizing
-
     command = "gwatta size " + " ".join(f"--{key.replace('_', '-')} {value}" for key, value in
                                         (("points", args.points), ("rounds", args.rounds), ("seed", args.seed),
                                          ("jobs", args.jobs)))
@@ -40,12 +41,11 @@ def size(args):
 
 
 def study(args):
-    from gwatta import measure, sizing, study
-
     point, _ = sizing.load(Path(args.sizing))
-    found = study.run(point, args.jobs, Path(args.work), log=lambda line: print(line, flush=True))
-    text = ("Peaks over the whole run:\n\n" + study.table(found) + "\nPeaks over the last "
-            f"{measure.MEASURED} periods of the ramped drive:\n\n" + study.table(found, ("ramped drive",), steady=True))
+    found = turnon.run(point, args.jobs, Path(args.work), log=lambda line: print(line, flush=True))
+    text = ("Peaks over the whole run:\n\n" + turnon.table(found) + "\nPeaks over the last "
+            f"{measure.MEASURED} periods of the ramped drive:\n\n"
+            + turnon.table(found, ("ramped drive",), steady=True))
     print(text, flush=True)
     if args.table:
         Path(args.table).write_text(text)
@@ -53,11 +53,7 @@ def study(args):
     return 0
 
 
-def cascode(args):
-    import time
-
-    from gwatta import cascode, sizing
-
+def cascode_cases(args):
     command = f"gwatta cascode --jobs {args.jobs} --work {args.work} --table {args.table}"
     point, _ = sizing.load(Path(args.sizing))
     started = time.monotonic()
@@ -74,13 +70,11 @@ def cascode(args):
 
 
 def row6(args):
-    from gwatta import row6
-
     command = "gwatta row6 " + " ".join(f"--{key} {value}" for key, value in
                                         (("draws", args.draws), ("seed", args.seed), ("jobs", args.jobs),
                                          ("work", args.work), ("table", args.table), ("plot", args.plot)))
-    row6.run(args.draws, args.seed, args.jobs, Path(args.work), Path(args.table), Path(args.plot), command,
-             log=lambda line: print(line, flush=True))
+    trade.run(args.draws, args.seed, args.jobs, Path(args.work), Path(args.table), Path(args.plot), command,
+              log=lambda line: print(line, flush=True))
     return 0
 
 
@@ -121,7 +115,7 @@ def main(argv=None):
     command.add_argument("--work", default="build/cascode", help="run folders (default build/cascode)")
     command.add_argument("--table", default="build/cascode/table.md", help="Markdown file of the tables "
                                                                           "(default build/cascode/table.md)")
-    command.set_defaults(run=cascode)
+    command.set_defaults(run=cascode_cases)
 
     command = commands.add_parser("row6", help="row 6 trade of drain efficiency against drain peak")
     command.add_argument("--draws", type=int, default=120, help="random draws of the sweep (default 120)")
@@ -132,10 +126,9 @@ def main(argv=None):
     command.add_argument("--plot", default="doc/row6_trade.png", help="PNG plot of the trade")
     command.set_defaults(run=row6)
     args = parser.parse_args(argv)
-    from gwatta.sizing import SizingError
     try:
         return args.run(args)
-    except (AnalysisError, SizingError) as error:
+    except (AnalysisError, RunError) as error:
         print(f"gwatta {args.command}: {error}", file=sys.stderr)
         return 2
 

@@ -8,9 +8,10 @@ from pathlib import Path
 import pytest
 
 from conftest import run_ngspice
-from gwatta import cascode, measure, sizing
+from gwatta import bench, design, measure, sizing
+from gwatta.bench import RunError
 from gwatta.measure import MeasureError
-from gwatta.sizing import SizingError
+from gwatta.studies import cascode
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases"
@@ -35,7 +36,7 @@ def added(before, after):
 
 # transforms
 def test_hold_x_adds_one_capacitor_per_half():
-    text = cascode.hold_x(SCHEMATIC, 3)
+    text = design.hold_x(SCHEMATIC, 3)
     new, gone = added(SCHEMATIC, text)
     print("\n".join(new))
     assert new == ["XCx_p x_p vss cap_cmim w=30u l=30u m=3", "XCx_n x_n vss cap_cmim w=30u l=30u m=3"]
@@ -45,7 +46,7 @@ def test_hold_x_adds_one_capacitor_per_half():
 
 
 def test_follow_drain_moves_each_gate_to_its_divider():
-    text = cascode.follow_drain(SCHEMATIC, 20)
+    text = design.follow_drain(SCHEMATIC, 20)
     new, gone = added(SCHEMATIC, text)
     print("\n".join(new))
     assert gone == ["XMcg_p drain_p vcas_f x_p vss sg13_hv_nmos w=40u l=0.45u ng=4 m=244",
@@ -56,7 +57,7 @@ def test_follow_drain_moves_each_gate_to_its_divider():
         assert f"XCbot_{half} vcg_{half} vss cap_cmim w=30u l=30u m=20" in new
         assert f"XRcg_{half} vcg_{half} vcas_f vss rppd w=10u l=1.8u b=0" in new
     assert len(new) == 8
-    tops = [line for line in cascode.follow_drain(SCHEMATIC, 20, top=2).splitlines() if line.startswith("XCtop_")]
+    tops = [line for line in design.follow_drain(SCHEMATIC, 20, top=2).splitlines() if line.startswith("XCtop_")]
     assert [line.split()[-1] for line in tops] == ["m=2", "m=2"]
 
 
@@ -67,10 +68,10 @@ def test_cascode_bias_changes_only_vcas():
     assert changed == replace(point, vcas=1.8)
 
 
-@pytest.mark.parametrize("transform", [cascode.hold_x, cascode.follow_drain])
+@pytest.mark.parametrize("transform", [design.hold_x, design.follow_drain])
 def test_transforms_apply_to_the_committed_schematic(transform):
     point, _ = sizing.load()
-    text = sizing.apply(transform(sizing.SCHEMATIC.read_text(), 4), sizing.instance_sizes(point))
+    text = design.apply(transform(bench.SCHEMATIC.read_text(), 4), design.instance_sizes(point))
     _, found = measure.devices(text, "pa_core", set(measure.MODELS))
     chosen = cascode.switches(found)
     print([(device.name, device.gate, device.source) for device in chosen])
@@ -85,21 +86,21 @@ def test_transforms_apply_to_the_committed_schematic(transform):
     pytest.param(lambda text: text + "XMcg_p drain_p vcas_f x_p vss sg13_hv_nmos w=40u l=0.45u ng=4 m=1\n",
                  id="two XMcg_p"),
 ])
-@pytest.mark.parametrize("transform", [cascode.hold_x, cascode.follow_drain])
+@pytest.mark.parametrize("transform", [design.hold_x, design.follow_drain])
 def test_transforms_refuse_a_schematic_without_their_lines(transform, broken):
-    with pytest.raises(SizingError) as error:
+    with pytest.raises(RunError) as error:
         transform(broken(SCHEMATIC), 4)
     print(f"  {error.value}")
 
 
 def test_transforms_refuse_a_taken_name_a_moved_gate_and_no_units():
-    with pytest.raises(SizingError, match="XCx_p"):
-        cascode.hold_x(SCHEMATIC + "XCx_p x_p vss cap_cmim w=30u l=30u m=1\n", 2)
-    with pytest.raises(SizingError, match="vcas_f"):
-        cascode.follow_drain(SCHEMATIC.replace("drain_n vcas_f x_n", "drain_n vcg_n x_n"), 20)
+    with pytest.raises(RunError, match="XCx_p"):
+        design.hold_x(SCHEMATIC + "XCx_p x_p vss cap_cmim w=30u l=30u m=1\n", 2)
+    with pytest.raises(RunError, match="vcas_f"):
+        design.follow_drain(SCHEMATIC.replace("drain_n vcas_f x_n", "drain_n vcg_n x_n"), 20)
     for units in (0, 2.5):
-        with pytest.raises(SizingError):
-            cascode.hold_x(SCHEMATIC, units)
+        with pytest.raises(RunError):
+            design.hold_x(SCHEMATIC, units)
 
 
 # switch devices
@@ -140,14 +141,14 @@ def test_a_missing_or_garbled_raw_file_fails(tmp_path):
 
 
 def test_a_failed_run_stops_every_run(tmp_path):
-    corner = sizing.corners()["tt"]
+    corner = bench.corners()["tt"]
     arguments = (tmp_path / "run", sizing.start_point(), corner, 0.0, tmp_path, tmp_path / "absent.spice",
-                 sizing.STEADY)
+                 bench.STEADY)
     figures, error = cascode._job(arguments)
     print(f"  {error}")
     assert figures is None and "absent.spice" in error
-    with pytest.raises(SizingError, match="hold_x 2 at tt"):
-        sizing.run_all(cascode._job, [("hold_x", 2, "tt", 0.0)], [arguments], 1,
+    with pytest.raises(RunError, match="hold_x 2 at tt"):
+        bench.run_all(cascode._job, [("hold_x", 2, "tt", 0.0)], [arguments], 1,
                        lambda key: f"{key[0]} {key[1]} at {key[2]}", lambda key, figures: None)
 
 
@@ -171,7 +172,7 @@ def test_worst_picks_the_largest_or_smallest_in_either_order():
                                          ({"drain_eff_pct": math.nan}, "drain_eff_pct")])
 def test_worst_refuses_a_missing_or_bad_figure(broken, key):
     runs = {("tt", 0.0): figures(), ("ss_hot_low", 0.0): {**figures(), **broken} if broken else {}}
-    with pytest.raises(SizingError) as error:
+    with pytest.raises(RunError) as error:
         cascode.worst(runs, key, lower=key == "drain_eff_pct")
     print(f"  {error.value}")
 
@@ -224,11 +225,11 @@ def test_table_refuses_a_missing_run():
     del found[("hold_x", 4, "ss_hot_low", 0.0)]
     del found[("hold_x", 4, "ss_hot_low", -0.2)]
     del found[("hold_x", 4, "ss_hot_low", 0.6)]
-    with pytest.raises(SizingError, match="ss_hot_low"):
+    with pytest.raises(RunError, match="ss_hot_low"):
         cascode.table(found, cascode.VARIANTS[0], CORNERS, cascode.spec_limits())
     found = found_runs(1.2)
     del found[("hold_x", 4, "ss_hot_low", 0.0)]
-    with pytest.raises(SizingError) as error:
+    with pytest.raises(RunError) as error:
         cascode.table(found, cascode.VARIANTS[0], CORNERS, cascode.spec_limits())
     print(f"  {error.value}")
 
@@ -248,11 +249,10 @@ def test_report_names_its_command_and_every_variant():
 
 
 def test_follower_variant_survives_the_sizing():
-    from gwatta import sizing
     variant = cascode.VARIANTS[1]
     point = variant.point(sizing.start_point(), 28)
-    design = (Path(__file__).resolve().parent.parent / "design" / "pa_core.spice").read_text()
-    text = sizing.apply(variant.schematic(design, 28), sizing.instance_sizes(point))
+    schematic = (Path(__file__).resolve().parent.parent / "design" / "pa_core.spice").read_text()
+    text = design.apply(variant.schematic(schematic, 28), design.instance_sizes(point))
     lines = [line for line in text.splitlines() if line.startswith(("XCbot_", "XMcg_"))]
     print(lines)
     assert sum(line.startswith("XCbot_") and line.endswith("m=28") for line in lines) == 2

@@ -1,23 +1,9 @@
 # Sizing of pa_core
 
-from dataclasses import replace
-from pathlib import Path
-
 import pytest
 
-from gwatta import sizing
-from gwatta.sizing import Point, SizingError
-
-CASES = Path(__file__).resolve().parent / "cases"
-ROOT = Path(__file__).resolve().parent.parent
-TEMPLATE = """* two halves
-.subckt cell a b vss
-XMcs_p x_p a vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=50
-XMcs_n x_n b vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=50
-XCdec a vss cap_cmim w=30u l=30u m=75
-.ends cell
-"""
-
+from gwatta import design, sizing
+from gwatta.bench import RunError
 
 LIMITS = {"vds_hv_peak_v": 3.0, "vds_lv_peak_v": 1.5}
 
@@ -25,69 +11,6 @@ LIMITS = {"vds_hv_peak_v": 3.0, "vds_lv_peak_v": 1.5}
 def figures(drain_eff=45.0, edge=35.0, duty_p=50.0, duty_n=50.0, pout=19.0, stress=1.2, excess=0.0):
     return {"drain_eff_pct": drain_eff, "edge_ps": edge, "duty_p_pct": duty_p, "duty_n_pct": duty_n,
             "pout_dbm": pout, "stress": stress, "peak_excess": excess}
-
-
-# schematic sizes
-def test_apply_changes_both_halves_and_nothing_else():
-    text = sizing.apply(TEMPLATE, {"XMcs": {"m": "60"}, "XCdec": {"m": "80"}})
-    print(text)
-    assert "XMcs_p x_p a vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=60" in text
-    assert "XMcs_n x_n b vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=60" in text
-    assert "XCdec a vss cap_cmim w=30u l=30u m=80" in text
-    assert sizing.read_sizes(text, {"XMcs"})["XMcs"]["m"] == "60"
-
-
-@pytest.mark.parametrize("sizes", [{"XMsw": {"m": "4"}}, {"XMcs": {"b": "2"}}])
-def test_apply_refuses_an_unknown_instance_or_parameter(sizes):
-    with pytest.raises(SizingError):
-        sizing.apply(TEMPLATE, sizes)
-
-
-def test_read_sizes_refuses_unequal_halves():
-    text = TEMPLATE.replace("x_n b vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=50",
-                            "x_n b vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=51")
-    with pytest.raises(SizingError, match="halves"):
-        sizing.read_sizes(text, {"XMcs"})
-
-
-def test_instance_sizes_round_to_four_finger_instances():
-    point = replace(sizing.start_point(), lv_fingers=212, hv_ratio=4.6)
-    sizes = sizing.instance_sizes(point)
-    print(sizes["XMcs"], sizes["XMcg"])
-    assert sizes["XMcs"] == {"w": "40u", "ng": "4", "m": "53"}
-    assert sizes["XMcg"] == {"w": "40u", "ng": "4", "m": "244"}
-
-
-def test_finger_count_by_hand():
-    assert sizing.finger_count(TEMPLATE) == 400
-    assert sizing.finger_count(TEMPLATE.replace("ng=4 m=50", "ng=2 m=3")) == 12
-
-
-# bench settings
-def test_deck_settings_replaces_each_once():
-    deck = "* bench\n.param freq=1.8g vcas_nom=1.9 c_sec=0.8p\n.param p_in=3m\n"
-    text = sizing.deck_settings(deck, {"vcas_nom": "2.000", "p_in": "1m"})
-    assert ".param freq=1.8g vcas_nom=2.000 c_sec=0.8p" in text and ".param p_in=1m" in text
-    with pytest.raises(SizingError):
-        sizing.deck_settings(deck, {"c_series": "1p"})
-
-
-# corners
-def test_header_of_a_corner():
-    corner = sizing.corners()["ss_hot_low"]
-    text = sizing.header(corner, -0.2, "/models")
-    print(text)
-    assert ".lib /models/cornerMOShv.lib mos_ss" in text and ".temp 125" in text
-    assert ".param vdd_pa=1.35" in text and ".param k_half=-0.2" in text
-    with pytest.raises(SizingError):
-        sizing.header({"name": "broken", "process": "ss"}, 0.0, "/models")
-
-
-def test_corners_refuse_a_garbled_file(tmp_path):
-    path = tmp_path / "limits.toml"
-    path.write_text("[[corner]\nname = 'tt'\n")
-    with pytest.raises(SizingError):
-        sizing.corners(path)
 
 
 # score
@@ -128,7 +51,7 @@ def test_sizing_file_round_trip(tmp_path):
     loaded, data = sizing.load(path)
     assert loaded == point
     assert data["figures"][0]["drain_eff_pct"] == 46.0
-    assert data["instances"]["XMcs"] == sizing.instance_sizes(point)["XMcs"]
+    assert data["instances"]["XMcs"] == design.instance_sizes(point)["XMcs"]
 
 
 @pytest.mark.parametrize("text", ["", "[point]\nlv_fingers = 200\n", "[point\n"])
@@ -136,7 +59,7 @@ def test_load_refuses_a_missing_or_garbled_file(tmp_path, text):
     path = tmp_path / "sizing.toml"
     if text:
         path.write_text(text)
-    with pytest.raises(SizingError):
+    with pytest.raises(RunError):
         sizing.load(path)
 
 
@@ -154,7 +77,7 @@ def test_combine_takes_the_worse_run_in_either_order():
 
 
 def test_combine_refuses_no_runs():
-    with pytest.raises(SizingError):
+    with pytest.raises(RunError):
         sizing.combine([], LIMITS)
 
 
@@ -165,45 +88,8 @@ def test_stress_is_the_largest_ratio_in_either_order():
 
 
 def test_stress_refuses_a_run_without_a_peak():
-    with pytest.raises(SizingError):
+    with pytest.raises(RunError):
         sizing.stress({"vds_hv_peak_v": 3.3}, LIMITS)
-
-
-def test_peak_limits_leave_out_vdb_hv():
-    limits = sizing.peak_limits()
-    print(limits)
-    assert limits["vds_hv_peak_v"] == 3.0 and limits["vds_lv_peak_v"] == 1.5
-    assert "vdb_hv_peak_v" not in limits and len(limits) == 11
-
-
-def test_peak_limits_refuse_a_garbled_file(tmp_path):
-    path = tmp_path / "limits.toml"
-    path.write_text("[[spec]\n")
-    with pytest.raises(SizingError):
-        sizing.peak_limits(path)
-
-
-# drain shunt
-def test_shunt_is_written_beside_each_series_capacitor_or_left_out():
-    text = "XCse_p drain_p out_p cap_cmim w=60u l=60u m=2\nXCse_n drain_n out_n cap_cmim w=60u l=60u m=2\n"
-    with_shunt = sizing.shunt(text, 2).splitlines()
-    assert with_shunt[1] == "XCsh_p drain_p vss cap_cmim w=30u l=30u m=2" and with_shunt[3].startswith("XCsh_n ")
-    assert sizing.shunt("\n".join(with_shunt), 0) == text
-    with pytest.raises(SizingError):
-        sizing.shunt("XCse_p drain_p out_p cap_cmim w=60u l=60u m=2\n", 1)
-
-
-# process pool
-def _square(value):
-    return (value * value, None) if value >= 0 else (None, "negative")
-
-
-def test_run_all_keeps_keys_and_stops_on_a_failed_job():
-    lines = []
-    found = sizing.run_all(_square, ["a", "b"], [2, 3], 2, str, lambda key, figures: lines.append(key))
-    assert found == {"a": 4, "b": 9} and lines == ["a", "b"]
-    with pytest.raises(SizingError, match="b failed: negative"):
-        sizing.run_all(_square, ["a", "b"], [2, -3], 2, str, lambda key, figures: None)
 
 
 # local steps
@@ -216,7 +102,7 @@ def test_step_stays_inside_the_ranges_and_repeats_with_its_seed():
     for moved in first:
         for name, (low, high) in sizing.RANGES.items():
             assert low <= getattr(moved, name) <= high, name
-        assert moved.lv_fingers % sizing.FINGERS_PER_INSTANCE == 0
+        assert moved.lv_fingers % design.FINGERS_PER_INSTANCE == 0
 
 
 def test_combine_counts_the_excess_of_peaks_other_than_the_drain():
@@ -226,25 +112,14 @@ def test_combine_counts_the_excess_of_peaks_other_than_the_drain():
         assert worst["stress"] == pytest.approx(1.5) and worst["peak_excess"] == pytest.approx(0.04)
 
 
-# cascode-gate follower
-def test_follower_is_written_and_taken_out_again():
-    text = (ROOT / "design" / "pa_core.spice").read_text()
-    following = sizing.follower(text, 28)
-    lines = following.splitlines()
-    assert any(line.startswith("XCbot_p vcg_p vss cap_cmim") and line.endswith("m=28") for line in lines)
-    assert any(line.startswith("XMcg_n drain_n vcg_n x_n ") for line in lines)
-    assert sizing.follower(following, 0) == text
-    assert sizing.follower(following, 40).count("m=40") == 2
-
-
 def test_ranges_and_settings_from_the_command_line():
     ranges = sizing.with_ranges(["follow_units=20,60", "vcas=1.5,1.9"])
     assert ranges["follow_units"] == (20, 60) and ranges["vcas"] == (1.5, 1.9)
     assert sizing.with_values(sizing.start_point(), ["follow_units=28"]).follow_units == 28
     for bad in (["follow_units=60,20"], ["nothing=1,2"], ["vcas=1.5"]):
-        with pytest.raises(SizingError):
+        with pytest.raises(RunError):
             sizing.with_ranges(bad)
-    with pytest.raises(SizingError):
+    with pytest.raises(RunError):
         sizing.with_values(sizing.start_point(), ["follow_units=lots"])
 
 
@@ -256,18 +131,3 @@ def test_combine_takes_edge_and_duty_from_the_gate_runs_too():
     assert worst["edge_ps"] == 41.0 and worst["duty_p_pct"] == 49.2 and worst["duty_n_pct"] == 50.2
     worst = sizing.combine([steady | {"edge_ps": 42.0}], LIMITS, gates)
     assert worst["edge_ps"] == 42.0
-
-
-def test_gate_run_without_models_fails(tmp_path):
-    with pytest.raises(SizingError):
-        sizing.gate(tmp_path / "gate", sizing.start_point(), sizing.corners()["tt"], 0.0, tmp_path / "no_models")
-
-
-def test_spec_bounds_of_the_locked_rows_and_a_garbled_file(tmp_path):
-    bounds = sizing.spec_bounds()
-    assert bounds["drain_eff_pct"] == (40.0, None) and bounds["vds_hv_peak_v"] == (None, 3.0)
-    path = tmp_path / "limits.toml"
-    for text in ("[[spec]\n", "[[spec]]\nmax = 1.0\n", "[[spec]]\nfigure = 'nodot'\nmax = 1.0\n"):
-        path.write_text(text)
-        with pytest.raises(SizingError):
-            sizing.spec_bounds(path)

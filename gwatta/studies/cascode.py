@@ -8,93 +8,16 @@ from typing import Callable
 
 import numpy as np
 
-from gwatta import measure, sizing, study
+from gwatta import bench, design, measure
+from gwatta.bench import RunError
+from gwatta.design import FOLLOW_TOP_UNITS
 from gwatta.measure import MeasureError
-from gwatta.sizing import SizingError
 
-HALVES = ("p", "n")
 K_HALVES = (-0.2, 0.0, 0.6)
-UNIT = "w=30u l=30u"
 SWITCH = re.compile(r"xmc[sg]_[pn]", re.IGNORECASE)
 
-# Each half's cascode gate node of the follower is biased from vcas_f through the same
-# rppd as XRcas. About 54 ohm against 30 to 60 pF settles within five periods. A slower
-# node would stay off its bias for the whole 24-period run, as vcas_f once did.
-FOLLOW_RESISTOR = "w=10u l=1.8u b=0"
-FOLLOW_TOP_UNITS = 1
 
-
-# schematic lines
-def _switches(text):
-    """Line index, drain, gate and cascode node of each half's hv device, checked against its lv switch."""
-    lines = text.splitlines()
-    found = {}
-    for half in HALVES:
-        lower = [(index, line.split()) for index, line in enumerate(lines)
-                 if line.split()[:1] == [f"XMcs_{half}"]]
-        upper = [(index, line.split()) for index, line in enumerate(lines)
-                 if line.split()[:1] == [f"XMcg_{half}"]]
-        if len(lower) != 1 or len(upper) != 1:
-            raise SizingError(f"the schematic has {len(lower)} XMcs_{half} and {len(upper)} XMcg_{half} lines, "
-                              "not one of each")
-        (_, switch), (index, cascode) = lower[0], upper[0]
-        if len(cascode) < 6 or cascode[5] != "sg13_hv_nmos" or switch[5:6] != ["sg13_lv_nmos"]:
-            raise SizingError(f"XMcg_{half} or XMcs_{half} is not written as drain gate source bulk model")
-        if cascode[3] != switch[1]:
-            raise SizingError(f"XMcg_{half} has source {cascode[3]}, but XMcs_{half} has drain {switch[1]}")
-        found[half] = {"index": index, "drain": cascode[1], "gate": cascode[2], "x": cascode[3]}
-    return lines, found
-
-
-def _insert(lines, replaced, added):
-    """The lines with `replaced[index]` in place of line `index` and `added[index]` after it.
-
-    Every added instance name must be new to the schematic.
-    """
-    names = {line.split()[0] for line in lines if line.split()}
-    for new in (line for group in added.values() for line in group):
-        if new.split()[0] in names:
-            raise SizingError(f"the schematic already has an instance {new.split()[0]}")
-    result = []
-    for index, line in enumerate(lines):
-        result.append(replaced.get(index, line))
-        result.extend(added.get(index, []))
-    return "\n".join(result) + "\n"
-
-
-def _units(units):
-    if not (isinstance(units, int) and units >= 1):
-        raise SizingError(f"{units!r} is not a whole number of capacitor units")
-    return units
-
-
-# variant a: capacitor on x
-def hold_x(text, units):
-    """The schematic with `units` cap_cmim units from each cascode node to vss."""
-    lines, found = _switches(text)
-    added = {switch["index"]: [f"XCx_{half} {switch['x']} vss cap_cmim {UNIT} m={_units(units)}"]
-             for half, switch in found.items()}
-    return _insert(lines, {}, added)
-
-
-# variant b: cascode gate that follows the drain
-def follow_drain(text, bottom, top=FOLLOW_TOP_UNITS):
-    """The schematic with each hv gate on its own node vcg_p / vcg_n, driven from its drain by a
-    divider of `top` over `bottom` cap_cmim units and biased from vcas_f through an rppd."""
-    lines, found = _switches(text)
-    replaced, added = {}, {}
-    for half, switch in found.items():
-        if switch["gate"] != "vcas_f":
-            raise SizingError(f"XMcg_{half} has gate {switch['gate']}, not vcas_f")
-        node = f"vcg_{half}"
-        replaced[switch["index"]] = re.sub(r"^(\S+\s+\S+\s+)vcas_f(?=\s)", rf"\g<1>{node}", lines[switch["index"]])
-        added[switch["index"]] = [f"XCtop_{half} {switch['drain']} {node} cap_cmim {UNIT} m={_units(top)}",
-                                  f"XCbot_{half} {node} vss cap_cmim {UNIT} m={_units(bottom)}",
-                                  f"XRcg_{half} {node} vcas_f vss rppd {FOLLOW_RESISTOR}"]
-    return _insert(lines, replaced, added)
-
-
-# variant c: cascode bias
+# variants set through the point
 def cascode_bias(point, vcas):
     return replace(point, vcas=vcas)
 
@@ -117,7 +40,7 @@ class Variant:
 
 UNCHANGED = Variant("unchanged design", "unchanged", (None,), lambda size: "unchanged")
 VARIANTS = (
-    Variant("capacitor from x to vss", "hold_x", (1, 2, 4), lambda size: f"m={size}", schematic=hold_x),
+    Variant("capacitor from x to vss", "hold_x", (1, 2, 4), lambda size: f"m={size}", schematic=design.hold_x),
     Variant(f"cascode gate following the drain (top m={FOLLOW_TOP_UNITS})", "follow_drain", (20, 28, 40),
             lambda size: f"bottom m={size}", point=follower_units),
     Variant("cascode bias", "vcas", (1.7, 1.8, 1.9), lambda size: f"vcas {size:.2f} V", point=cascode_bias),
@@ -168,16 +91,15 @@ def switch_peaks(raw, deck, schematic):
 
 
 # runs
+def _peaks(folder, point, corner, k_half, models, schematic, deck):
+    figures = bench.simulate(folder, *design.netlists(point, schematic, deck), corner, k_half, models)
+    folder = Path(folder)
+    peaks = switch_peaks(folder / "steady.raw", (folder / "run.sp").read_text(), (folder / "cells.spice").read_text())
+    return {**figures, "switch": peaks["whole"], "switch_last": peaks["last"]}
+
+
 def _job(arguments):
-    folder, point, corner, k_half, models, schematic, deck = arguments
-    try:
-        figures = sizing.simulate(folder, point, corner, k_half, models, schematic=schematic, deck=deck)
-        folder = Path(folder)
-        peaks = switch_peaks(folder / "steady.raw", (folder / "run.sp").read_text(),
-                             (folder / "cells.spice").read_text())
-        return {**figures, "switch": peaks["whole"], "switch_last": peaks["last"]}, None
-    except (SizingError, MeasureError, OSError, KeyError) as error:
-        return None, str(error)
+    return bench.job(arguments, _peaks)
 
 
 def run(point, jobs, work, variants=VARIANTS, k_halves=K_HALVES, log=print):
@@ -185,15 +107,15 @@ def run(point, jobs, work, variants=VARIANTS, k_halves=K_HALVES, log=print):
 
     Figures by (variant folder, size, corner, k_half).
     """
-    table = sizing.corners()
-    models = sizing.models_folder()
-    text = sizing.SCHEMATIC.read_text()
+    table = bench.corners()
+    models = bench.models_folder()
+    text = bench.SCHEMATIC.read_text()
     work = Path(work)
 
     # Copy the testbench once, so that an edit to it during the runs reaches none of them.
     work.mkdir(parents=True, exist_ok=True)
     deck = work / "steady.sp"
-    deck.write_text(sizing.STEADY.read_text())
+    deck.write_text(bench.STEADY.read_text())
 
     # write each variant's schematic
     keys, arguments = [], []
@@ -210,13 +132,13 @@ def run(point, jobs, work, variants=VARIANTS, k_halves=K_HALVES, log=print):
                                       k_half, models, schematic, deck))
 
     log(f"{len(keys)} runs on {jobs} processes")
-    return sizing.run_all(_job, keys, arguments, jobs,
-                          lambda key: f"{key[0]} {key[1]} at {key[2]}, k_half {key[3]:+.1f}",
-                          lambda key, figures: log(
-                              f"  {key[0]:12s} {str(key[1] or ''):4s} {key[2]:13s} k_half {key[3]:+.1f}: "
-                              f"x {figures['switch']['x_peak_v']:.3f} / {figures['switch_last']['x_peak_v']:.3f} V, "
-                              f"hv vds {figures['switch_last']['vds_hv_peak_v']:.2f} V, "
-                              f"drain efficiency {figures['drain_eff_pct']:5.1f} %"))
+    return bench.run_all(_job, keys, arguments, jobs,
+                         lambda key: f"{key[0]} {key[1]} at {key[2]}, k_half {key[3]:+.1f}",
+                         lambda key, figures: log(
+                             f"  {key[0]:12s} {str(key[1] or ''):4s} {key[2]:13s} k_half {key[3]:+.1f}: "
+                             f"x {figures['switch']['x_peak_v']:.3f} / {figures['switch_last']['x_peak_v']:.3f} V, "
+                             f"hv vds {figures['switch_last']['vds_hv_peak_v']:.2f} V, "
+                             f"drain efficiency {figures['drain_eff_pct']:5.1f} %"))
 
 
 def write_figures(path, found):
@@ -238,20 +160,20 @@ def write_figures(path, found):
 
 
 # table
-def spec_limits(path=sizing.LIMITS):
+def spec_limits(path=bench.LIMITS):
     """Lower limits of rows 1 to 3 by figure name."""
     names = ("pout_dbm", "drain_eff_pct", "pae_pct")
-    bounds = sizing.spec_bounds(path)
+    bounds = bench.spec_bounds(path)
     found = {name: bounds[name][0] for name in names if name in bounds and bounds[name][0] is not None}
     if len(found) != 3:
-        raise SizingError(f"{path} gives {len(found)} of the limits of rows 1 to 3")
+        raise RunError(f"{path} gives {len(found)} of the limits of rows 1 to 3")
     return found
 
 
 def peak_limit(figure):
     if figure == "x_peak_v":
-        return min(study.limit("vds_lv_peak_v"), study.limit("vsb_hv_peak_v"))
-    return study.limit(figure)
+        return min(bench.limit("vds_lv_peak_v"), bench.limit("vsb_hv_peak_v"))
+    return bench.limit(figure)
 
 
 def value(figures, key):
@@ -263,9 +185,9 @@ def value(figures, key):
         else:
             number = figures[key]
     except (KeyError, TypeError) as error:
-        raise SizingError(f"a run has no figure {key}") from error
+        raise RunError(f"a run has no figure {key}") from error
     if not np.isfinite(number):
-        raise SizingError(f"figure {key} of a run is {number}")
+        raise RunError(f"figure {key} of a run is {number}")
     return float(number)
 
 
@@ -275,7 +197,7 @@ def worst(runs, key, lower=False):
     `runs` maps (corner, k_half) to figures. Of equal values the first run wins.
     """
     if not runs:
-        raise SizingError(f"no runs to take the worst {key} of")
+        raise RunError(f"no runs to take the worst {key} of")
     pick = min if lower else max
     (corner, k_half), number = pick(((where, value(figures, key)) for where, figures in runs.items()),
                                     key=lambda item: item[1])
@@ -301,7 +223,7 @@ def _runs(found, variant, size, corners):
             if name == variant and value_size == size}
     missing = sorted({corner for corner in corners} - {corner for corner, _ in runs})
     if missing or not runs:
-        raise SizingError(f"{variant} {size} has no run at {', '.join(missing) or 'any corner'}")
+        raise RunError(f"{variant} {size} has no run at {', '.join(missing) or 'any corner'}")
     return runs
 
 
@@ -328,7 +250,7 @@ def table(found, variant, corners, limits, baseline=UNCHANGED):
     cells = []
     for case in runs:
         if set(case) != set(base):
-            raise SizingError(f"{variant.name} does not run at the corners and k_half of {baseline.name}")
+            raise RunError(f"{variant.name} does not run at the corners and k_half of {baseline.name}")
         losses = {where: {"loss": value(base[where], "drain_eff_pct") - value(figures, "drain_eff_pct")}
                   for where, figures in case.items()}
         at_corner = {where: item for where, item in losses.items() if where[0] == COST_CORNER}
@@ -340,7 +262,7 @@ def table(found, variant, corners, limits, baseline=UNCHANGED):
 
 def report(found, command, variants=VARIANTS, corners=None):
     """The Markdown file: one table per variant and the command that made them."""
-    corners = list(corners or sizing.corners())
+    corners = list(corners or bench.corners())
     limits = spec_limits()
     text = [f"Made by `{command}`. Each cell is the worst over {', '.join(corners)} and k_half "
             f"{', '.join(f'{k:g}' for k in K_HALVES)}, with its corner. Peaks are of XMcs and XMcg only, "

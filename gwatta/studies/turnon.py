@@ -3,11 +3,9 @@
 import re
 from pathlib import Path
 
-from gwatta import measure, sizing
-from gwatta.measure import MeasureError
-from gwatta.sizing import SizingError
+from gwatta import bench, design, measure
+from gwatta.bench import PEAKS, RunError
 
-PEAKS = [f"v{pair}_{kind}_peak_v" for kind in ("lv", "hv") for pair in ("ds", "gd", "gs", "gb", "db", "sb")]
 FAST = ("ff_cold_high", "ff_hot_high")
 
 # Abrupt start: full drive and the enable from the first instant. Early enable: the enable
@@ -17,22 +15,14 @@ FIRST_INSTANT = 1e-3
 SUPPLY_RAMP_PERIODS = 10
 
 
-def limit(figure):
-    """The specification's maximum of a row 6 figure."""
-    try:
-        return sizing.spec_bounds()[figure][1]
-    except KeyError as error:
-        raise SizingError(f"the specification has no row of {figure}") from error
-
-
 def early_enable(deck):
     """The steady deck with the enable raised at the first instant, before any drive."""
-    return sizing.deck_settings(deck, {"en_at": f"{FIRST_INSTANT:g}"})
+    return design.deck_settings(deck, {"en_at": f"{FIRST_INSTANT:g}"})
 
 
 def abrupt(deck):
     """The steady deck with the drive at full amplitude and the enable raised from the start."""
-    return sizing.deck_settings(early_enable(deck), {"ramp": f"{FIRST_INSTANT:g}"})
+    return design.deck_settings(early_enable(deck), {"ramp": f"{FIRST_INSTANT:g}"})
 
 
 def supply_ramp(deck):
@@ -41,7 +31,7 @@ def supply_ramp(deck):
     text, count = re.subn(r"^Vpa pa 0 \{vdd_pa\}$",
                           f"Vpa pa 0 pwl(0 0 {{{SUPPLY_RAMP_PERIODS}*period}} {{vdd_pa}})", deck, flags=re.MULTILINE)
     if count != 1:
-        raise SizingError("the deck has no line 'Vpa pa 0 {vdd_pa}' to ramp")
+        raise RunError("the deck has no line 'Vpa pa 0 {vdd_pa}' to ramp")
     return text
 
 
@@ -49,32 +39,33 @@ CASES = {"ramped drive": lambda deck: deck, "early enable": early_enable, "abrup
          "supply ramp": supply_ramp}
 
 
+def _peaks(folder, point, corner, k_half, models, deck):
+    figures = bench.simulate(folder, *design.netlists(point, deck=deck), corner, k_half, models)
+    run, cells = (Path(folder) / "run.sp").read_text(), (Path(folder) / "cells.spice").read_text()
+    steady = measure.peak_devices(Path(folder) / "steady.raw", run, cells, periods=measure.MEASURED)
+    figures["steady"] = {figure: value for figure, (value, _, _) in steady.items()}
+    return figures
+
+
 def _job(arguments):
     folder, point, corner, k_half, models, case = arguments
     deck = Path(folder) / "deck.sp"
     deck.parent.mkdir(parents=True, exist_ok=True)
-    deck.write_text(CASES[case](sizing.STEADY.read_text()))
-    try:
-        figures = sizing.simulate(folder, point, corner, k_half, models, deck=deck)
-        run, cells = (Path(folder) / "run.sp").read_text(), (Path(folder) / "cells.spice").read_text()
-        steady = measure.peak_devices(Path(folder) / "steady.raw", run, cells, periods=measure.MEASURED)
-        figures["steady"] = {figure: value for figure, (value, _, _) in steady.items()}
-        return figures, None
-    except (SizingError, MeasureError, OSError, KeyError) as error:
-        return None, str(error)
+    deck.write_text(CASES[case](bench.STEADY.read_text()))
+    return bench.job((folder, point, corner, k_half, models, deck), _peaks)
 
 
 def run(point, jobs, work, k_halves=(-0.2, 0.0, 0.6), log=print):
     """Peaks of every case at both fast corners and every k_half; figures by (case, corner, k_half)."""
-    table = sizing.corners()
-    models = sizing.models_folder()
+    table = bench.corners()
+    models = bench.models_folder()
     keys = [(case, corner, k_half) for case in CASES for corner in FAST for k_half in k_halves]
     arguments = [(Path(work) / f"{case.replace(' ', '_')}_{corner}_{k_half:+.1f}", point, table[corner], k_half,
                   models, case) for case, corner, k_half in keys]
-    return sizing.run_all(_job, keys, arguments, jobs, lambda key: f"{key[0]} at {key[1]}, k_half {key[2]}",
-                          lambda key, figures: log(
-                              f"  {key[0]:13s} {key[1]:13s} k_half {key[2]:+.1f}: drain {figures['vdb_hv_peak_v']:.2f} V, "
-                              f"hv vds {figures['vds_hv_peak_v']:.2f} V, lv vds {figures['vds_lv_peak_v']:.2f} V"))
+    return bench.run_all(_job, keys, arguments, jobs, lambda key: f"{key[0]} at {key[1]}, k_half {key[2]}",
+                         lambda key, figures: log(
+                             f"  {key[0]:13s} {key[1]:13s} k_half {key[2]:+.1f}: drain {figures['vdb_hv_peak_v']:.2f} V, "
+                             f"hv vds {figures['vds_hv_peak_v']:.2f} V, lv vds {figures['vds_lv_peak_v']:.2f} V"))
 
 
 def table(found, cases=tuple(CASES), steady=False):
@@ -91,8 +82,8 @@ def table(found, cases=tuple(CASES), steady=False):
             values = [(figures["steady"] if steady else figures)[figure] for (c, k, _), figures in found.items()
                       if c == case and k == corner]
             if not values:
-                raise SizingError(f"no run of {case} at {corner}")
+                raise RunError(f"no run of {case} at {corner}")
             value = max(values)
-            cells.append(f"**{value:.2f}**" if value > limit(figure) else f"{value:.2f}")
-        lines.append(f"| {figure} | {limit(figure):g} | " + " | ".join(cells) + " |")
+            cells.append(f"**{value:.2f}**" if value > bench.limit(figure) else f"{value:.2f}")
+        lines.append(f"| {figure} | {bench.limit(figure):g} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"

@@ -9,9 +9,10 @@ import subprocess
 from dataclasses import asdict, fields
 from pathlib import Path
 
-from gwatta import measure, sizing, study
+from gwatta import bench, design, measure, sizing
+from gwatta.bench import PEAKS, RunError
+from gwatta.design import Point
 from gwatta.measure import MeasureError
-from gwatta.sizing import Point, SizingError
 
 # Draw ranges of the tuning and switch knobs. The driver knobs stay at the sizing file's
 # point. A knob that Point does not have yet is left out of the draw.
@@ -36,17 +37,17 @@ BENCH_OPTION = ".option abstol=1e-10"
 
 # Figures of the worst-case table and the direction that is worse.
 WORSE = {"pout_dbm": "low", "drain_eff_pct": "low", "pae_pct": "low", "von_drain_pct": "high",
-         **{peak: "high" for peak in study.PEAKS}, **{f"steady.{peak}": "high" for peak in study.PEAKS}}
+         **{peak: "high" for peak in PEAKS}, **{f"steady.{peak}": "high" for peak in PEAKS}}
 FLOORS = ("pout_dbm", "drain_eff_pct", "pae_pct")
 
 
-def minima(path=sizing.LIMITS):
+def minima(path=bench.LIMITS):
     """Lower limits of the FLOORS figures in the locked specification."""
-    bounds = sizing.spec_bounds(path)
+    bounds = bench.spec_bounds(path)
     found = {name: float(bounds[name][0]) for name in FLOORS if name in bounds and bounds[name][0] is not None}
     missing = [name for name in FLOORS if name not in found]
     if missing:
-        raise SizingError(f"{path} gives no lower limit of {', '.join(missing)}")
+        raise RunError(f"{path} gives no lower limit of {', '.join(missing)}")
     return found
 
 
@@ -62,7 +63,7 @@ def draw(generator, base):
     for name in knobs():
         low, high = RANGES[name]
         if name == "lv_fingers":
-            step = sizing.FINGERS_PER_INSTANCE
+            step = design.FINGERS_PER_INSTANCE
             values[name] = step * generator.randint(math.ceil(low / step), high // step)
         elif isinstance(low, int):
             values[name] = generator.randint(low, high)
@@ -81,9 +82,9 @@ def value(figures, name):
         found = figures["steady"][name.split(".", 1)[1]] if name.startswith("steady.") else figures[name]
         number = float(found)
     except (KeyError, TypeError, ValueError) as error:
-        raise SizingError(f"the run holds no usable figure {name} ({type(error).__name__}: {error})") from error
+        raise RunError(f"the run holds no usable figure {name} ({type(error).__name__}: {error})") from error
     if not math.isfinite(number):
-        raise SizingError(f"figure {name} is {number}")
+        raise RunError(f"figure {name} is {number}")
     return number
 
 
@@ -98,24 +99,24 @@ def steady_peaks(folder):
     return {figure: peak for figure, (peak, _, _) in found.items()}
 
 
-def bench(deck):
+def with_bench_option(deck):
     """The steady deck with BENCH_OPTION placed before its .control block, unless it has it."""
     if re.search(rf"^{re.escape(BENCH_OPTION)}$", deck, flags=re.MULTILINE):
         return deck
     text, count = re.subn(r"^\.control$", f"{BENCH_OPTION}\n.control", deck, flags=re.MULTILINE)
     if count != 1:
-        raise SizingError(f"the deck has {count} .control lines, not one")
+        raise RunError(f"the deck has {count} .control lines, not one")
     return text
 
 
+def _peaks(folder, point, corner, k_half, models, schematic, deck):
+    figures = bench.simulate(folder, *design.netlists(point, schematic, deck), corner, k_half, models)
+    figures["steady"] = steady_peaks(folder)
+    return figures
+
+
 def _job(arguments):
-    folder, point, corner, k_half, models, schematic, deck = arguments
-    try:
-        figures = sizing.simulate(folder, point, corner, k_half, models, schematic=schematic, deck=deck)
-        figures["steady"] = steady_peaks(folder)
-        return figures, None
-    except (SizingError, MeasureError, OSError, KeyError) as error:
-        return None, str(error)
+    return bench.job(arguments, _peaks)
 
 
 def _describe(figures):
@@ -124,25 +125,25 @@ def _describe(figures):
 
 
 # runs
-def sweep(points, jobs, work, models, table, sources=(sizing.SCHEMATIC, sizing.STEADY), log=print):
+def sweep(points, jobs, work, models, table, sources=(bench.SCHEMATIC, bench.STEADY), log=print):
     """Every point at the sweep corners; per point, figures by corner."""
     keys = [(index, corner) for index in range(len(points)) for corner in SWEEP_CORNERS]
     arguments = [(Path(work) / f"draw_{index:03d}_{corner}", points[index], table[corner], SWEEP_K_HALF, models,
                   *sources) for index, corner in keys]
-    found = sizing.run_all(_job, keys, arguments, jobs, lambda key: f"draw {key[0]} at {key[1]}",
-                           lambda key, figures: log(f"  draw {key[0]:3d} {key[1]:12s} {_describe(figures)}"))
+    found = bench.run_all(_job, keys, arguments, jobs, lambda key: f"draw {key[0]} at {key[1]}",
+                          lambda key, figures: log(f"  draw {key[0]:3d} {key[1]:12s} {_describe(figures)}"))
     return [{corner: found[(index, corner)] for corner in SWEEP_CORNERS} for index in range(len(points))]
 
 
-def confirm(points, jobs, work, models, table, sources=(sizing.SCHEMATIC, sizing.STEADY), log=print):
+def confirm(points, jobs, work, models, table, sources=(bench.SCHEMATIC, bench.STEADY), log=print):
     """Every point at every corner and k_half; per point, figures by (corner, k_half)."""
     keys = [(rank, corner, k_half) for rank in range(len(points)) for corner in table for k_half in K_HALVES]
     arguments = [(Path(work) / f"front_{rank:02d}_{corner}_{k_half:+.1f}", points[rank], table[corner], k_half,
                   models, *sources) for rank, corner, k_half in keys]
-    found = sizing.run_all(_job, keys, arguments, jobs, lambda key: f"front point {key[0]} at {key[1]}, "
-                           f"k_half {key[2]:+.1f}",
-                           lambda key, figures: log(f"  front {key[0]:2d} {key[1]:12s} k_half {key[2]:+.1f} "
-                                                    f"{_describe(figures)}"))
+    found = bench.run_all(_job, keys, arguments, jobs, lambda key: f"front point {key[0]} at {key[1]}, "
+                          f"k_half {key[2]:+.1f}",
+                          lambda key, figures: log(f"  front {key[0]:2d} {key[1]:12s} k_half {key[2]:+.1f} "
+                                                   f"{_describe(figures)}"))
     return [{(corner, k_half): found[(rank, corner, k_half)] for corner in table for k_half in K_HALVES}
             for rank in range(len(points))]
 
@@ -170,7 +171,7 @@ def front(draws):
         try:
             weak, fast = runs[WEAK], runs[FAST]
         except KeyError as error:
-            raise SizingError(f"draw {index} has no run at {error}") from error
+            raise RunError(f"draw {index} has no run at {error}") from error
         efficiency, drain = value(weak, "drain_eff_pct"), value(fast, DRAIN)
         if value(weak, "pout_dbm") < floor:
             continue
@@ -186,7 +187,7 @@ def worst(runs):
     Of equal values the first run in order is named.
     """
     if not runs:
-        raise SizingError("no runs to take the worst of")
+        raise RunError("no runs to take the worst of")
     found = {}
     for name, direction in WORSE.items():
         for (corner, k_half), figures in runs.items():
@@ -226,16 +227,16 @@ def curve_table(points, draws, ranks):
 def _limit(name, floors):
     if name in floors:
         return f"≥ {floors[name]:g}"
-    if name.split(".")[-1] in study.PEAKS:
-        return f"≤ {study.limit(name.split('.')[-1]):g}"
+    if name.split(".")[-1] in PEAKS:
+        return f"≤ {bench.limit(name.split('.')[-1]):g}"
     return ""
 
 
 def _missed(name, number, floors):
     if name in floors:
         return number < floors[name]
-    if name.split(".")[-1] in study.PEAKS:
-        return number > study.limit(name.split(".")[-1])
+    if name.split(".")[-1] in PEAKS:
+        return number > bench.limit(name.split(".")[-1])
     return False
 
 
@@ -258,12 +259,12 @@ def worst_table(confirmed):
 def source(paths):
     """The commit of the repository and the paths among `paths` that differ from it."""
     try:
-        commit = subprocess.run(["git", "-C", str(sizing.ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
+        commit = subprocess.run(["git", "-C", str(bench.ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
                                 text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "-C", str(sizing.ROOT), "diff", "--name-only", "HEAD", "--",
+        changed = subprocess.run(["git", "-C", str(bench.ROOT), "diff", "--name-only", "HEAD", "--",
                                   *map(str, paths)], capture_output=True, text=True, check=True).stdout.split()
     except (OSError, subprocess.CalledProcessError) as error:
-        raise SizingError(f"cannot read the commit of {sizing.ROOT}: {error}") from error
+        raise RunError(f"cannot read the commit of {bench.ROOT}: {error}") from error
     return commit, changed
 
 
@@ -353,20 +354,20 @@ def save(path, points, draws, ranks, confirmed):
 def run(draws, seed, jobs, work, table_path, plot_path, command, log=print):
     """Sweep, pick the front, run it at every corner and write the table, plot and figures."""
     base, _ = sizing.load()
-    table = sizing.corners()
-    origin = source([sizing.SCHEMATIC, sizing.STEADY, sizing.SIZING])
+    table = bench.corners()
+    origin = source([bench.SCHEMATIC, bench.STEADY, bench.SIZING])
     missing = [name for name in SWEEP_CORNERS if name not in table]
     if missing:
-        raise SizingError(f"the specification has no corner {', '.join(missing)}")
-    models = sizing.models_folder()
+        raise RunError(f"the specification has no corner {', '.join(missing)}")
+    models = bench.models_folder()
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
 
     # Copy the schematic and bench first, so that an edit of design/ or benches/ during
     # the sweep cannot split its runs between two versions.
-    sources = (work / sizing.SCHEMATIC.name, work / sizing.STEADY.name)
-    shutil.copy(sizing.SCHEMATIC, sources[0])
-    sources[1].write_text(bench(sizing.STEADY.read_text()))
+    sources = (work / bench.SCHEMATIC.name, work / bench.STEADY.name)
+    shutil.copy(bench.SCHEMATIC, sources[0])
+    sources[1].write_text(with_bench_option(bench.STEADY.read_text()))
 
     # draw and run the sweep
     generator = random.Random(seed)
@@ -378,7 +379,7 @@ def run(draws, seed, jobs, work, table_path, plot_path, command, log=print):
     # pick the front and run it everywhere
     ranks = front(found)
     if not ranks:
-        raise SizingError(f"no draw reaches {min_pout():g} dBm at {WEAK}")
+        raise RunError(f"no draw reaches {min_pout():g} dBm at {WEAK}")
     log(f"front: {len(ranks)} points, draws {', '.join(str(index) for index in ranks)}")
     confirmed = confirm([points[index] for index in ranks], jobs, work, models, table, sources, log=log)
 

@@ -1,0 +1,164 @@
+# Corner runs of pa_core
+
+import os
+import re
+import subprocess
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from gwatta import measure
+from gwatta.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "design" / "pa_core.spice"
+STEADY = ROOT / "benches" / "steady.sp"
+GATE = ROOT / "benches" / "gate.sp"
+LIMITS = ROOT / "signoff" / "pa_core.limits.toml"
+SIZING = ROOT / "design" / "pa_core.sizing.toml"
+
+# Row 6 peaks of every terminal pair of the lv and hv devices
+PEAKS = [f"v{pair}_{kind}_peak_v" for kind in ("lv", "hv") for pair in ("ds", "gd", "gs", "gb", "db", "sb")]
+
+# vdb_hv is left out of the peak limits, because the hv drain sits at the supply over the
+# substrate before any RF, and no sizing moves it.
+STRESS_EXCLUDED = ("steady.vdb_hv_peak_v",)
+
+
+class RunError(RuntimeError):
+    """An input of a run is missing or wrong, or a run failed."""
+
+
+# specification
+def corners(path=LIMITS):
+    """Corners of the locked specification, by name."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RunError(f"cannot read the corners from {path}: {error}") from error
+    found = {corner["name"]: corner for corner in data.get("corner", [])}
+    if not found:
+        raise RunError(f"{path} holds no [[corner]]")
+    return found
+
+
+def spec_bounds(path=LIMITS):
+    """Every row of the locked specification: figure name (without its bench) to (min, max),
+    None where the row has no such bound."""
+    try:
+        rows = tomllib.loads(Path(path).read_text())["spec"]
+        found = {row["figure"].split(".", 1)[1]: (row.get("min"), row.get("max")) for row in rows}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, IndexError, AttributeError) as error:
+        raise RunError(f"cannot read the rows of {path}: {error}") from error
+    return found
+
+
+def peak_limits(path=LIMITS):
+    """Row 6 limits of the locked specification: figure name (without steady.) to its maximum."""
+    found = {name: high for name, (_, high) in spec_bounds(path).items()
+             if name.endswith("_peak_v") and f"steady.{name}" not in STRESS_EXCLUDED}
+    if not found or None in found.values():
+        raise RunError(f"{path} holds no peak rows, or one without a maximum")
+    return found
+
+
+def limit(figure):
+    """The specification's maximum of a row 6 figure."""
+    try:
+        return spec_bounds()[figure][1]
+    except KeyError as error:
+        raise RunError(f"the specification has no row of {figure}") from error
+
+
+# runs
+def header(corner, k_half, models):
+    """Model sections, temperature and parameters of one corner, as the first lines of a run."""
+    try:
+        lines = [f"* {corner['name']}, k_half {k_half}",
+                 f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
+                 f".lib {models}/cornerMOShv.lib mos_{corner['process']}",
+                 f".lib {models}/cornerRES.lib res_{corner['res']}",
+                 f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
+                 f".temp {corner['temp']}",
+                 f".param vdd={corner['vdd']}"]
+        lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    except KeyError as error:
+        raise RunError(f"corner {corner.get('name', '?')} has no {error}") from error
+    lines += [f".param k_half={k_half}", ".include cells.spice"]
+    return "\n".join(lines) + "\n"
+
+
+def models_folder():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    folder = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    if not folder.is_dir():
+        raise RunError(f"no ngspice models under {folder}")
+    return folder
+
+
+def run_deck(folder, cells, deck, corner, k_half, models):
+    """One ngspice run of a deck (text) on a sized schematic (text) at a corner; its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    body = deck.split("\n", 1)[1]
+    (folder / "cells.spice").write_text(cells)
+    (folder / "run.sp").write_text(header(corner, k_half, models) + body)
+
+    # run ngspice on one thread with the kit's own set-up
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    (folder / ".spiceinit").write_text((kit / ".spiceinit").read_text())
+    environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    (folder / "steady.raw").unlink(missing_ok=True)
+    try:
+        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    except OSError as error:
+        raise RunError(f"ngspice did not finish in {folder}: {error}") from error
+    log = run.stdout + run.stderr
+    (folder / "run.log").write_text(log)
+    if run.returncode != 0 or re.search(r"^\s*error|fatal|timestep too small", log, re.IGNORECASE | re.MULTILINE):
+        raise RunError(f"ngspice failed in {folder} (exit {run.returncode})")
+    return log
+
+
+def simulate(folder, cells, deck, corner, k_half, models):
+    """One steady run; its steady figures and its gate edge and duty."""
+    folder = Path(folder)
+    run_deck(folder, cells, deck, corner, k_half, models)
+
+    # measure with the benches' own code
+    deck_run = (folder / "run.sp").read_text()
+    figures = measure.steady_figures(folder / "steady.raw", deck_run, cells)
+    figures.update(measure.gate_figures(folder / "steady.raw", deck_run, cells))
+    return figures
+
+
+def gate(folder, cells, deck, corner, k_half, models):
+    """One gate-bench run; its edge and duty."""
+    folder = Path(folder)
+    run_deck(folder, cells, deck, corner, k_half, models)
+    return measure.gate_figures(folder / "gate.raw", (folder / "run.sp").read_text(), cells)
+
+
+# process pool
+def job(arguments, run=simulate):
+    """`run` on the arguments of one job: (figures, None), or (None, the error) when it fails."""
+    try:
+        return run(*arguments), None
+    except (RunError, MeasureError, OSError, KeyError) as error:
+        return None, str(error)
+
+
+def run_all(job, keys, arguments, jobs, describe, report):
+    """Every job on `jobs` processes, results by key; the first failed job stops it.
+
+    A job returns (figures, error). `describe(key)` names a run in the error, and
+    `report(key, figures)` gives the progress line of each.
+    """
+    found = {}
+    with ProcessPoolExecutor(jobs) as pool:
+        for key, (figures, error) in zip(keys, pool.map(job, arguments)):
+            if error:
+                raise RunError(f"{describe(key)} failed: {error}")
+            found[key] = figures
+            report(key, figures)
+    return found

@@ -1,0 +1,1 @@
+# Studies of pa_core

@@ -1,0 +1,67 @@
+# Corner runs and the specification reader
+
+import pytest
+
+from gwatta import bench, design, sizing
+from gwatta.bench import RunError
+
+
+# corners
+def test_header_of_a_corner():
+    corner = bench.corners()["ss_hot_low"]
+    text = bench.header(corner, -0.2, "/models")
+    print(text)
+    assert ".lib /models/cornerMOShv.lib mos_ss" in text and ".temp 125" in text
+    assert ".param vdd_pa=1.35" in text and ".param k_half=-0.2" in text
+    with pytest.raises(RunError):
+        bench.header({"name": "broken", "process": "ss"}, 0.0, "/models")
+
+
+def test_corners_refuse_a_garbled_file(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[corner]\nname = 'tt'\n")
+    with pytest.raises(RunError):
+        bench.corners(path)
+
+
+def test_peak_limits_leave_out_vdb_hv():
+    limits = bench.peak_limits()
+    print(limits)
+    assert limits["vds_hv_peak_v"] == 3.0 and limits["vds_lv_peak_v"] == 1.5
+    assert "vdb_hv_peak_v" not in limits and len(limits) == 11
+
+
+def test_peak_limits_refuse_a_garbled_file(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]\n")
+    with pytest.raises(RunError):
+        bench.peak_limits(path)
+
+
+# process pool
+def _square(value):
+    return (value * value, None) if value >= 0 else (None, "negative")
+
+
+def test_run_all_keeps_keys_and_stops_on_a_failed_job():
+    lines = []
+    found = bench.run_all(_square, ["a", "b"], [2, 3], 2, str, lambda key, figures: lines.append(key))
+    assert found == {"a": 4, "b": 9} and lines == ["a", "b"]
+    with pytest.raises(RunError, match="b failed: negative"):
+        bench.run_all(_square, ["a", "b"], [2, -3], 2, str, lambda key, figures: None)
+
+
+def test_gate_run_without_models_fails(tmp_path):
+    with pytest.raises(RunError):
+        cells, deck = design.netlists(sizing.start_point(), deck=bench.GATE)
+        bench.gate(tmp_path / "gate", cells, deck, bench.corners()["tt"], 0.0, tmp_path / "no_models")
+
+
+def test_spec_bounds_of_the_locked_rows_and_a_garbled_file(tmp_path):
+    bounds = bench.spec_bounds()
+    assert bounds["drain_eff_pct"] == (40.0, None) and bounds["vds_hv_peak_v"] == (None, 3.0)
+    path = tmp_path / "limits.toml"
+    for text in ("[[spec]\n", "[[spec]]\nmax = 1.0\n", "[[spec]]\nfigure = 'nodot'\nmax = 1.0\n"):
+        path.write_text(text)
+        with pytest.raises(RunError):
+            bench.spec_bounds(path)

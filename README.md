@@ -38,12 +38,14 @@ The project needs these tools on the machine: KLayout, Magic, Netgen, ngspice 45
 |---|---|
 | `gwatta/kit.py` | The kit as data: layers, design rules, current density, device voltage maxima, corner sections |
 | `gwatta/analysis/` | Class-E closed forms, the exact periodic solver of the switched stage, transformer and loss relations, the operating-point candidates and their report |
-| `gwatta/cli.py` | The `gwatta` command (`gwatta analyse`, `gwatta size`, `gwatta study`) |
+| `gwatta/cli.py` | The `gwatta` command (`gwatta analyse`, `gwatta size`, `gwatta study`, `gwatta cascode`, `gwatta row6`) |
 | `gwatta/measure.py` | Figures of the testbenches from ngspice raw files: FFT, DC powers, terminal peaks, edges, duty, switch-on voltage |
-| `gwatta/sizing.py` | Transistor-level sizing of `pa_core` and its sizing file |
-| `gwatta/study.py` | Row 6 study runs: peaks at the fast corners with ramped, early-enable, abrupt and supply-ramp starts |
-| `gwatta/cascode.py` | Cascode-node variants of the schematic and the peaks of the switch devices |
-| `gwatta/row6.py` | The row 6 trade curve: drain efficiency and output power against the drain peak |
+| `gwatta/bench.py` | Paths of the design files, the reader of the specification's corners and rows, and the ngspice runs of a deck at a corner on a process pool |
+| `gwatta/design.py` | The design point of `pa_core` and the edits that write it into the schematic and the decks: instance sizes, bench settings, drain shunt, cascode-node capacitor and cascode-gate follower |
+| `gwatta/sizing.py` | Transistor-level sizing of `pa_core`: the search, its confirmation at every corner and the sizing file |
+| `gwatta/studies/turnon.py` | Row 6 turn-on cases: peaks at the fast corners with ramped, early-enable, abrupt and supply-ramp starts |
+| `gwatta/studies/cascode.py` | Cascode-node variants of the schematic and the peaks of the switch devices |
+| `gwatta/studies/trade.py` | The row 6 trade curve: drain efficiency and output power against the drain peak |
 | `gwatta/layout/` | Geometry helpers and the primitives |
 | `gwatta/build.py` | Writes every layout and its netlist into `build/gds` |
 | `design/` | Hand-written SPICE schematics of the cells (`pa_core.spice`), and the generated `pa_core.sizing.toml` |
@@ -52,3 +54,5 @@ The project needs these tools on the machine: KLayout, Magic, Netgen, ngspice 45
 | `tools/budget.py` | Measures extraction and simulation time of the full-size cascode stack (`doc/budgets.md`) |
 | `doc/` | User guides of the primitives, the class-E solver and the testbenches, hand analysis and schematic figures (generated), row 6 study, design review table, budgets |
 | `tests/` | pytest; `tests/cases` for the project's own inputs, `tests/fixtures` for files from elsewhere, `tests/faults` for planted-bug patches |
+
+The transistor-level modules build on each other in the order `bench`, `design`, `sizing`, `studies`. A module imports only those before it. The studies stand side by side and do not import each other.

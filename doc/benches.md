@@ -29,7 +29,7 @@ The bench settings are test conditions of the design and come from `design/pa_co
 | `ramp` | 10 periods |
 | `en_at` | 2.5 periods |
 
-The source's available power is 3 mW, where the hand analysis took 1 mW. The bounce of vss at the second harmonic (finding 7) reaches the first stage as a common-mode input of 0.3 to 0.4 V amplitude and skews its duty. Without the cross-coupled inverters of `pa_core`, the gate duty read 55.4 % at tt and 59.4 % at ff_cold_high with 3 mW, and at ss_hot_low with 1 mW the halves stopped switching in antiphase (15 % drain efficiency). The chosen schematic still met rows 1 to 5 with 1 mW at tt, ss_hot_low and ff_cold_high (gate duty 50.0 to 52.1 %), so 3 mW is a margin, not a need. These runs were made with `gwatta.sizing.simulate` on edited copies of the deck and schematic, and are not repeated by any command of the project.
+The source's available power is 3 mW, where the hand analysis took 1 mW. The bounce of vss at the second harmonic (finding 7) reaches the first stage as a common-mode input of 0.3 to 0.4 V amplitude and skews its duty. Without the cross-coupled inverters of `pa_core`, the gate duty read 55.4 % at tt and 59.4 % at ff_cold_high with 3 mW, and at ss_hot_low with 1 mW the halves stopped switching in antiphase (15 % drain efficiency). The chosen schematic still met rows 1 to 5 with 1 mW at tt, ss_hot_low and ff_cold_high (gate duty 50.0 to 52.1 %), so 3 mW is a margin, not a need. These runs were made with `gwatta.bench.simulate` on edited copies of the deck and schematic, and are not repeated by any command of the project.
 
 ## Runs
 
@@ -70,4 +70,15 @@ build/venv/bin/python benches/post.py steady --run build/signoff/pa_core/spec/st
 
 `make schematic` runs both benches at every corner into `build/schematic/CORNER`, and `make analysis` turns those runs into the schematic table of `doc/analysis.md`.
 
-`gwatta size` runs the same deck without signoff, with its own header of model sections, temperature and parameters (`gwatta.sizing.header`). On the chosen point, its figures in `design/pa_core.sizing.toml` agreed with those of `make schematic` to every printed digit, for pout, drain efficiency, PAE, vds_hv and vdb_hv at every corner and k_half.
+## Runs outside signoff
+
+The design commands (`gwatta size`, `gwatta study`, `gwatta cascode` and `gwatta row6`) run the same decks without signoff, through `gwatta.bench`. It takes the sized schematic and the deck as text, writes its own header of model sections, temperature and parameters for the corner (`gwatta.bench.header`), and runs ngspice on one thread in a folder for each run. `gwatta.design` gives it those texts for a design point, with the instance sizes written into `design/pa_core.spice` and the bench settings into the deck (`gwatta.design.netlists`). On the chosen point, the figures of `gwatta size` in `design/pa_core.sizing.toml` agreed with those of `make schematic` to every printed digit, for pout, drain efficiency, PAE, vds_hv and vdb_hv at every corner and k_half.
+
+A run of your own goes the same way:
+
+```
+from gwatta import bench, design, sizing
+
+point, _ = sizing.load()
+figures = bench.simulate("build/run", *design.netlists(point), bench.corners()["tt"], 0.0, bench.models_folder())
+```

@@ -104,7 +104,7 @@ Every bench starts from the idle state. The drive ramps over 10 periods, and `en
 | 2 um (0.59 kohm) | 5.41 V | 3.79 V | 40.4 ps |
 | 4 um (1.1 kohm) | 4.22 V | 3.74 V | 44.8 ps |
 
-A slower start lowers the turn-on peak, and a faster one lets the gate bench, which measures only 6 periods after the ramp, settle. The chosen 3 um with a stage-3 footer of four (against two) held the 4 um peak (4.22 V) and took 1.8 ps off the edge. These runs were made with `gwatta.sizing.simulate` on edited copies of the schematic, and are not repeated by any command of the project.
+A slower start lowers the turn-on peak, and a faster one lets the gate bench, which measures only 6 periods after the ramp, settle. The chosen 3 um with a stage-3 footer of four (against two) held the 4 um peak (4.22 V) and took 1.8 ps off the edge. These runs were made with `gwatta.bench.simulate` on edited copies of the schematic, and are not repeated by any command of the project.
 
 `make study` (`gwatta study`) runs four starts on the chosen point at both fast corners and every k_half. The ramped drive is the steady bench. The early enable raises `en` at the first instant, before any drive. The abrupt start has full drive and `en` from the first instant. The supply ramp is the abrupt start with the power-stage supply ramped from 0 over 10 periods. Each cell is the largest over k_half, over the whole run, and bold values miss the limit.
 
