@@ -1,6 +1,7 @@
 # Command line
 
 import argparse
+import math
 import sys
 import time
 from pathlib import Path
@@ -10,6 +11,37 @@ from gwatta.analysis import operating, report
 from gwatta.analysis.closed_form import AnalysisError
 from gwatta.bench import RunError
 from gwatta.studies import cascode, trade, turnon
+
+
+# option bounds
+POSITIVE = ("vdd", "r_on")
+LEAST = {"points": 0, "rounds": 0, "jobs": 1, "draws": 1}
+FILES = ("sizing", "start")
+
+
+class OptionError(ValueError):
+    """A command-line value outside its bounds; the message names the option and the value."""
+
+
+def _option(name):
+    return "--" + name.replace("_", "-")
+
+
+def check(args):
+    """Every number and file that the subcommand was given, against its bounds."""
+    for name in POSITIVE:
+        values = getattr(args, name, None)
+        for value in values if isinstance(values, list) else [values]:
+            if value is not None and not (math.isfinite(value) and value > 0):
+                raise OptionError(f"{_option(name)} {value:g} is not a finite number above 0")
+    for name, least in LEAST.items():
+        value = getattr(args, name, None)
+        if value is not None and value < least:
+            raise OptionError(f"{_option(name)} {value} is below {least}")
+    for name in FILES:
+        path = getattr(args, name, None)
+        if path is not None and not Path(path).is_file():
+            raise OptionError(f"{_option(name)} {path} is not a file")
 
 
 def analyse(args):
@@ -78,7 +110,8 @@ def row6(args):
     return 0
 
 
-def main(argv=None):
+def command_line():
+    """The parser of every subcommand."""
     parser = argparse.ArgumentParser(prog="gwatta")
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("analyse", help="class-E operating-point candidates of the stated network")
@@ -125,10 +158,15 @@ def main(argv=None):
     command.add_argument("--table", default="build/row6/trade.md", help="Markdown file of the trade")
     command.add_argument("--plot", default="doc/row6_trade.png", help="PNG plot of the trade")
     command.set_defaults(run=row6)
-    args = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    args = command_line().parse_args(argv)
     try:
+        check(args)
         return args.run(args)
-    except (AnalysisError, RunError) as error:
+    except (AnalysisError, OptionError, RunError) as error:
         print(f"gwatta {args.command}: {error}", file=sys.stderr)
         return 2
 

@@ -24,6 +24,8 @@ The design commands below run outside CI, one thread per ngspice run, `JOBS` run
 
 `build/venv/bin/gwatta analyse --r-on 2` prints the candidate table for one switch on-resistance without writing the report. The sizing command writes the sizing file only. You copy its `[instances]` into `design/pa_core.spice` and its `[bench]` into both decks by hand, and `tests/test_design.py` fails until they agree. A drain shunt (`XCsh`) or a cascode-gate divider (`XCbot`) of 0 units is left out of the schematic. `gwatta size --range NAME=LOW,HIGH --start FILE --set NAME=VALUE` searches other bounds from another start point, which is how the attempts of `doc/row6_study.md` were made.
 
+Every `gwatta` command checks its options before any run starts. `--points` and `--rounds` take a whole number of 0 or more, `--jobs` and `--draws` a whole number of 1 or more, and a file named by `--sizing` or `--start` must exist. A bad value ends the command with exit code 2 and a message on stderr that names the option and the value.
+
 ## Tools
 
 The project needs these tools on the machine: KLayout, Magic, Netgen, ngspice 45 and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`. `signoff` is the project's sign-off. It judges DRC, LVS, extraction and the specification, and its last line gives the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, and nothing that ends OPEN is signed off.

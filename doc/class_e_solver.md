@@ -15,7 +15,7 @@ build/venv/bin/gwatta analyse --r-on 2  # prints the candidates for a 2 ohm swit
 | `--r-on` | 1 and 2 | on-resistance of each switch in ohm, repeat it for several |
 | `--report FILE` | none | also writes the whole report as Markdown |
 
-A bad value ends the command with exit code 2 and a message that names it.
+`--vdd` and `--r-on` must be finite and above 0. A bad value ends the command with exit code 2 and a message that names the option and the value.
 
 ## The models
 
