@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/pa_core.toml
 
-.PHONY: all test venv layouts signoff pytest budget analysis sizing schematic study row6 cascode clean
+.PHONY: all test venv layouts signoff pytest budget analysis sizing schematic study row6 cascode bound clean
 
 all: layouts signoff
 
@@ -61,6 +61,9 @@ cascode: $(PY)
 row6: $(PY)
 	$(VENV)/bin/gwatta row6 --draws 120 --seed 6 --jobs $(JOBS) --work build/row6 --table build/row6/trade.md \
 	  --plot doc/row6_trade.png
+
+bound: $(PY)
+	$(VENV)/bin/gwatta bound --draws 300 --rounds 5 --seed 17 --jobs $(JOBS)
 
 sizing: $(PY)
 	$(VENV)/bin/gwatta size --points 30 --rounds 16 --seed 12 --jobs 6 --start design/row6/attempt2_start.sizing.toml

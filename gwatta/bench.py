@@ -70,6 +70,19 @@ def limit(figure):
         raise RunError(f"the specification has no row of {figure}") from error
 
 
+def origin(paths):
+    """The commit of the repository and the paths among `paths` that differ from it or are
+    not committed at all."""
+    try:
+        commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--", *map(str, paths)],
+                                 capture_output=True, text=True, check=True).stdout.splitlines()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RunError(f"cannot read the commit of {ROOT}: {error}") from error
+    return commit, [line[3:] for line in changed]
+
+
 # runs
 def header(corner, k_half, models):
     """Model sections, temperature and parameters of one corner, as the first lines of a run."""
@@ -79,6 +92,7 @@ def header(corner, k_half, models):
                  f".lib {models}/cornerMOShv.lib mos_{corner['process']}",
                  f".lib {models}/cornerRES.lib res_{corner['res']}",
                  f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
+                 f".lib {models}/cornerDIO.lib dio_{corner['process']}",
                  f".temp {corner['temp']}",
                  f".param vdd={corner['vdd']}"]
         lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]

@@ -10,7 +10,7 @@ from gwatta import measure, sizing
 from gwatta.analysis import operating, report
 from gwatta.analysis.closed_form import AnalysisError
 from gwatta.bench import RunError
-from gwatta.studies import cascode, trade, turnon
+from gwatta.studies import bound, cascode, trade, turnon
 
 
 # option bounds
@@ -110,6 +110,19 @@ def row6(args):
     return 0
 
 
+def bound_study(args):
+    topologies = args.topology or list(bound.TOPOLOGIES)
+    command = ("gwatta bound " + "".join(f"--topology {name} " for name in args.topology or [])
+               + " ".join(f"--{key} {value}" for key, value in
+                          (("draws", args.draws), ("rounds", args.rounds), ("seed", args.seed), ("jobs", args.jobs),
+                           ("work", args.work), ("report", args.report), ("plot", args.plot))))
+    started = time.monotonic()
+    bound.run(topologies, args.draws, args.rounds, args.seed, args.jobs, Path(args.work), Path(args.report),
+              Path(args.plot), command, log=lambda line: print(line, flush=True))
+    print(f"bound: done in {time.monotonic() - started:.0f} s", flush=True)
+    return 0
+
+
 def command_line():
     """The parser of every subcommand."""
     parser = argparse.ArgumentParser(prog="gwatta")
@@ -158,6 +171,18 @@ def command_line():
     command.add_argument("--table", default="build/row6/trade.md", help="Markdown file of the trade")
     command.add_argument("--plot", default="doc/row6_trade.png", help="PNG plot of the trade")
     command.set_defaults(run=row6)
+
+    command = commands.add_parser("bound", help="row 6 bound of drain efficiency for each stack topology")
+    command.add_argument("--topology", action="append", choices=list(bound.TOPOLOGIES),
+                         help="a topology to bound, repeatable (default every one)")
+    command.add_argument("--draws", type=int, default=300, help="random draws of each topology (default 300)")
+    command.add_argument("--rounds", type=int, default=5, help="rounds of steps at each ceiling (default 5)")
+    command.add_argument("--seed", type=int, default=1, help="seed of the first topology (default 1)")
+    command.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each (default 4)")
+    command.add_argument("--work", default="build/bound", help="run folders (default build/bound)")
+    command.add_argument("--report", default="doc/row6_bound.md", help="Markdown report (default doc/row6_bound.md)")
+    command.add_argument("--plot", default="doc/row6_bound.png", help="PNG plot (default doc/row6_bound.png)")
+    command.set_defaults(run=bound_study)
     return parser
 
 

@@ -7,7 +7,7 @@ import pytest
 from gwatta import cli
 
 SIZING = Path(__file__).resolve().parent.parent / "design" / "pa_core.sizing.toml"
-HANDLERS = ("analyse", "size", "study", "cascode_cases", "row6")
+HANDLERS = ("analyse", "size", "study", "cascode_cases", "row6", "bound_study")
 
 
 @pytest.fixture
@@ -40,6 +40,9 @@ def last_error(capsys):
     (["row6", "--draws", "-1"], "--draws -1 is below 1"),
     (["row6", "--draws", "0"], "--draws 0 is below 1"),
     (["row6", "--jobs", "0"], "--jobs 0 is below 1"),
+    (["bound", "--draws", "0"], "--draws 0 is below 1"),
+    (["bound", "--rounds", "-1"], "--rounds -1 is below 0"),
+    (["bound", "--jobs", "0"], "--jobs 0 is below 1"),
 ])
 def test_a_bad_value_ends_with_exit_code_2_and_names_it(no_runs, capsys, arguments, message):
     code = cli.main(arguments)
@@ -86,6 +89,8 @@ def test_a_missing_file_ends_with_exit_code_2_and_names_it(no_runs, capsys, tmp_
     (["study", "--jobs", "1", "--sizing", str(SIZING)], {"jobs": 1, "sizing": str(SIZING)}),
     (["cascode", "--jobs", "1", "--sizing", str(SIZING)], {"jobs": 1, "sizing": str(SIZING)}),
     (["row6", "--draws", "1", "--jobs", "1"], {"draws": 1, "jobs": 1}),
+    (["bound", "--draws", "1", "--rounds", "0", "--jobs", "1", "--topology", "x"],
+     {"draws": 1, "rounds": 0, "jobs": 1, "topology": ["x"]}),
 ])
 def test_values_just_inside_the_bounds_pass_the_check(arguments, expected):
     args = cli.command_line().parse_args(arguments)
@@ -97,6 +102,15 @@ def test_values_just_inside_the_bounds_pass_the_check(arguments, expected):
 
 def test_the_defaults_pass_the_check(monkeypatch):
     monkeypatch.chdir(SIZING.parent.parent)
-    for command in ("analyse", "size", "study", "cascode", "row6"):
+    for command in ("analyse", "size", "study", "cascode", "row6", "bound"):
         print(f"  gwatta {command} with its defaults")
         cli.check(cli.command_line().parse_args([command]))
+
+
+def test_an_unknown_topology_ends_with_exit_code_2(no_runs, capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["bound", "--topology", "nokit"])
+    error = last_error(capsys)
+    print(f"  gwatta bound --topology nokit: exit {stop.value.code}, {error}")
+    assert stop.value.code == 2
+    assert "argument --topology: invalid choice: 'nokit'" in error

@@ -5,7 +5,6 @@ import math
 import random
 import re
 import shutil
-import subprocess
 from dataclasses import asdict, fields
 from pathlib import Path
 
@@ -256,18 +255,6 @@ def worst_table(confirmed):
     return "\n".join(lines) + "\n"
 
 
-def source(paths):
-    """The commit of the repository and the paths among `paths` that differ from it."""
-    try:
-        commit = subprocess.run(["git", "-C", str(bench.ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
-                                text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "-C", str(bench.ROOT), "diff", "--name-only", "HEAD", "--",
-                                  *map(str, paths)], capture_output=True, text=True, check=True).stdout.split()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise RunError(f"cannot read the commit of {bench.ROOT}: {error}") from error
-    return commit, changed
-
-
 def report(points, draws, ranks, confirmed, seed, command, plot_path, base, origin):
     kept = sum(value(runs[WEAK], "pout_dbm") >= min_pout() for runs in draws)
     held = ", ".join(f"{name} {_knob(base, name)}" for name in asdict(base) if name not in knobs())
@@ -355,7 +342,7 @@ def run(draws, seed, jobs, work, table_path, plot_path, command, log=print):
     """Sweep, pick the front, run it at every corner and write the table, plot and figures."""
     base, _ = sizing.load()
     table = bench.corners()
-    origin = source([bench.SCHEMATIC, bench.STEADY, bench.SIZING])
+    origin = bench.origin([bench.SCHEMATIC, bench.STEADY, bench.SIZING])
     missing = [name for name in SWEEP_CORNERS if name not in table]
     if missing:
         raise RunError(f"the specification has no corner {', '.join(missing)}")

@@ -1,0 +1,767 @@
+# Row 6 bound over stack topologies
+
+import math
+import os
+import random
+import re
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import asdict, dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from gwatta import bench, design, measure, sizing
+from gwatta.bench import RunError
+from gwatta.measure import MeasureError
+
+DECK = bench.ROOT / "benches" / "bound.sp"
+RON_DECK = bench.ROOT / "benches" / "bound_ron.sp"
+CELL = "bound_stack"
+INSTANCE = "xstack"
+HALVES = ("p", "n")
+
+# One 10 um finger per device line, four to an instance, as design/pa_core.spice writes them.
+FINGER_UM = 10.0
+FINGERS = 4
+
+# The isolated well is drawn around the hv array with a p+ tap ring inside and the NWell ring
+# over nBuLay outside it. The isolbox junction is taken over the array's own area plus RIM_UM
+# on every side, and the array's area per um of width is that of switch_array's hv rows.
+RIM_UM = 2.0
+
+# Bias resistor of a gate on its own node. It is far above the divider's reactance at 1.8 GHz,
+# so the bias network takes no RF power, and no DC flows into the gate, so the gate's mean stays
+# at its bias through the turn-on.
+FOLLOW_OHM = 5e3
+
+# Gate drive of the bench, 20-80 % edge at each corner, from the gate bench of attempt 2
+# (design/row6/attempt2.sizing.toml: 25.8, 40.1, 19.7 and 23.4 ps).
+EDGES_PS = {"tt": 26.0, "ss_hot_low": 40.0, "ff_cold_high": 20.0, "ff_hot_high": 24.0}
+
+# Runs of a screened point: efficiency and power where they are lowest, peaks where they are highest.
+SCREEN = (("ss_hot_low", -0.2), ("ff_cold_high", 0.6))
+K_HALVES = (-0.2, 0.0, 0.6)
+WEAK = "ss_hot_low"
+FAST = ("ff_cold_high", "ff_hot_high")
+RON_CORNER = "tt"
+ROUND_POINTS = 6
+IDLE_LIMIT_A = 5e-3
+
+
+@dataclass(frozen=True)
+class Topology:
+    name: str
+    label: str
+    hv: int
+    isolated: bool
+
+    def capacity(self, limits):
+        """Drain peak that the stack holds with every device at its own share."""
+        hv = limits["vdb_hv_peak_v"] if self.isolated else limits["vds_hv_peak_v"]
+        return limits["vds_lv_peak_v"] + self.hv * hv
+
+    def pairs(self, limits):
+        """Row 6 figures that this topology can meet at all. With the hv bulk on vss the hv
+        drain sits at the supply over the substrate before any RF, so vdb_hv is left out."""
+        return {name: limit for name, limit in limits.items() if self.isolated or name != "vdb_hv_peak_v"}
+
+
+TOPOLOGIES = {
+    "vss": Topology("vss", "lv under hv, both bulks on vss", 1, False),
+    "x": Topology("x", "lv under hv, hv bulk on x in an isolated p-well", 1, True),
+    "two": Topology("two", "lv under two hv, each in its own isolated p-well", 2, True),
+    "three": Topology("three", "lv under three hv, each in its own isolated p-well", 3, True),
+}
+
+
+@dataclass(frozen=True)
+class Point:
+    """One stack, feed and tuning. Voltages are nominal and scale with the corner's supply.
+
+    Per hv device, bottom first: width over the lv width, the gate's bias, the fraction of
+    the drain swing that its divider couples onto the gate (0 for a plain bias), the
+    divider's total capacitance, and the net of its well's n-side ("cas" for the cascode
+    bias, "drain" for its own drain, "top" for the stack's drain).
+    """
+
+    topology: str
+    feed: str
+    lv_um: float
+    hv_ratio: tuple
+    bias: tuple
+    follow: tuple
+    follow_pf: tuple
+    nside: tuple
+    c_series_pf: float
+    c_secondary_pf: float
+    c_centre_pf: float
+    c_shunt_pf: float
+
+    def label(self):
+        return ", ".join(f"{key} {value}" for key, value in asdict(self).items())
+
+
+# netlist
+def fingers(width):
+    """Instances of FINGERS fingers that make up `width` um."""
+    return max(1, round(width / (FINGER_UM * FINGERS)))
+
+
+def array_area_per_um():
+    """Area of switch_array's hv rows per um of gate width."""
+    from gwatta.layout import switch_array
+
+    array = switch_array.draw("sg13_hv_nmos", fingers=100, width=FINGER_UM)
+    box = array.cell.dbbox()
+    return box.width() * box.height() / (100 * FINGER_UM)
+
+
+def well_side(width, area_per_um):
+    return math.sqrt(area_per_um * width) + 2 * RIM_UM
+
+
+def check(point):
+    """Refuse a point whose fields do not fit its topology."""
+    topology = TOPOLOGIES.get(point.topology)
+    if topology is None:
+        raise RunError(f"unknown topology {point.topology!r}")
+    count = topology.hv
+    sizes = {"hv_ratio": point.hv_ratio, "bias": point.bias, "follow": point.follow, "follow_pf": point.follow_pf,
+             "nside": point.nside}
+    for name, values in sizes.items():
+        if len(values) != count:
+            raise RunError(f"{name} has {len(values)} values for {count} hv devices")
+    if point.feed not in ("drain", "centre"):
+        raise RunError(f"unknown feed {point.feed!r}")
+    numbers = [point.lv_um, *point.hv_ratio, *point.bias, *point.follow, *point.follow_pf, point.c_series_pf,
+               point.c_secondary_pf, point.c_centre_pf, point.c_shunt_pf]
+    if not all(math.isfinite(value) and value >= 0 for value in numbers):
+        raise RunError(f"a size of the point is negative or not finite: {point.label()}")
+    if any(not 0 <= value < 1 for value in point.follow):
+        raise RunError(f"a divider fraction is outside 0 to 1: {point.follow}")
+    for index, side in enumerate(point.nside):
+        allowed = ("cas", "drain", "top") if index == 0 else ("drain", "top")
+        if topology.isolated and side not in allowed:
+            raise RunError(f"the well of hv device {index + 1} cannot have its n-side on {side!r}")
+    return topology
+
+
+def stack(point, area_per_um):
+    """The subcircuit bound_stack: both halves of the stack, the feed and the tuning capacitors."""
+    topology = check(point)
+    lines = [f".subckt {CELL} drain_p drain_n out_p out_n ct g_p g_n vcas pa vss"]
+    for half in HALVES:
+        lines.append(f"* {half} half")
+        nodes = [f"x1_{half}"] + [f"x{index + 2}_{half}" for index in range(topology.hv - 1)] + [f"drain_{half}"]
+        lines.append(f"XMcs_{half} x1_{half} g_{half} vss vss sg13_lv_nmos w=40u l=0.13u ng=4 "
+                     f"m={fingers(point.lv_um)}")
+        for index in range(topology.hv):
+            source, drain = nodes[index], nodes[index + 1]
+            width = point.lv_um * point.hv_ratio[index]
+            count = fingers(width)
+            bias = "vcas" if index == 0 else f"vb{index + 1}"
+            own = index > 0 or point.follow[index] > 0
+            gate = f"vg{index + 1}_{half}" if own else bias
+            bulk = source if topology.isolated else "vss"
+            lines.append(f"XMcg{index + 1}_{half} {drain} {gate} {source} {bulk} sg13_hv_nmos w=40u l=0.45u ng=4 "
+                         f"m={count}")
+
+            # isolation junctions of the well
+            if topology.isolated:
+                side = well_side(count * FINGERS * FINGER_UM, area_per_um)
+                nside = {"cas": "vcas", "drain": drain, "top": f"drain_{half}"}[point.nside[index]]
+                lines.append(f"Xiso{index + 1}_{half} {source} {nside} vss isolbox w={side:.2f}u l={side:.2f}u")
+
+            # gate on its own node: a capacitor to vss, and one from the drain where it follows it
+            if own:
+                total = point.follow_pf[index] * 1e-12
+                if point.follow[index] > 0:
+                    lines.append(f"Ctop{index + 1}_{half} drain_{half} {gate} {point.follow[index] * total:.4g}")
+                lines.append(f"Cbot{index + 1}_{half} {gate} vss {(1 - point.follow[index]) * total:.4g}")
+                lines.append(f"Rcg{index + 1}_{half} {bias} {gate} {FOLLOW_OHM:g}")
+        if point.c_shunt_pf > 0:
+            lines.append(f"Csh_{half} drain_{half} vss {point.c_shunt_pf:.4g}p")
+
+    # biases of the upper gates
+    for index in range(1, topology.hv):
+        lines.append(f"Vb{index + 1} vb{index + 1} vss {{{point.bias[index]:.4g}*supply_scale}}")
+
+    # feed and tuning
+    if point.feed == "drain":
+        for half in HALVES:
+            lines += [f"Lpa_{half} pa pa_{half} {{l_bond}}", f"Rpa_{half} pa_{half} drain_{half} {{r_bond}}",
+                      f"Cse_{half} drain_{half} out_{half} {point.c_series_pf:.4g}p"]
+        lines.append("Rct ct vss 10meg")
+    else:
+        lines += ["Lpa pa pa_c {l_bond}", "Rpa pa_c ct {r_bond}"]
+        lines += [f"Rwire_{half} drain_{half} out_{half} 1m" for half in HALVES]
+    if point.c_centre_pf > 0:
+        lines.append(f"Cct ct vss {point.c_centre_pf:.4g}p")
+    lines.append(f".ends {CELL}")
+    return "\n".join(lines) + "\n"
+
+
+def wells(point):
+    """(well, n-side) net pairs of the stack, inside the subcircuit."""
+    topology = check(point)
+    if not topology.isolated:
+        return []
+    found = []
+    for half in HALVES:
+        nodes = [f"x{index + 1}_{half}" for index in range(topology.hv)] + [f"drain_{half}"]
+        for index in range(topology.hv):
+            nside = {"cas": "vcas", "drain": nodes[index + 1], "top": f"drain_{half}"}[point.nside[index]]
+            found.append((nodes[index], nside))
+    return found
+
+
+# runs
+def header(corner, k_half, point, models):
+    settings = {"vcas_nom": f"{point.bias[0]:.4g}", "c_sec": f"{point.c_secondary_pf:.4g}p",
+                "edge": f"{EDGES_PS[corner['name']]:g}p"}
+    return bench.header(corner, k_half, models) + "".join(f".param {name}={value}\n" for name, value in settings.items())
+
+
+def _ngspice(folder, text, wanted):
+    (folder / "run.sp").write_text(text)
+    kit = bench.models_folder().parent
+    (folder / ".spiceinit").write_text((kit / ".spiceinit").read_text())
+    (folder / wanted).unlink(missing_ok=True)
+    environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    try:
+        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+    except OSError as error:
+        raise RunError(f"ngspice did not start in {folder}: {error}") from error
+    log = run.stdout + run.stderr
+    (folder / "run.log").write_text(log)
+    if run.returncode != 0 or re.search(r"^\s*error|fatal|timestep too small", log, re.IGNORECASE | re.MULTILINE):
+        raise RunError(f"ngspice failed in {folder} (exit {run.returncode})")
+    return log
+
+
+def simulate(folder, point, corner, k_half, models, area_per_um, keep=False):
+    """One bound run of a point at a corner; its figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = stack(point, area_per_um)
+    (folder / "stack.spice").write_text(cells)
+    body = DECK.read_text().split("\n", 1)[1]
+    text = header(corner, k_half, point, models).replace(".include cells.spice\n", "") + body
+    _ngspice(folder, text, "bound.raw")
+    figures = run_figures(folder / "bound.raw", text, cells, wells(point))
+    if not keep:
+        (folder / "bound.raw").unlink()
+    return figures
+
+
+def on_resistance(folder, point, corner, models, area_per_um):
+    """On-resistance of one half of the stack, its gates at their DC levels, 0.1 V on the drain."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stack.spice").write_text(stack(point, area_per_um))
+    body = RON_DECK.read_text().split("\n", 1)[1]
+    text = header(corner, 0.0, point, models).replace(".include cells.spice\n", "") + body
+    log = _ngspice(folder, text, "run.log")
+    found = dict(re.findall(r"i\((vprobe|vvss)\)\[5\]\s*=\s*(\S+)", log))
+    if set(found) != {"vprobe", "vvss"}:
+        raise RunError(f"the on-resistance run in {folder} printed no currents")
+    current, returned = -measure.number(found["vprobe"]), measure.number(found["vvss"])
+    if not current > 0 or abs(returned - current) > 0.01 * current:
+        raise RunError(f"the on-resistance run in {folder} drew {current} A into the drain and returned "
+                       f"{returned} A through vss")
+    return 0.1 / current
+
+
+# figures
+def run_figures(raw, deck, cells, well_pairs):
+    """Figures of one bound run: power, efficiency, the drain's and every pair's peak over
+    the whole run and over the last MEASURED periods, and the largest forward voltage of a well."""
+    values = measure.parameters(deck)
+    _, found = measure.devices(cells, CELL, set(measure.MODELS))
+
+    def name(net):
+        return f"v({INSTANCE}.{net})" if net not in OUTSIDE else f"v({OUTSIDE[net]})"
+
+    nets = {net for device in found for net in (device.drain, device.gate, device.source, device.bulk)}
+    nets |= {net for pair in well_pairs for net in pair} | {"vss", "drain_p", "drain_n"}
+    wanted = sorted({name(net) for net in nets}) + ["v(load)", "i(vpa)"]
+    waves = measure.read(raw, wanted)
+    time = waves["time"]
+    start, stop = measure.window(time, values["freq"], measure.MEASURED)
+    last = time >= start
+
+    # A run must start from the idle state. One operating point in a few hundred settled on a
+    # solution that breaks Kirchhoff's current law at the isolation junctions.
+    idle = abs(float(waves["i(vpa)"][0]))
+    if idle > IDLE_LIMIT_A:
+        raise MeasureError(f"the stage draws {1e3 * idle:.1f} mA before any drive, so the run did not start idle")
+
+    # power and efficiency
+    load = measure.harmonics(time, waves["v(load)"], values["freq"], start, measure.MEASURED, 1)
+    p_out = measure.power(load[1], measure.LOAD_OHM)
+    p_stage = -values["vdd_pa"] * measure.mean(time, waves["i(vpa)"], start, stop)
+    if not p_stage > 0:
+        raise MeasureError(f"DC power of the stage {p_stage} W is not positive")
+    figures = {"pout_dbm": measure.dbm(p_out), "drain_eff_pct": 100 * p_out / p_stage, "pdc_stage_mw": 1e3 * p_stage}
+
+    # peaks
+    vss = waves[name("vss")]
+    figures["drain_peak_v"] = max(float(np.max(waves[name(f"drain_{half}")] - vss)) for half in HALVES)
+    figures["drain_steady_v"] = max(float(np.max((waves[name(f"drain_{half}")] - vss)[last])) for half in HALVES)
+    for kind in ("lv", "hv"):
+        group = [device for device in found if measure.MODELS[device.model] == kind]
+        whole = measure.terminal_peaks(group, lambda net: waves[name(net)])
+        steady = measure.terminal_peaks(group, lambda net: waves[name(net)][last])
+        for pair in measure.PAIRS:
+            figures[f"v{pair}_{kind}_peak_v"] = whole[pair][0]
+            figures[f"v{pair}_{kind}_steady_v"] = steady[pair][0]
+    if well_pairs:
+        figures["well_forward_v"] = max(float(np.max(waves[name(well)] - waves[name(nside)]))
+                                        for well, nside in well_pairs)
+    return figures
+
+
+# nets of the bound deck outside the stack
+OUTSIDE = {"drain_p": "drain_p", "drain_n": "drain_n", "out_p": "out_p", "out_n": "out_n", "ct": "ct",
+           "g_p": "g_p", "g_n": "g_n", "vcas": "vcas_i", "pa": "pa", "vss": "vss_i"}
+
+
+# limits
+def peak_limits(path=bench.LIMITS):
+    """Every row 6 figure of the specification with its maximum."""
+    found = {name: high for name, (_, high) in bench.spec_bounds(path).items() if name.endswith("_peak_v")}
+    if len(found) != 12 or None in found.values():
+        raise RunError(f"{path} holds {len(found)} row 6 figures, not twelve with a maximum each")
+    return found
+
+
+def pout_floor(path=bench.LIMITS):
+    low = bench.spec_bounds(path).get("pout_dbm", (None, None))[0]
+    if low is None:
+        raise RunError(f"{path} gives no lower limit of pout_dbm")
+    return float(low)
+
+
+def figure(figures, name):
+    try:
+        value = float(figures[name])
+    except (KeyError, TypeError, ValueError) as error:
+        raise RunError(f"a run has no figure {name}") from error
+    if not math.isfinite(value):
+        raise RunError(f"figure {name} of a run is {value}")
+    return value
+
+
+def excess(figures, topology, limits, ceiling):
+    """Volts by which a run passes the pairs that the topology can meet, the drain ceiling and
+    its wells' n-sides; 0 where it holds them all."""
+    over = sum(max(0.0, figure(figures, name) - limit) for name, limit in topology.pairs(limits).items())
+    over += max(0.0, figure(figures, "drain_peak_v") - ceiling)
+    if topology.isolated:
+        over += max(0.0, figure(figures, "well_forward_v"))
+    return over
+
+
+def merit(figures, topology, limits, ceiling, floor):
+    """Sort key of a run at a ceiling: a run that holds every limit and the power floor ranks
+    by drain efficiency above every run that does not, which rank by their shortfall."""
+    over = excess(figures, topology, limits, ceiling)
+    short = max(0.0, floor - figure(figures, "pout_dbm"))
+    if over == 0 and short == 0:
+        return (1, figure(figures, "drain_eff_pct"))
+    return (0, -(10 * over + short))
+
+
+def combine(runs, weak):
+    """Worst figures of several runs: efficiency and power over the `weak` runs (lowest), every
+    peak over all runs (highest), the on-resistance as given."""
+    if not runs or not weak:
+        raise RunError("no runs to combine")
+    worst = {name: min(figure(run, name) for run in weak) for name in ("drain_eff_pct", "pout_dbm")}
+    peaks = sorted({name for run in runs for name in run if name.endswith("_v")})
+    for name in peaks:
+        worst[name] = max(figure(run, name) for run in runs)
+    worst["drain_eff_all_pct"] = min(figure(run, "drain_eff_pct") for run in runs)
+    return worst
+
+
+# draws
+LOG_RANGES = {"lv_um": (600.0, 5000.0), "follow_pf": (2.0, 60.0), "c_series_pf": (4.0, 40.0),
+              "c_secondary_pf": (0.5, 5.0), "c_centre_pf": (0.3, 10.0)}
+RANGES = {"hv_ratio": (1.0, 7.0), "vcas": (1.3, 2.4), "bias": ((2.0, 3.6), (2.4, 4.6)), "follow_first": (0.0, 0.35),
+          "follow_upper": (0.0, 0.6), "c_shunt_pf": (0.0, 3.0)}
+
+
+def _log(generator, bounds):
+    low, high = bounds
+    return round(math.exp(generator.uniform(math.log(low), math.log(high))), 3)
+
+
+def draw(generator, topology):
+    """A random point of a topology inside the ranges."""
+    count = topology.hv
+    follow = [round(generator.uniform(*RANGES["follow_first"]), 3) if generator.random() < 0.5 else 0.0]
+    follow += [round(generator.uniform(*RANGES["follow_upper"]), 3) for _ in range(count - 1)]
+    nside = [generator.choice(("cas", "drain", "top")) if topology.isolated else "cas"]
+    nside += [generator.choice(("drain", "top")) for _ in range(count - 1)]
+    bias = [round(generator.uniform(*RANGES["vcas"]), 3)]
+    bias += [round(generator.uniform(*RANGES["bias"][index]), 3) for index in range(count - 1)]
+    return Point(topology=topology.name, feed=generator.choice(("drain", "centre")),
+                 lv_um=_log(generator, LOG_RANGES["lv_um"]),
+                 hv_ratio=tuple(round(generator.uniform(*RANGES["hv_ratio"]), 3) for _ in range(count)),
+                 bias=tuple(bias), follow=tuple(follow),
+                 follow_pf=tuple(_log(generator, LOG_RANGES["follow_pf"]) for _ in range(count)),
+                 nside=tuple(nside), c_series_pf=_log(generator, LOG_RANGES["c_series_pf"]),
+                 c_secondary_pf=_log(generator, LOG_RANGES["c_secondary_pf"]),
+                 c_centre_pf=_log(generator, LOG_RANGES["c_centre_pf"]),
+                 c_shunt_pf=round(generator.uniform(*RANGES["c_shunt_pf"]), 3) if generator.random() < 0.5 else 0.0)
+
+
+# cap_cmim units of design/pa_core.spice: 60 um for the series capacitor, 30 um at the centre tap
+UNIT_PF = {"series": 5.4, "centre": 1.35}
+
+
+def start(topology, path=bench.SIZING):
+    """The chosen point's switch and tuning in a topology: every hv device as wide as the chosen
+    one, upper gates at the middle of their range, wells on the cascode bias and their own drains."""
+    chosen, _ = sizing.load(path)
+    count = topology.hv
+    bias = [chosen.vcas] + [round(sum(RANGES["bias"][index]) / 2, 3) for index in range(count - 1)]
+    return Point(topology=topology.name, feed="drain", lv_um=design.SWITCH_FINGER * chosen.lv_fingers,
+                 hv_ratio=(chosen.hv_ratio,) * count, bias=tuple(bias), follow=(0.0,) + (0.2,) * (count - 1),
+                 follow_pf=(20.0,) * count, nside=("cas",) + ("drain",) * (count - 1),
+                 c_series_pf=UNIT_PF["series"] * chosen.series_units, c_secondary_pf=chosen.c_secondary_pf,
+                 c_centre_pf=UNIT_PF["centre"] * chosen.centre_units, c_shunt_pf=0.0)
+
+
+def step(point, generator, scale=0.1):
+    """A point near `point`: each number moved by a normal step of `scale` times its range
+    (in the logarithm for the LOG_RANGES), each choice changed with probability `scale`."""
+    topology = TOPOLOGIES[point.topology]
+
+    def linear(value, bounds):
+        low, high = bounds
+        return round(min(high, max(low, value + generator.gauss(0.0, scale * (high - low)))), 3)
+
+    def logarithmic(value, bounds):
+        low, high = (math.log(bound) for bound in bounds)
+        moved = math.log(max(value, bounds[0])) + generator.gauss(0.0, scale * (high - low))
+        return round(math.exp(min(high, max(low, moved))), 3)
+
+    def pick(value, choices):
+        return generator.choice(choices) if generator.random() < scale else value
+
+    bias = [linear(point.bias[0], RANGES["vcas"])]
+    bias += [linear(value, RANGES["bias"][index]) for index, value in enumerate(point.bias[1:])]
+    follow = [linear(point.follow[0], RANGES["follow_first"]) if point.follow[0] > 0 else 0.0]
+    follow += [linear(value, RANGES["follow_upper"]) for value in point.follow[1:]]
+    nside = [pick(point.nside[0], ("cas", "drain", "top")) if topology.isolated else "cas"]
+    nside += [pick(value, ("drain", "top")) for value in point.nside[1:]]
+    return replace(point, feed=pick(point.feed, ("drain", "centre")),
+                   lv_um=logarithmic(point.lv_um, LOG_RANGES["lv_um"]),
+                   hv_ratio=tuple(linear(value, RANGES["hv_ratio"]) for value in point.hv_ratio),
+                   bias=tuple(bias), follow=tuple(follow),
+                   follow_pf=tuple(logarithmic(value, LOG_RANGES["follow_pf"]) for value in point.follow_pf),
+                   nside=tuple(nside), c_series_pf=logarithmic(point.c_series_pf, LOG_RANGES["c_series_pf"]),
+                   c_secondary_pf=logarithmic(point.c_secondary_pf, LOG_RANGES["c_secondary_pf"]),
+                   c_centre_pf=logarithmic(point.c_centre_pf, LOG_RANGES["c_centre_pf"]),
+                   c_shunt_pf=linear(point.c_shunt_pf, RANGES["c_shunt_pf"]) if point.c_shunt_pf > 0 else 0.0)
+
+
+# search
+def _screen_job(arguments):
+    folder, point, table, models, area = arguments
+    try:
+        runs = [simulate(Path(folder) / f"{name}_{k_half:+.1f}", point, table[name], k_half, models, area)
+                for name, k_half in SCREEN]
+        figures = combine(runs, runs[:1])
+        figures["ron_ohm"] = on_resistance(Path(folder) / "ron", point, table[RON_CORNER], models, area)
+        return point, figures, None
+    except (RunError, MeasureError, OSError) as error:
+        return point, None, str(error)
+
+
+def search(topology, draws, rounds, ceilings, seed, jobs, work, models, log=print):
+    """Random draws of a topology, then for each ceiling `rounds` rounds of ROUND_POINTS steps
+    around the best point at that ceiling; every screened (point, figures)."""
+    table = bench.corners()
+    limits = peak_limits()
+    floor = pout_floor()
+    area = array_area_per_um()
+    generator = random.Random(seed)
+    results, failed = [], []
+
+    def evaluate(candidates, pool, ceiling):
+        arguments = [(Path(work) / topology.name / f"point_{len(results) + len(failed) + index:04d}", point, table,
+                      models, area) for index, point in enumerate(candidates)]
+        for point, figures, error in pool.map(_screen_job, arguments):
+            if error:
+                failed.append((point, error))
+                log(f"  {topology.name} point failed: {error}")
+                continue
+            results.append((point, figures))
+            rank = merit(figures, topology, limits, ceiling, floor)
+            log(f"  {topology.name:5s} {len(results):4d}: drain efficiency {figures['drain_eff_pct']:5.1f} %, "
+                f"{figures['pout_dbm']:5.2f} dBm, drain {figures['drain_peak_v']:.2f} V, "
+                f"ron {figures['ron_ohm']:.2f} ohm, {'holds' if rank[0] else 'misses'} {ceiling:.2f} V")
+
+    with ProcessPoolExecutor(jobs) as pool:
+        evaluate([start(topology)] + [draw(generator, topology) for _ in range(draws)], pool, max(ceilings))
+        for ceiling in ceilings:
+            for _ in range(rounds):
+                if not results:
+                    break
+                best = max(results, key=lambda item: merit(item[1], topology, limits, ceiling, floor))[0]
+                evaluate([step(best, generator) for _ in range(ROUND_POINTS)], pool, ceiling)
+    if not results:
+        raise RunError(f"none of the {draws} draws of topology {topology.name} gave figures")
+    return results, failed
+
+
+def _confirm_job(arguments):
+    folder, point, corner, k_half, models, area = arguments
+    try:
+        return simulate(folder, point, corner, k_half, models, area), None
+    except (RunError, MeasureError, OSError) as error:
+        return None, str(error)
+
+
+def confirm(points, jobs, work, models, log=print):
+    """Each point at the weak corner and both fast corners, every k_half; worst figures by point."""
+    table = bench.corners()
+    area = array_area_per_um()
+    corners = (WEAK, *FAST)
+    keys = [(index, corner, k_half) for index in range(len(points)) for corner in corners for k_half in K_HALVES]
+    arguments = [(Path(work) / f"confirm_{index:03d}" / f"{corner}_{k_half:+.1f}", points[index], table[corner],
+                  k_half, models, area) for index, corner, k_half in keys]
+    found = bench.run_all(_confirm_job, keys, arguments, jobs,
+                          lambda key: f"confirming point {key[0]} at {key[1]}, k_half {key[2]:+.1f}",
+                          lambda key, figures: None)
+    result = []
+    for index, point in enumerate(points):
+        runs = [found[key] for key in keys if key[0] == index]
+        weak = [found[key] for key in keys if key[0] == index and key[1] == WEAK]
+        worst = combine(runs, weak)
+        log(f"  confirmed {point.topology} {index}: drain efficiency {worst['drain_eff_pct']:.1f} %, "
+            f"{worst['pout_dbm']:.2f} dBm, drain {worst['drain_peak_v']:.2f} V")
+        result.append(worst)
+    return result
+
+
+# bound and curve
+MARKED = (3.1, 4.5, 4.7, 6.3)
+CURVE = tuple(round(2.5 + 0.25 * index, 2) for index in range(19))
+RON_BINS = (0.0, 0.6, 0.9, 1.3, 1.8, 2.5, 3.5, 5.0, math.inf)
+CANDIDATES = 3
+
+
+def ceilings(topology, limits):
+    """Ceilings that the search steps toward and that are confirmed: the marked ones and a few
+    between, up to the topology's own capacity, which is always among them."""
+    capacity = round(topology.capacity(limits), 3)
+    found = {value for value in (*MARKED, 3.5, 4.0, 5.5) if value < capacity}
+    return tuple(sorted(found | {capacity}))
+
+
+def envelope(results, topology, limits, floor, ceiling):
+    """The screened point of highest drain efficiency that holds `ceiling`, or None."""
+    held = [(point, figures) for point, figures in results
+            if merit(figures, topology, limits, ceiling, floor)[0] == 1]
+    return max(held, key=lambda item: figure(item[1], "drain_eff_pct"), default=None)
+
+
+def bound(topology, results, jobs, work, models, log=print):
+    """Confirmed bound at each of the topology's ceilings: ceiling to (point, screened figures,
+    confirmed figures), or to None where no screened point holds it."""
+    limits = peak_limits()
+    floor = pout_floor()
+    cache = {}
+    found = {}
+    for ceiling in ceilings(topology, limits):
+        ranked = sorted(((point, figures) for point, figures in results
+                         if merit(figures, topology, limits, ceiling, floor)[0] == 1),
+                        key=lambda item: figure(item[1], "drain_eff_pct"), reverse=True)
+        found[ceiling] = None
+        for point, screened in ranked[:CANDIDATES]:
+            if point not in cache:
+                cache[point] = confirm([point], jobs, Path(work) / topology.name / f"confirm_{len(cache):02d}",
+                                       models, log)[0]
+            if merit(cache[point], topology, limits, ceiling, floor)[0] == 1:
+                found[ceiling] = (point, screened, cache[point])
+                break
+        state = "none holds it" if found[ceiling] is None else f"{found[ceiling][2]['drain_eff_pct']:.1f} %"
+        log(f"  {topology.name} at {ceiling:.2f} V: {state}")
+    return found
+
+
+def ron_table(results, topology, limits, floor):
+    """Best screened drain efficiency in each on-resistance bin, at the topology's capacity."""
+    capacity = topology.capacity(limits)
+    best = {}
+    for point, figures in results:
+        if merit(figures, topology, limits, capacity, floor)[0] != 1:
+            continue
+        ron = figure(figures, "ron_ohm")
+        index = next(index for index in range(len(RON_BINS) - 1) if RON_BINS[index] <= ron < RON_BINS[index + 1])
+        if index not in best or figure(figures, "drain_eff_pct") > figure(best[index][1], "drain_eff_pct"):
+            best[index] = (point, figures)
+    return best
+
+
+# report
+def _knobs(point):
+    topology = TOPOLOGIES[point.topology]
+    parts = [f"{point.feed} feed", f"lv {point.lv_um:.0f} um",
+             "hv " + " / ".join(f"{point.lv_um * ratio:.0f}" for ratio in point.hv_ratio) + " um",
+             "gates " + " / ".join(f"{bias:.2f} V" + (f" + {follow:.2f} of the drain" if follow else "")
+                                   for bias, follow in zip(point.bias, point.follow))]
+    if topology.isolated:
+        parts.append("n-sides on " + " / ".join(point.nside))
+    if point.feed == "drain":
+        parts.append(f"series {point.c_series_pf:.1f} pF")
+    parts += [f"secondary {point.c_secondary_pf:.2f} pF", f"centre {point.c_centre_pf:.2f} pF",
+              f"shunt {point.c_shunt_pf:.2f} pF"]
+    return ", ".join(parts)
+
+
+def report(bounds, results, failed, command, origin, limits, floor, vdd):
+    """The Markdown of doc/row6_bound.md."""
+    lines = ["# Row 6 bound", "",
+             f"Generated by `{command}` on commit {origin[0]}"
+             + (f", with {', '.join(origin[1])} not committed" if origin[1] else "") + ". Do not edit it by hand.", "",
+             "Each point is a kit stack of `pa_core`'s devices in the stated output network, driven by ideal gate "
+             "pulses (`benches/bound.sp`). A point is screened at ss_hot_low, k_half −0.2, and ff_cold_high, "
+             "k_half 0.6, and the best points are confirmed at ss_hot_low, ff_cold_high and ff_hot_high with "
+             "k_half −0.2, 0 and 0.6. The bound is the confirmed drain efficiency, the lowest over k_half at "
+             f"ss_hot_low, of a point with at least {floor:g} dBm there whose whole-run peaks hold the drain "
+             "ceiling, every row 6 pair that the topology can meet and, in an isolated well, its n-side.", ""]
+
+    # bound of every topology
+    lines += ["## Bound of each topology", "",
+              "| Topology | Holds (V) | Over the fast supply | Bound (%) | pout (dBm) | Drain peak (V) | "
+              "Drain efficiency, every corner (%) | On-resistance at tt (ohm) | Screened points, holding |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for name, topology in TOPOLOGIES.items():
+        if name not in bounds:
+            continue
+        capacity = round(topology.capacity(limits), 3)
+        held = sum(1 for _, figures in results[name]
+                   if merit(figures, topology, limits, capacity, floor)[0] == 1)
+        entry = bounds[name].get(capacity)
+        if entry is None:
+            values = "none | | | | "
+        else:
+            point, screened, confirmed = entry
+            values = (f"{confirmed['drain_eff_pct']:.1f} | {confirmed['pout_dbm']:.2f} | "
+                      f"{confirmed['drain_peak_v']:.2f} | {confirmed['drain_eff_all_pct']:.1f} | "
+                      f"{screened['ron_ohm']:.2f}")
+        lines.append(f"| {topology.label} | {capacity:g} | {capacity / vdd:.2f} × VDD | {values} | "
+                     f"{len(results[name])}, {held} |")
+    lines.append("")
+
+    # curve
+    columns = [name for name in TOPOLOGIES if name in bounds]
+    lines += ["## Bound against the drain ceiling", "",
+              "Confirmed drain efficiency (%) at each ceiling of the whole-run drain peak over vss. A blank cell is "
+              "above the topology's own capacity, and 'none' means that no screened point held the ceiling.", "",
+              "| Ceiling (V) | " + " | ".join(TOPOLOGIES[name].label for name in columns) + " |",
+              "|---|" + "---|" * len(columns)]
+    for ceiling in sorted({value for name in columns for value in bounds[name]}):
+        cells = []
+        for name in columns:
+            if ceiling not in bounds[name]:
+                cells.append("")
+            elif bounds[name][ceiling] is None:
+                cells.append("none")
+            else:
+                cells.append(f"{bounds[name][ceiling][2]['drain_eff_pct']:.1f}")
+        lines.append(f"| {ceiling:g} | " + " | ".join(cells) + " |")
+    lines.append("")
+
+    # on-resistance
+    lines += ["## On-resistance", "",
+              "Best screened drain efficiency (%) in each band of the stack's on-resistance (one half, tt, gates at "
+              "their DC levels), of the points that hold the topology's capacity.", "",
+              "| On-resistance (ohm) | " + " | ".join(TOPOLOGIES[name].label for name in columns) + " |",
+              "|---|" + "---|" * len(columns)]
+    tables = {name: ron_table(results[name], TOPOLOGIES[name], limits, floor) for name in columns}
+    for index in range(len(RON_BINS) - 1):
+        low, high = RON_BINS[index], RON_BINS[index + 1]
+        band = f"{low:g} to {high:g}" if math.isfinite(high) else f"{low:g} and more"
+        cells = [f"{tables[name][index][1]['drain_eff_pct']:.1f}" if index in tables[name] else ""
+                 for name in columns]
+        lines.append(f"| {band} | " + " | ".join(cells) + " |")
+    lines.append("")
+
+    # points
+    lines += ["## Points", "", "| Topology | Ceiling (V) | Point |", "|---|---|---|"]
+    for name in columns:
+        for ceiling, entry in sorted(bounds[name].items()):
+            if entry is not None:
+                lines.append(f"| {TOPOLOGIES[name].label} | {ceiling:g} | {_knobs(entry[0])} |")
+    lines.append("")
+    if any(failed.values()):
+        lines += ["## Failed runs", ""]
+        lines += [f"- {name}: {len(items)} of the screened points failed to run, for example: {items[0][1]}"
+                  for name, items in failed.items() if items]
+        lines.append("")
+    return "\n".join(lines)
+
+
+def plot(bounds, results, path, limits, floor, efficiency_floor):
+    """Drain efficiency against the drain ceiling: screened envelope and confirmed points."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure_, axes = pyplot.subplots(figsize=(7.5, 4.8))
+    for name, topology in TOPOLOGIES.items():
+        if name not in bounds:
+            continue
+        capacity = topology.capacity(limits)
+        grid = [value for value in CURVE if value <= capacity + 1e-9] + [capacity]
+        screened = [envelope(results[name], topology, limits, floor, value) for value in grid]
+        line, = axes.plot(grid, [item[1]["drain_eff_pct"] if item else np.nan for item in screened], "--",
+                          linewidth=1)
+        confirmed = sorted((ceiling, entry[2]["drain_eff_pct"]) for ceiling, entry in bounds[name].items() if entry)
+        if confirmed:
+            axes.plot(*zip(*confirmed), "o-", color=line.get_color(), label=topology.label)
+    for ceiling in MARKED:
+        axes.axvline(ceiling, color="grey", linewidth=0.6)
+        axes.text(ceiling, 1, f" {ceiling:g} V", rotation=90, va="bottom", fontsize=8, color="grey")
+    axes.axhline(efficiency_floor, color="black", linewidth=0.8)
+    axes.set_xlabel("Ceiling of the whole-run drain peak at the fast corners (V)")
+    axes.set_ylabel("Drain efficiency at ss_hot_low, worst k_half (%)")
+    axes.set_ylim(bottom=0)
+    axes.legend(fontsize=8, loc="upper left")
+    axes.set_title("Row 6 bound: confirmed (solid) and screened (dashed)", fontsize=10)
+    figure_.tight_layout()
+    figure_.savefig(path, dpi=110)
+    pyplot.close(figure_)
+
+
+def run(topologies, draws, rounds, seed, jobs, work, report_path, plot_path, command, log=print):
+    """Search, confirm and write the report and plot of each topology."""
+    models = bench.models_folder()
+    limits = peak_limits()
+    floor = pout_floor()
+    efficiency_floor = bench.spec_bounds()["drain_eff_pct"][0]
+    vdd = max(corner["params"]["vdd_pa"] for corner in bench.corners().values())
+    origin = bench.origin([DECK, RON_DECK, Path(__file__)])
+    work = Path(work)
+    results, failed, bounds = {}, {}, {}
+    for offset, name in enumerate(topologies):
+        topology = TOPOLOGIES[name]
+        log(f"{topology.label}: {draws} draws, {rounds} rounds at each of "
+            f"{', '.join(f'{value:g}' for value in ceilings(topology, limits))} V, seed {seed + offset}")
+        results[name], failed[name] = search(topology, draws, rounds, ceilings(topology, limits), seed + offset,
+                                             jobs, work, models, log)
+        bounds[name] = bound(topology, results[name], jobs, work, models, log)
+    text = report(bounds, results, failed, command, origin, limits, floor, vdd)
+    Path(report_path).parent.mkdir(parents=True, exist_ok=True)
+    Path(report_path).write_text(text)
+    plot(bounds, results, plot_path, limits, floor, efficiency_floor)
+    log(f"bound: wrote {report_path} and {plot_path}")
+    return bounds, results

@@ -1,0 +1,259 @@
+# Row 6 bound over stack topologies
+
+import math
+import random
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from conftest import run_ngspice
+from gwatta import bench, measure
+from gwatta.bench import RunError
+from gwatta.measure import MeasureError
+from gwatta.studies import bound
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests" / "cases"
+LIMITS = bound.peak_limits()
+FLOOR = bound.pout_floor()
+AREA = 1.0
+
+# a run that holds every limit of every topology at a 6.3 V ceiling
+HELD = {name: 0.9 * limit for name, limit in LIMITS.items()}
+HELD.update({"drain_eff_pct": 45.0, "pout_dbm": 18.0, "drain_peak_v": 4.0, "well_forward_v": -0.2})
+
+
+def point(name, **changes):
+    count = bound.TOPOLOGIES[name].hv
+    values = dict(topology=name, feed="drain", lv_um=2000.0, hv_ratio=(3.0,) * count,
+                  bias=(1.8, 2.8, 3.6)[:count], follow=(0.0, 0.2, 0.3)[:count], follow_pf=(20.0,) * count,
+                  nside=("cas", "drain", "top")[:count], c_series_pf=16.0, c_secondary_pf=0.84, c_centre_pf=1.35,
+                  c_shunt_pf=0.0)
+    values.update(changes)
+    return bound.Point(**values)
+
+
+# topologies
+def test_capacity_of_each_topology_is_the_sum_of_its_shares():
+    found = {name: round(topology.capacity(LIMITS), 3) for name, topology in bound.TOPOLOGIES.items()}
+    print(found)
+    assert found == {"vss": 4.5, "x": 3.1, "two": 4.7, "three": 6.3}
+
+
+def test_bulk_on_vss_leaves_out_vdb_hv_only():
+    pairs = bound.TOPOLOGIES["vss"].pairs(LIMITS)
+    assert set(LIMITS) - set(pairs) == {"vdb_hv_peak_v"}
+    assert bound.TOPOLOGIES["two"].pairs(LIMITS) == LIMITS
+
+
+def test_ceilings_stop_at_the_capacity():
+    assert bound.ceilings(bound.TOPOLOGIES["x"], LIMITS) == (3.1,)
+    assert bound.ceilings(bound.TOPOLOGIES["vss"], LIMITS) == (3.1, 3.5, 4.0, 4.5)
+    assert bound.ceilings(bound.TOPOLOGIES["three"], LIMITS)[-1] == 6.3
+
+
+# netlist
+@pytest.mark.parametrize("name", list(bound.TOPOLOGIES))
+def test_stack_writes_every_device_with_its_bulk(name):
+    topology = bound.TOPOLOGIES[name]
+    text = bound.stack(point(name), AREA)
+    print(text)
+    _, found = measure.devices(text, bound.CELL, set(measure.MODELS))
+    assert len(found) == 2 * (1 + topology.hv)
+    for device in found:
+        if measure.MODELS[device.model] == "hv":
+            assert device.bulk == (device.source if topology.isolated else "vss")
+        else:
+            assert (device.source, device.bulk) == ("vss", "vss")
+    assert text.count("isolbox") == (2 * topology.hv if topology.isolated else 0)
+    assert text.count("Ctop") == 2 * (topology.hv - 1)
+
+
+def test_stack_of_three_chains_its_nodes_to_the_drain():
+    text = bound.stack(point("three"), AREA)
+    assert "XMcg1_p x2_p vcas x1_p x1_p " in text
+    assert "XMcg2_p x3_p vg2_p x2_p x2_p " in text
+    assert "XMcg3_p drain_p vg3_p x3_p x3_p " in text
+    assert "Xiso1_p x1_p vcas vss isolbox" in text
+    assert "Xiso2_p x2_p x3_p vss isolbox" in text
+    assert "Xiso3_p x3_p drain_p vss isolbox" in text
+    assert bound.wells(point("three"))[:3] == [("x1_p", "vcas"), ("x2_p", "x3_p"), ("x3_p", "drain_p")]
+
+
+def test_centre_feed_has_no_series_capacitor_and_one_bond_wire():
+    text = bound.stack(point("vss", feed="centre"), AREA)
+    assert "Cse_" not in text
+    assert "Lpa pa pa_c {l_bond}" in text and "Rpa pa_c ct {r_bond}" in text
+    assert "Rct" not in text
+
+
+def test_well_follows_the_hv_width():
+    text = bound.stack(point("x", lv_um=1000.0, hv_ratio=(4.0,)), 1.0)
+    side = math.sqrt(4000.0) + 2 * bound.RIM_UM
+    assert f"isolbox w={side:.2f}u l={side:.2f}u" in text
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"topology": "nokit"}, "unknown topology"),
+    ({"hv_ratio": (3.0, 3.0, 3.0)}, "hv_ratio has 3 values"),
+    ({"lv_um": -1.0}, "negative or not finite"),
+    ({"c_series_pf": math.nan}, "negative or not finite"),
+    ({"follow": (0.0, 1.0)}, "outside 0 to 1"),
+    ({"nside": ("cas", "cas")}, "cannot have its n-side on 'cas'"),
+    ({"feed": "bond"}, "unknown feed"),
+])
+def test_a_point_that_does_not_fit_is_refused(changes, words):
+    with pytest.raises(RunError, match=words):
+        bound.stack(point("two", **changes), AREA)
+
+
+# limits
+def test_a_held_run_has_no_excess():
+    for topology in bound.TOPOLOGIES.values():
+        assert bound.excess(HELD, topology, LIMITS, 6.3) == 0
+
+
+@pytest.mark.parametrize("name", sorted(LIMITS))
+def test_a_peak_just_past_its_limit_is_excess(name):
+    run = dict(HELD, **{name: LIMITS[name] + 0.001})
+    over = bound.excess(run, bound.TOPOLOGIES["two"], LIMITS, 6.3)
+    assert over == pytest.approx(0.001)
+    assert bound.excess(dict(HELD, **{name: LIMITS[name]}), bound.TOPOLOGIES["two"], LIMITS, 6.3) == 0
+
+
+def test_vdb_hv_binds_an_isolated_stack_only():
+    run = dict(HELD, vdb_hv_peak_v=4.0)
+    assert bound.excess(run, bound.TOPOLOGIES["vss"], LIMITS, 6.3) == 0
+    assert bound.excess(run, bound.TOPOLOGIES["x"], LIMITS, 6.3) == pytest.approx(2.4)
+
+
+def test_drain_ceiling_and_forward_well_are_excess():
+    topology = bound.TOPOLOGIES["x"]
+    assert bound.excess(dict(HELD, drain_peak_v=4.01), topology, LIMITS, 4.0) == pytest.approx(0.01)
+    assert bound.excess(dict(HELD, well_forward_v=0.001), topology, LIMITS, 6.3) == pytest.approx(0.001)
+    assert bound.excess(dict(HELD, well_forward_v=0.0), topology, LIMITS, 6.3) == 0
+
+
+def test_missing_or_garbled_figures_fail():
+    with pytest.raises(RunError, match="well_forward_v"):
+        bound.excess({key: value for key, value in HELD.items() if key != "well_forward_v"},
+                     bound.TOPOLOGIES["x"], LIMITS, 6.3)
+    with pytest.raises(RunError, match="is nan"):
+        bound.excess(dict(HELD, vds_lv_peak_v=math.nan), bound.TOPOLOGIES["x"], LIMITS, 6.3)
+
+
+def test_a_held_run_ranks_above_a_better_one_that_misses():
+    topology = bound.TOPOLOGIES["vss"]
+    held = bound.merit(dict(HELD, drain_eff_pct=30.0), topology, LIMITS, 4.5, FLOOR)
+    missed = bound.merit(dict(HELD, drain_eff_pct=60.0, vds_hv_peak_v=3.01), topology, LIMITS, 4.5, FLOOR)
+    short = bound.merit(dict(HELD, drain_eff_pct=60.0, pout_dbm=FLOOR - 0.01), topology, LIMITS, 4.5, FLOOR)
+    assert held > missed and held > short
+    assert bound.merit(dict(HELD, pout_dbm=FLOOR), topology, LIMITS, 4.5, FLOOR)[0] == 1
+
+
+def test_combine_takes_the_worst_in_either_order():
+    first = dict(HELD, drain_eff_pct=41.0, pout_dbm=17.0, drain_peak_v=4.2)
+    second = dict(HELD, drain_eff_pct=39.0, pout_dbm=18.0, drain_peak_v=4.4)
+    for runs in ([first, second], [second, first]):
+        worst = bound.combine(runs, runs)
+        assert (worst["drain_eff_pct"], worst["pout_dbm"], worst["drain_peak_v"]) == (39.0, 17.0, 4.4)
+
+    # efficiency from the weak runs only, peaks from every run
+    worst = bound.combine([first, second], [first])
+    assert (worst["drain_eff_pct"], worst["drain_eff_all_pct"], worst["drain_peak_v"]) == (41.0, 39.0, 4.4)
+    with pytest.raises(RunError):
+        bound.combine([], [])
+
+
+# draws
+@pytest.mark.parametrize("name", list(bound.TOPOLOGIES))
+def test_draws_and_steps_stay_in_range_and_fit_the_topology(name):
+    generator = random.Random(3)
+    topology = bound.TOPOLOGIES[name]
+    for _ in range(30):
+        drawn = bound.draw(generator, topology)
+        for candidate in (drawn, bound.step(drawn, generator, scale=0.5)):
+            bound.check(candidate)
+            assert 600 <= candidate.lv_um <= 5000
+            assert all(1.0 <= ratio <= 7.0 for ratio in candidate.hv_ratio)
+            assert 1.3 <= candidate.bias[0] <= 2.4
+
+
+def test_draws_repeat_with_the_seed():
+    topology = bound.TOPOLOGIES["three"]
+    assert bound.draw(random.Random(5), topology) == bound.draw(random.Random(5), topology)
+
+
+# figures, against a run with every figure known by hand
+@pytest.fixture(scope="module")
+def hand_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bound_figures")
+    deck = (CASES / "bound_figures.sp").read_text()
+    raw = run_ngspice(folder, deck, CASES / "bound_stack.spice", "bound.raw")
+    return raw, deck, (CASES / "bound_stack.spice").read_text()
+
+
+def test_run_figures_match_the_hand_values(hand_run):
+    raw, deck, cells = hand_run
+    figures = bound.run_figures(raw, deck, cells, [("x1_p", "vcas"), ("x1_n", "vcas")])
+    print({key: round(value, 4) for key, value in figures.items()})
+    expected = {"pout_dbm": 10 * math.log10(40.0), "drain_eff_pct": 100 * 0.04 / 0.15, "pdc_stage_mw": 150.0,
+                "drain_peak_v": 3.6, "drain_steady_v": 3.0, "vds_hv_peak_v": 2.4, "vds_hv_steady_v": 1.8,
+                "vdb_hv_peak_v": 2.4, "vgd_hv_peak_v": 1.8, "vgd_hv_steady_v": 1.4, "vgs_hv_peak_v": 1.3,
+                "vsb_hv_peak_v": 0.0, "vds_lv_peak_v": 1.2, "vgd_lv_peak_v": 1.2, "vgs_lv_peak_v": 1.2,
+                "well_forward_v": -0.6}
+    for key, value in expected.items():
+        assert figures[key] == pytest.approx(value, abs=0.01, rel=0.003), key
+
+
+def test_a_well_above_its_n_side_shows_forward(hand_run):
+    raw, deck, cells = hand_run
+    figures = bound.run_figures(raw, deck, cells, [("x1_n", "vss"), ("x1_p", "vcas")])
+    assert figures["well_forward_v"] == pytest.approx(0.5, abs=0.005)
+
+
+def test_a_run_that_does_not_start_idle_fails(tmp_path):
+    deck = (CASES / "bound_figures.sp").read_text().replace(".param i_idle=0", ".param i_idle=6m")
+    raw = run_ngspice(tmp_path, deck, CASES / "bound_stack.spice", "bound.raw")
+    with pytest.raises(MeasureError, match="did not start idle"):
+        bound.run_figures(raw, deck, (CASES / "bound_stack.spice").read_text(), [])
+    held = (CASES / "bound_figures.sp").read_text().replace(".param i_idle=0", ".param i_idle=4.9m")
+    raw = run_ngspice(tmp_path, held, CASES / "bound_stack.spice", "bound.raw")
+    assert bound.run_figures(raw, held, (CASES / "bound_stack.spice").read_text(), [])["pdc_stage_mw"] > 0
+
+
+def test_run_figures_refuse_a_garbled_raw_file(hand_run, tmp_path):
+    _, deck, cells = hand_run
+    garbled = tmp_path / "bound.raw"
+    garbled.write_bytes(b"Title: garbled\nNo. Variables: x\n")
+    with pytest.raises(MeasureError):
+        bound.run_figures(garbled, deck, cells, [])
+    with pytest.raises(MeasureError, match="does not exist"):
+        bound.run_figures(tmp_path / "none.raw", deck, cells, [])
+
+
+# on-resistance, against the device table of the architecture at tt
+def test_on_resistance_agrees_with_the_per_width_figures(tmp_path):
+    if not bench.models_folder().is_dir():
+        pytest.fail("no kit models")
+    corner = bench.corners()["tt"]
+    plain = point("vss", lv_um=1000.0, hv_ratio=(2.0,), bias=(1.5,), follow=(0.0,))
+    ron = bound.on_resistance(tmp_path / "ron", plain, corner, bench.models_folder(), AREA)
+
+    # 621 ohm um of lv at 1.2 V and 3104 ohm um of hv at 1.5 V; the hv source sits a little above
+    # vss, so its gate drive and body effect add some
+    expected = 621.0 / 1000 + 3104.0 / 2000
+    print(f"  on-resistance {ron:.3f} ohm, {expected:.3f} ohm by hand")
+    assert expected < ron < 1.2 * expected
+
+
+def test_start_carries_the_chosen_switch_and_tuning():
+    chosen, _ = bound.sizing.load()
+    for topology in bound.TOPOLOGIES.values():
+        first = bound.start(topology)
+        bound.check(first)
+        print(f"  {topology.name}: {first.label()}")
+        assert first.lv_um == 10 * chosen.lv_fingers
+        assert first.hv_ratio == (chosen.hv_ratio,) * topology.hv
+        assert first.c_series_pf == pytest.approx(5.4 * chosen.series_units)
