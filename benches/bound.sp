@@ -46,7 +46,10 @@ Ksec_n Lh_n Ls {k_sec}
 Csec sec load {c_sec}
 Rload load 0 50
 
-.option abstol=1e-10
+* The isolation junctions of the kit's isolbox stopped about one run in ten at "timestep too
+* small" with the trapezoidal rule. Gear integration runs them, and on three stacks moved no
+* figure by more than 0.01 points of efficiency or 2 mV of peak.
+.option abstol=1e-10 method=gear
 
 .control
 set num_threads=1

@@ -75,9 +75,9 @@ def test_stack_of_three_chains_its_nodes_to_the_drain():
     assert "XMcg1_p x2_p vcas x1_p x1_p " in text
     assert "XMcg2_p x3_p vg2_p x2_p x2_p " in text
     assert "XMcg3_p drain_p vg3_p x3_p x3_p " in text
-    assert "Xiso1_p x1_p vcas vss isolbox" in text
-    assert "Xiso2_p x2_p x3_p vss isolbox" in text
-    assert "Xiso3_p x3_p drain_p vss isolbox" in text
+    assert "Viso1_p x1_p iso1_p 0" in text and "Xiso1_p iso1_p vcas vss isolbox" in text
+    assert "Xiso2_p iso2_p x3_p vss isolbox" in text
+    assert "Xiso3_p iso3_p drain_p vss isolbox" in text
     assert bound.wells(point("three"))[:3] == [("x1_p", "vcas"), ("x2_p", "x3_p"), ("x3_p", "drain_p")]
 
 
@@ -211,6 +211,25 @@ def test_a_well_above_its_n_side_shows_forward(hand_run):
     raw, deck, cells = hand_run
     figures = bound.run_figures(raw, deck, cells, [("x1_n", "vss"), ("x1_p", "vcas")])
     assert figures["well_forward_v"] == pytest.approx(0.5, abs=0.005)
+    assert figures["junction_ma"] == pytest.approx(1.3e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("resistance, fails", [(590, True), (610, False)])
+def test_a_reverse_junction_that_carries_a_milliampere_fails(tmp_path, resistance, fails):
+    # 0.6 V across the P junction: 1.02 mA through 590 ohm, 0.98 mA through 610 ohm
+    deck = (CASES / "bound_figures.sp").read_text().replace("r_junction=1meg", f"r_junction={resistance}")
+    raw = run_ngspice(tmp_path, deck, CASES / "bound_stack.spice", "bound.raw")
+    cells = (CASES / "bound_stack.spice").read_text()
+    wells = [("x1_p", "vcas"), ("x1_n", "vcas")]
+    if fails:
+        with pytest.raises(MeasureError, match="left the junction's solution"):
+            bound.run_figures(raw, deck, cells, wells)
+    else:
+        assert bound.run_figures(raw, deck, cells, wells)["junction_ma"] == pytest.approx(0.6 / resistance * 1e3,
+                                                                                           rel=1e-3)
+
+    # a forward well may carry current; it counts as excess instead
+    assert bound.run_figures(raw, deck, cells, [("x1_p", "vss")])["well_forward_v"] == pytest.approx(1.2, abs=0.01)
 
 
 def test_a_run_that_does_not_start_idle_fails(tmp_path):
@@ -257,3 +276,39 @@ def test_start_carries_the_chosen_switch_and_tuning():
         assert first.lv_um == 10 * chosen.lv_fingers
         assert first.hv_ratio == (chosen.hv_ratio,) * topology.hv
         assert first.c_series_pf == pytest.approx(5.4 * chosen.series_units)
+
+
+def test_on_resistance_stack_leaves_out_the_junctions():
+    assert "isolbox" not in bound.stack(point("three"), AREA, junctions=False)
+    assert bound.stack(point("three"), AREA, junctions=False).count("sg13_hv_nmos") == 6
+
+
+def test_relaxed_excess_holds_the_drain_alone():
+    topology = bound.TOPOLOGIES["two"]
+    run = dict(HELD, vds_lv_peak_v=2.0, well_forward_v=0.4, drain_peak_v=4.2)
+    assert bound.excess(run, topology, LIMITS, 4.5, relaxed=True) == 0
+    assert bound.excess(run, topology, LIMITS, 4.1, relaxed=True) == pytest.approx(0.1)
+    assert bound.excess(run, topology, LIMITS, 4.5) == pytest.approx(0.5 + 0.4)
+
+
+def test_closest_picks_the_least_excess_with_power_in_either_order():
+    topology = bound.TOPOLOGIES["x"]
+    near = (point("x"), dict(HELD, vds_hv_peak_v=3.0, vdb_hv_peak_v=1.7))
+    far = (point("x", lv_um=1000.0), dict(HELD, vds_hv_peak_v=3.0, vdb_hv_peak_v=2.5))
+    weak = (point("x", lv_um=900.0), dict(HELD, pout_dbm=FLOOR - 0.1))
+    for results in ([near, far, weak], [weak, far, near]):
+        assert bound.closest(results, topology, LIMITS, FLOOR) == near
+    assert bound.closest([weak], topology, LIMITS, FLOOR) is None
+
+
+def test_report_names_the_bound_and_the_miss():
+    topology = bound.TOPOLOGIES["x"]
+    screened = dict(HELD, ron_ohm=0.8, drain_eff_all_pct=44.0, vdb_hv_peak_v=2.0)
+    bounds = {"x": {(3.1, False): None, (3.1, True): (point("x"), screened, screened)}}
+    text = bound.report(bounds, {"x": [(point("x"), screened)]}, {"x": []}, "gwatta bound", ("abc1234", []),
+                        LIMITS, FLOOR, 1.65)
+    print(text)
+    row = next(line for line in text.splitlines() if line.startswith(f"| {topology.label} | 3.1 | 1.88 × VDD"))
+    assert "| none | 45.0 | 1, 0 | 45.0, vdb_hv 2.00 V (1.6) |" in row
+    assert "| 3.1 | none / 45.0 |" in text
+    assert "on commit abc1234. Do not edit it by hand." in text

@@ -47,6 +47,13 @@ FAST = ("ff_cold_high", "ff_hot_high")
 RON_CORNER = "tt"
 ROUND_POINTS = 6
 IDLE_LIMIT_A = 5e-3
+WELL_GUESS_V = 0.5
+
+# A reverse-biased isolation junction passes nanoamperes. A mean current above JUNCTION_LIMIT_A
+# through one whose well stays below its n-side means that the simulator has left the
+# junction's solution, and the run is refused.
+JUNCTION_LIMIT_A = 1e-3
+FORWARD_V = 0.3
 
 
 @dataclass(frozen=True)
@@ -147,8 +154,9 @@ def check(point):
     return topology
 
 
-def stack(point, area_per_um):
-    """The subcircuit bound_stack: both halves of the stack, the feed and the tuning capacitors."""
+def stack(point, area_per_um, junctions=True):
+    """The subcircuit bound_stack: both halves of the stack, the feed and the tuning capacitors,
+    and with `junctions` the isolation junctions of each well."""
     topology = check(point)
     lines = [f".subckt {CELL} drain_p drain_n out_p out_n ct g_p g_n vcas pa vss"]
     for half in HALVES:
@@ -168,10 +176,12 @@ def stack(point, area_per_um):
                          f"m={count}")
 
             # isolation junctions of the well
-            if topology.isolated:
+            if topology.isolated and junctions:
                 side = well_side(count * FINGERS * FINGER_UM, area_per_um)
                 nside = {"cas": "vcas", "drain": drain, "top": f"drain_{half}"}[point.nside[index]]
-                lines.append(f"Xiso{index + 1}_{half} {source} {nside} vss isolbox w={side:.2f}u l={side:.2f}u")
+                lines.append(f"Viso{index + 1}_{half} {source} iso{index + 1}_{half} 0")
+                lines.append(f"Xiso{index + 1}_{half} iso{index + 1}_{half} {nside} vss isolbox w={side:.2f}u "
+                             f"l={side:.2f}u")
 
             # gate on its own node: a capacitor to vss, and one from the drain where it follows it
             if own:
@@ -216,6 +226,13 @@ def wells(point):
     return found
 
 
+def nodesets(point):
+    """A first guess for every well. At 80 C and above the isolbox's operating point can settle
+    with the well some 8 V below its n-side, a state that breaks Kirchhoff's current law; a
+    guess near the real value keeps it off that state."""
+    return "".join(f".nodeset v({INSTANCE}.{well})={WELL_GUESS_V}\n" for well, _ in wells(point))
+
+
 # runs
 def header(corner, k_half, point, models):
     settings = {"vcas_nom": f"{point.bias[0]:.4g}", "c_sec": f"{point.c_secondary_pf:.4g}p",
@@ -247,7 +264,7 @@ def simulate(folder, point, corner, k_half, models, area_per_um, keep=False):
     cells = stack(point, area_per_um)
     (folder / "stack.spice").write_text(cells)
     body = DECK.read_text().split("\n", 1)[1]
-    text = header(corner, k_half, point, models).replace(".include cells.spice\n", "") + body
+    text = header(corner, k_half, point, models).replace(".include cells.spice\n", "") + nodesets(point) + body
     _ngspice(folder, text, "bound.raw")
     figures = run_figures(folder / "bound.raw", text, cells, wells(point))
     if not keep:
@@ -256,10 +273,14 @@ def simulate(folder, point, corner, k_half, models, area_per_um, keep=False):
 
 
 def on_resistance(folder, point, corner, models, area_per_um):
-    """On-resistance of one half of the stack, its gates at their DC levels, 0.1 V on the drain."""
+    """On-resistance of one half of the stack, its gates at their DC levels, 0.1 V on the drain.
+
+    The isolation junctions carry no DC in the on state and are left out, because the kit's
+    isolbox can settle on an operating point that breaks Kirchhoff's current law.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "stack.spice").write_text(stack(point, area_per_um))
+    (folder / "stack.spice").write_text(stack(point, area_per_um, junctions=False))
     body = RON_DECK.read_text().split("\n", 1)[1]
     text = header(corner, 0.0, point, models).replace(".include cells.spice\n", "") + body
     log = _ngspice(folder, text, "run.log")
@@ -285,7 +306,8 @@ def run_figures(raw, deck, cells, well_pairs):
 
     nets = {net for device in found for net in (device.drain, device.gate, device.source, device.bulk)}
     nets |= {net for pair in well_pairs for net in pair} | {"vss", "drain_p", "drain_n"}
-    wanted = sorted({name(net) for net in nets}) + ["v(load)", "i(vpa)"]
+    junctions = [f"i(v.{INSTANCE}.viso{well[1:]})" for well, _ in well_pairs]
+    wanted = sorted({name(net) for net in nets}) + ["v(load)", "i(vpa)"] + junctions
     waves = measure.read(raw, wanted)
     time = waves["time"]
     start, stop = measure.window(time, values["freq"], measure.MEASURED)
@@ -319,6 +341,11 @@ def run_figures(raw, deck, cells, well_pairs):
     if well_pairs:
         figures["well_forward_v"] = max(float(np.max(waves[name(well)] - waves[name(nside)]))
                                         for well, nside in well_pairs)
+        currents = [measure.mean(time, waves[junction], start, stop) for junction in junctions]
+        figures["junction_ma"] = 1e3 * max(abs(current) for current in currents)
+        if figures["junction_ma"] > 1e3 * JUNCTION_LIMIT_A and figures["well_forward_v"] < FORWARD_V:
+            raise MeasureError(f"an isolation junction carries {figures['junction_ma']:.2f} mA while reverse "
+                               "biased, so the run left the junction's solution")
     return figures
 
 
@@ -353,20 +380,23 @@ def figure(figures, name):
     return value
 
 
-def excess(figures, topology, limits, ceiling):
+def excess(figures, topology, limits, ceiling, relaxed=False):
     """Volts by which a run passes the pairs that the topology can meet, the drain ceiling and
-    its wells' n-sides; 0 where it holds them all."""
-    over = sum(max(0.0, figure(figures, name) - limit) for name, limit in topology.pairs(limits).items())
-    over += max(0.0, figure(figures, "drain_peak_v") - ceiling)
+    its wells' n-sides; 0 where it holds them all. A `relaxed` run is held to the drain ceiling
+    alone."""
+    over = max(0.0, figure(figures, "drain_peak_v") - ceiling)
+    if relaxed:
+        return over
+    over += sum(max(0.0, figure(figures, name) - limit) for name, limit in topology.pairs(limits).items())
     if topology.isolated:
         over += max(0.0, figure(figures, "well_forward_v"))
     return over
 
 
-def merit(figures, topology, limits, ceiling, floor):
+def merit(figures, topology, limits, ceiling, floor, relaxed=False):
     """Sort key of a run at a ceiling: a run that holds every limit and the power floor ranks
     by drain efficiency above every run that does not, which rank by their shortfall."""
-    over = excess(figures, topology, limits, ceiling)
+    over = excess(figures, topology, limits, ceiling, relaxed)
     short = max(0.0, floor - figure(figures, "pout_dbm"))
     if over == 0 and short == 0:
         return (1, figure(figures, "drain_eff_pct"))
@@ -492,7 +522,7 @@ def search(topology, draws, rounds, ceilings, seed, jobs, work, models, log=prin
     generator = random.Random(seed)
     results, failed = [], []
 
-    def evaluate(candidates, pool, ceiling):
+    def evaluate(candidates, pool, ceiling, relaxed=False):
         arguments = [(Path(work) / topology.name / f"point_{len(results) + len(failed) + index:04d}", point, table,
                       models, area) for index, point in enumerate(candidates)]
         for point, figures, error in pool.map(_screen_job, arguments):
@@ -501,19 +531,22 @@ def search(topology, draws, rounds, ceilings, seed, jobs, work, models, log=prin
                 log(f"  {topology.name} point failed: {error}")
                 continue
             results.append((point, figures))
-            rank = merit(figures, topology, limits, ceiling, floor)
+            rank = merit(figures, topology, limits, ceiling, floor, relaxed)
             log(f"  {topology.name:5s} {len(results):4d}: drain efficiency {figures['drain_eff_pct']:5.1f} %, "
                 f"{figures['pout_dbm']:5.2f} dBm, drain {figures['drain_peak_v']:.2f} V, "
-                f"ron {figures['ron_ohm']:.2f} ohm, {'holds' if rank[0] else 'misses'} {ceiling:.2f} V")
+                f"ron {figures['ron_ohm']:.2f} ohm, {'holds' if rank[0] else 'misses'} {ceiling:.2f} V"
+                + (" on the drain alone" if relaxed else ""))
 
     with ProcessPoolExecutor(jobs) as pool:
         evaluate([start(topology)] + [draw(generator, topology) for _ in range(draws)], pool, max(ceilings))
         for ceiling in ceilings:
-            for _ in range(rounds):
-                if not results:
-                    break
-                best = max(results, key=lambda item: merit(item[1], topology, limits, ceiling, floor))[0]
-                evaluate([step(best, generator) for _ in range(ROUND_POINTS)], pool, ceiling)
+            for relaxed in (False, True):
+                for _ in range(rounds):
+                    if not results:
+                        break
+                    best = max(results, key=lambda item: merit(item[1], topology, limits, ceiling, floor,
+                                                               relaxed))[0]
+                    evaluate([step(best, generator) for _ in range(ROUND_POINTS)], pool, ceiling, relaxed)
     if not results:
         raise RunError(f"none of the {draws} draws of topology {topology.name} gave figures")
     return results, failed
@@ -551,7 +584,6 @@ def confirm(points, jobs, work, models, log=print):
 
 # bound and curve
 MARKED = (3.1, 4.5, 4.7, 6.3)
-CURVE = tuple(round(2.5 + 0.25 * index, 2) for index in range(19))
 RON_BINS = (0.0, 0.6, 0.9, 1.3, 1.8, 2.5, 3.5, 5.0, math.inf)
 CANDIDATES = 3
 
@@ -564,43 +596,54 @@ def ceilings(topology, limits):
     return tuple(sorted(found | {capacity}))
 
 
-def envelope(results, topology, limits, floor, ceiling):
+def envelope(results, topology, limits, floor, ceiling, relaxed=False):
     """The screened point of highest drain efficiency that holds `ceiling`, or None."""
     held = [(point, figures) for point, figures in results
-            if merit(figures, topology, limits, ceiling, floor)[0] == 1]
+            if merit(figures, topology, limits, ceiling, floor, relaxed)[0] == 1]
     return max(held, key=lambda item: figure(item[1], "drain_eff_pct"), default=None)
 
 
 def bound(topology, results, jobs, work, models, log=print):
-    """Confirmed bound at each of the topology's ceilings: ceiling to (point, screened figures,
-    confirmed figures), or to None where no screened point holds it."""
+    """Confirmed bound at each of the topology's ceilings, with every limit and on the drain
+    alone: (ceiling, relaxed) to (point, screened figures, confirmed figures), or to None where
+    no screened point holds it."""
     limits = peak_limits()
     floor = pout_floor()
     cache = {}
     found = {}
     for ceiling in ceilings(topology, limits):
-        ranked = sorted(((point, figures) for point, figures in results
-                         if merit(figures, topology, limits, ceiling, floor)[0] == 1),
-                        key=lambda item: figure(item[1], "drain_eff_pct"), reverse=True)
-        found[ceiling] = None
-        for point, screened in ranked[:CANDIDATES]:
-            if point not in cache:
-                cache[point] = confirm([point], jobs, Path(work) / topology.name / f"confirm_{len(cache):02d}",
-                                       models, log)[0]
-            if merit(cache[point], topology, limits, ceiling, floor)[0] == 1:
-                found[ceiling] = (point, screened, cache[point])
-                break
-        state = "none holds it" if found[ceiling] is None else f"{found[ceiling][2]['drain_eff_pct']:.1f} %"
-        log(f"  {topology.name} at {ceiling:.2f} V: {state}")
+        for relaxed in (False, True):
+            ranked = sorted(((point, figures) for point, figures in results
+                             if merit(figures, topology, limits, ceiling, floor, relaxed)[0] == 1),
+                            key=lambda item: figure(item[1], "drain_eff_pct"), reverse=True)
+            found[ceiling, relaxed] = None
+            for point, screened in ranked[:CANDIDATES]:
+                if point not in cache:
+                    folder = Path(work) / topology.name / f"confirm_{len(cache):02d}"
+                    cache[point] = confirm([point], jobs, folder, models, log)[0]
+                if merit(cache[point], topology, limits, ceiling, floor, relaxed)[0] == 1:
+                    found[ceiling, relaxed] = (point, screened, cache[point])
+                    break
+            entry = found[ceiling, relaxed]
+            state = "none holds it" if entry is None else f"{entry[2]['drain_eff_pct']:.1f} %"
+            log(f"  {topology.name} at {ceiling:.2f} V{' on the drain alone' if relaxed else ''}: {state}")
     return found
 
 
-def ron_table(results, topology, limits, floor):
-    """Best screened drain efficiency in each on-resistance bin, at the topology's capacity."""
+def closest(results, topology, limits, floor):
+    """The screened point with at least the power floor that misses the topology's own limits
+    by the least, at its capacity, or None."""
+    capacity = topology.capacity(limits)
+    powered = [(point, figures) for point, figures in results if figure(figures, "pout_dbm") >= floor]
+    return min(powered, key=lambda item: excess(item[1], topology, limits, capacity), default=None)
+
+
+def ron_table(results, topology, limits, floor, relaxed=False):
+    """Best screened drain efficiency in each on-resistance band, at the topology's capacity."""
     capacity = topology.capacity(limits)
     best = {}
     for point, figures in results:
-        if merit(figures, topology, limits, capacity, floor)[0] != 1:
+        if merit(figures, topology, limits, capacity, floor, relaxed)[0] != 1:
             continue
         ron = figure(figures, "ron_ohm")
         index = next(index for index in range(len(RON_BINS) - 1) if RON_BINS[index] <= ron < RON_BINS[index + 1])
@@ -625,6 +668,20 @@ def _knobs(point):
     return ", ".join(parts)
 
 
+def _binding(figures, topology, limits):
+    """The pairs that a run misses, worst first, as 'name value (limit)'."""
+    misses = [(figure(figures, name) - limit, name, limit) for name, limit in topology.pairs(limits).items()
+              if figure(figures, name) > limit]
+    if topology.isolated and figure(figures, "well_forward_v") > 0:
+        misses.append((figure(figures, "well_forward_v"), "well_forward_v", 0.0))
+    return ", ".join(f"{name.replace('_peak_v', '')} {figure(figures, name):.2f} V ({limit:g})"
+                     for _, name, limit in sorted(misses, reverse=True)) or "none"
+
+
+def _efficiency(entry):
+    return "none" if entry is None else f"{entry[2]['drain_eff_pct']:.1f}"
+
+
 def report(bounds, results, failed, command, origin, limits, floor, vdd):
     """The Markdown of doc/row6_bound.md."""
     lines = ["# Row 6 bound", "",
@@ -635,82 +692,103 @@ def report(bounds, results, failed, command, origin, limits, floor, vdd):
              "k_half 0.6, and the best points are confirmed at ss_hot_low, ff_cold_high and ff_hot_high with "
              "k_half −0.2, 0 and 0.6. The bound is the confirmed drain efficiency, the lowest over k_half at "
              f"ss_hot_low, of a point with at least {floor:g} dBm there whose whole-run peaks hold the drain "
-             "ceiling, every row 6 pair that the topology can meet and, in an isolated well, its n-side.", ""]
+             "ceiling, every row 6 pair that the topology can meet and, in an isolated well, its n-side. The "
+             "bound on the drain alone holds the drain ceiling and the power only, so it is at least as high "
+             "as the bound, and where it falls short of the specification the bound does too.", ""]
+    columns = [name for name in TOPOLOGIES if name in bounds]
 
     # bound of every topology
     lines += ["## Bound of each topology", "",
-              "| Topology | Holds (V) | Over the fast supply | Bound (%) | pout (dBm) | Drain peak (V) | "
-              "Drain efficiency, every corner (%) | On-resistance at tt (ohm) | Screened points, holding |",
-              "|---|---|---|---|---|---|---|---|---|"]
-    for name, topology in TOPOLOGIES.items():
-        if name not in bounds:
-            continue
+              "| Topology | Holds (V) | Over the fast supply | Bound (%) | Bound on the drain alone (%) | "
+              "Screened points, holding | Closest screened point: efficiency (%), pairs missed |",
+              "|---|---|---|---|---|---|---|"]
+    for name in columns:
+        topology = TOPOLOGIES[name]
         capacity = round(topology.capacity(limits), 3)
         held = sum(1 for _, figures in results[name]
                    if merit(figures, topology, limits, capacity, floor)[0] == 1)
-        entry = bounds[name].get(capacity)
-        if entry is None:
-            values = "none | | | | "
-        else:
-            point, screened, confirmed = entry
-            values = (f"{confirmed['drain_eff_pct']:.1f} | {confirmed['pout_dbm']:.2f} | "
-                      f"{confirmed['drain_peak_v']:.2f} | {confirmed['drain_eff_all_pct']:.1f} | "
-                      f"{screened['ron_ohm']:.2f}")
-        lines.append(f"| {topology.label} | {capacity:g} | {capacity / vdd:.2f} × VDD | {values} | "
-                     f"{len(results[name])}, {held} |")
+        near = closest(results[name], topology, limits, floor)
+        nearest = "" if near is None else \
+            f"{near[1]['drain_eff_pct']:.1f}, {_binding(near[1], topology, limits)}"
+        lines.append(f"| {topology.label} | {capacity:g} | {capacity / vdd:.2f} × VDD | "
+                     f"{_efficiency(bounds[name].get((capacity, False)))} | "
+                     f"{_efficiency(bounds[name].get((capacity, True)))} | {len(results[name])}, {held} | "
+                     f"{nearest} |")
+    lines.append("")
+
+    # confirmed figures of each bound
+    lines += ["## Confirmed figures", "",
+              "| Topology | Ceiling (V) | Limits | Drain efficiency (%) | Every corner (%) | pout (dBm) | "
+              "Drain peak (V) | On-resistance at tt (ohm) | Pairs missed |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for name in columns:
+        topology = TOPOLOGIES[name]
+        for (ceiling, relaxed), entry in sorted(bounds[name].items()):
+            if entry is None:
+                continue
+            _, screened, confirmed = entry
+            lines.append(f"| {topology.label} | {ceiling:g} | {'drain alone' if relaxed else 'all'} | "
+                         f"{confirmed['drain_eff_pct']:.1f} | {confirmed['drain_eff_all_pct']:.1f} | "
+                         f"{confirmed['pout_dbm']:.2f} | {confirmed['drain_peak_v']:.2f} | "
+                         f"{screened['ron_ohm']:.2f} | {_binding(confirmed, topology, limits)} |")
     lines.append("")
 
     # curve
-    columns = [name for name in TOPOLOGIES if name in bounds]
     lines += ["## Bound against the drain ceiling", "",
-              "Confirmed drain efficiency (%) at each ceiling of the whole-run drain peak over vss. A blank cell is "
-              "above the topology's own capacity, and 'none' means that no screened point held the ceiling.", "",
+              "Confirmed drain efficiency (%) at each ceiling of the whole-run drain peak over vss, with every "
+              "limit and, after the slash, on the drain alone. A blank cell is above the topology's own "
+              "capacity, and 'none' means that no screened point held the ceiling.", "",
               "| Ceiling (V) | " + " | ".join(TOPOLOGIES[name].label for name in columns) + " |",
               "|---|" + "---|" * len(columns)]
-    for ceiling in sorted({value for name in columns for value in bounds[name]}):
+    for ceiling in sorted({value for name in columns for value, _ in bounds[name]}):
         cells = []
         for name in columns:
-            if ceiling not in bounds[name]:
+            if (ceiling, False) not in bounds[name]:
                 cells.append("")
-            elif bounds[name][ceiling] is None:
-                cells.append("none")
             else:
-                cells.append(f"{bounds[name][ceiling][2]['drain_eff_pct']:.1f}")
+                cells.append(f"{_efficiency(bounds[name][ceiling, False])} / "
+                             f"{_efficiency(bounds[name][ceiling, True])}")
         lines.append(f"| {ceiling:g} | " + " | ".join(cells) + " |")
     lines.append("")
 
     # on-resistance
     lines += ["## On-resistance", "",
               "Best screened drain efficiency (%) in each band of the stack's on-resistance (one half, tt, gates at "
-              "their DC levels), of the points that hold the topology's capacity.", "",
+              "their DC levels), of the points that hold the topology's capacity with every limit and, after the "
+              "slash, on the drain alone.", "",
               "| On-resistance (ohm) | " + " | ".join(TOPOLOGIES[name].label for name in columns) + " |",
               "|---|" + "---|" * len(columns)]
-    tables = {name: ron_table(results[name], TOPOLOGIES[name], limits, floor) for name in columns}
+    tables = {(name, relaxed): ron_table(results[name], TOPOLOGIES[name], limits, floor, relaxed)
+              for name in columns for relaxed in (False, True)}
     for index in range(len(RON_BINS) - 1):
         low, high = RON_BINS[index], RON_BINS[index + 1]
         band = f"{low:g} to {high:g}" if math.isfinite(high) else f"{low:g} and more"
-        cells = [f"{tables[name][index][1]['drain_eff_pct']:.1f}" if index in tables[name] else ""
-                 for name in columns]
+        cells = []
+        for name in columns:
+            values = [f"{tables[name, relaxed][index][1]['drain_eff_pct']:.1f}" if index in tables[name, relaxed]
+                      else "" for relaxed in (False, True)]
+            cells.append(" / ".join(values) if any(values) else "")
         lines.append(f"| {band} | " + " | ".join(cells) + " |")
     lines.append("")
 
     # points
-    lines += ["## Points", "", "| Topology | Ceiling (V) | Point |", "|---|---|---|"]
+    lines += ["## Points", "", "| Topology | Ceiling (V) | Limits | Point |", "|---|---|---|---|"]
     for name in columns:
-        for ceiling, entry in sorted(bounds[name].items()):
+        for (ceiling, relaxed), entry in sorted(bounds[name].items()):
             if entry is not None:
-                lines.append(f"| {TOPOLOGIES[name].label} | {ceiling:g} | {_knobs(entry[0])} |")
+                lines.append(f"| {TOPOLOGIES[name].label} | {ceiling:g} | {'drain alone' if relaxed else 'all'} | "
+                             f"{_knobs(entry[0])} |")
     lines.append("")
-    if any(failed.values()):
-        lines += ["## Failed runs", ""]
-        lines += [f"- {name}: {len(items)} of the screened points failed to run, for example: {items[0][1]}"
-                  for name, items in failed.items() if items]
-        lines.append("")
+    lines += ["## Failed runs", ""]
+    lines += [f"- {TOPOLOGIES[name].label}: {len(failed[name])} of {len(failed[name]) + len(results[name])} "
+              "screened points did not run" + (f", for example: {failed[name][0][1]}" if failed[name] else "")
+              for name in columns]
+    lines.append("")
     return "\n".join(lines)
 
 
 def plot(bounds, results, path, limits, floor, efficiency_floor):
-    """Drain efficiency against the drain ceiling: screened envelope and confirmed points."""
+    """Drain efficiency against the drain ceiling: confirmed bounds, with every limit and on the drain alone."""
     import matplotlib
 
     matplotlib.use("Agg")
@@ -720,23 +798,25 @@ def plot(bounds, results, path, limits, floor, efficiency_floor):
     for name, topology in TOPOLOGIES.items():
         if name not in bounds:
             continue
-        capacity = topology.capacity(limits)
-        grid = [value for value in CURVE if value <= capacity + 1e-9] + [capacity]
-        screened = [envelope(results[name], topology, limits, floor, value) for value in grid]
-        line, = axes.plot(grid, [item[1]["drain_eff_pct"] if item else np.nan for item in screened], "--",
-                          linewidth=1)
-        confirmed = sorted((ceiling, entry[2]["drain_eff_pct"]) for ceiling, entry in bounds[name].items() if entry)
-        if confirmed:
-            axes.plot(*zip(*confirmed), "o-", color=line.get_color(), label=topology.label)
+        color = None
+        for relaxed, style in ((False, "o-"), (True, "s:")):
+            points = sorted((ceiling, entry[2]["drain_eff_pct"]) for (ceiling, flag), entry in bounds[name].items()
+                            if flag == relaxed and entry)
+            if not points:
+                continue
+            label = topology.label + (", drain alone" if relaxed else "")
+            line, = axes.plot(*zip(*points), style, color=color, label=label, markersize=4)
+            color = line.get_color()
     for ceiling in MARKED:
         axes.axvline(ceiling, color="grey", linewidth=0.6)
         axes.text(ceiling, 1, f" {ceiling:g} V", rotation=90, va="bottom", fontsize=8, color="grey")
     axes.axhline(efficiency_floor, color="black", linewidth=0.8)
     axes.set_xlabel("Ceiling of the whole-run drain peak at the fast corners (V)")
     axes.set_ylabel("Drain efficiency at ss_hot_low, worst k_half (%)")
-    axes.set_ylim(bottom=0)
-    axes.legend(fontsize=8, loc="upper left")
-    axes.set_title("Row 6 bound: confirmed (solid) and screened (dashed)", fontsize=10)
+    axes.set_xlim(2.9, 6.5)
+    axes.set_ylim(0, 60)
+    axes.legend(fontsize=7, loc="upper left")
+    axes.set_title("Row 6 bound of each stack topology, confirmed at every k_half", fontsize=10)
     figure_.tight_layout()
     figure_.savefig(path, dpi=110)
     pyplot.close(figure_)

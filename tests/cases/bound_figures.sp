@@ -2,7 +2,7 @@
 .param vdd=1.2
 .param vdd_pa=1.5
 .param freq=1.8g period={1/freq}
-.param i_idle=0
+.param i_idle=0 r_junction=1meg
 
 * The kit's .spiceinit puts its models folder on sourcepath, so the libraries need no path.
 .lib cornerMOSlv.lib mos_tt

@@ -8,6 +8,12 @@ Vd_n drain_n vss 1.0
 Vx_p x1_p vss 1.2
 Vx_n x1_n vss 0.5
 
+* isolation junctions as resistors to vcas, r_junction on the P well
+Viso1_p x1_p iso1_p 0
+Rjunction_p iso1_p vcas {r_junction}
+Viso1_n x1_n iso1_n 0
+Rjunction_n iso1_n vcas 1meg
+
 * Device currents flow through the ideal sources only.
 XMcs_p x1_p g_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMcs_n x1_n g_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1

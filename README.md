@@ -21,6 +21,7 @@ The design commands below run outside CI, one thread per ngspice run, `JOBS` run
 | `make study` | Runs the row 6 turn-on cases at the fast corners (`gwatta study`) and writes `build/study/table.md` | about 1 min |
 | `make row6` | Sweeps the tuning and switch size for the row 6 trade curve (`gwatta row6`), writes `build/row6/trade.md` and `doc/row6_trade.png` | about 18 min on 3 cores |
 | `make cascode` | Runs the cascode-node variants at every corner and k_half (`gwatta cascode`) and writes `build/cascode/table.md` | about 2.5 min on 7 cores |
+| `make bound` | Bounds the drain efficiency of each stack topology under row 6 (`gwatta bound`): kit stacks with ideal gate drive, searched and confirmed at every ceiling, and writes `doc/row6_bound.md` and `doc/row6_bound.png` | BOUND_TIME |
 
 `build/venv/bin/gwatta analyse --r-on 2` prints the candidate table for one switch on-resistance without writing the report. The sizing command writes the sizing file only. You copy its `[instances]` into `design/pa_core.spice` and its `[bench]` into both decks by hand, and `tests/test_design.py` fails until they agree. A drain shunt (`XCsh`) or a cascode-gate divider (`XCbot`) of 0 units is left out of the schematic. `gwatta size --range NAME=LOW,HIGH --start FILE --set NAME=VALUE` searches other bounds from another start point, which is how the attempts of `doc/row6_study.md` were made.
 
@@ -48,6 +49,7 @@ The project needs these tools on the machine: KLayout, Magic, Netgen, ngspice 45
 | `gwatta/studies/turnon.py` | Row 6 turn-on cases: peaks at the fast corners with ramped, early-enable, abrupt and supply-ramp starts |
 | `gwatta/studies/cascode.py` | Cascode-node variants of the schematic and the peaks of the switch devices |
 | `gwatta/studies/trade.py` | The row 6 trade curve: drain efficiency and output power against the drain peak |
+| `gwatta/studies/bound.py` | The row 6 bound: the best drain efficiency of each stack topology (hv bulk on vss, hv in isolated p-wells) under its own peak limits |
 | `gwatta/layout/` | Geometry helpers and the primitives |
 | `gwatta/build.py` | Writes every layout and its netlist into `build/gds` |
 | `design/` | Hand-written SPICE schematics of the cells (`pa_core.spice`), and the generated `pa_core.sizing.toml` |
@@ -55,6 +57,6 @@ The project needs these tools on the machine: KLayout, Magic, Netgen, ngspice 45
 | `signoff/` | Sign-off configurations, the locked specification and the pending list |
 | `tools/budget.py` | Measures extraction and simulation time of the full-size cascode stack (`doc/budgets.md`) |
 | `doc/` | User guides of the primitives, the class-E solver and the testbenches, hand analysis and schematic figures (generated), row 6 study, design review table, budgets |
-| `tests/` | pytest; `tests/cases` for the project's own inputs, `tests/fixtures` for files from elsewhere, `tests/faults` for planted-bug patches |
+| `tests/` | pytest; `tests/cases` holds the project's own inputs. Files from elsewhere will go in `tests/fixtures` and planted-bug patches in `tests/faults`; neither has any yet |
 
 The transistor-level modules build on each other in the order `bench`, `design`, `sizing`, `studies`. A module imports only those before it. The studies stand side by side and do not import each other.
