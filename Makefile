@@ -63,7 +63,7 @@ row6: $(PY)
 	  --plot doc/row6_trade.png
 
 bound: $(PY)
-	$(VENV)/bin/gwatta bound --draws 300 --rounds 5 --seed 17 --jobs $(JOBS)
+	$(VENV)/bin/gwatta bound --draws 200 --rounds 4 --seed 17 --jobs $(JOBS)
 
 sizing: $(PY)
 	$(VENV)/bin/gwatta size --points 30 --rounds 16 --seed 12 --jobs 6 --start design/row6/attempt2_start.sizing.toml

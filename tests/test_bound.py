@@ -312,3 +312,17 @@ def test_report_names_the_bound_and_the_miss():
     assert "| none | 45.0 | 1, 0 | 45.0, vdb_hv 2.00 V (1.6) |" in row
     assert "| 3.1 | none / 45.0 |" in text
     assert "on commit abc1234. Do not edit it by hand." in text
+
+
+def test_screen_runs_every_k_half_where_efficiency_and_peaks_are_worst():
+    assert set(bound.SCREEN) == {(corner, k_half) for corner in ("ss_hot_low", "ff_cold_high")
+                                 for k_half in (-0.2, 0.0, 0.6)}
+
+
+def test_save_writes_points_and_failures(tmp_path):
+    import json
+
+    bound.save(tmp_path / "x.json", [(point("x"), {"drain_eff_pct": 40.0})], [(point("x", lv_um=900.0), "failed")])
+    data = json.loads((tmp_path / "x.json").read_text())
+    assert data["screened"][0]["point"]["lv_um"] == 2000.0
+    assert data["failed"][0]["error"] == "failed"

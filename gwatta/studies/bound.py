@@ -1,5 +1,6 @@
 # Row 6 bound over stack topologies
 
+import json
 import math
 import os
 import random
@@ -39,11 +40,13 @@ FOLLOW_OHM = 5e3
 # (design/row6/attempt2.sizing.toml: 25.8, 40.1, 19.7 and 23.4 ps).
 EDGES_PS = {"tt": 26.0, "ss_hot_low": 40.0, "ff_cold_high": 20.0, "ff_hot_high": 24.0}
 
-# Runs of a screened point: efficiency and power where they are lowest, peaks where they are highest.
-SCREEN = (("ss_hot_low", -0.2), ("ff_cold_high", 0.6))
+# Runs of a screened point: efficiency and power where they are lowest, peaks where they are
+# highest. Of 28 random stacks run at all four corners and every k_half, ff_cold_high set the
+# drain peak of all 28 and ss_hot_low the least efficiency, each at every k_half in turn.
 K_HALVES = (-0.2, 0.0, 0.6)
 WEAK = "ss_hot_low"
 FAST = ("ff_cold_high", "ff_hot_high")
+SCREEN = tuple((corner, k_half) for corner in (WEAK, FAST[0]) for k_half in K_HALVES)
 RON_CORNER = "tt"
 ROUND_POINTS = 6
 IDLE_LIMIT_A = 5e-3
@@ -505,7 +508,7 @@ def _screen_job(arguments):
     try:
         runs = [simulate(Path(folder) / f"{name}_{k_half:+.1f}", point, table[name], k_half, models, area)
                 for name, k_half in SCREEN]
-        figures = combine(runs, runs[:1])
+        figures = combine(runs, [run for run, (name, _) in zip(runs, SCREEN) if name == WEAK])
         figures["ron_ohm"] = on_resistance(Path(folder) / "ron", point, table[RON_CORNER], models, area)
         return point, figures, None
     except (RunError, MeasureError, OSError) as error:
@@ -822,6 +825,14 @@ def plot(bounds, results, path, limits, floor, efficiency_floor):
     pyplot.close(figure_)
 
 
+def save(path, results, failed):
+    """Every screened point with its figures, and the failed ones with their errors, as JSON."""
+    data = {"screened": [{"point": asdict(point), "figures": figures} for point, figures in results],
+            "failed": [{"point": asdict(point), "error": error} for point, error in failed]}
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(data, indent=1))
+
+
 def run(topologies, draws, rounds, seed, jobs, work, report_path, plot_path, command, log=print):
     """Search, confirm and write the report and plot of each topology."""
     models = bench.models_folder()
@@ -838,6 +849,7 @@ def run(topologies, draws, rounds, seed, jobs, work, report_path, plot_path, com
             f"{', '.join(f'{value:g}' for value in ceilings(topology, limits))} V, seed {seed + offset}")
         results[name], failed[name] = search(topology, draws, rounds, ceilings(topology, limits), seed + offset,
                                              jobs, work, models, log)
+        save(work / f"{name}.json", results[name], failed[name])
         bounds[name] = bound(topology, results[name], jobs, work, models, log)
     text = report(bounds, results, failed, command, origin, limits, floor, vdd)
     Path(report_path).parent.mkdir(parents=True, exist_ok=True)
