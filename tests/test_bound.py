@@ -25,8 +25,8 @@ HELD.update({"drain_eff_pct": 45.0, "pout_dbm": 18.0, "drain_peak_v": 4.0, "well
 
 
 def point(name, **changes):
-    count = bound.TOPOLOGIES[name].hv
-    values = dict(topology=name, feed="drain", lv_um=2000.0, hv_ratio=(3.0,) * count,
+    count = bound.TOPOLOGIES[name].upper
+    values = dict(topology=name, feed="drain", lv_um=2000.0, ratio=(3.0,) * count,
                   bias=(1.8, 2.8, 3.6)[:count], follow=(0.0, 0.2, 0.3)[:count], follow_pf=(20.0,) * count,
                   nside=("cas", "drain", "top")[:count], c_series_pf=16.0, c_secondary_pf=0.84, c_centre_pf=1.35,
                   c_shunt_pf=0.0)
@@ -38,13 +38,17 @@ def point(name, **changes):
 def test_capacity_of_each_topology_is_the_sum_of_its_shares():
     found = {name: round(topology.capacity(LIMITS), 3) for name, topology in bound.TOPOLOGIES.items()}
     print(found)
-    assert found == {"vss": 4.5, "x": 3.1, "two": 4.7, "three": 6.3}
+    assert found == {"vss": 4.5, "x": 3.1, "two": 4.7, "three": 6.3, "lv_two": 4.5, "lv_three": 6.0}
 
 
 def test_bulk_on_vss_leaves_out_vdb_hv_only():
     pairs = bound.TOPOLOGIES["vss"].pairs(LIMITS)
     assert set(LIMITS) - set(pairs) == {"vdb_hv_peak_v"}
     assert bound.TOPOLOGIES["two"].pairs(LIMITS) == LIMITS
+
+
+def test_an_lv_stack_is_held_to_the_lv_pairs_alone():
+    assert set(bound.TOPOLOGIES["lv_three"].pairs(LIMITS)) == {name for name in LIMITS if "_lv_" in name}
 
 
 def test_ceilings_stop_at_the_capacity():
@@ -60,14 +64,18 @@ def test_stack_writes_every_device_with_its_bulk(name):
     text = bound.stack(point(name), AREA)
     print(text)
     _, found = measure.devices(text, bound.CELL, set(measure.MODELS))
-    assert len(found) == 2 * (1 + topology.hv)
+    assert len(found) == 2 * (1 + topology.upper)
     for device in found:
-        if measure.MODELS[device.model] == "hv":
-            assert device.bulk == (device.source if topology.isolated else "vss")
+        if device.name.startswith("XMcs"):
+            assert (device.model, device.source, device.bulk) == ("sg13_lv_nmos", "vss", "vss")
         else:
-            assert (device.source, device.bulk) == ("vss", "vss")
-    assert text.count("isolbox") == (2 * topology.hv if topology.isolated else 0)
-    assert text.count("Ctop") == 2 * (topology.hv - 1)
+            assert device.model == topology.model
+            assert device.bulk == (device.source if topology.isolated else "vss")
+    assert text.count("isolbox") == (2 * topology.upper if topology.isolated else 0)
+    assert text.count("Ctop") == 2 * (topology.upper - 1)
+    upper = [line for line in text.splitlines() if line.startswith("XMcg")]
+    assert all(f"{topology.model} w=40u l={topology.length:g}u" in line for line in upper)
+    assert len(upper) == 2 * topology.upper
 
 
 def test_stack_of_three_chains_its_nodes_to_the_drain():
@@ -89,14 +97,14 @@ def test_centre_feed_has_no_series_capacitor_and_one_bond_wire():
 
 
 def test_well_follows_the_hv_width():
-    text = bound.stack(point("x", lv_um=1000.0, hv_ratio=(4.0,)), 1.0)
+    text = bound.stack(point("x", lv_um=1000.0, ratio=(4.0,)), 1.0)
     side = math.sqrt(4000.0) + 2 * bound.RIM_UM
     assert f"isolbox w={side:.2f}u l={side:.2f}u" in text
 
 
 @pytest.mark.parametrize("changes, words", [
     ({"topology": "nokit"}, "unknown topology"),
-    ({"hv_ratio": (3.0, 3.0, 3.0)}, "hv_ratio has 3 values"),
+    ({"ratio": (3.0, 3.0, 3.0)}, "ratio has 3 values"),
     ({"lv_um": -1.0}, "negative or not finite"),
     ({"c_series_pf": math.nan}, "negative or not finite"),
     ({"follow": (0.0, 1.0)}, "outside 0 to 1"),
@@ -176,8 +184,9 @@ def test_draws_and_steps_stay_in_range_and_fit_the_topology(name):
         for candidate in (drawn, bound.step(drawn, generator, scale=0.5)):
             bound.check(candidate)
             assert 600 <= candidate.lv_um <= 5000
-            assert all(1.0 <= ratio <= 7.0 for ratio in candidate.hv_ratio)
-            assert 1.3 <= candidate.bias[0] <= 2.4
+            ranges = bound.KIND_RANGES[topology.kind]
+            assert all(ranges["ratio"][0] <= ratio <= ranges["ratio"][1] for ratio in candidate.ratio)
+            assert ranges["vcas"][0] <= candidate.bias[0] <= ranges["vcas"][1]
 
 
 def test_draws_repeat_with_the_seed():
@@ -257,7 +266,7 @@ def test_on_resistance_agrees_with_the_per_width_figures(tmp_path):
     if not bench.models_folder().is_dir():
         pytest.fail("no kit models")
     corner = bench.corners()["tt"]
-    plain = point("vss", lv_um=1000.0, hv_ratio=(2.0,), bias=(1.5,), follow=(0.0,))
+    plain = point("vss", lv_um=1000.0, ratio=(2.0,), bias=(1.5,), follow=(0.0,))
     ron = bound.on_resistance(tmp_path / "ron", plain, corner, bench.models_folder(), AREA)
 
     # 621 ohm um of lv at 1.2 V and 3104 ohm um of hv at 1.5 V; the hv source sits a little above
@@ -274,7 +283,8 @@ def test_start_carries_the_chosen_switch_and_tuning():
         bound.check(first)
         print(f"  {topology.name}: {first.label()}")
         assert first.lv_um == 10 * chosen.lv_fingers
-        assert first.hv_ratio == (chosen.hv_ratio,) * topology.hv
+        assert first.ratio[0] == pytest.approx(chosen.hv_ratio * (621 / 1892 if topology.kind == "lv" else 1),
+                                               abs=1e-3)
         assert first.c_series_pf == pytest.approx(5.4 * chosen.series_units)
 
 

@@ -63,25 +63,47 @@ FORWARD_V = 0.3
 class Topology:
     name: str
     label: str
-    hv: int
+    upper: int
     isolated: bool
+    model: str = "sg13_hv_nmos"
+
+    @property
+    def kind(self):
+        return measure.MODELS[self.model]
+
+    @property
+    def length(self):
+        return LENGTHS[self.kind]
 
     def capacity(self, limits):
         """Drain peak that the stack holds with every device at its own share."""
-        hv = limits["vdb_hv_peak_v"] if self.isolated else limits["vds_hv_peak_v"]
-        return limits["vds_lv_peak_v"] + self.hv * hv
+        if self.kind == "lv":
+            share = min(limits["vds_lv_peak_v"], limits["vdb_lv_peak_v"])
+        else:
+            share = limits["vdb_hv_peak_v"] if self.isolated else limits["vds_hv_peak_v"]
+        return limits["vds_lv_peak_v"] + self.upper * share
 
     def pairs(self, limits):
-        """Row 6 figures that this topology can meet at all. With the hv bulk on vss the hv
-        drain sits at the supply over the substrate before any RF, so vdb_hv is left out."""
-        return {name: limit for name, limit in limits.items() if self.isolated or name != "vdb_hv_peak_v"}
+        """Row 6 figures that this topology can meet at all, of the device kinds it has. With the
+        hv bulk on vss the hv drain sits at the supply over the substrate before any RF, so
+        vdb_hv is left out."""
+        kinds = {"lv", self.kind}
+        return {name: limit for name, limit in limits.items()
+                if name.split("_")[1] in kinds and (self.isolated or name != "vdb_hv_peak_v")}
 
+
+# gate length of each kind, the kit's least
+LENGTHS = {"lv": 0.13, "hv": 0.45}
 
 TOPOLOGIES = {
     "vss": Topology("vss", "lv under hv, both bulks on vss", 1, False),
     "x": Topology("x", "lv under hv, hv bulk on x in an isolated p-well", 1, True),
     "two": Topology("two", "lv under two hv, each in its own isolated p-well", 2, True),
     "three": Topology("three", "lv under three hv, each in its own isolated p-well", 3, True),
+    "lv_two": Topology("lv_two", "lv under two lv, each upper one in its own isolated p-well", 2, True,
+                       "sg13_lv_nmos"),
+    "lv_three": Topology("lv_three", "lv under three lv, each upper one in its own isolated p-well", 3, True,
+                         "sg13_lv_nmos"),
 }
 
 
@@ -98,7 +120,7 @@ class Point:
     topology: str
     feed: str
     lv_um: float
-    hv_ratio: tuple
+    ratio: tuple
     bias: tuple
     follow: tuple
     follow_pf: tuple
@@ -118,11 +140,11 @@ def fingers(width):
     return max(1, round(width / (FINGER_UM * FINGERS)))
 
 
-def array_area_per_um():
-    """Area of switch_array's hv rows per um of gate width."""
+def array_area_per_um(model="sg13_hv_nmos"):
+    """Area of switch_array's rows of `model` per um of gate width."""
     from gwatta.layout import switch_array
 
-    array = switch_array.draw("sg13_hv_nmos", fingers=100, width=FINGER_UM)
+    array = switch_array.draw(model, fingers=100, width=FINGER_UM)
     box = array.cell.dbbox()
     return box.width() * box.height() / (100 * FINGER_UM)
 
@@ -136,15 +158,15 @@ def check(point):
     topology = TOPOLOGIES.get(point.topology)
     if topology is None:
         raise RunError(f"unknown topology {point.topology!r}")
-    count = topology.hv
-    sizes = {"hv_ratio": point.hv_ratio, "bias": point.bias, "follow": point.follow, "follow_pf": point.follow_pf,
+    count = topology.upper
+    sizes = {"ratio": point.ratio, "bias": point.bias, "follow": point.follow, "follow_pf": point.follow_pf,
              "nside": point.nside}
     for name, values in sizes.items():
         if len(values) != count:
             raise RunError(f"{name} has {len(values)} values for {count} hv devices")
     if point.feed not in ("drain", "centre"):
         raise RunError(f"unknown feed {point.feed!r}")
-    numbers = [point.lv_um, *point.hv_ratio, *point.bias, *point.follow, *point.follow_pf, point.c_series_pf,
+    numbers = [point.lv_um, *point.ratio, *point.bias, *point.follow, *point.follow_pf, point.c_series_pf,
                point.c_secondary_pf, point.c_centre_pf, point.c_shunt_pf]
     if not all(math.isfinite(value) and value >= 0 for value in numbers):
         raise RunError(f"a size of the point is negative or not finite: {point.label()}")
@@ -164,19 +186,19 @@ def stack(point, area_per_um, junctions=True):
     lines = [f".subckt {CELL} drain_p drain_n out_p out_n ct g_p g_n vcas pa vss"]
     for half in HALVES:
         lines.append(f"* {half} half")
-        nodes = [f"x1_{half}"] + [f"x{index + 2}_{half}" for index in range(topology.hv - 1)] + [f"drain_{half}"]
+        nodes = [f"x1_{half}"] + [f"x{index + 2}_{half}" for index in range(topology.upper - 1)] + [f"drain_{half}"]
         lines.append(f"XMcs_{half} x1_{half} g_{half} vss vss sg13_lv_nmos w=40u l=0.13u ng=4 "
                      f"m={fingers(point.lv_um)}")
-        for index in range(topology.hv):
+        for index in range(topology.upper):
             source, drain = nodes[index], nodes[index + 1]
-            width = point.lv_um * point.hv_ratio[index]
+            width = point.lv_um * point.ratio[index]
             count = fingers(width)
             bias = "vcas" if index == 0 else f"vb{index + 1}"
             own = index > 0 or point.follow[index] > 0
             gate = f"vg{index + 1}_{half}" if own else bias
             bulk = source if topology.isolated else "vss"
-            lines.append(f"XMcg{index + 1}_{half} {drain} {gate} {source} {bulk} sg13_hv_nmos w=40u l=0.45u ng=4 "
-                         f"m={count}")
+            lines.append(f"XMcg{index + 1}_{half} {drain} {gate} {source} {bulk} {topology.model} w=40u "
+                         f"l={topology.length:g}u ng=4 m={count}")
 
             # isolation junctions of the well
             if topology.isolated and junctions:
@@ -197,7 +219,7 @@ def stack(point, area_per_um, junctions=True):
             lines.append(f"Csh_{half} drain_{half} vss {point.c_shunt_pf:.4g}p")
 
     # biases of the upper gates
-    for index in range(1, topology.hv):
+    for index in range(1, topology.upper):
         lines.append(f"Vb{index + 1} vb{index + 1} vss {{{point.bias[index]:.4g}*supply_scale}}")
 
     # feed and tuning
@@ -222,8 +244,8 @@ def wells(point):
         return []
     found = []
     for half in HALVES:
-        nodes = [f"x{index + 1}_{half}" for index in range(topology.hv)] + [f"drain_{half}"]
-        for index in range(topology.hv):
+        nodes = [f"x{index + 1}_{half}" for index in range(topology.upper)] + [f"drain_{half}"]
+        for index in range(topology.upper):
             nside = {"cas": "vcas", "drain": nodes[index + 1], "top": f"drain_{half}"}[point.nside[index]]
             found.append((nodes[index], nside))
     return found
@@ -336,6 +358,8 @@ def run_figures(raw, deck, cells, well_pairs):
     figures["drain_steady_v"] = max(float(np.max((waves[name(f"drain_{half}")] - vss)[last])) for half in HALVES)
     for kind in ("lv", "hv"):
         group = [device for device in found if measure.MODELS[device.model] == kind]
+        if not group:
+            continue
         whole = measure.terminal_peaks(group, lambda net: waves[name(net)])
         steady = measure.terminal_peaks(group, lambda net: waves[name(net)][last])
         for pair in measure.PAIRS:
@@ -422,8 +446,12 @@ def combine(runs, weak):
 # draws
 LOG_RANGES = {"lv_um": (600.0, 5000.0), "follow_pf": (2.0, 60.0), "c_series_pf": (4.0, 40.0),
               "c_secondary_pf": (0.5, 5.0), "c_centre_pf": (0.3, 10.0)}
-RANGES = {"hv_ratio": (1.0, 7.0), "vcas": (1.3, 2.4), "bias": ((2.0, 3.6), (2.4, 4.6)), "follow_first": (0.0, 0.35),
-          "follow_upper": (0.0, 0.6), "c_shunt_pf": (0.0, 3.0)}
+RANGES = {"follow_first": (0.0, 0.35), "follow_upper": (0.0, 0.6), "c_shunt_pf": (0.0, 3.0)}
+
+# Ranges of each kind of upper device. An lv gate must stay within 1.6 V of its source in the
+# on state, so the first lv gate sits lower than a cascode hv gate.
+KIND_RANGES = {"hv": {"ratio": (1.0, 7.0), "vcas": (1.3, 2.4), "bias": ((2.0, 3.6), (2.4, 4.6))},
+               "lv": {"ratio": (0.5, 4.0), "vcas": (0.9, 1.45), "bias": ((1.0, 2.6), (1.0, 3.6))}}
 
 
 def _log(generator, bounds):
@@ -433,16 +461,17 @@ def _log(generator, bounds):
 
 def draw(generator, topology):
     """A random point of a topology inside the ranges."""
-    count = topology.hv
+    count = topology.upper
+    ranges = KIND_RANGES[topology.kind]
     follow = [round(generator.uniform(*RANGES["follow_first"]), 3) if generator.random() < 0.5 else 0.0]
     follow += [round(generator.uniform(*RANGES["follow_upper"]), 3) for _ in range(count - 1)]
     nside = [generator.choice(("cas", "drain", "top")) if topology.isolated else "cas"]
     nside += [generator.choice(("drain", "top")) for _ in range(count - 1)]
-    bias = [round(generator.uniform(*RANGES["vcas"]), 3)]
-    bias += [round(generator.uniform(*RANGES["bias"][index]), 3) for index in range(count - 1)]
+    bias = [round(generator.uniform(*ranges["vcas"]), 3)]
+    bias += [round(generator.uniform(*ranges["bias"][index]), 3) for index in range(count - 1)]
     return Point(topology=topology.name, feed=generator.choice(("drain", "centre")),
                  lv_um=_log(generator, LOG_RANGES["lv_um"]),
-                 hv_ratio=tuple(round(generator.uniform(*RANGES["hv_ratio"]), 3) for _ in range(count)),
+                 ratio=tuple(round(generator.uniform(*ranges["ratio"]), 3) for _ in range(count)),
                  bias=tuple(bias), follow=tuple(follow),
                  follow_pf=tuple(_log(generator, LOG_RANGES["follow_pf"]) for _ in range(count)),
                  nside=tuple(nside), c_series_pf=_log(generator, LOG_RANGES["c_series_pf"]),
@@ -456,22 +485,31 @@ UNIT_PF = {"series": 5.4, "centre": 1.35}
 
 
 def start(topology, path=bench.SIZING):
-    """The chosen point's switch and tuning in a topology: every hv device as wide as the chosen
-    one, upper gates at the middle of their range, wells on the cascode bias and their own drains."""
+    """The chosen point's switch and tuning in a topology: every upper device of the chosen hv
+    device's on-resistance, gates at the middle of their range, wells on the cascode bias and
+    their own drains."""
     chosen, _ = sizing.load(path)
-    count = topology.hv
-    bias = [chosen.vcas] + [round(sum(RANGES["bias"][index]) / 2, 3) for index in range(count - 1)]
+    count = topology.upper
+    ranges = KIND_RANGES[topology.kind]
+    ratio = chosen.hv_ratio * (RON_UM["lv"] / RON_UM["hv"] if topology.kind == "lv" else 1.0)
+    vcas = min(max(chosen.vcas, ranges["vcas"][0]), ranges["vcas"][1])
+    bias = [vcas] + [round(sum(ranges["bias"][index]) / 2, 3) for index in range(count - 1)]
     return Point(topology=topology.name, feed="drain", lv_um=design.SWITCH_FINGER * chosen.lv_fingers,
-                 hv_ratio=(chosen.hv_ratio,) * count, bias=tuple(bias), follow=(0.0,) + (0.2,) * (count - 1),
+                 ratio=(round(ratio, 3),) * count, bias=tuple(bias), follow=(0.0,) + (0.2,) * (count - 1),
                  follow_pf=(20.0,) * count, nside=("cas",) + ("drain",) * (count - 1),
                  c_series_pf=UNIT_PF["series"] * chosen.series_units, c_secondary_pf=chosen.c_secondary_pf,
                  c_centre_pf=UNIT_PF["centre"] * chosen.centre_units, c_shunt_pf=0.0)
+
+
+# on-resistance times width at tt (the architecture's device table: lv at 1.2 V, hv at 2.2 V)
+RON_UM = {"lv": 621.0, "hv": 1892.0}
 
 
 def step(point, generator, scale=0.1):
     """A point near `point`: each number moved by a normal step of `scale` times its range
     (in the logarithm for the LOG_RANGES), each choice changed with probability `scale`."""
     topology = TOPOLOGIES[point.topology]
+    ranges = KIND_RANGES[topology.kind]
 
     def linear(value, bounds):
         low, high = bounds
@@ -485,15 +523,15 @@ def step(point, generator, scale=0.1):
     def pick(value, choices):
         return generator.choice(choices) if generator.random() < scale else value
 
-    bias = [linear(point.bias[0], RANGES["vcas"])]
-    bias += [linear(value, RANGES["bias"][index]) for index, value in enumerate(point.bias[1:])]
+    bias = [linear(point.bias[0], ranges["vcas"])]
+    bias += [linear(value, ranges["bias"][index]) for index, value in enumerate(point.bias[1:])]
     follow = [linear(point.follow[0], RANGES["follow_first"]) if point.follow[0] > 0 else 0.0]
     follow += [linear(value, RANGES["follow_upper"]) for value in point.follow[1:]]
     nside = [pick(point.nside[0], ("cas", "drain", "top")) if topology.isolated else "cas"]
     nside += [pick(value, ("drain", "top")) for value in point.nside[1:]]
     return replace(point, feed=pick(point.feed, ("drain", "centre")),
                    lv_um=logarithmic(point.lv_um, LOG_RANGES["lv_um"]),
-                   hv_ratio=tuple(linear(value, RANGES["hv_ratio"]) for value in point.hv_ratio),
+                   ratio=tuple(linear(value, ranges["ratio"]) for value in point.ratio),
                    bias=tuple(bias), follow=tuple(follow),
                    follow_pf=tuple(logarithmic(value, LOG_RANGES["follow_pf"]) for value in point.follow_pf),
                    nside=tuple(nside), c_series_pf=logarithmic(point.c_series_pf, LOG_RANGES["c_series_pf"]),
@@ -521,7 +559,7 @@ def search(topology, draws, rounds, ceilings, seed, jobs, work, models, log=prin
     table = bench.corners()
     limits = peak_limits()
     floor = pout_floor()
-    area = array_area_per_um()
+    area = array_area_per_um(topology.model)
     generator = random.Random(seed)
     results, failed = [], []
 
@@ -566,11 +604,11 @@ def _confirm_job(arguments):
 def confirm(points, jobs, work, models, log=print):
     """Each point at the weak corner and both fast corners, every k_half; worst figures by point."""
     table = bench.corners()
-    area = array_area_per_um()
+    areas = {model: array_area_per_um(model) for model in {topology.model for topology in TOPOLOGIES.values()}}
     corners = (WEAK, *FAST)
     keys = [(index, corner, k_half) for index in range(len(points)) for corner in corners for k_half in K_HALVES]
     arguments = [(Path(work) / f"confirm_{index:03d}" / f"{corner}_{k_half:+.1f}", points[index], table[corner],
-                  k_half, models, area) for index, corner, k_half in keys]
+                  k_half, models, areas[TOPOLOGIES[points[index].topology].model]) for index, corner, k_half in keys]
     found = bench.run_all(_confirm_job, keys, arguments, jobs,
                           lambda key: f"confirming point {key[0]} at {key[1]}, k_half {key[2]:+.1f}",
                           lambda key, figures: None)
@@ -659,7 +697,7 @@ def ron_table(results, topology, limits, floor, relaxed=False):
 def _knobs(point):
     topology = TOPOLOGIES[point.topology]
     parts = [f"{point.feed} feed", f"lv {point.lv_um:.0f} um",
-             "hv " + " / ".join(f"{point.lv_um * ratio:.0f}" for ratio in point.hv_ratio) + " um",
+             f"{topology.kind} " + " / ".join(f"{point.lv_um * ratio:.0f}" for ratio in point.ratio) + " um",
              "gates " + " / ".join(f"{bias:.2f} V" + (f" + {follow:.2f} of the drain" if follow else "")
                                    for bias, follow in zip(point.bias, point.follow))]
     if topology.isolated:
