@@ -1,7 +1,11 @@
 # Row 6 bound over stack topologies
 
 import math
+import os
 import random
+import re
+import shutil
+import subprocess
 from dataclasses import replace
 from pathlib import Path
 
@@ -139,8 +143,8 @@ def test_vdb_hv_binds_an_isolated_stack_only():
 def test_drain_ceiling_and_forward_well_are_excess():
     topology = bound.TOPOLOGIES["x"]
     assert bound.excess(dict(HELD, drain_peak_v=4.01), topology, LIMITS, 4.0) == pytest.approx(0.01)
-    assert bound.excess(dict(HELD, well_forward_v=0.001), topology, LIMITS, 6.3) == pytest.approx(0.001)
-    assert bound.excess(dict(HELD, well_forward_v=0.0), topology, LIMITS, 6.3) == 0
+    assert bound.excess(dict(HELD, well_forward_v=0.101), topology, LIMITS, 6.3) == pytest.approx(0.001)
+    assert bound.excess(dict(HELD, well_forward_v=0.1), topology, LIMITS, 6.3) == 0
 
 
 def test_missing_or_garbled_figures_fail():
@@ -298,7 +302,7 @@ def test_relaxed_excess_holds_the_drain_alone():
     run = dict(HELD, vds_lv_peak_v=2.0, well_forward_v=0.4, drain_peak_v=4.2)
     assert bound.excess(run, topology, LIMITS, 4.5, relaxed=True) == 0
     assert bound.excess(run, topology, LIMITS, 4.1, relaxed=True) == pytest.approx(0.1)
-    assert bound.excess(run, topology, LIMITS, 4.5) == pytest.approx(0.5 + 0.4)
+    assert bound.excess(run, topology, LIMITS, 4.5) == pytest.approx(0.5 + 0.3)
 
 
 def test_closest_picks_the_least_excess_with_power_in_either_order():
@@ -336,3 +340,23 @@ def test_save_writes_points_and_failures(tmp_path):
     data = json.loads((tmp_path / "x.json").read_text())
     assert data["screened"][0]["point"]["lv_um"] == 2000.0
     assert data["failed"][0]["error"] == "failed"
+
+
+def test_the_forward_allowance_passes_nanoamperes(tmp_path):
+    # the kit's isolbox, 150 um square, 125 C, at the allowance and at 0.3 V forward
+    deck = ["* isolbox forward current", ".lib cornerDIO.lib dio_ff", ".temp 125", "Vw w 0 {forward}", "Vn n 0 0",
+            "X1 w n 0 isolbox w=150u l=150u", ".control", "op", "print i(vw)", ".endc", ".end"]
+    currents = {}
+    for forward in (bound.WELL_FORWARD_V, 0.3):
+        folder = tmp_path / f"forward_{forward:g}"
+        folder.mkdir()
+        text = "\n".join(deck).replace("{forward}", f"{forward:g}") + "\n"
+        (folder / "run.sp").write_text(text)
+        shutil.copy(bench.models_folder().parent / ".spiceinit", folder / ".spiceinit")
+        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                             env=os.environ | {"PDK": "ihp-sg13g2"}, timeout=60)
+        match = re.search(r"i\(vw\)\s*=\s*(\S+)", run.stdout)
+        assert match, run.stdout + run.stderr
+        currents[forward] = -float(match.group(1))
+    print(f"  {currents}")
+    assert 0 < currents[bound.WELL_FORWARD_V] < 1e-8 < 1e-6 < currents[0.3]

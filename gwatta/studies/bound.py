@@ -58,6 +58,11 @@ WELL_GUESS_V = 0.5
 JUNCTION_LIMIT_A = 1e-3
 FORWARD_V = 0.3
 
+# A well whose n-side is its own drain sits a few millivolts above it while the channel current
+# reverses. A well counts as held below its n-side up to WELL_FORWARD_V, where the kit's isolbox
+# passes 7 nA in a 150 um well at 125 C.
+WELL_FORWARD_V = 0.1
+
 
 @dataclass(frozen=True)
 class Topology:
@@ -416,7 +421,7 @@ def excess(figures, topology, limits, ceiling, relaxed=False):
         return over
     over += sum(max(0.0, figure(figures, name) - limit) for name, limit in topology.pairs(limits).items())
     if topology.isolated:
-        over += max(0.0, figure(figures, "well_forward_v"))
+        over += max(0.0, figure(figures, "well_forward_v") - WELL_FORWARD_V)
     return over
 
 
@@ -713,8 +718,8 @@ def _binding(figures, topology, limits):
     """The pairs that a run misses, worst first, as 'name value (limit)'."""
     misses = [(figure(figures, name) - limit, name, limit) for name, limit in topology.pairs(limits).items()
               if figure(figures, name) > limit]
-    if topology.isolated and figure(figures, "well_forward_v") > 0:
-        misses.append((figure(figures, "well_forward_v"), "well_forward_v", 0.0))
+    if topology.isolated and figure(figures, "well_forward_v") > WELL_FORWARD_V:
+        misses.append((figure(figures, "well_forward_v") - WELL_FORWARD_V, "well_forward_v", WELL_FORWARD_V))
     return ", ".join(f"{name.replace('_peak_v', '')} {figure(figures, name):.2f} V ({limit:g})"
                      for _, name, limit in sorted(misses, reverse=True)) or "none"
 
@@ -733,7 +738,8 @@ def report(bounds, results, failed, command, origin, limits, floor, vdd):
              "k_half 0.6, and the best points are confirmed at ss_hot_low, ff_cold_high and ff_hot_high with "
              "k_half −0.2, 0 and 0.6. The bound is the confirmed drain efficiency, the lowest over k_half at "
              f"ss_hot_low, of a point with at least {floor:g} dBm there whose whole-run peaks hold the drain "
-             "ceiling, every row 6 pair that the topology can meet and, in an isolated well, its n-side. The "
+             "ceiling, every row 6 pair that the topology can meet and, in an isolated well, its n-side "
+             f"(the well at most {WELL_FORWARD_V:g} V above it). The "
              "bound on the drain alone holds the drain ceiling and the power only, so it is at least as high "
              "as the bound, and where it falls short of the specification the bound does too.", ""]
     columns = [name for name in TOPOLOGIES if name in bounds]
