@@ -360,3 +360,11 @@ def test_the_forward_allowance_passes_nanoamperes(tmp_path):
         currents[forward] = -float(match.group(1))
     print(f"  {currents}")
     assert 0 < currents[bound.WELL_FORWARD_V] < 1e-8 < 1e-6 < currents[0.3]
+
+
+def test_switch_area_adds_each_well():
+    areas = {"sg13_lv_nmos": 0.6, "sg13_hv_nmos": 1.0}
+    plain = bound.switch_area(point("vss", lv_um=1000.0, ratio=(2.0,)), areas)
+    isolated = bound.switch_area(point("x", lv_um=1000.0, ratio=(2.0,)), areas)
+    assert plain == pytest.approx(0.6 * 1000 + 1.0 * 2000)
+    assert isolated == pytest.approx(0.6 * 1000 + (math.sqrt(2000) + 2 * bound.RIM_UM) ** 2)

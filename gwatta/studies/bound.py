@@ -714,6 +714,19 @@ def _knobs(point):
     return ", ".join(parts)
 
 
+def switch_area(point, areas):
+    """Area of one half's switch devices in um2, each isolated device with its well's rim."""
+    topology = TOPOLOGIES[point.topology]
+    total = areas["sg13_lv_nmos"] * fingers(point.lv_um) * FINGERS * FINGER_UM
+    for ratio in point.ratio:
+        width = fingers(point.lv_um * ratio) * FINGERS * FINGER_UM
+        if topology.isolated:
+            total += well_side(width, areas[topology.model]) ** 2
+        else:
+            total += areas[topology.model] * width
+    return total
+
+
 def _binding(figures, topology, limits):
     """The pairs that a run misses, worst first, as 'name value (limit)'."""
     misses = [(figure(figures, name) - limit, name, limit) for name, limit in topology.pairs(limits).items()
@@ -764,10 +777,14 @@ def report(bounds, results, failed, command, origin, limits, floor, vdd):
     lines.append("")
 
     # confirmed figures of each bound
+    areas = {model: array_area_per_um(model) for model in {topology.model for topology in TOPOLOGIES.values()}
+             | {"sg13_lv_nmos"}}
     lines += ["## Confirmed figures", "",
+              "The switch area is that of one half's devices as `switch_array` draws them, with each isolated "
+              "device's well and rim.", "",
               "| Topology | Ceiling (V) | Limits | Drain efficiency (%) | Every corner (%) | pout (dBm) | "
-              "Drain peak (V) | On-resistance at tt (ohm) | Pairs missed |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "Drain peak (V) | On-resistance at tt (ohm) | Switch area (um2) | Pairs missed |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for name in columns:
         topology = TOPOLOGIES[name]
         for (ceiling, relaxed), entry in sorted(bounds[name].items()):
@@ -777,7 +794,8 @@ def report(bounds, results, failed, command, origin, limits, floor, vdd):
             lines.append(f"| {topology.label} | {ceiling:g} | {'drain alone' if relaxed else 'all'} | "
                          f"{confirmed['drain_eff_pct']:.1f} | {confirmed['drain_eff_all_pct']:.1f} | "
                          f"{confirmed['pout_dbm']:.2f} | {confirmed['drain_peak_v']:.2f} | "
-                         f"{screened['ron_ohm']:.2f} | {_binding(confirmed, topology, limits)} |")
+                         f"{screened['ron_ohm']:.2f} | {switch_area(entry[0], areas):.0f} | "
+                         f"{_binding(confirmed, topology, limits)} |")
     lines.append("")
 
     # curve
