@@ -314,6 +314,12 @@ def test_closest_picks_the_least_excess_with_power_in_either_order():
         assert bound.closest(results, topology, LIMITS, FLOOR) == near
     assert bound.closest([weak], topology, LIMITS, FLOOR) is None
 
+    # of two that hold every limit, the more efficient
+    low = (point("x", lv_um=800.0), dict(HELD, drain_eff_pct=30.0))
+    high = (point("x", lv_um=700.0), dict(HELD, drain_eff_pct=35.0))
+    for results in ([low, high], [high, low]):
+        assert bound.closest(results, topology, LIMITS, FLOOR) == high
+
 
 def test_report_names_the_bound_and_the_miss():
     topology = bound.TOPOLOGIES["x"]
