@@ -860,7 +860,7 @@ def plot(bounds, results, path, limits, floor, efficiency_floor):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure_, axes = pyplot.subplots(figsize=(7.5, 4.8))
+    figure_, axes = pyplot.subplots(figsize=(8.0, 6.4))
     for name, topology in TOPOLOGIES.items():
         if name not in bounds:
             continue
@@ -881,7 +881,7 @@ def plot(bounds, results, path, limits, floor, efficiency_floor):
     axes.set_ylabel("Drain efficiency at ss_hot_low, worst k_half (%)")
     axes.set_xlim(2.9, 6.5)
     axes.set_ylim(0, 60)
-    axes.legend(fontsize=7, loc="upper left")
+    axes.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.12), ncol=2, frameon=False)
     axes.set_title("Row 6 bound of each stack topology, confirmed at every k_half", fontsize=10)
     figure_.tight_layout()
     figure_.savefig(path, dpi=110)
