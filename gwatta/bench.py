@@ -110,19 +110,19 @@ def models_folder():
     return folder
 
 
-def run_deck(folder, cells, deck, corner, k_half, models):
-    """One ngspice run of a deck (text) on a sized schematic (text) at a corner; its log."""
+def ngspice(folder, text):
+    """Run the deck text as run.sp in `folder` on one thread with the kit's own set-up; its log.
+
+    The raw files that the deck writes are removed first, so a failed run never leaves an old one.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    body = deck.split("\n", 1)[1]
-    (folder / "cells.spice").write_text(cells)
-    (folder / "run.sp").write_text(header(corner, k_half, models) + body)
-
-    # run ngspice on one thread with the kit's own set-up
+    (folder / "run.sp").write_text(text)
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     (folder / ".spiceinit").write_text((kit / ".spiceinit").read_text())
+    for name in re.findall(r"^\s*write\s+(\S+)", text, re.IGNORECASE | re.MULTILINE):
+        (folder / name).unlink(missing_ok=True)
     environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-    (folder / "steady.raw").unlink(missing_ok=True)
     try:
         run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
     except OSError as error:
@@ -132,6 +132,14 @@ def run_deck(folder, cells, deck, corner, k_half, models):
     if run.returncode != 0 or re.search(r"^\s*error|fatal|timestep too small", log, re.IGNORECASE | re.MULTILINE):
         raise RunError(f"ngspice failed in {folder} (exit {run.returncode})")
     return log
+
+
+def run_deck(folder, cells, deck, corner, k_half, models):
+    """One ngspice run of a deck (text) on a sized schematic (text) at a corner; its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(cells)
+    return ngspice(folder, header(corner, k_half, models) + deck.split("\n", 1)[1])
 
 
 def simulate(folder, cells, deck, corner, k_half, models):

@@ -65,3 +65,15 @@ def test_spec_bounds_of_the_locked_rows_and_a_garbled_file(tmp_path):
         path.write_text(text)
         with pytest.raises(RunError):
             bench.spec_bounds(path)
+
+
+def test_ngspice_removes_the_raw_file_that_the_deck_writes(tmp_path):
+    (tmp_path / "stale.raw").write_text("left from an earlier run")
+    (tmp_path / "kept.raw").write_text("not the deck's")
+    deck = "* empty deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nwrite stale.raw\n.endc\n.end\n"
+    bench.ngspice(tmp_path, deck)
+    assert (tmp_path / "stale.raw").read_bytes() != b"left from an earlier run"
+    assert (tmp_path / "kept.raw").read_text() == "not the deck's"
+    with pytest.raises(RunError, match="ngspice failed"):
+        bench.ngspice(tmp_path / "bad", "* broken deck\nX1 a 0 absent_cell\n.control\nop\nwrite stale.raw\n.endc\n.end\n")
+    assert not (tmp_path / "bad" / "stale.raw").exists()

@@ -2,10 +2,8 @@
 
 import json
 import math
-import os
 import random
 import re
-import subprocess
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
@@ -270,23 +268,6 @@ def header(corner, k_half, point, models):
     return bench.header(corner, k_half, models) + "".join(f".param {name}={value}\n" for name, value in settings.items())
 
 
-def _ngspice(folder, text, wanted):
-    (folder / "run.sp").write_text(text)
-    kit = bench.models_folder().parent
-    (folder / ".spiceinit").write_text((kit / ".spiceinit").read_text())
-    (folder / wanted).unlink(missing_ok=True)
-    environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-    try:
-        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
-    except OSError as error:
-        raise RunError(f"ngspice did not start in {folder}: {error}") from error
-    log = run.stdout + run.stderr
-    (folder / "run.log").write_text(log)
-    if run.returncode != 0 or re.search(r"^\s*error|fatal|timestep too small", log, re.IGNORECASE | re.MULTILINE):
-        raise RunError(f"ngspice failed in {folder} (exit {run.returncode})")
-    return log
-
-
 def simulate(folder, point, corner, k_half, models, area_per_um, keep=False):
     """One bound run of a point at a corner; its figures."""
     folder = Path(folder)
@@ -295,7 +276,7 @@ def simulate(folder, point, corner, k_half, models, area_per_um, keep=False):
     (folder / "stack.spice").write_text(cells)
     body = DECK.read_text().split("\n", 1)[1]
     text = header(corner, k_half, point, models).replace(".include cells.spice\n", "") + nodesets(point) + body
-    _ngspice(folder, text, "bound.raw")
+    bench.ngspice(folder, text)
     figures = run_figures(folder / "bound.raw", text, cells, wells(point))
     if not keep:
         (folder / "bound.raw").unlink()
@@ -313,7 +294,7 @@ def on_resistance(folder, point, corner, models, area_per_um):
     (folder / "stack.spice").write_text(stack(point, area_per_um, junctions=False))
     body = RON_DECK.read_text().split("\n", 1)[1]
     text = header(corner, 0.0, point, models).replace(".include cells.spice\n", "") + body
-    log = _ngspice(folder, text, "run.log")
+    log = bench.ngspice(folder, text)
     found = dict(re.findall(r"i\((vprobe|vvss)\)\[5\]\s*=\s*(\S+)", log))
     if set(found) != {"vprobe", "vvss"}:
         raise RunError(f"the on-resistance run in {folder} printed no currents")
