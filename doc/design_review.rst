@@ -6,7 +6,8 @@ and mode changes, and against the CI budget. Rows 1 to 13 rest on cases worked i
 with the kit's models and in a finite-feed class-E solver, and rows 14 and 15 on a second
 reading of the plan with nothing simulated yet. Rows 16 to 20 come from the review of the
 reduced-netlist extraction, row 21 corrects row 1, and rows 22 to 24 come from the review
-of the operating point with the kit's stacks.
+of the operating point with the kit's stacks. Rows 25 to 30 come from the review of the
+row 6 study against the kit's own files, and the row 6 bound (``make bound``) covers them.
 
 .. list-table::
    :header-rows: 1
@@ -319,6 +320,84 @@ of the operating point with the kit's stacks.
        two periods. ``make study`` reports the ramped drive, an early enable, the abrupt
        start and the supply ramp at both fast corners (``doc/row6_study.md``, section "Idle
        and turn-on"). The whole-run peak still exceeds the steady peak by up to 0.6 V.
+
+   * - 25
+     - vdb_hv was called out of reach for every design, but only the bulk on vss was
+       analysed.
+     - With the hv bulk on x in an isolated p-well, vdb_hv equals vds_hv, so the pair is
+       bound by the swing across the device and not by the supply. A stack of hv devices
+       in their own wells could share the drain swing at 1.6 V each.
+     - Misleads the topology choice and a pending reason.
+     - The row 6 bound covers every topology of the plan's table and two stacks of
+       thin-oxide devices, each with its own pair limits.
+     - ``make bound`` (``gwatta bound --draws 200 --rounds 4 --seed 17``), tables in
+       ``doc/row6_bound.md`` and section "Bound over the stack topologies" of
+       ``doc/row6_study.md``. With every pair it can meet held over the whole run, the
+       plan's cascode (bulks on vss, vdb_hv left out) reaches 38.9 % drain efficiency, the
+       hv bulk on x none, two hv devices in wells 7.8 %, three none, and lv under three lv
+       in wells 39.7 %, against 40 %. No topology clears 40 %, so vdb_hv, vds_hv and
+       vgd_hv stay pending with these figures.
+   * - 26
+     - The plan's figures for x came from a coarse run, and with them the isolated well
+       would conduct.
+     - With the bulk on x and the n-side on 1.65 V, an x of 2.7 to 2.9 V forward-biases the
+       isolbox by 1.05 to 1.25 V.
+     - Misleads the topology choice.
+     - x below the isolation's n-side at every corner and start is a measured figure.
+     - The bound holds every well at most 0.1 V above its n-side over the whole run, at
+       ss_hot_low, ff_cold_high and ff_hot_high and every k_half, with the n-side on the
+       cascode bias, on the well's own drain or on the stack's drain
+       (``tests/test_bound.py``, ``test_drain_ceiling_and_forward_well_are_excess`` and
+       ``test_the_forward_allowance_passes_nanoamperes``: 7 nA at 0.1 V in a 150 µm well at
+       125 °C). No isolated well is drawn, because no topology with one was chosen.
+   * - 27
+     - Turn-on overshoot was taken off the stack total, but it lands on single nodes.
+     - The 0.32 V overshoot of x in attempt 1 takes x to about 1.8 V, which breaks vds_lv
+       and vdb_lv and forward-biases the isolbox, while the stack's ceiling still looks
+       met.
+     - Breaks row 6 at turn-on.
+     - Each device's ceiling is its own share less its own overshoot.
+     - Every bound run starts from the idle state and ramps the gate drive over five
+       periods, and each pair of each device is judged by its whole-run peak, so each
+       share already includes that device's own overshoot
+       (``test_a_peak_just_past_its_limit_is_excess``, one case for each of the twelve
+       pairs).
+   * - 28
+     - A linear equivalent of the stack's charge gives an optimistic bound.
+     - Tuned for a linear 3.9 pF, an ideal switch peaked at 3.18 × VDD; the same tuning
+       with the stack's nonlinear charge peaked at 6.2 × VDD.
+     - Misleads the topology choice.
+     - The bound uses each stack's own charge at each corner and is checked with the kit
+       stack in ngspice.
+     - The bound simulates the kit's devices themselves in the stated network
+       (``benches/bound.sp``), at every corner that it judges, so no linear equivalent is
+       used anywhere in it.
+   * - 29
+     - Equal total on-resistance can rule a topology out wrongly.
+     - The kit-stack search reached 21 % at 1 Ω and 31 % at 2 Ω.
+     - Misleads the topology choice.
+     - The on-resistance is swept for each topology and each one's best is reported.
+     - The draws take the lv width from 600 to 5000 µm and each upper device from 0.5 to
+       7 times it, and ``doc/row6_bound.md``, section "On-resistance", gives each
+       topology's best in eight bands of its measured on-resistance (one half, tt,
+       ``benches/bound_ron.sp``), which held 2.26 Ω against 2.17 Ω by hand for 1 mm of lv
+       under 2 mm of hv (``test_on_resistance_agrees_with_the_per_width_figures``).
+   * - 30
+     - The kit's LVS extracts an isolbox only with its marker, and its n-side pin may land
+       on a net of its own.
+     - ``diode_derivations.lvs`` extracts an isolbox only under ``recog.diode`` with an
+       ``isolbox`` text, and connects its n-side only to nBuLay.
+     - Blocks LVS of the isolated well.
+     - The project draws no marker, writes no isolbox in the schematic, and adds the kit's
+       isolbox model in the benches as a stated stand-in.
+     - Not drawn: no topology with an isolated well was chosen, so the isolated-well
+       primitive waits. The bound's benches add the kit's isolbox model between each well,
+       its n-side and vss as that stand-in (``gwatta/studies/bound.py``). At 80 °C and
+       above, ngspice settles the model on operating points that break Kirchhoff's
+       current law (the well some 8 V below its n-side), so the bound guesses each well's
+       first value, integrates with Gear's rule and refuses a run whose reverse-biased
+       junction carries over 1 mA (``test_a_reverse_junction_that_carries_a_milliampere_fails``)
+       or whose stage draws over 5 mA before any drive.
 
 Equations 4.19 to 4.21 and the cascode-node loss of chapter 5 are those of *High
 Efficiency Switching CMOS Power Amplifiers for Wireless Communications*. The centre-tap

@@ -20,13 +20,13 @@ CELL = "bound_stack"
 INSTANCE = "xstack"
 HALVES = ("p", "n")
 
-# One 10 um finger per device line, four to an instance, as design/pa_core.spice writes them.
+# Fingers of 10 um, four to an instance, as design/pa_core.spice writes them.
 FINGER_UM = 10.0
 FINGERS = 4
 
-# The isolated well is drawn around the hv array with a p+ tap ring inside and the NWell ring
-# over nBuLay outside it. The isolbox junction is taken over the array's own area plus RIM_UM
-# on every side, and the array's area per um of width is that of switch_array's hv rows.
+# The isolated well is drawn around a device's rows with a p+ tap ring inside and the NWell ring
+# over nBuLay outside it. The isolbox junction is taken over the rows' own area plus RIM_UM on
+# every side, and the rows' area per um of width is that of switch_array.
 RIM_UM = 2.0
 
 # Bias resistor of a gate on its own node. It is far above the divider's reactance at 1.8 GHz,
@@ -38,9 +38,9 @@ FOLLOW_OHM = 5e3
 # (design/row6/attempt2.sizing.toml: 25.8, 40.1, 19.7 and 23.4 ps).
 EDGES_PS = {"tt": 26.0, "ss_hot_low": 40.0, "ff_cold_high": 20.0, "ff_hot_high": 24.0}
 
-# Runs of a screened point: efficiency and power where they are lowest, peaks where they are
-# highest. Of 28 random stacks run at all four corners and every k_half, ff_cold_high set the
-# drain peak of all 28 and ss_hot_low the least efficiency, each at every k_half in turn.
+# Runs of a screened point: efficiency and power at 1.35 V, peaks where they are highest. Of 28
+# random stacks run at all four corners and every k_half, ff_cold_high set the drain peak of
+# all 28, and each k_half set it for some of them.
 K_HALVES = (-0.2, 0.0, 0.6)
 WEAK = "ss_hot_low"
 FAST = ("ff_cold_high", "ff_hot_high")
@@ -114,7 +114,7 @@ TOPOLOGIES = {
 class Point:
     """One stack, feed and tuning. Voltages are nominal and scale with the corner's supply.
 
-    Per hv device, bottom first: width over the lv width, the gate's bias, the fraction of
+    Per upper device, bottom first: width over the lv width, the gate's bias, the fraction of
     the drain swing that its divider couples onto the gate (0 for a plain bias), the
     divider's total capacitance, and the net of its well's n-side ("cas" for the cascode
     bias, "drain" for its own drain, "top" for the stack's drain).

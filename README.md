@@ -21,7 +21,7 @@ The design commands below run outside CI, one thread per ngspice run, `JOBS` run
 | `make study` | Runs the row 6 turn-on cases at the fast corners (`gwatta study`) and writes `build/study/table.md` | about 1 min |
 | `make row6` | Sweeps the tuning and switch size for the row 6 trade curve (`gwatta row6`), writes `build/row6/trade.md` and `doc/row6_trade.png` | about 18 min on 3 cores |
 | `make cascode` | Runs the cascode-node variants at every corner and k_half (`gwatta cascode`) and writes `build/cascode/table.md` | about 2.5 min on 7 cores |
-| `make bound` | Bounds the drain efficiency of each stack topology under row 6 (`gwatta bound`): kit stacks with ideal gate drive, searched and confirmed at every ceiling, and writes `doc/row6_bound.md` and `doc/row6_bound.png` | BOUND_TIME |
+| `make bound` | Bounds the drain efficiency of each stack topology under row 6 (`gwatta bound`): kit stacks with ideal gate drive, searched and confirmed at every ceiling, and writes `doc/row6_bound.md` and `doc/row6_bound.png` | about 90 min on 7 cores |
 
 `build/venv/bin/gwatta analyse --r-on 2` prints the candidate table for one switch on-resistance without writing the report. The sizing command writes the sizing file only. You copy its `[instances]` into `design/pa_core.spice` and its `[bench]` into both decks by hand, and `tests/test_design.py` fails until they agree. A drain shunt (`XCsh`) or a cascode-gate divider (`XCbot`) of 0 units is left out of the schematic. `gwatta size --range NAME=LOW,HIGH --start FILE --set NAME=VALUE` searches other bounds from another start point, which is how the attempts of `doc/row6_study.md` were made.
 
