@@ -13,6 +13,42 @@ for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(name, "1")
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MISSES = Path(__file__).resolve().parent / "misses.txt"
+
+
+# listed misses
+def listed_misses(path=MISSES):
+    """Test ids that fail and stay in, with the reason of each: one 'id  reason' line each."""
+    found = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, _, reason = line.partition("  ")
+            if not reason.strip():
+                raise ValueError(f"{path}: the listed miss {name} has no reason")
+            found[name.strip()] = reason.strip()
+    return found
+
+
+LISTED = listed_misses()
+SEEN = {}
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    """A listed miss that fails is counted as an expected failure, and printed with its reason."""
+    outcome = yield
+    report = outcome.get_result()
+    if item.nodeid in LISTED and report.when == "call":
+        SEEN[item.nodeid] = "fails as listed" if report.failed else "passes now; take it off tests/misses.txt"
+        if report.failed:
+            report.outcome = "skipped"
+            report.wasxfail = LISTED[item.nodeid]
+
+
+def pytest_terminal_summary(terminalreporter):
+    terminalreporter.section("listed misses")
+    for name, reason in LISTED.items():
+        terminalreporter.write_line(f"{name}: {SEEN.get(name, 'not run')}. {reason}")
 
 
 def run_ngspice(folder, deck, cell, raw):

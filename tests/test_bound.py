@@ -374,3 +374,37 @@ def test_switch_area_adds_each_well():
     isolated = bound.switch_area(point("x", lv_um=1000.0, ratio=(2.0,)), areas)
     assert plain == pytest.approx(0.6 * 1000 + 1.0 * 2000)
     assert isolated == pytest.approx(0.6 * 1000 + (math.sqrt(2000) + 2 * bound.RIM_UM) ** 2)
+
+
+# the bound bench against the steady bench, on the chosen switch and tuning
+@pytest.mark.parametrize("corner, k_half", [("ss_hot_low", -0.2), ("ff_cold_high", 0.6)])
+def test_bound_bench_tracks_the_steady_bench_on_the_chosen_point(tmp_path, corner, k_half):
+    _, data = bound.sizing.load()
+    steady = next(entry for entry in data["figures"] if entry["corner"] == corner and entry["k_half"] == k_half)
+    topology = bound.TOPOLOGIES["vss"]
+    figures = bound.simulate(tmp_path / corner, bound.start(topology), bench.corners()[corner], k_half,
+                             bench.models_folder(), bound.array_area_per_um(topology.model))
+    print(f"  {corner}, k_half {k_half}: drain efficiency {figures['drain_eff_pct']:.2f} against "
+          f"{steady['drain_eff_pct']:.2f} %, vds_hv {figures['vds_hv_peak_v']:.3f} against "
+          f"{steady['vds_hv_peak_v']:.3f} V")
+
+    # The ideal drive switches in the driver's edges with no driver behind it, so the bound
+    # bench may be a little more efficient, never less.
+    assert steady["drain_eff_pct"] - 0.5 < figures["drain_eff_pct"] < steady["drain_eff_pct"] + 2.0
+    assert figures["vds_hv_peak_v"] == pytest.approx(steady["vds_hv_peak_v"], abs=0.3)
+
+
+def test_bound_bench_is_optimistic_where_the_bound_judges(tmp_path):
+    # efficiency at ss_hot_low, k_half -0.2, and the whole-run hv peak at ff_cold_high, k_half 0.6
+    _, data = bound.sizing.load()
+    steady = {(entry["corner"], entry["k_half"]): entry for entry in data["figures"]}
+    topology = bound.TOPOLOGIES["vss"]
+    found = {}
+    for corner, k_half in (("ss_hot_low", -0.2), ("ff_cold_high", 0.6)):
+        found[corner] = bound.simulate(tmp_path / corner, bound.start(topology), bench.corners()[corner], k_half,
+                                       bench.models_folder(), bound.array_area_per_um(topology.model))
+    print(f"  drain efficiency {found['ss_hot_low']['drain_eff_pct']:.2f} against "
+          f"{steady['ss_hot_low', -0.2]['drain_eff_pct']:.2f} %, vds_hv {found['ff_cold_high']['vds_hv_peak_v']:.3f} "
+          f"against {steady['ff_cold_high', 0.6]['vds_hv_peak_v']:.3f} V")
+    assert found["ss_hot_low"]["drain_eff_pct"] >= steady["ss_hot_low", -0.2]["drain_eff_pct"]
+    assert found["ff_cold_high"]["vds_hv_peak_v"] <= steady["ff_cold_high", 0.6]["vds_hv_peak_v"]

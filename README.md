@@ -33,7 +33,7 @@ The project needs these tools on the machine: KLayout, Magic, Netgen, ngspice 45
 
 ## Open items
 
-`signoff/pending` lists every figure, cell, check and feature that is not met or not built yet, with its reason. CI prints it at the end of every run. No release is cut while it holds a row.
+`signoff/pending` lists every figure, cell, check and feature that is not met or not built yet, with its reason. CI prints it at the end of every run. No release is cut while it holds a row. Test cases that fail and stay in are listed with their reasons in `tests/misses.txt`. pytest counts them as expected failures and prints them under "listed misses".
 
 ## Layout
 
