@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/pa_core.toml
 
-.PHONY: all test venv layouts signoff pytest budget analysis sizing schematic study row6 cascode bound clean
+.PHONY: all test venv layouts signoff pytest budget analysis sizing schematic study row6 cascode bound attempt4 clean
 
 all: layouts signoff
 
@@ -64,6 +64,9 @@ row6: $(PY)
 
 bound: $(PY)
 	$(VENV)/bin/gwatta bound --draws 200 --rounds 4 --seed 17 --jobs $(JOBS)
+
+attempt4: $(PY)
+	$(VENV)/bin/gwatta attempt4 --knobs design/row6/attempt4_start.toml --points 40 --rounds 15 --seed 5 --jobs $(JOBS)
 
 sizing: $(PY)
 	$(VENV)/bin/gwatta size --points 30 --rounds 16 --seed 12 --jobs 6 --start design/row6/attempt2_start.sizing.toml

@@ -10,13 +10,13 @@ from gwatta import measure, sizing
 from gwatta.analysis import operating, report
 from gwatta.analysis.closed_form import AnalysisError
 from gwatta.bench import RunError
-from gwatta.studies import bound, cascode, trade, turnon
+from gwatta.studies import attempt4, bound, cascode, trade, turnon
 
 
 # option bounds
 POSITIVE = ("vdd", "r_on")
 LEAST = {"points": 0, "rounds": 0, "jobs": 1, "draws": 1}
-FILES = ("sizing", "start")
+FILES = ("sizing", "start", "knobs")
 
 
 class OptionError(ValueError):
@@ -123,6 +123,19 @@ def bound_study(args):
     return 0
 
 
+def attempt4_study(args):
+    command = "gwatta attempt4 " + " ".join(f"--{key} {value}" for key, value in
+                                            (("points", args.points), ("rounds", args.rounds), ("seed", args.seed),
+                                             ("jobs", args.jobs), ("work", args.work), ("output", args.output)))
+    command += f" --knobs {args.knobs}" if args.knobs else ""
+    start = attempt4.load(args.knobs) if args.knobs else None
+    started = time.monotonic()
+    attempt4.run(args.points, args.rounds, args.seed, args.jobs, Path(args.work), Path(args.output), command,
+                 start=start, log=lambda line: print(line, flush=True))
+    print(f"attempt4: done in {time.monotonic() - started:.0f} s", flush=True)
+    return 0
+
+
 def command_line():
     """The parser of every subcommand."""
     parser = argparse.ArgumentParser(prog="gwatta")
@@ -183,6 +196,18 @@ def command_line():
     command.add_argument("--report", default="doc/row6_bound.md", help="Markdown report (default doc/row6_bound.md)")
     command.add_argument("--plot", default="doc/row6_bound.png", help="PNG plot (default doc/row6_bound.png)")
     command.set_defaults(run=bound_study)
+
+    command = commands.add_parser("attempt4", help="row 6 attempt 4: search, confirm and record the stack of three lv "
+                                                   "devices a half")
+    command.add_argument("--points", type=int, default=40, help="points drawn about the start (default 40)")
+    command.add_argument("--rounds", type=int, default=10, help="rounds of steps about the best (default 10)")
+    command.add_argument("--seed", type=int, default=4, help="seed of the draws (default 4)")
+    command.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each (default 4)")
+    command.add_argument("--knobs", help="start from the knobs of this record (default the bound's point)")
+    command.add_argument("--work", default="build/attempt4", help="run folders (default build/attempt4)")
+    command.add_argument("--output", default="design/row6/attempt4.toml",
+                         help="record of the knobs and figures (default design/row6/attempt4.toml)")
+    command.set_defaults(run=attempt4_study)
     return parser
 
 

@@ -1,5 +1,6 @@
 # Design point and schematic edits of pa_core
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -244,3 +245,32 @@ def follow_drain(text, bottom, top=FOLLOW_TOP_UNITS):
                                   f"XCbot_{half} {node} vss cap_cmim {UNIT} m={_units(bottom)}",
                                   f"XRcg_{half} {node} vcas_f vss rppd {FOLLOW_RESISTOR}"]
     return _insert(lines, replaced, added)
+
+
+# isolated p-well
+# Switch fingers of 10 um, four to an instance, as design/pa_core.spice writes them.
+FINGER_UM = 10.0
+FINGERS = 4
+
+# The isolated well is drawn around a device's rows with a p+ tap ring inside and the NWell ring
+# over nBuLay outside it. The isolbox junction is taken over the rows' own area plus RIM_UM on
+# every side, and the rows' area per um of width is that of switch_array.
+RIM_UM = 2.0
+
+# A well whose n-side is its own drain sits a few millivolts above it while the channel current
+# reverses. A well counts as held below its n-side up to WELL_FORWARD_V, where the kit's isolbox
+# passes 7 nA in a 150 um well at 125 C.
+WELL_FORWARD_V = 0.1
+
+
+def array_area_per_um(model="sg13_hv_nmos"):
+    """Area of switch_array's rows of `model` per um of gate width."""
+    from gwatta.layout import switch_array
+
+    array = switch_array.draw(model, fingers=100, width=FINGER_UM)
+    box = array.cell.dbbox()
+    return box.width() * box.height() / (100 * FINGER_UM)
+
+
+def well_side(width, area_per_um):
+    return math.sqrt(area_per_um * width) + 2 * RIM_UM

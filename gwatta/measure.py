@@ -417,6 +417,28 @@ def with_ground(waves):
     return waves
 
 
+def kinds(found):
+    """The devices by kind (lv, hv), each kind that the cell holds; a kind with no device has no
+    peaks, so the rows of that kind get no figure."""
+    grouped = {}
+    for device in found:
+        grouped.setdefault(MODELS[device.model], []).append(device)
+    return {kind: grouped[kind] for kind in ("lv", "hv") if kind in grouped}
+
+
+def isolations(deck):
+    """The deck's isolbox instances as (name, well, n-side), nets as the deck names them."""
+    found = []
+    for line in _lines(deck):
+        words = line.split()
+        nets = [word for word in words[1:] if "=" not in word]
+        if words[0].lower().startswith("x") and nets and nets[-1].lower() == "isolbox":
+            if len(nets) != 4:
+                raise MeasureError(f"{words[0]} of model isolbox has {len(nets) - 1} terminals, not 3")
+            found.append((words[0], nets[0].lower(), nets[1].lower()))
+    return found
+
+
 def probes(deck, schematic):
     """Device list of the cell and a function from a cell net to its vector name."""
     ports, found = devices(schematic, CELL, set(MODELS))
@@ -437,7 +459,9 @@ def steady_figures(raw, deck, schematic):
     found, name = probes(deck, schematic)
     nets = {net for device in found for net in (device.drain, device.gate, device.source, device.bulk)}
     nets |= {VSS, *GATES.values(), *DRAINS.values()}
-    wanted = [LOAD, "i(vpa)", "i(vvdd)", "i(vcas)"] + sorted({name(net) for net in nets})
+    wells = isolations(deck)
+    wanted = [LOAD, "i(vpa)", "i(vvdd)", "i(vcas)"] + sorted({name(net) for net in nets}
+                                                           | {f"v({net})" for _, *pair in wells for net in pair})
     waves = with_ground(read(raw, [wave for wave in wanted if wave != GROUND]))
     vss = name(VSS)
     time = waves["time"]
@@ -455,12 +479,14 @@ def steady_figures(raw, deck, schematic):
     if not (p_stage > 0 and p_driver > 0):
         raise MeasureError(f"DC power of the stage {p_stage} W or of the driver {p_driver} W is not positive")
 
-    # terminal peaks over the whole run
+    # terminal peaks over the whole run, and each isolated well against its n-side
     peaks = {}
-    for kind in ("lv", "hv"):
-        group = [device for device in found if MODELS[device.model] == kind]
+    for kind, group in kinds(found).items():
         for pair, (value, _) in terminal_peaks(group, lambda net: waves[name(net)]).items():
             peaks[f"v{pair}_{kind}_peak_v"] = value
+    if wells:
+        peaks["well_over_nside_v"] = max(float(np.max(waves[f"v({well})"] - waves[f"v({nside})"]))
+                                         for _, well, nside in wells)
 
     # drain at switch-on, against the block's vss
     ground = waves[vss]
@@ -511,8 +537,7 @@ def peak_devices(raw, deck, schematic, periods=None):
         start, _ = window(time, values["freq"], periods)
         inside = time >= start
     result = {}
-    for kind in ("lv", "hv"):
-        group = [device for device in found if MODELS[device.model] == kind]
+    for kind, group in kinds(found).items():
         peaks = terminal_peaks(group, lambda net: waves[name(net)][inside])
         for pair, (value, device_name) in peaks.items():
             device = next(item for item in group if item.name == device_name)

@@ -259,7 +259,9 @@ BROKEN = {
     "schematic without pa_core": lambda deck, cell: (deck, edit(cell, {".subckt pa_core": ".subckt pa_driver",
                                                                        ".ends pa_core": ".ends pa_driver"})),
     "schematic without MOS": lambda deck, cell: (deck, drop(cell, "XM")),
-    "schematic without hv MOS": lambda deck, cell: (deck, drop(cell, "XMc ", "XMd ")),
+    "isolbox with two terminals": lambda deck, cell: (deck + "Xiso xdut.well ct isolbox w=1u l=1u\n", cell),
+    "isolbox on a net the run lacks": lambda deck, cell: (deck + "Xiso xdut.nowell ct vss_i isolbox w=1u l=1u\n",
+                                                          cell),
 }
 
 
@@ -391,3 +393,39 @@ def test_peak_devices_name_the_device_and_keep_the_window(steady):
     # XMb's -0.8 V out_n comes early, so the last periods give out_n - ct = 0.5 + 0.3 again
     assert whole["vdb_lv_peak_v"][1] == "XMb" and whole["vdb_lv_peak_v"][2] < 1.4e-9
     assert last["vdb_lv_peak_v"][0] < whole["vdb_lv_peak_v"][0]
+
+
+# a stack with no hv device, and isolated wells
+def test_a_cell_without_hv_devices_gives_no_hv_figure(steady):
+    # The stack of attempt 4 holds lv devices only. Its hv rows get no figure, which signoff
+    # judges as a missing figure, and every lv figure keeps its hand value.
+    figures = measure.steady_figures(steady.raw, steady.deck, drop(steady.cell, "XMc ", "XMd "))
+    hv = [name for name in STEADY if name.endswith("_hv_peak_v")]
+    assert not [name for name in hv if name in figures]
+    assert not misses(figures, {name: value for name, value in STEADY.items() if name not in hv})
+    assert "vds_hv_peak_v" not in measure.peak_devices(steady.raw, steady.deck, drop(steady.cell, "XMc ", "XMd "))
+
+
+WELLS = {
+    # well - ct = 1.0 + 0.3 V throughout
+    "Xiso_a": "Xiso_a xdut.well ct vss_i isolbox w=10u l=10u",
+    # out_n - ct reaches 0.5 + 0.3 V after 1.4 ns
+    "Xiso_b": "Xiso_b out_n ct vss_i isolbox w=10u l=10u",
+}
+
+
+@pytest.mark.parametrize("order", [("Xiso_a", "Xiso_b"), ("Xiso_b", "Xiso_a")])
+def test_highest_well_over_its_n_side_in_either_order(steady, order):
+    deck = steady.deck + "".join(WELLS[name] + "\n" for name in order)
+    assert [name for name, _, _ in measure.isolations(deck)] == list(order)
+    figures = measure.steady_figures(steady.raw, deck, steady.cell)
+    print(f"  well over its n-side {figures['well_over_nside_v']:.4f} V, by hand 1.3 V")
+    assert figures["well_over_nside_v"] == pytest.approx(1.3, abs=0.005)
+
+    # the lower well alone
+    figures = measure.steady_figures(steady.raw, steady.deck + WELLS["Xiso_b"] + "\n", steady.cell)
+    assert figures["well_over_nside_v"] == pytest.approx(0.8, abs=0.005)
+
+
+def test_no_well_figure_without_isolbox(figures):
+    assert "well_over_nside_v" not in figures

@@ -12,6 +12,7 @@ import numpy as np
 
 from gwatta import bench, design, measure, sizing
 from gwatta.bench import RunError
+from gwatta.design import FINGER_UM, FINGERS, RIM_UM, WELL_FORWARD_V, array_area_per_um, well_side
 from gwatta.measure import MeasureError
 
 DECK = bench.ROOT / "benches" / "bound.sp"
@@ -19,15 +20,6 @@ RON_DECK = bench.ROOT / "benches" / "bound_ron.sp"
 CELL = "bound_stack"
 INSTANCE = "xstack"
 HALVES = ("p", "n")
-
-# Fingers of 10 um, four to an instance, as design/pa_core.spice writes them.
-FINGER_UM = 10.0
-FINGERS = 4
-
-# The isolated well is drawn around a device's rows with a p+ tap ring inside and the NWell ring
-# over nBuLay outside it. The isolbox junction is taken over the rows' own area plus RIM_UM on
-# every side, and the rows' area per um of width is that of switch_array.
-RIM_UM = 2.0
 
 # Bias resistor of a gate on its own node. It is far above the divider's reactance at 1.8 GHz,
 # so the bias network takes no RF power, and no DC flows into the gate, so the gate's mean stays
@@ -56,10 +48,6 @@ WELL_GUESS_V = 0.5
 JUNCTION_LIMIT_A = 1e-3
 FORWARD_V = 0.3
 
-# A well whose n-side is its own drain sits a few millivolts above it while the channel current
-# reverses. A well counts as held below its n-side up to WELL_FORWARD_V, where the kit's isolbox
-# passes 7 nA in a 150 um well at 125 C.
-WELL_FORWARD_V = 0.1
 
 
 @dataclass(frozen=True)
@@ -141,19 +129,6 @@ class Point:
 def fingers(width):
     """Instances of FINGERS fingers that make up `width` um."""
     return max(1, round(width / (FINGER_UM * FINGERS)))
-
-
-def array_area_per_um(model="sg13_hv_nmos"):
-    """Area of switch_array's rows of `model` per um of gate width."""
-    from gwatta.layout import switch_array
-
-    array = switch_array.draw(model, fingers=100, width=FINGER_UM)
-    box = array.cell.dbbox()
-    return box.width() * box.height() / (100 * FINGER_UM)
-
-
-def well_side(width, area_per_um):
-    return math.sqrt(area_per_um * width) + 2 * RIM_UM
 
 
 def check(point):

@@ -22,6 +22,7 @@ The design commands below run outside CI, one thread per ngspice run, `JOBS` run
 | `make row6` | Sweeps the tuning and switch size for the row 6 trade curve (`gwatta row6`), writes `build/row6/trade.md` and `doc/row6_trade.png` | about 18 min on 3 cores |
 | `make cascode` | Runs the cascode-node variants at every corner and k_half (`gwatta cascode`) and writes `build/cascode/table.md` | about 2.5 min on 7 cores |
 | `make bound` | Bounds the drain efficiency of each stack topology under row 6 (`gwatta bound`): kit stacks with ideal gate drive, searched and confirmed at every ceiling, and writes `doc/row6_bound.md` and `doc/row6_bound.png` | about 90 min on 7 cores |
+| `make attempt4` | Searches attempt 4 of the row 6 study (`gwatta attempt4`): three thin-oxide devices a half, the upper two in isolated p-wells, from `design/row6/attempt4_start.toml`; confirms the best point at every corner and k_half and writes `design/row6/attempt4.toml`, `design/row6/attempt4.spice` and its two benches | about 15 min on 6 cores |
 
 `build/venv/bin/gwatta analyse --r-on 2` prints the candidate table for one switch on-resistance without writing the report. The sizing command writes the sizing file only. You copy its `[instances]` into `design/pa_core.spice` and its `[bench]` into both decks by hand, and `tests/test_design.py` fails until they agree. A drain shunt (`XCsh`) or a cascode-gate divider (`XCbot`) of 0 units is left out of the schematic. `gwatta size --range NAME=LOW,HIGH --start FILE --set NAME=VALUE` searches other bounds from another start point, which is how the attempts of `doc/row6_study.md` were made.
 
@@ -50,6 +51,7 @@ The project needs these tools on the machine: KLayout, Magic, Netgen, ngspice 45
 | `gwatta/studies/cascode.py` | Cascode-node variants of the schematic and the peaks of the switch devices |
 | `gwatta/studies/trade.py` | The row 6 trade curve: drain efficiency and output power against the drain peak |
 | `gwatta/studies/bound.py` | The row 6 bound: the best drain efficiency of each stack topology (hv bulk on vss, hv in isolated p-wells) under its own peak limits |
+| `gwatta/studies/attempt4.py` | Row 6 attempt 4: the knobs of the three-device stack written into its schematic and benches, searched and confirmed at every corner |
 | `gwatta/layout/` | Geometry helpers and the primitives |
 | `gwatta/build.py` | Writes every layout and its netlist into `build/gds` |
 | `design/` | Hand-written SPICE schematics of the cells (`pa_core.spice`), and the generated `pa_core.sizing.toml` |
