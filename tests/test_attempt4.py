@@ -149,3 +149,11 @@ def test_command_refuses_a_garbled_start(tmp_path, capsys):
     path.write_text("[knobs]\nwidth = 3\n")
     assert main(["attempt4", "--knobs", str(path), "--work", str(tmp_path)]) == 2
     assert "cannot read the knobs" in capsys.readouterr().err
+
+
+def test_the_schematic_and_benches_follow_the_record():
+    knobs = attempt4.load(attempt4.SCHEMATIC.with_suffix(".toml"))
+    assert attempt4.schematic(knobs) == attempt4.SCHEMATIC.read_text()
+    area = attempt4.array_area_per_um("sg13_lv_nmos")
+    for path in (attempt4.STEADY, attempt4.GATE):
+        assert attempt4.deck(knobs, path.read_text(), area) == path.read_text(), path.name
