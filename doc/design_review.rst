@@ -335,8 +335,13 @@ row 6 study against the kit's own files, and the row 6 bound (``make bound``) co
        ``doc/row6_study.md``. With every pair it can meet held over the whole run, the
        plan's cascode (bulks on vss, vdb_hv left out) reaches 38.9 % drain efficiency, the
        hv bulk on x none, two hv devices in wells 7.8 %, three none, and lv under three lv
-       in wells 39.7 %, against 40 %. No topology clears 40 %, so vdb_hv, vds_hv and
-       vgd_hv stay pending with these figures.
+       in wells 39.7 %, against 40 %. The focused run of lv under two lv in wells
+       (``gwatta bound --topology lv_two --draws 300 --rounds 16 --seed 31``,
+       ``doc/row6_bound_lv_two.md``) reaches 45.6 %, and attempt 4 on it (``make
+       attempt4``, ``design/row6/attempt4.toml``) holds rows 1 to 5 and every lv pair at
+       every corner and k_half with 42.1 %. That stack has no hv device, so vdb_hv, vds_hv
+       and vgd_hv stay pending on attempt 2 with these figures, and section "Choice" of
+       ``doc/row6_study.md`` states what is left for the specification to decide.
    * - 26
      - The plan's figures for x came from a coarse run, and with them the isolated well
        would conduct.
@@ -349,7 +354,11 @@ row 6 study against the kit's own files, and the row 6 bound (``make bound``) co
        cascode bias, on the well's own drain or on the stack's drain
        (``tests/test_bound.py``, ``test_drain_ceiling_and_forward_well_are_excess`` and
        ``test_the_forward_allowance_passes_nanoamperes``: 7 nA at 0.1 V in a 150 µm well at
-       125 °C). No isolated well is drawn, because no topology with one was chosen.
+       125 °C). Attempt 4's benches hold each well's whole-run peak over its n-side
+       (``well_over_nside_v`` of ``design/row6/attempt4.toml``): at most 0.100 V, the
+       upper well of the p half against its own drain at turn-on (tt, k_half 0.6), and
+       34 mV for the lower wells against vcg1. No isolated well is drawn, because the
+       chosen point is still attempt 2.
    * - 27
      - Turn-on overshoot was taken off the stack total, but it lands on single nodes.
      - The 0.32 V overshoot of x in attempt 1 takes x to about 1.8 V, which breaks vds_lv

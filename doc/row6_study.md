@@ -1,6 +1,6 @@
 # Row 6 study
 
-Row 6 bounds the peak voltage of every terminal pair of every MOS device of `pa_core`, over the whole run from the idle state through RF turn-on to steady state. The limits are 1.5 V drain to source and 1.6 V for every other pair of the lv devices, and 3.0 V for the drain, gate and source pairs and 1.6 V for the bulk pairs of the hv devices. This study measures what the stack's own charge makes row 6 cost in drain efficiency, tries two ways to hold the cascode node, gives the block an enable and a soft start, and records three attempts at the schematic level. Attempt 2 is the chosen point of `design/pa_core.sizing.toml` and `design/pa_core.spice`.
+Row 6 bounds the peak voltage of every terminal pair of every MOS device of `pa_core`, over the whole run from the idle state through RF turn-on to steady state. The limits are 1.5 V drain to source and 1.6 V for every other pair of the lv devices, and 3.0 V for the drain, gate and source pairs and 1.6 V for the bulk pairs of the hv devices. This study measures what the stack's own charge makes row 6 cost in drain efficiency, tries two ways to hold the cascode node, gives the block an enable and a soft start, records three attempts at the schematic level, bounds the drain efficiency of every stack topology under its own pair limits, and records a fourth attempt on the one topology whose bound clears 40 %. Attempt 2 is the chosen point of `design/pa_core.sizing.toml` and `design/pa_core.spice`.
 
 ## Result
 
@@ -14,10 +14,10 @@ Attempt 2 meets rows pout, drain_eff, pae, gate_edge, duty_p and duty_n at every
 | vds_hv | 3.0 V | 4.81 V (ff_cold_high, k_half 0.6) | **missed** | 3.10 V at 34 % drain efficiency (trade curve, front 1); 4.22 V with every other binding row met (the start point of attempt 2) |
 | vgd_hv | 3.0 V | 4.12 V (ff_cold_high, k_half 0.6) | **missed** | 2.36 V at 34 % drain efficiency (front 1); 2.73 V with the cascode-gate follower of 20 units at 36 % (section "Cascode node"); 3.49 V with every other binding row met (the start point of attempt 2) |
 | vgs_hv, vgb_hv | 3.0 V | 1.81, 1.87 V | met | |
-| vdb_hv | 1.6 V | 5.66 V (ff_cold_high, k_half 0.6) | **missed**, out of reach by analysis | 1.65 V before any RF, for any design (section "vdb_hv is out of reach by analysis"); 4.11 V over the whole run (front 1) |
+| vdb_hv | 1.6 V | 5.66 V (ff_cold_high, k_half 0.6) | **missed** | 1.65 V before any RF for any design with the hv bulk on vss; 4.11 V over the whole run (front 1); no stack with an hv device in an isolated p-well reaches 40 % (section "Bound over the stack topologies"); attempt 4 has no hv device |
 | vsb_hv | 1.6 V | 1.27 V | met | |
 
-No run of the study met vds_hv or vgd_hv with drain efficiency at or above 40 % at every corner. Over the whole run vds_hv stays above 3.0 V even where the steady-state peak meets it (front 1: 2.90 V in steady state, 3.10 V over the run), because the first periods after turn-on overshoot by 0.2 to 0.6 V. These three rows stay pending, each narrowed to its own key with the figures above.
+No run of the study met vds_hv or vgd_hv with drain efficiency at or above 40 % at every corner. Over the whole run vds_hv stays above 3.0 V even where the steady-state peak meets it (front 1: 2.90 V in steady state, 3.10 V over the run), because the first periods after turn-on overshoot by 0.2 to 0.6 V. The bound over the stack topologies shows why. With ideal gate drive and no wiring, the plan's cascode reaches 38.9 % with vds_hv and vgd_hv held, and no topology with an hv device that can also hold vdb_hv reaches 40 %. A stack of three thin-oxide devices a half, the upper two in isolated p-wells, has no hv device at all. Its bound is 45.6 %, and attempt 4 on it meets rows 1 to 5 and every lv pair at every corner and k_half with 42.1 % drain efficiency at its worst. Its hv rows have no device to judge, and how the specification judges such a row is not settled, so attempt 2 stays chosen (section "Choice"). vds_hv, vgd_hv and vdb_hv stay pending, each narrowed to its own key with the figures above.
 
 ## Trade curve
 
@@ -315,10 +315,96 @@ Attempt 3 puts each half's hv gate on its own node, driven from its drain by a d
 
 The follower brings the peaks of the fast corners down (vds_hv 3.82 to 3.93 V, vgd_hv 3.10 to 3.16 V) but fails at ss_hot_low. There the drain overshoots at turn-on to 5.5 V over vss (vds_hv 4.62 V at 4.8 ns, against 2.47 V in steady state). The search's own run at ss_hot_low, k_half −0.2, already showed 4.42 V. The cause of the overshoot was not traced. The first stage also breaks vgs_lv and vgd_lv at ss_hot_low (1.64 and 1.61 V). At equal drain efficiency the follower costs 1.2 to 1.4 dB of output power against attempt 2's start point, and its steady-bench gate edge (42.0 ps at ss_hot_low) is the slowest of the three attempts.
 
+## Bound over the stack topologies
+
+The three attempts keep the plan's cascode, whose hv bulk sits on vss. With that bulk the hv drain is at the supply over the substrate before any RF (1.65 V at the fast corners), so vdb_hv can never hold 1.6 V. An hv device in an isolated p-well (nBuLay under a hole in NWell, with an NWell ring) can take its bulk from its own source, which makes vdb_hv equal vds_hv and lets a stack of such devices share the drain swing. The bound asks, for each stack, how much drain efficiency is left once every device holds its own pairs.
+
+### Method
+
+`make bound` (`gwatta bound --draws 200 --rounds 4 --seed 17 --jobs 7`) runs `benches/bound.sp`: both halves of a kit stack in the stated output network, with the supply and vss on bond wires as in the steady bench, the gate biases ideal and decoupled on chip, and the gates driven by ideal pulses of the driver's edges (40 ps from 20 to 80 % at ss_hot_low, 20 ps at ff_cold_high). The drive starts from the idle state and its amplitude ramps over five periods, which stands in for the enable's soft start, so every whole-run peak carries the turn-on overshoot of its own node. Each point is a topology, a feed (drain or centre tap), the lv width, the width of each upper device, each gate's bias and the fraction of the drain swing that a capacitor couples onto it, the n-side net of each well, and the series, secondary, centre-tap and shunt capacitors. The search draws 200 points of each topology and then steps around the best point at each ceiling of the drain peak, with every limit and on the drain alone. A point is screened at ss_hot_low, where the efficiency is judged, and at ff_cold_high, where the drain peaked in each of 28 random stacks run at all four corners, each with k_half −0.2, 0 and 0.6. The best points are confirmed at ff_hot_high as well.
+
+A point holds a ceiling when, over the whole run at every confirming corner and k_half, the drain stays below the ceiling, every device holds each pair that its topology can meet, no well rises more than 0.1 V above its n-side, and the output power at ss_hot_low is at least 14 dBm. The bound is the drain efficiency at ss_hot_low, the least over k_half, of the best point that holds. The bound on the drain alone drops the pair limits and so is at least as high as the bound. The kit's isolbox model stands between each well, its n-side and vss. Neither extraction carries these junctions, so the model stands in for them in this bench only.
+
+The run took 86 minutes on seven cores, and `doc/row6_bound.md` and `doc/row6_bound.png` hold its tables and plot.
+
+![Drain efficiency against the drain ceiling for each topology](row6_bound.png)
+
+### Topologies
+
+| Topology | Pairs it can meet | Holds | Over 1.65 V | Bound | On the drain alone | Cost in area and layout |
+|---|---|---|---|---|---|---|
+| lv under hv, bulks on vss (the plan's cascode) | all but vdb_hv, which sits at the supply before any RF | 4.5 V | 2.73 × VDD | 38.9 % | 39.5 % | no well; 4,590 µm² of devices a half at the bound's point; one gate bias (vcas) |
+| lv under hv, hv bulk on x in an isolated p-well | all | 3.1 V | 1.88 × VDD | none | 30.3 % | one well a half, with its p+ tap ring, NWell ring and nBuLay; the well's n-side needs a net that stays above x |
+| lv under two hv, each in its own isolated p-well | all | 4.7 V | 2.85 × VDD | 7.8 % | 41.8 % | two wells a half; the upper gate needs a bias of 2.3 to 3.5 V, above every supply of the block, so a pin or an on-chip source; 17,000 to 27,000 µm² a half |
+| lv under three hv, each in its own isolated p-well | all | 6.3 V | 3.82 × VDD | none | 29.0 % | three wells a half; two gate biases up to 3.4 V; 28,000 µm² a half |
+| lv under two lv, the upper ones each in its own isolated p-well | every lv pair; the stack has no hv device | 4.5 V | 2.73 × VDD | none in the run of all six; 45.6 % in its own run | 49.0 %; 51.4 % | two wells a half; gate biases of 1.09 V and 1.77 V with a follower, the second above vdd, so the cascode bias pin; 2,629 µm² a half at the bound's point; the hv rows have no device to judge |
+| lv under three lv, the upper ones each in its own isolated p-well | every lv pair; the stack has no hv device | 6.0 V | 3.64 × VDD | 39.7 % | 41.3 % | three wells a half; gate biases of 0.9, 2.0 and 1.7 V with followers, the 2.0 V above vdd; 6,900 µm² a half; the hv rows have no device to judge |
+
+Bounds are from `doc/row6_bound.md`, at each topology's own capacity, and for the stack of three thin-oxide devices also from `doc/row6_bound_lv_two.md`. A plain stack of two hv devices with their bulks on vss is not run: the upper device's source rises above 1.6 V over its bulk, so it fails vsb_hv as well as vdb_hv. The two stacks of thin-oxide devices are not in the plan's table. They are run because a thin-oxide device needs about a third of the hv width for the same on-resistance (621 against 1892 Ω·µm) and `switch_array` draws it in 0.60 against 1.01 µm² per µm, so it brings about a fifth of the isolation junction's charge for each ohm.
+
+### What the bound shows
+
+- In the run of all six topologies, no topology reached 40 % with every pair it can meet. The best were the four thin-oxide devices (39.7 %) and the plan's cascode (38.9 %), both before the driver's real edges, the wiring and the block's own turn-on take their share. With the pair limits dropped, the same search reached 41.3 % and 39.5 %, so a better search under the full limits would have at most about 1.3 points above 40 % to find for these two, less than the room that the wiring needs. The stack of three thin-oxide devices reached 49.0 % on the drain alone but no point held every pair, so it was searched again on its own (below).
+- The plan's cascode with vds_hv and vgd_hv held runs its drain to 4.14 V at ff_cold_high, against 5.66 V for attempt 2, and reaches 38.9 % with ideal drive, against attempt 2's 41.9 % with its real driver. This agrees with the trade curve, whose front points below 4.5 V stay below 39 % at their worst corner.
+- The isolated hv wells cost their junction. The kit's isolbox card gives 0.97 fF/µm² between the well and nBuLay at zero bias, so a well around `switch_array`'s hv rows adds about 1 fF per µm of hv width, 2.6 times the device's own off-state drain capacitance (0.37 fF/µm). With the n-side on the cascode bias this charge loads x. With the n-side on the drain above, it couples x upward: the best two-hv stack on the drain alone (41.8 %) puts 2.58 V across its lv device. The stacks of two and three hv devices that hold every pair reach 7.8 % and none.
+- With the hv bulk on x, the stack holds 3.1 V, which is 1.88 × VDD at 1.65 V. The drain averages the supply over a period and sits near 0 V for about half of it, so it must average about twice the supply while the switch is off, and a peak of 1.88 × VDD leaves no room for the stack's edges. On the drain alone the bound at 3.1 V is 30.3 %, and no point held every pair.
+- The on-resistance that gives the best bound is 0.9 to 1.3 Ω a half at tt for the plan's cascode and for the four thin-oxide devices (section "On-resistance" of `doc/row6_bound.md`).
+
+A focused run of the stack of three thin-oxide devices (`gwatta bound --topology lv_two --draws 300 --rounds 16 --seed 31 --jobs 7`, 41 minutes on seven cores, commit 69965a4, `doc/row6_bound_lv_two.md`) found what the first run missed: 45.6 % at ss_hot_low with every lv pair held over the whole run at every confirming corner and k_half, 43.5 % at the lowest of all confirming runs, 16.16 dBm, a drain peak of 3.81 V and 1.80 Ω a half. Its point has 650 µm of lv under 1433 and 1479 µm, the middle gate on a plain 1.09 V bias that is also the n-side of its well, the top gate at 1.77 V plus 0.09 of its drain, the top well's n-side on its own drain, the supply on the centre tap, 0.70 pF of secondary and 2.80 pF from the centre tap, and 2,629 µm² of devices and wells a half. Its thinnest margins were vds_lv 1.475 V and vgd_lv 1.467 V. This is the only bound of the study that clears 40 % with room for turn-on and wiring, so attempt 4 is made on it. The stack has no hv device, so the hv rows have no device to judge.
+
+### The isolation junction in ngspice
+
+At 80 °C and above, ngspice settles the kit's isolbox on operating points that break Kirchhoff's current law: with the well fed through a resistor, the solver reports the well some 8 V below its n-side and milliamperes through the junction, from the operating point and from a transient started with `uic` alike. The junction diode with its breakdown and the reverse-leakage diode beside it in `dpwdnw` produce it together, and neither does alone. The bound keeps to the real solution in three ways. It gives every well a first guess of 0.5 V, integrates with Gear's rule (which moved no figure of three test stacks by more than 0.01 points or 2 mV, and ran the stacks that stopped at "timestep too small" with the trapezoidal rule), and refuses a run whose stage draws more than 5 mA before any drive or whose reverse-biased junction carries more than 1 mA on average. The on-resistance deck leaves the junctions out, because they carry no DC in the on state. Between 2.0 % and 6.6 % of each isolated topology's screened points still failed one of these checks or stopped, against 0.5 % of the plan's cascode, and `doc/row6_bound.md` counts them. A signed-off bench with the isolbox at the hot corners will need the same care.
+
+## Attempt 4: three thin-oxide devices a half, the upper two in isolated p-wells
+
+### Design
+
+Attempt 4 is made on the only topology whose bound clears 40 % with room: an lv device under two lv devices, each upper one with its bulk on its own source in an isolated p-well (`design/row6/attempt4.spice`). The driver is that of attempt 2 with stages 3 and 4 scaled to the smaller switch. The middle gates sit on vcg1, a divider of the filtered cascode bias vcas_f that is also the n-side of the lower wells. The top gate of each half follows its drain through a cap_cmim divider about vcas_f, and the upper well's n-side is the device's own drain. The supply feeds the centre tap through one bond wire, so the drains drive the primary directly and there is no series capacitor. The schematic keeps every port of `pa_core` but out_p and out_n, which are the drains here.
+
+Neither extraction carries the isolation junctions, so both benches of the attempt (`design/row6/attempt4_steady.sp` and `attempt4_gate.sp`, otherwise the benches of `benches/`) add the kit's isolbox between each well, its n-side and vss, as a stand-in outside the block. Each junction takes the area of its device's rows with a 2 µm rim, as in the bound. At ff_cold_high the first runs settled vcg1 near 10 V on its divider with the lower wells 8 V below it, the isolbox pathology of the section "The isolation junction in ngspice" on the n-side, so the benches give vcg1 a first guess of 1.1 V beside the wells' 0.5 V, and a run whose stage draws more than 1 mA before any drive is refused.
+
+### Search
+
+`gwatta attempt4` searches eleven knobs: the three device counts, the top-gate bias, the vcg1 fraction, the follower's fraction and total capacitance, the secondary and centre-tap capacitors, the last driver stage (stage 3 and its footer follow it at the ratios of `design/pa_core.spice`) and the length of the enable's rppd, which sets the soft start. Each point runs the steady bench at ss_hot_low (k_half −0.2), ff_cold_high (0.6), ff_hot_high (−0.2) and tt (0), and is judged on the worst of the four against targets with room for the wiring: 15 dBm, 42 % drain efficiency, 27 % PAE, 40 ps of edge, 49 to 51 % duty, and every lv pair 30 mV below its limit with each well at most 0.1 V above its n-side.
+
+| Run | Command | Commit | Points | Time | Best, worst of the four runs |
+|---|---|---|---|---|---|
+| 1 | `gwatta attempt4 --points 120 --rounds 20 --seed 4 --jobs 6` | the code of 1e22c75 with the enable's rppd searched from 3 to 20 µm, before that range was widened | 241 | 26 min | 42.2 %, vds_lv 1.59 V at ff_cold_high at turn-on; record `design/row6/attempt4_start.toml` |
+| 2 | `make attempt4` (`gwatta attempt4 --knobs design/row6/attempt4_start.toml --points 40 --rounds 15 --seed 5 --jobs 6`) | 1e22c75, the enable's rppd from 3 to 40 µm | 131 | 17 min | 42.1 %, every lv pair held; record `design/row6/attempt4.toml` |
+
+Run 1's best point met every figure but vds_lv, which XMcg1 broke by 0.09 V in the first periods after the enable (1.59 V at 4.3 ns against 1.49 V in steady state). A slower soft start took it away: with the enable's rppd at 20 µm the same point held 1.488 V over the whole run, and the steady-state efficiency did not move. Run 2 widened that knob and started from run 1's best. It chose 15, 35 and 24 instances of four 10 µm fingers (600, 1400 and 960 µm), a top gate at 1.842 V plus 0.131 of its drain (9.8 pF in all), vcg1 at 0.636 of vcas_f (1.17 V nominal), 0.692 pF of secondary and 2.47 pF from the centre tap, a last driver stage of 9 nmos and 13 pmos instances, and an enable's rppd of 18 µm (about 4.7 kΩ).
+
+### Figures
+
+Steady bench at every corner and k_half −0.2, 0 and 0.6, worst of the three; edge and duty from the gate bench at k_half 0; every peak over the whole run from idle through the soft start. From `design/row6/attempt4.toml`, written by run 2.
+
+| Figure | Limit | tt | ss_hot_low | ff_cold_high | ff_hot_high |
+|---|---|---|---|---|---|
+| pout (dBm) | ≥ 14 | 17.68 | 15.70 | 19.02 | 18.58 |
+| drain efficiency (%) | ≥ 40 | 45.0 | 42.1 | 46.0 | 43.3 |
+| PAE (%) | ≥ 25 | 33.8 | 30.0 | 34.9 | 32.2 |
+| gate edge (ps) | ≤ 50 | 26.4 | 39.1 | 19.5 | 20.2 |
+| duty (%) | 47 to 53 | 50.2 | 49.2 | 50.5 | 50.2 |
+| vds_lv (V) | 1.5 | 1.29 | 1.13 | 1.45 | 1.43 |
+| vgd_lv (V) | 1.6 | 1.42 | 1.39 | 1.57 | 1.54 |
+| vgs_lv (V) | 1.6 | 1.43 | 1.42 | 1.58 | 1.56 |
+| vgb_lv (V) | 1.6 | 1.43 | 1.44 | 1.58 | 1.56 |
+| vdb_lv (V) | 1.6 | 1.31 | 1.15 | 1.48 | 1.43 |
+| vsb_lv (V) | 1.6 | 1.14 | 1.00 | 1.27 | 1.18 |
+| well over its n-side (V) | 0.1 | 0.10 | 0.08 | 0.09 | 0.07 |
+| hv pairs | | no hv device | | | |
+
+Attempt 4 holds rows pout, drain_eff, pae, gate_edge, duty_p and duty_n and every lv pair at every corner and k_half, with 2.1 points of drain efficiency over 40 % for the wiring. Its thinnest margins are on the top device of the n half at ff_cold_high in steady state, vgs_lv 1.577 V and vgd_lv 1.567 V (23 and 33 mV), and vds_lv 1.453 V on XMcg1 at turn-on. The upper well of the p half rises 0.100 V above its own drain for a moment at turn-on (tt, k_half 0.6, 4.7 ns). The lower wells stay within 34 mV of vcg1. At 0.1 V the kit's isolbox passes 7 nA in a 150 µm well at 125 °C (`tests/test_bound.py`, `test_the_forward_allowance_passes_nanoamperes`), so the junction does not conduct, but it is at the allowance and has no margin. The driver takes 26 to 48 mW against attempt 2's larger stages 3 and 4, which is where the PAE comes from.
+
+Against its bound, attempt 4 loses 3.5 points at ss_hot_low (42.1 against 45.6 %), for the driver's real edges, the gate biases from on-chip dividers and the block's own soft start. The bound is the optimistic side of a kit-level attempt where it is judged: on attempt 2's switch and tuning the bound bench gives 42.7 % at ss_hot_low, k_half −0.2, against 41.9 % in the steady bench with the real driver (`tests/test_bound.py`, `test_bound_bench_is_optimistic_where_the_bound_judges`). At ff_cold_high its efficiency is 0.5 points below the steady bench's, which is a listed miss of the test that expected it higher at every corner (`tests/misses.txt`). What was not run: the abrupt start and the supply ramp of the section "Turn-on", mismatch samples, and signoff on this schematic.
+
+### What it meets, and what it leaves open
+
+Attempt 4 meets every pair of row 6 that has a device in it. Its six hv rows have no device to judge, so `gwatta.measure` prints no hv figure for it. Attempt 2 meets nine of the twelve pairs and misses vds_hv, vgd_hv and vdb_hv. Counted as rows with a figure that holds its limit, attempt 4 meets six and attempt 2 nine. Counted as rows that are not broken, attempt 4 meets twelve and attempt 2 nine. Which count the specification means, for a row of a device type that the block does not use, is the specification's to say, and this study does not decide it.
+
 ## Choice
 
-Attempt 2 is chosen. It is the only attempt that meets every binding row but the three hv peaks at every corner, with margin on the rows that the layout will take from: 1.9 points of drain efficiency, 6.7 of PAE, 9.9 ps of gate edge and 1.5 points of duty over the 20 mismatch samples (`doc/analysis.md`). Its start point has lower hv peaks, but 0.6 points of drain efficiency is no margin for the wiring loss to come. Attempt 3 has the lowest hv peaks at the fast corners, but misses lv rows and overshoots at ss_hot_low.
+Attempt 2 stays the chosen point of `design/pa_core.spice`, both benches and `design/pa_core.sizing.toml`. Attempt 4 meets the study's rule for a new chosen point on every figure it has: rows 1 to 5 held at every corner and k_half, every lv pair held, and 2.1 points of drain efficiency to spare. It does not meet it on the six hv rows, which have no figure. Until the specification says how such a row is judged, changing the chosen point would trade three rows that are measured and missed for six that are not measured at all. Among the attempts with the plan's cascode, attempt 2 is the only one that meets every binding row but the three hv peaks at every corner, with 1.9 points of drain efficiency, 6.7 of PAE, 9.9 ps of gate edge and 1.5 points of duty over the 20 mismatch samples (`doc/analysis.md`). Attempt 3 has the lowest hv peaks at the fast corners but misses lv rows and overshoots at ss_hot_low. The pending reasons of vds_hv, vgd_hv and vdb_hv name that question, and the review of a changed topology (one reviewer given only the specification and the architecture) waits for the choice.
 
-## vdb_hv is out of reach by analysis
-
-Every hv device of `pa_core` has its bulk on vss, the one substrate ground of the block. Its drain is wired to the power-stage supply through the feed bond wire, so at the DC operating point, before any RF, |Vdb| equals the supply: 1.65 V at ff_cold_high and ff_hot_high, above the 1.6 V limit. This holds for any design whose hv drain carries the supply, whatever its tuning, and the RF swing only adds to it. vdb_hv stays a binding row, printed as unmet.
+If attempt 4 is chosen, the work that follows is: the switch core draws three lv devices a half with two isolated wells each, `pa_core`'s ports lose out_p and out_n, the benches take the centre-tap feed and the isolbox stand-ins, the sizing search and its tests take the knobs of `gwatta.studies.attempt4`, and the thin margins above (vgs_lv 23 mV, the upper well at its 0.1 V allowance) must survive the wiring and mismatch.
