@@ -32,12 +32,12 @@ XMn4_p g_p a4_p vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=9
 XMp4_p g_p a4_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=13
 
 * P half: stack of three lv devices, the upper two in isolated p-wells
-* The top gate follows its drain through XCtop over XCtop and XCbot, about vcas_f.
+* The top gate follows its drain through XCft over XCft and XCfb, about vcas_f.
 XMcs_p x1_p g_p vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=15
 XMcg1_p x2_p vcg1 x1_p x1_p sg13_lv_nmos w=40u l=0.13u ng=4 m=35
 XMcg2_p drain_p vcg2_p x2_p x2_p sg13_lv_nmos w=40u l=0.13u ng=4 m=24
-XCtop_p drain_p vcg2_p cap_cmim w=29.235u l=29.235u m=1
-XCbot_p vcg2_p vss cap_cmim w=28.455u l=28.455u m=7
+XCft_p drain_p vcg2_p cap_cmim w=29.235u l=29.235u m=1
+XCfb_p vcg2_p vss cap_cmim w=28.455u l=28.455u m=7
 XRcg2_p vcas_f vcg2_p vss rppd w=1u l=19.19u b=0
 
 * N half: input coupling and driver chain
@@ -57,12 +57,12 @@ XMn4_n g_n a4_n vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=9
 XMp4_n g_n a4_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=13
 
 * N half: stack of three lv devices, the upper two in isolated p-wells
-* The top gate follows its drain through XCtop over XCtop and XCbot, about vcas_f.
+* The top gate follows its drain through XCft over XCft and XCfb, about vcas_f.
 XMcs_n x1_n g_n vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=15
 XMcg1_n x2_n vcg1 x1_n x1_n sg13_lv_nmos w=40u l=0.13u ng=4 m=35
 XMcg2_n drain_n vcg2_n x2_n x2_n sg13_lv_nmos w=40u l=0.13u ng=4 m=24
-XCtop_n drain_n vcg2_n cap_cmim w=29.235u l=29.235u m=1
-XCbot_n vcg2_n vss cap_cmim w=28.455u l=28.455u m=7
+XCft_n drain_n vcg2_n cap_cmim w=29.235u l=29.235u m=1
+XCfb_n vcg2_n vss cap_cmim w=28.455u l=28.455u m=7
 XRcg2_n vcas_f vcg2_n vss rppd w=1u l=19.19u b=0
 
 * cross-coupled inverters between the halves, after stages 1 and 2

@@ -2,12 +2,13 @@
 
 import math
 import random
+import tomllib
 import re
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
-from gwatta import bench
+from gwatta import bench, design
 from gwatta.bench import ROOT, RunError
 from gwatta.design import FINGER_UM, FINGERS, WELL_FORWARD_V, array_area_per_um, well_side
 
@@ -101,23 +102,6 @@ def rppd_length(ohms):
     return length
 
 
-def _set(text, stem, **values):
-    """`text` with each key=value of every instance named stem or stem_p/stem_n replaced."""
-    pattern = re.compile(rf"^({re.escape(stem)}(?:_[pn])?) .*$", re.MULTILINE)
-    lines = pattern.findall(text)
-    if not lines:
-        raise RunError(f"no instance {stem} in the text")
-
-    def replace(match):
-        line = match.group(0)
-        for key, value in values.items():
-            line, count = re.subn(rf"\b{key}=\S+", f"{key}={value}", line)
-            if count != 1:
-                raise RunError(f"{match.group(1)} has no single {key}=")
-        return line
-    return pattern.sub(replace, text)
-
-
 def _split(farads):
     """Units and side of the plates of one capacitor: one plate up to 3 pF, else plates of about 1.3 pF."""
     units = max(1, math.ceil(farads / 1.35e-12)) if farads > 3e-12 else 1
@@ -128,28 +112,24 @@ def schematic(knobs, text=None):
     """The attempt-4 schematic with the knobs applied."""
     check(knobs)
     text = SCHEMATIC.read_text() if text is None else text
-    text = _set(text, "XMcs", m=knobs.lv_m)
-    text = _set(text, "XMcg1", m=knobs.cg1_m)
-    text = _set(text, "XMcg2", m=knobs.cg2_m)
     top = knobs.follow * knobs.follow_pf * 1e-12
     bottom = (1 - knobs.follow) * knobs.follow_pf * 1e-12
     if top < cmim_farads(CMIM_SIDE_UM[0]):
         raise RunError(f"a follower of {knobs.follow} over {knobs.follow_pf} pF is below the smallest cap_cmim")
     side = cmim_side(top)
-    text = _set(text, "XCtop", w=f"{side:g}u", l=f"{side:g}u")
-    units, side = _split(bottom)
-    text = _set(text, "XCbot", w=f"{side:g}u", l=f"{side:g}u", m=units)
-    units, side = _split(knobs.centre_pf * 1e-12)
-    text = _set(text, "XCct", w=f"{side:g}u", l=f"{side:g}u", m=units)
-    text = _set(text, "XRg1a", l=f"{rppd_length((1 - knobs.g1_ratio) * G1_DIVIDER_OHM):g}u")
-    text = _set(text, "XRg1b", l=f"{rppd_length(knobs.g1_ratio * G1_DIVIDER_OHM):g}u")
+    bottom_units, bottom_side = _split(bottom)
+    centre_units, centre_side = _split(knobs.centre_pf * 1e-12)
     stage3 = max(1, round(knobs.stage4_n * STAGE3_OF_STAGE4))
-    text = _set(text, "XMn4", m=knobs.stage4_n)
-    text = _set(text, "XMp4", m=round(knobs.stage4_n * STAGE4_PN))
-    text = _set(text, "XMn3", m=stage3)
-    text = _set(text, "XMp3", m=round(stage3 * STAGE3_PN))
-    text = _set(text, "XMe3", m=round(stage3 * FOOTER_OF_STAGE3))
-    return _set(text, "XRen", l=f"{knobs.en_um:g}u")
+    sizes = {"XMcs": {"m": knobs.lv_m}, "XMcg1": {"m": knobs.cg1_m}, "XMcg2": {"m": knobs.cg2_m},
+             "XCft": {"w": f"{side:g}u", "l": f"{side:g}u"},
+             "XCfb": {"w": f"{bottom_side:g}u", "l": f"{bottom_side:g}u", "m": bottom_units},
+             "XCct": {"w": f"{centre_side:g}u", "l": f"{centre_side:g}u", "m": centre_units},
+             "XRg1a": {"l": f"{rppd_length((1 - knobs.g1_ratio) * G1_DIVIDER_OHM):g}u"},
+             "XRg1b": {"l": f"{rppd_length(knobs.g1_ratio * G1_DIVIDER_OHM):g}u"},
+             "XMn4": {"m": knobs.stage4_n}, "XMp4": {"m": round(knobs.stage4_n * STAGE4_PN)},
+             "XMn3": {"m": stage3}, "XMp3": {"m": round(stage3 * STAGE3_PN)},
+             "XMe3": {"m": round(stage3 * FOOTER_OF_STAGE3)}, "XRen": {"l": f"{knobs.en_um:g}u"}}
+    return design.apply(text, sizes)
 
 
 def deck(knobs, text, area_per_um):
@@ -158,10 +138,9 @@ def deck(knobs, text, area_per_um):
     text, count = re.subn(r"vcas_nom=\S+ c_sec=\S+", f"vcas_nom={knobs.vcas:g} c_sec={knobs.c_sec_pf:g}p", text)
     if count != 1:
         raise RunError("the bench has no single vcas_nom and c_sec")
-    for stem, m in (("Xiso1", knobs.cg1_m), ("Xiso2", knobs.cg2_m)):
-        side = well_side(m * FINGERS * FINGER_UM, area_per_um)
-        text = _set(text, stem, w=f"{side:.2f}u", l=f"{side:.2f}u")
-    return text
+    sides = {stem: f"{well_side(m * FINGERS * FINGER_UM, area_per_um):.2f}u"
+             for stem, m in (("Xiso1", knobs.cg1_m), ("Xiso2", knobs.cg2_m))}
+    return design.apply(text, {stem: {"w": side, "l": side} for stem, side in sides.items()})
 
 
 # figures
@@ -309,7 +288,6 @@ def write(path, knobs, found, command):
 
 def load(path):
     """Knobs of an attempt-4 record."""
-    import tomllib
     try:
         values = tomllib.loads(Path(path).read_text())["knobs"]
         knobs = Knobs(**values)
