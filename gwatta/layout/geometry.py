@@ -1,5 +1,6 @@
 # Layout geometry helpers
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -38,8 +39,33 @@ def to_nm(value_um):
     return round(value_um / DBU)
 
 
-def on_grid(name, value_um, kit):
-    """Size in µm as nm, refused unless it lies on the manufacturing grid."""
+def number(name, value, low=None, high=None, unit="um"):
+    """value as a float, refused unless it is a finite real number within [low, high]."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise LayoutError(f"{name} = {value!r}; it must be a number in {unit}")
+    if not math.isfinite(value):
+        raise LayoutError(f"{name} = {value!r}; it must be a finite number in {unit}")
+    if low is not None and value < low - 1e-9:
+        raise LayoutError(f"{name} = {value:g} {unit}; it must be at least {low:g} {unit}")
+    if high is not None and value > high + 1e-9:
+        raise LayoutError(f"{name} = {value:g} {unit}; it must be at most {high:g} {unit}")
+    return float(value)
+
+
+def count(name, value, low=1, high=None):
+    """value as an int, refused unless it is a whole number within [low, high]."""
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise LayoutError(f"{name} = {value!r}; it must be a whole number of at least {low}")
+    if value < low:
+        raise LayoutError(f"{name} = {value}; it must be at least {low}")
+    if high is not None and value > high:
+        raise LayoutError(f"{name} = {value}; it must be at most {high}")
+    return value
+
+
+def on_grid(name, value_um, kit, low=None, high=None):
+    """Size in µm as nm, refused unless it is a finite number within [low, high] on the manufacturing grid."""
+    value_um = number(name, value_um, low, high)
     nm = value_um / DBU
     step = grid_nm(kit)
     if abs(nm - round(nm)) > 1e-6 or round(nm) % step:
