@@ -79,6 +79,133 @@ def test_cascode_stack_refuses_uneven_rows():
         cascode_stack.draw(lv_fingers=3, hv_fingers=4, width=2.0, lv_rows=2, hv_rows=2)
 
 
+# garbled and out-of-range sizes
+@pytest.mark.parametrize("arguments, words", [
+    (dict(width=float("nan")), "width = nan; it must be a finite number"),
+    (dict(width="2"), "width = '2'; it must be a number"),
+    (dict(width=float("inf")), "width = inf; it must be a finite number"),
+    (dict(length=1e9), "length = 1e\\+09 um is over 10 um, the sane maximum"),
+    (dict(length=10.005), "length = 10.005 um is over 10 um"),
+    (dict(length=None, fingers=2, model="sg13_hv_nmos", width=1.0, spine=0.0), "spine = 0 um; it must be at least 0.2"),
+    (dict(fingers=3.0), "fingers = 3.0; it must be a whole number"),
+    (dict(fingers=True), "fingers = True; it must be a whole number"),
+    (dict(fingers=501), "fingers = 501; it must be at most 500"),
+    (dict(spine=0.195), "spine = 0.195 um; it must be at least 0.2"),
+    (dict(spine=50.005), "spine = 50.005 um; it must be at most 50"),
+    (dict(spine="wide"), "spine = 'wide'; it must be a number"),
+    (dict(length="short"), "length = 'short'; it must be a number"),
+])
+def test_switch_array_refuses_garbled_sizes(arguments, words):
+    print(f"refuse {arguments}")
+    with pytest.raises(LayoutError, match=words):
+        switch_array.draw(**arguments)
+
+
+def test_switch_array_takes_the_far_limits():
+    print("draw 500 fingers, a 10 um gate, and spines of 0.2 um and 50 um")
+    switch_array.draw("sg13_lv_nmos", 500, 1.0)
+    switch_array.draw("sg13_lv_nmos", 1, 1.0, 10.0)
+    switch_array.draw("sg13_lv_nmos", 1, 1.0, spine=0.2)
+    switch_array.draw("sg13_lv_nmos", 1, 1.0, spine=50.0)
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (dict(inner_width=float("nan"), inner_height=5.0), "inner_width = nan; it must be a finite number"),
+    (dict(inner_width=5.0, inner_height="5"), "inner_height = '5'; it must be a number"),
+    (dict(inner_width=0.0, inner_height=5.0), "inner_width = 0 um; it must be at least 0.005"),
+    (dict(inner_width=5.0, inner_height=2000.005), "inner_height = 2000.* um; it must be at most 2000 um"),
+    (dict(inner_width=5.0, inner_height=5.0, ring_width=10.005), "ring_width = 10.005 um; the ring width must be"),
+    (dict(inner_width=5.0, inner_height=5.0, ring_width=float("nan")), "ring_width = nan"),
+    (dict(inner_width=5.0, inner_height=5.0, rungs=None), "rungs = None; it must be a list"),
+    (dict(inner_width=5.0, inner_height=5.0, rungs=[float("inf")]), "rungs = inf; it must be a finite number"),
+])
+def test_guard_ring_refuses_garbled_sizes(arguments, words):
+    print(f"refuse {arguments}")
+    with pytest.raises(LayoutError, match=words):
+        guard_ring.draw(**arguments)
+
+
+def test_guard_ring_takes_the_limits():
+    print("draw rings of 0.005 um and 2000 um inside, 0.3 um and 10 um wide")
+    guard_ring.draw(0.005, 5.0)
+    guard_ring.draw(2000.0, 5.0)
+    guard_ring.draw(5.0, 5.0, ring_width=0.3)
+    guard_ring.draw(25.0, 25.0, ring_width=10.0)
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (dict(lv_fingers=2.0), "lv_fingers = 2.0; it must be a whole number"),
+    (dict(hv_fingers="4"), "hv_fingers = '4'; it must be a whole number"),
+    (dict(lv_fingers=0), "lv_fingers = 0; it must be at least 1"),
+    (dict(lv_rows=0), "lv_rows = 0; it must be at least 1"),
+    (dict(lv_fingers=42, lv_rows=21), "lv_rows = 21; it must be at most 20"),
+    (dict(hv_rows=1.5), "hv_rows = 1.5; it must be a whole number"),
+    (dict(width=float("nan")), "width = nan; it must be a finite number"),
+    (dict(width=10.005), "width = 10.005 um is over the model"),
+    (dict(lv_length=1e9), "lv_length = 1e\\+09 um is over 10 um"),
+    (dict(hv_length=0.445), "hv_length = 0.445 um is under 0.45"),
+    (dict(spine=0.0), "spine = 0 um; it must be at least 0.2"),
+    (dict(width=1.05), "width = 1.05 um gives hv drain plates 1.89 um high, under the 1.9 um"),
+])
+def test_cascode_stack_refuses_garbled_sizes(arguments, words):
+    sizes = {**dict(lv_fingers=2, hv_fingers=2, width=2.0, lv_rows=1, hv_rows=1), **arguments}
+    print(f"refuse {sizes}")
+    with pytest.raises(LayoutError, match=words):
+        cascode_stack.draw(**sizes)
+
+
+def test_cascode_stack_takes_twenty_rows():
+    print("draw 20 lv rows of two fingers over one hv row, and the narrowest fingers whose plates take a TopVia2")
+    cascode_stack.draw(lv_fingers=40, hv_fingers=2, width=2.0, lv_rows=20, hv_rows=1, name="stack_rows")
+    cascode_stack.draw(lv_fingers=2, hv_fingers=2, width=1.1, hv_rows=1, name="stack_narrow")
+
+
+def test_plate_refuses_a_row_too_narrow_for_its_via():
+    print("a plate over one finger is refused, over two it is drawn")
+    with pytest.raises(LayoutError, match="fingers = 1 makes a row .* under the 1.26 um"):
+        switch_array.draw("sg13_lv_nmos", 1, 2.0, plate="s")
+    switch_array.draw("sg13_lv_nmos", 2, 2.0, plate="s")
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (dict(fingers=3.0), "fingers = 3.0; it must be a whole number"),
+    (dict(fingers=0), "fingers = 0; at least one finger"),
+    (dict(width="2"), "width = '2'; it must be a number"),
+    (dict(width=0.995), "width = 0.995 um is under 1 um"),
+    (dict(length=float("nan")), "length = nan; it must be a finite number"),
+    (dict(length=1e9), "length = 1e\\+09 um is over 10 um"),
+])
+def test_ringed_array_refuses_garbled_sizes(arguments, words):
+    print(f"refuse {arguments}")
+    with pytest.raises(LayoutError, match=words):
+        cascode_stack.ringed_array(**arguments)
+
+
+# each cut layer on its own rules
+class WideUpperVias(kitdata.Kit):
+    """The real kit, with Via2 to Via4 cuts of 0.21 um and a 0.28 um wide-metal threshold."""
+
+    CHANGED = {"Vn_a": 0.21, "M1_e_w": 0.28}
+
+    def rule(self, name):
+        return self.CHANGED.get(name.replace(".", "_"), super().rule(name))
+
+
+def test_each_via_takes_its_own_rules():
+    kit = WideUpperVias()
+    array = switch_array.draw("sg13_lv_nmos", 4, 4.0, 0.5, kit=kit, plate="s")
+    sizes = {}
+    for cut in ("Via1", "Via2", "Via3", "Via4"):
+        shapes = list(region(array.cell, kit, cut).each())
+        sizes[cut] = {(p.bbox().width(), p.bbox().height()) for p in shapes}
+        print(f"{cut}: {len(shapes)} cuts of {sorted(sizes[cut])} nm")
+    assert sizes["Via1"] == {(190, 190)}
+    assert sizes["Via2"] == sizes["Via3"] == sizes["Via4"] == {(210, 210)}
+    strips = {p.bbox().width() for p in region(array.cell, kit, "Metal2").each()}
+    print(f"Metal2 strips {sorted(strips)} nm wide")
+    assert strips == {280}
+
+
 # gate straps at both ends
 @pytest.mark.parametrize("model, length", [("sg13_lv_nmos", 0.13), ("sg13_hv_nmos", 0.45)])
 def test_every_finger_strapped_at_both_ends(kit, model, length):

@@ -2,9 +2,10 @@
 
 from gwatta import kit as kitdata
 from gwatta.layout import guard_ring, switch_array
-from gwatta.layout.geometry import DBU, Canvas, LayoutError, grid_nm, new_layout, rule_nm, snap_down
+from gwatta.layout.geometry import DBU, Canvas, LayoutError, count, grid_nm, new_layout, rule_nm, snap_down
 
 CLEARANCE_NM = 700
+MAX_ROWS = 20
 
 # TopMetal2 needs a slit above 30 um, and wide lines want 5 um apart.
 STRIPE_NM = 20000
@@ -12,8 +13,11 @@ STRIPE_GAP_NM = 5000
 
 
 def split(fingers, rows, what):
-    if rows < 1 or fingers % rows:
-        raise LayoutError(f"{fingers} {what} fingers do not split evenly into {rows} rows")
+    """Fingers per row, refused unless both counts are whole and the fingers split evenly."""
+    count(f"{what}_fingers", fingers, 1, switch_array.MAX_FINGERS * MAX_ROWS)
+    count(f"{what}_rows", rows, 1, MAX_ROWS)
+    if fingers % rows:
+        raise LayoutError(f"{what}_fingers = {fingers} do not split evenly into {what}_rows = {rows} rows")
     return fingers // rows
 
 
@@ -93,6 +97,10 @@ def draw(lv_fingers=100, hv_fingers=200, width=10.0, lv_length=None, hv_length=N
     hv_length = hv_length if hv_length is not None else kit.rule("Gat_a3")
     lv_row = split(lv_fingers, lv_rows, "lv")
     hv_row = split(hv_fingers, hv_rows, "hv")
+    switch_array.check_sizes("sg13_lv_nmos", lv_row, width, lv_length, kit,
+                             {"fingers": "lv_fingers per row", "length": "lv_length"})
+    switch_array.check_sizes("sg13_hv_nmos", hv_row, width, hv_length, kit,
+                             {"fingers": "hv_fingers per row", "length": "hv_length"})
     canvas = Canvas(layout, name, kit)
 
     # rows
@@ -100,6 +108,11 @@ def draw(lv_fingers=100, hv_fingers=200, width=10.0, lv_length=None, hv_length=N
                            labels=False, spine=spine, plate="s")
     hv = switch_array.draw("sg13_hv_nmos", hv_row, width, hv_length, name=f"{name}_hv", kit=kit, layout=layout,
                            labels=False, spine=spine, plate="d")
+    top_via, top_space, top_enclosure = rule_nm(kit, "TV2_a"), rule_nm(kit, "TV2_b"), rule_nm(kit, "TV2_c")
+    left, bottom, right, top = hv.ports["d"].box
+    if top - bottom < top_via + 2 * top_enclosure:
+        raise LayoutError(f"width = {width:g} um gives hv drain plates {(top - bottom) * DBU:g} um high, under the "
+                          f"{(top_via + 2 * top_enclosure) * DBU:g} um that a TopVia2 needs")
     below = hv_rows // 2
     order = [hv] * below + [lv] * lv_rows + [hv] * (hv_rows - below)
     rows = Rows(canvas, kit)
@@ -134,7 +147,6 @@ def draw(lv_fingers=100, hv_fingers=200, width=10.0, lv_length=None, hv_length=N
     canvas.port("s", "TopMetal1", *source)
 
     # drain plates joined by TopMetal2 stripes
-    top_via, top_space, top_enclosure = rule_nm(kit, "TV2_a"), rule_nm(kit, "TV2_b"), rule_nm(kit, "TV2_c")
     drains = []
     for group in groups:
         plates = [rows.port_box(i, "d") for i in group]

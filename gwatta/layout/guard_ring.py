@@ -1,9 +1,11 @@
 # Guard ring
 
 from gwatta import kit as kitdata
-from gwatta.layout.geometry import Canvas, LayoutError, new_layout, on_grid, rule_nm
+from gwatta.layout.geometry import DBU, Canvas, LayoutError, new_layout, on_grid, rule_nm
 
 RING_UM = 0.6
+MAX_RING_UM = 10.0
+MAX_INNER_UM = 2000.0
 
 
 def segments(inner_width, inner_height, ring, rungs):
@@ -30,15 +32,17 @@ def draw(inner_width, inner_height, kind="p", ring_width=RING_UM, rungs=(), name
     kit = kit or kitdata.default()
     if kind not in ("p", "n"):
         raise LayoutError(f"guard ring kind {kind!r}; use 'p' (substrate) or 'n' (n-well)")
-    width_nm = on_grid("ring inner width", inner_width, kit)
-    height_nm = on_grid("ring inner height", inner_height, kit)
-    ring = on_grid("ring width", ring_width, kit)
+    width_nm = on_grid("inner_width", inner_width, kit, kit.grid, MAX_INNER_UM)
+    height_nm = on_grid("inner_height", inner_height, kit, kit.grid, MAX_INNER_UM)
     cont, cont_space, cont_active = rule_nm(kit, "Cnt_a"), rule_nm(kit, "Cnt_b"), rule_nm(kit, "Cnt_c")
-    if ring < cont + 2 * cont_active:
-        raise LayoutError(f"ring width {ring_width} um is under {(cont + 2 * cont_active) / 1000} um, one contact and its enclosure")
-    if width_nm <= 0 or height_nm <= 0:
-        raise LayoutError("a guard ring needs a positive inner width and height")
-    rung_nm = [on_grid("rung", y, kit) for y in rungs]
+    narrowest = (cont + 2 * cont_active) * DBU
+    ring = on_grid("ring_width", ring_width, kit)
+    if ring_width < narrowest - 1e-9 or ring_width > MAX_RING_UM + 1e-9:
+        raise LayoutError(f"ring_width = {ring_width:g} um; the ring width must be {narrowest:g} um (one contact "
+                          f"and its enclosure) to {MAX_RING_UM:g} um")
+    if isinstance(rungs, (str, bytes)) or not hasattr(rungs, "__iter__"):
+        raise LayoutError(f"rungs = {rungs!r}; it must be a list of heights in um")
+    rung_nm = [on_grid("rungs", y, kit) for y in rungs]
     net = net or ("vss" if kind == "p" else "vdd")
     layout = layout or new_layout()
     canvas = Canvas(layout, name or f"guard_ring_{kind}_{width_nm}x{height_nm}", kit, labels)

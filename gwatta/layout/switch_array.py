@@ -3,11 +3,16 @@
 from dataclasses import dataclass
 
 from gwatta import kit as kitdata
-from gwatta.layout.geometry import (Canvas, LayoutError, new_layout, on_grid, rule_nm,
+from gwatta.layout.geometry import (DBU, Canvas, LayoutError, count, new_layout, on_grid, rule_nm,
                                     snap_down, grid_nm)
 
 MAX_FINGER_UM = 10.0
 MIN_FINGER_UM = 1.0
+MAX_FINGERS = 500
+# The model card states no longest gate, so the array stops at 10 um, the longest gate measured
+# in the SG13G2 Process Specification, section 4 (Attachment A, A.g2).
+MAX_LENGTH_UM = 10.0
+MAX_SPINE_UM = 50.0
 BAR_TARGET_NM = 1400
 SPINE_UM = 1.0
 GATE_RING_NM = 300
@@ -35,20 +40,34 @@ def device(model):
     return DEVICES[model]
 
 
-def check_sizes(model, fingers, width, length, kit):
-    """Finger count, width and length as nm, refused when a rule or the model range breaks."""
+def check_sizes(model, fingers, width, length, kit, names=None):
+    """Width and length as nm, refused when a rule or the model range breaks; names renames the arguments."""
     spec = device(model)
-    if not isinstance(fingers, int) or fingers < 1:
-        raise LayoutError(f"fingers = {fingers!r}; at least one finger is needed")
-    width_nm = on_grid("finger width", width, kit)
-    length_nm = on_grid("gate length", length, kit)
+    names = {"fingers": "fingers", "width": "width", "length": "length", **(names or {})}
+
+    # finger count
+    if isinstance(fingers, int) and not isinstance(fingers, bool) and fingers < 1:
+        raise LayoutError(f"{names['fingers']} = {fingers}; at least one finger is needed")
+    count(names["fingers"], fingers, 1, MAX_FINGERS)
+
+    # finger width
+    width_nm = on_grid(names["width"], width, kit)
     if width > MAX_FINGER_UM + 1e-9:
-        raise LayoutError(f"finger width {width} um is over the model's {MAX_FINGER_UM} um")
+        raise LayoutError(f"{names['width']} = {width:g} um is over the model's {MAX_FINGER_UM:g} um finger; "
+                          f"it must be {MIN_FINGER_UM:g} to {MAX_FINGER_UM:g} um")
     if width < MIN_FINGER_UM - 1e-9:
-        raise LayoutError(f"finger width {width} um is under {MIN_FINGER_UM} um, the narrowest that takes two strap bars")
+        raise LayoutError(f"{names['width']} = {width:g} um is under {MIN_FINGER_UM:g} um, "
+                          f"the narrowest that takes two strap bars; it must be {MIN_FINGER_UM:g} to {MAX_FINGER_UM:g} um")
+
+    # gate length
+    length_nm = on_grid(names["length"], length, kit)
     minimum = kit.rule(spec.min_length_rule)
     if length < minimum - 1e-9:
-        raise LayoutError(f"gate length {length} um is under {minimum} um for {model} ({spec.min_length_rule})")
+        raise LayoutError(f"{names['length']} = {length:g} um is under {minimum:g} um for {model} "
+                          f"({spec.min_length_rule}); it must be {minimum:g} to {MAX_LENGTH_UM:g} um")
+    if length > MAX_LENGTH_UM + 1e-9:
+        raise LayoutError(f"{names['length']} = {length:g} um is over {MAX_LENGTH_UM:g} um, the sane maximum that this "
+                          f"array draws (the model states no longest gate); it must be {minimum:g} to {MAX_LENGTH_UM:g} um")
     return width_nm, length_nm
 
 
@@ -67,6 +86,9 @@ def draw(model="sg13_lv_nmos", fingers=4, width=2.0, length=None, name=None, sou
     if length is None:
         length = kit.rule(spec.min_length_rule)
     width_nm, length_nm = check_sizes(model, fingers, width, length, kit)
+    spine_nm = on_grid("spine", spine, kit, kit.rule("Mn_a"), MAX_SPINE_UM)
+    if plate not in (None, "s", "d"):
+        raise LayoutError(f"plate = {plate!r}; the plate carries 's' or 'd'")
     layout = layout or new_layout()
     name = name or f"{model}_{fingers}x{width_nm}n_{length_nm}n"
     canvas = Canvas(layout, name, kit, labels)
@@ -77,8 +99,8 @@ def draw(model="sg13_lv_nmos", fingers=4, width=2.0, length=None, name=None, sou
     cont_active, cont_poly = rule_nm(kit, "Cnt_c"), rule_nm(kit, "Cnt_d")
     cont_gate = rule_nm(kit, "Cnt_f")
     endcap = rule_nm(kit, "Gat_c")
-    via, via_space = rule_nm(kit, "V1_a"), rule_nm(kit, "V1_b")
-    via_end = rule_nm(kit, "V1_c1")
+    via1, via1_space, via1_end = rule_nm(kit, "V1_a"), rule_nm(kit, "V1_b"), rule_nm(kit, "V1_c1")
+    via, via_space, via_end = rule_nm(kit, "Vn_a"), rule_nm(kit, "Vn_b"), rule_nm(kit, "Vn_c1")
     metal_space_wide = rule_nm(kit, "Mn_e")
     m1_space_wide = rule_nm(kit, "M1_e")
 
@@ -89,8 +111,8 @@ def draw(model="sg13_lv_nmos", fingers=4, width=2.0, length=None, name=None, sou
     active_right = 2 * outer + fingers * length_nm + (fingers - 1) * inner
     gates = [outer + i * pitch for i in range(fingers)]
     columns = [cont_active + cont // 2] + [g + length_nm + cont_gate + cont // 2 for g in gates]
-    # Strips stay at 0.3 um or under, where the plain metal space applies between them.
-    strap = snap_down(min(300, pitch - m1_space_wide), 2 * step)
+    # Strips stay at the wide-metal threshold or under, where the plain metal space applies between them.
+    strap = snap_down(min(rule_nm(kit, "M1_e_w"), pitch - m1_space_wide), 2 * step)
 
     # active and gates
     canvas.box("Activ", 0, 0, active_right, width_nm)
@@ -114,7 +136,7 @@ def draw(model="sg13_lv_nmos", fingers=4, width=2.0, length=None, name=None, sou
         left, right = x - strap // 2, x + strap // 2
         canvas.box("Metal1", left, 0, right, width_nm)
         canvas.box("Metal2", left, 0, right, width_nm)
-        canvas.cuts("Via1", x - via // 2, via_end, x + via // 2, width_nm - via_end, via, via_space)
+        canvas.cuts("Via1", x - via1 // 2, via1_end, x + via1 // 2, width_nm - via1_end, via1, via1_space)
 
     # gate ring on Metal1
     ring = GATE_RING_NM
@@ -128,21 +150,22 @@ def draw(model="sg13_lv_nmos", fingers=4, width=2.0, length=None, name=None, sou
 
     # strap bars on Metal3 and Metal4
     gap = metal_space_wide
-    count = max(2, round((width_nm + gap) / (BAR_TARGET_NM + gap)))
-    count += count % 2
-    bar_height = snap_down((width_nm + gap) // count - gap, step)
+    bars = max(2, round((width_nm + gap) / (BAR_TARGET_NM + gap)))
+    bars += bars % 2
+    bar_height = snap_down((width_nm + gap) // bars - gap, step)
     if bar_height < via + 2 * via_end:
         raise LayoutError(f"finger width {width} um leaves {bar_height} nm strap bars, under a via's {via + 2 * via_end} nm")
     strip_left, strip_right = columns[0] - strap // 2, columns[-1] + strap // 2
-    spine_nm = on_grid("spine width", spine, kit)
+    top_via, top_space, top_enclosure = rule_nm(kit, "TV1_a"), rule_nm(kit, "TV1_b"), rule_nm(kit, "TV1_d")
+    if plate and strip_right - strip_left < top_via + 2 * top_enclosure:
+        raise LayoutError(f"fingers = {fingers} makes a row {(strip_right - strip_left) * DBU:g} um wide, under the "
+                          f"{(top_via + 2 * top_enclosure) * DBU:g} um that a plate's TopVia1 needs; use more fingers")
     left_spine = (strip_left - gap - spine_nm, strip_left - gap)
     right_spine = (strip_right + gap, strip_right + gap + spine_nm)
     first, second = (left_spine, right_spine) if source_left else (right_spine, left_spine)
-    span = (count - 1) * (bar_height + gap) + bar_height
+    span = (bars - 1) * (bar_height + gap) + bar_height
     offset = snap_down((width_nm - span) // 2, step)
-    if plate not in (None, "s", "d"):
-        raise LayoutError(f"plate = {plate!r}; the plate carries 's' or 'd'")
-    for j in range(count):
+    for j in range(bars):
         bottom = offset + j * (bar_height + gap)
         top = bottom + bar_height
         net = "s" if j % 2 == 0 else "d"
@@ -161,8 +184,6 @@ def draw(model="sg13_lv_nmos", fingers=4, width=2.0, length=None, name=None, sou
             if (k % 2 == 0) == (net == "s"):
                 canvas.cuts("Via2", x - via // 2, bottom + via_end, x + via // 2, top - via_end, via, via_space)
         if plate == net:
-            top_via, top_space = rule_nm(kit, "TV1_a"), rule_nm(kit, "TV1_b")
-            top_enclosure = rule_nm(kit, "TV1_d")
             middle = snap_down((bottom + top) // 2, step)
             canvas.box("Metal5", *bar)
             canvas.cuts("Via4", bar[0] + via_end, bottom + via_end, bar[2] - via_end, top - via_end, via, via_space)
@@ -172,8 +193,7 @@ def draw(model="sg13_lv_nmos", fingers=4, width=2.0, length=None, name=None, sou
         for metal in BAR_METALS:
             canvas.box(metal, spine[0], offset, spine[1], offset + span)
     if plate:
-        margin = rule_nm(kit, "TV1_d")
-        plate_box = (strip_left, offset - margin, strip_right, offset + span + margin)
+        plate_box = (strip_left, offset - top_enclosure, strip_right, offset + span + top_enclosure)
         canvas.box("TopMetal1", *plate_box)
 
     # thick oxide and pmos implants
