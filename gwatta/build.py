@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from gwatta.layout import cascode_stack
+from gwatta.layout import cmim_array
 from gwatta.layout.geometry import new_layout
 
 PRIMITIVES = {
@@ -13,6 +14,8 @@ PRIMITIVES = {
     "sw_pmos_small": lambda layout: cascode_stack.ringed_array("sg13_lv_pmos", 4, 2.0, name="sw_pmos_small", layout=layout),
     "cascode_full": lambda layout: cascode_stack.draw(100, 200, 10.0, lv_rows=2, hv_rows=4, spine=8.0,
                                                          name="cascode_full", layout=layout),
+    "cmim_4": lambda layout: cmim_array.draw(10.0, 10.0, 2, 2, name="cmim_4", layout=layout),
+    "cmim_decap": lambda layout: cmim_array.draw(75.0, 75.0, 4, 3, name="cmim_decap", layout=layout),
 }
 
 

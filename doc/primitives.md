@@ -49,6 +49,68 @@ A closed tap ring around the box from (0, 0) to (`inner_width`, `inner_height`),
 | `s` | TopMetal1 | lv source |
 | `vss` | Metal1 | guard ring |
 
+## cmim_array
+
+An array of `cap_cmim` units, the kit's MIM capacitor. Each unit is a MIM rectangle on Metal5, which is its bottom plate, with Vmim cuts (0.42 µm at 0.42 µm space, 0.36 µm inside the MIM edge by MIM.d) up to TopMetal1 on its top plate. The units sit in columns and rows at the MIM space (0.6 µm, MIM.b) unless a strap needs more room. No PWell block is drawn, since that would make a unit a `cap_rfcmim`.
+
+```python
+from gwatta.layout import cmim_array
+
+decap = cmim_array.draw(width=75.0, length=75.0, columns=4, rows=3)
+print(cmim_array.capacitance(75.0, 75.0, 4, 3) * 1e12, "pF")
+```
+
+| Argument | Meaning | Range |
+|---|---|---|
+| `width`, `length` | unit size, µm | 1.14 or more each (MIM.a), and an area of 1.3 to 5625 µm² (MIM.f, MIM.g) |
+| `columns`, `rows` | unit count | whole numbers of 1 or more, with at most 174,800 µm² of MIM in all (MIM.gR) |
+| `top_metal` | strap of the top plates | `"TopMetal1"` (default) or `"TopMetal2"` |
+| `bottom_metal` | strap of the bottom plates | `"Metal5"` (default) or `"Metal4"` |
+
+With the defaults, TopMetal1 is one sheet over every unit, reaching 0.06 µm past the outer MIM edges so that it encloses the outer cuts by TV1.d, and Metal5 is one sheet that runs 2 µm beyond the array on every side. With `top_metal="TopMetal2"`, each unit gets its own TopMetal1 plate, the units move 1.76 µm apart to keep TM1.b between the plates, and a TopMetal2 bar of at most 20 µm along each row lands on every plate through TopVia2. The bars join a 10 µm TopMetal2 spine at the right. With `bottom_metal="Metal4"`, each unit gets its own Metal5 plate, the units move 2.7 µm apart, and a column of Via4 on both sides of every unit drops to Metal4 bars that join a 10 µm Metal4 bus below the array. The Via4 columns keep 0.81 µm (MIM.c plus the Metal5 space) off the MIM, as the kit's Magic rules ask. TopMetal2 and Metal4 need slits above 30 µm (Slt.c), which is why their straps stay narrower. The kit's rules exempt Metal5 and TopMetal1 over a MIM from slits.
+
+A size off the 5 nm grid, a count that is not a whole positive number, a value that is not a finite number and an unknown strap metal are refused with a `LayoutError`. So are a unit under 1.14 µm on a side, under 1.3 µm² or over 5625 µm², and an array with more MIM than the kit recommends for a whole chip. The TopMetal2 strap also needs units at least 1.78 µm wide, so that a TopVia2 lands on each plate, and at least 1.78 µm long in one row or 2.24 µm long in more rows, so that the bars keep the TopMetal2 space.
+
+| Port | Layer | Net |
+|---|---|---|
+| `top` | TopMetal1 sheet, or the TopMetal2 spine | top plates |
+| `bottom` | Metal5 rim along the bottom side, or the Metal4 bus | bottom plates |
+
+The subcircuit has ports `top bottom` and one line `XCk top bottom cap_cmim w=..u l=..u` for each unit, top plate first. Magic extracts every unit as its own `cap_cmim`, so the schematics in `design/` list the units one by one.
+
+### Model
+
+The kit's `cap_cmim` puts 55 mΩ in series with a `cmim_core` capacitor, whose card gives `C = CJ·w·l + 2·CJSW·(w + l)` with w and l in µm. `cmim_array.model()` reads CJ and CJSW from the card in the section of the kit's capacitor corner file, resolving `cap_carea` there, and fails with a `KitError` that names the file and line when a figure is missing or is not a number. At `cap_typ` it reads 1.5 fF/µm² and 40 aF/µm, the specific area and perimeter capacitance of the SG13G2 Process Specification, section 2.12. The bcs and wcs sections scale the area term by 0.9 and 1.1. The card's temperature terms have no effect at tt, whose 27 °C is the card's TNOM. The card sets no range of w and l, so the design rules alone bound the unit.
+
+### cmim_4 and cmim_decap
+
+`cmim_4` is four 10 × 10 µm units in 2 columns and 2 rows, 605 µm². `cmim_decap` decouples vdd from vss inside `pa_core`. It takes the largest unit that MIM.g allows, 75 × 75 µm (8.4495 pF), to keep the unit count and the extraction time down, and twelve of them in 4 columns and 3 rows give 101.4 pF in 305.8 × 230.2 µm (70,395 µm²). The near-square shape keeps the Metal5 spreading path short, and the bottom port runs along the longer side. In Magic's resistance extraction of `cmim_decap` (the `Rw` lines of `build/extracted/cmim_decap.spice`, written by the second command under Hand checks), the wiring from the `top` port to the farthest piece of the top plates is 10 mΩ, and from the `bottom` port to the farthest piece of the bottom plates 44 mΩ. Both are small against the 0.87 Ω reactance of 101.5 pF at 1.8 GHz. Note that its 67,500 µm² of MIM is 39 % of the 174,800 µm² that the kit recommends for a whole chip (MIM.gR).
+
+Both cells pass with `parasitics = "rc"`, so they need no `[[cell]]` entry. Their signoff run (DRC, LVS, extraction and an AC bench of the two cells) took 10.8 s when held to two cores.
+
+### Hand checks
+
+One unit of 20 × 7.5 µm at tt, as an AC run of one `cap_cmim` at 1 MHz with its bottom plate grounded:
+
+| Term | Capacitance (fF) |
+|---|---|
+| area, CJ·w·l | 225.0000 |
+| perimeter, 2·CJSW·(w + l) | 2.2000 |
+| by hand | 227.2000 |
+| by the Process Specification's 1.5 fF/µm² and 40 aF/µm | 227.2000 |
+| ngspice | 227.2000 |
+
+The test holds the ngspice figure within 1 % of both hand figures. Command: `build/venv/bin/python -m pytest tests/test_cmim.py -k unit_capacitance -s`.
+
+The arrays, as an AC run at 1 MHz of Magic's extracted netlist (`build/extracted/CELL.spice` from `signoff extract`) at tt, driven at `top` with `bottom` grounded. The wiring is the sum of the extracted capacitors from the top net to the bottom net and the substrate, which are both at AC ground in this run.
+
+| Cell | Units by the model (fF) | Wiring (fF) | Sum (fF) | ngspice (fF) |
+|---|---|---|---|---|
+| `cmim_4` | 606.40 | 7.50 | 613.90 | 613.90 |
+| `cmim_decap` | 101,394.00 | 115.07 | 101,509.07 | 101,509.07 |
+
+The test holds the ngspice figure within 1 % of the sum, and the wiring under 2 % of the units. The wiring is 1.2 % of the units in `cmim_4` and 0.11 % in `cmim_decap`. Command: `build/venv/bin/python -m pytest tests/test_cmim.py -k after_extraction -s`, which builds each cell, extracts it with `signoff extract` on a configuration of its own under `build/wip/test_cmim/` and runs ngspice.
+
 ## Signed-off cells
 
 `signoff/primitives.toml` holds one cell of each kind that is drawn, built by `python3 -m gwatta.build` into `build/gds`, with a schematic written by hand in `design/`. `make` runs DRC, LVS and extraction with resistance on each.
