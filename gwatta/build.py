@@ -6,6 +6,7 @@ from pathlib import Path
 
 from gwatta.layout import cascode_stack
 from gwatta.layout import cmim_array
+from gwatta.layout import rppd
 from gwatta.layout.geometry import new_layout
 
 PRIMITIVES = {
@@ -16,6 +17,7 @@ PRIMITIVES = {
                                                          name="cascode_full", layout=layout),
     "cmim_4": lambda layout: cmim_array.draw(10.0, 10.0, 2, 2, name="cmim_4", layout=layout),
     "cmim_decap": lambda layout: cmim_array.draw(75.0, 75.0, 4, 3, name="cmim_decap", layout=layout),
+    "rppd_2k": lambda layout: rppd.draw(2000.0, 2.0, name="rppd_2k", layout=layout),
 }
 
 

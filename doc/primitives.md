@@ -49,6 +49,77 @@ A closed tap ring around the box from (0, 0) to (`inner_width`, `inner_height`),
 | `s` | TopMetal1 | lv source |
 | `vss` | Metal1 | guard ring |
 
+## rppd_serpentine
+
+An rppd resistor (unsalicided p+ GatPoly) of a given value and width, folded into straight legs that bends join at alternate ends. Each free end carries a head with a row of contacts under a Metal1 terminal. GatPoly runs through body and heads, PolyRes marks the body, SalBlock covers the body and stops 0.2 µm short of the contacts (Rppd.c), and one pSD and one EXTBlock rectangle enclose all the poly by 0.18 µm (Rppd.b, Rppd.d). A p+ substrate strip on the left ties the model's third terminal (bn) to `vss`.
+
+```python
+from gwatta.layout import rppd
+
+resistor = rppd.draw(2000.0, 2.0)          # near square, 3 legs
+print(rppd.plan(2000.0, 2.0).value)        # 1999.51 ohm, the drawn value
+```
+
+| Argument | Meaning | Range |
+|---|---|---|
+| `resistance` | target value at tt, Ω | finite, from one 0.5 µm leg with its heads (99.6 Ω at 2 µm) |
+| `width` | poly width, µm | 0.5 (Rppd.a) or more, on the 5 nm grid |
+| `legs` | leg count | whole number, 1 or more, while each leg stays 0.5 µm or longer (Rppd.e) |
+| `max_leg` | longest leg, µm, in place of `legs` | 0.5 or more, on grid |
+
+With `legs` the resistor gets that many legs. With `max_leg` it gets the fewest legs that keep every leg at or under that length. With neither, the leg count whose outline is closest to square is taken. The leg length is solved from the model and rounded to the 5 nm grid, and `rppd.plan()` returns the legs, the leg length, the space between legs and the value that the model gives for the drawn sizes. Legs stand 0.18 µm apart (Gat.b) for one or two legs. From three legs on they stand 0.4 µm apart (Sal.c plus Sal.d), because a bend's SalBlock then passes beside the head of the neighbouring leg.
+
+The sheet resistance, head resistance and bend correction are read from the kit's model files when the resistor is sized, never typed in. The value is the model's own formula, with l one leg's length and b the bend count:
+
+R = rsh_rppd × leff / (weff + xw) + 2 × rzspec / w, where leff = (b + 1) × l + (2 / kappa × weff + ps) × b and weff = w + 0.006 µm.
+
+rsh_rppd comes from the section `res_typ` of the corner library, and kappa, weff, leff and rzspec from the subcircuit `rppd`. xw comes from its card `res_rppd`, and note that the r3_cmc model applies it in µm. A missing or unreadable figure, or a leff or weff written in another form, stops the sizing with a `KitError` that names the file and line.
+
+These sizes are refused with a `LayoutError` that names the argument:
+
+- a width under 0.5 µm or off the grid
+- a value that is not a finite positive number, or too small for one 0.5 µm leg with its heads
+- a leg count that is not a whole number of at least 1, or so large that the legs fall under 0.5 µm
+- a `max_leg` under 0.5 µm, or one that no leg count can meet
+- `legs` and `max_leg` given together
+
+| Port | Layer | Net |
+|---|---|---|
+| `plus` | Metal1 | head of the first leg |
+| `minus` | Metal1 | head of the last leg |
+| `vss` | Metal1 | p+ substrate strip, the resistor's bn |
+
+The subcircuit is `.subckt NAME plus minus vss` with one line `rppd w=… l=… b=… ps=…`, where l is the length of one leg, as the kit's PCell states it. Magic measures the centre line of the whole body (18.865 µm for `rppd_2k`), and signoff's extraction turns it back into that leg length with the schematic's b and ps, so the extracted netlist of `rppd_2k` carries `l=3.355u w=2u b=2 ps=0.4u`, the same as the schematic. The kit's KLayout LVS deck reports l = 5.355 µm for the same layout (one leg plus w), which the model turns into 2775 Ω. Write the leg length in your schematics, not the deck's figure.
+
+### rppd_2k
+
+`rppd_2k` is the 2 kΩ feedback resistor of the driver chain, 2 µm wide in three legs of 3.355 µm, 7.85 µm by 7.76 µm (60.9 µm²). A width of 2 µm is what the SG13G2 Process Specification (section 2.8) recommends for precision resistors. At the specification's 1.2 mA/µm it may carry 2.4 mA, about four times the idle current of the last feedback resistor of each half (1.1 mA for both halves at tt, as the row 6 study gives it). The signoff run gives the cell 5.5 fF of wiring capacitance (`rppd_2k.wiring_fF`), which is small beside the gates that it biases. `signoff run build/wip/rppd.toml` ends with SIGNOFF PASS with the cell entry `parasitics = "c"`, because Magic's resistance extraction fails on cells with no MOS.
+
+The driver chain in `design/pa_core.spice` writes its feedback resistors as `rppd w=1u l=3.5u b=1`. With ps at the model's default of 0.18 µm, the formula above gives 2194.08 Ω for that line at tt, which is 9.7 % over 2 kΩ.
+
+### Hand checks
+
+The drawn value of `rppd_2k` by hand, from the model's formula at tt (260 Ω/sq, kappa 1.85, rzspec 35 Ω·µm, xw 0.006 µm):
+
+| Quantity | Figure |
+|---|---|
+| weff = 2 + 0.006 µm | 2.006 µm |
+| one bend, 2 / 1.85 × 2.006 + 0.4 µm | 2.5686 µm |
+| leff = 3 × 3.355 + 2 × 2.5686 µm | 15.2023 µm |
+| squares, 15.2023 / 2.012 | 7.5558 |
+| body, 260 Ω × 7.5558 | 1964.51 Ω |
+| heads, 2 × 35 / 2 | 35.00 Ω |
+| total | 1999.51 Ω |
+
+`test_extracted_rppd_2k_at_tt` in `tests/test_rppd.py` builds the GDS, runs `signoff extract` on a private configuration, and forces 10 µA into `plus` of the extracted netlist in ngspice at tt and 27 °C. The test holds the result within 2 % of the hand value.
+
+| Netlist | Resistance at tt (Ω) | Source |
+|---|---|---|
+| hand value | 1999.51 | `rppd.plan(2000.0, 2.0).value` |
+| extracted (`build/extracted/rppd_2k.spice`) | 1999.51 | `build/venv/bin/python -m pytest tests/test_rppd.py -k extracted -s` |
+| schematic (`design/rppd_2k.spice`) | 1999.51 | the same test |
+| extracted, signoff's own run | 1999.51 | `signoff run build/wip/rppd.toml`, figure `spec.r_tt` |
+
 ## cmim_array
 
 An array of `cap_cmim` units, the kit's MIM capacitor. Each unit is a MIM rectangle on Metal5, which is its bottom plate, with Vmim cuts (0.42 µm at 0.42 µm space, 0.36 µm inside the MIM edge by MIM.d) up to TopMetal1 on its top plate. The units sit in columns and rows at the MIM space (0.6 µm, MIM.b) unless a strap needs more room. No PWell block is drawn, since that would make a unit a `cap_rfcmim`.
