@@ -7,6 +7,7 @@ from pathlib import Path
 from gwatta.layout import cascode_stack
 from gwatta.layout import cmim_array
 from gwatta.layout import rppd
+from gwatta.layout import via_strap
 from gwatta.layout.geometry import new_layout
 
 PRIMITIVES = {
@@ -18,6 +19,10 @@ PRIMITIVES = {
     "cmim_4": lambda layout: cmim_array.draw(10.0, 10.0, 2, 2, name="cmim_4", layout=layout),
     "cmim_decap": lambda layout: cmim_array.draw(75.0, 75.0, 4, 3, name="cmim_decap", layout=layout),
     "rppd_2k": lambda layout: rppd.draw(2000.0, 2.0, name="rppd_2k", layout=layout),
+    "strap_1ma": lambda layout: via_strap.draw("Metal1", "Metal3", 1.0, 5.0, net="a", name="strap_1ma",
+                                             layout=layout),
+    "strap_100ma": lambda layout: via_strap.draw("TopMetal1", "TopMetal2", 100.0, 20.0, net="a",
+                                                 name="strap_100ma", layout=layout),
 }
 
 

@@ -10,7 +10,10 @@ import math
 import os
 import re
 import xml.etree.ElementTree as ET
+from dataclasses import dataclass, replace
 from pathlib import Path
+
+import pypdf
 
 
 class KitError(Exception):
@@ -26,6 +29,29 @@ _KITS = {
         "rules": "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
         "rules_key": "drc_rules",
         "lef": "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
+        # Current limits: the process specification's table, by row label and kind of layer.
+        "currents": {
+            "document": "libs.doc/doc/SG13G2_os_process_spec.pdf",
+            "title": "SG13G2 Process Specification",
+            "section": "2.15",
+            "heading": "Maximum Current Densities",
+            "rows": {
+                "Metal1": ("Metal1", "metal"),
+                "Metal2": ("Metal2", "metal"),
+                "Metal3": ("Metal3", "metal"),
+                "Metal4": ("Metal4", "metal"),
+                "Metal5": ("Metal5", "metal"),
+                "TopMetal1": ("TopMetal1", "metal"),
+                "TopMetal2": ("TopMetal2", "metal"),
+                "Cont": ("Contact", "cut"),
+                "Via1": ("Via1", "cut"),
+                "Via2": ("Via2", "cut"),
+                "Via3": ("Via3", "cut"),
+                "Via4": ("Via4", "cut"),
+                "TopVia1": ("TopVia1", "cut"),
+                "TopVia2": ("TopVia2", "cut"),
+            },
+        },
         # device -> (parameter file, model card)
         "devices": {
             "sg13_lv_nmos": (f"{_MODELS}/sg13g2_moslv_parm.lib", "sg13g2_lv_nmos_psp"),
@@ -77,6 +103,166 @@ def _number(raw):
     except (TypeError, ValueError):
         return None
     return value if math.isfinite(value) else None
+
+
+# -- current limits ----------------------------------------------------------
+
+UNIT_KIND = {"mA/um": "metal", "mA/cut": "cut"}
+
+_ROW_RE = re.compile(
+    r"^(?P<label>\S+)\s+(?P<parameter>[A-Z][A-Z0-9]+)\s+(?P<unit>\S+)\s+(?P<value>\S+)\s+"
+    r"(?P<condition>A\.[a-z]+)(?:\s+(?P<comment>.*?))?\s*$"
+)
+_NARROW_RE = re.compile(r"^w\s*=\s*(\S+)\s*(?:\.\.\.|\u2026)\s*(\S+)\s*[\u00b5\u03bc]m$")
+_WIDE_RE = re.compile(r"^w\s*>\s*(\S+)\s*[\u00b5\u03bc]m$")
+
+
+def _unit(raw):
+    """The table's unit as "mA/um", "mA/cut" or "mA"; any other unit comes back as written."""
+    text = raw.replace("\u03bc", "u").replace("\u00b5", "u")
+    if text == "mA/um":
+        return "mA/um"
+    if text.lower() in ("ma/cnt", "ma/via", "ma/cut"):
+        return "mA/cut"
+    return "mA" if text == "mA" else raw
+
+
+@dataclass(frozen=True)
+class CurrentLimit:
+    """DC current limit of one layer, as the process specification gives it.
+
+    ``value`` is in mA/um for a metal and in mA per cut for Cont and the vias. A metal with a
+    narrow-line figure carries ``narrow_ma`` at any width within ``narrow_width`` (um), and
+    ``value`` times its width above that. ``lef`` is the technology LEF's figure where it has one.
+    """
+
+    layer: str
+    value: float
+    unit: str
+    document: str
+    section: str
+    parameter: str
+    narrow_ma: float | None = None
+    narrow_width: tuple[float, float] | None = None
+    narrow_parameter: str | None = None
+    lef: float | None = None
+
+    @property
+    def source(self):
+        parameters = ", ".join(p for p in (self.narrow_parameter, self.parameter) if p)
+        return f"{self.document}, section {self.section}, {parameters}"
+
+    def carried(self, width):
+        """Current in mA that a line of this metal ``width`` um wide may carry."""
+        if self.unit != "mA/um":
+            raise KitError(f"{self.layer} is a cut layer ({self.value:g} {self.unit}); it has no line width")
+        if self.narrow_width and width <= self.narrow_width[1] + 1e-9:
+            return self.narrow_ma if width >= self.narrow_width[0] - 1e-9 else 0.0
+        return self.value * width
+
+
+def pdf_text(path):
+    """Text of every page of a PDF, pages joined by newlines."""
+    path = Path(path)
+    try:
+        reader = pypdf.PdfReader(path)
+        return "\n".join(page.extract_text() or "" for page in reader.pages)
+    except FileNotFoundError:
+        raise KitError(f"kit document missing: {path}") from None
+    except (OSError, pypdf.errors.PyPdfError, ValueError) as err:
+        raise KitError(f"kit document unreadable: {path}: {err}") from None
+
+
+def current_section(text, where, origin):
+    """Lines of the current-limit section of the process specification's text.
+
+    ``where`` holds title, section and heading; ``origin`` names the file in messages.
+    """
+    lines = text.splitlines()
+    title = where["title"]
+    first = next((line.strip() for line in lines if line.strip()), "")
+    if not first.startswith(title):
+        raise KitError(f"{origin}: not the {title}; its first line reads {first!r}")
+
+    # find the heading, then read up to the next numbered section
+    heading = f"{where['section']} {where['heading']}"
+    starts = [n for n, line in enumerate(lines) if " ".join(line.split()) == heading]
+    name = f"{title}, section {heading}"
+    if not starts:
+        raise KitError(f"{origin}: {name}: no such section heading")
+    if len(starts) > 1:
+        raise KitError(f"{origin}: {name}: the heading appears {len(starts)} times")
+    section = []
+    for line in lines[starts[0] + 1:]:
+        if re.match(r"^\s*\d+(\.\d+)+\s+[A-Z]", line):
+            break
+        section.append(line)
+    return section
+
+
+def parse_current_limit(section, layer, label, kind, where, origin):
+    """CurrentLimit of ``layer`` from the rows labelled ``label`` in the section's lines.
+
+    A missing, unparsed or doubled row, or a value that is not a positive number, raises a
+    KitError naming ``origin``, the section and the row. A unit that is neither per um nor per
+    cut comes back as written, for ``settle`` to refuse.
+    """
+    name = f"{where['title']}, section {where['section']} {where['heading']}"
+    lines = [line.strip() for line in section if line.split()[:1] == [label]]
+    if not lines:
+        raise KitError(f"{origin}: {name}: row {label} (for {layer}) is missing")
+
+    # read each row of the label
+    main, narrow = [], []
+    for line in lines:
+        m = _ROW_RE.match(line)
+        if not m:
+            raise KitError(f"{origin}: {name}: row {label} is unparsed: {line!r}")
+        value = _number(m["value"])
+        if value is None or value <= 0:
+            raise KitError(f"{origin}: {name}: row {label} {m['parameter']}: "
+                           f"{m['value']!r} is not a positive number: {line!r}")
+        unit = _unit(m["unit"])
+        if unit == "mA" and kind == "metal":
+            widths = _NARROW_RE.match(m["comment"] or "")
+            low, high = (_number(widths[1]), _number(widths[2])) if widths else (None, None)
+            if low is None or high is None or not 0 < low < high:
+                raise KitError(f"{origin}: {name}: row {label} {m['parameter']}: "
+                               f"no width range 'w = low ... high um' in {line!r}")
+            narrow.append((m["parameter"], value, (low, high)))
+        else:
+            main.append((m["parameter"], value, unit, m["comment"] or "", line))
+    if len(main) != 1 or len(narrow) > 1:
+        raise KitError(f"{origin}: {name}: row {label} is given {len(lines)} times, "
+                       f"expected one limit{' and at most one narrow-line figure' if kind == 'metal' else ''}")
+
+    parameter, value, unit, comment, line = main[0]
+    limit = CurrentLimit(layer, value, unit, where["title"], f"{where['section']} {where['heading']}", parameter)
+    if narrow:
+        narrow_parameter, narrow_ma, widths = narrow[0]
+        wide = _WIDE_RE.match(comment)
+        if wide and _number(wide[1]) != widths[1]:
+            raise KitError(f"{origin}: {name}: row {label} {parameter} starts at w > {wide[1]} um, "
+                           f"not at the {widths[1]:g} um where {narrow_parameter} ends: {line!r}")
+        limit = replace(limit, narrow_ma=narrow_ma, narrow_width=widths, narrow_parameter=narrow_parameter)
+    return limit
+
+
+def settle(limit, kind, lef, lef_where, origin=None):
+    """The limit with the LEF's figure, refused when its unit is not that of its kind or the LEF disagrees.
+
+    The LEF gives one figure for each layer, without a unit for cuts: a cut figure equal to the
+    specification's per-cut value is read per cut. ``lef`` is None where the LEF has no figure.
+    """
+    stated = f"{limit.value:g} {limit.unit} ({limit.source}{f', in {origin}' if origin else ''})"
+    given = "the LEF gives no figure" if lef is None else f"{lef_where} gives DCCURRENTDENSITY AVERAGE {lef:g}"
+    if UNIT_KIND.get(limit.unit) != kind:
+        wanted = "per um of width (mA/um)" if kind == "metal" else "per cut (mA/cut)"
+        raise KitError(f"{limit.layer}: the specification states {stated}, "
+                       f"which is not {wanted}; {given}")
+    if lef is not None and not math.isclose(lef, limit.value, rel_tol=1e-9):
+        raise KitError(f"{limit.layer}: the specification states {stated}, but {given}")
+    return replace(limit, lef=lef)
 
 
 class Kit:
@@ -234,8 +420,8 @@ class Kit:
             blocks.setdefault(m[1], []).append(densities)
         return blocks
 
-    def current_density(self, layer):
-        """DC average current limit of ``layer``: mA/um for a routing layer, mA per cut for a via."""
+    def _lef_density(self, layer):
+        """(value, "file:line") of the LEF's DCCURRENTDENSITY AVERAGE for ``layer``."""
         rel = self._where["lef"]
         blocks = self._table("lef", rel, self._parse_lef)
         path = self._path(rel)
@@ -255,7 +441,40 @@ class Kit:
                 f"{path}:{line}: LAYER {layer}: DCCURRENTDENSITY of {layer} is "
                 f"'{' '.join(tokens)}', not 'DCCURRENTDENSITY AVERAGE <number>'"
             )
-        return value
+        return value, f"{path}:{line}"
+
+    def current_density(self, layer):
+        """The LEF's DC average current limit of ``layer``: mA/um for a metal, mA per cut for a via.
+
+        The LEF states no unit for its cut figures; ``current_limit`` settles them as per cut.
+        """
+        return self._lef_density(layer)[0]
+
+    def current_limit(self, layer):
+        """CurrentLimit of ``layer`` from the SG13G2 Process Specification, section 2.15.
+
+        Metals are in mA/um, with the narrow-line current where the table gives one; Cont and
+        the vias are in mA per cut. Where the technology LEF has a figure for the layer it must
+        agree with the specification's.
+        """
+        where = self._where["currents"]
+        rows = where["rows"]
+        if layer not in rows:
+            raise KitError(f"no current limit for layer {layer!r}: kit {self.name} gives them for "
+                           f"{', '.join(rows)}" + _close(layer, rows))
+        label, kind = rows[layer]
+        rel = where["document"]
+        path = self._path(rel)
+        key = ("document", rel)
+        if key not in self._parsed:
+            self._parsed[key] = current_section(pdf_text(path), where, path)
+        limit = parse_current_limit(self._parsed[key], layer, label, kind, where, path)
+
+        # cross-check the LEF where it has a figure (it has none for Cont)
+        blocks = self._table("lef", self._where["lef"], self._parse_lef)
+        stated = any(densities for densities in blocks.get(layer, []))
+        lef, lef_where = self._lef_density(layer) if stated else (None, None)
+        return settle(limit, kind, lef, lef_where, path)
 
     # -- device voltage maxima -----------------------------------------------
 

@@ -182,6 +182,87 @@ The arrays, as an AC run at 1 MHz of Magic's extracted netlist (`build/extracted
 
 The test holds the ngspice figure within 1 % of the sum, and the wiring under 2 % of the units. The wiring is 1.2 % of the units in `cmim_4` and 0.11 % in `cmim_decap`. Command: `build/venv/bin/python -m pytest tests/test_cmim.py -k after_extraction -s`, which builds each cell, extracts it with `signoff extract` on a configuration of its own under `build/wip/test_cmim/` and runs ngspice.
 
+## via_strap
+
+A metal strap that carries a given DC current from one metal up to another, for example from Metal1 to Metal3 or from TopMetal1 to TopMetal2. A run of the lower metal, `length` µm long, ends in a square via landing where every metal and cut layer between the two is stacked, and a run of the upper metal of the same length leaves the landing on the far side. Each metal is as wide as its current limit needs, and each via layer has as many cuts as its per-cut limit needs, so the strap is the narrowest one that meets the kit's limits.
+
+```python
+from gwatta.layout import via_strap
+
+strap = via_strap.draw("Metal1", "Metal3", current=1.0, length=5.0)
+print(via_strap.width_for("TopMetal1", 100.0), "um,", via_strap.cuts_for("TopVia2", 100.0), "cuts")
+```
+
+### Current limits
+
+`Kit.current_limit(layer)` reads the table of the SG13G2 Process Specification, section 2.15 Maximum Current Densities, from the kit's copy of that document. The figures hold for 11 years at 105 °C.
+
+| Layer | Limit | Unit | Source parameter |
+|---|---|---|---|
+| Metal1 | 0.36, for w = 0.16 to 0.36 µm | mA | IMAXM1 |
+| Metal1 | 1, for w > 0.36 µm | mA/µm | JMAXM1 |
+| Metal2 to Metal5 | 0.6, for w = 0.2 to 0.3 µm | mA | IMAXM2 to IMAXM5 |
+| Metal2 to Metal5 | 2, for w > 0.3 µm | mA/µm | JMAXM2 to JMAXM5 |
+| TopMetal1 | 15 | mA/µm | JMAXM6 |
+| TopMetal2 | 16 | mA/µm | JMAXM7 |
+| Cont | 0.3 | mA per cut | JMAXCNT |
+| Via1 to Via4 | 0.4 | mA per cut | JMAXVIA1 to JMAXVIA4 |
+| TopVia1 | 1.4 | mA per cut | JMAXTVIA1 |
+| TopVia2 | 10 | mA per cut | JMAXTVIA2 |
+
+The SG13G2 Layout Rules document has no current-density figure. In its text, read with pypdf, current appears only in the names of the probe layers, in the antenna rules (gate leakage as the failure criterion) and in the latch-up section, and no rule carries a unit of mA. The technology LEF gives a DCCURRENTDENSITY AVERAGE for every metal and for Via1 to TopVia2, but none for Cont, and states no unit for its cut figures. Each LEF figure equals the specification's, so the LEF's cut figures are per cut. Read per µm² of cut instead, the LEF's 10 for TopVia2 would allow 8.1 mA in a 0.9 µm cut, not the 10 mA per via of the specification. `current_limit` cross-checks the LEF wherever it has a figure, and fails with a `KitError` that names both sources when they disagree or when the specification's unit is neither per µm nor per cut. A missing document, a missing section, a row that cannot be parsed or a value that is not a positive number also fails with a `KitError` that names the file, the section and the row. No default is ever taken.
+
+### Sizing
+
+`width_for(layer, current_ma)` gives the narrowest width on the 5 nm grid at which a metal carries the current. Up to the narrow-line current (0.36 mA on Metal1, 0.6 mA on Metal2 to Metal5), the width is the layer's minimum width rule (M1.a, Mn.a). Above it, the width is the current over the limit in mA/µm, rounded up to the grid and above the narrow range. TopMetal1 and TopMetal2 never go under TM1.a (1.64 µm) and TM2.a (2 µm). `cuts_for(via, current_ma)` gives the cut count, the current over the per-cut limit rounded up. Both functions are meant for the strap check too.
+
+The cuts of each via layer form a near-square array, centred in the landing, that holds exactly that count. The sizes and spaces are read by each cut's own rule names (V1 for Via1, Vn for Via2 to Via4, TV1 and TV2 for the top vias). Arrays of more than 3 rows and more than 3 columns take the wider array space (V1.b1, Vn.b1) in both directions. Every metal of the landing encloses Via1 to Via4 by the endcap enclosure (V1.c1, Vn.c1, 0.05 µm) on every side, TopVia1 by 0.42 µm (TV1.d) and TopVia2 by 0.5 µm (TV2.c, TV2.d). The landing is as wide as the widest metal of the stack or the largest array, whichever is more, and is large enough for the minimum area of Metal1 to Metal5 (M1.d, Mn.d).
+
+| Argument | Meaning | Range |
+|---|---|---|
+| `bottom` | lower metal | `Metal1` to `TopMetal1` |
+| `top` | upper metal | above `bottom`, up to `TopMetal2` |
+| `current` | DC current, mA | above 0, finite |
+| `length` | length of each run, µm | above 0, on grid |
+| `max_width` | widest metal and landing allowed, µm | above 0, on grid, at most 30 (Slt.c); 30 by default |
+| `net` | one net name for both ends | `None` (ports `a` and `b`), or a plain name |
+
+An unknown metal name, a `bottom` that is not below `top`, and a current, length or maximum width that is not a finite number above 0 are refused with a `LayoutError`. So is a current that needs more room than the strap has. A metal wider than `max_width` is refused with the layer, the current, its limit and the room (for example, Metal1 needs 30.005 µm for 30.001 mA, and the strap has room for 30 µm). An array whose landing would be larger than `max_width` is refused with the via, the cut count and the landing it needs. The default maximum is Slt.c, the widest metal that needs no slit. A kit figure that is missing or garbled ends the draw with the kit's `KitError`.
+
+| Port | Layer | Place |
+|---|---|---|
+| `a` | `bottom` | free end of the lower run |
+| `b` | `top` | free end of the upper run |
+
+With `net=None` both ends are labelled `a` and `b`, and the subcircuit is `.subckt NAME a b` with no device. With `net` given, both ends are labelled with that one net and the subcircuit has that single port. The port records keep the names `a` and `b`, so that a router finds both ends either way.
+
+### Sign-off
+
+The strap is a wire, and sign-off's LVS does not accept it as a cell of its own. With ports `a` and `b`, the run of `signoff run` fails LVS with "the schematic holds no device", and extraction stops with "the ports a and b are shorted". A metal resistor marker (Metal3.res) over part of a run does not split the net, because Magic extracts the kit's metal resistors as ideal resistors, which sign-off treats as wire ("1 nets in the layout, 2 in the schematic"). The signed-off cells therefore take the form that a chip team gives a feed-through wire: one net with two pin shapes, labelled alike (`net="a"`). In that form DRC and extraction pass, and LVS still fails with "the schematic holds no device". The test `test_one_net_from_a_to_b` in `tests/test_via_strap.py`, which traces the drawn metal and cuts from `a` to `b` as one net, stands in for LVS of the cell alone. LVS of a strap is meaningful in the cell that uses it, where sign-off flattens the layout.
+
+| Cell | Stack | Current | Metal widths | Cuts | Area (µm²) |
+|---|---|---|---|---|---|
+| `strap_1ma` | Metal1 to Metal3, 5 µm runs | 1 mA | Metal1 1.0 µm, Metal2 landing 1.0 µm, Metal3 0.5 µm | Via1 3, Via2 3 | 11.0 |
+| `strap_100ma` | TopMetal1 to TopMetal2, 20 µm runs | 100 mA | TopMetal1 6.67 µm, TopMetal2 6.25 µm, landing 7.78 µm | TopVia2 10 | 371.7 |
+
+`strap_1ma` sits exactly on a Metal1 step, so its 1.0 µm carries the full 1 mA. `strap_100ma` uses the top metals because 100 mA would need 50 µm of Metal5, over the slit limit. Both cells pass Magic's extraction with `parasitics = "rc"`. Their extracted netlists hold only the wiring capacitance (1.33 fF and 6.31 fF to the substrate), since a cell with one port has no path for a resistance.
+
+### Hand checks
+
+Widths and cut counts of the two cells, measured on the GDS that `gwatta.build` writes. The narrowest width is taken across the strap at every stretch along it. Command: `build/venv/bin/python -m pytest tests/test_via_strap.py -k signed_off -s`.
+
+| Cell | Layer | Drawn | Needed by the limit |
+|---|---|---|---|
+| `strap_1ma` | Metal1 | 1.0 µm | 1.0 µm (1 mA at 1 mA/µm) |
+| `strap_1ma` | Metal2 | 1.0 µm | 0.5 µm (1 mA at 2 mA/µm) |
+| `strap_1ma` | Metal3 | 0.5 µm | 0.5 µm |
+| `strap_1ma` | Via1, Via2 | 3 cuts each | 3 (1 mA at 0.4 mA a cut) |
+| `strap_100ma` | TopMetal1 | 6.67 µm | 6.67 µm (100 mA at 15 mA/µm) |
+| `strap_100ma` | TopMetal2 | 6.25 µm | 6.25 µm (100 mA at 16 mA/µm) |
+| `strap_100ma` | TopVia2 | 10 cuts | 10 (100 mA at 10 mA a cut) |
+
+The steps are checked on both sides in the same way. Just under a step the strap keeps its width or count, and just over it one more grid step of width or one more cut is drawn (for example, Metal1 is 0.16 µm at 0.359 mA and 0.365 µm at 0.361 mA, and TopVia2 has 10 cuts at 99.99 mA and 11 at 100.01 mA). Command: `build/venv/bin/python -m pytest tests/test_via_strap.py -k "step" -s`.
+
 ## Signed-off cells
 
 `signoff/primitives.toml` holds one cell of each kind that is drawn, built by `python3 -m gwatta.build` into `build/gds`, with a schematic written by hand in `design/`. `make` runs DRC, LVS and extraction with resistance on each.
