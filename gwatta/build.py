@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from gwatta.layout import cascode_stack
+from gwatta.layout import inverter
 from gwatta.layout import cmim_array
 from gwatta.layout import rppd
 from gwatta.layout import via_strap
@@ -16,6 +17,8 @@ PRIMITIVES = {
     "sw_pmos_small": lambda layout: cascode_stack.ringed_array("sg13_lv_pmos", 4, 2.0, name="sw_pmos_small", layout=layout),
     "cascode_full": lambda layout: cascode_stack.draw(100, 200, 10.0, lv_rows=2, hv_rows=4, spine=8.0,
                                                          name="cascode_full", layout=layout),
+    "inv_small": lambda layout: inverter.draw(2, 2.0, name="inv_small", layout=layout),
+    "inv_last": lambda layout: inverter.draw(120, 10.0, rows=4, spine=3.0, name="inv_last", layout=layout),
     "cmim_4": lambda layout: cmim_array.draw(10.0, 10.0, 2, 2, name="cmim_4", layout=layout),
     "cmim_decap": lambda layout: cmim_array.draw(75.0, 75.0, 4, 3, name="cmim_decap", layout=layout),
     "rppd_2k": lambda layout: rppd.draw(2000.0, 2.0, name="rppd_2k", layout=layout),

@@ -373,3 +373,20 @@ def test_stack_drains_join_on_top_metal(kit):
     source = [p for p in plates if p not in landed][0]
     lv = [g for g in gates(stack.cell, kit) if g.bbox().width() == 130]
     assert all(source.bbox().contains(g.bbox().center()) for g in lv)
+
+
+def test_combed_plate_keeps_both_spines(kit):
+    array = switch_array.draw("sg13_lv_nmos", 6, 4.0, plate="s", comb=True)
+    combs = list(region(array.cell, kit, "Metal3").each())
+    raised = region(array.cell, kit, "Metal5")
+    source = db.Box(*array.ports["s_spine"].box)
+    drain = db.Box(*array.ports["d"].box)
+    print(f"{len(combs)} Metal3 combs, source spine {source}, drain spine {drain}")
+    assert len(combs) == 2
+    source_comb = [c for c in combs if c.bbox().contains(source.center())][0]
+    drain_comb = [c for c in combs if c.bbox().contains(drain.center())][0]
+    assert source_comb is not drain_comb
+    assert not raised.interacting(db.Region(source_comb)).is_empty()
+    assert raised.interacting(db.Region(drain_comb)).is_empty()
+    assert array.ports["s"].layer == "TopMetal1"
+    assert not (region(array.cell, kit, "TopVia1") & region(array.cell, kit, "TopMetal1")).is_empty()

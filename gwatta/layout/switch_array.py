@@ -72,14 +72,15 @@ def check_sizes(model, fingers, width, length, kit, names=None):
 
 
 def draw(model="sg13_lv_nmos", fingers=4, width=2.0, length=None, name=None, source_left=True,
-         kit=None, layout=None, labels=True, spine=SPINE_UM, plate=None):
+         kit=None, layout=None, labels=True, spine=SPINE_UM, plate=None, comb=False):
     """Fingers side by side on one Activ, source and drain straps on Metal3 and Metal4 bars.
 
     The gate is strapped on Metal1 at both ends of every finger and the two straps are joined
     at both sides into one ring. Sources are even diffusion columns, drains odd ones. With no
     plate, source and drain bars comb into spines on opposite sides. With plate "s" or "d",
     that net's bars rise through Metal5 to a TopMetal1 plate over the row, and the other
-    net's bars run into spines on both sides.
+    net's bars run into spines on both sides. With a plate and comb, both nets comb into their
+    spines as with no plate, and the plate net rises to its plate as well.
     """
     kit = kit or kitdata.default()
     spec = device(model)
@@ -169,9 +170,10 @@ def draw(model="sg13_lv_nmos", fingers=4, width=2.0, length=None, name=None, sou
         bottom = offset + j * (bar_height + gap)
         top = bottom + bar_height
         net = "s" if j % 2 == 0 else "d"
-        if plate == net:
-            bar = (strip_left, bottom, strip_right, top)
-        elif plate:
+        rise = (strip_left, bottom, strip_right, top)
+        if plate == net and not comb:
+            bar = rise
+        elif plate and not comb:
             bar = (left_spine[0], bottom, right_spine[1], top)
         elif (first if net == "s" else second) is left_spine:
             bar = (left_spine[0], bottom, strip_right, top)
@@ -185,9 +187,9 @@ def draw(model="sg13_lv_nmos", fingers=4, width=2.0, length=None, name=None, sou
                 canvas.cuts("Via2", x - via // 2, bottom + via_end, x + via // 2, top - via_end, via, via_space)
         if plate == net:
             middle = snap_down((bottom + top) // 2, step)
-            canvas.box("Metal5", *bar)
-            canvas.cuts("Via4", bar[0] + via_end, bottom + via_end, bar[2] - via_end, top - via_end, via, via_space)
-            canvas.cuts("TopVia1", bar[0] + top_enclosure, middle - top_via // 2, bar[2] - top_enclosure,
+            canvas.box("Metal5", *rise)
+            canvas.cuts("Via4", rise[0] + via_end, bottom + via_end, rise[2] - via_end, top - via_end, via, via_space)
+            canvas.cuts("TopVia1", rise[0] + top_enclosure, middle - top_via // 2, rise[2] - top_enclosure,
                         middle + top_via // 2, top_via, top_space)
     for spine in (left_spine, right_spine):
         for metal in BAR_METALS:
@@ -209,14 +211,18 @@ def draw(model="sg13_lv_nmos", fingers=4, width=2.0, length=None, name=None, sou
 
     # ports
     canvas.port("g", "Metal1", ring_left, low, ring_right, -gate_reach)
-    if plate:
+    if plate and not comb:
         other = "d" if plate == "s" else "s"
         canvas.port(plate, "TopMetal1", *plate_box)
         canvas.port(other, "Metal3", right_spine[0], offset, right_spine[1], offset + span)
         canvas.port(f"{other}_left", "Metal3", left_spine[0], offset, left_spine[1], offset + span, label=False)
     else:
-        canvas.port("s", "Metal3", first[0], offset, first[1], offset + span)
-        canvas.port("d", "Metal3", second[0], offset, second[1], offset + span)
+        for net, spine in (("s", first), ("d", second)):
+            if net == plate:
+                canvas.port(plate, "TopMetal1", *plate_box)
+                canvas.port(f"{net}_spine", "Metal3", spine[0], offset, spine[1], offset + span, label=False)
+            else:
+                canvas.port(net, "Metal3", spine[0], offset, spine[1], offset + span)
 
     total = fingers * width_nm / 1000
     spice = (f".subckt {name} d g s b\n"
