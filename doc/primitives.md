@@ -49,6 +49,89 @@ A closed tap ring around the box from (0, 0) to (`inner_width`, `inner_height`),
 | `s` | TopMetal1 | lv source |
 | `vss` | Metal1 | guard ring |
 
+## inverter
+
+An inverter of `sg13_lv_nmos` and `sg13_lv_pmos` for the driver chain, both devices drawn by `switch_array` with the same finger width and gate length. The nmos rows sit in a p+ ring on the left and the pmos rows in an n+ ring and its n-well on the right, with a rung between rows as in `cascode_stack`, and the drains of both groups face each other across the 0.48 µm gap between the rings (NW.e plus NW.f).
+
+In every row the sources rise through Metal5 and TopVia1 to a TopMetal1 plate over the row, and they also comb into the outer spine. The drains comb into the inner spine. The TopMetal1 plates of the nmos rows run on over a vss column, a stack of Metal3 to TopMetal2 over the left side of the p+ ring, where Via1 and Via2 tie it to the ring. The pmos plates run on over a vdd column that is tied to the right side of the n+ ring in the same way. The inner spines of both groups join one output column between the rings, which rises to a TopMetal2 stripe. The gate ring of every row lands through a column of Via1 on a Metal2 bus under the output column, and the bus leaves the bottom of the cell as the input. Every finger is thus strapped on poly and Metal1 at both ends, and every gate ring is fed from the side nearest the bus.
+
+```python
+from gwatta import kit as kitdata
+from gwatta.layout import inverter
+
+stage = inverter.draw(fingers=120, width=10.0, rows=4, spine=3.0, name="inv_last")
+sizes = inverter.plan(120, 10.0, inverter.RATIO, None, 4, 3.0, kitdata.default())
+print(sizes.pmos_fingers, sizes.ratio)
+```
+
+| Argument | Meaning | Range |
+|---|---|---|
+| `fingers` | nmos finger count, split evenly over the rows | 1 to 10,000, a multiple of `rows` |
+| `width` | finger width of both devices, µm | 1.0 to 10.0 |
+| `ratio` | P/N, the pmos width over the nmos width | 0.25 to 4, default 1760/1200 (1.467) |
+| `length` | gate length of both devices, µm | 0.13 (default) to 10.0 |
+| `rows` | rows of each device | 1 to 20 |
+| `spine` | width of the Metal3 and Metal4 spines beside each row, µm | 0.86 to 3.0 |
+
+Sizes in µm must lie on the 5 nm grid. The default ratio is that of the last driver stage of `pa_core` (`XMp4` over `XMn4`, 1760 µm over 1200 µm). The pmos finger count of a row is the nmos finger count of a row times `ratio`, rounded half up, so that every row holds the same fingers. `inverter.plan` returns both counts and the drawn ratio, and the subcircuit states the drawn ratio in a comment line. Use `rows` to keep a large stage near square, and a wider `spine` to widen the three columns.
+
+A row of one finger has no room for a plate's TopVia1 (two fingers are needed), so its sources reach the supply column only through the spine.
+
+The following are refused with a `LayoutError` that names the argument:
+
+- a finger or row count that is not a whole number, under 1 or over its limit, and fingers that do not split evenly into the rows
+- a ratio that is not a finite positive number or lies outside 0.25 to 4, and a ratio so low that a row gets no pmos finger
+- a width, length or spine that is not a finite number, lies off the grid or outside its range
+- a row so long that a supply plate would pass the 30 µm above which a metal needs slits (Slt.c), which at 0.13 µm gates and a 1 µm spine means more than 53 fingers a row
+- rows so short and so many that a TopMetal1 or TopMetal2 column would fall under the 2 µm that TM2.a and a TopVia2 need
+
+The least spine, 0.86 µm, leaves a 2 µm TopMetal2 stripe for the output 1.64 µm (TM1.b) from each supply plate. The largest, 3 µm, keeps the output column and the gate bus under the 10 µm above which Mn.f asks for a wider space. Spacing between the TopMetal2 columns is 5 µm (TM2.bR) where a column is wider than 5 µm and the cell taller than 50 µm, and 2 µm (TM2.b) otherwise.
+
+| Port | Layer | Net |
+|---|---|---|
+| `in` | Metal2, the tab of the gate bus below the cell | all gates |
+| `out` | TopMetal2 stripe between the rings | all drains |
+| `vdd` | TopMetal2 over the pmos rows and the vdd column | pmos sources and n-well |
+| `vss` | TopMetal2 over the nmos rows and the vss column | nmos sources and substrate |
+
+The subcircuit has ports `in out vdd vss`, a comment with the drawn P/N, and one line for each device type with the total width and `ng` equal to the finger count, for example `XMn out in vss vss sg13_lv_nmos w=1200u l=0.13u ng=120`. The body of the pmos is its n-well on `vdd`, and that of the nmos the substrate on `vss`.
+
+### inv_small and inv_last
+
+`inv_small` is the smallest stage, 2 nmos fingers of 2 µm at the ratio of the last stage. Its 2.93 pmos fingers round to 3, so its drawn P/N is 1.5. `inv_last` is the last driver stage of `pa_core`, 120 nmos fingers and 176 pmos fingers of 10 µm in 4 rows each, with 3 µm spines. Its 30 nmos fingers a row give exactly 44 pmos fingers a row, so its drawn P/N is that of the schematic (1.467).
+
+| Cell | Size (µm) | Area (µm²) | Wiring (fF) |
+|---|---|---|---|
+| `inv_small` | 14.04 × 6.94 | 97.44 | 25.19 |
+| `inv_last` | 57.23 × 54.24 | 3104.2 | 1913.7 |
+
+Area and wiring are signoff's `CELL.area_um2` and `CELL.wiring_fF` from `signoff run build/wip/inverter/inverter.toml`, a configuration with the corners and `[library]` settings of `signoff/primitives.toml` and the two cells, run at commit 4a5e54d. Of the wiring of `inv_last`, 954 fF lies between `out` and `vdd` and 664 fF between `out` and `vss` (the sums of the `Cw` lines of `build/extracted/inv_last.spice` from `signoff extract`). That is about 5.5 fF a finger, close to the 5.9 fF a finger of `cascode_full` (1756 fF for 300 fingers), which has the same finger strips but no output column. Against the 2 pF load of the switching check below it is not small, so count it in the stage's load.
+
+Both cells pass with `parasitics = "rc"`, so they need no `[[cell]]` entry. Their DRC, LVS and extraction took 12.1 s on eight cores and 17.9 s held to two cores (`taskset -c 0,1 signoff run build/wip/inverter/inverter.toml --only drc,lvs,pex`). The whole run of that configuration, with the two benches below at three corners, took 2 min 22 s on eight cores.
+
+### Hand checks
+
+On-resistance of `inv_last` with the output held 0.1 V from one rail and the input at the other, once on the extracted netlist and once on the bare devices of the schematic:
+
+| Corner | nmos, extracted (Ω) | nmos, bare (Ω) | Ratio | pmos, extracted (Ω) | pmos, bare (Ω) | Ratio |
+|---|---|---|---|---|---|---|
+| tt | 0.751 | 0.547 | 1.374 | 1.425 | 1.241 | 1.149 |
+| ss | 1.039 | 0.840 | 1.237 | 2.025 | 1.844 | 1.098 |
+| ff | 0.639 | 0.430 | 1.486 | 1.005 | 0.818 | 1.228 |
+
+The wiring adds about 0.2 Ω to each path, which weighs most on the nmos at ff. Summing the power in the extracted resistors of the nmos path at tt (an ngspice operating point of the extracted netlist in `build/wip/inverter/rdrop/`) puts 0.080 Ω on the vss side and 0.135 Ω on the output side. Of the latter, 0.060 Ω lies in the resistors that join the `out` port node, at its label in the middle of the stripe, to the rest of the stripe. A parent that contacts the stripe along its length should see less of it. During the design, with the same bench, a stage that combed both nets into spines without plates measured 0.855 Ω for the nmos at tt (ratio 1.56), which is why the sources rise to plates. The same combed stage in 8 rows of half the length measured nearly the ratios of 4 rows (1.357 against 1.361 at ss), so the length of the rows is not what limits it.
+
+Switching at tt with 20 ps input edges, `inv_last` into 2 pF and `inv_small` into 20 fF, from 50 % of the input to 50 % of the output, and from 10 % to 90 % of the output for the edges:
+
+| Figure | `inv_last`, extracted (ps) | `inv_last`, schematic (ps) | `inv_small`, extracted (ps) | `inv_small`, schematic (ps) |
+|---|---|---|---|---|
+| delay, output falling | 16.35 | 11.86 | 26.41 | 19.08 |
+| delay, output rising | 21.07 | 15.26 | 33.35 | 23.36 |
+| fall time | 14.33 | 8.48 | | |
+| rise time | 24.13 | 15.22 | | |
+
+At every corner the output settles within 1 µV of its rail after each edge, which the configuration holds to 0.06 V. The extracted figures are from `signoff run build/wip/inverter/inverter.toml` and the schematic figures from `signoff sim build/wip/inverter/inverter.toml switch --schematic --corner tt`, at commit 4a5e54d. The bench decks of both checks are kept beside that configuration and are not part of the project.
+
 ## rppd_serpentine
 
 An rppd resistor (unsalicided p+ GatPoly) of a given value and width, folded into straight legs that bends join at alternate ends. Each free end carries a head with a row of contacts under a Metal1 terminal. GatPoly runs through body and heads, PolyRes marks the body, SalBlock covers the body and stops 0.2 µm short of the contacts (Rppd.c), and one pSD and one EXTBlock rectangle enclose all the poly by 0.18 µm (Rppd.b, Rppd.d). A p+ substrate strip on the left ties the model's third terminal (bn) to `vss`.
