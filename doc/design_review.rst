@@ -207,8 +207,10 @@ row 6 study against the kit's own files, and the row 6 bound (``make bound``) co
      - The merged group's spread is checked against the one-instance device (widest)
        and the separate fingers (narrowest). The duty rows on the merged netlist are at
        least as pessimistic as on Magic's fingers.
-     - Mismatch comparison of the reduced netlist (not built yet, ``pa_core-layout:pex``
-       and ``pa_core-layout:spec``).
+     - The mismatch comparison of the reduced netlist, 100 samples against the separate
+       fingers and the one-instance device, in issue 12 (reduced R and C netlists). Not
+       built yet; ``pa_core-layout:pex`` and ``pa_core-layout:spec`` stay pending until
+       it is.
    * - 17
      - Figure faults would run on a stale or refused netlist.
      - A layout-only ``driver_quarter_width`` leaves the reduced netlist of the clean GDS
@@ -219,7 +221,10 @@ row 6 study against the kit's own files, and the row 6 bound (``make bound``) co
      - Figure faults patch the schematic and the layout alike, and their build remakes
        the GDS, Magic's netlist and the reduction. ``feedback_open_lvs`` stays
        layout-only.
-     - Fault entries of the benches (not built yet, ``gwatta:fault:*``).
+     - The ``[[fault]]`` entries of ``driver_quarter_width``, ``feedback_open_duty`` and
+       ``cascode_gate_grounded``, which come with the benches on the extracted
+       ``pa_core`` (step 5 of the plan). Not built yet; the rows ``gwatta:fault:*`` of
+       ``signoff/pending`` hold them.
    * - 18
      - The bench and fault budgets had no room left.
      - At 30 s a steady run, 10 s a gate run and 30 s a band run, the benches alone take
@@ -230,7 +235,10 @@ row 6 study against the kit's own files, and the row 6 bound (``make bound``) co
        measured at its first layout.
      - ``doc/budgets.md``: one steady run of the schematic takes 5.1 to 5.5 s on one core,
        the variant ``schematic`` of ``signoff run`` is measured in CI, and the parts on
-       the reduced netlist are not measured yet (``pa_core-layout:spec``).
+       the reduced netlist are not measured yet (``pa_core-layout:spec``). The
+       primitives' sign-off, with the inverters, rppd, cmim arrays and straps of issue
+       10, takes 38 s on two cores against its 4 minutes. The size of the reduced
+       ``pa_core`` is measured at its first layout (issue 18).
    * - 19
      - The reference comparison did not exercise what the reduction of ``pa_core`` does.
      - ``cascode_full`` has every net on a port, no pmos, cmim or rppd, and gate nets of
@@ -240,17 +248,28 @@ row 6 study against the kit's own files, and the row 6 bound (``make bound``) co
      - A second reference cell, ``ref_stage`` (two inverter stages with rppd feedback, a
        cascode stack of at most 56 fingers, a cmim shunt, x internal, source on vss),
        compared both ways in CI on every kind of figure.
-     - Reduction comparison in CI (not built yet, ``pa_core-layout:pex``).
+     - ``ref_stage`` and its comparison in CI come in issue 12. Its parts are signed off
+       here as primitives (``inv_small``, ``inv_last``, ``rppd_2k``, ``cmim_4`` in
+       ``signoff/primitives.toml``, issue 10), so the reduction meets a pmos, an rppd and
+       a cmim array drawn by the project. Not built yet, ``pa_core-layout:pex``.
    * - 20
      - The strap check had no limit for contacts.
      - The technology LEF gives DCCURRENTDENSITY for Via1 to TopVia2 but none for Cont,
        through which every finger's current passes. For TopVia2 both readings of the
        unit (10 and 8.1 mA per cut) are credible.
      - Weakens a check.
-     - The unit of each cut figure and the contact limit are read from the kit's layout
-       rules document, with the section cited. A limit that cannot be read is reported
-       as unchecked and listed.
-     - Kit tests and the strap check (not built yet, ``gwatta:check:strap``).
+     - The unit of each cut figure and the contact limit are read from the kit's own
+       documents, with the section cited. A limit that cannot be read is reported as
+       unchecked and listed.
+     - Issue 10: ``Kit.current_limit`` reads the SG13G2 Process Specification, section
+       2.15 Maximum Current Densities (Cont 0.3 mA per cut, Via1 to Via4 0.4, TopVia1
+       1.4, TopVia2 10 mA per cut), because the SG13G2 Layout Rules document has no
+       current figure. Each LEF figure equals the specification's, so the LEF's cut
+       figures are per cut. ``tests/test_kit.py``: ``test_current_limit``,
+       ``test_lef_cut_figures_are_per_cut``, ``test_lef_disagrees``,
+       ``test_missing_document`` and ``test_table_case_refused``. The strap check that
+       reports an unreadable limit as unchecked comes in issue 11
+       (``gwatta:check:strap``).
    * - 21
      - Row 1 holds only under the sinusoidal-current assumption.
      - With a 1 nH feed and a load of R and X as real elements (no series resonator),

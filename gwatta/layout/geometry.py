@@ -46,9 +46,9 @@ def number(name, value, low=None, high=None, unit="um"):
     if not math.isfinite(value):
         raise LayoutError(f"{name} = {value!r}; it must be a finite number in {unit}")
     if low is not None and value < low - 1e-9:
-        raise LayoutError(f"{name} = {value:g} {unit}; it must be at least {low:g} {unit}")
+        raise LayoutError(f"{name} = {value:.10g} {unit}; it must be at least {low:.10g} {unit}")
     if high is not None and value > high + 1e-9:
-        raise LayoutError(f"{name} = {value:g} {unit}; it must be at most {high:g} {unit}")
+        raise LayoutError(f"{name} = {value:.10g} {unit}; it must be at most {high:.10g} {unit}")
     return float(value)
 
 

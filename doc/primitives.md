@@ -3,11 +3,15 @@
 Every primitive is a Python function that takes sizes in µm and returns a `Primitive`: a `klayout.db` cell, its SPICE subcircuit text and its port boxes. Each device is drawn from the kit's layers and the design rules that `gwatta.kit` reads, and no kit PCell is used. A size off the 5 nm grid, or one that breaks a rule or the model's range, is refused with a `LayoutError` that names it.
 
 ```python
-from gwatta.layout import cascode_stack, guard_ring, switch_array
+from gwatta.layout import cascode_stack, cmim_array, guard_ring, inverter, rppd, switch_array, via_strap
 
 array = switch_array.draw("sg13_lv_nmos", fingers=20, width=10.0)
 stack = cascode_stack.draw(lv_fingers=100, hv_fingers=200, width=10.0, lv_rows=2, hv_rows=4, spine=8.0)
 ring = guard_ring.draw(inner_width=20.0, inner_height=12.0, kind="p")
+driver = inverter.draw(fingers=120, width=10.0, rows=4)
+feedback = rppd.draw(resistance=2000.0, width=2.0)
+decap = cmim_array.draw(width=75.0, length=75.0, columns=4, rows=3)
+strap = via_strap.draw("TopMetal1", "TopMetal2", current=100.0, length=20.0)
 ```
 
 ## switch_array
@@ -17,13 +21,16 @@ Fingers of `sg13_lv_nmos`, `sg13_hv_nmos` or `sg13_lv_pmos` share one Activ stri
 | Argument | Meaning | Range |
 |---|---|---|
 | `model` | device | `sg13_lv_nmos`, `sg13_hv_nmos`, `sg13_lv_pmos` |
-| `fingers` | finger count | 1 or more |
+| `fingers` | finger count | 1 to 500 |
 | `width` | finger width, µm | 1.0 to 10.0 |
-| `length` | gate length, µm | the kit's minimum (0.13 lv, 0.45 hv) or more |
+| `length` | gate length, µm | the kit's minimum (0.13 lv, 0.45 hv) to 10 |
 | `plate` | net raised to a TopMetal1 plate | `None`, `"s"`, `"d"` |
-| `spine` | width of the Metal3 and Metal4 spines, µm | on grid |
+| `spine` | width of the Metal3 and Metal4 spines, µm | Mn.a (0.2) to 50, on grid |
+| `comb` | with a plate, comb both nets into their spines as well | `False`, `True` |
 
-With no plate, source bars comb into a spine on one side and drain bars into a spine on the other. With a plate, that net's bars rise through Metal5 and TopVia1 to a TopMetal1 plate over the row, and the other net's bars run into spines on both sides. The plate form carries the current out over the whole row, which the combed form cannot do at full size.
+With no plate, source bars comb into a spine on one side and drain bars into a spine on the other. With a plate, that net's bars rise through Metal5 and TopVia1 to a TopMetal1 plate over the row, and the other net's bars run into spines on both sides. The plate form carries the current out over the whole row, which the combed form cannot do at full size. With `comb=True` and a plate, both nets also comb into their spines as with no plate, which the inverter uses to reach its output column from the drains and its rings from the sources.
+
+The model card states no longest gate, so 10 µm, the longest gate that the SG13G2 Process Specification measures (section 4, A.g2), is taken as the upper bound. A finger count, width, length or spine that is not a number, not finite, not whole where a count is meant, off the grid or out of its range is refused with a `LayoutError` that names the argument and its range.
 
 | Port | Layer | Net |
 |---|---|---|
@@ -34,7 +41,7 @@ The subcircuit has ports `d g s b`, with one device line of total width `fingers
 
 ## guard_ring
 
-A closed tap ring around the box from (0, 0) to (`inner_width`, `inner_height`), contacted all round and covered by Metal1. Kind `"p"` is a p+ substrate ring (pSD and the Substrate marker) tied to `vss`. Kind `"n"` is an n+ ring in an n-well that covers the inside too, tied to `vdd`. Rungs are tap bars across the inside at the given heights, which keep every n+ region of a tall group within the latch-up distance of a tie. The ring must be at least one contact and its enclosure wide (0.30 µm), and is 0.6 µm wide by default.
+A closed tap ring around the box from (0, 0) to (`inner_width`, `inner_height`), contacted all round and covered by Metal1. Kind `"p"` is a p+ substrate ring (pSD and the Substrate marker) tied to `vss`. Kind `"n"` is an n+ ring in an n-well that covers the inside too, tied to `vdd`. Rungs are tap bars across the inside at the given heights, which keep every n+ region of a tall group within the latch-up distance of a tie. The ring must be at least one contact and its enclosure wide (0.30 µm) and at most 10 µm, and is 0.6 µm wide by default. Its inside may be up to 2000 µm on a side.
 
 ## cascode_stack
 
@@ -348,7 +355,7 @@ The steps are checked on both sides in the same way. Just under a step the strap
 
 ## Signed-off cells
 
-`signoff/primitives.toml` holds one cell of each kind that is drawn, built by `python3 -m gwatta.build` into `build/gds`, with a schematic written by hand in `design/`. `make` runs DRC, LVS and extraction with resistance on each.
+`signoff/primitives.toml` holds one cell of each kind that is drawn, built by `python3 -m gwatta.build` into `build/gds`, with a schematic written by hand in `design/`. `make` runs DRC, LVS and extraction on each, with wire resistance on every cell but `rppd_2k`, whose extraction keeps capacitance only because Magic's resistance extraction needs a MOS to anchor on.
 
 | Cell | Contents | Area (µm²) |
 |---|---|---|
@@ -356,6 +363,39 @@ The steps are checked on both sides in the same way. Just under a step the strap
 | `sw_hv_small` | 4 × 2 µm `sg13_hv_nmos` in a p+ ring | 56.4 |
 | `sw_pmos_small` | 4 × 2 µm `sg13_lv_pmos` in an n+ ring | 48.8 |
 | `cascode_full` | 100 × 10 µm lv in 2 rows under 200 × 10 µm hv in 4 rows, 8 µm spines | 4996 |
+| `inv_small` | 2 × 2 µm nmos, 3 × 2 µm pmos (P/N 1.5) | 97.4 |
+| `inv_last` | 120 × 10 µm nmos, 176 × 10 µm pmos in 4 rows each, the last driver stage of `pa_core` | 3104 |
+| `rppd_2k` | 2 kΩ rppd, 2 µm wide, 3 legs and 2 bends, with a p+ tie | 60.9 |
+| `cmim_4` | 2 × 2 units of 10 × 10 µm | 605.2 |
+| `cmim_decap` | 4 × 3 units of 75 × 75 µm, 101.4 pF | 70395 |
+| `strap_1ma` | Metal1 to Metal3 at 1 mA, 5 µm runs | 11.0 |
+| `strap_100ma` | TopMetal1 to TopMetal2 at 100 mA, 20 µm runs | 371.7 |
+
+Areas are signoff's `CELL.area_um2` from `signoff run signoff/primitives.toml`. The two straps end OPEN in LVS, on the `tool:` rows of `signoff/pending`, because signoff's LVS refuses a cell whose schematic holds no device (see "via_strap"). Every other cell passes DRC, LVS and extraction.
+
+Two more benches hold the passive cells to their design values at tt. `benches/rppd_dc.sp` forces 10 µA into `rppd_2k`, and its row holds 1960 to 2040 Ω. `benches/cmim_cap.sp` drives both arrays at 1 MHz with the bottom plates grounded, and its row holds `cmim_decap` at 100 pF or more. The other corners are reported only, because the resistor's and the MIM's corners move the values by about 10 % and neither cell has a supply.
+
+| Figure | tt | ss (wcs) | ff (bcs) |
+|---|---|---|---|
+| `rppd_2k`, Ω | 1999.5 | not run | not run |
+| `cmim_decap`, pF | 101.51 | 111.68 | 91.36 |
+| `cmim_4`, fF | 613.9 | 674.1 | 553.8 |
+
+Figures from `signoff run signoff/primitives.toml` (its notes list the corner values).
+
+### Pictures
+
+The pictures are generated by `make pictures`, which builds the cells and runs `tools/render.py`. It draws each GDS with KLayout and the kit's layer properties, with the marker layers (Substrate, PolyRes, EXTBlock, TEXT) hidden.
+
+| Cell | Picture |
+|---|---|
+| `inv_small` | ![inv_small](pictures/inv_small.png) |
+| `inv_last` | ![inv_last](pictures/inv_last.png) |
+| `rppd_2k` | ![rppd_2k](pictures/rppd_2k.png) |
+| `cmim_4` | ![cmim_4](pictures/cmim_4.png) |
+| `cmim_decap` | ![cmim_decap](pictures/cmim_decap.png) |
+| `strap_1ma` | ![strap_1ma](pictures/strap_1ma.png) |
+| `strap_100ma` | ![strap_100ma](pictures/strap_100ma.png) |
 
 The bench `benches/ron.sp` measures the on-resistance of `cascode_full` with the lv gate at vdd, the hv gate at 1.5 vdd and 0.1 V on the drain, once on the extracted netlist and once on the bare devices. The primitives' own limit holds the ratio of the two at 1.25 or less, so that the wiring adds at most a quarter to the devices' on-resistance.
 
