@@ -390,3 +390,9 @@ def test_combed_plate_keeps_both_spines(kit):
     assert raised.interacting(db.Region(drain_comb)).is_empty()
     assert array.ports["s"].layer == "TopMetal1"
     assert not (region(array.cell, kit, "TopVia1") & region(array.cell, kit, "TopMetal1")).is_empty()
+
+
+def test_refusal_names_the_value_given():
+    print("refuse a ring inside just over 2000 um")
+    with pytest.raises(LayoutError, match=r"inner_width = 2000\.005 um; it must be at most 2000 um"):
+        guard_ring.draw(2000.005, 10.0)
