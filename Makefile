@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/pa_core.toml
 
-.PHONY: all test venv layouts signoff pytest budget pictures analysis sizing schematic study row6 cascode bound attempt4 clean
+.PHONY: all test venv layouts signoff pytest budget pictures inverter analysis sizing schematic study row6 cascode bound attempt4 clean
 
 all: layouts signoff
 
@@ -39,6 +39,10 @@ budget: $(PY)
 	$(PY) tools/budget.py
 
 PICTURES := inv_small inv_last rppd_2k cmim_4 cmim_decap strap_1ma strap_100ma
+
+# characterisation of the inverter cells, outside CI
+inverter: layouts
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/inverter.toml
 
 pictures: layouts
 	$(PY) tools/render.py --gds build/gds --out doc/pictures $(PICTURES)

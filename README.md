@@ -22,6 +22,7 @@ The design commands below run outside CI, one thread per ngspice run, `JOBS` run
 | `make row6` | Sweeps the tuning and switch size for the row 6 trade curve (`gwatta row6`), writes `build/row6/trade.md` and `doc/row6_trade.png` | about 18 min on 3 cores |
 | `make cascode` | Runs the cascode-node variants at every corner and k_half (`gwatta cascode`) and writes `build/cascode/table.md` | about 2.5 min on 7 cores |
 | `make bound` | Bounds the drain efficiency of each stack topology under row 6 (`gwatta bound`): kit stacks with ideal gate drive, searched and confirmed at every ceiling, and writes `doc/row6_bound.md` and `doc/row6_bound.png` | about 90 min on 7 cores |
+| `make inverter` | Characterises `inv_small` and `inv_last` after extraction with `signoff run signoff/inverter.toml`: on-resistance against the bare devices and switching into a gate load at every corner (`benches/inv_ron.sp`, `benches/inv_switch.sp`) | about 2.5 min |
 | `make pictures` | Builds the primitives and draws the signed-off ones to PNG with KLayout and the kit's layer properties (`tools/render.py`) into `doc/pictures` | under 1 min |
 | `make attempt4` | Searches attempt 4 of the row 6 study (`gwatta attempt4`): three thin-oxide devices a half, the upper two in isolated p-wells, from `design/row6/attempt4_start.toml`; confirms the best point at every corner and k_half and writes `design/row6/attempt4.toml`, `design/row6/attempt4.spice` and its two benches | about 15 min on 6 cores |
 

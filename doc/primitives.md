@@ -112,9 +112,9 @@ The subcircuit has ports `in out vdd vss`, a comment with the drawn P/N, and one
 | `inv_small` | 14.04 × 6.94 | 97.44 | 25.19 |
 | `inv_last` | 57.23 × 54.24 | 3104.2 | 1913.7 |
 
-Area and wiring are signoff's `CELL.area_um2` and `CELL.wiring_fF` from `signoff run build/wip/inverter/inverter.toml`, a configuration with the corners and `[library]` settings of `signoff/primitives.toml` and the two cells, run at commit 4a5e54d. Of the wiring of `inv_last`, 954 fF lies between `out` and `vdd` and 664 fF between `out` and `vss` (the sums of the `Cw` lines of `build/extracted/inv_last.spice` from `signoff extract`). That is about 5.5 fF a finger, close to the 5.9 fF a finger of `cascode_full` (1756 fF for 300 fingers), which has the same finger strips but no output column. Against the 2 pF load of the switching check below it is not small, so count it in the stage's load.
+Area and wiring are signoff's `CELL.area_um2` and `CELL.wiring_fF` from `make inverter`, which runs `signoff run signoff/inverter.toml`, a configuration with the corners and `[library]` settings of `signoff/primitives.toml`, the two cells and the benches `benches/inv_ron.sp` and `benches/inv_switch.sp`. The figures were first taken at commit 4a5e54d and the run was repeated with the committed configuration, with the same figures. Of the wiring of `inv_last`, 954 fF lies between `out` and `vdd` and 664 fF between `out` and `vss` (the sums of the `Cw` lines of `build/extracted/inv_last.spice` from `signoff extract`). That is about 5.5 fF a finger, close to the 5.9 fF a finger of `cascode_full` (1756 fF for 300 fingers), which has the same finger strips but no output column. Against the 2 pF load of the switching check below it is not small, so count it in the stage's load.
 
-Both cells pass with `parasitics = "rc"`, so they need no `[[cell]]` entry. Their DRC, LVS and extraction took 12.1 s on eight cores and 17.9 s held to two cores (`taskset -c 0,1 signoff run build/wip/inverter/inverter.toml --only drc,lvs,pex`). The whole run of that configuration, with the two benches below at three corners, took 2 min 22 s on eight cores.
+Both cells pass with `parasitics = "rc"`, so they need no `[[cell]]` entry. Their DRC, LVS and extraction took 12.1 s on eight cores and 17.9 s held to two cores (`taskset -c 0,1 signoff run signoff/inverter.toml --only drc,lvs,pex`). The whole run of `make inverter`, with the two benches below at three corners, takes about 2.5 minutes on eight cores, so it runs outside CI, and CI signs off the two cells in `signoff/primitives.toml` without the benches.
 
 ### Hand checks
 
@@ -126,7 +126,7 @@ On-resistance of `inv_last` with the output held 0.1 V from one rail and the inp
 | ss | 1.039 | 0.840 | 1.237 | 2.025 | 1.844 | 1.098 |
 | ff | 0.639 | 0.430 | 1.486 | 1.005 | 0.818 | 1.228 |
 
-The wiring adds about 0.2 Ω to each path, which weighs most on the nmos at ff. Summing the power in the extracted resistors of the nmos path at tt (an ngspice operating point of the extracted netlist in `build/wip/inverter/rdrop/`) puts 0.080 Ω on the vss side and 0.135 Ω on the output side. Of the latter, 0.060 Ω lies in the resistors that join the `out` port node, at its label in the middle of the stripe, to the rest of the stripe. A parent that contacts the stripe along its length should see less of it. During the design, with the same bench, a stage that combed both nets into spines without plates measured 0.855 Ω for the nmos at tt (ratio 1.56), which is why the sources rise to plates. The same combed stage in 8 rows of half the length measured nearly the ratios of 4 rows (1.357 against 1.361 at ss), so the length of the rows is not what limits it.
+The wiring adds about 0.2 Ω to each path, which weighs most on the nmos at ff. Summing the power in the extracted resistors of the nmos path at tt (an ngspice operating point of the extracted netlist, run once during the design and not kept) puts 0.080 Ω on the vss side and 0.135 Ω on the output side. Of the latter, 0.060 Ω lies in the resistors that join the `out` port node, at its label in the middle of the stripe, to the rest of the stripe. A parent that contacts the stripe along its length should see less of it. During the design, with the same bench, a stage that combed both nets into spines without plates measured 0.855 Ω for the nmos at tt (ratio 1.56), which is why the sources rise to plates. The same combed stage in 8 rows of half the length measured nearly the ratios of 4 rows (1.357 against 1.361 at ss), so the length of the rows is not what limits it.
 
 Switching at tt with 20 ps input edges, `inv_last` into 2 pF and `inv_small` into 20 fF, from 50 % of the input to 50 % of the output, and from 10 % to 90 % of the output for the edges:
 
@@ -137,7 +137,7 @@ Switching at tt with 20 ps input edges, `inv_last` into 2 pF and `inv_small` int
 | fall time | 14.33 | 8.48 | | |
 | rise time | 24.13 | 15.22 | | |
 
-At every corner the output settles within 1 µV of its rail after each edge, which the configuration holds to 0.06 V. The extracted figures are from `signoff run build/wip/inverter/inverter.toml` and the schematic figures from `signoff sim build/wip/inverter/inverter.toml switch --schematic --corner tt`, at commit 4a5e54d. The bench decks of both checks are kept beside that configuration and are not part of the project.
+At every corner the output settles within 1 µV of its rail after each edge, which the configuration holds to 0.06 V. The extracted figures are from `make inverter` and the schematic figures from `signoff sim signoff/inverter.toml switch --schematic --corner tt`. The 2 pF and 20 fF loads are ideal capacitors of the bench.
 
 ## rppd_serpentine
 
@@ -183,7 +183,7 @@ The subcircuit is `.subckt NAME plus minus vss` with one line `rppd w=… l=… 
 
 ### rppd_2k
 
-`rppd_2k` is the 2 kΩ feedback resistor of the driver chain, 2 µm wide in three legs of 3.355 µm, 7.85 µm by 7.76 µm (60.9 µm²). A width of 2 µm is what the SG13G2 Process Specification (section 2.8) recommends for precision resistors. At the specification's 1.2 mA/µm it may carry 2.4 mA, about four times the idle current of the last feedback resistor of each half (1.1 mA for both halves at tt, as the row 6 study gives it). The signoff run gives the cell 5.5 fF of wiring capacitance (`rppd_2k.wiring_fF`), which is small beside the gates that it biases. `signoff run build/wip/rppd.toml` ends with SIGNOFF PASS with the cell entry `parasitics = "c"`, because Magic's resistance extraction fails on cells with no MOS.
+`rppd_2k` is the 2 kΩ feedback resistor of the driver chain, 2 µm wide in three legs of 3.355 µm, 7.85 µm by 7.76 µm (60.9 µm²). A width of 2 µm is what the SG13G2 Process Specification (section 2.8) recommends for precision resistors. At the specification's 1.2 mA/µm it may carry 2.4 mA, about four times the idle current of the last feedback resistor of each half (1.1 mA for both halves at tt, as the row 6 study gives it). The signoff run gives the cell 5.5 fF of wiring capacitance (`rppd_2k.wiring_fF`), which is small beside the gates that it biases. `signoff run signoff/primitives.toml` passes the cell with the entry `parasitics = "c"`, because Magic's resistance extraction fails on cells with no MOS.
 
 The driver chain in `design/pa_core.spice` writes its feedback resistors as `rppd w=1u l=3.5u b=1`. With ps at the model's default of 0.18 µm, the formula above gives 2194.08 Ω for that line at tt, which is 9.7 % over 2 kΩ.
 
@@ -208,7 +208,7 @@ The drawn value of `rppd_2k` by hand, from the model's formula at tt (260 Ω/sq,
 | hand value | 1999.51 | `rppd.plan(2000.0, 2.0).value` |
 | extracted (`build/extracted/rppd_2k.spice`) | 1999.51 | `build/venv/bin/python -m pytest tests/test_rppd.py -k extracted -s` |
 | schematic (`design/rppd_2k.spice`) | 1999.51 | the same test |
-| extracted, signoff's own run | 1999.51 | `signoff run build/wip/rppd.toml`, figure `spec.r_tt` |
+| extracted, signoff's own run | 1999.51 | `signoff run signoff/primitives.toml`, row `rppd_2k` of the bench `rdc` (`benches/rppd_dc.sp`) |
 
 ## cmim_array
 
