@@ -3,10 +3,12 @@
 
 from __future__ import annotations
 
+import ast
 import difflib
 import functools
 import json
 import math
+import operator
 import os
 import re
 import xml.etree.ElementTree as ET
@@ -66,6 +68,9 @@ _KITS = {
             "res": (f"{_MODELS}/cornerRES.lib", "res_"),
             "cap": (f"{_MODELS}/cornerCAP.lib", "cap_"),
         },
+        # rppd subcircuit and its card; the MIM card is found through the cap corner's includes
+        "rppd": f"{_MODELS}/resistors_mod.lib",
+        "cmim_card": "cmim_core",
     },
 }
 
@@ -263,6 +268,209 @@ def settle(limit, kind, lef, lef_where, origin=None):
     if lef is not None and not math.isclose(lef, limit.value, rel_tol=1e-9):
         raise KitError(f"{limit.layer}: the specification states {stated}, but {given}")
     return replace(limit, lef=lef)
+
+
+# -- passive device models ---------------------------------------------------
+
+RPPD_LEFF = "(b+1)*l+(2/kappa*weff+ps)*b"
+
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_NUMBER_RE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$", re.I)
+_OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+
+
+@dataclass(frozen=True)
+class RppdFigures:
+    """The rppd model's figures at one corner, in ohm and um."""
+
+    sheet: float
+    kappa: float
+    width_offset: float
+    card_offset: float
+    head: float
+
+    def resistance(self, width, leg, legs, space):
+        """Model value in ohm of `legs` legs of `leg` um, `width` wide, `space` apart."""
+        bends = legs - 1
+        weff = width + self.width_offset
+        length = legs * leg + (2 / self.kappa * weff + space) * bends
+        return self.sheet * length / (weff + self.card_offset) + 2 * self.head / width
+
+    def leg(self, resistance, width, legs, space):
+        """Leg length in um that gives `resistance` with `legs` legs."""
+        bends = legs - 1
+        weff = width + self.width_offset
+        squares = (resistance - 2 * self.head / width) * (weff + self.card_offset) / self.sheet
+        return (squares - (2 / self.kappa * weff + space) * bends) / legs
+
+
+@dataclass(frozen=True)
+class CmimModel:
+    """Area and perimeter terms of the kit's MIM card, in F/um^2 and F/um."""
+
+    area: float
+    perimeter: float
+    where: str
+
+    def capacitance(self, width, length):
+        """Capacitance of one unit of width x length um, in F."""
+        return self.area * width * length + 2 * self.perimeter * (width + length)
+
+
+def _statements(text, start, path):
+    """key -> (raw value, line) of the .param and + lines from line index `start` to the next other line."""
+    found = {}
+    lines = text.splitlines()
+    for index in range(start, len(lines)):
+        body = lines[index].strip()
+        if index > start and not body.startswith("+"):
+            break
+        body = re.sub(r"^(\.param|\+)", "", body, flags=re.I)
+        body = re.sub(r"(;|\$).*$", "", body)
+        for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", body):
+            if key.lower() in found:
+                raise KitError(f"{path}:{index + 1}: {key} is given twice")
+            found[key.lower()] = (value, index + 1)
+    return found
+
+
+def _figure(found, key, path, where):
+    if key not in found:
+        raise KitError(f"{path}: {where} states no {key}")
+    raw, line = found[key]
+    value = _number(raw)
+    if value is None or value <= 0:
+        raise KitError(f"{path}:{line}: {key} of {where} is {raw!r}, not a positive number")
+    return value
+
+
+def _line_of(text, pattern, path, what):
+    for index, line in enumerate(text.splitlines()):
+        if re.match(pattern, line, re.I):
+            return index
+    raise KitError(f"{path}: no {what}")
+
+
+def parse_rppd_figures(model_text, corner_text, section, model_path="model file", corner_path="corner file"):
+    """RppdFigures of the subcircuit rppd, its card res_rppd and rsh_rppd of the corner section."""
+    # read the subcircuit parameters
+    start = _line_of(model_text, r"^\s*\.subckt\s+rppd\s", model_path, ".subckt rppd")
+    found = _statements(model_text, start + 1, model_path)
+    where = ".subckt rppd"
+    if "leff" not in found or found["leff"][0].replace(" ", "") != RPPD_LEFF:
+        raise KitError(f"{model_path}: {where} gives leff as {found.get('leff', ('nothing',))[0]!r}, "
+                       f"not {RPPD_LEFF}")
+    weff = found.get("weff", ("nothing", None))
+    offset = re.fullmatch(r"w\+(.+)", weff[0])
+    if not offset:
+        raise KitError(f"{model_path}:{weff[1]}: {where} gives weff as {weff[0]!r}, not w plus a number")
+    found["weff_offset"] = (offset[1], weff[1])
+    kappa = _figure(found, "kappa", model_path, where)
+    width_offset = _figure(found, "weff_offset", model_path, where) * 1e6
+    head = _figure(found, "rzspec", model_path, where) * 1e6
+
+    # read the card parameters
+    card = _line_of(model_text, r"^\s*\.model\s+res_rppd\s", model_path, ".model res_rppd")
+    found = _statements(model_text, card + 1, model_path)
+    if found.get("rsh", ("",))[0].lower() != "rsh_rppd":
+        raise KitError(f"{model_path}: .model res_rppd takes rsh from {found.get('rsh', ('nothing',))[0]!r}, "
+                       f"not rsh_rppd")
+    # The r3_cmc card applies xw in um: ngspice matched the formula at w = 0.5 and 2 um only so.
+    card_offset = _figure(found, "xw", model_path, ".model res_rppd")
+
+    # read the corner's sheet resistance
+    start = _line_of(corner_text, rf"^\s*\.lib\s+{re.escape(section)}\s*$", corner_path, f".LIB {section}")
+    found = {}
+    for index, line in enumerate(corner_text.splitlines()[start + 1:], start + 2):
+        if re.match(r"^\s*\.endl", line, re.I):
+            break
+        match = re.match(r"^\s*\.param\s+rsh_rppd\s*=\s*(\S+)", line, re.I)
+        if match:
+            found["rsh_rppd"] = (match[1], index)
+    sheet = _figure(found, "rsh_rppd", corner_path, f".LIB {section}")
+    return RppdFigures(sheet, kappa, width_offset, card_offset, head)
+
+
+def _spice_number(word):
+    m = _NUMBER_RE.match(word.strip())
+    if not m:
+        return None
+    return float(m[1]) * _SUFFIX.get((m[2] or "").lower(), 1.0)
+
+
+def _evaluate(text, params, where):
+    """A parameter expression of numbers, names and + - * /, in SI units."""
+
+    def walk(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id.lower() in params:
+            return _evaluate(params[node.id.lower()], params, where)
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+            value = walk(node.operand)
+            return -value if isinstance(node.op, ast.USub) else value
+        if isinstance(node, ast.BinOp) and type(node.op) in _OPERATORS:
+            return _OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        raise ValueError
+
+    plain = text.strip().strip("'{}")
+    number = _spice_number(plain)
+    if number is not None:
+        return number
+    try:
+        value = walk(ast.parse(plain, mode="eval").body)
+    except (SyntaxError, ValueError, ZeroDivisionError, RecursionError):
+        raise KitError(f"{where}: {text!r} is not a number or a known parameter") from None
+    if not math.isfinite(value):
+        raise KitError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def section_params(text, section):
+    """Parameters (name -> expression) and included file names of one .LIB section of a corner file."""
+    params, includes, inside = {}, [], False
+    for line in text.splitlines():
+        if re.match(rf"^\s*\.lib\s+{re.escape(section)}\s*$", line, re.I):
+            inside = True
+        elif inside and re.match(r"^\s*\.endl\b", line, re.I):
+            break
+        elif inside:
+            param = re.match(r"^\s*\.param\s+(\w+)\s*=\s*(.+?)\s*$", line, re.I)
+            include = re.match(r"^\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
+            if param:
+                params[param[1].lower()] = param[2]
+            elif include:
+                includes.append(include[1])
+    return params, includes
+
+
+def parse_cmim_card(text, card, params, path):
+    """(CJ, CJSW) of the first ``.model card`` in a model file's text, or None where it has none."""
+    lines = text.splitlines()
+    for number, line in enumerate(lines, 1):
+        if not re.match(rf"^\s*\.model\s+{card}\s", line, re.I):
+            continue
+
+        # join the continuation lines
+        statement = line
+        for more in lines[number:]:
+            if not more.lstrip().startswith("+"):
+                break
+            statement += " " + more.lstrip()[1:]
+
+        # evaluate CJ and CJSW in the section's parameters
+        where = f"{path}:{number}: .model {card}"
+        values = dict((key.upper(), value) for key, value in re.findall(r"(\w+)\s*=\s*([^\s()]+)", statement))
+        missing = [key for key in ("CJ", "CJSW") if key not in values]
+        if missing:
+            raise KitError(f"{where} has no {' or '.join(missing)}")
+        area = _evaluate(values["CJ"], params, f"{where} CJ")
+        perimeter = _evaluate(values["CJSW"], params, f"{where} CJSW")
+        if area <= 0 or perimeter < 0:
+            raise KitError(f"{where}: CJ {area:g} and CJSW {perimeter:g} must be positive")
+        # The card takes w and l in um as plain numbers (sf = 1e-6), so CJ is per um^2 and CJSW per um.
+        return area, perimeter
+    return None
 
 
 class Kit:
@@ -584,6 +792,30 @@ class Kit:
         if len(found) > 1:
             raise KitError(f"{path}: .LIB {wanted} is defined {len(found)} times (lines {[n for _, n in found]})")
         return path, found[0][0]
+
+    # -- passive device models -----------------------------------------------
+
+    def rppd_figures(self, corner="typ"):
+        """RppdFigures of the rppd subcircuit and its card, with rsh_rppd of a res corner ("typ", "wcs", ...)."""
+        corner_path, section = self.corner_lib("res", corner)
+        rel = self._where["rppd"]
+        corner_text = self._text(self._where["corners"]["res"][0])
+        return parse_rppd_figures(self._text(rel), corner_text, section, self._path(rel), corner_path)
+
+    def cmim_model(self, corner="typ"):
+        """CmimModel of the MIM card, its CJ and CJSW taken at a cap corner ("typ", "bcs", "wcs")."""
+        rel = self._where["corners"]["cap"][0]
+        path, section = self.corner_lib("cap", corner)
+        card = self._where["cmim_card"]
+        params, includes = section_params(self._text(rel), section)
+
+        # find the card in an included file
+        for name in includes:
+            include = Path(rel).parent / name
+            found = parse_cmim_card(self._text(include), card, params, self._path(include))
+            if found:
+                return CmimModel(*found, f"{self._path(include).name} .model {card}, {path.name} .lib {section}")
+        raise KitError(f"no .model {card} in the files that {path} .lib {section} includes")
 
 
 @functools.cache

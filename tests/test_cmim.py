@@ -160,12 +160,12 @@ def test_refuses_bad_arguments(arguments, words):
 
 # model card reader
 def test_model_card_against_the_process_specification(kit):
-    typical = cmim_array.model(kit, "typ")
+    typical = kit.cmim_model("typ")
     print(f"{typical.where}: CJ {typical.area:g} F/um2, CJSW {typical.perimeter:g} F/um")
     assert typical.area == pytest.approx(SPEC_AREA, rel=1e-9)
     assert typical.perimeter == pytest.approx(SPEC_PERIMETER, rel=1e-9)
     for corner, scale in (("bcs", 0.9), ("wcs", 1.1)):
-        assert cmim_array.model(kit, corner).area == pytest.approx(scale * typical.area, rel=1e-9)
+        assert kit.cmim_model(corner).area == pytest.approx(scale * typical.area, rel=1e-9)
 
 
 @pytest.fixture
@@ -198,14 +198,14 @@ def test_garbled_model_fails(copy, file, pattern, new, words):
     garble(folder / file, pattern, new)
     print(f"{file}: {pattern} -> {new!r}")
     with pytest.raises(KitError, match=re.escape(words)):
-        cmim_array.model(Kit(pdk_root=root), "typ")
+        Kit(pdk_root=root).cmim_model("typ")
 
 
 def test_missing_model_file_fails(copy):
     root, folder = copy
     (folder / "capacitors_mod.lib").unlink()
     with pytest.raises(KitError, match="kit file missing: .*capacitors_mod.lib"):
-        cmim_array.model(Kit(pdk_root=root), "typ")
+        Kit(pdk_root=root).cmim_model("typ")
 
 
 # capacitance by ngspice
@@ -240,7 +240,7 @@ def test_unit_capacitance_by_hand_and_ngspice(kit, tmp_path):
     cell_file.parent.mkdir()
     cell_file.write_text(unit.spice)
 
-    typical = cmim_array.model(kit, "typ")
+    typical = kit.cmim_model("typ")
     by_hand = typical.area * width * length + 2 * typical.perimeter * (width + length)
     run = tmp_path / "run"
     run.mkdir()

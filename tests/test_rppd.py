@@ -28,7 +28,7 @@ def kit():
 
 @pytest.fixture(scope="module")
 def model(kit):
-    return rppd.figures(kit)
+    return kit.rppd_figures()
 
 
 def written(tmp_path, primitive):
@@ -197,14 +197,14 @@ def garbled_kit(tmp_path, name, anchor, old, new):
 def test_garbled_model_fails(tmp_path, name, anchor, old, new, words):
     kit = garbled_kit(tmp_path, name, anchor, old, new)
     with pytest.raises(KitError, match=words) as caught:
-        rppd.figures(kit)
+        kit.rppd_figures()
     print(f"{name}: {old.strip()!r} as {new.strip()!r}: {caught.value}")
 
 
 def test_plain_copy_reads(tmp_path, model):
     kit = garbled_kit(tmp_path, "cornerRES.lib", ".LIB res_typ", "rsh_rppd", "rsh_rppd")
-    print(f"figures of an unchanged copy: {rppd.figures(kit)}")
-    assert rppd.figures(kit) == model
+    print(f"figures of an unchanged copy: {kit.rppd_figures()}")
+    assert kit.rppd_figures() == model
 
 
 # hand value against ngspice

@@ -1,18 +1,12 @@
 # MIM capacitor array
 
-import ast
-import math
-import operator
-import re
 from dataclasses import dataclass
 
 from gwatta import kit as kitdata
-from gwatta.kit import KitError
 from gwatta.layout.geometry import (DBU, Canvas, LayoutError, count, grid_nm, new_layout, on_grid, rule_nm,
                                     snap_down)
 
 DEVICE = "cap_cmim"
-CARD = "cmim_core"
 TOP_METALS = ("TopMetal1", "TopMetal2")
 BOTTOM_METALS = ("Metal5", "Metal4")
 RIM_UM = 2.0
@@ -20,114 +14,6 @@ RIM_UM = 2.0
 # TopMetal2 and Metal4 wider than 30 um need slits (Slt.c), so their straps stay at 20 um or under.
 STRAP_NM = 20000
 SPINE_NM = 10000
-
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-_NUMBER_RE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$", re.I)
-_OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
-
-
-@dataclass(frozen=True)
-class Model:
-    """Area and perimeter terms of the kit's MIM card, in F/um^2 and F/um."""
-
-    area: float
-    perimeter: float
-    where: str
-
-    def capacitance(self, width, length):
-        """Capacitance of one unit of width x length um, in F."""
-        return self.area * width * length + 2 * self.perimeter * (width + length)
-
-
-# model card reader
-def _spice_number(word):
-    m = _NUMBER_RE.match(word.strip())
-    if not m:
-        return None
-    return float(m[1]) * _SUFFIX.get((m[2] or "").lower(), 1.0)
-
-
-def _evaluate(text, params, where):
-    """A parameter expression of numbers, names and + - * /, in SI units."""
-
-    def walk(node):
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-            return float(node.value)
-        if isinstance(node, ast.Name) and node.id.lower() in params:
-            return _evaluate(params[node.id.lower()], params, where)
-        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
-            value = walk(node.operand)
-            return -value if isinstance(node.op, ast.USub) else value
-        if isinstance(node, ast.BinOp) and type(node.op) in _OPERATORS:
-            return _OPERATORS[type(node.op)](walk(node.left), walk(node.right))
-        raise ValueError
-
-    plain = text.strip().strip("'{}")
-    number = _spice_number(plain)
-    if number is not None:
-        return number
-    try:
-        value = walk(ast.parse(plain, mode="eval").body)
-    except (SyntaxError, ValueError, ZeroDivisionError, RecursionError):
-        raise KitError(f"{where}: {text!r} is not a number or a known parameter") from None
-    if not math.isfinite(value):
-        raise KitError(f"{where}: {text!r} is not finite")
-    return value
-
-
-def _read(path):
-    try:
-        return path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise KitError(f"kit file missing: {path}") from None
-    except (OSError, UnicodeDecodeError) as err:
-        raise KitError(f"kit file unreadable: {path}: {err}") from None
-
-
-def model(kit=None, corner="typ"):
-    """The cmim_core card's area and perimeter terms at a corner of the kit's cap corners."""
-    kit = kit or kitdata.default()
-    path, section = kit.corner_lib("cap", corner)
-    lines = _read(path).splitlines()
-
-    # collect the section's parameters and includes
-    params, includes, inside = {}, [], False
-    for line in lines:
-        if re.match(rf"^\s*\.lib\s+{re.escape(section)}\s*$", line, re.I):
-            inside = True
-        elif inside and re.match(r"^\s*\.endl\b", line, re.I):
-            break
-        elif inside:
-            param = re.match(r"^\s*\.param\s+(\w+)\s*=\s*(.+?)\s*$", line, re.I)
-            include = re.match(r"^\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
-            if param:
-                params[param[1].lower()] = param[2]
-            elif include:
-                includes.append(path.parent / include[1])
-
-    # find the card in an included file
-    for file in includes:
-        lines = _read(file).splitlines()
-        for number, line in enumerate(lines, 1):
-            if not re.match(rf"^\s*\.model\s+{CARD}\s", line, re.I):
-                continue
-            card = line
-            for more in lines[number:]:
-                if not more.lstrip().startswith("+"):
-                    break
-                card += " " + more.lstrip()[1:]
-            where = f"{file}:{number}: .model {CARD}"
-            values = dict((key.upper(), value) for key, value in re.findall(r"(\w+)\s*=\s*([^\s()]+)", card))
-            missing = [key for key in ("CJ", "CJSW") if key not in values]
-            if missing:
-                raise KitError(f"{where} has no {' or '.join(missing)}")
-            area = _evaluate(values["CJ"], params, f"{where} CJ")
-            perimeter = _evaluate(values["CJSW"], params, f"{where} CJSW")
-            if area <= 0 or perimeter < 0:
-                raise KitError(f"{where}: CJ {area:g} and CJSW {perimeter:g} must be positive")
-            # The card takes w and l in um as plain numbers (sf = 1e-6), so CJ is per um^2 and CJSW per um.
-            return Model(area, perimeter, f"{file.name} .model {CARD}, {path.name} .lib {section}")
-    raise KitError(f"no .model {CARD} in the files that {path} .lib {section} includes")
 
 
 # sizes
@@ -218,7 +104,8 @@ def check(width, length, columns, rows, top_metal="TopMetal1", bottom_metal="Met
 
 def capacitance(width, length, columns=1, rows=1, kit=None, corner="typ"):
     """Model capacitance of the array's units, in F, without wiring."""
-    return columns * rows * model(kit, corner).capacitance(width, length)
+    kit = kit or kitdata.default()
+    return columns * rows * kit.cmim_model(corner).capacitance(width, length)
 
 
 def draw(width=10.0, length=10.0, columns=2, rows=2, top_metal="TopMetal1", bottom_metal="Metal5", name=None,

@@ -1,44 +1,15 @@
 # Serpentine rppd resistor
 
 import math
-import re
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from gwatta import kit as kitdata
-from gwatta.kit import KitError
 from gwatta.layout.geometry import (Canvas, LayoutError, count, grid_nm, new_layout, number, on_grid,
                                     rule_nm)
 
-MODEL_FILE = "libs.tech/ngspice/models/resistors_mod.lib"
-LEFF = "(b+1)*l+(2/kappa*weff+ps)*b"
 TAP_NM = 300
-
-
-@dataclass(frozen=True)
-class Figures:
-    """The rppd model's figures at the typical corner, in ohm and um."""
-    sheet: float
-    kappa: float
-    width_offset: float
-    card_offset: float
-    head: float
-
-    def resistance(self, width, leg, legs, space):
-        """Model value in ohm of `legs` legs of `leg` um, `width` wide, `space` apart."""
-        bends = legs - 1
-        weff = width + self.width_offset
-        length = legs * leg + (2 / self.kappa * weff + space) * bends
-        return self.sheet * length / (weff + self.card_offset) + 2 * self.head / width
-
-    def leg(self, resistance, width, legs, space):
-        """Leg length in um that gives `resistance` with `legs` legs."""
-        bends = legs - 1
-        weff = width + self.width_offset
-        squares = (resistance - 2 * self.head / width) * (weff + self.card_offset) / self.sheet
-        return (squares - (2 / self.kappa * weff + space) * bends) / legs
 
 
 @dataclass(frozen=True)
@@ -52,96 +23,6 @@ class Serpentine:
     @property
     def bends(self):
         return self.legs - 1
-
-
-# model reader
-def _statements(text, start, path):
-    """key -> (raw value, line) of the .param and + lines from line index `start` to the next other line."""
-    found = {}
-    lines = text.splitlines()
-    for index in range(start, len(lines)):
-        body = lines[index].strip()
-        if index > start and not body.startswith("+"):
-            break
-        body = re.sub(r"^(\.param|\+)", "", body, flags=re.I)
-        body = re.sub(r"(;|\$).*$", "", body)
-        for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", body):
-            if key.lower() in found:
-                raise KitError(f"{path}:{index + 1}: {key} is given twice")
-            found[key.lower()] = (value, index + 1)
-    return found
-
-
-def _figure(found, key, path, where):
-    if key not in found:
-        raise KitError(f"{path}: {where} states no {key}")
-    raw, line = found[key]
-    try:
-        value = float(raw)
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value) or value <= 0:
-        raise KitError(f"{path}:{line}: {key} of {where} is {raw!r}, not a positive number")
-    return value
-
-
-def _line_of(text, pattern, path, what):
-    lines = text.splitlines()
-    for index, line in enumerate(lines):
-        if re.match(pattern, line, re.I):
-            return index
-    raise KitError(f"{path}: no {what}")
-
-
-def read_figures(model_text, corner_text, section, model_path="model file", corner_path="corner file"):
-    """Figures of the subcircuit rppd, its card res_rppd and rsh_rppd of the corner section."""
-    # subcircuit parameters
-    start = _line_of(model_text, r"^\s*\.subckt\s+rppd\s", model_path, ".subckt rppd")
-    found = _statements(model_text, start + 1, model_path)
-    where = ".subckt rppd"
-    if "leff" not in found or found["leff"][0].replace(" ", "") != LEFF:
-        raise KitError(f"{model_path}: {where} gives leff as {found.get('leff', ('nothing',))[0]!r}, not {LEFF}")
-    weff = found.get("weff", ("nothing", None))
-    offset = re.fullmatch(r"w\+(.+)", weff[0])
-    if not offset:
-        raise KitError(f"{model_path}:{weff[1]}: {where} gives weff as {weff[0]!r}, not w plus a number")
-    found["weff_offset"] = (offset[1], weff[1])
-    kappa = _figure(found, "kappa", model_path, where)
-    width_offset = _figure(found, "weff_offset", model_path, where) * 1e6
-    head = _figure(found, "rzspec", model_path, where) * 1e6
-
-    # card parameters
-    card = _line_of(model_text, r"^\s*\.model\s+res_rppd\s", model_path, ".model res_rppd")
-    found = _statements(model_text, card + 1, model_path)
-    if found.get("rsh", ("",))[0].lower() != "rsh_rppd":
-        raise KitError(f"{model_path}: .model res_rppd takes rsh from {found.get('rsh', ('nothing',))[0]!r}, not rsh_rppd")
-    # The r3_cmc card applies xw in um: ngspice matched the formula at w = 0.5 and 2 um only so.
-    card_offset = _figure(found, "xw", model_path, ".model res_rppd")
-
-    # sheet resistance of the corner
-    start = _line_of(corner_text, rf"^\s*\.lib\s+{re.escape(section)}\s*$", corner_path, f".LIB {section}")
-    found = {}
-    for index, line in enumerate(corner_text.splitlines()[start + 1:], start + 2):
-        if re.match(r"^\s*\.endl", line, re.I):
-            break
-        match = re.match(r"^\s*\.param\s+rsh_rppd\s*=\s*(\S+)", line, re.I)
-        if match:
-            found["rsh_rppd"] = (match[1], index)
-    sheet = _figure(found, "rsh_rppd", corner_path, f".LIB {section}")
-    return Figures(sheet, kappa, width_offset, card_offset, head)
-
-
-def figures(kit=None):
-    kit = kit or kitdata.default()
-    corner_path, section = kit.corner_lib("res", "typ")
-    model_path = kit.root / MODEL_FILE
-    texts = []
-    for path in (model_path, Path(corner_path)):
-        try:
-            texts.append(path.read_text(encoding="utf-8"))
-        except (OSError, UnicodeDecodeError) as err:
-            raise KitError(f"kit file unreadable: {path}: {err}") from None
-    return read_figures(*texts, section, model_path, corner_path)
 
 
 # sizing
@@ -169,7 +50,7 @@ def plan(resistance, width, legs=None, max_leg=None, kit=None, model=None):
     each leg at or under it. With neither, the leg count whose outline is closest to square.
     """
     kit = kit or kitdata.default()
-    model = model or figures(kit)
+    model = model or kit.rppd_figures()
     resistance = number("resistance", resistance, unit="ohm")
     if resistance <= 0:
         raise LayoutError(f"resistance = {resistance:g} ohm; it must be positive")
