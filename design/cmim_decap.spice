@@ -1,4 +1,4 @@
-* cmim_decap: twelve 75 x 75 um cap_cmim units in 4 columns and 3 rows, about 101 pF
+* cmim_decap: fifteen 75 x 75 um cap_cmim units in 5 columns and 3 rows, about 127 pF
 .subckt cmim_decap top bottom
 XC1 top bottom cap_cmim w=75u l=75u
 XC2 top bottom cap_cmim w=75u l=75u
@@ -12,4 +12,7 @@ XC9 top bottom cap_cmim w=75u l=75u
 XC10 top bottom cap_cmim w=75u l=75u
 XC11 top bottom cap_cmim w=75u l=75u
 XC12 top bottom cap_cmim w=75u l=75u
+XC13 top bottom cap_cmim w=75u l=75u
+XC14 top bottom cap_cmim w=75u l=75u
+XC15 top bottom cap_cmim w=75u l=75u
 .ends cmim_decap

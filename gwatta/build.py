@@ -20,7 +20,7 @@ PRIMITIVES = {
     "inv_small": lambda layout: inverter.draw(2, 2.0, name="inv_small", layout=layout),
     "inv_last": lambda layout: inverter.draw(120, 10.0, rows=4, spine=3.0, name="inv_last", layout=layout),
     "cmim_4": lambda layout: cmim_array.draw(10.0, 10.0, 2, 2, name="cmim_4", layout=layout),
-    "cmim_decap": lambda layout: cmim_array.draw(75.0, 75.0, 4, 3, name="cmim_decap", layout=layout),
+    "cmim_decap": lambda layout: cmim_array.draw(75.0, 75.0, 5, 3, name="cmim_decap", layout=layout),
     "rppd_2k": lambda layout: rppd.draw(2000.0, 2.0, name="rppd_2k", layout=layout),
     "strap_1ma": lambda layout: via_strap.draw("Metal1", "Metal3", 1.0, 5.0, net="a", name="strap_1ma",
                                              layout=layout),

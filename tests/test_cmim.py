@@ -295,7 +295,7 @@ def wiring_capacitance(netlist, port="top"):
     return total
 
 
-@pytest.mark.parametrize("cell, width, length, units", [("cmim_4", 10.0, 10.0, 4), ("cmim_decap", 75.0, 75.0, 12)])
+@pytest.mark.parametrize("cell, width, length, units", [("cmim_4", 10.0, 10.0, 4), ("cmim_decap", 75.0, 75.0, 15)])
 def test_array_capacitance_after_extraction(kit, tmp_path, cell, width, length, units):
     netlist = signoff_extract(cell)
     devices = re.findall(rf"^X\S+ .* {cmim_array.DEVICE} (.*)$", netlist.read_text(), re.M | re.I)

@@ -245,7 +245,7 @@ The kit's `cap_cmim` puts 55 mΩ in series with a `cmim_core` capacitor, whose c
 
 ### cmim_4 and cmim_decap
 
-`cmim_4` is four 10 × 10 µm units in 2 columns and 2 rows, 605 µm². `cmim_decap` decouples vdd from vss inside `pa_core`. It takes the largest unit that MIM.g allows, 75 × 75 µm (8.4495 pF), to keep the unit count and the extraction time down, and twelve of them in 4 columns and 3 rows give 101.4 pF in 305.8 × 230.2 µm (70,395 µm²). The near-square shape keeps the Metal5 spreading path short, and the bottom port runs along the longer side. In Magic's resistance extraction of `cmim_decap` (the `Rw` lines of `build/extracted/cmim_decap.spice`, written by the second command under Hand checks), the wiring from the `top` port to the farthest piece of the top plates is 10 mΩ, and from the `bottom` port to the farthest piece of the bottom plates 44 mΩ. Both are small against the 0.87 Ω reactance of 101.5 pF at 1.8 GHz. Note that its 67,500 µm² of MIM is 39 % of the 174,800 µm² that the kit recommends for a whole chip (MIM.gR).
+`cmim_4` is four 10 × 10 µm units in 2 columns and 2 rows, 605 µm². `cmim_decap` decouples vdd from vss inside `pa_core`. It takes the largest unit that MIM.g allows, 75 × 75 µm (8.4495 pF), to keep the unit count and the extraction time down, and fifteen of them in 5 columns and 3 rows give 126.7 pF in units (126.9 pF with the wiring at tt) in 381.4 × 230.2 µm (87,798 µm²). Fifteen units keep 100 pF at the MIM's bcs corner (114.2 pF), which takes about 10 % off, so the block holds at least 100 pF of decoupling at every corner. The shape stays near square, which keeps the Metal5 spreading path short, and the bottom port runs along the longer side. In Magic's resistance extraction of `cmim_decap` (the `Rw` lines of `build/extracted/cmim_decap.spice`, written by the second command under Hand checks), the wiring from the `top` port to the farthest piece of the top plates is 13 mΩ, and from the `bottom` port to the farthest piece of the bottom plates 59 mΩ. Both are small against the 0.70 Ω reactance of 126.9 pF at 1.8 GHz. Note that its 84,375 µm² of MIM is 48 % of the 174,800 µm² that the kit recommends for a whole chip (MIM.gR).
 
 Both cells pass with `parasitics = "rc"`, so they need no `[[cell]]` entry. Their signoff run (DRC, LVS, extraction and an AC bench of the two cells) took 10.8 s when held to two cores.
 
@@ -268,7 +268,7 @@ The arrays, as an AC run at 1 MHz of Magic's extracted netlist (`build/extracted
 | Cell | Units by the model (fF) | Wiring (fF) | Sum (fF) | ngspice (fF) |
 |---|---|---|---|---|
 | `cmim_4` | 606.40 | 7.50 | 613.90 | 613.90 |
-| `cmim_decap` | 101,394.00 | 115.07 | 101,509.07 | 101,509.07 |
+| `cmim_decap` | 126,742.50 | 136.49 | 126,878.99 | 126,878.99 |
 
 The test holds the ngspice figure within 1 % of the sum, and the wiring under 2 % of the units. The wiring is 1.2 % of the units in `cmim_4` and 0.11 % in `cmim_decap`. Command: `build/venv/bin/python -m pytest tests/test_cmim.py -k after_extraction -s`, which builds each cell, extracts it with `signoff extract` on a configuration of its own under `build/wip/test_cmim/` and runs ngspice.
 
@@ -367,21 +367,21 @@ The steps are checked on both sides in the same way. Just under a step the strap
 | `inv_last` | 120 × 10 µm nmos, 176 × 10 µm pmos in 4 rows each, the last driver stage of `pa_core` | 3104 |
 | `rppd_2k` | 2 kΩ rppd, 2 µm wide, 3 legs and 2 bends, with a p+ tie | 60.9 |
 | `cmim_4` | 2 × 2 units of 10 × 10 µm | 605.2 |
-| `cmim_decap` | 4 × 3 units of 75 × 75 µm, 101.4 pF | 70395 |
+| `cmim_decap` | 5 × 3 units of 75 × 75 µm, 126.7 pF | 87798 |
 | `strap_1ma` | Metal1 to Metal3 at 1 mA, 5 µm runs | 11.0 |
 | `strap_100ma` | TopMetal1 to TopMetal2 at 100 mA, 20 µm runs | 371.7 |
 
 Areas are signoff's `CELL.area_um2` from `signoff run signoff/primitives.toml`. The two straps end OPEN in LVS, on the `tool:` rows of `signoff/pending`, because signoff's LVS refuses a cell whose schematic holds no device (see "via_strap"). Every other cell passes DRC, LVS and extraction.
 
-Two more benches hold the passive cells to their design values at tt. `benches/rppd_dc.sp` forces 10 µA into `rppd_2k`, and its row holds 1960 to 2040 Ω. `benches/cmim_cap.sp` drives both arrays at 1 MHz with the bottom plates grounded, and its row holds `cmim_decap` at 100 pF or more. The other corners are reported only, because the resistor's and the MIM's corners move the values by about 10 % and neither cell has a supply.
+Two more benches hold the passive cells to their design values. `benches/rppd_dc.sp` forces 10 µA into `rppd_2k`, and its row holds 1960 to 2040 Ω at tt, because the resistor's corners move the value by about 10 %. `benches/cmim_cap.sp` drives both arrays at 1 MHz with the bottom plates grounded, and its row holds `cmim_decap` at 100 pF or more at every corner. `cmim_4` is reported only.
 
 | Figure | tt | ss (wcs) | ff (bcs) |
 |---|---|---|---|
 | `rppd_2k`, Ω | 1999.5 | not run | not run |
-| `cmim_decap`, pF | 101.51 | 111.68 | 91.36 |
+| `cmim_decap`, pF | 126.88 | 139.59 | 114.20 |
 | `cmim_4`, fF | 613.9 | 674.1 | 553.8 |
 
-Figures from `signoff run signoff/primitives.toml` (its notes list the corner values).
+Figures from `signoff sim signoff/primitives.toml cap --corner CORNER` and `signoff run signoff/primitives.toml`.
 
 ### Pictures
 
