@@ -237,7 +237,7 @@ row 6 study against the kit's own files, and the row 6 bound (``make bound``) co
        the variant ``schematic`` of ``signoff run`` is measured in CI, and the parts on
        the reduced netlist are not measured yet (``pa_core-layout:spec``). The
        primitives' sign-off, with the inverters, rppd, cmim arrays and straps of issue
-       10, takes 38 s on two cores against its 4 minutes. The size of the reduced
+       10, takes 31 to 38 s on two cores against its 4 minutes. The size of the reduced
        ``pa_core`` is measured at its first layout (issue 18).
    * - 19
      - The reference comparison did not exercise what the reduction of ``pa_core`` does.

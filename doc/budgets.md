@@ -7,7 +7,7 @@ CI must end within 60 minutes on a two-core machine, and 15 minutes of that are 
 | set-up (apt, pip, klayout-pex venv) | 5 min | 39 s (pip only; no klayout-pex venv yet) |
 | build of every layout, netlist and view | 2 min | 0.7 s (primitives only) |
 | pytest, with its ngspice checks | 5 min | 46 s (analysis, measurements, the sizing check at tt and their ngspice runs included) |
-| signoff primitives | 4 min | 38 s (eleven cells and three benches, on two cores) |
+| signoff primitives | 4 min | 31 s (eleven cells and three benches, on two cores) |
 | signoff pa_core: DRC, LVS, extraction | 8 min | not measured yet (no layout) |
 | signoff pa_core: benches | 10 min | 79 s on the schematic (variant `schematic`, 96 runs); not measured on the reduced netlist yet |
 | signoff pa_core: faults | 8 min | not measured yet (no faults) |
@@ -143,6 +143,6 @@ Without `set num_threads=1`, ngspice 45 evaluates the devices on two OpenMP thre
 | set-up | `make venv` in a fresh clone | 39 s | 2026-12-21, two cores (`taskset -c 6,7`) of the machine above |
 | build | `make layouts` | 0.7 s | same |
 | pytest | `make pytest` | 1.7 s, 35 s once the hand analysis and its ngspice checks were added, and 46 s with the bench measurements and the sizing check (part of the CI runs below) | same |
-| signoff primitives | `signoff run signoff/primitives.toml` | 37 s with the four switch cells; 38 s with eleven cells (inverters, rppd, cmim arrays and straps added) and the benches `ron`, `rdc` and `cap` (`taskset -c 0,1`, 2026-12-22, commit of issue 10) | same |
+| signoff primitives | `signoff run signoff/primitives.toml` | 37 s with the four switch cells; 31 to 38 s with eleven cells (inverters, rppd, cmim arrays and straps added) and the benches `ron`, `rdc` and `cap` (`taskset -c 0,1`, 2026-12-22, issue 10) | same |
 | signoff pa_core | `signoff run signoff/pa_core.toml`, and with `-D variant=schematic -D layout=` | 1.3 s for the layout variant (no layout yet), 79 s for the schematic variant | same |
 | CI, whole | `taskset -c 6,7 bash .ci/run` in a fresh clone, empty HOME | 83 s, 75 s with the hand analysis (pip's cache warm), and 164 s with the schematic benches | same |
