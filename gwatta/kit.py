@@ -379,14 +379,9 @@ def parse_rppd_figures(model_text, corner_text, section, model_path="model file"
     card_offset = _figure(found, "xw", model_path, ".model res_rppd")
 
     # read the corner's sheet resistance
-    start = _line_of(corner_text, rf"^\s*\.lib\s+{re.escape(section)}\s*$", corner_path, f".LIB {section}")
-    found = {}
-    for index, line in enumerate(corner_text.splitlines()[start + 1:], start + 2):
-        if re.match(r"^\s*\.endl", line, re.I):
-            break
-        match = re.match(r"^\s*\.param\s+rsh_rppd\s*=\s*(\S+)", line, re.I)
-        if match:
-            found["rsh_rppd"] = (match[1], index)
+    _line_of(corner_text, rf"^\s*\.lib\s+{re.escape(section)}\s*$", corner_path, f".LIB {section}")
+    params, _, lines = section_params(corner_text, section)
+    found = {key: (params[key], lines[key]) for key in params}
     sheet = _figure(found, "rsh_rppd", corner_path, f".LIB {section}")
     return RppdFigures(sheet, kappa, width_offset, card_offset, head)
 
@@ -427,9 +422,9 @@ def _evaluate(text, params, where):
 
 
 def section_params(text, section):
-    """Parameters (name -> expression) and included file names of one .LIB section of a corner file."""
-    params, includes, inside = {}, [], False
-    for line in text.splitlines():
+    """Parameters (name -> expression), included file names and the line of each parameter, of one .LIB section."""
+    params, includes, lines, inside = {}, [], {}, False
+    for number, line in enumerate(text.splitlines(), 1):
         if re.match(rf"^\s*\.lib\s+{re.escape(section)}\s*$", line, re.I):
             inside = True
         elif inside and re.match(r"^\s*\.endl\b", line, re.I):
@@ -439,9 +434,10 @@ def section_params(text, section):
             include = re.match(r"^\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
             if param:
                 params[param[1].lower()] = param[2]
+                lines[param[1].lower()] = number
             elif include:
                 includes.append(include[1])
-    return params, includes
+    return params, includes, lines
 
 
 def parse_cmim_card(text, card, params, path):
@@ -807,7 +803,7 @@ class Kit:
         rel = self._where["corners"]["cap"][0]
         path, section = self.corner_lib("cap", corner)
         card = self._where["cmim_card"]
-        params, includes = section_params(self._text(rel), section)
+        params, includes, _ = section_params(self._text(rel), section)
 
         # find the card in an included file
         for name in includes:
