@@ -1,4 +1,4 @@
-# Row 6 bound over stack topologies
+# Row 6 search over stack topologies
 
 import json
 import math
@@ -11,8 +11,10 @@ from pathlib import Path
 import numpy as np
 
 from gwatta import bench, design, measure, sizing
+from gwatta import kit as kitdata
 from gwatta.bench import RunError
 from gwatta.design import FINGER_UM, FINGERS, RIM_UM, WELL_FORWARD_V, array_area_per_um, well_side
+from gwatta.kit import KitError
 from gwatta.measure import MeasureError
 
 DECK = bench.ROOT / "benches" / "bound.sp"
@@ -158,7 +160,7 @@ def check(point):
 
 
 def stack(point, area_per_um, junctions=True):
-    """The subcircuit bound_stack: both halves of the stack, the feed and the tuning capacitors,
+    """The stack subcircuit CELL: both halves of the stack, the feed and the tuning capacitors,
     and with `junctions` the isolation junctions of each well."""
     topology = check(point)
     lines = [f".subckt {CELL} drain_p drain_n out_p out_n ct g_p g_n vcas pa vss"]
@@ -244,7 +246,7 @@ def header(corner, k_half, point, models):
 
 
 def simulate(folder, point, corner, k_half, models, area_per_um, keep=False):
-    """One bound run of a point at a corner; its figures."""
+    """One run of a point at a corner on the ideal-drive bench; its figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells = stack(point, area_per_um)
@@ -282,7 +284,7 @@ def on_resistance(folder, point, corner, models, area_per_um):
 
 # figures
 def run_figures(raw, deck, cells, well_pairs):
-    """Figures of one bound run: power, efficiency, the drain's and every pair's peak over
+    """Figures of one run: power, efficiency, the drain's and every pair's peak over
     the whole run and over the last MEASURED periods, and the largest forward voltage of a well."""
     values = measure.parameters(deck)
     _, found = measure.devices(cells, CELL, set(measure.MODELS))
@@ -337,17 +339,29 @@ def run_figures(raw, deck, cells, well_pairs):
     return figures
 
 
-# nets of the bound deck outside the stack
+# nets of the ideal-drive deck outside the stack
 OUTSIDE = {"drain_p": "drain_p", "drain_n": "drain_n", "out_p": "out_p", "out_n": "out_n", "ct": "ct",
            "g_p": "g_p", "g_n": "g_n", "vcas": "vcas_i", "pa": "pa", "vss": "vss_i"}
 
 
 # limits
-def peak_limits(path=bench.LIMITS):
-    """Every row 6 figure of the specification with its maximum."""
-    found = {name: high for name, (_, high) in bench.spec_bounds(path).items() if name.endswith("_peak_v")}
-    if len(found) != 12 or None in found.values():
-        raise RunError(f"{path} holds {len(found)} row 6 figures, not twelve with a maximum each")
+def peak_limits(kit=None):
+    """The maximum of every terminal pair of every device type in the stacks, from the kit's model
+    cards, by figure name (vds_hv_peak_v for the vds of sg13_hv_nmos)."""
+    kit = kit or kitdata.default()
+    types = sorted({"sg13_lv_nmos"} | {topology.model for topology in TOPOLOGIES.values()})
+    found = {}
+    for model in types:
+        try:
+            maxima = kit.voltage_max(model)
+        except KitError as error:
+            raise RunError(f"device type {model} has no voltage maxima in the kit: {error}") from error
+        for pair in measure.PAIRS:
+            value = maxima.get(f"v{pair}")
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise RunError(f"the kit gives device type {model} a v{pair} maximum of {value!r}, "
+                               "not a positive number")
+            found[f"v{pair}_{measure.MODELS[model]}_peak_v"] = float(value)
     return found
 
 
@@ -415,8 +429,8 @@ KIND_RANGES = {"hv": {"ratio": (1.0, 7.0), "vcas": (1.3, 2.4), "bias": ((2.0, 3.
                "lv": {"ratio": (0.5, 4.0), "vcas": (0.9, 1.45), "bias": ((1.0, 2.6), (1.0, 3.6))}}
 
 
-def _log(generator, bounds):
-    low, high = bounds
+def _log(generator, span):
+    low, high = span
     return round(math.exp(generator.uniform(math.log(low), math.log(high))), 3)
 
 
@@ -472,13 +486,13 @@ def step(point, generator, scale=0.1):
     topology = TOPOLOGIES[point.topology]
     ranges = KIND_RANGES[topology.kind]
 
-    def linear(value, bounds):
-        low, high = bounds
+    def linear(value, span):
+        low, high = span
         return round(min(high, max(low, value + generator.gauss(0.0, scale * (high - low)))), 3)
 
-    def logarithmic(value, bounds):
-        low, high = (math.log(bound) for bound in bounds)
-        moved = math.log(max(value, bounds[0])) + generator.gauss(0.0, scale * (high - low))
+    def logarithmic(value, span):
+        low, high = (math.log(end) for end in span)
+        moved = math.log(max(value, span[0])) + generator.gauss(0.0, scale * (high - low))
         return round(math.exp(min(high, max(low, moved))), 3)
 
     def pick(value, choices):
@@ -584,7 +598,7 @@ def confirm(points, jobs, work, models, log=print):
     return result
 
 
-# bound and curve
+# confirmation and curve
 MARKED = (3.1, 4.5, 4.7, 6.3)
 RON_BINS = (0.0, 0.6, 0.9, 1.3, 1.8, 2.5, 3.5, 5.0, math.inf)
 CANDIDATES = 3
@@ -605,10 +619,10 @@ def envelope(results, topology, limits, floor, ceiling, relaxed=False):
     return max(held, key=lambda item: figure(item[1], "drain_eff_pct"), default=None)
 
 
-def bound(topology, results, jobs, work, models, log=print):
-    """Confirmed bound at each of the topology's ceilings, with every limit and on the drain
-    alone: (ceiling, relaxed) to (point, screened figures, confirmed figures), or to None where
-    no screened point holds it."""
+def confirm_best(topology, results, jobs, work, models, log=print):
+    """The best screened point that still holds each of the topology's ceilings when confirmed,
+    with every limit and on the drain alone: (ceiling, relaxed) to (point, screened figures,
+    confirmed figures), or to None where none of the CANDIDATES best screened points holds it."""
     limits = peak_limits()
     floor = pout_floor()
     cache = {}
@@ -627,7 +641,8 @@ def bound(topology, results, jobs, work, models, log=print):
                     found[ceiling, relaxed] = (point, screened, cache[point])
                     break
             entry = found[ceiling, relaxed]
-            state = "none holds it" if entry is None else f"{entry[2]['drain_eff_pct']:.1f} %"
+            state = "no screened point holds it" if entry is None else \
+                f"best confirmed {entry[2]['drain_eff_pct']:.1f} %"
             log(f"  {topology.name} at {ceiling:.2f} V{' on the drain alone' if relaxed else ''}: {state}")
     return found
 
@@ -698,25 +713,43 @@ def _efficiency(entry):
     return "none" if entry is None else f"{entry[2]['drain_eff_pct']:.1f}"
 
 
-def report(bounds, results, failed, command, origin, limits, floor, vdd):
-    """The Markdown of doc/row6_bound.md."""
-    lines = ["# Row 6 bound", "",
+def search_size(command):
+    """The draws and rounds that a search command names."""
+    found = []
+    for option in ("--draws", "--rounds"):
+        match = re.search(rf"{option}[ =](\d+)(?!\S)", command)
+        if match is None:
+            raise RunError(f"the command {command!r} names no {option} count")
+        found.append(int(match[1]))
+    return tuple(found)
+
+
+def report(best, results, failed, command, origin, limits, floor, vdd):
+    """The Markdown report of the search that `command` ran."""
+    draws, rounds = search_size(command)
+    lines = ["# Row 6 topology search", "",
              f"Generated by `{command}` on commit {origin[0]}"
              + (f", with {', '.join(origin[1])} not committed" if origin[1] else "") + ". Do not edit it by hand.", "",
              "Each point is a kit stack of `pa_core`'s devices in the stated output network, driven by ideal gate "
-             "pulses (`benches/bound.sp`). A point is screened at ss_hot_low and ff_cold_high with k_half "
-             "−0.2, 0 and 0.6, and the best points are confirmed at ff_hot_high too. The bound is the confirmed "
-             "drain efficiency, the lowest over k_half at "
-             f"ss_hot_low, of a point with at least {floor:g} dBm there whose whole-run peaks hold the drain "
-             "ceiling, every row 6 pair that the topology can meet and, in an isolated well, its n-side "
-             f"(the well at most {WELL_FORWARD_V:g} V above it). The "
-             "bound on the drain alone holds the drain ceiling and the power only, so it is at least as high "
-             "as the bound, and where it falls short of the specification the bound does too.", ""]
-    columns = [name for name in TOPOLOGIES if name in bounds]
+             "pulses (`benches/bound.sp`). Each topology was searched from the sized switch and tuning and "
+             f"{draws} random draws, then {rounds} rounds of {ROUND_POINTS} steps around the best point at each "
+             "ceiling, with every limit and again on the drain alone. A point is screened at ss_hot_low and "
+             f"ff_cold_high with k_half −0.2, 0 and 0.6. Up to {CANDIDATES} of the best screened points at each "
+             "ceiling are confirmed at ss_hot_low, ff_cold_high and ff_hot_high, each at every k_half, and the "
+             "first that still holds the ceiling is taken.", "",
+             "Every efficiency below is the best that this search reached. A longer search can find a better "
+             "point, or a point where this one found none. The figure of a topology at a ceiling is the confirmed "
+             f"drain efficiency, the lowest over k_half at ss_hot_low, of a point with at least {floor:g} dBm "
+             "there whose whole-run peaks hold the drain ceiling, every row 6 pair that the topology can meet "
+             f"and, in an isolated well, its n-side (the well at most {WELL_FORWARD_V:g} V above it). Each pair "
+             "is held to the maximum that the kit's model card states for its own device type. On the drain "
+             "alone, a point holds the drain ceiling and the power only. Every point that holds every limit "
+             "also holds the drain alone, so the figure on the drain alone is usually the higher.", ""]
+    columns = [name for name in TOPOLOGIES if name in best]
 
-    # bound of every topology
-    lines += ["## Bound of each topology", "",
-              "| Topology | Holds (V) | Over the fast supply | Bound (%) | Bound on the drain alone (%) | "
+    # best found for every topology
+    lines += ["## Best found for each topology", "",
+              "| Topology | Holds (V) | Over the fast supply | Best found (%) | Best found on the drain alone (%) | "
               "Screened points, holding | Closest screened point: efficiency (%), pairs missed, screened |",
               "|---|---|---|---|---|---|---|"]
     for name in columns:
@@ -728,12 +761,12 @@ def report(bounds, results, failed, command, origin, limits, floor, vdd):
         nearest = "" if near is None else \
             f"{near[1]['drain_eff_pct']:.1f}, {_binding(near[1], topology, limits)}"
         lines.append(f"| {topology.label} | {capacity:g} | {capacity / vdd:.2f} × VDD | "
-                     f"{_efficiency(bounds[name].get((capacity, False)))} | "
-                     f"{_efficiency(bounds[name].get((capacity, True)))} | {len(results[name])}, {held} | "
+                     f"{_efficiency(best[name].get((capacity, False)))} | "
+                     f"{_efficiency(best[name].get((capacity, True)))} | {len(results[name])}, {held} | "
                      f"{nearest} |")
     lines.append("")
 
-    # confirmed figures of each bound
+    # confirmed figures of each best point
     areas = {model: array_area_per_um(model) for model in {topology.model for topology in TOPOLOGIES.values()}
              | {"sg13_lv_nmos"}}
     lines += ["## Confirmed figures", "",
@@ -744,7 +777,7 @@ def report(bounds, results, failed, command, origin, limits, floor, vdd):
               "|---|---|---|---|---|---|---|---|---|---|"]
     for name in columns:
         topology = TOPOLOGIES[name]
-        for (ceiling, relaxed), entry in sorted(bounds[name].items()):
+        for (ceiling, relaxed), entry in sorted(best[name].items()):
             if entry is None:
                 continue
             _, screened, confirmed = entry
@@ -756,20 +789,20 @@ def report(bounds, results, failed, command, origin, limits, floor, vdd):
     lines.append("")
 
     # curve
-    lines += ["## Bound against the drain ceiling", "",
-              "Confirmed drain efficiency (%) at each ceiling of the whole-run drain peak over vss, with every "
-              "limit and, after the slash, on the drain alone. A blank cell is above the topology's own "
-              "capacity, and 'none' means that no screened point held the ceiling.", "",
+    lines += ["## Best found against the drain ceiling", "",
+              "Confirmed drain efficiency (%) of the best point found at each ceiling of the whole-run drain peak "
+              "over vss, with every limit and, after the slash, on the drain alone. A blank cell is above the "
+              "topology's own capacity, and 'none' means that this search confirmed no point at that ceiling.", "",
               "| Ceiling (V) | " + " | ".join(TOPOLOGIES[name].label for name in columns) + " |",
               "|---|" + "---|" * len(columns)]
-    for ceiling in sorted({value for name in columns for value, _ in bounds[name]}):
+    for ceiling in sorted({value for name in columns for value, _ in best[name]}):
         cells = []
         for name in columns:
-            if (ceiling, False) not in bounds[name]:
+            if (ceiling, False) not in best[name]:
                 cells.append("")
             else:
-                cells.append(f"{_efficiency(bounds[name][ceiling, False])} / "
-                             f"{_efficiency(bounds[name][ceiling, True])}")
+                cells.append(f"{_efficiency(best[name][ceiling, False])} / "
+                             f"{_efficiency(best[name][ceiling, True])}")
         lines.append(f"| {ceiling:g} | " + " | ".join(cells) + " |")
     lines.append("")
 
@@ -796,7 +829,7 @@ def report(bounds, results, failed, command, origin, limits, floor, vdd):
     # points
     lines += ["## Points", "", "| Topology | Ceiling (V) | Limits | Point |", "|---|---|---|---|"]
     for name in columns:
-        for (ceiling, relaxed), entry in sorted(bounds[name].items()):
+        for (ceiling, relaxed), entry in sorted(best[name].items()):
             if entry is not None:
                 lines.append(f"| {TOPOLOGIES[name].label} | {ceiling:g} | {'drain alone' if relaxed else 'all'} | "
                              f"{_knobs(entry[0])} |")
@@ -809,8 +842,9 @@ def report(bounds, results, failed, command, origin, limits, floor, vdd):
     return "\n".join(lines)
 
 
-def plot(bounds, results, path, limits, floor, efficiency_floor):
-    """Drain efficiency against the drain ceiling: confirmed bounds, with every limit and on the drain alone."""
+def plot(best, results, path, limits, floor, efficiency_floor):
+    """Drain efficiency of the best confirmed point at each drain ceiling, with every limit and on the
+    drain alone."""
     import matplotlib
 
     matplotlib.use("Agg")
@@ -818,11 +852,11 @@ def plot(bounds, results, path, limits, floor, efficiency_floor):
 
     figure_, axes = pyplot.subplots(figsize=(8.0, 6.4))
     for name, topology in TOPOLOGIES.items():
-        if name not in bounds:
+        if name not in best:
             continue
         color = None
         for relaxed, style in ((False, "o-"), (True, "s:")):
-            points = sorted((ceiling, entry[2]["drain_eff_pct"]) for (ceiling, flag), entry in bounds[name].items()
+            points = sorted((ceiling, entry[2]["drain_eff_pct"]) for (ceiling, flag), entry in best[name].items()
                             if flag == relaxed and entry)
             if not points:
                 continue
@@ -838,7 +872,8 @@ def plot(bounds, results, path, limits, floor, efficiency_floor):
     axes.set_xlim(2.9, 6.5)
     axes.set_ylim(0, 60)
     axes.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.12), ncol=2, frameon=False)
-    axes.set_title("Row 6 bound of each stack topology, confirmed at every k_half", fontsize=10)
+    axes.set_title("Row 6 topology search: best point found at each ceiling, confirmed at every k_half",
+                   fontsize=10)
     figure_.tight_layout()
     figure_.savefig(path, dpi=110)
     pyplot.close(figure_)
@@ -854,6 +889,8 @@ def save(path, results, failed):
 
 def run(topologies, draws, rounds, seed, jobs, work, report_path, plot_path, command, log=print):
     """Search, confirm and write the report and plot of each topology."""
+    if search_size(command) != (draws, rounds):
+        raise RunError(f"the command {command!r} does not name {draws} draws and {rounds} rounds")
     models = bench.models_folder()
     limits = peak_limits()
     floor = pout_floor()
@@ -861,18 +898,18 @@ def run(topologies, draws, rounds, seed, jobs, work, report_path, plot_path, com
     vdd = max(corner["params"]["vdd_pa"] for corner in bench.corners().values())
     origin = bench.origin([DECK, RON_DECK, Path(__file__)])
     work = Path(work)
-    results, failed, bounds = {}, {}, {}
+    results, failed, best = {}, {}, {}
     for offset, name in enumerate(topologies):
         topology = TOPOLOGIES[name]
-        log(f"{topology.label}: {draws} draws, {rounds} rounds at each of "
+        log(f"{topology.label}: search of {draws} random draws and {rounds} rounds of steps at each of "
             f"{', '.join(f'{value:g}' for value in ceilings(topology, limits))} V, seed {seed + offset}")
         results[name], failed[name] = search(topology, draws, rounds, ceilings(topology, limits), seed + offset,
                                              jobs, work, models, log)
         save(work / f"{name}.json", results[name], failed[name])
-        bounds[name] = bound(topology, results[name], jobs, work, models, log)
-    text = report(bounds, results, failed, command, origin, limits, floor, vdd)
+        best[name] = confirm_best(topology, results[name], jobs, work, models, log)
+    text = report(best, results, failed, command, origin, limits, floor, vdd)
     Path(report_path).parent.mkdir(parents=True, exist_ok=True)
     Path(report_path).write_text(text)
-    plot(bounds, results, plot_path, limits, floor, efficiency_floor)
-    log(f"bound: wrote {report_path} and {plot_path}")
-    return bounds, results
+    plot(best, results, plot_path, limits, floor, efficiency_floor)
+    log(f"search: wrote {report_path} and {plot_path}")
+    return best, results

@@ -1,4 +1,4 @@
-# Row 6 bound over stack topologies
+# Row 6 search over stack topologies
 
 import math
 import os
@@ -13,15 +13,18 @@ import pytest
 
 from conftest import run_ngspice
 from gwatta import bench, measure
+from gwatta import kit as kitdata
 from gwatta.bench import RunError
+from gwatta.kit import Kit, KitError
 from gwatta.measure import MeasureError
-from gwatta.studies import bound
+from gwatta.studies import topologies
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases"
-LIMITS = bound.peak_limits()
-FLOOR = bound.pout_floor()
+LIMITS = topologies.peak_limits()
+FLOOR = topologies.pout_floor()
 AREA = 1.0
+COMMAND = "gwatta topologies --draws 200 --rounds 4 --seed 17 --jobs 7"
 
 # a run that holds every limit of every topology at a 6.3 V ceiling
 HELD = {name: 0.9 * limit for name, limit in LIMITS.items()}
@@ -29,45 +32,45 @@ HELD.update({"drain_eff_pct": 45.0, "pout_dbm": 18.0, "drain_peak_v": 4.0, "well
 
 
 def point(name, **changes):
-    count = bound.TOPOLOGIES[name].upper
+    count = topologies.TOPOLOGIES[name].upper
     values = dict(topology=name, feed="drain", lv_um=2000.0, ratio=(3.0,) * count,
                   bias=(1.8, 2.8, 3.6)[:count], follow=(0.0, 0.2, 0.3)[:count], follow_pf=(20.0,) * count,
                   nside=("cas", "drain", "top")[:count], c_series_pf=16.0, c_secondary_pf=0.84, c_centre_pf=1.35,
                   c_shunt_pf=0.0)
     values.update(changes)
-    return bound.Point(**values)
+    return topologies.Point(**values)
 
 
 # topologies
 def test_capacity_of_each_topology_is_the_sum_of_its_shares():
-    found = {name: round(topology.capacity(LIMITS), 3) for name, topology in bound.TOPOLOGIES.items()}
+    found = {name: round(topology.capacity(LIMITS), 3) for name, topology in topologies.TOPOLOGIES.items()}
     print(found)
     assert found == {"vss": 4.5, "x": 3.1, "two": 4.7, "three": 6.3, "lv_two": 4.5, "lv_three": 6.0}
 
 
 def test_bulk_on_vss_leaves_out_vdb_hv_only():
-    pairs = bound.TOPOLOGIES["vss"].pairs(LIMITS)
+    pairs = topologies.TOPOLOGIES["vss"].pairs(LIMITS)
     assert set(LIMITS) - set(pairs) == {"vdb_hv_peak_v"}
-    assert bound.TOPOLOGIES["two"].pairs(LIMITS) == LIMITS
+    assert topologies.TOPOLOGIES["two"].pairs(LIMITS) == LIMITS
 
 
 def test_an_lv_stack_is_held_to_the_lv_pairs_alone():
-    assert set(bound.TOPOLOGIES["lv_three"].pairs(LIMITS)) == {name for name in LIMITS if "_lv_" in name}
+    assert set(topologies.TOPOLOGIES["lv_three"].pairs(LIMITS)) == {name for name in LIMITS if "_lv_" in name}
 
 
 def test_ceilings_stop_at_the_capacity():
-    assert bound.ceilings(bound.TOPOLOGIES["x"], LIMITS) == (3.1,)
-    assert bound.ceilings(bound.TOPOLOGIES["vss"], LIMITS) == (3.1, 3.5, 4.0, 4.5)
-    assert bound.ceilings(bound.TOPOLOGIES["three"], LIMITS)[-1] == 6.3
+    assert topologies.ceilings(topologies.TOPOLOGIES["x"], LIMITS) == (3.1,)
+    assert topologies.ceilings(topologies.TOPOLOGIES["vss"], LIMITS) == (3.1, 3.5, 4.0, 4.5)
+    assert topologies.ceilings(topologies.TOPOLOGIES["three"], LIMITS)[-1] == 6.3
 
 
 # netlist
-@pytest.mark.parametrize("name", list(bound.TOPOLOGIES))
+@pytest.mark.parametrize("name", list(topologies.TOPOLOGIES))
 def test_stack_writes_every_device_with_its_bulk(name):
-    topology = bound.TOPOLOGIES[name]
-    text = bound.stack(point(name), AREA)
+    topology = topologies.TOPOLOGIES[name]
+    text = topologies.stack(point(name), AREA)
     print(text)
-    _, found = measure.devices(text, bound.CELL, set(measure.MODELS))
+    _, found = measure.devices(text, topologies.CELL, set(measure.MODELS))
     assert len(found) == 2 * (1 + topology.upper)
     for device in found:
         if device.name.startswith("XMcs"):
@@ -83,26 +86,26 @@ def test_stack_writes_every_device_with_its_bulk(name):
 
 
 def test_stack_of_three_chains_its_nodes_to_the_drain():
-    text = bound.stack(point("three"), AREA)
+    text = topologies.stack(point("three"), AREA)
     assert "XMcg1_p x2_p vcas x1_p x1_p " in text
     assert "XMcg2_p x3_p vg2_p x2_p x2_p " in text
     assert "XMcg3_p drain_p vg3_p x3_p x3_p " in text
     assert "Viso1_p x1_p iso1_p 0" in text and "Xiso1_p iso1_p vcas vss isolbox" in text
     assert "Xiso2_p iso2_p x3_p vss isolbox" in text
     assert "Xiso3_p iso3_p drain_p vss isolbox" in text
-    assert bound.wells(point("three"))[:3] == [("x1_p", "vcas"), ("x2_p", "x3_p"), ("x3_p", "drain_p")]
+    assert topologies.wells(point("three"))[:3] == [("x1_p", "vcas"), ("x2_p", "x3_p"), ("x3_p", "drain_p")]
 
 
 def test_centre_feed_has_no_series_capacitor_and_one_bond_wire():
-    text = bound.stack(point("vss", feed="centre"), AREA)
+    text = topologies.stack(point("vss", feed="centre"), AREA)
     assert "Cse_" not in text
     assert "Lpa pa pa_c {l_bond}" in text and "Rpa pa_c ct {r_bond}" in text
     assert "Rct" not in text
 
 
 def test_well_follows_the_hv_width():
-    text = bound.stack(point("x", lv_um=1000.0, ratio=(4.0,)), 1.0)
-    side = math.sqrt(4000.0) + 2 * bound.RIM_UM
+    text = topologies.stack(point("x", lv_um=1000.0, ratio=(4.0,)), 1.0)
+    side = math.sqrt(4000.0) + 2 * topologies.RIM_UM
     assert f"isolbox w={side:.2f}u l={side:.2f}u" in text
 
 
@@ -117,91 +120,153 @@ def test_well_follows_the_hv_width():
 ])
 def test_a_point_that_does_not_fit_is_refused(changes, words):
     with pytest.raises(RunError, match=words):
-        bound.stack(point("two", **changes), AREA)
+        topologies.stack(point("two", **changes), AREA)
+
+
+# limits from the kit
+class Maxima:
+    """A kit that states the given maxima of each device type, and none of any other."""
+
+    def __init__(self, table):
+        self.table = table
+
+    def voltage_max(self, device):
+        if device not in self.table:
+            raise KitError(f"unknown device {device!r}")
+        return self.table[device]
+
+
+LV = dict(vds=1.5, vgs=1.6, vgd=1.6, vgb=1.6, vdb=1.6, vsb=1.6)
+HV = dict(vds=3.0, vgs=3.0, vgd=3.0, vgb=3.0, vdb=1.6, vsb=1.6)
+HV_CARDS = "libs.tech/ngspice/models/sg13g2_moshv_parm.lib"
+
+
+def test_hv_pair_limits_are_the_kit_maxima_of_sg13_hv_nmos():
+    maxima = kitdata.default().voltage_max("sg13_hv_nmos")
+    print(f"  sg13_hv_nmos in the kit: {maxima}")
+    assert (LIMITS["vds_hv_peak_v"], LIMITS["vdb_hv_peak_v"]) == (3.0, 1.6)
+    assert {pair: LIMITS[f"v{pair}_hv_peak_v"] for pair in measure.PAIRS} == \
+        {pair: maxima[f"v{pair}"] for pair in measure.PAIRS}
+    assert sorted(LIMITS) == sorted(f"v{pair}_{kind}_peak_v" for kind in ("lv", "hv") for pair in measure.PAIRS)
+
+    # other maxima in the kit move the limits, and the excess with them
+    limits = topologies.peak_limits(Maxima({"sg13_lv_nmos": LV, "sg13_hv_nmos": dict(HV, vds=2.5)}))
+    assert (limits["vds_hv_peak_v"], limits["vds_lv_peak_v"]) == (2.5, 1.5)
+    run = dict(HELD, vds_hv_peak_v=2.6)
+    assert topologies.excess(run, topologies.TOPOLOGIES["vss"], limits, 6.3) == pytest.approx(0.1)
+    assert topologies.excess(run, topologies.TOPOLOGIES["vss"], LIMITS, 6.3) == 0
+
+
+def test_a_type_whose_card_states_no_maximum_fails(tmp_path):
+    # a copy of the kit's hv cards with the first VDB_MAX, that of sg13g2_hv_nmos_psp, taken out
+    kit = kitdata.default()
+    for rel in ("libs.tech/ngspice/models/sg13g2_moslv_parm.lib", HV_CARDS):
+        (tmp_path / kit.name / rel).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(kit.root / rel, tmp_path / kit.name / rel)
+    cards = tmp_path / kit.name / HV_CARDS
+    cards.write_text(re.sub(r"VDB_MAX\s*=\s*1\.6", "", cards.read_text(), count=1))
+    with pytest.raises(RunError, match="device type sg13_hv_nmos has no voltage maxima in the kit: .*no maximum "
+                                       "for vdb") as error:
+        topologies.peak_limits(Kit(pdk_root=tmp_path))
+    print(f"  {error.value}")
+
+
+@pytest.mark.parametrize("table, words", [
+    ({"sg13_lv_nmos": LV}, "device type sg13_hv_nmos has no voltage maxima"),
+    ({"sg13_hv_nmos": HV}, "device type sg13_lv_nmos has no voltage maxima"),
+    ({"sg13_lv_nmos": LV, "sg13_hv_nmos": {key: value for key, value in HV.items() if key != "vdb"}},
+     "sg13_hv_nmos a vdb maximum of None"),
+    ({"sg13_lv_nmos": dict(LV, vgs="1.6x"), "sg13_hv_nmos": HV}, "sg13_lv_nmos a vgs maximum of '1.6x'"),
+    ({"sg13_lv_nmos": LV, "sg13_hv_nmos": dict(HV, vds=math.nan)}, "sg13_hv_nmos a vds maximum of nan"),
+    ({"sg13_lv_nmos": dict(LV, vsb=0.0), "sg13_hv_nmos": HV}, "sg13_lv_nmos a vsb maximum of 0.0"),
+])
+def test_a_type_without_maxima_fails(table, words):
+    with pytest.raises(RunError, match=words):
+        topologies.peak_limits(Maxima(table))
 
 
 # limits
 def test_a_held_run_has_no_excess():
-    for topology in bound.TOPOLOGIES.values():
-        assert bound.excess(HELD, topology, LIMITS, 6.3) == 0
+    for topology in topologies.TOPOLOGIES.values():
+        assert topologies.excess(HELD, topology, LIMITS, 6.3) == 0
 
 
 @pytest.mark.parametrize("name", sorted(LIMITS))
 def test_a_peak_just_past_its_limit_is_excess(name):
     run = dict(HELD, **{name: LIMITS[name] + 0.001})
-    over = bound.excess(run, bound.TOPOLOGIES["two"], LIMITS, 6.3)
+    over = topologies.excess(run, topologies.TOPOLOGIES["two"], LIMITS, 6.3)
     assert over == pytest.approx(0.001)
-    assert bound.excess(dict(HELD, **{name: LIMITS[name]}), bound.TOPOLOGIES["two"], LIMITS, 6.3) == 0
+    assert topologies.excess(dict(HELD, **{name: LIMITS[name]}), topologies.TOPOLOGIES["two"], LIMITS, 6.3) == 0
 
 
 def test_vdb_hv_binds_an_isolated_stack_only():
     run = dict(HELD, vdb_hv_peak_v=4.0)
-    assert bound.excess(run, bound.TOPOLOGIES["vss"], LIMITS, 6.3) == 0
-    assert bound.excess(run, bound.TOPOLOGIES["x"], LIMITS, 6.3) == pytest.approx(2.4)
+    assert topologies.excess(run, topologies.TOPOLOGIES["vss"], LIMITS, 6.3) == 0
+    assert topologies.excess(run, topologies.TOPOLOGIES["x"], LIMITS, 6.3) == pytest.approx(2.4)
 
 
 def test_drain_ceiling_and_forward_well_are_excess():
-    topology = bound.TOPOLOGIES["x"]
-    assert bound.excess(dict(HELD, drain_peak_v=4.01), topology, LIMITS, 4.0) == pytest.approx(0.01)
-    assert bound.excess(dict(HELD, well_forward_v=0.101), topology, LIMITS, 6.3) == pytest.approx(0.001)
-    assert bound.excess(dict(HELD, well_forward_v=0.1), topology, LIMITS, 6.3) == 0
+    topology = topologies.TOPOLOGIES["x"]
+    assert topologies.excess(dict(HELD, drain_peak_v=4.01), topology, LIMITS, 4.0) == pytest.approx(0.01)
+    assert topologies.excess(dict(HELD, well_forward_v=0.101), topology, LIMITS, 6.3) == pytest.approx(0.001)
+    assert topologies.excess(dict(HELD, well_forward_v=0.1), topology, LIMITS, 6.3) == 0
 
 
 def test_missing_or_garbled_figures_fail():
     with pytest.raises(RunError, match="well_forward_v"):
-        bound.excess({key: value for key, value in HELD.items() if key != "well_forward_v"},
-                     bound.TOPOLOGIES["x"], LIMITS, 6.3)
+        topologies.excess({key: value for key, value in HELD.items() if key != "well_forward_v"},
+                          topologies.TOPOLOGIES["x"], LIMITS, 6.3)
     with pytest.raises(RunError, match="is nan"):
-        bound.excess(dict(HELD, vds_lv_peak_v=math.nan), bound.TOPOLOGIES["x"], LIMITS, 6.3)
+        topologies.excess(dict(HELD, vds_lv_peak_v=math.nan), topologies.TOPOLOGIES["x"], LIMITS, 6.3)
 
 
 def test_a_held_run_ranks_above_a_better_one_that_misses():
-    topology = bound.TOPOLOGIES["vss"]
-    held = bound.merit(dict(HELD, drain_eff_pct=30.0), topology, LIMITS, 4.5, FLOOR)
-    missed = bound.merit(dict(HELD, drain_eff_pct=60.0, vds_hv_peak_v=3.01), topology, LIMITS, 4.5, FLOOR)
-    short = bound.merit(dict(HELD, drain_eff_pct=60.0, pout_dbm=FLOOR - 0.01), topology, LIMITS, 4.5, FLOOR)
+    topology = topologies.TOPOLOGIES["vss"]
+    held = topologies.merit(dict(HELD, drain_eff_pct=30.0), topology, LIMITS, 4.5, FLOOR)
+    missed = topologies.merit(dict(HELD, drain_eff_pct=60.0, vds_hv_peak_v=3.01), topology, LIMITS, 4.5, FLOOR)
+    short = topologies.merit(dict(HELD, drain_eff_pct=60.0, pout_dbm=FLOOR - 0.01), topology, LIMITS, 4.5, FLOOR)
     assert held > missed and held > short
-    assert bound.merit(dict(HELD, pout_dbm=FLOOR), topology, LIMITS, 4.5, FLOOR)[0] == 1
+    assert topologies.merit(dict(HELD, pout_dbm=FLOOR), topology, LIMITS, 4.5, FLOOR)[0] == 1
 
 
 def test_combine_takes_the_worst_in_either_order():
     first = dict(HELD, drain_eff_pct=41.0, pout_dbm=17.0, drain_peak_v=4.2)
     second = dict(HELD, drain_eff_pct=39.0, pout_dbm=18.0, drain_peak_v=4.4)
     for runs in ([first, second], [second, first]):
-        worst = bound.combine(runs, runs)
+        worst = topologies.combine(runs, runs)
         assert (worst["drain_eff_pct"], worst["pout_dbm"], worst["drain_peak_v"]) == (39.0, 17.0, 4.4)
 
     # efficiency from the weak runs only, peaks from every run
-    worst = bound.combine([first, second], [first])
+    worst = topologies.combine([first, second], [first])
     assert (worst["drain_eff_pct"], worst["drain_eff_all_pct"], worst["drain_peak_v"]) == (41.0, 39.0, 4.4)
     with pytest.raises(RunError):
-        bound.combine([], [])
+        topologies.combine([], [])
 
 
 # draws
-@pytest.mark.parametrize("name", list(bound.TOPOLOGIES))
+@pytest.mark.parametrize("name", list(topologies.TOPOLOGIES))
 def test_draws_and_steps_stay_in_range_and_fit_the_topology(name):
     generator = random.Random(3)
-    topology = bound.TOPOLOGIES[name]
+    topology = topologies.TOPOLOGIES[name]
     for _ in range(30):
-        drawn = bound.draw(generator, topology)
-        for candidate in (drawn, bound.step(drawn, generator, scale=0.5)):
-            bound.check(candidate)
+        drawn = topologies.draw(generator, topology)
+        for candidate in (drawn, topologies.step(drawn, generator, scale=0.5)):
+            topologies.check(candidate)
             assert 600 <= candidate.lv_um <= 5000
-            ranges = bound.KIND_RANGES[topology.kind]
+            ranges = topologies.KIND_RANGES[topology.kind]
             assert all(ranges["ratio"][0] <= ratio <= ranges["ratio"][1] for ratio in candidate.ratio)
             assert ranges["vcas"][0] <= candidate.bias[0] <= ranges["vcas"][1]
 
 
 def test_draws_repeat_with_the_seed():
-    topology = bound.TOPOLOGIES["three"]
-    assert bound.draw(random.Random(5), topology) == bound.draw(random.Random(5), topology)
+    topology = topologies.TOPOLOGIES["three"]
+    assert topologies.draw(random.Random(5), topology) == topologies.draw(random.Random(5), topology)
 
 
 # figures, against a run with every figure known by hand
 @pytest.fixture(scope="module")
 def hand_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("bound_figures")
+    folder = tmp_path_factory.mktemp("run_figures")
     deck = (CASES / "bound_figures.sp").read_text()
     raw = run_ngspice(folder, deck, CASES / "bound_stack.spice", "bound.raw")
     return raw, deck, (CASES / "bound_stack.spice").read_text()
@@ -209,7 +274,7 @@ def hand_run(tmp_path_factory):
 
 def test_run_figures_match_the_hand_values(hand_run):
     raw, deck, cells = hand_run
-    figures = bound.run_figures(raw, deck, cells, [("x1_p", "vcas"), ("x1_n", "vcas")])
+    figures = topologies.run_figures(raw, deck, cells, [("x1_p", "vcas"), ("x1_n", "vcas")])
     print({key: round(value, 4) for key, value in figures.items()})
     expected = {"pout_dbm": 10 * math.log10(40.0), "drain_eff_pct": 100 * 0.04 / 0.15, "pdc_stage_mw": 150.0,
                 "drain_peak_v": 3.6, "drain_steady_v": 3.0, "vds_hv_peak_v": 2.4, "vds_hv_steady_v": 1.8,
@@ -222,7 +287,7 @@ def test_run_figures_match_the_hand_values(hand_run):
 
 def test_a_well_above_its_n_side_shows_forward(hand_run):
     raw, deck, cells = hand_run
-    figures = bound.run_figures(raw, deck, cells, [("x1_n", "vss"), ("x1_p", "vcas")])
+    figures = topologies.run_figures(raw, deck, cells, [("x1_n", "vss"), ("x1_p", "vcas")])
     assert figures["well_forward_v"] == pytest.approx(0.5, abs=0.005)
     assert figures["junction_ma"] == pytest.approx(1.3e-3, rel=1e-3)
 
@@ -236,23 +301,23 @@ def test_a_reverse_junction_that_carries_a_milliampere_fails(tmp_path, resistanc
     wells = [("x1_p", "vcas"), ("x1_n", "vcas")]
     if fails:
         with pytest.raises(MeasureError, match="left the junction's solution"):
-            bound.run_figures(raw, deck, cells, wells)
+            topologies.run_figures(raw, deck, cells, wells)
     else:
-        assert bound.run_figures(raw, deck, cells, wells)["junction_ma"] == pytest.approx(0.6 / resistance * 1e3,
-                                                                                           rel=1e-3)
+        junction_ma = topologies.run_figures(raw, deck, cells, wells)["junction_ma"]
+        assert junction_ma == pytest.approx(0.6 / resistance * 1e3, rel=1e-3)
 
     # a forward well may carry current; it counts as excess instead
-    assert bound.run_figures(raw, deck, cells, [("x1_p", "vss")])["well_forward_v"] == pytest.approx(1.2, abs=0.01)
+    assert topologies.run_figures(raw, deck, cells, [("x1_p", "vss")])["well_forward_v"] == pytest.approx(1.2, abs=0.01)
 
 
 def test_a_run_that_does_not_start_idle_fails(tmp_path):
     deck = (CASES / "bound_figures.sp").read_text().replace(".param i_idle=0", ".param i_idle=6m")
     raw = run_ngspice(tmp_path, deck, CASES / "bound_stack.spice", "bound.raw")
     with pytest.raises(MeasureError, match="did not start idle"):
-        bound.run_figures(raw, deck, (CASES / "bound_stack.spice").read_text(), [])
+        topologies.run_figures(raw, deck, (CASES / "bound_stack.spice").read_text(), [])
     held = (CASES / "bound_figures.sp").read_text().replace(".param i_idle=0", ".param i_idle=4.9m")
     raw = run_ngspice(tmp_path, held, CASES / "bound_stack.spice", "bound.raw")
-    assert bound.run_figures(raw, held, (CASES / "bound_stack.spice").read_text(), [])["pdc_stage_mw"] > 0
+    assert topologies.run_figures(raw, held, (CASES / "bound_stack.spice").read_text(), [])["pdc_stage_mw"] > 0
 
 
 def test_run_figures_refuse_a_garbled_raw_file(hand_run, tmp_path):
@@ -260,9 +325,9 @@ def test_run_figures_refuse_a_garbled_raw_file(hand_run, tmp_path):
     garbled = tmp_path / "bound.raw"
     garbled.write_bytes(b"Title: garbled\nNo. Variables: x\n")
     with pytest.raises(MeasureError):
-        bound.run_figures(garbled, deck, cells, [])
+        topologies.run_figures(garbled, deck, cells, [])
     with pytest.raises(MeasureError, match="does not exist"):
-        bound.run_figures(tmp_path / "none.raw", deck, cells, [])
+        topologies.run_figures(tmp_path / "none.raw", deck, cells, [])
 
 
 # on-resistance, against the device table of the architecture at tt
@@ -271,7 +336,7 @@ def test_on_resistance_agrees_with_the_per_width_figures(tmp_path):
         pytest.fail("no kit models")
     corner = bench.corners()["tt"]
     plain = point("vss", lv_um=1000.0, ratio=(2.0,), bias=(1.5,), follow=(0.0,))
-    ron = bound.on_resistance(tmp_path / "ron", plain, corner, bench.models_folder(), AREA)
+    ron = topologies.on_resistance(tmp_path / "ron", plain, corner, bench.models_folder(), AREA)
 
     # 621 ohm um of lv at 1.2 V and 3104 ohm um of hv at 1.5 V; the hv source sits a little above
     # vss, so its gate drive and body effect add some
@@ -281,10 +346,10 @@ def test_on_resistance_agrees_with_the_per_width_figures(tmp_path):
 
 
 def test_start_carries_the_chosen_switch_and_tuning():
-    chosen, _ = bound.sizing.load()
-    for topology in bound.TOPOLOGIES.values():
-        first = bound.start(topology)
-        bound.check(first)
+    chosen, _ = topologies.sizing.load()
+    for topology in topologies.TOPOLOGIES.values():
+        first = topologies.start(topology)
+        topologies.check(first)
         print(f"  {topology.name}: {first.label()}")
         assert first.lv_um == 10 * chosen.lv_fingers
         assert first.ratio[0] == pytest.approx(chosen.hv_ratio * (621 / 1892 if topology.kind == "lv" else 1),
@@ -293,56 +358,87 @@ def test_start_carries_the_chosen_switch_and_tuning():
 
 
 def test_on_resistance_stack_leaves_out_the_junctions():
-    assert "isolbox" not in bound.stack(point("three"), AREA, junctions=False)
-    assert bound.stack(point("three"), AREA, junctions=False).count("sg13_hv_nmos") == 6
+    assert "isolbox" not in topologies.stack(point("three"), AREA, junctions=False)
+    assert topologies.stack(point("three"), AREA, junctions=False).count("sg13_hv_nmos") == 6
 
 
 def test_relaxed_excess_holds_the_drain_alone():
-    topology = bound.TOPOLOGIES["two"]
+    topology = topologies.TOPOLOGIES["two"]
     run = dict(HELD, vds_lv_peak_v=2.0, well_forward_v=0.4, drain_peak_v=4.2)
-    assert bound.excess(run, topology, LIMITS, 4.5, relaxed=True) == 0
-    assert bound.excess(run, topology, LIMITS, 4.1, relaxed=True) == pytest.approx(0.1)
-    assert bound.excess(run, topology, LIMITS, 4.5) == pytest.approx(0.5 + 0.3)
+    assert topologies.excess(run, topology, LIMITS, 4.5, relaxed=True) == 0
+    assert topologies.excess(run, topology, LIMITS, 4.1, relaxed=True) == pytest.approx(0.1)
+    assert topologies.excess(run, topology, LIMITS, 4.5) == pytest.approx(0.5 + 0.3)
 
 
 def test_closest_picks_the_least_excess_with_power_in_either_order():
-    topology = bound.TOPOLOGIES["x"]
+    topology = topologies.TOPOLOGIES["x"]
     near = (point("x"), dict(HELD, vds_hv_peak_v=3.0, vdb_hv_peak_v=1.7))
     far = (point("x", lv_um=1000.0), dict(HELD, vds_hv_peak_v=3.0, vdb_hv_peak_v=2.5))
     weak = (point("x", lv_um=900.0), dict(HELD, pout_dbm=FLOOR - 0.1))
     for results in ([near, far, weak], [weak, far, near]):
-        assert bound.closest(results, topology, LIMITS, FLOOR) == near
-    assert bound.closest([weak], topology, LIMITS, FLOOR) is None
+        assert topologies.closest(results, topology, LIMITS, FLOOR) == near
+    assert topologies.closest([weak], topology, LIMITS, FLOOR) is None
 
     # of two that hold every limit, the more efficient
     low = (point("x", lv_um=800.0), dict(HELD, drain_eff_pct=30.0))
     high = (point("x", lv_um=700.0), dict(HELD, drain_eff_pct=35.0))
     for results in ([low, high], [high, low]):
-        assert bound.closest(results, topology, LIMITS, FLOOR) == high
+        assert topologies.closest(results, topology, LIMITS, FLOOR) == high
 
 
-def test_report_names_the_bound_and_the_miss():
-    topology = bound.TOPOLOGIES["x"]
+def test_report_names_the_search_its_best_and_the_miss():
+    topology = topologies.TOPOLOGIES["x"]
     screened = dict(HELD, ron_ohm=0.8, drain_eff_all_pct=44.0, vdb_hv_peak_v=2.0)
-    bounds = {"x": {(3.1, False): None, (3.1, True): (point("x"), screened, screened)}}
-    text = bound.report(bounds, {"x": [(point("x"), screened)]}, {"x": []}, "gwatta bound", ("abc1234", []),
-                        LIMITS, FLOOR, 1.65)
+    best = {"x": {(3.1, False): None, (3.1, True): (point("x"), screened, screened)}}
+    text = topologies.report(best, {"x": [(point("x"), screened)]}, {"x": []}, COMMAND, ("abc1234", []),
+                             LIMITS, FLOOR, 1.65)
     print(text)
     row = next(line for line in text.splitlines() if line.startswith(f"| {topology.label} | 3.1 | 1.88 × VDD"))
     assert "| none | 45.0 | 1, 0 | 45.0, vdb_hv 2.00 V (1.6) |" in row
     assert "| 3.1 | none / 45.0 |" in text
     assert "on commit abc1234. Do not edit it by hand." in text
+    assert "searched from the sized switch and tuning and 200 random draws, then 4 rounds of 6 steps" in text
+    assert "confirmed at ss_hot_low, ff_cold_high and ff_hot_high, each at every k_half" in text
+    assert "best that this search reached" in text
+
+    # the word stays only in the bench's file name
+    assert "bound" not in text.replace("benches/bound.sp", "").lower()
+
+
+@pytest.mark.parametrize("command, words", [
+    ("gwatta topologies --rounds 4 --seed 17", "names no --draws count"),
+    ("gwatta topologies --draws 200 --seed 17", "names no --rounds count"),
+    ("gwatta topologies --draws 2x0 --rounds 4", "names no --draws count"),
+    ("gwatta topologies --draws 200 --rounds -4", "names no --rounds count"),
+])
+def test_report_of_a_command_without_its_counts_fails(command, words):
+    with pytest.raises(RunError, match=words):
+        topologies.report({}, {}, {}, command, ("abc1234", []), LIMITS, FLOOR, 1.65)
+
+
+def test_search_size_reads_the_counts():
+    assert topologies.search_size(COMMAND) == (200, 4)
+    assert topologies.search_size("gwatta topologies --rounds 16 --draws 300") == (300, 16)
+
+
+@pytest.mark.parametrize("draws, rounds", [(201, 4), (200, 3)])
+def test_run_refuses_a_command_of_other_counts(tmp_path, draws, rounds):
+    # refused before any ngspice run
+    with pytest.raises(RunError, match="does not name"):
+        topologies.run(["x"], draws, rounds, 1, 1, tmp_path, tmp_path / "report.md", tmp_path / "plot.png",
+                       COMMAND, log=print)
+    assert not any(tmp_path.iterdir())
 
 
 def test_screen_runs_every_k_half_where_efficiency_and_peaks_are_worst():
-    assert set(bound.SCREEN) == {(corner, k_half) for corner in ("ss_hot_low", "ff_cold_high")
+    assert set(topologies.SCREEN) == {(corner, k_half) for corner in ("ss_hot_low", "ff_cold_high")
                                  for k_half in (-0.2, 0.0, 0.6)}
 
 
 def test_save_writes_points_and_failures(tmp_path):
     import json
 
-    bound.save(tmp_path / "x.json", [(point("x"), {"drain_eff_pct": 40.0})], [(point("x", lv_um=900.0), "failed")])
+    topologies.save(tmp_path / "x.json", [(point("x"), {"drain_eff_pct": 40.0})], [(point("x", lv_um=900.0), "failed")])
     data = json.loads((tmp_path / "x.json").read_text())
     assert data["screened"][0]["point"]["lv_um"] == 2000.0
     assert data["failed"][0]["error"] == "failed"
@@ -353,7 +449,7 @@ def test_the_forward_allowance_passes_nanoamperes(tmp_path):
     deck = ["* isolbox forward current", ".lib cornerDIO.lib dio_ff", ".temp 125", "Vw w 0 {forward}", "Vn n 0 0",
             "X1 w n 0 isolbox w=150u l=150u", ".control", "op", "print i(vw)", ".endc", ".end"]
     currents = {}
-    for forward in (bound.WELL_FORWARD_V, 0.3):
+    for forward in (topologies.WELL_FORWARD_V, 0.3):
         folder = tmp_path / f"forward_{forward:g}"
         folder.mkdir()
         text = "\n".join(deck).replace("{forward}", f"{forward:g}") + "\n"
@@ -365,44 +461,45 @@ def test_the_forward_allowance_passes_nanoamperes(tmp_path):
         assert match, run.stdout + run.stderr
         currents[forward] = -float(match.group(1))
     print(f"  {currents}")
-    assert 0 < currents[bound.WELL_FORWARD_V] < 1e-8 < 1e-6 < currents[0.3]
+    assert 0 < currents[topologies.WELL_FORWARD_V] < 1e-8 < 1e-6 < currents[0.3]
 
 
 def test_switch_area_adds_each_well():
     areas = {"sg13_lv_nmos": 0.6, "sg13_hv_nmos": 1.0}
-    plain = bound.switch_area(point("vss", lv_um=1000.0, ratio=(2.0,)), areas)
-    isolated = bound.switch_area(point("x", lv_um=1000.0, ratio=(2.0,)), areas)
+    plain = topologies.switch_area(point("vss", lv_um=1000.0, ratio=(2.0,)), areas)
+    isolated = topologies.switch_area(point("x", lv_um=1000.0, ratio=(2.0,)), areas)
     assert plain == pytest.approx(0.6 * 1000 + 1.0 * 2000)
-    assert isolated == pytest.approx(0.6 * 1000 + (math.sqrt(2000) + 2 * bound.RIM_UM) ** 2)
+    assert isolated == pytest.approx(0.6 * 1000 + (math.sqrt(2000) + 2 * topologies.RIM_UM) ** 2)
 
 
-# the bound bench against the steady bench, on the chosen switch and tuning
+# the ideal-drive bench against the steady bench, on the chosen switch and tuning
 @pytest.mark.parametrize("corner, k_half", [("ss_hot_low", -0.2), ("ff_cold_high", 0.6)])
-def test_bound_bench_tracks_the_steady_bench_on_the_chosen_point(tmp_path, corner, k_half):
-    _, data = bound.sizing.load()
+def test_ideal_drive_bench_tracks_the_steady_bench_on_the_chosen_point(tmp_path, corner, k_half):
+    _, data = topologies.sizing.load()
     steady = next(entry for entry in data["figures"] if entry["corner"] == corner and entry["k_half"] == k_half)
-    topology = bound.TOPOLOGIES["vss"]
-    figures = bound.simulate(tmp_path / corner, bound.start(topology), bench.corners()[corner], k_half,
-                             bench.models_folder(), bound.array_area_per_um(topology.model))
+    topology = topologies.TOPOLOGIES["vss"]
+    figures = topologies.simulate(tmp_path / corner, topologies.start(topology), bench.corners()[corner], k_half,
+                                  bench.models_folder(), topologies.array_area_per_um(topology.model))
     print(f"  {corner}, k_half {k_half}: drain efficiency {figures['drain_eff_pct']:.2f} against "
           f"{steady['drain_eff_pct']:.2f} %, vds_hv {figures['vds_hv_peak_v']:.3f} against "
           f"{steady['vds_hv_peak_v']:.3f} V")
 
-    # The ideal drive switches in the driver's edges with no driver behind it, so the bound
-    # bench may be a little more efficient, never less.
+    # The ideal drive switches in the driver's edges with no driver behind it, so the
+    # ideal-drive bench may be a little more efficient, never less.
     assert steady["drain_eff_pct"] - 0.5 < figures["drain_eff_pct"] < steady["drain_eff_pct"] + 2.0
     assert figures["vds_hv_peak_v"] == pytest.approx(steady["vds_hv_peak_v"], abs=0.3)
 
 
-def test_bound_bench_is_optimistic_where_the_bound_judges(tmp_path):
+def test_ideal_drive_bench_is_optimistic_where_the_search_judges(tmp_path):
     # efficiency at ss_hot_low, k_half -0.2, and the whole-run hv peak at ff_cold_high, k_half 0.6
-    _, data = bound.sizing.load()
+    _, data = topologies.sizing.load()
     steady = {(entry["corner"], entry["k_half"]): entry for entry in data["figures"]}
-    topology = bound.TOPOLOGIES["vss"]
+    topology = topologies.TOPOLOGIES["vss"]
     found = {}
     for corner, k_half in (("ss_hot_low", -0.2), ("ff_cold_high", 0.6)):
-        found[corner] = bound.simulate(tmp_path / corner, bound.start(topology), bench.corners()[corner], k_half,
-                                       bench.models_folder(), bound.array_area_per_um(topology.model))
+        found[corner] = topologies.simulate(tmp_path / corner, topologies.start(topology), bench.corners()[corner],
+                                            k_half, bench.models_folder(),
+                                            topologies.array_area_per_um(topology.model))
     print(f"  drain efficiency {found['ss_hot_low']['drain_eff_pct']:.2f} against "
           f"{steady['ss_hot_low', -0.2]['drain_eff_pct']:.2f} %, vds_hv {found['ff_cold_high']['vds_hv_peak_v']:.3f} "
           f"against {steady['ff_cold_high', 0.6]['vds_hv_peak_v']:.3f} V")
