@@ -9,6 +9,15 @@ from gwatta import measure
 from gwatta.measure import MeasureError
 
 
+def room_line(figure, room, corner, k_half):
+    """A comment line naming the device, pair, instant and corner that set a room figure."""
+    pair = figure.split("_")[0]
+    where = f"corner {corner}" + ("" if k_half is None else f", k_half {k_half:g}")
+    return (f"# {figure} {room.value:.6g} V: {room.device} ({room.model}), abs(V{pair[1:]}) "
+            f"{room.maximum - room.value:.6g} V against its {room.maximum:g} V maximum at "
+            f"{room.instant * 1e9:.4f} ns, {where}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of a pa_core testbench run")
     parser.add_argument("bench", choices=("steady", "gate"))
@@ -21,16 +30,26 @@ def main(argv=None):
         return 2
 
     # read the deck as run, the schematic for the device list
+    rooms = {}
     try:
         deck = (folder / "run.sp").read_text()
         schematic = args.schematic.read_text()
-        figures = measure.steady_figures if args.bench == "steady" else measure.gate_figures
-        figures = figures(folder / f"{args.bench}.raw", deck, schematic)
+        raw = folder / f"{args.bench}.raw"
+        if args.bench == "steady":
+            figures, rooms = measure.steady_run(raw, deck, schematic)
+        else:
+            figures = measure.gate_figures(raw, deck, schematic)
     except (MeasureError, OSError) as error:
         print(f"post: {args.bench}: {error}", file=sys.stderr)
         return 1
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
+
+    # Name what sets each room on lines that signoff keeps in the log and does not judge.
+    corner = os.environ.get("SIGNOFF_CORNER") or "not given (SIGNOFF_CORNER unset)"
+    k_half = measure.parameters(deck).get("k_half")
+    for figure, room in rooms.items():
+        print(room_line(figure, room, corner, k_half))
     return 0
 
 

@@ -1,11 +1,14 @@
 # Bench measurements
 
+import functools
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from spicelib import RawRead
+
+from gwatta import kit as kitdata
 
 
 class MeasureError(RuntimeError):
@@ -188,6 +191,16 @@ def largest(figures):
     return max(figures.items(), key=lambda item: item[1])
 
 
+def least(figures):
+    """(name, value) of the least figure; of equal figures the first inserted wins."""
+    if not figures:
+        raise MeasureError("no figures to pick the least of")
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"figure {name} is {value}")
+    return min(figures.items(), key=lambda item: item[1])
+
+
 # edges and duty
 def crossings(time, values, level, rising):
     """Instants where `values` cross `level` upward (rising) or downward, interpolated."""
@@ -342,29 +355,82 @@ class Device:
     bulk: str
 
 
-def devices(text, cell, models):
-    """Ports of subcircuit `cell` and its MOS instances of the given models."""
-    ports, found, inside = None, [], False
+def _subcircuits(text):
+    """Ports and element lines of every subcircuit of a netlist, by lower-case name."""
+    found, open_cells = {}, []
     for line in _lines(text):
         words = line.split()
         head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            ports, inside = [word for word in words[2:] if "=" not in word], True
+        if head == ".subckt" and len(words) > 1:
+            open_cells.append((words[1], [word for word in words[2:] if "=" not in word], []))
+            found.setdefault(words[1].lower(), open_cells[-1])
+        elif head == ".ends" and open_cells:
+            open_cells.pop()
+        elif open_cells:
+            open_cells[-1][2].append(words)
+    return found
+
+
+def _mos(head, model, models):
+    """Whether an element line is a MOS to pick: of `models`, or with models None any MOS
+    (an M line, or an X or N line of a model named *mos*)."""
+    if models is not None:
+        return head[0] in "xm" and model in models
+    return head[0] == "m" or (head[0] in "xn" and "mos" in model)
+
+
+def _elements(cells, cell, models, path="", outside=None, within=()):
+    """(name, model, nets) of the MOS of `cell` and of the project subcircuits that it holds,
+    with the instance path before each name and each inner net."""
+    name, ports, lines = cells[cell.lower()]
+    if name.lower() in within:
+        raise MeasureError(f"subcircuit {name} holds itself through {'.'.join(within)}")
+    outside = outside or {}
+
+    def net(word):
+        return outside.get(word, path + word)
+
+    for words in lines:
+        head = words[0].lower()
+        nets = [word for word in words[1:] if "=" not in word]
+        if not nets or head[0] not in "xmn":
             continue
-        if head == ".ends" and inside:
-            inside = False
-            continue
-        if inside and head.startswith("x"):
-            nets = [word for word in words[1:] if "=" not in word]
-            if nets and nets[-1].lower() in models:
-                if len(nets) != 5:
-                    raise MeasureError(f"{words[0]} of model {nets[-1]} has {len(nets) - 1} terminals, not 4")
-                found.append(Device(words[0], nets[-1].lower(), *nets[:4]))
-    if ports is None:
+        model = nets[-1].lower()
+
+        # descend into a subcircuit of the project
+        if head[0] == "x" and model in cells:
+            inner = cells[model][1]
+            if len(inner) != len(nets) - 1:
+                raise MeasureError(f"{path}{words[0]} of {nets[-1]} has {len(nets) - 1} nets, "
+                                   f"{nets[-1]} has {len(inner)} ports")
+            yield from _elements(cells, model, models, f"{path}{words[0]}.",
+                                 dict(zip(inner, map(net, nets[:-1]))), (*within, name.lower()))
+        elif _mos(head, model, models):
+            yield path + words[0], model, [net(word) for word in nets[:-1]]
+
+
+def devices(text, cell, models=None):
+    """Ports of subcircuit `cell` and its MOS of the given models, or with models None every MOS.
+
+    The MOS inside subcircuits of the netlist that the cell instantiates are picked too, under
+    their instance path (xinv.xm1, drain on xinv.out or on the outer net of a port).
+    """
+    cells = _subcircuits(text)
+    if cell.lower() not in cells:
         raise MeasureError(f"no subcircuit {cell} in the netlist")
+
+    # pick, then check the terminals and the names
+    found = []
+    for name, model, nets in _elements(cells, cell, models):
+        if len(nets) != 4:
+            raise MeasureError(f"{name} of model {model} has {len(nets)} terminals, not 4")
+        if any(device.name.lower() == name.lower() for device in found):
+            raise MeasureError(f"{name} is instantiated twice in subcircuit {cell}")
+        found.append(Device(name, model, *nets))
     if not found:
-        raise MeasureError(f"subcircuit {cell} holds no device of {', '.join(sorted(models))}")
-    return ports, found
+        kinds = "MOS" if models is None else f"device of {', '.join(sorted(models))}"
+        raise MeasureError(f"subcircuit {cell} holds no {kinds}")
+    return cells[cell.lower()][1], found
 
 
 PAIRS = {"ds": ("drain", "source"), "gd": ("gate", "drain"), "gs": ("gate", "source"),
@@ -395,6 +461,64 @@ def terminal_peaks(devices, voltage):
     return found
 
 
+# room under the kit's maxima
+@dataclass(frozen=True)
+class Room:
+    value: float
+    device: str
+    model: str
+    maximum: float
+    instant: float
+
+
+@functools.cache
+def _maxima(kit, model):
+    return kit.voltage_max(model)
+
+
+def maxima(device, kit=None):
+    """The kit's voltage maxima {vds, vgs, vgd, vgb, vdb, vsb} of the device's own model."""
+    try:
+        found = _maxima(kit or kitdata.default(), device.model)
+    except kitdata.KitError as error:
+        raise MeasureError(f"{device.name} is a {device.model}, which has no voltage maxima in the kit: "
+                           f"{error}") from error
+    bad = {key: value for key, value in found.items() if not (np.isfinite(value) and value > 0)}
+    if bad or set(found) != set(f"v{pair}" for pair in PAIRS):
+        raise MeasureError(f"{device.name} is a {device.model}, whose maxima in the kit are {found}")
+    return found
+
+
+def rooms(devices, voltage, time, kit=None):
+    """Least room of each terminal pair over every device: figure name (vds_room_v, ...) to Room.
+
+    A device's room is its own model's maximum for the pair less its largest abs voltage across
+    the pair over `time`. Every device is judged, and one whose model has no maxima fails.
+    """
+    if not devices:
+        raise MeasureError("no MOS to take the room of")
+    limits = {device.name: maxima(device, kit) for device in devices}
+    cache = {}
+
+    def wave(net):
+        if net not in cache:
+            cache[net] = voltage(net)
+        return cache[net]
+
+    # room of every device, then the least of each pair
+    found = {}
+    for pair, (first, second) in PAIRS.items():
+        each = {}
+        for device in devices:
+            across = np.abs(wave(getattr(device, first)) - wave(getattr(device, second)))
+            maximum = limits[device.name][f"v{pair}"]
+            each[device.name] = Room(maximum - peak(across), device.name, device.model, maximum,
+                                     float(time[np.argmax(across)]))
+        name, _ = least({name: room.value for name, room in each.items()})
+        found[f"v{pair}_room_v"] = each[name]
+    return found
+
+
 # testbench figures
 # nodes and sources of benches/steady.sp and benches/gate.sp
 CELL = "pa_core"
@@ -419,10 +543,11 @@ def with_ground(waves):
 
 def kinds(found):
     """The devices by kind (lv, hv), each kind that the cell holds; a kind with no device has no
-    peaks, so the rows of that kind get no figure."""
+    peaks, so the rows of that kind get no figure. Other models have rooms and no peaks."""
     grouped = {}
     for device in found:
-        grouped.setdefault(MODELS[device.model], []).append(device)
+        if device.model in MODELS:
+            grouped.setdefault(MODELS[device.model], []).append(device)
     return {kind: grouped[kind] for kind in ("lv", "hv") if kind in grouped}
 
 
@@ -439,9 +564,24 @@ def isolations(deck):
     return found
 
 
+def well_figures(waves, wells):
+    """Each isolated well's peak over its n-side, by isolbox instance, and the largest of them."""
+    found = {}
+    for instance, well, nside in wells:
+        name = f"well_{instance.lower()}_over_nside_v"
+        if not re.fullmatch(r"\w+", instance):
+            raise MeasureError(f"isolbox {instance} has no name that a figure can carry")
+        if name in found:
+            raise MeasureError(f"isolbox {instance} is instantiated twice")
+        found[name] = float(np.max(waves[f"v({well})"] - waves[f"v({nside})"]))
+    if not found:
+        return {}
+    return {"well_over_nside_v": max(found.values()), **found}
+
+
 def probes(deck, schematic):
-    """Device list of the cell and a function from a cell net to its vector name."""
-    ports, found = devices(schematic, CELL, set(MODELS))
+    """Every MOS of the cell and a function from a cell net to its vector name."""
+    ports, found = devices(schematic, CELL)
     nets, cell = instance(deck, INSTANCE)
     if cell.lower() != CELL or len(nets) != len(ports):
         raise MeasureError(f"{INSTANCE} in the deck is {cell} with {len(nets)} nets; {CELL} has {len(ports)} ports")
@@ -454,6 +594,11 @@ def probes(deck, schematic):
 
 def steady_figures(raw, deck, schematic):
     """Every steady.* figure of a steady run: raw file path, deck text as run, schematic text."""
+    return steady_run(raw, deck, schematic)[0]
+
+
+def steady_run(raw, deck, schematic, kit=None):
+    """The steady.* figures of a steady run and the Room that sets each room figure."""
     values = parameters(deck)
     vdd, vdd_pa, freq, p_in = (values[key] for key in ("vdd", "vdd_pa", "freq", "p_in"))
     found, name = probes(deck, schematic)
@@ -479,14 +624,14 @@ def steady_figures(raw, deck, schematic):
     if not (p_stage > 0 and p_driver > 0):
         raise MeasureError(f"DC power of the stage {p_stage} W or of the driver {p_driver} W is not positive")
 
-    # terminal peaks over the whole run, and each isolated well against its n-side
+    # terminal peaks and rooms over the whole run, and each isolated well against its n-side
     peaks = {}
     for kind, group in kinds(found).items():
         for pair, (value, _) in terminal_peaks(group, lambda net: waves[name(net)]).items():
             peaks[f"v{pair}_{kind}_peak_v"] = value
-    if wells:
-        peaks["well_over_nside_v"] = max(float(np.max(waves[f"v({well})"] - waves[f"v({nside})"]))
-                                         for _, well, nside in wells)
+    least_rooms = rooms(found, lambda net: waves[name(net)], time, kit)
+    peaks.update({figure: room.value for figure, room in least_rooms.items()})
+    peaks.update(well_figures(waves, wells))
 
     # drain at switch-on, against the block's vss
     ground = waves[vss]
@@ -500,7 +645,7 @@ def steady_figures(raw, deck, schematic):
                "idle_ma": -1e3 * waves["i(vpa)"][0]}
     figures.update(peaks)
     figures.update({"von_drain_pct": 100 * von / vdd_pa, "h2_dbc": h2, "vss_bounce_mv": 1e3 * bounce})
-    return figures
+    return figures, least_rooms
 
 
 def gate_figures(raw, deck, schematic):
@@ -545,3 +690,11 @@ def peak_devices(raw, deck, schematic, periods=None):
             difference = np.abs(waves[name(getattr(device, first))] - waves[name(getattr(device, second))])[inside]
             result[f"v{pair}_{kind}_peak_v"] = (value, device_name, float(time[inside][np.argmax(difference)]))
     return result
+
+
+def room_devices(raw, deck, schematic, kit=None):
+    """The Room that sets each room figure over the whole run: figure name to Room."""
+    found, name = probes(deck, schematic)
+    nets = {net for device in found for net in (device.drain, device.gate, device.source, device.bulk)}
+    waves = with_ground(read(raw, sorted({name(net) for net in nets} - {GROUND})))
+    return rooms(found, lambda net: waves[name(net)], waves["time"], kit)

@@ -64,9 +64,33 @@ def test_current_density(kit):
     assert kit.current_density("Via1") == 0.4  # mA per cut
 
 
-def test_voltage_max(kit):
-    assert kit.voltage_max("sg13_lv_nmos") == dict(vds=1.5, vgs=1.6, vgd=1.6, vgb=1.6, vdb=1.6, vsb=1.6)
-    assert kit.voltage_max("sg13_hv_nmos") == dict(vds=3.0, vgs=3.0, vgd=3.0, vgb=3.0, vdb=1.6, vsb=1.6)
+# Maxima of row 6, typed here: the LV card states 1.5 V drain-source in its header and 1.6 V
+# in its SOA parameters, and the lower stands.
+MAXIMA = {
+    "sg13_lv_nmos": dict(vds=1.5, vgs=1.6, vgd=1.6, vgb=1.6, vdb=1.6, vsb=1.6),
+    "sg13_lv_pmos": dict(vds=1.5, vgs=1.6, vgd=1.6, vgb=1.6, vdb=1.6, vsb=1.6),
+    "sg13_hv_nmos": dict(vds=3.0, vgs=3.0, vgd=3.0, vgb=3.0, vdb=1.6, vsb=1.6),
+}
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "pa_core.limits.toml"
+
+
+@pytest.mark.parametrize("device", MAXIMA)
+def test_voltage_max(kit, device):
+    found = kit.voltage_max(device)
+    print(f"  {device}: {found}")
+    assert found == MAXIMA[device]
+
+
+def test_voltage_max_matches_the_specification_table():
+    # read the table of the row 6 comment: | Type | Vds | Vgd, Vgs, Vgb | Vdb, Vsb |
+    rows = re.findall(r"^# \| ([\w, ]+) \| ([\d.]+) V \| ([\d.]+) V \| ([\d.]+) V \|$", LIMITS.read_text(), re.M)
+    table = {}
+    for types, vds, gate, bulk in rows:
+        for device in types.split(", "):
+            table[device] = dict(vds=float(vds), vgs=float(gate), vgd=float(gate), vgb=float(gate),
+                                 vdb=float(bulk), vsb=float(bulk))
+    print(f"  {len(rows)} rows: {', '.join(table)}")
+    assert table == MAXIMA
 
 
 def test_header_belongs_to_its_own_card(copy):

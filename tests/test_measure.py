@@ -138,6 +138,14 @@ def test_largest(figures, name):
     assert found == (name, figures[name])
 
 
+@pytest.mark.parametrize("figures, name", [({"a": 0.01, "b": -0.001}, "b"), ({"b": -0.001, "a": 0.01}, "b"),
+                                           ({"a": 0.1, "b": 0.1}, "a"), ({"b": 0.1, "a": 0.1}, "b")])
+def test_least(figures, name):
+    found = measure.least(figures)
+    print(f"  {figures} -> {found}")
+    assert found == (name, figures[name])
+
+
 @pytest.mark.parametrize("values, expected", [([0.2, 1.49, 1.51], 1.51), ([1.51, 1.49, 0.2], 1.51),
                                               ([0.3, -1.7, 1.2], 1.7), (np.array([-0.2, 0.1]), 0.2)])
 def test_peak(values, expected):
@@ -261,6 +269,8 @@ REFUSED = {
     "peak of nothing": lambda: measure.peak([]),
     "largest of nothing": lambda: measure.largest({}),
     "largest with nan": lambda: measure.largest({"a": 1.0, "b": math.nan}),
+    "least of nothing": lambda: measure.least({}),
+    "least with nan": lambda: measure.least({"a": 1.0, "b": math.nan}),
     "edges of a flat line": lambda: measure.edges(SHORT, FLAT, 0.24, 0.96, 0.0, 3 * PERIOD),
     "value past the data": lambda: measure.at(SHORT, FLAT, [4 * PERIOD]),
 }
@@ -270,4 +280,89 @@ REFUSED = {
 def test_refuses(case):
     with pytest.raises(MeasureError) as error:
         REFUSED[case]()
+    print(f"  {error.value}")
+
+
+# MOS picks
+PICK = CASES / "room" / "room_pick.spice"
+
+
+def test_every_mos_is_picked():
+    ports, found = measure.devices(PICK.read_text(), "pa_core")
+    for device in found:
+        print(f"  {device}")
+
+    # nested devices carry their instance path, their ports the outer nets
+    assert ports == ["in", "out", "vdd", "vss"]
+    assert [(device.name, device.model, device.drain, device.gate, device.source, device.bulk)
+            for device in found] == [("Xfirst.XMn", "sg13_lv_nmos", "mid", "in", "Xfirst.tail", "vss"),
+                                     ("Xfirst.XMp", "sg13_hv_pmos", "mid", "in", "vdd", "vdd"),
+                                     ("XMs", "sg13_lv_nmos", "out", "mid", "vss", "vss"),
+                                     ("Mlone", "sg13g2_lv_nmos_psp", "out", "mid", "vss", "vss")]
+
+
+def test_a_model_list_picks_its_own_models():
+    _, found = measure.devices(PICK.read_text(), "pa_core", set(measure.MODELS))
+    print(f"  {', '.join(device.name for device in found)}")
+    assert [device.name for device in found] == ["Xfirst.XMn", "XMs"]
+
+
+def test_an_element_without_maxima_fails():
+    _, found = measure.devices(PICK.read_text(), "pa_core")
+    print(f"  {measure.maxima(found[1])}")
+    assert measure.maxima(found[1]) == dict(vds=3.0, vgs=3.0, vgd=3.0, vgb=3.0, vdb=1.6, vsb=1.6)
+    with pytest.raises(MeasureError, match="Mlone is a sg13g2_lv_nmos_psp, which has no voltage maxima") as error:
+        measure.maxima(found[3])
+    print(f"  {error.value}")
+
+
+def edit_pick(old, new):
+    text = PICK.read_text()
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+PICKS_REFUSED = {
+    "a clamp of two terminals": (edit_pick("XCc mid vss", "XMcl mid vss nmoscl_2\nXCc mid vss"),
+                                 "XMcl of model nmoscl_2 has 2 terminals, not 4"),
+    "a name given twice": (edit_pick("Mlone out", "XMs out"), "XMs is instantiated twice"),
+    "a subcircuit that holds itself": (edit_pick("XRt tail", "Xagain in out vdd vss stage\nXRt tail"),
+                                       "subcircuit stage holds itself"),
+    "a subcircuit with a net too few": (edit_pick("Xfirst in mid vdd vss stage", "Xfirst in mid vdd stage"),
+                                        "Xfirst of stage has 3 nets, stage has 4 ports"),
+    "a cell without MOS": (edit_pick("Xfirst in mid vdd vss stage\nXMs out mid vss vss sg13_lv_nmos w=1u l=0.13u\n"
+                                     "+ ng=1\nMlone out mid vss vss sg13g2_lv_nmos_psp w=1u l=0.13u\n", ""),
+                           "subcircuit pa_core holds no MOS"),
+    "no such cell": (edit_pick(".subckt pa_core", ".subckt pa_driver"), "no subcircuit pa_core"),
+}
+
+
+@pytest.mark.parametrize("case", PICKS_REFUSED)
+def test_pick_refuses(case):
+    text, message = PICKS_REFUSED[case]
+    with pytest.raises(MeasureError, match=re.escape(message)) as error:
+        measure.devices(text, "pa_core")
+    print(f"  {error.value}")
+
+
+# wells
+WELLS = [("Xiso1_p", "a", "n"), ("Xiso2_p", "b", "n")]
+
+
+@pytest.mark.parametrize("order", [WELLS, WELLS[::-1]])
+def test_each_well_over_its_n_side(order):
+    waves = {"v(a)": np.array([0.0, 0.2, 0.05]), "v(b)": np.array([0.0, 0.1, 0.3]), "v(n)": np.zeros(3)}
+    found = measure.well_figures(waves, order)
+    print(f"  {found}")
+    assert found == pytest.approx({"well_over_nside_v": 0.3, "well_xiso1_p_over_nside_v": 0.2,
+                                   "well_xiso2_p_over_nside_v": 0.3})
+    assert measure.well_figures(waves, []) == {}
+
+
+@pytest.mark.parametrize("wells, message", [(WELLS + [("XISO1_P", "a", "n")], "instantiated twice"),
+                                            ([("Xiso.1", "a", "n")], "no name")])
+def test_well_figures_refuse(wells, message):
+    waves = {"v(a)": np.zeros(3), "v(n)": np.zeros(3), "v(b)": np.zeros(3)}
+    with pytest.raises(MeasureError, match=message) as error:
+        measure.well_figures(waves, wells)
     print(f"  {error.value}")
