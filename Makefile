@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/pa_core.toml
 
-.PHONY: all test venv layouts signoff pytest budget pictures inverter analysis sizing schematic study row6 cascode bound attempt4 clean
+.PHONY: all test venv layouts signoff pytest budget pictures inverter analysis sizing schematic study topologies clean
 
 all: layouts signoff
 
@@ -64,21 +64,12 @@ schematic: $(PY)
 study: $(PY)
 	$(VENV)/bin/gwatta study --jobs $(JOBS) --table build/study/table.md
 
-cascode: $(PY)
-	$(VENV)/bin/gwatta cascode --jobs $(JOBS) --work build/cascode --table build/cascode/table.md
+topologies: $(PY)
+	$(VENV)/bin/gwatta topologies --draws 200 --rounds 4 --seed 17 --jobs $(JOBS) --work build/topologies
 
-row6: $(PY)
-	$(VENV)/bin/gwatta row6 --draws 120 --seed 6 --jobs $(JOBS) --work build/row6 --table build/row6/trade.md \
-	  --plot doc/row6_trade.png
-
-bound: $(PY)
-	$(VENV)/bin/gwatta bound --draws 200 --rounds 4 --seed 17 --jobs $(JOBS)
-
-attempt4: $(PY)
-	$(VENV)/bin/gwatta attempt4 --knobs design/row6/attempt4_start.toml --points 40 --rounds 15 --seed 5 --jobs $(JOBS)
-
+# the chosen knobs confirmed at every corner; --points and --rounds search about them
 sizing: $(PY)
-	$(VENV)/bin/gwatta size --points 30 --rounds 16 --seed 12 --jobs 6 --start design/row6/attempt2_start.sizing.toml
+	$(VENV)/bin/gwatta size --points 0 --rounds 0 --seed 5 --jobs $(JOBS) --start design/row6/attempt4.toml
 
 clean:
 	rm -rf build

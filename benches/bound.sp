@@ -1,4 +1,4 @@
-* pa_core stack bound: kit stacks driven by ideal gate pulses in the stated output network
+* pa_core stack search: kit stacks driven by ideal gate pulses in the stated output network
 
 .param freq=1.8g period={1/freq} twopi=6.283185307
 .param edge=40p start=5
@@ -6,7 +6,7 @@
 .param l_half={1.5n/(1+k_half)} k_sec={2.25n/sqrt(12n*l_half)}
 .param rise={edge/0.6}
 
-* stack, feed and tuning of one design point, written by gwatta.studies.bound
+* stack, feed and tuning of one design point, written by gwatta.studies.topologies
 .include stack.spice
 Xstack drain_p drain_n out_p out_n ct g_p g_n vcas_i pa vss_i bound_stack
 

@@ -1,4 +1,4 @@
-* pa_core stack bound: on-resistance of the stack with its gates at their on levels
+* pa_core stack search: on-resistance of the stack with its gates at their on levels
 
 .param l_bond=1n r_bond=0.226
 

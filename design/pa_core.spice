@@ -1,12 +1,20 @@
-* pa_core: 1.8 GHz differential cascode class-E stage with its class-D driver
+* pa_core: 1.8 GHz differential class-E stage with its class-D driver
 *
-* Multi-finger devices are written as m instances of four fingers. The kit's PSP card
-* slows the internal gate node of one instance with many fingers (ng = 384 lags by about
-* 0.4 ns), which m copies of a few fingers do not, and Magic extracts the fingers apart.
-* Sizes are those of design/pa_core.sizing.toml; tests/test_design.py holds them equal.
-* No tap devices are written, because signoff's LVS takes ptap1 and ntap1 as wires.
+* Each half switches a stack of three sg13_lv_nmos: the common-source device XMcs on vss, and
+* above it XMcg1 and XMcg2, each in its own isolated p-well (nBuLay under a hole in NWell, with
+* an NWell ring) with its bulk on its own source. The n-side of the lower well is on vcg1, of
+* the upper well on the device's own drain. No isolbox is written here, because signoff's LVS
+* refuses one and the kit's LVS takes the well as a wire; the benches add the junctions.
+* The power-stage supply enters at the primary's centre tap, so the drains drive the primary
+* directly. No tap devices are written, because signoff's LVS takes ptap1 and ntap1 as wires.
+*
+* Multi-finger devices are written as m instances of four fingers. The kit's PSP card slows
+* the internal gate node of one instance with many fingers, which m copies of a few fingers
+* do not, and Magic extracts the fingers apart.
+* Sizes are written by gwatta size from design/pa_core.sizing.toml; tests/test_design.py holds
+* them equal.
 
-.subckt pa_core in_p in_n out_p out_n drain_p drain_n vdd vcas ct en vss
+.subckt pa_core in_p in_n drain_p drain_n vdd vcas ct en vss
 
 * P half: input coupling and driver chain
 XCin_p in_p a1_p cap_cmim w=30u l=30u m=1
@@ -17,17 +25,21 @@ XRf2_p a3_p a2_p vss rppd w=1u l=3.5u b=1
 XMn2_p a3_p a2_p s12 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=3
 XMp2_p a3_p a2_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=4
 XRf3_p a4_p a3_p vss rppd w=1u l=3.5u b=1
-XMn3_p a4_p a3_p s3 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=12
+XMn3_p a4_p a3_p s3 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=4
 XMpe3_p a4_p en_s vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=1
-XMp3_p a4_p a3_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=14
+XMp3_p a4_p a3_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=5
 XRf4_p g_p a4_p vss rppd w=1u l=3.5u b=1
-XMn4_p g_p a4_p vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=30
-XMp4_p g_p a4_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=44
+XMn4_p g_p a4_p vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=9
+XMp4_p g_p a4_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=13
 
-* P half: cascode switch and series tuning capacitor
-XMcs_p x_p g_p vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=50
-XMcg_p drain_p vcas_f x_p vss sg13_hv_nmos w=40u l=0.45u ng=4 m=270
-XCse_p drain_p out_p cap_cmim w=60u l=60u m=3
+* P half: stack of three lv devices, the upper two in isolated p-wells
+* The top gate follows its drain through XCft over XCfb, and is biased from vcas_f by XRcg2.
+XMcs_p x1_p g_p vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=15
+XMcg1_p x2_p vcg1 x1_p x1_p sg13_lv_nmos w=40u l=0.13u ng=4 m=35
+XMcg2_p drain_p vcg2_p x2_p x2_p sg13_lv_nmos w=40u l=0.13u ng=4 m=24
+XCft_p drain_p vcg2_p cap_cmim w=29.235u l=29.235u m=1
+XCfb_p vcg2_p vss cap_cmim w=28.455u l=28.455u m=7
+XRcg2_p vcas_f vcg2_p vss rppd w=1u l=19.19u b=0
 
 * N half: input coupling and driver chain
 XCin_n in_n a1_n cap_cmim w=30u l=30u m=1
@@ -38,17 +50,21 @@ XRf2_n a3_n a2_n vss rppd w=1u l=3.5u b=1
 XMn2_n a3_n a2_n s12 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=3
 XMp2_n a3_n a2_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=4
 XRf3_n a4_n a3_n vss rppd w=1u l=3.5u b=1
-XMn3_n a4_n a3_n s3 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=12
+XMn3_n a4_n a3_n s3 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=4
 XMpe3_n a4_n en_s vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=1
-XMp3_n a4_n a3_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=14
+XMp3_n a4_n a3_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=5
 XRf4_n g_n a4_n vss rppd w=1u l=3.5u b=1
-XMn4_n g_n a4_n vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=30
-XMp4_n g_n a4_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=44
+XMn4_n g_n a4_n vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=9
+XMp4_n g_n a4_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=13
 
-* N half: cascode switch and series tuning capacitor
-XMcs_n x_n g_n vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=50
-XMcg_n drain_n vcas_f x_n vss sg13_hv_nmos w=40u l=0.45u ng=4 m=270
-XCse_n drain_n out_n cap_cmim w=60u l=60u m=3
+* N half: stack of three lv devices, the upper two in isolated p-wells
+* The top gate follows its drain through XCft over XCfb, and is biased from vcas_f by XRcg2.
+XMcs_n x1_n g_n vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=15
+XMcg1_n x2_n vcg1 x1_n x1_n sg13_lv_nmos w=40u l=0.13u ng=4 m=35
+XMcg2_n drain_n vcg2_n x2_n x2_n sg13_lv_nmos w=40u l=0.13u ng=4 m=24
+XCft_n drain_n vcg2_n cap_cmim w=29.235u l=29.235u m=1
+XCfb_n vcg2_n vss cap_cmim w=28.455u l=28.455u m=7
+XRcg2_n vcas_f vcg2_n vss rppd w=1u l=19.19u b=0
 
 * cross-coupled inverters between the halves, after stages 1 and 2
 * They hold the two chains in antiphase against the bounce of vss at 3.6 GHz, which
@@ -68,8 +84,8 @@ XMxp3_n a3_p a3_n vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=5
 * makes a time constant near 3 ns. The footer opens over about two periods, and the stage's
 * current reaches 70 % of its final value in the first of them, so the start is softened, not
 * ramped.
-XRen en en_s vss rppd w=1u l=3u b=0
-XMe3 s3 en_s vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=47
+XRen en en_s vss rppd w=1u l=17.985u b=0
+XMe3 s3 en_s vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=16
 
 * enable footer of stages 1 and 2 and the cross-coupled inverters
 * While en is low their outputs float up to vdd, so the self-biased stages draw no current.
@@ -80,11 +96,14 @@ XMe3 s3 en_s vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=47
 XRen12 en en_f vss rppd w=1u l=1u b=0
 XMe12 s12 en_f vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=24
 
-* supply decoupling, cascode bias filter, primary centre-tap capacitor
-* The bias filter settles in about 1 ns. The gate charge of the hv devices rises when the
-* stage starts switching, and a slower filter left vcas_f 0.4 V low for the whole run.
+* supply decoupling, gate bias filter, primary centre-tap capacitor
+* vcas_f biases the top gates through XRcg2. vcg1, the middle gates' bias and the n-side of
+* their wells, is a fraction of vcas_f set by XRg1a over XRg1b, decoupled on chip.
 XCdec vdd vss cap_cmim w=30u l=30u m=75
 XRcas vcas vcas_f vss rppd w=10u l=1.8u b=0
 XCcas vcas_f vss cap_cmim w=30u l=30u m=15
-XCct ct vss cap_cmim w=30u l=30u m=1
+XRg1a vcas_f vcg1 vss rppd w=1u l=13.895u b=0
+XRg1b vcg1 vss vss rppd w=1u l=24.485u b=0
+XCg1 vcg1 vss cap_cmim w=30u l=30u m=10
+XCct ct vss cap_cmim w=40.495u l=40.495u m=1
 .ends pa_core

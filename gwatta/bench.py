@@ -17,12 +17,10 @@ GATE = ROOT / "benches" / "gate.sp"
 LIMITS = ROOT / "signoff" / "pa_core.limits.toml"
 SIZING = ROOT / "design" / "pa_core.sizing.toml"
 
-# Row 6 peaks of every terminal pair of the lv and hv devices
-PEAKS = [f"v{pair}_{kind}_peak_v" for kind in ("lv", "hv") for pair in ("ds", "gd", "gs", "gb", "db", "sb")]
-
-# vdb_hv is left out of the peak limits, because the hv drain sits at the supply over the
-# substrate before any RF, and no sizing moves it.
-STRESS_EXCLUDED = ("steady.vdb_hv_peak_v",)
+# Row 6: the peak of every terminal pair of the lv devices, and the least room of every pair
+PAIRS = ("ds", "gd", "gs", "gb", "db", "sb")
+PEAKS = [f"v{pair}_lv_peak_v" for pair in PAIRS]
+ROOMS = [f"v{pair}_room_v" for pair in PAIRS]
 
 
 class RunError(RuntimeError):
@@ -54,20 +52,20 @@ def spec_bounds(path=LIMITS):
 
 
 def peak_limits(path=LIMITS):
-    """Row 6 limits of the locked specification: figure name (without steady.) to its maximum."""
-    found = {name: high for name, (_, high) in spec_bounds(path).items()
-             if name.endswith("_peak_v") and f"steady.{name}" not in STRESS_EXCLUDED}
+    """Row 6 peak limits of the locked specification: figure name (without steady.) to its maximum."""
+    found = {name: high for name, (_, high) in spec_bounds(path).items() if name.endswith("_peak_v")}
     if not found or None in found.values():
         raise RunError(f"{path} holds no peak rows, or one without a maximum")
     return found
 
 
 def limit(figure):
-    """The specification's maximum of a row 6 figure."""
+    """The specification's bound of a row 6 figure: the maximum of a peak, the minimum of a room."""
     try:
-        return spec_bounds()[figure][1]
+        low, high = spec_bounds()[figure]
     except KeyError as error:
         raise RunError(f"the specification has no row of {figure}") from error
+    return low if figure.endswith("_room_v") else high
 
 
 def origin(paths):

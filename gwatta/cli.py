@@ -10,13 +10,13 @@ from gwatta import measure, sizing
 from gwatta.analysis import operating, report
 from gwatta.analysis.closed_form import AnalysisError
 from gwatta.bench import RunError
-from gwatta.studies import attempt4, bound, cascode, trade, turnon
+from gwatta.studies import topologies, turnon
 
 
 # option bounds
 POSITIVE = ("vdd", "r_on")
 LEAST = {"points": 0, "rounds": 0, "jobs": 1, "draws": 1}
-FILES = ("sizing", "start", "knobs")
+FILES = ("sizing", "start")
 
 
 class OptionError(ValueError):
@@ -59,22 +59,24 @@ def analyse(args):
 
 
 def size(args):
-    command = "gwatta size " + " ".join(f"--{key.replace('_', '-')} {value}" for key, value in
+    command = "gwatta size " + " ".join(f"--{key} {value}" for key, value in
                                         (("points", args.points), ("rounds", args.rounds), ("seed", args.seed),
-                                         ("jobs", args.jobs)))
+                                         ("jobs", args.jobs), ("work", args.work), ("output", args.output)))
     command += "".join(f" --range {change}" for change in args.range or [])
     command += f" --start {args.start}" if args.start else ""
     command += "".join(f" --set {change}" for change in args.set or [])
-    start = sizing.load(Path(args.start))[0] if args.start else sizing.start_point()
-    sizing.run(args.points, args.seed, args.jobs, Path(args.work), output=Path(args.output), command=command,
-               rounds=args.rounds, ranges=sizing.with_ranges(args.range or []),
-               start=sizing.with_values(start, args.set or []), log=lambda line: print(line, flush=True))
+    start = sizing.load(Path(args.start))[0] if args.start else sizing.Knobs()
+    started = time.monotonic()
+    sizing.run(args.points, args.rounds, args.seed, args.jobs, Path(args.work), output=Path(args.output),
+               command=command, start=sizing.with_values(start, args.set or []),
+               ranges=sizing.with_ranges(args.range or []), log=lambda line: print(line, flush=True))
+    print(f"size: done in {time.monotonic() - started:.0f} s", flush=True)
     return 0
 
 
 def study(args):
-    point, _ = sizing.load(Path(args.sizing))
-    found = turnon.run(point, args.jobs, Path(args.work), log=lambda line: print(line, flush=True))
+    knobs, _ = sizing.load(Path(args.sizing))
+    found = turnon.run(knobs, args.jobs, Path(args.work), log=lambda line: print(line, flush=True))
     text = ("Peaks over the whole run:\n\n" + turnon.table(found) + "\nPeaks over the last "
             f"{measure.MEASURED} periods of the ramped drive:\n\n"
             + turnon.table(found, ("ramped drive",), steady=True))
@@ -85,54 +87,16 @@ def study(args):
     return 0
 
 
-def cascode_cases(args):
-    command = f"gwatta cascode --jobs {args.jobs} --work {args.work} --table {args.table}"
-    point, _ = sizing.load(Path(args.sizing))
-    started = time.monotonic()
-    found = cascode.run(point, args.jobs, Path(args.work), log=lambda line: print(line, flush=True))
-    cascode.write_figures(Path(args.work) / "figures.csv", found)
-    text = cascode.report(found, command)
-    print(text, flush=True)
-    path = Path(args.table)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    print(f"cascode: wrote {path} and {Path(args.work) / 'figures.csv'} in {time.monotonic() - started:.0f} s",
-          flush=True)
-    return 0
-
-
-def row6(args):
-    command = "gwatta row6 " + " ".join(f"--{key} {value}" for key, value in
-                                        (("draws", args.draws), ("seed", args.seed), ("jobs", args.jobs),
-                                         ("work", args.work), ("table", args.table), ("plot", args.plot)))
-    trade.run(args.draws, args.seed, args.jobs, Path(args.work), Path(args.table), Path(args.plot), command,
-              log=lambda line: print(line, flush=True))
-    return 0
-
-
-def bound_study(args):
-    topologies = args.topology or list(bound.TOPOLOGIES)
-    command = ("gwatta bound " + "".join(f"--topology {name} " for name in args.topology or [])
+def topology_search(args):
+    names = args.topology or list(topologies.TOPOLOGIES)
+    command = ("gwatta topologies " + "".join(f"--topology {name} " for name in args.topology or [])
                + " ".join(f"--{key} {value}" for key, value in
                           (("draws", args.draws), ("rounds", args.rounds), ("seed", args.seed), ("jobs", args.jobs),
                            ("work", args.work), ("report", args.report), ("plot", args.plot))))
     started = time.monotonic()
-    bound.run(topologies, args.draws, args.rounds, args.seed, args.jobs, Path(args.work), Path(args.report),
-              Path(args.plot), command, log=lambda line: print(line, flush=True))
-    print(f"bound: done in {time.monotonic() - started:.0f} s", flush=True)
-    return 0
-
-
-def attempt4_study(args):
-    command = "gwatta attempt4 " + " ".join(f"--{key} {value}" for key, value in
-                                            (("points", args.points), ("rounds", args.rounds), ("seed", args.seed),
-                                             ("jobs", args.jobs), ("work", args.work), ("output", args.output)))
-    command += f" --knobs {args.knobs}" if args.knobs else ""
-    start = attempt4.load(args.knobs) if args.knobs else None
-    started = time.monotonic()
-    attempt4.run(args.points, args.rounds, args.seed, args.jobs, Path(args.work), Path(args.output), command,
-                 start=start, log=lambda line: print(line, flush=True))
-    print(f"attempt4: done in {time.monotonic() - started:.0f} s", flush=True)
+    topologies.run(names, args.draws, args.rounds, args.seed, args.jobs, Path(args.work), Path(args.report),
+                   Path(args.plot), command, log=lambda line: print(line, flush=True))
+    print(f"topologies: done in {time.monotonic() - started:.0f} s", flush=True)
     return 0
 
 
@@ -149,10 +113,10 @@ def command_line():
     command.set_defaults(run=analyse)
 
     command = commands.add_parser("size", help="transistor-level sizing of pa_core at every corner")
-    command.add_argument("--points", type=int, default=120, help="random points of the search (default 120)")
-    command.add_argument("--rounds", type=int, default=0, help="rounds of steps around the best point (default 0)")
+    command.add_argument("--points", type=int, default=40, help="points drawn about the start (default 40)")
+    command.add_argument("--rounds", type=int, default=10, help="rounds of steps about the best (default 10)")
     command.add_argument("--range", action="append", help="other bounds of one knob, NAME=LOW,HIGH (repeatable)")
-    command.add_argument("--start", help="sizing file whose point starts the search (default: the first attempt's)")
+    command.add_argument("--start", help="sizing file whose knobs start the search (default: the row 6 search's point)")
     command.add_argument("--set", action="append", help="a knob of the start point, NAME=VALUE (repeatable)")
     command.add_argument("--seed", type=int, default=1, help="seed of the search (default 1)")
     command.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each (default 4)")
@@ -160,54 +124,25 @@ def command_line():
     command.add_argument("--output", default="design/pa_core.sizing.toml", help="sizing file to write")
     command.set_defaults(run=size)
 
-    command = commands.add_parser("study", help="row 6 peaks at the fast corners: ramped, abrupt, supply ramp")
+    command = commands.add_parser("study", help="row 6 peaks and rooms at the fast corners: ramped, abrupt, supply ramp")
     command.add_argument("--sizing", default="design/pa_core.sizing.toml", help="sizing file of the point")
     command.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each (default 4)")
     command.add_argument("--work", default="build/study", help="run folders (default build/study)")
     command.add_argument("--table", help="also write the Markdown table to this file")
     command.set_defaults(run=study)
 
-    command = commands.add_parser("cascode", help="cascode-node variants at every corner: x capacitor, gate "
-                                                  "follower, cascode bias")
-    command.add_argument("--sizing", default="design/pa_core.sizing.toml", help="sizing file of the point")
-    command.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each (default 2)")
-    command.add_argument("--work", default="build/cascode", help="run folders (default build/cascode)")
-    command.add_argument("--table", default="build/cascode/table.md", help="Markdown file of the tables "
-                                                                          "(default build/cascode/table.md)")
-    command.set_defaults(run=cascode_cases)
-
-    command = commands.add_parser("row6", help="row 6 trade of drain efficiency against drain peak")
-    command.add_argument("--draws", type=int, default=120, help="random draws of the sweep (default 120)")
-    command.add_argument("--seed", type=int, default=1, help="seed of the sweep (default 1)")
-    command.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each (default 4)")
-    command.add_argument("--work", default="build/row6", help="run folders (default build/row6)")
-    command.add_argument("--table", default="build/row6/trade.md", help="Markdown file of the trade")
-    command.add_argument("--plot", default="doc/row6_trade.png", help="PNG plot of the trade")
-    command.set_defaults(run=row6)
-
-    command = commands.add_parser("bound", help="row 6 bound of drain efficiency for each stack topology")
-    command.add_argument("--topology", action="append", choices=list(bound.TOPOLOGIES),
-                         help="a topology to bound, repeatable (default every one)")
+    command = commands.add_parser("topologies", help="row 6 search of drain efficiency over stack topologies")
+    command.add_argument("--topology", action="append", choices=list(topologies.TOPOLOGIES),
+                         help="a topology to search, repeatable (default every one)")
     command.add_argument("--draws", type=int, default=300, help="random draws of each topology (default 300)")
     command.add_argument("--rounds", type=int, default=5, help="rounds of steps at each ceiling (default 5)")
     command.add_argument("--seed", type=int, default=1, help="seed of the first topology (default 1)")
     command.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each (default 4)")
-    command.add_argument("--work", default="build/bound", help="run folders (default build/bound)")
+    command.add_argument("--work", default="build/topologies", help="run folders (default build/topologies)")
     command.add_argument("--report", default="doc/row6_bound.md", help="Markdown report (default doc/row6_bound.md)")
     command.add_argument("--plot", default="doc/row6_bound.png", help="PNG plot (default doc/row6_bound.png)")
-    command.set_defaults(run=bound_study)
+    command.set_defaults(run=topology_search)
 
-    command = commands.add_parser("attempt4", help="row 6 attempt 4: search, confirm and record the stack of three lv "
-                                                   "devices a half")
-    command.add_argument("--points", type=int, default=40, help="points drawn about the start (default 40)")
-    command.add_argument("--rounds", type=int, default=10, help="rounds of steps about the best (default 10)")
-    command.add_argument("--seed", type=int, default=4, help="seed of the draws (default 4)")
-    command.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each (default 4)")
-    command.add_argument("--knobs", help="start from the knobs of this record (default the bound's point)")
-    command.add_argument("--work", default="build/attempt4", help="run folders (default build/attempt4)")
-    command.add_argument("--output", default="design/row6/attempt4.toml",
-                         help="record of the knobs and figures (default design/row6/attempt4.toml)")
-    command.set_defaults(run=attempt4_study)
     return parser
 
 

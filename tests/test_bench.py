@@ -2,7 +2,7 @@
 
 import pytest
 
-from gwatta import bench, design, sizing
+from gwatta import bench, sizing
 from gwatta.bench import RunError
 
 
@@ -24,11 +24,16 @@ def test_corners_refuse_a_garbled_file(tmp_path):
         bench.corners(path)
 
 
-def test_peak_limits_leave_out_vdb_hv():
+def test_peak_limits_are_the_six_lv_rows():
     limits = bench.peak_limits()
     print(limits)
-    assert limits["vds_hv_peak_v"] == 3.0 and limits["vds_lv_peak_v"] == 1.5
-    assert "vdb_hv_peak_v" not in limits and len(limits) == 11
+    assert limits == {name: 1.5 if name == "vds_lv_peak_v" else 1.6 for name in bench.PEAKS}
+
+
+def test_limit_of_a_peak_and_of_a_room():
+    assert bench.limit("vgd_lv_peak_v") == 1.6 and bench.limit("vsb_room_v") == 0
+    with pytest.raises(RunError, match="vds_hv_peak_v"):
+        bench.limit("vds_hv_peak_v")
 
 
 def test_peak_limits_refuse_a_garbled_file(tmp_path):
@@ -53,13 +58,14 @@ def test_run_all_keeps_keys_and_stops_on_a_failed_job():
 
 def test_gate_run_without_models_fails(tmp_path):
     with pytest.raises(RunError):
-        cells, deck = design.netlists(sizing.start_point(), deck=bench.GATE)
+        cells, deck = sizing.netlists(sizing.Knobs(), 0.6, deck=bench.GATE)
         bench.gate(tmp_path / "gate", cells, deck, bench.corners()["tt"], 0.0, tmp_path / "no_models")
 
 
 def test_spec_bounds_of_the_locked_rows_and_a_garbled_file(tmp_path):
     bounds = bench.spec_bounds()
-    assert bounds["drain_eff_pct"] == (40.0, None) and bounds["vds_hv_peak_v"] == (None, 3.0)
+    assert bounds["drain_eff_pct"] == (40.0, None) and bounds["vds_lv_peak_v"] == (None, 1.5)
+    assert bounds["vgs_room_v"] == (0, None)
     path = tmp_path / "limits.toml"
     for text in ("[[spec]\n", "[[spec]]\nmax = 1.0\n", "[[spec]]\nfigure = 'nodot'\nmax = 1.0\n"):
         path.write_text(text)

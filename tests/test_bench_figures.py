@@ -65,6 +65,18 @@ STEADY = {
     "vdb_hv_peak_v": (2.0, 0.005),
     # XMc out_p - vss
     "vsb_hv_peak_v": (0.4, 0.005),
+    # rooms, each the least of the type's maximum less the peak: XMc 3.0 - 2.4 against XMb 1.5 - 0.8
+    "vds_room_v": (0.6, 0.005),
+    # XMa 1.6 - 1.6
+    "vgd_room_v": (0.0, 0.005),
+    # XMb 1.6 - 1.5
+    "vgs_room_v": (0.1, 0.005),
+    # XMa 1.6 - 1.2
+    "vgb_room_v": (0.4, 0.005),
+    # XMc 1.6 - 2.0 against XMb 1.6 - 1.8
+    "vdb_room_v": (-0.4, 0.005),
+    # XMb 1.6 - 1.3
+    "vsb_room_v": (0.3, 0.005),
     # drain_n is 1.5 x 20/100 = 0.3 V at every switch-on and 0.42 V in period 9, of 1.5 V
     "von_drain_pct": (100 * 0.42 / 1.5, 0.1),
     # 40 mV sine; the 150 mV lift comes before the window
@@ -325,6 +337,8 @@ def test_post_prints_every_figure(steady, figures):
     assert run.returncode == 0 and not run.stderr
     printed = {}
     for line in run.stdout.splitlines():
+        if line.startswith("# "):
+            continue
         match = re.fullmatch(r"(\w+) = (\S+)", line)
         assert match, f"post.py printed {line!r}"
         printed[match.group(1)] = float(match.group(2))
@@ -397,12 +411,14 @@ def test_peak_devices_name_the_device_and_keep_the_window(steady):
 
 # a stack with no hv device, and isolated wells
 def test_a_cell_without_hv_devices_gives_no_hv_figure(steady):
-    # The stack of attempt 4 holds lv devices only. Its hv rows get no figure, which signoff
-    # judges as a missing figure, and every lv figure keeps its hand value.
+    # A cell of lv devices only prints no hv peak; every lv figure keeps its hand value, and the
+    # rooms that XMc set fall to XMb: 1.5 - 0.8 of Vds and 1.6 - 1.8 of Vdb.
     figures = measure.steady_figures(steady.raw, steady.deck, drop(steady.cell, "XMc ", "XMd "))
     hv = [name for name in STEADY if name.endswith("_hv_peak_v")]
     assert not [name for name in hv if name in figures]
-    assert not misses(figures, {name: value for name, value in STEADY.items() if name not in hv})
+    expected = {name: value for name, value in STEADY.items() if name not in hv}
+    expected |= {"vds_room_v": (0.7, 0.005), "vdb_room_v": (-0.2, 0.005)}
+    assert not misses(figures, expected)
     assert "vds_hv_peak_v" not in measure.peak_devices(steady.raw, steady.deck, drop(steady.cell, "XMc ", "XMd "))
 
 

@@ -7,7 +7,7 @@ import pytest
 from gwatta import cli
 
 SIZING = Path(__file__).resolve().parent.parent / "design" / "pa_core.sizing.toml"
-HANDLERS = ("analyse", "size", "study", "cascode_cases", "row6", "bound_study")
+HANDLERS = ("analyse", "size", "study", "topology_search")
 
 
 @pytest.fixture
@@ -36,13 +36,9 @@ def last_error(capsys):
     (["size", "--rounds", "-1"], "--rounds -1 is below 0"),
     (["size", "--jobs", "0"], "--jobs 0 is below 1"),
     (["study", "--jobs", "-3"], "--jobs -3 is below 1"),
-    (["cascode", "--jobs", "0"], "--jobs 0 is below 1"),
-    (["row6", "--draws", "-1"], "--draws -1 is below 1"),
-    (["row6", "--draws", "0"], "--draws 0 is below 1"),
-    (["row6", "--jobs", "0"], "--jobs 0 is below 1"),
-    (["bound", "--draws", "0"], "--draws 0 is below 1"),
-    (["bound", "--rounds", "-1"], "--rounds -1 is below 0"),
-    (["bound", "--jobs", "0"], "--jobs 0 is below 1"),
+    (["topologies", "--draws", "0"], "--draws 0 is below 1"),
+    (["topologies", "--rounds", "-1"], "--rounds -1 is below 0"),
+    (["topologies", "--jobs", "0"], "--jobs 0 is below 1"),
 ])
 def test_a_bad_value_ends_with_exit_code_2_and_names_it(no_runs, capsys, arguments, message):
     code = cli.main(arguments)
@@ -55,7 +51,7 @@ def test_a_bad_value_ends_with_exit_code_2_and_names_it(no_runs, capsys, argumen
 @pytest.mark.parametrize("arguments, option", [
     (["analyse", "--r-on", "two"], "--r-on"),
     (["size", "--points", "2.5"], "--points"),
-    (["row6", "--draws", "many"], "--draws"),
+    (["topologies", "--draws", "many"], "--draws"),
 ])
 def test_a_value_that_is_not_a_number_ends_with_exit_code_2(no_runs, capsys, arguments, option):
     with pytest.raises(SystemExit) as stop:
@@ -69,7 +65,6 @@ def test_a_value_that_is_not_a_number_ends_with_exit_code_2(no_runs, capsys, arg
 @pytest.mark.parametrize("arguments, option", [
     (["size", "--start", "{missing}"], "--start"),
     (["study", "--sizing", "{missing}"], "--sizing"),
-    (["cascode", "--sizing", "{missing}"], "--sizing"),
 ])
 def test_a_missing_file_ends_with_exit_code_2_and_names_it(no_runs, capsys, tmp_path, arguments, option):
     missing = tmp_path / "absent.sizing.toml"
@@ -87,10 +82,8 @@ def test_a_missing_file_ends_with_exit_code_2_and_names_it(no_runs, capsys, tmp_
     (["size", "--points", "0", "--rounds", "0", "--jobs", "1", "--start", str(SIZING)],
      {"points": 0, "rounds": 0, "jobs": 1, "start": str(SIZING)}),
     (["study", "--jobs", "1", "--sizing", str(SIZING)], {"jobs": 1, "sizing": str(SIZING)}),
-    (["cascode", "--jobs", "1", "--sizing", str(SIZING)], {"jobs": 1, "sizing": str(SIZING)}),
-    (["row6", "--draws", "1", "--jobs", "1"], {"draws": 1, "jobs": 1}),
-    (["bound", "--draws", "1", "--rounds", "0", "--jobs", "1", "--topology", "x"],
-     {"draws": 1, "rounds": 0, "jobs": 1, "topology": ["x"]}),
+    (["topologies", "--draws", "1", "--rounds", "0", "--jobs", "1", "--topology", "lv_two"],
+     {"draws": 1, "rounds": 0, "jobs": 1, "topology": ["lv_two"]}),
 ])
 def test_values_just_inside_the_bounds_pass_the_check(arguments, expected):
     args = cli.command_line().parse_args(arguments)
@@ -102,15 +95,15 @@ def test_values_just_inside_the_bounds_pass_the_check(arguments, expected):
 
 def test_the_defaults_pass_the_check(monkeypatch):
     monkeypatch.chdir(SIZING.parent.parent)
-    for command in ("analyse", "size", "study", "cascode", "row6", "bound"):
+    for command in ("analyse", "size", "study", "topologies"):
         print(f"  gwatta {command} with its defaults")
         cli.check(cli.command_line().parse_args([command]))
 
 
 def test_an_unknown_topology_ends_with_exit_code_2(no_runs, capsys):
     with pytest.raises(SystemExit) as stop:
-        cli.main(["bound", "--topology", "nokit"])
+        cli.main(["topologies", "--topology", "nokit"])
     error = last_error(capsys)
-    print(f"  gwatta bound --topology nokit: exit {stop.value.code}, {error}")
+    print(f"  gwatta topologies --topology nokit: exit {stop.value.code}, {error}")
     assert stop.value.code == 2
     assert "argument --topology: invalid choice: 'nokit'" in error

@@ -1,20 +1,18 @@
 # pa_core schematic, its edits and its sizing
 
 import re
-from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
+from conftest import run_ngspice
 from gwatta import bench, design, measure, sizing
 from gwatta.bench import RunError
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "design" / "pa_core.spice"
-KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "cap_cmim", "rppd"}
-PORTS = ["in_p", "in_n", "out_p", "out_n", "drain_p", "drain_n", "vdd", "vcas", "ct", "en", "vss"]
-CMIM_F_PER_UM2 = 1.5e-15
-CMIM_F_PER_UM = 40e-18
+KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd"}
+PORTS = ["in_p", "in_n", "drain_p", "drain_n", "vdd", "vcas", "ct", "en", "vss"]
 
 TEMPLATE = """* two halves
 .subckt cell a b vss
@@ -56,11 +54,23 @@ def test_halves_are_equal():
             assert swapped == twin[0], name
 
 
+def test_stack_of_three_lv_devices_a_half():
+    _, found = instances()
+    for half in "pn":
+        lower, middle, upper = (found[f"{stem}_{half}"][0] for stem in ("XMcs", "XMcg1", "XMcg2"))
+        print(f"  {half}: {lower}, {middle}, {upper}")
+        assert lower == [f"x1_{half}", f"g_{half}", "vss", "vss"]
+        assert middle == [f"x2_{half}", "vcg1", f"x1_{half}", f"x1_{half}"]
+        assert upper == [f"drain_{half}", f"vcg2_{half}", f"x2_{half}", f"x2_{half}"]
+
+
 def test_one_substrate_ground():
     _, found = instances()
-    bulks = {nets[3] for nets, model, _ in found.values() if model in ("sg13_lv_nmos", "sg13_hv_nmos")}
+    wells = {f"x{level}_{half}" for level in (1, 2) for half in "pn"}
+    bulks = {nets[3] for nets, model, _ in found.values() if model == "sg13_lv_nmos"}
     substrate = {nets[2] for nets, model, _ in found.values() if model == "rppd"}
-    assert bulks == {"vss"} and substrate == {"vss"}
+    print(f"  nmos bulks {sorted(bulks)}, rppd substrate {sorted(substrate)}")
+    assert bulks == {"vss"} | wells and substrate == {"vss"}
 
 
 def test_decoupling_at_least_100_pf():
@@ -68,33 +78,33 @@ def test_decoupling_at_least_100_pf():
     total = 0.0
     for nets, model, values in found.values():
         if model == "cap_cmim" and set(nets) == {"vdd", "vss"}:
-            w, l = measure.number(values["w"]) * 1e6, measure.number(values["l"]) * 1e6
-            total += int(values.get("m", 1)) * (w * l * CMIM_F_PER_UM2 + 2 * (w + l) * CMIM_F_PER_UM)
+            side = measure.number(values["w"]) * 1e6
+            assert values["l"] == values["w"]
+            total += design.cmim_farads(side, int(values.get("m", 1)))
     print(f"  vdd to vss: {total * 1e12:.1f} pF")
     assert total >= 100e-12
 
 
-def test_cascode_bias_is_filtered():
+def test_gate_biases_come_from_the_filtered_vcas():
     _, found = instances()
     resistor = [nets for nets, model, _ in found.values() if model == "rppd" and "vcas" in nets[:2]]
     assert len(resistor) == 1
     inner = [net for net in resistor[0][:2] if net != "vcas"][0]
     assert any(model == "cap_cmim" and set(nets) == {inner, "vss"} for nets, model, _ in found.values())
-    gates = {nets[1] for nets, model, _ in found.values() if model == "sg13_hv_nmos"}
-    assert gates == {inner}
+    feeds = {frozenset(nets[:2]) for nets, model, _ in found.values() if model == "rppd"}
+    for half in "pn":
+        assert frozenset({inner, f"vcg2_{half}"}) in feeds
+    assert frozenset({inner, "vcg1"}) in feeds and frozenset({"vcg1", "vss"}) in feeds
 
 
 def test_sizes_match_the_sizing_file():
-    point, data = sizing.load()
+    knobs, data = sizing.load()
     text = SCHEMATIC.read_text()
     written = design.read_sizes(text, set(data["instances"]))
     for stem, values in data["instances"].items():
-        if stem in ("XCsh", "XCbot") and values["m"] == "0":
-            assert stem not in written, f"the sizing has no {stem}, but the schematic has one"
-            continue
         for key, value in values.items():
             assert written[stem][key] == value, f"{stem} {key}: schematic {written[stem][key]}, sizing {value}"
-    assert design.apply(text, design.instance_sizes(point)) == text
+    assert design.apply(text, sizing.instance_sizes(knobs)) == text
     assert data["fingers"]["mos"] == design.finger_count(text)
     print(f"  {len(data['instances'])} instance stems, {data['fingers']['mos']} MOS fingers")
 
@@ -102,30 +112,44 @@ def test_sizes_match_the_sizing_file():
 @pytest.mark.parametrize("deck", ["steady.sp", "gate.sp"])
 def test_bench_settings_match_the_sizing_file(deck):
     _, data = sizing.load()
-    values = measure.parameters((ROOT / "benches" / deck).read_text())
-    for key, value in data["bench"].items():
-        assert values[key] == pytest.approx(measure.number(value), rel=1e-9), key
+    text = (ROOT / "benches" / deck).read_text()
+    values = measure.parameters(text)
+    for key in ("vcas_nom", "c_sec"):
+        assert values[key] == pytest.approx(measure.number(data["bench"][key]), rel=1e-9), key
+    wells = design.read_sizes(text, {"Xiso1", "Xiso2"})
+    for stem in ("Xiso1", "Xiso2"):
+        assert wells[stem] == data["bench"][stem], stem
+
+
+def test_the_schematic_and_benches_follow_the_knobs():
+    knobs, _ = sizing.load()
+    area = design.array_area_per_um(sizing.MODEL)
+    cells, steady = sizing.netlists(knobs, area)
+    assert cells == SCHEMATIC.read_text()
+    assert steady == bench.STEADY.read_text()
+    assert sizing.netlists(knobs, area, deck=bench.GATE)[1] == bench.GATE.read_text()
 
 
 def test_sizing_figures_reproduce_at_tt(tmp_path):
-    point, data = sizing.load()
-    recorded = next(entry for entry in data["figures"] if entry["corner"] == "tt" and entry["k_half"] == 0.0)
-    figures = bench.simulate(tmp_path, *design.netlists(point), bench.corners()["tt"], 0.0, bench.models_folder())
-    for key in ("pout_dbm", "drain_eff_pct", "pae_pct", "vds_hv_peak_v", "edge_ps", "duty_p_pct"):
+    knobs, data = sizing.load()
+    recorded = next(entry for entry in data["steady"] if entry["corner"] == "tt" and entry["k_half"] == 0.0)
+    area = design.array_area_per_um(sizing.MODEL)
+    figures = sizing.simulate(tmp_path, knobs, bench.corners()["tt"], 0.0, bench.models_folder(), area)
+    for key in ("pout_dbm", "drain_eff_pct", "pae_pct", "vgs_lv_peak_v", "vgs_room_v", "edge_ps", "duty_p_pct"):
         print(f"  {key}: {figures[key]:.6g}, sizing file {recorded[key]:.6g}")
         assert figures[key] == pytest.approx(recorded[key], rel=1e-4), key
 
 
 def idle_run(folder, corner):
     """DC operating point of the steady bench, enable low and no drive."""
-    point, _ = sizing.load()
+    knobs, _ = sizing.load()
     folder.mkdir(parents=True, exist_ok=True)
     deck = (ROOT / "benches" / "steady.sp").read_text()
     deck = re.sub(r"^\.control.*?^\.endc", ".control\nop\nprint v(xdut.g_p) v(xdut.g_n) v(vss_i) i(vpa) i(vvdd)\n.endc",
                   deck, flags=re.MULTILINE | re.DOTALL)
     (folder / "deck.sp").write_text(deck)
-    return bench.run_deck(folder, *design.netlists(point, deck=folder / "deck.sp"), bench.corners()[corner], 0.0,
-                          bench.models_folder())
+    cells, text = sizing.netlists(knobs, design.array_area_per_um(sizing.MODEL), deck=folder / "deck.sp")
+    return bench.run_deck(folder, cells, text, bench.corners()[corner], 0.0, bench.models_folder())
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot_low", "ff_cold_high", "ff_hot_high"])
@@ -161,14 +185,6 @@ def test_read_sizes_refuses_unequal_halves():
         design.read_sizes(text, {"XMcs"})
 
 
-def test_instance_sizes_round_to_four_finger_instances():
-    point = replace(sizing.start_point(), lv_fingers=212, hv_ratio=4.6)
-    sizes = design.instance_sizes(point)
-    print(sizes["XMcs"], sizes["XMcg"])
-    assert sizes["XMcs"] == {"w": "40u", "ng": "4", "m": "53"}
-    assert sizes["XMcg"] == {"w": "40u", "ng": "4", "m": "244"}
-
-
 def test_finger_count_by_hand():
     assert design.finger_count(TEMPLATE) == 400
     assert design.finger_count(TEMPLATE.replace("ng=4 m=50", "ng=2 m=3")) == 12
@@ -183,22 +199,35 @@ def test_deck_settings_replaces_each_once():
         design.deck_settings(deck, {"c_series": "1p"})
 
 
-# drain shunt
-def test_shunt_is_written_beside_each_series_capacitor_or_left_out():
-    text = "XCse_p drain_p out_p cap_cmim w=60u l=60u m=2\nXCse_n drain_n out_n cap_cmim w=60u l=60u m=2\n"
-    with_shunt = design.shunt(text, 2).splitlines()
-    assert with_shunt[1] == "XCsh_p drain_p vss cap_cmim w=30u l=30u m=2" and with_shunt[3].startswith("XCsh_n ")
-    assert design.shunt("\n".join(with_shunt), 0) == text
-    with pytest.raises(RunError):
-        design.shunt("XCse_p drain_p out_p cap_cmim w=60u l=60u m=2\n", 1)
+# passive sizes, by hand and against ngspice at the typical corner
+def test_cmim_side_and_rppd_length_by_hand():
+    # 1.5 fF/um2 and 40 aF/um: 1.5e-15 s^2 + 160e-18 s = 1.35e-12 gives s = 29.94 um
+    assert design.cmim_side(1.35e-12) == pytest.approx(29.947, abs=0.005)
+    assert design.cmim_plates(2.9e-12)[0] == 1 and design.cmim_plates(6.2e-12)[0] == 5
+    assert design.rppd_length(6000.0) == pytest.approx((6000 - 70) / 256.9, abs=0.005)
+    for farads in (1e-15, 1e-9):
+        with pytest.raises(RunError, match="cap_cmim"):
+            design.cmim_side(farads)
+    with pytest.raises(RunError, match="shorter than 1 um"):
+        design.rppd_length(300.0)
 
 
-# cascode-gate follower
-def test_follower_is_written_and_taken_out_again():
-    text = (ROOT / "design" / "pa_core.spice").read_text()
-    following = design.follower(text, 28)
-    lines = following.splitlines()
-    assert any(line.startswith("XCbot_p vcg_p vss cap_cmim") and line.endswith("m=28") for line in lines)
-    assert any(line.startswith("XMcg_n drain_n vcg_n x_n ") for line in lines)
-    assert design.follower(following, 0) == text
-    assert design.follower(following, 40).count("m=40") == 2
+def test_cmim_and_rppd_sizes_against_ngspice(tmp_path):
+    side = design.cmim_side(6.2e-12, 5)
+    length = design.rppd_length(6165.0)
+    models = bench.models_folder()
+    deck = (f"* cmim and rppd sizes\n.lib {models}/cornerCAP.lib cap_typ\n.lib {models}/cornerRES.lib res_typ\n"
+            f".temp 27\nVc c 0 dc 0 ac 1\nXC c 0 cap_cmim w={side}u l={side}u m=5\n"
+            f"Vr r 0 dc 1\nXR r 0 0 rppd w=1u l={length}u b=0\n"
+            ".control\nac lin 1 1.8g 1.8g\nlet cap = mag(i(vc))/(2*pi*1.8g)\nop\nlet ohm = -1/i(vr)\n"
+            "echo \"cap = $&ac1.cap\"\necho \"ohm = $&op1.ohm\"\nwrite sizes.raw\n.endc\n.end\n")
+    cell = tmp_path / "cell" / "empty.spice"
+    cell.parent.mkdir()
+    cell.write_text("* no cell\n")
+    run_ngspice(tmp_path, deck, cell, "sizes.raw")
+    log = (tmp_path / "ngspice.log").read_text()
+    cap = float(re.search(r"^cap = (\S+)", log, re.MULTILINE).group(1))
+    ohm = float(re.search(r"^ohm = (\S+)", log, re.MULTILINE).group(1))
+    print(f"  5 plates of {side} um: {cap * 1e12:.4f} pF (6.2 by hand); rppd of {length} um: {ohm:.1f} ohm (6165)")
+    assert cap == pytest.approx(6.2e-12, rel=0.01)
+    assert ohm == pytest.approx(6165.0, rel=0.01)

@@ -345,16 +345,25 @@ def test_on_resistance_agrees_with_the_per_width_figures(tmp_path):
     assert expected < ron < 1.2 * expected
 
 
-def test_start_carries_the_chosen_switch_and_tuning():
-    chosen, _ = topologies.sizing.load()
+def test_start_carries_the_recorded_switch_and_tuning():
+    chosen, _ = topologies.recorded_start()
     for topology in topologies.TOPOLOGIES.values():
         first = topologies.start(topology)
         topologies.check(first)
         print(f"  {topology.name}: {first.label()}")
-        assert first.lv_um == 10 * chosen.lv_fingers
-        assert first.ratio[0] == pytest.approx(chosen.hv_ratio * (621 / 1892 if topology.kind == "lv" else 1),
+        assert first.lv_um == 10 * chosen["lv_fingers"]
+        assert first.ratio[0] == pytest.approx(chosen["hv_ratio"] * (621 / 1892 if topology.kind == "lv" else 1),
                                                abs=1e-3)
-        assert first.c_series_pf == pytest.approx(5.4 * chosen.series_units)
+        assert first.c_series_pf == pytest.approx(5.4 * chosen["series_units"])
+
+
+@pytest.mark.parametrize("text", ["", "[point]\nlv_fingers = 200\n", "[point\n"])
+def test_a_missing_or_garbled_start_record_fails(tmp_path, text):
+    path = tmp_path / "start.toml"
+    if text:
+        path.write_text(text)
+    with pytest.raises(RunError, match="start point"):
+        topologies.recorded_start(path)
 
 
 def test_on_resistance_stack_leaves_out_the_junctions():
@@ -472,10 +481,10 @@ def test_switch_area_adds_each_well():
     assert isolated == pytest.approx(0.6 * 1000 + (math.sqrt(2000) + 2 * topologies.RIM_UM) ** 2)
 
 
-# the ideal-drive bench against the steady bench, on the chosen switch and tuning
+# the ideal-drive bench against the steady bench, on the recorded start's switch and tuning
 @pytest.mark.parametrize("corner, k_half", [("ss_hot_low", -0.2), ("ff_cold_high", 0.6)])
-def test_ideal_drive_bench_tracks_the_steady_bench_on_the_chosen_point(tmp_path, corner, k_half):
-    _, data = topologies.sizing.load()
+def test_ideal_drive_bench_tracks_the_steady_bench_on_the_start_point(tmp_path, corner, k_half):
+    _, data = topologies.recorded_start()
     steady = next(entry for entry in data["figures"] if entry["corner"] == corner and entry["k_half"] == k_half)
     topology = topologies.TOPOLOGIES["vss"]
     figures = topologies.simulate(tmp_path / corner, topologies.start(topology), bench.corners()[corner], k_half,
@@ -492,7 +501,7 @@ def test_ideal_drive_bench_tracks_the_steady_bench_on_the_chosen_point(tmp_path,
 
 def test_ideal_drive_bench_is_optimistic_where_the_search_judges(tmp_path):
     # efficiency at ss_hot_low, k_half -0.2, and the whole-run hv peak at ff_cold_high, k_half 0.6
-    _, data = topologies.sizing.load()
+    _, data = topologies.recorded_start()
     steady = {(entry["corner"], entry["k_half"]): entry for entry in data["figures"]}
     topology = topologies.TOPOLOGIES["vss"]
     found = {}

@@ -37,26 +37,29 @@ def test_supply_ramp_refuses_a_deck_without_the_supply():
         turnon.supply_ramp(DECK.replace("Vpa pa 0 {vdd_pa}", "Vpa pa 0 1.5"))
 
 
-def figures(value):
-    return {name: value for name in bench.PEAKS}
+def figures(value, room=0.05):
+    return {name: value for name in bench.PEAKS} | {name: room for name in bench.ROOMS}
 
 
-def test_table_takes_the_largest_over_k_half_and_marks_misses():
+def test_table_takes_the_worst_over_k_half_and_marks_misses():
     found = {}
     for case in turnon.CASES:
         for corner in turnon.FAST:
-            found[(case, corner, -0.2)] = figures(1.49)
-            found[(case, corner, 0.6)] = figures(1.51)
+            found[(case, corner, -0.2)] = figures(1.49, room=0.02)
+            found[(case, corner, 0.6)] = figures(1.51, room=-0.01)
     text = turnon.table(found)
     print(text)
     row = next(line for line in text.splitlines() if line.startswith("| vds_lv_peak_v"))
-    assert row.count("**1.51**") == 2 * len(turnon.CASES)
-    row = next(line for line in text.splitlines() if line.startswith("| vds_hv_peak_v"))
-    assert "**" not in row and row.count("1.51") == 2 * len(turnon.CASES)
+    assert row.count("**1.510**") == 2 * len(turnon.CASES)
+    row = next(line for line in text.splitlines() if line.startswith("| vgd_lv_peak_v"))
+    assert "**" not in row and row.count("1.510") == 2 * len(turnon.CASES)
+    row = next(line for line in text.splitlines() if line.startswith("| vsb_room_v"))
+    assert row.count("**-0.010**") == 2 * len(turnon.CASES)
 
     # the same values in the other order
-    found = {key: figures(1.49 if key[2] == 0.6 else 1.51) for key in found}
-    assert turnon.table(found).count("**1.51**") == 2 * len(turnon.CASES)
+    found = {key: figures(1.49, room=0.02) if key[2] == 0.6 else figures(1.51, room=-0.01) for key in found}
+    text = turnon.table(found)
+    assert text.count("**1.510**") == 2 * len(turnon.CASES) and text.count("**-0.010**") == 12 * len(turnon.CASES)
 
 
 def test_table_refuses_a_missing_case():
@@ -70,5 +73,6 @@ def test_table_of_the_steady_peaks_reads_their_own_values():
              for case in turnon.CASES for corner in turnon.FAST}
     text = turnon.table(found, ("ramped drive",), steady=True)
     print(text)
-    row = next(line for line in text.splitlines() if line.startswith("| vds_hv_peak_v"))
-    assert row.endswith("| 1.00 | 1.00 |") and "ramped drive, ff_hot_high" in text and "abrupt" not in text
+    row = next(line for line in text.splitlines() if line.startswith("| vgd_lv_peak_v"))
+    assert row.endswith("| 1.000 | 1.000 |") and "ramped drive, ff_hot_high" in text and "abrupt" not in text
+    assert "room" not in text

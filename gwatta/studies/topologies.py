@@ -4,13 +4,14 @@ import json
 import math
 import random
 import re
+import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from gwatta import bench, design, measure, sizing
+from gwatta import bench, measure
 from gwatta import kit as kitdata
 from gwatta.bench import RunError
 from gwatta.design import FINGER_UM, FINGERS, RIM_UM, WELL_FORWARD_V, array_area_per_um, well_side
@@ -459,21 +460,36 @@ def draw(generator, topology):
 UNIT_PF = {"series": 5.4, "centre": 1.35}
 
 
-def start(topology, path=bench.SIZING):
-    """The chosen point's switch and tuning in a topology: every upper device of the chosen hv
+# The search starts from attempt 2 of the row 6 study, the chosen point when it was run.
+START = bench.ROOT / "design" / "row6" / "attempt2.sizing.toml"
+START_KNOBS = ("lv_fingers", "hv_ratio", "series_units", "c_secondary_pf", "vcas", "centre_units")
+
+
+def recorded_start(path=START):
+    """Knobs and the whole record of the sizing file that the search starts from."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+        knobs = {name: data["point"][name] for name in START_KNOBS}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise RunError(f"cannot read the start point of {path}: {error}") from error
+    return knobs, data
+
+
+def start(topology, path=START):
+    """The start point's switch and tuning in a topology: every upper device of the start's hv
     device's on-resistance, gates at the middle of their range, wells on the cascode bias and
     their own drains."""
-    chosen, _ = sizing.load(path)
+    chosen, _ = recorded_start(path)
     count = topology.upper
     ranges = KIND_RANGES[topology.kind]
-    ratio = chosen.hv_ratio * (RON_UM["lv"] / RON_UM["hv"] if topology.kind == "lv" else 1.0)
-    vcas = min(max(chosen.vcas, ranges["vcas"][0]), ranges["vcas"][1])
+    ratio = chosen["hv_ratio"] * (RON_UM["lv"] / RON_UM["hv"] if topology.kind == "lv" else 1.0)
+    vcas = min(max(chosen["vcas"], ranges["vcas"][0]), ranges["vcas"][1])
     bias = [vcas] + [round(sum(ranges["bias"][index]) / 2, 3) for index in range(count - 1)]
-    return Point(topology=topology.name, feed="drain", lv_um=design.SWITCH_FINGER * chosen.lv_fingers,
+    return Point(topology=topology.name, feed="drain", lv_um=FINGER_UM * chosen["lv_fingers"],
                  ratio=(round(ratio, 3),) * count, bias=tuple(bias), follow=(0.0,) + (0.2,) * (count - 1),
                  follow_pf=(20.0,) * count, nside=("cas",) + ("drain",) * (count - 1),
-                 c_series_pf=UNIT_PF["series"] * chosen.series_units, c_secondary_pf=chosen.c_secondary_pf,
-                 c_centre_pf=UNIT_PF["centre"] * chosen.centre_units, c_shunt_pf=0.0)
+                 c_series_pf=UNIT_PF["series"] * chosen["series_units"], c_secondary_pf=chosen["c_secondary_pf"],
+                 c_centre_pf=UNIT_PF["centre"] * chosen["centre_units"], c_shunt_pf=0.0)
 
 
 # on-resistance times width at tt (the architecture's device table: lv at 1.2 V, hv at 2.2 V)

@@ -1,10 +1,10 @@
-# Row 6 study runs: peaks at the fast corners, abrupt turn-on and supply ramp
+# Row 6 study runs: peaks and rooms at the fast corners, abrupt turn-on and supply ramp
 
 import re
 from pathlib import Path
 
-from gwatta import bench, design, measure
-from gwatta.bench import PEAKS, RunError
+from gwatta import bench, design, measure, sizing
+from gwatta.bench import PEAKS, ROOMS, RunError
 
 FAST = ("ff_cold_high", "ff_hot_high")
 
@@ -39,8 +39,9 @@ CASES = {"ramped drive": lambda deck: deck, "early enable": early_enable, "abrup
          "supply ramp": supply_ramp}
 
 
-def _peaks(folder, point, corner, k_half, models, deck):
-    figures = bench.simulate(folder, *design.netlists(point, deck=deck), corner, k_half, models)
+def _peaks(folder, knobs, corner, k_half, models, area, deck):
+    cells, text = sizing.netlists(knobs, area, deck=deck)
+    figures = sizing.check_idle(bench.simulate(folder, cells, text, corner, k_half, models))
     run, cells = (Path(folder) / "run.sp").read_text(), (Path(folder) / "cells.spice").read_text()
     steady = measure.peak_devices(Path(folder) / "steady.raw", run, cells, periods=measure.MEASURED)
     figures["steady"] = {figure: value for figure, (value, _, _) in steady.items()}
@@ -48,42 +49,48 @@ def _peaks(folder, point, corner, k_half, models, deck):
 
 
 def _job(arguments):
-    folder, point, corner, k_half, models, case = arguments
+    folder, knobs, corner, k_half, models, area, case = arguments
     deck = Path(folder) / "deck.sp"
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text(CASES[case](bench.STEADY.read_text()))
-    return bench.job((folder, point, corner, k_half, models, deck), _peaks)
+    return bench.job((folder, knobs, corner, k_half, models, area, deck), _peaks)
 
 
-def run(point, jobs, work, k_halves=(-0.2, 0.0, 0.6), log=print):
-    """Peaks of every case at both fast corners and every k_half; figures by (case, corner, k_half)."""
+def run(knobs, jobs, work, k_halves=(-0.2, 0.0, 0.6), log=print):
+    """Peaks and rooms of every case at both fast corners and every k_half; figures by (case, corner, k_half)."""
     table = bench.corners()
     models = bench.models_folder()
+    area = design.array_area_per_um(sizing.MODEL)
     keys = [(case, corner, k_half) for case in CASES for corner in FAST for k_half in k_halves]
-    arguments = [(Path(work) / f"{case.replace(' ', '_')}_{corner}_{k_half:+.1f}", point, table[corner], k_half,
-                  models, case) for case, corner, k_half in keys]
+    arguments = [(Path(work) / f"{case.replace(' ', '_')}_{corner}_{k_half:+.1f}", knobs, table[corner], k_half,
+                  models, area, case) for case, corner, k_half in keys]
     return bench.run_all(_job, keys, arguments, jobs, lambda key: f"{key[0]} at {key[1]}, k_half {key[2]}",
                          lambda key, figures: log(
-                             f"  {key[0]:13s} {key[1]:13s} k_half {key[2]:+.1f}: drain {figures['vdb_hv_peak_v']:.2f} V, "
-                             f"hv vds {figures['vds_hv_peak_v']:.2f} V, lv vds {figures['vds_lv_peak_v']:.2f} V"))
+                             f"  {key[0]:13s} {key[1]:13s} k_half {key[2]:+.1f}: "
+                             f"vds {figures['vds_lv_peak_v']:.3f} V, vgd {figures['vgd_lv_peak_v']:.3f} V, "
+                             f"least room {min(figures[room] for room in ROOMS):.3f} V, "
+                             f"well over n-side {figures['well_over_nside_v']:.3f} V"))
 
 
 def table(found, cases=tuple(CASES), steady=False):
-    """Markdown table: the largest value of each peak over k_half, per case and fast corner.
+    """Markdown table: the worst of each peak (largest) and room (least) over k_half, per case and
+    fast corner. A room under its row's minimum or a peak over its maximum is set in bold.
 
-    With `steady`, the peaks of the last measured periods in place of the whole run.
+    With `steady`, the peaks of the last measured periods in place of the whole run, and no rooms.
     """
     columns = [(case, corner) for case in cases for corner in FAST]
     lines = ["| Figure | Limit (V) | " + " | ".join(f"{case}, {corner}" for case, corner in columns) + " |",
              "|---|---|" + "---|" * len(columns)]
-    for figure in PEAKS:
+    for figure in PEAKS + ([] if steady else ROOMS):
+        room = figure in ROOMS
         cells = []
         for case, corner in columns:
             values = [(figures["steady"] if steady else figures)[figure] for (c, k, _), figures in found.items()
                       if c == case and k == corner]
             if not values:
                 raise RunError(f"no run of {case} at {corner}")
-            value = max(values)
-            cells.append(f"**{value:.2f}**" if value > bench.limit(figure) else f"{value:.2f}")
-        lines.append(f"| {figure} | {bench.limit(figure):g} | " + " | ".join(cells) + " |")
+            value = min(values) if room else max(values)
+            missed = value < bench.limit(figure) if room else value > bench.limit(figure)
+            cells.append(f"**{value:.3f}**" if missed else f"{value:.3f}")
+        lines.append(f"| {figure} | {'≥' if room else '≤'} {bench.limit(figure):g} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"

@@ -1,108 +1,0 @@
-* pa_core, attempt 4 of the row 6 study: three thin-oxide devices a half, the upper two each
-* in its own isolated p-well
-*
-* The topology, network and biases are those of the row 6 bound's best point for this stack
-* (doc/row6_bound_lv_two.md). The device counts, capacitor and resistor sizes, driver stages 3
-* and 4 and the enable's resistor are written by gwatta attempt4 from the knobs of
-* design/row6/attempt4.toml (generated); doc/row6_study.md, section "Attempt 4", records it.
-* The bulk of each upper device is its own source, in an isolated p-well (nBuLay under a hole
-* in NWell, with an NWell ring). No isolbox is written here: the kit's LVS takes the well as a
-* wire, and the benches of the attempt add the junctions. The
-* n-side of the lower well is on vcg1, of the upper well on the device's own drain.
-* The centre tap takes the supply, so the drains drive the primary directly and there is no
-* series capacitor. No tap devices are written, because signoff's LVS takes ptap1 and ntap1 as
-* wires.
-
-.subckt pa_core in_p in_n drain_p drain_n vdd vcas ct en vss
-
-* P half: input coupling and driver chain
-XCin_p in_p a1_p cap_cmim w=30u l=30u m=1
-XRf1_p a2_p a1_p vss rppd w=1u l=3.5u b=1
-XMn1_p a2_p a1_p s12 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=1
-XMp1_p a2_p a1_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=2
-XRf2_p a3_p a2_p vss rppd w=1u l=3.5u b=1
-XMn2_p a3_p a2_p s12 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=3
-XMp2_p a3_p a2_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=4
-XRf3_p a4_p a3_p vss rppd w=1u l=3.5u b=1
-XMn3_p a4_p a3_p s3 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=4
-XMpe3_p a4_p en_s vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=1
-XMp3_p a4_p a3_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=5
-XRf4_p g_p a4_p vss rppd w=1u l=3.5u b=1
-XMn4_p g_p a4_p vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=9
-XMp4_p g_p a4_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=13
-
-* P half: stack of three lv devices, the upper two in isolated p-wells
-* The top gate follows its drain through XCft over XCft and XCfb, about vcas_f.
-XMcs_p x1_p g_p vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=15
-XMcg1_p x2_p vcg1 x1_p x1_p sg13_lv_nmos w=40u l=0.13u ng=4 m=35
-XMcg2_p drain_p vcg2_p x2_p x2_p sg13_lv_nmos w=40u l=0.13u ng=4 m=24
-XCft_p drain_p vcg2_p cap_cmim w=29.235u l=29.235u m=1
-XCfb_p vcg2_p vss cap_cmim w=28.455u l=28.455u m=7
-XRcg2_p vcas_f vcg2_p vss rppd w=1u l=19.19u b=0
-
-* N half: input coupling and driver chain
-XCin_n in_n a1_n cap_cmim w=30u l=30u m=1
-XRf1_n a2_n a1_n vss rppd w=1u l=3.5u b=1
-XMn1_n a2_n a1_n s12 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=1
-XMp1_n a2_n a1_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=2
-XRf2_n a3_n a2_n vss rppd w=1u l=3.5u b=1
-XMn2_n a3_n a2_n s12 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=3
-XMp2_n a3_n a2_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=4
-XRf3_n a4_n a3_n vss rppd w=1u l=3.5u b=1
-XMn3_n a4_n a3_n s3 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=4
-XMpe3_n a4_n en_s vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=1
-XMp3_n a4_n a3_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=5
-XRf4_n g_n a4_n vss rppd w=1u l=3.5u b=1
-XMn4_n g_n a4_n vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=9
-XMp4_n g_n a4_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=13
-
-* N half: stack of three lv devices, the upper two in isolated p-wells
-* The top gate follows its drain through XCft over XCft and XCfb, about vcas_f.
-XMcs_n x1_n g_n vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=15
-XMcg1_n x2_n vcg1 x1_n x1_n sg13_lv_nmos w=40u l=0.13u ng=4 m=35
-XMcg2_n drain_n vcg2_n x2_n x2_n sg13_lv_nmos w=40u l=0.13u ng=4 m=24
-XCft_n drain_n vcg2_n cap_cmim w=29.235u l=29.235u m=1
-XCfb_n vcg2_n vss cap_cmim w=28.455u l=28.455u m=7
-XRcg2_n vcas_f vcg2_n vss rppd w=1u l=19.19u b=0
-
-* cross-coupled inverters between the halves, after stages 1 and 2
-* They hold the two chains in antiphase against the bounce of vss at 3.6 GHz, which
-* reaches the first stage as a common-mode input and skews its duty. A pair stronger
-* than this at a2 latches at small drive.
-XMxn2_p a2_n a2_p s12 vss sg13_lv_nmos w=20u l=0.13u ng=2 m=1
-XMxp2_p a2_n a2_p vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=2
-XMxn2_n a2_p a2_n s12 vss sg13_lv_nmos w=20u l=0.13u ng=2 m=1
-XMxp2_n a2_p a2_n vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=2
-XMxn3_p a3_n a3_p s12 vss sg13_lv_nmos w=20u l=0.13u ng=2 m=3
-XMxp3_p a3_n a3_p vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=5
-XMxn3_n a3_p a3_n s12 vss sg13_lv_nmos w=20u l=0.13u ng=2 m=3
-XMxp3_n a3_p a3_n vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=5
-
-* enable: stage 3 is a NAND of a3 and en_s, so a low en parks a4 high and both switch gates at vss
-* The enable reaches the shared footer through about 0.85 kohm, which with the footer's gate
-* makes a time constant near 3 ns. The footer opens over about two periods, and the stage's
-* current reaches 70 % of its final value in the first of them, so the start is softened, not
-* ramped.
-XRen en en_s vss rppd w=1u l=17.985u b=0
-XMe3 s3 en_s vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=16
-
-* enable footer of stages 1 and 2 and the cross-coupled inverters
-* While en is low their outputs float up to vdd, so the self-biased stages draw no current.
-* en is driven against board ground, and the block's vss bounces by up to 0.8 V peak to peak
-* at 3.6 GHz, so the footer gate sits behind its own filter to vss. The filter is kept faster
-* than the soft start: the first stages must run before stage 3 pulls down, or the
-* cross-coupled inverters hold one switch on for periods.
-XRen12 en en_f vss rppd w=1u l=1u b=0
-XMe12 s12 en_f vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=24
-
-* supply decoupling, gate bias filter, primary centre-tap capacitor
-* vcas_f biases the top gates through XRcg2. vcg1, the middle gates' bias and the n-side of
-* their wells, is a fraction of vcas_f set by XRg1a over XRg1b, decoupled on chip.
-XCdec vdd vss cap_cmim w=30u l=30u m=75
-XRcas vcas vcas_f vss rppd w=10u l=1.8u b=0
-XCcas vcas_f vss cap_cmim w=30u l=30u m=15
-XRg1a vcas_f vcg1 vss rppd w=1u l=13.895u b=0
-XRg1b vcg1 vss vss rppd w=1u l=24.485u b=0
-XCg1 vcg1 vss cap_cmim w=30u l=30u m=10
-XCct ct vss cap_cmim w=40.495u l=40.495u m=1
-.ends pa_core
