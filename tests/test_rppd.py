@@ -15,7 +15,7 @@ from conftest import PDK_ROOT, run_ngspice
 from gwatta import build, kit as kitdata
 from gwatta.kit import KitError
 from gwatta.layout import rppd
-from gwatta.layout.geometry import LayoutError, new_layout
+from gwatta.layout.geometry import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
