@@ -65,7 +65,7 @@ def size(args):
     command += "".join(f" --range {change}" for change in args.range or [])
     command += f" --start {args.start}" if args.start else ""
     command += "".join(f" --set {change}" for change in args.set or [])
-    start = sizing.load(Path(args.start))[0] if args.start else sizing.Knobs()
+    start = sizing.load(Path(args.start) if args.start else sizing.SIZING)[0]
     started = time.monotonic()
     sizing.run(args.points, args.rounds, args.seed, args.jobs, Path(args.work), output=Path(args.output),
                command=command, start=sizing.with_values(start, args.set or []),
@@ -116,7 +116,7 @@ def command_line():
     command.add_argument("--points", type=int, default=40, help="points drawn about the start (default 40)")
     command.add_argument("--rounds", type=int, default=10, help="rounds of steps about the best (default 10)")
     command.add_argument("--range", action="append", help="other bounds of one knob, NAME=LOW,HIGH (repeatable)")
-    command.add_argument("--start", help="sizing file whose knobs start the search (default: the row 6 search's point)")
+    command.add_argument("--start", help="sizing file whose knobs start the search (default design/pa_core.sizing.toml)")
     command.add_argument("--set", action="append", help="a knob of the start point, NAME=VALUE (repeatable)")
     command.add_argument("--seed", type=int, default=1, help="seed of the search (default 1)")
     command.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each (default 4)")

@@ -23,7 +23,7 @@ The design commands below run outside CI, one thread per ngspice run, `JOBS` run
 | `make inverter` | Characterises `inv_small` and `inv_last` after extraction with `signoff run signoff/inverter.toml`: on-resistance against the bare devices and switching into a gate load at every corner (`benches/inv_ron.sp`, `benches/inv_switch.sp`) | about 2.5 min |
 | `make pictures` | Builds the primitives and draws the signed-off ones to PNG with KLayout and the kit's layer properties (`tools/render.py`) into `doc/pictures` | under 1 min |
 
-`build/venv/bin/gwatta analyse --r-on 2` prints the candidate table for one switch on-resistance without writing the report. `gwatta size --points N --rounds R` draws N points about the start knobs and steps R rounds about the best, judged at ss_hot_low, ff_cold_high, ff_hot_high and tt, then confirms the best at every corner. It writes the sizing file and the sizes, the bias, the secondary capacitor and the isolbox stand-ins into `design/pa_core.spice`, `benches/steady.sp` and `benches/gate.sp`, and `tests/test_design.py` fails while they differ. `--range NAME=LOW,HIGH`, `--start FILE` and `--set NAME=VALUE` search other bounds from other knobs.
+`build/venv/bin/gwatta analyse --r-on 2` prints the candidate table for one switch on-resistance without writing the report. `gwatta size --points N --rounds R` draws N points about the start knobs (by default those of the sizing file) and steps R rounds about the best, judged at ss_hot_low, ff_cold_high, ff_hot_high and tt, then confirms the best at every corner. It writes the sizing file and the sizes, the bias, the secondary capacitor and the isolbox stand-ins into `design/pa_core.spice`, `benches/steady.sp` and `benches/gate.sp`, and `tests/test_design.py` fails while they differ. `--range NAME=LOW,HIGH`, `--start FILE` and `--set NAME=VALUE` search other bounds from other knobs.
 
 Every `gwatta` command checks its options before any run starts. `--points` and `--rounds` take a whole number of 0 or more, `--jobs` and `--draws` a whole number of 1 or more, and a file named by `--sizing` or `--start` must exist. A bad value ends the command with exit code 2 and a message on stderr that names the option and the value.
 
