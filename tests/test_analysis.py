@@ -1,6 +1,8 @@
 # Hand analysis
 
 import math
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -15,6 +17,7 @@ from gwatta.analysis.periodic import Solution, schedule
 from gwatta.analysis.stage import PushPull, SingleEnded, solve, tune
 from gwatta.analysis.transformer import Transformer
 
+ROOT = Path(__file__).resolve().parent.parent
 F = 1.8e9
 W = 2 * math.pi * F
 
@@ -368,11 +371,55 @@ def test_analyse_refuses_a_bad_supply(capsys):
         cli.main(["analyse", "--vdd", "one"])
 
 
+# device figures of the stack
+def test_stack_on_resistance_by_hand():
+    # 600, 1400 and 960 um of lv in series: 621/600 + 621/1400 + 621/960 = 2.1254 ohm
+    devices = operating.Devices()
+    by_hand = 621 / 600 + 621 / 1400 + 621 / 960
+    print(f"{devices.on_resistance(600):.4f} ohm against {by_hand:.4f} by hand")
+    assert near(devices.on_resistance(600), by_hand, 1e-12)
+    common, middle, top = devices.widths(by_hand)
+    assert near(common, 600, 1e-12) and near(middle, 1400, 1e-12) and near(top, 960, 1e-12)
+
+
 def test_devices_scale_with_on_resistance():
     devices = operating.Devices()
-    assert near(devices.lv_width(1.0), 621 + 3104 / 2, 1e-12)
-    assert near(devices.stack_capacitance(2.0), 1.95e-12, 1e-12)
+    assert near(devices.widths(1.0)[0], 621 * (1 + 15 / 35 + 15 / 24), 1e-12)
+    assert near(devices.widths(2.0)[2], devices.widths(1.0)[2] / 2, 1e-12)
+    assert near(devices.stack_capacitance(2.0), devices.stack_cap / 2, 1e-12)
     assert near(devices.driver_power(2.0, F), devices.driver_power(1.0, F) / 2, 1e-12)
+
+
+def test_driver_loads_the_common_source_gate_only():
+    # 3 stages tapered by 3 from the XMcs gate, each with half its input as its own drain
+    devices = operating.Devices()
+    gate = 1.6e-15 * devices.widths(1.0)[0]
+    loads = [gate + 0.5 * gate / 3, gate / 3 + 0.5 * gate / 9, gate / 9 + 0.5 * gate / 27]
+    assert near(devices.driver_power(1.0, F), 2 * sum(loads) * 1.2 ** 2 * F, 1e-9)
+
+
+def test_device_ratios_are_those_of_the_chosen_sizing():
+    knobs = tomllib.loads((ROOT / "design" / "pa_core.sizing.toml").read_text())["knobs"]
+    counts = {"XMcs": knobs["lv_m"], "XMcg1": knobs["cg1_m"], "XMcg2": knobs["cg2_m"]}
+    print(counts, operating.CHOSEN_INSTANCES)
+    assert counts == operating.CHOSEN_INSTANCES
+    devices = operating.Devices()
+    assert near(devices.cg1_ratio, knobs["cg1_m"] / knobs["lv_m"], 1e-12)
+    assert near(devices.cg2_ratio, knobs["cg2_m"] / knobs["lv_m"], 1e-12)
+
+
+@pytest.mark.parametrize("change", [{"cg1_ratio": 0.0}, {"cg2_ratio": float("nan")}, {"ron_lv": "abc"},
+                                    {"stack_cap": -4e-12}, {"gate_cap": float("inf")}])
+def test_devices_refuse_bad_figures(change):
+    with pytest.raises(AnalysisError, match=next(iter(change))):
+        operating.Devices(**change)
+
+
+@pytest.mark.parametrize("call", [lambda d: d.widths(0.0), lambda d: d.on_resistance(-600),
+                                  lambda d: d.stack_capacitance(float("nan"))])
+def test_devices_refuse_a_bad_size(call):
+    with pytest.raises(AnalysisError):
+        call(operating.Devices())
 
 
 def test_a_floating_capacitor_cutset_has_no_periodic_state():

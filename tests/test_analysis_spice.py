@@ -12,12 +12,13 @@ import numpy as np
 import pytest
 from spicelib import RawRead
 
-from gwatta import measure
-from gwatta.analysis import closed_form, stage
+from gwatta import bench, measure
+from gwatta.analysis import closed_form, operating, stage
 from gwatta.analysis.budget import bond_resistance
 from gwatta.analysis.transformer import Transformer
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 FREQUENCY = 1.8e9
 OMEGA = 2 * math.pi * FREQUENCY
 PERIOD = 1 / FREQUENCY
@@ -375,6 +376,50 @@ def test_transformer_impedance_and_efficiency(tmp_path, case, k_half):
                         "X per half, table": (z_half.imag, z_table.imag),
                         "efficiency, table": (efficiency, efficiency_table)}, 0.01)
     assert not failures, failures
+
+
+# drain charge of the chosen stack
+def drain_charge(time, voltage, current, top):
+    """Charge that the source current puts into the drain until the drain first reaches `top`."""
+    reached = np.flatnonzero(voltage >= top - 1e-6)
+    if not reached.size:
+        raise SimulationError(f"the drain peaks at {np.max(voltage):.4g} V and never reaches {top:g} V")
+    end = reached[0] + 1
+    return -np.trapezoid(current[:end], time[:end])
+
+
+def test_stack_drain_charge(tmp_path):
+    cells = (CASES / "analysis_stack.spice").read_text()
+    deck = (CASES / "analysis_stack_charge.sp").read_text()
+
+    # check the cell against the chosen sizing and the steady bench's wells
+    counts = {name: int(count) for name, count in re.findall(r"^(XM\w+) .* m=(\d+)$", cells, re.MULTILINE)}
+    assert counts == operating.CHOSEN_INSTANCES
+    steady = (ROOT / "benches" / "steady.sp").read_text()
+    for well in ("Xiso1", "Xiso2"):
+        side = re.search(rf"^{well} .* w=(\S+) ", cells, re.MULTILINE).group(1)
+        assert re.search(rf"^{well}_p .* w={re.escape(side)} ", steady, re.MULTILINE), well
+
+    # ramp the drain at tt, integrate its current
+    top = float(re.search(r"top=(\S+)", deck).group(1))
+    bench.run_deck(tmp_path, cells, deck, bench.corners()["tt"], 0.0, bench.models_folder())
+    wave = read_raw(tmp_path / "out.raw", ["time", "v(drain)", "i(vdrain)"])
+    charge = drain_charge(wave["time"].real, wave["v(drain)"].real, wave["i(vdrain)"].real, top)
+    devices = operating.Devices()
+    r_on = devices.on_resistance(operating.CHOSEN_INSTANCES["XMcs"] * 40.0)
+    capacitance = charge / top * r_on
+    print(f"{charge * 1e12:.3f} pC from 0 to {top:g} V at {r_on:.4f} ohm: {capacitance * 1e12:.3f} pF at 1 ohm, "
+          f"against {devices.stack_cap * 1e12:g} pF")
+    assert abs(capacitance - devices.stack_cap) <= 0.005 * devices.stack_cap
+
+
+def test_drain_charge_of_a_capacitor_and_of_a_ramp_just_short():
+    time = np.linspace(0.0, 1e-9, 1001)
+    voltage = np.minimum(time / 0.5e-9, 1.0) * 4.1
+    current = -np.where(time <= 0.5e-9, 2e-12 * 4.1 / 0.5e-9, 0.0)
+    assert drain_charge(time, voltage, current, 4.1) == pytest.approx(2e-12 * 4.1, rel=1e-2)
+    with pytest.raises(SimulationError, match="never reaches 4.1 V"):
+        drain_charge(time, voltage * 0.9999, current, 4.1)
 
 
 # bond wire

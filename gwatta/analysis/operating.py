@@ -1,48 +1,68 @@
 # Operating-point candidates
 
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field, fields, replace
 
 from gwatta.analysis import closed_form
 from gwatta.analysis.budget import chain_loads, driver_power, efficiency, loss_budget
 from gwatta.analysis.stage import BondWire, PushPull, solve, tune
 from gwatta.analysis.transformer import Transformer
 
-STACK_LIMIT = 4.5           # V, lv Vds 1.5 V plus hv Vds 3.0 V
+STACK_LIMIT = 4.5           # V, three lv devices of Vds 1.5 V each
 HIGH_SUPPLY = 1.65          # V, fast corners with +10 % supply
 LOW_SUPPLY = 1.35           # V, ss_hot_low
 SHUNT_STEPS = (1.1, 1.25)   # sub-optimum shunt over the optimum
 VON_TARGETS = (0.1, 0.25)   # sub-optimum drain voltage at closing over VDD
 HARMONIC_RESONANCE = 0.5    # harmonic share of load power that marks a branch as resonant at a harmonic
 
+# chosen sizing, instances of four 10 um fingers a half (design/pa_core.sizing.toml)
+CHOSEN_INSTANCES = {"XMcs": 15, "XMcg1": 35, "XMcg2": 24}
+
 
 @dataclass(frozen=True)
 class Devices:
     """Device figures at tt that turn an on-resistance into widths and capacitances.
 
-    These are inputs of the hand analysis. The transistor-level sizing replaces them with
-    kit runs at every corner.
+    Each half switches XMcs under XMcg1 and XMcg2, three sg13_lv_nmos in series, and every one
+    of them takes the lv figure. The upper widths are ratios of the XMcs width. These are inputs
+    of the hand analysis. The transistor-level sizing replaces them with kit runs at every corner.
     """
 
     ron_lv: float = 621.0        # ohm um, sg13_lv_nmos, L 0.13 um, Vgs 1.2 V
-    ron_hv: float = 3104.0       # ohm um, sg13_hv_nmos, L 0.45 um, Vgs 1.5 V
-    hv_ratio: float = 2.0        # hv width over lv width
-    gate_cap: float = 1.6e-15    # F/um of lv width
-    stack_cap: float = 3.9e-12   # F, average drain capacitance of a 1 ohm stack from 0 to 4.1 V
+    cg1_ratio: float = CHOSEN_INSTANCES["XMcg1"] / CHOSEN_INSTANCES["XMcs"]
+    cg2_ratio: float = CHOSEN_INSTANCES["XMcg2"] / CHOSEN_INSTANCES["XMcs"]
+    gate_cap: float = 1.6e-15    # F/um of XMcs width
+    stack_cap: float = 4.01e-12  # F, drain charge of the chosen stack from 0 to 4.1 V over 4.1 V, at 1 ohm
     taper: float = 3.0
     stages: int = 3
     self_load: float = 0.5
     driver_vdd: float = 1.2
     p_in: float = 1e-3           # W, available power of the source
 
-    def lv_width(self, r_on):
-        return (self.ron_lv + self.ron_hv / self.hv_ratio) / r_on
+    def __post_init__(self):
+        for item in fields(self):
+            if item.name != "self_load":
+                closed_form.positive(item.name, getattr(self, item.name))
+        chain_loads(1.0, self.taper, self.stages, self.self_load)
+
+    def stack_ron_width(self):
+        """On-resistance of the stack times the XMcs width, in ohm um."""
+        return self.ron_lv * (1 + 1 / self.cg1_ratio + 1 / self.cg2_ratio)
+
+    def widths(self, r_on):
+        """Widths of XMcs, XMcg1 and XMcg2 in um for a stack of r_on."""
+        common = self.stack_ron_width() / closed_form.positive("r_on", r_on)
+        return common, self.cg1_ratio * common, self.cg2_ratio * common
+
+    def on_resistance(self, common_width):
+        """On-resistance of the stack whose XMcs is common_width um wide."""
+        return self.stack_ron_width() / closed_form.positive("common_width", common_width)
 
     def stack_capacitance(self, r_on):
-        return self.stack_cap / r_on
+        return self.stack_cap / closed_form.positive("r_on", r_on)
 
     def driver_power(self, r_on, frequency, halves=2):
-        loads = chain_loads(self.gate_cap * self.lv_width(r_on), self.taper, self.stages, self.self_load)
+        loads = chain_loads(self.gate_cap * self.widths(r_on)[0], self.taper, self.stages, self.self_load)
         return halves * driver_power(loads, self.driver_vdd, frequency)
 
 

@@ -11,6 +11,7 @@ from gwatta.analysis.transformer import Transformer
 
 FREQUENCY = 1.8e9
 FEED = 1e-9
+INSTANCE_UM = 40.0   # four 10 um fingers
 BARE_POINTS = (10.0, 15.45, 17.8, 22.07, 30.0)
 TUNINGS = ((None, "none"), (0.7, "0.7 wL_T2"), (1.0, "resonant"))
 
@@ -170,20 +171,44 @@ def candidate_section(vdd, r_on, devices):
 
 
 def devices_section(devices):
-    rows = [["lv on-resistance times width (L 0.13 um, Vgs 1.2 V)", f"{devices.ron_lv:g} ohm um"],
-            ["hv on-resistance times width (L 0.45 um, Vgs 1.5 V)", f"{devices.ron_hv:g} ohm um"],
-            ["hv width over lv width", f"{devices.hv_ratio:g}"],
-            ["lv gate capacitance", f"{devices.gate_cap * 1e15:g} fF/um"],
-            ["average drain capacitance of a 1 ohm stack, 0 to 4.1 V", f"{devices.stack_cap * 1e12:g} pF"],
+    instances = operating.CHOSEN_INSTANCES
+    rows = [["lv on-resistance times width (L 0.13 um, Vgs 1.2 V), each device", f"{devices.ron_lv:g} ohm um"],
+            ["XMcg1 width over XMcs width", f"{devices.cg1_ratio:.4g}"],
+            ["XMcg2 width over XMcs width", f"{devices.cg2_ratio:.4g}"],
+            ["stack on-resistance times XMcs width", f"{devices.stack_ron_width():.0f} ohm um"],
+            ["lv gate capacitance, XMcs only", f"{devices.gate_cap * 1e15:g} fF/um"],
+            ["average drain capacitance of a 1 ohm stack with its wells, 0 to 4.1 V",
+             f"{devices.stack_cap * 1e12:g} pF"],
             ["driver taper, stages, drain over input capacitance", f"{devices.taper:g}, {devices.stages}, "
                                                                     f"{devices.self_load:g}"],
             ["driver supply", f"{devices.driver_vdd:g} V"],
             ["available input power", f"{devices.p_in * 1e3:g} mW"]]
-    return "\n".join(["## Device inputs\n",
-                      "The predicted PAE and the stack capacitance use these figures at tt. They are inputs of the "
-                      "hand analysis, not yet measured by the project. The transistor-level sizing replaces them "
-                      "with kit runs at every corner. The driver power is C V^2 f of every stage of a tapered chain "
-                      "per half.\n", _table(["Figure", "Value"], rows) + "\n"])
+    chosen = devices.on_resistance(instances["XMcs"] * INSTANCE_UM)
+    sizes = "; ".join(f"{r_on:g} ohm needs " + ", ".join(f"{width:.0f}" for width in devices.widths(r_on)) + " um"
+                      for r_on in (1.0, 2.0))
+    return "\n".join([
+        "## Device inputs\n",
+        "Each half switches a stack of three sg13_lv_nmos in series: XMcs on vss, under XMcg1 and XMcg2. The hand "
+        "analysis gives every device of the stack the lv on-resistance, so the stack's on-resistance is the lv "
+        "figure over each width, summed. The lv figure agrees with the bare lv share that the on-resistance bench "
+        "of `doc/primitives.md` measured, 0.611 ohm for 1000 um at tt. The upper widths are fixed ratios of the "
+        f"XMcs width, taken from the chosen sizing of `design/pa_core.sizing.toml`: {instances['XMcs']}, "
+        f"{instances['XMcg1']} and "
+        f"{instances['XMcg2']} instances of four 10 um fingers a half "
+        f"({', '.join(f'{count * INSTANCE_UM:.0f}' for count in instances.values())} um), which is "
+        f"{chosen:.2f} ohm a half by these figures. At the same ratios, {sizes} (XMcs, XMcg1, XMcg2). "
+        "The upper gates sit on their own biases rather than at 1.2 V, so for them the figure is a first "
+        "estimate.\n",
+        "The driver loads only the XMcs gate, because the upper gates are held by their biases. The drain "
+        "capacitance is the charge that the drain of the chosen half takes from 0 to 4.1 V in half a period, with "
+        "the gates of XMcg1 and XMcg2 at their tt biases and the kit's isolbox junctions of both wells, divided "
+        "by 4.1 V and scaled to 1 ohm by the stack's on-resistance. It comes from one ngspice run at tt "
+        "(`tests/test_analysis_spice.py`, `test_stack_drain_charge`) and leaves out the follower capacitors of "
+        "the top gate.\n",
+        "The predicted PAE and the stack capacitance use these figures at tt. The transistor-level sizing "
+        "replaces them with kit runs at every corner. The driver power is C V^2 f of every stage of a tapered "
+        "chain per half.\n",
+        _table(["Figure", "Value"], rows) + "\n"])
 
 
 def build(vdd=1.5, r_ons=(1.0, 2.0), devices=operating.Devices(), root=Path("."), schematic_runs=None):
@@ -201,9 +226,10 @@ def build(vdd=1.5, r_ons=(1.0, 2.0), devices=operating.Devices(), root=Path(".")
              "Switching CMOS Power Amplifiers for Wireless Communications (the thesis), and PAE from Study of the "
              "Inter-Stage Capacitor Effects of a RF CMOS Power Amplifier to Enhance Its Efficiency, eq. 1.\n",
              "Row 6 is met here when the drain peak over VDD, at the worst k_half, times 1.65 V stays within the "
-             "4.5 V of the lv and hv devices together. An ideal switch scales every voltage and current with VDD, "
-             "so output power at 1.35 V is the 1.5 V figure times (1.35/1.5)^2. `Shunt >= stack` tells whether "
-             "the shunt capacitance that the solution needs can hold the stack's own drain capacitance.\n",
+             f"{operating.STACK_LIMIT:g} V of the stack's three lv devices, 1.5 V of Vds each. An ideal switch "
+             "scales every voltage and current with VDD, so output power at 1.35 V is the 1.5 V figure times "
+             "(1.35/1.5)^2. `Shunt >= stack` tells whether the shunt capacitance that the solution needs can hold "
+             "the stack's own drain capacitance.\n",
              closed_form_section(), transformer_section(), bare_section()]
     for r_on in r_ons:
         parts.append(candidate_section(vdd, r_on, devices))
@@ -212,8 +238,8 @@ def build(vdd=1.5, r_ons=(1.0, 2.0), devices=operating.Devices(), root=Path(".")
         from gwatta.analysis import schematic
         parts.append(schematic.section(schematic_runs, root / "signoff" / "pa_core.limits.toml",
                                        schematic.sizing_section(root / "design" / "pa_core.sizing.toml")))
-    parts.append("## Not covered here\n\nThe ideal-switch analysis does not model the cascode node, the driver's "
-                 "edges or the kit devices' nonlinear capacitance. The transistor-level runs of the sizing and of "
-                 "the schematic section decide the operating point from its candidates. Neither covers the "
-                 "layout's wiring, which the extracted netlist adds.\n")
+    parts.append("## Not covered here\n\nThe ideal-switch analysis does not model the stack's inner nodes, the "
+                 "driver's edges or the kit devices' nonlinear capacitance. The transistor-level runs of the "
+                 "sizing and of the schematic section decide the operating point from its candidates. Neither "
+                 "covers the layout's wiring, which the extracted netlist adds.\n")
     return "\n".join(parts)

@@ -2,6 +2,7 @@
 
 import csv
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -16,9 +17,22 @@ def limits(path):
     """Rows of the specification by name: figure, min, max, unit, stretch."""
     try:
         data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise AnalysisError(f"cannot read the specification {path}: {error}") from error
-    return {row["name"]: row for row in data.get("spec", [])}
+    rows = data.get("spec")
+    if not isinstance(rows, list) or not rows:
+        raise AnalysisError(f"the specification {path} has no [[spec]] rows")
+    found = {}
+    for row in rows:
+        name = row.get("name") if isinstance(row, dict) else None
+        if not isinstance(name, str) or not isinstance(row.get("figure"), str) or "." not in row["figure"]:
+            raise AnalysisError(f"the specification {path} has a row without a name or a bench.figure: {row!r}")
+        for bound in ("min", "max"):
+            value = row.get(bound, 0)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise AnalysisError(f"the specification {path} has row {name} with {bound} = {value!r}")
+        found[name] = row
+    return found
 
 
 def values(path):
@@ -92,9 +106,14 @@ def section(folder, limits_path, sizing=None):
 
     header = ["Row", "Figure", "Limit", *CORNERS, "Least margin", "Run"]
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    skipped = []
     for name, row in rows.items():
         bench = row["figure"].split(".")[0]
+        kind = " (stretch)" if row.get("stretch") else ""
         if bench not in BENCHES.split():
+            skipped.append(name)
+            lines.append(f"| {name}{kind} | {row['figure']} {row.get('unit', '')} | {_bound(row)} | "
+                         + " | ".join("not run" for _ in CORNERS) + " | | |")
             continue
         cells, margins = [], []
         for corner in CORNERS:
@@ -106,17 +125,22 @@ def section(folder, limits_path, sizing=None):
             if margin(row, value) is not None:
                 margins.append(margin(row, value))
         least = f"{min(margins):+.3g}" if margins else ""
-        kind = " (stretch)" if row.get("stretch") else ""
+        command = COMMAND.format(corner="NAME").replace(BENCHES, bench)
         lines.append(f"| {name}{kind} | {row['figure']} {row.get('unit', '')} | {_bound(row)} | "
-                     + " | ".join(cells) + f" | {least} | `{COMMAND.format(corner='NAME').replace(BENCHES, bench)}` |")
+                     + " | ".join(cells) + f" | {least} | `{command}` |")
 
     say = ["## Schematic level\n",
-           "Every steady and gate figure of the specification from signoff's own runs of the schematic, "
-           "made by `make schematic` (one `signoff sim` per corner, NAME the corner's column). A corner's value "
-           "is the worst over k_half = -0.2, 0 and 0.6 for the steady rows, and over the 20 mismatch samples "
-           "for the duty rows. The margin is to the nearer bound, in the row's unit, "
-           "negative where the row is missed.\n",
+           "Every row of the specification, with the steady and gate figures from signoff's own runs of the "
+           "schematic, made by `make schematic` (one `signoff sim` per corner, NAME the corner's column). A "
+           "corner's value is the worst over k_half = -0.2, 0 and 0.6 for the steady rows, and over the 20 "
+           "mismatch samples for the duty rows. The worst is the least value for a row with a minimum, such as "
+           "the room rows of row 6, and the greatest for a row with a maximum. The margin is to the nearer "
+           "bound, in the row's unit, negative where the row is missed.\n",
            "\n".join(lines) + "\n"]
+    if skipped:
+        names = skipped[0] if len(skipped) == 1 else ", ".join(skipped[:-1]) + f" and {skipped[-1]}"
+        say.append(f"`make schematic` runs neither the benches nor the layout that measure {names}, so the "
+                   "table has no value for them.\n")
     if sizing:
         say.append(sizing)
     return "\n".join(say)
@@ -125,28 +149,153 @@ def section(folder, limits_path, sizing=None):
 # Fingers that doc/budgets.md took for pa_core before the reduced netlist.
 FINGER_BUDGET = 760
 
+INSTANCE_UM = 40.0   # four 10 um fingers
+
+# knobs of the sizing file: kind, unit and what each sets
+KNOBS = {
+    "lv_m": (int, "", "XMcs, the common-source device on vss, in instances of four 10 um fingers"),
+    "cg1_m": (int, "", "XMcg1, the middle device in its own isolated p-well"),
+    "cg2_m": (int, "", "XMcg2, the top device in its own isolated p-well"),
+    "vcas": (float, "V", "top-gate bias at tt, scaled by supply_scale at the other corners"),
+    "g1_ratio": (float, "", "vcg1, the middle gates' bias and the n-side of their wells, over vcas_f"),
+    "follow": (float, "", "share of the drain swing on the top gate, XCft over XCft and XCfb"),
+    "follow_pf": (float, "pF", "XCft and XCfb together"),
+    "c_sec_pf": (float, "pF", "secondary capacitor of the benches"),
+    "centre_pf": (float, "pF", "XCct from the primary's centre tap to vss"),
+    "stage4_n": (int, "", "XMn4, the nmos of the driver's last stage, in instances, which stage 3 and its "
+                          "footer follow"),
+    "en_um": (float, "um", "length of the enable's rppd XRen, which sets the soft start"),
+}
+FRACTIONS = ("g1_ratio", "follow")
+RUN = re.compile(r"^\s*(\w+) k_half (\S+)\s*$")
+
+
+def _knobs(data, path):
+    try:
+        knobs = data["knobs"]
+    except KeyError as error:
+        raise AnalysisError(f"the sizing {path} has no [knobs]") from error
+    if not isinstance(knobs, dict):
+        raise AnalysisError(f"the sizing {path} has [knobs] = {knobs!r}, not a table")
+    unknown = sorted(set(knobs) - set(KNOBS))
+    if unknown:
+        raise AnalysisError(f"the sizing {path} has knobs {', '.join(unknown)} that the analysis does not know")
+    for name, (kind, _, _) in KNOBS.items():
+        if name not in knobs:
+            raise AnalysisError(f"the sizing {path} has no knob {name}")
+        value = knobs[name]
+        kinds = (int,) if kind is int else (int, float)
+        least = 1 if kind is int else 0
+        if isinstance(value, bool) or not isinstance(value, kinds) or not math.isfinite(value) or value < least:
+            raise AnalysisError(f"the sizing {path} has {name} = {value!r}, not a finite {kind.__name__} of "
+                                f"{least} or more")
+    for name in FRACTIONS:
+        if knobs[name] > 1:
+            raise AnalysisError(f"the sizing {path} has {name} = {knobs[name]!r}, a fraction above 1")
+    return knobs
+
+
+def _runs(search, path):
+    """The search runs of a sizing file as (corner, k_half)."""
+    text = search.get("runs") if isinstance(search, dict) else None
+    if not isinstance(text, str) or not text.strip():
+        raise AnalysisError(f"the sizing {path} names no search runs")
+    found = []
+    for part in text.split(";"):
+        match = RUN.match(part)
+        try:
+            corner, k_half = match.group(1), float(match.group(2))
+        except (AttributeError, ValueError) as error:
+            raise AnalysisError(f"the sizing {path} has the search run {part.strip()!r}, not 'CORNER k_half K'") \
+                from error
+        if corner not in CORNERS or not math.isfinite(k_half):
+            raise AnalysisError(f"the sizing {path} has the search run {part.strip()!r} at an unknown corner")
+        found.append((corner, k_half))
+    return found
+
+
+def _search(search, path):
+    if not isinstance(search, dict):
+        raise AnalysisError(f"the sizing {path} has no [search]")
+    try:
+        settings = {key: search[key] for key in ("seed", "points", "rounds", "round_points")}
+        start = search["start"]
+    except (KeyError, TypeError) as error:
+        raise AnalysisError(f"the sizing {path} has no search setting {error}") from error
+    for key, value in settings.items():
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            raise AnalysisError(f"the sizing {path} has the search setting {key} = {value!r}, not a count")
+    if not isinstance(start, dict):
+        raise AnalysisError(f"the sizing {path} has the search start {start!r}, not a table")
+    return settings, start
+
+
+def _command(text, path):
+    for line in text.splitlines():
+        if line.startswith("# Command:") and line[len("# Command:"):].strip():
+            return line[len("# Command:"):].strip()
+    raise AnalysisError(f"the sizing {path} names no command in its '# Command:' line")
+
+
+def _start(command):
+    match = re.search(r"--start (\S+)", command)
+    if not match:
+        return ""
+    note = ", a record of the row 6 study (design/row6/README.md)" if match.group(1).startswith("design/row6/") else ""
+    return f", `{match.group(1)}`{note}"
+
 
 def sizing_section(path):
     """Markdown section: the chosen point of design/pa_core.sizing.toml and its finger count."""
     try:
-        data = tomllib.loads(Path(path).read_text())
-        point, bench, fingers = data["point"], data["bench"], data["fingers"]["mos"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        text = Path(path).read_text()
+        data = tomllib.loads(text)
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise AnalysisError(f"cannot read the sizing {path}: {error}") from error
-    rows = [f"| {key} | {value:g} |" if isinstance(value, float) else f"| {key} | {value} |"
-            for key, value in {**point, **bench}.items()]
+    knobs = _knobs(data, path)
+    settings, start = _search(data.get("search"), path)
+    runs = ", ".join(f"{corner} (k_half {k_half:g})" for corner, k_half in _runs(data["search"], path))
+    command = _command(text, path)
     try:
-        runs = ", ".join(f"{run['corner']} (k_half {run['k_half']:g})" for run in data["search"]["runs"])
+        fingers = data["fingers"]["mos"]
+        stage4_p = data["instances"]["XMp4"]["m"]
     except (KeyError, TypeError) as error:
-        raise AnalysisError(f"the sizing {path} names no search runs: {error}") from error
+        raise AnalysisError(f"the sizing {path} has no finger count or instance {error}") from error
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers <= 0:
+        raise AnalysisError(f"the sizing {path} has mos = {fingers!r} fingers, not a count")
+
+    # knob table, with the widths and biases that follow from each
+    extra = {"lv_m": f"{knobs['lv_m'] * INSTANCE_UM:g} um", "cg1_m": f"{knobs['cg1_m'] * INSTANCE_UM:g} um",
+             "cg2_m": f"{knobs['cg2_m'] * INSTANCE_UM:g} um",
+             "g1_ratio": f"about {knobs['g1_ratio'] * knobs['vcas']:.3g} V at tt",
+             "follow": f"XCft {knobs['follow'] * knobs['follow_pf']:.3g} pF, "
+                       f"XCfb {(1 - knobs['follow']) * knobs['follow_pf']:.3g} pF",
+             "stage4_n": f"{knobs['stage4_n'] * INSTANCE_UM:g} um of nmos, XMp4 {stage4_p} instances"}
+    rows = [f"| {name} | {knobs[name]:g}{' ' + unit if unit else ''} | {about} | {extra.get(name, '')} |"
+            for name, (_, unit, about) in KNOBS.items()]
+
+    # how the search came to the point
+    if settings["points"] or settings["rounds"]:
+        searched = (f"The search drew {settings['points']} points about its start and ran {settings['rounds']} "
+                    f"rounds of {settings['round_points']} points about the best so far (seed {settings['seed']}), "
+                    f"each judged on the worst of the steady bench at {runs}.")
+        if start == knobs:
+            searched += " No point that it drew scored better than the start, which it keeps."
+    elif start == knobs:
+        searched = (f"The search drew no point, so the chosen knobs are its start{_start(command)}. A searched "
+                    f"point would be judged on the worst of the steady bench at {runs}.")
+    else:
+        raise AnalysisError(f"the sizing {path} drew no search point, but its knobs are not its start")
+
     return "\n".join(["### Chosen point\n",
-                      f"From `design/{Path(path).name}`, which `make sizing` writes. The search judged each "
-                      f"point on the worst of the steady bench at {runs} and the gate bench at ss_hot_low, and "
-                      "the row 6 study (doc/row6_study.md, attempt 2) gives its targets. The "
-                      f"switch is {point['lv_fingers']} fingers of 10 um sg13_lv_nmos under the hv ratio times as "
-                      "many sg13_hv_nmos fingers, and the driver's last stage is `last_stage_um` of nmos with "
-                      "`pn_ratio` times as much pmos, the earlier stages smaller by `taper` each.\n",
-                      "| Knob | Value |", "|---|---|", *rows, "",
+                      f"From `design/{Path(path).name}`, written by `{command}`. {searched} The chosen knobs "
+                      "were run in the steady bench at every corner and k_half and in the gate bench at every "
+                      "corner, and the file holds those figures. "
+                      "Each half switches a stack of three sg13_lv_nmos (XMcs under XMcg1 and XMcg2), so the "
+                      "knobs set the three devices' instance counts, the biases of the two upper gates, the "
+                      "follower of the top gate, the secondary and centre-tap capacitors and the driver's last "
+                      "stage.\n",
+                      "| Knob | Value | Sets | Gives |", "|---|---|---|---|", *rows, "",
                       f"The schematic holds {fingers} MOS fingers, against the {FINGER_BUDGET} that doc/budgets.md "
                       "took for pa_core. The benches simulate the reduced netlist, whose size follows the gate "
                       "pieces and not the fingers, so the per-run limits of doc/budgets.md are checked on the first "
