@@ -7,7 +7,9 @@ with the kit's models and in a finite-feed class-E solver, and rows 14 and 15 on
 reading of the plan with nothing simulated yet. Rows 16 to 20 come from the review of the
 reduced-netlist extraction, row 21 corrects row 1, and rows 22 to 24 come from the review
 of the operating point with the kit's stacks. Rows 25 to 30 come from the review of the
-row 6 study against the kit's own files, and the row 6 bound (``make bound``) covers them.
+row 6 study against the kit's own files, and the row 6 topology search (``make topologies``)
+answers them. Rows 31 to 35 come from the review of the switch choice and from the runs held
+out on the chosen switch.
 
 .. list-table::
    :header-rows: 1
@@ -53,12 +55,14 @@ row 6 study against the kit's own files, and the row 6 bound (``make bound``) co
      - Breaks rows pout and drain_eff.
      - The switch is sized from transistor-level steady runs at ss_hot_low, against the
        large-signal peak current and with the cascode-node loss in the budget.
-     - ``make sizing`` (``gwatta size --points 100 --seed 4 --jobs 6``) judged 101 points
-       of the schematic in the steady bench at ss_hot_low and ff_hot_high, then ran the
-       chosen one at every corner and k_half, and wrote ``design/pa_core.sizing.toml``.
-       The switch is 2.0 mm of lv under 9.76 mm of hv per half. ``make schematic``
-       (``signoff sim``) gives at least 19.4 dBm and 42.1 % drain efficiency, both at
-       ss_hot_low with k_half −0.2 (``doc/analysis.md``, "Schematic level").
+     - The first sizing (``gwatta size --points 100 --seed 4 --jobs 6`` at commit 9f4cafa)
+       judged 101 points of the schematic in the steady bench at ss_hot_low and
+       ff_hot_high, then ran the chosen one at every corner and k_half, and wrote the
+       sizing file now kept as ``design/row6/attempt1.sizing.toml``. Its switch was 2.0 mm
+       of lv under 9.76 mm of hv per half, and ``make schematic`` (``signoff sim``) gave at
+       least 19.4 dBm and 42.1 % drain efficiency, both at ss_hot_low with k_half −0.2.
+       The present switch is sized the same way (``make sizing``,
+       ``design/pa_core.sizing.toml``).
    * - 4
      - A vcas near 2.1 V lifts the cascode node above the lv limits.
      - The node x settles at 1.72 V with vcas at 2.31 V at ff and −40 °C, and at 1.5 to
@@ -127,8 +131,10 @@ row 6 study against the kit's own files, and the row 6 bound (``make bound``) co
      - Twelve rows, each pair at the kit's lowest statement. vdb_hv is shown out of reach
        by analysis and stays an unmet binding row.
      - The twelve peak figures of the steady bench at every corner (``make schematic``)
-       and the vdb_hv analysis of ``doc/row6_study.md``. vdb_hv stays a binding row,
-       missed and pending.
+       and the vdb_hv analysis of ``doc/row6_study.md`` held vdb_hv as a missed binding
+       row while the switch had an hv device. With attempt 4 the block holds none, and the
+       lock states row 6 as the six lv peak rows and six room rows that judge every MOS
+       against its own type's maxima (rows 25 and 33).
    * - 10
      - The project cannot add out_of_reach to a locked row.
      - ``signoff validate`` refused a locked row declared again by the project.
@@ -297,12 +303,13 @@ row 6 study against the kit's own files, and the row 6 bound (``make bound``) co
      - The trade of rows pout to pae against row 6 is measured with kit stacks sized at
        ss_hot_low, as a curve of efficiency and power against the drain peak, and the
        operating point is chosen from it.
-     - The trade curve of ``doc/row6_study.md`` (``make row6``: ``gwatta row6 --draws 120
-       --seed 6``, commit fcdd30d, tables in ``doc/row6_trade.md``, plot
+     - The trade curve of ``doc/row6_study.md`` (``gwatta row6 --draws 120 --seed 6`` at
+       commit fcdd30d, whose code commit 17f0e83 holds, tables in ``doc/row6_trade.md``, plot
        ``doc/row6_trade.png``). Every front point whose steady drain peak at ff_hot_high is
        below 4.5 V stays below 40 % drain efficiency at ss_hot_low, and the one point that
-       meets vds_hv in steady state reaches 34 %. The operating point is chosen from the three
-       attempts of the same document (attempt 2, ``make sizing``). The hand analysis flags
+       meets vds_hv in steady state reaches 34 %. The operating point was first chosen from the
+       three attempts of the same document (attempt 2) and is now attempt 4, on the stack
+       of three lv devices that the topology search found. The hand analysis flags
        each candidate whose shunt is below the stack's own capacitance (``doc/analysis.md``,
        column "Shunt >= stack").
    * - 23
@@ -314,14 +321,15 @@ row 6 study against the kit's own files, and the row 6 bound (``make bound``) co
      - x is judged from kit transients at every corner, and the study holds it with
        something that acts during the edges (capacitance from x to vss, a cascode gate
        that follows the drain, a slower drain edge).
-     - The cascode-node cases of ``doc/row6_study.md`` (``make cascode``: ``gwatta cascode``
-       on the chosen point, every corner and k_half −0.2, 0 and 0.6, tables in
+     - The cascode-node cases of ``doc/row6_study.md`` (``gwatta cascode`` at commit
+       efa7d95, whose code commit 17f0e83 holds, on attempt 2's point, every corner and
+       k_half −0.2, 0 and 0.6, tables in
        ``doc/row6_cascode.md``): a capacitor from x to vss, a cascode gate that follows the
        drain and the cascode bias. With the kit's stacks x stays below its 1.5 V share in
        steady state, so the overshoot of this row does not appear. The follower lifts x
        toward 1.5 V and, with 20 or 28 units, meets vgd_hv, at a cost of 4.4 to 6.4 points
-       of drain efficiency (attempt 3 searched the tuning around it). The steady bench's lv peaks at every corner are in ``doc/analysis.md``
-       (``make schematic``).
+       of drain efficiency (attempt 3 searched the tuning around it). The steady bench's
+       lv peaks at every corner are in ``doc/analysis.md`` (``make schematic``).
    * - 24
      - Turn-on from the idle state exceeds the stack.
      - With the switch gates parked at vdd/2 a 1 Ω stack idles at 60 mA per half at tt
@@ -333,8 +341,9 @@ row 6 study against the kit's own files, and the row 6 bound (``make bound``) co
        the abrupt start is always reported.
      - ``pa_core`` has an enable, ``en``, that parks both switch gates at vss, and every
        bench starts from that idle state (``tests/test_design.py``,
-       ``test_enable_low_parks_both_gates_at_vss``: gates within 0.4 mV of vss, at most
-       52 uA from the power-stage supply, at every corner). The drive is held by ``en`` until
+       ``test_enable_low_parks_both_gates_at_vss``: on attempt 2's schematic, gates within
+       0.4 mV of vss and at most 52 uA from the power-stage supply at every corner). The
+       drive is held by ``en`` until
        the chain swings rail to rail, and a soft start opens the stage-3 footer over about
        two periods. ``make study`` reports the ramped drive, an early enable, the abrupt
        start and the supply ramp at both fast corners (``doc/row6_study.md``, section "Idle
@@ -345,22 +354,25 @@ row 6 study against the kit's own files, and the row 6 bound (``make bound``) co
        analysed.
      - With the hv bulk on x in an isolated p-well, vdb_hv equals vds_hv, so the pair is
        bound by the swing across the device and not by the supply. A stack of hv devices
-       in their own wells could share the drain swing at 1.6 V each.
+       could share the drain swing at 1.6 V each.
      - Misleads the topology choice and a pending reason.
-     - The row 6 bound covers every topology of the plan's table and two stacks of
+     - The row 6 topology search runs every topology of the plan's table and two stacks of
        thin-oxide devices, each with its own pair limits.
-     - ``make bound`` (``gwatta bound --draws 200 --rounds 4 --seed 17``), tables in
-       ``doc/row6_bound.md`` and section "Bound over the stack topologies" of
-       ``doc/row6_study.md``. With every pair it can meet held over the whole run, the
-       plan's cascode (bulks on vss, vdb_hv left out) reaches 38.9 % drain efficiency, the
-       hv bulk on x none, two hv devices in wells 7.8 %, three none, and lv under three lv
-       in wells 39.7 %, against 40 %. The focused run of lv under two lv in wells
-       (``gwatta bound --topology lv_two --draws 300 --rounds 16 --seed 31``,
-       ``doc/row6_bound_lv_two.md``) reaches 45.6 %, and attempt 4 on it (``make
-       attempt4``, ``design/row6/attempt4.toml``) holds rows 1 to 5 and every lv pair at
-       every corner and k_half with 42.1 %. That stack has no hv device, so vdb_hv, vds_hv
-       and vgd_hv stay pending on attempt 2 with these figures, and section "Choice" of
-       ``doc/row6_study.md`` states what is left for the specification to decide.
+     - ``make topologies`` (``gwatta topologies --draws 200 --rounds 4 --seed 17``), run at
+       commit c4267c5 under the command's old name, tables in ``doc/row6_bound.md`` and
+       section "Search over the stack topologies" of ``doc/row6_study.md``. It is a random
+       search, and its figures are the best that 200 draws and 4 rounds reached. With every
+       pair it can meet held over the whole run, it found 38.9 % drain efficiency for the
+       plan's cascode (bulks on vss, vdb_hv left out), none for the hv bulk on x, 7.8 % for
+       two hv devices in wells, none for three and 39.7 % for lv under three lv in wells,
+       against 40 %. A focused run of lv under two lv in wells with 300 draws and 16 rounds
+       (``gwatta topologies --topology lv_two --draws 300 --rounds 16 --seed 31``, run at
+       commit 69965a4, ``doc/row6_bound_lv_two.md``) reached 45.6 % where the run of all
+       six found none. Attempt 4 on it holds every binding row at every corner and k_half
+       with 42.1 % and is now ``pa_core``'s switch (``design/pa_core.spice``,
+       ``design/pa_core.sizing.toml``), so its isolated wells are part of the schematic
+       and benches and no hv device or hv row remains. The isolated-well primitive is the
+       issue of the isolated stack primitive (issue 26), not built yet.
    * - 26
      - The plan's figures for x came from a coarse run, and with them the isolated well
        would conduct.
@@ -368,16 +380,18 @@ row 6 study against the kit's own files, and the row 6 bound (``make bound``) co
        isolbox by 1.05 to 1.25 V.
      - Misleads the topology choice.
      - x below the isolation's n-side at every corner and start is a measured figure.
-     - The bound holds every well at most 0.1 V above its n-side over the whole run, at
-       ss_hot_low, ff_cold_high and ff_hot_high and every k_half, with the n-side on the
-       cascode bias, on the well's own drain or on the stack's drain
-       (``tests/test_bound.py``, ``test_drain_ceiling_and_forward_well_are_excess`` and
-       ``test_the_forward_allowance_passes_nanoamperes``: 7 nA at 0.1 V in a 150 µm well at
-       125 °C). Attempt 4's benches hold each well's whole-run peak over its n-side
-       (``well_over_nside_v`` of ``design/row6/attempt4.toml``): at most 0.100 V, the
-       upper well of the p half against its own drain at turn-on (tt, k_half 0.6), and
-       34 mV for the lower wells against vcg1. No isolated well is drawn, because the
-       chosen point is still attempt 2.
+     - The topology search holds every well at most 0.1 V above its n-side over the whole
+       run, at ss_hot_low, ff_cold_high and ff_hot_high and every k_half, with the n-side on
+       the cascode bias, on the well's own drain or on the stack's drain
+       (``tests/test_topologies.py``, ``test_drain_ceiling_and_forward_well_are_excess``
+       and ``test_the_forward_allowance_passes_nanoamperes``: 7 nA at 0.1 V in a 150 µm
+       well at 125 °C). The isolated wells are now part of ``pa_core``'s schematic and
+       benches, which print each well's whole-run peak over its n-side
+       (``well_<instance>_over_nside_v`` and the largest, ``well_over_nside_v``). In
+       ``design/pa_core.sizing.toml`` the upper well of the p half reaches 0.1004 V over
+       its own drain at turn-on (tt, k_half 0.6), and the lower wells at most 35 mV over
+       vcg1. The isolated-well primitive is the issue of the isolated stack primitive
+       (issue 26), not built yet.
    * - 27
      - Turn-on overshoot was taken off the stack total, but it lands on single nodes.
      - The 0.32 V overshoot of x in attempt 1 takes x to about 1.8 V, which breaks vds_lv
@@ -385,19 +399,19 @@ row 6 study against the kit's own files, and the row 6 bound (``make bound``) co
        met.
      - Breaks row 6 at turn-on.
      - Each device's ceiling is its own share less its own overshoot.
-     - Every bound run starts from the idle state and ramps the gate drive over five
-       periods, and each pair of each device is judged by its whole-run peak, so each
-       share already includes that device's own overshoot
-       (``test_a_peak_just_past_its_limit_is_excess``, one case for each of the twelve
-       pairs).
+     - Every run of the topology search starts from the idle state and ramps the gate drive
+       over five periods, and each pair of each device is judged by its whole-run peak, so
+       each share already includes that device's own overshoot
+       (``tests/test_topologies.py``, ``test_a_peak_just_past_its_limit_is_excess``, one
+       case for each of the twelve pairs).
    * - 28
-     - A linear equivalent of the stack's charge gives an optimistic bound.
+     - A linear equivalent of the stack's charge gives an optimistic figure for a topology.
      - Tuned for a linear 3.9 pF, an ideal switch peaked at 3.18 × VDD; the same tuning
        with the stack's nonlinear charge peaked at 6.2 × VDD.
      - Misleads the topology choice.
-     - The bound uses each stack's own charge at each corner and is checked with the kit
+     - The search uses each stack's own charge at each corner and is checked with the kit
        stack in ngspice.
-     - The bound simulates the kit's devices themselves in the stated network
+     - The topology search simulates the kit's devices themselves in the stated network
        (``benches/bound.sp``), at every corner that it judges, so no linear equivalent is
        used anywhere in it.
    * - 29
@@ -406,10 +420,11 @@ row 6 study against the kit's own files, and the row 6 bound (``make bound``) co
      - Misleads the topology choice.
      - The on-resistance is swept for each topology and each one's best is reported.
      - The draws take the lv width from 600 to 5000 µm and each upper device from 0.5 to
-       7 times it, and ``doc/row6_bound.md``, section "On-resistance", gives each
-       topology's best in eight bands of its measured on-resistance (one half, tt,
+       7 times it, and ``doc/row6_bound.md``, section "On-resistance", gives the best point
+       found for each topology in eight bands of its measured on-resistance (one half, tt,
        ``benches/bound_ron.sp``), which held 2.26 Ω against 2.17 Ω by hand for 1 mm of lv
-       under 2 mm of hv (``test_on_resistance_agrees_with_the_per_width_figures``).
+       under 2 mm of hv (``tests/test_topologies.py``,
+       ``test_on_resistance_agrees_with_the_per_width_figures``).
    * - 30
      - The kit's LVS extracts an isolbox only with its marker, and its n-side pin may land
        on a net of its own.
@@ -418,14 +433,70 @@ row 6 study against the kit's own files, and the row 6 bound (``make bound``) co
      - Blocks LVS of the isolated well.
      - The project draws no marker, writes no isolbox in the schematic, and adds the kit's
        isolbox model in the benches as a stated stand-in.
-     - Not drawn: no topology with an isolated well was chosen, so the isolated-well
-       primitive waits. The bound's benches add the kit's isolbox model between each well,
-       its n-side and vss as that stand-in (``gwatta/studies/bound.py``). At 80 °C and
-       above, ngspice settles the model on operating points that break Kirchhoff's
-       current law (the well some 8 V below its n-side), so the bound guesses each well's
-       first value, integrates with Gear's rule and refuses a run whose reverse-biased
-       junction carries over 1 mA (``test_a_reverse_junction_that_carries_a_milliampere_fails``)
-       or whose stage draws over 5 mA before any drive.
+     - ``design/pa_core.spice`` holds attempt 4's isolated wells and writes no isolbox.
+       ``benches/steady.sp`` and ``benches/gate.sp`` add the kit's isolbox model between
+       each well, its n-side and vss as that stand-in, sized by ``gwatta size``, and so do
+       the benches of the topology search (``gwatta/studies/topologies.py``). The wells are
+       not drawn yet, because the isolated-well primitive is the issue of the isolated
+       stack primitive (issue 26), not built yet. At 80 °C and above, ngspice settles the
+       model on operating points that break Kirchhoff's current law (the well some 8 V
+       below its n-side). The search therefore guesses each well's first value,
+       integrates with Gear's rule and refuses a run whose reverse-biased junction carries
+       over 1 mA (``test_a_reverse_junction_that_carries_a_milliampere_fails``) or whose
+       stage draws over 5 mA before any drive
+       (``test_a_run_that_does_not_start_idle_fails``).
+       ``pa_core``'s benches give each well and vcg1 a first guess and integrate with
+       Gear's rule, and gwatta's own runs of them refuse a run whose stage idles above
+       1 mA.
+   * - 31
+     - Row 6 is met only for the bench's own start.
+     - The bench raises ``en`` under a ramped drive. A transmitter can raise ``en`` under
+       full RF, or hold ``en`` high with no RF, where the self-biased chain parks both
+       switch gates near vdd/2 and the stack draws about 60 mA a half at ff_hot_high
+       before the RF arrives.
+     - High. Can hide a row 6 failure.
+     - The project's configuration judges the room rows with ``en`` rising under full RF
+       and with RF arriving while ``en`` is high, at both fast corners.
+     - Not yet, the issue of the starts (issue 25). Today ``make study``
+       (``gwatta/studies/turnon.py``) runs the ramped drive, the early enable, the abrupt
+       start and the supply ramp on the chosen design and reports every peak and room.
+   * - 32
+     - The lv top device cannot survive the loss of its gate bias.
+     - With vcas absent or late at ff and 1.65 V on ct, the top gate sits at 0 V under a
+       drain at 1.65 V, so its vgd is 1.65 V at DC against its 1.6 V maximum.
+     - Medium. Breaks row 6 when the bias is lost.
+     - The upper gates get a floor derived from ct, and the supply-ramp start is run with
+       vcas absent and with vcas late.
+     - Not yet, issue 25.
+   * - 33
+     - The room rows alone would take the maxima out of the lock.
+     - A room row holds only ``min = 0``, so the maxima come from the kit reader. A reader
+       that took the LV card's SOA line for vds would pass 1.55 V of drain to source.
+     - Medium. Weakens a check.
+     - The lock keeps the six lv peak rows with their maxima beside the room rows, and a
+       test holds the kit module's maxima against the lock's table.
+     - The lock (``signoff/pa_core.limits.toml``, row 6) and ``tests/test_kit.py``:
+       ``test_voltage_max_matches_the_specification_table`` and ``test_voltage_max``.
+       ``tests/test_room.py``: ``test_lv_past_its_maximum_fails_and_hv_within_passes``.
+   * - 34
+     - Nothing checks the net on an isolated well's n-side.
+     - Both LVS engines match a ring that lands on vss. In silicon the upper well of each
+       half, on x2, then forward-biases, clamps x2 near 0.7 V and puts about 3.8 V on the
+       top device.
+     - Medium. Lets a broken well pass.
+     - The guard check reads each well's tie net and n-side net, the benches take the
+       terminals of their isolbox stand-ins from the extracted nets, and a fault
+       ``well_nside_to_vss`` is added.
+     - Not yet. The guard check comes with the issue of the isolated stack primitive
+       (issue 26), and the fault with the switch core issue (issue 27).
+   * - 35
+     - The cascode bias must not lead the supply either.
+     - With the supply ramped from 0 and vcas already up, the top gate sits about 2.0 V
+       above its source, drain and well.
+     - Medium. Breaks row 6 at power-up.
+     - The upper gates' bias stays within 1.6 V of ct for every order and rate of the
+       supply and the bias.
+     - Not yet, issue 25 (bias order).
 
 Equations 4.19 to 4.21 and the cascode-node loss of chapter 5 are those of *High
 Efficiency Switching CMOS Power Amplifiers for Wireless Communications*. The centre-tap

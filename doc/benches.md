@@ -4,40 +4,50 @@
 
 ## Network
 
-Every supply and bias reaches the block through a bond wire of 1 nH with Q = 50 at 1.8 GHz (0.226 ohm in series), and vss through four of them in parallel. Every source is referred to the board ground, so the block sees the bounce of its own vss as it would on a board.
+Every supply and bias reaches the block through a bond wire of 1 nH with Q = 50 at 1.8 GHz (0.226 ohm in series), and vss through four of them in parallel. Every source is referred to the board ground, so the block sees the bounce of its own vss as it would on a board. The power-stage supply feeds the primary's centre tap, and the primary halves connect straight to the drains, so there is no series capacitor.
 
 | Element | Value | Note |
 |---|---|---|
 | Driver supply `Vvdd` | `{vdd}` | one bond wire to `vdd` |
 | Cascode bias `Vcas` | `vcas_nom` × `{supply_scale}` | one bond wire to `vcas` |
-| Power-stage supply `Vpa` | `{vdd_pa}` | one bond wire to each of `drain_p` and `drain_n` (the drain feed) |
+| Power-stage supply `Vpa` | `{vdd_pa}` | one bond wire to the centre tap `ct` (the centre-tap feed) |
 | vss | board ground | four bond wires |
 | Enable `Ven` | 0 until `en_at` periods, then `{vdd}` in 50 ps | straight to `en`, a logic input |
 | Source | 100 ohm differential, available power `p_in` | sine at 1.8 GHz, amplitude ramped over `ramp` periods |
-| Primary | two halves of 1.5 nH/(1 + k_half), coupled by `{k_half}`, 1.695 ohm each | centre to the block's `ct`, held to ground by 10 Mohm |
+| Primary | two halves of 1.5 nH/(1 + k_half), coupled by `{k_half}`, 1.695 ohm each | from `drain_p` and `drain_n` to `ct` |
 | Secondary | 12 nH, 13.57 ohm, coupling 2.25 nH/sqrt(12 nH × L_half) to each half | end-to-end k = 0.75 |
 | Secondary tuning | `c_sec`, lossless, in series with the load | |
 | Load | 50 ohm | |
+| Isolation junctions `Xiso1_p/n`, `Xiso2_p/n` | the kit's isolbox | stand-ins for the junctions of the four isolated wells, outside the block |
 
-The bench settings are test conditions of the design and come from `design/pa_core.sizing.toml`:
+The block's schematic writes no isolbox, because signoff's LVS refuses one and the kit's LVS takes the well as a wire, and neither extraction carries the junctions. Each bench therefore adds the kit's isolbox between each well, its n-side and vss:
+
+| Instance | Well | n-side | Side |
+|---|---|---|---|
+| `Xiso1_p`, `Xiso1_n` | `x1_p`, `x1_n` (bulk and source of `XMcg1`) | `vcg1` | 32.91 µm |
+| `Xiso2_p`, `Xiso2_n` | `x2_p`, `x2_n` (bulk and source of `XMcg2`) | `drain_p`, `drain_n` | 27.94 µm |
+
+Each junction takes the area of its device's rows with the rim of its rings, and `gwatta size` writes the sides from the device counts. At 80 °C and above ngspice can settle the isolbox on an operating point that breaks Kirchhoff's current law, with the well volts below its n-side, and at ff_cold_high the same happened on vcg1 (`doc/row6_study.md`, section "The isolation junction in ngspice"). Both benches therefore give each well a first guess of 0.5 V and vcg1 one of 1.1 V, and integrate with Gear's rule. The runs of gwatta's own commands refuse a steady run whose stage draws more than 1 mA before any drive, because a run that idles that high started from a false operating point. Signoff's runs have no such refusal and report the idle current as the stretch row `idle`.
+
+The bench settings are test conditions of the design. `gwatta size` writes `vcas_nom`, `c_sec` and the isolbox sides from `design/pa_core.sizing.toml`:
 
 | Setting | Value |
 |---|---|
-| `vcas_nom` | 1.611 V at 1.0 × supply |
-| `c_sec` | 0.752 pF (tunes out 0.87 of w L_T2) |
+| `vcas_nom` | 1.842 V at 1.0 × supply |
+| `c_sec` | 0.692 pF |
 | `p_in` | 3 mW (4.8 dBm) available from the source |
 | `ramp` | 10 periods |
 | `en_at` | 2.5 periods |
 
-The source's available power is 3 mW, where the hand analysis took 1 mW. The bounce of vss at the second harmonic (finding 7) reaches the first stage as a common-mode input of 0.3 to 0.4 V amplitude and skews its duty. Without the cross-coupled inverters of `pa_core`, the gate duty read 55.4 % at tt and 59.4 % at ff_cold_high with 3 mW, and at ss_hot_low with 1 mW the halves stopped switching in antiphase (15 % drain efficiency). The chosen schematic still met rows 1 to 5 with 1 mW at tt, ss_hot_low and ff_cold_high (gate duty 50.0 to 52.1 %), so 3 mW is a margin, not a need. These runs were made with `gwatta.bench.simulate` on edited copies of the deck and schematic, and are not repeated by any command of the project.
+The source's available power is 3 mW, where the hand analysis took 1 mW. The bounce of vss at the second harmonic (finding 7 of `doc/design_review.rst`) reaches the first stage as a common-mode input of 0.3 to 0.4 V amplitude and skews its duty. Without the cross-coupled inverters of `pa_core`, the gate duty read 55.4 % at tt and 59.4 % at ff_cold_high with 3 mW, and at ss_hot_low with 1 mW the halves stopped switching in antiphase (15 % drain efficiency). Attempt 2's schematic still met rows 1 to 5 with 1 mW at tt, ss_hot_low and ff_cold_high (gate duty 50.0 to 52.1 %), so 3 mW is a margin, not a need. These runs were made with `gwatta.bench.simulate` on edited copies of the deck and of attempt 2's schematic, and are not repeated by any command of the project.
 
 ## Runs
 
-Each run starts from the DC operating point with no RF and `en` low, which is the idle state of the block. The drive then ramps to full amplitude over 10 periods, and `en` rises 2.5 periods into the ramp, once the driver chain swings rail to rail. The soft start of `pa_core` then lets the switch on-time grow over about five periods (doc/row6_study.md, section "Idle and turn-on").
+Each run starts from the DC operating point with no RF and `en` low, which is the idle state of the block. The drive then ramps to full amplitude over 10 periods, and `en` rises 2.5 periods into the ramp, once the driver chain swings rail to rail. The enable's rppd and the stage-3 footer then soften the start (`doc/row6_study.md`, section "Idle and turn-on").
 
 | Bench | Periods | Measured over |
 |---|---|---|
-| steady | 24 (10 ramp, 14 after) | the last 4 periods; peaks over the whole run |
+| steady | 24 (10 ramp, 14 after) | the last 4 periods; peaks, rooms and wells over the whole run |
 | gate | 16 (10 ramp, 6 after) | the last 4 periods |
 
 ## Figures
@@ -50,35 +60,48 @@ Each run starts from the DC operating point with no RF and `en` low, which is th
 | `pdc_driver_mw` | mean power from `Vvdd` and `Vcas` (the bias draws microwatts) |
 | `pdc_stage_mw` | mean power from `Vpa` |
 | `idle_ma` | current of `Vpa` at the DC operating point, with `en` low |
-| `v??_lv_peak_v`, `v??_hv_peak_v` | largest absolute terminal voltage of each pair over the whole run and over every device of that type, from the node voltages of the nets that the schematic gives each device |
+| `v??_lv_peak_v` | largest absolute voltage of each terminal pair over the whole run and over every sg13_lv_nmos and sg13_lv_pmos |
+| `v??_hv_peak_v` | the same over every sg13_hv_nmos, printed only for a block that holds one (`pa_core` holds none) |
+| `v??_room_v` | least room of each terminal pair over every MOS of the block, where a device's room is the maximum that the kit's model card states for its own type less its largest absolute voltage across the pair over the whole run |
+| `well_<instance>_over_nside_v` | largest voltage of one isolated well over its n-side over the whole run, one figure for each isolbox of the deck (`well_xiso1_p_over_nside_v` and so on) |
+| `well_over_nside_v` | the largest of the well figures |
 | `von_drain_pct` | drain voltage against vss where the gate of its switch rises through 0.5 × vdd, the largest over both halves and the last 4 periods, in percent of `{vdd_pa}` |
 | `h2_dbc` | second harmonic over fundamental of the load voltage |
 | `vss_bounce_mv` | peak-to-peak voltage of the block's vss against board ground over the last 4 periods |
 | `edge_ps` | slowest 20 % to 80 % of vdd transition, rising or falling, of either switch gate against vss |
 | `duty_p_pct`, `duty_n_pct` | time above 0.5 × vdd over the last 4 periods, for each gate against vss |
 
-The peak figures read the device list from `design/pa_core.spice`. A net that is a port of the block is probed at the bench node it is wired to (vss is `vss_i`), and an inner net as `xdut.NET`. The post script fails, and so voids the run, when the raw file, a vector, a parameter or a window is missing, or a value is not a number.
+The peak and room figures read the device list from `design/pa_core.spice`, with the MOS of every model and those inside subcircuits of the netlist under their instance path. A net that is a port of the block is probed at the bench node it is wired to (vss is `vss_i`), and an inner net as `xdut.NET`. A MOS whose model has no maxima in the kit voids the run, so no device can go unjudged. The post script also fails, and so voids the run, when the raw file, a vector, a parameter or a window is missing, or a value is not a number.
+
+After the figures of a steady run, `post.py` prints one comment line for each room figure, naming the device, its model, the pair, the instant and the corner that set it:
+
+```
+# vgs_room_v 0.0234508 V: XMcg2_n (sg13_lv_nmos), abs(Vgs) 1.57655 V against its 1.6 V maximum at 13.2444 ns, corner ff_cold_high, k_half 0
+```
+
+Signoff keeps these lines in each run's `post.log` and does not judge them. The corner comes from `SIGNOFF_CORNER`, which signoff sets. In a run by hand without it, the line reads `corner not given (SIGNOFF_CORNER unset)`.
 
 ## Running a bench by hand
 
 From the repository root, with the venv's python first on PATH:
 
 ```
-PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/pa_core.toml steady gate --schematic --corner tt
-build/venv/bin/python benches/post.py steady --run build/signoff/pa_core/spec/steady/tt_k_half_0.0
+PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/pa_core.toml steady gate --schematic --corner tt --out build/schematic/tt
+SIGNOFF_CORNER=tt build/venv/bin/python benches/post.py steady --run build/schematic/tt/spec/steady/tt_k_half_0.0
 ```
 
 `make schematic` runs both benches at every corner into `build/schematic/CORNER`, and `make analysis` turns those runs into the schematic table of `doc/analysis.md`.
 
 ## Runs outside signoff
 
-The design commands (`gwatta size`, `gwatta study`, `gwatta cascode` and `gwatta row6`) run the same decks without signoff, through `gwatta.bench`. It takes the sized schematic and the deck as text, writes its own header of model sections, temperature and parameters for the corner (`gwatta.bench.header`), and runs ngspice on one thread in a folder for each run. `gwatta.design` gives it those texts for a design point, with the instance sizes written into `design/pa_core.spice` and the bench settings into the deck (`gwatta.design.netlists`). On the chosen point, the figures of `gwatta size` in `design/pa_core.sizing.toml` agreed with those of `make schematic` to every printed digit, for pout, drain efficiency, PAE, vds_hv and vdb_hv at every corner and k_half.
+The design commands `gwatta size`, `gwatta study` and `gwatta topologies` run ngspice without signoff, through `gwatta.bench`. It takes the sized schematic and the deck as text, writes its own header of model sections, temperature and parameters for the corner (`gwatta.bench.header`), and runs ngspice on one thread in a folder for each run. `gwatta.sizing.netlists` gives `gwatta size` and `gwatta study` those texts for a set of knobs, with the instance sizes written into `design/pa_core.spice` and the bench settings and isolbox sides into the deck. `gwatta topologies` runs its own benches, `benches/bound.sp` and `benches/bound_ron.sp`. On the chosen point, every figure of `design/pa_core.sizing.toml` at every corner and k_half agreed to the printed digit with `signoff run signoff/pa_core.toml -D variant=schematic -D layout=` on commit 2af9ed2.
 
 A run of your own goes the same way:
 
 ```
 from gwatta import bench, design, sizing
 
-point, _ = sizing.load()
-figures = bench.simulate("build/run", *design.netlists(point), bench.corners()["tt"], 0.0, bench.models_folder())
+knobs, _ = sizing.load()
+cells, deck = sizing.netlists(knobs, design.array_area_per_um(sizing.MODEL))
+figures = sizing.check_idle(bench.simulate("build/run", cells, deck, bench.corners()["tt"], 0.0, bench.models_folder()))
 ```

@@ -1,27 +1,45 @@
 # Row 6 study
 
-Row 6 bounds the peak voltage of every terminal pair of every MOS device of `pa_core`, over the whole run from the idle state through RF turn-on to steady state. The limits are 1.5 V drain to source and 1.6 V for every other pair of the lv devices, and 3.0 V for the drain, gate and source pairs and 1.6 V for the bulk pairs of the hv devices. This study measures what the stack's own charge makes row 6 cost in drain efficiency, tries two ways to hold the cascode node, gives the block an enable and a soft start, records three attempts at the schematic level, bounds the drain efficiency of every stack topology under its own pair limits, and records a fourth attempt on the one topology whose bound clears 40 %. Attempt 2 is the chosen point of `design/pa_core.sizing.toml` and `design/pa_core.spice`.
+Row 6 limits the voltage across every terminal pair of every MOS device of `pa_core`, over the whole run from the idle state through RF turn-on to steady state. Each device is held to the maxima that the kit states for its own type, which for the lv devices are 1.5 V drain to source and 1.6 V for every other pair. The specification states row 6 as six lv peak rows and six room rows (`steady.v??_room_v`, at least 0 V). A device's room is its type's maximum less its largest voltage across the pair, and each room row is the least room over every MOS of the block.
+
+The switch of `pa_core` is attempt 4 of this study, the chosen point of `design/pa_core.spice` and `design/pa_core.sizing.toml`. Each half is a stack of three sg13_lv_nmos: the common-source device `XMcs` on vss, and above it `XMcg1` and `XMcg2`, each in its own isolated p-well with its bulk on its own source. The supply feeds the primary's centre tap, there is no series capacitor, and the block holds no hv device. The study reached it in steps. It measured what the stack's own charge costs in drain efficiency, tried two ways to hold the cascode node, gave the block an enable and a soft start, and recorded three attempts with the plan's cascode of an lv device under an hv device. It then searched the stack topologies at random, each under its own devices' limits, and made attempt 4 on the one topology whose best point found cleared 40 % with room.
+
+The commands of the earlier runs (`gwatta row6`, `gwatta cascode`, `gwatta attempt4` and the cascode sizing of attempts 1 to 3) left the tree when attempt 4 became `pa_core`. Commit 17f0e83 holds their code, and `design/row6/README.md` lists the records they wrote. Each command below is given as it was run, with its commit.
 
 ## Result
 
-Attempt 2 meets rows pout, drain_eff, pae, gate_edge, duty_p and duty_n at every corner, and every pair of row 6 except three, all on the hv device. The worst figure is over every corner and k_half = −0.2, 0 and 0.6, over the whole run. The best figure of a miss is the lowest that any run of this study reached, with what it cost.
+Attempt 4 meets every binding row at every corner and k_half on the schematic. The table gives the worst figure of each row over every corner and k_half = −0.2, 0 and 0.6, over the whole run, from `design/pa_core.sizing.toml`. That file, committed at 2af9ed2, was written by `gwatta size --points 0 --rounds 0 --seed 5 --jobs 5 --work build/wip/lead/sizing --output design/pa_core.sizing.toml --start design/row6/attempt4.toml`, which runs the knobs of `design/row6/attempt4.toml` at every corner without a search, and every figure that the record holds is the same in both. Edge and duty come from the gate bench at k_half 0. The device and instant that set each row 6 figure are taken from the comment lines that `benches/post.py` printed in the sign-off run named below.
 
-| Row | Limit | Attempt 2, worst | Status | Best figure of the study |
+| Row | Limit | Worst | Corner, k_half | Set by |
 |---|---|---|---|---|
-| vds_lv | 1.5 V | 1.49 V (ff_cold_high, stage-4 nmos at turn-on) | met, 14 mV of margin | |
-| vgd_lv, vgs_lv, vgb_lv | 1.6 V | 1.50, 1.53, 1.55 V (tt, stage 1, which sees the bounce of vss) | met | |
-| vdb_lv, vsb_lv | 1.6 V | 1.49, 1.27 V (vsb_lv: stage 1's source on the first footer, as the footer turns on) | met | |
-| vds_hv | 3.0 V | 4.81 V (ff_cold_high, k_half 0.6) | **missed** | 3.10 V at 34 % drain efficiency (trade curve, front 1); 4.22 V with every other binding row met (the start point of attempt 2) |
-| vgd_hv | 3.0 V | 4.12 V (ff_cold_high, k_half 0.6) | **missed** | 2.36 V at 34 % drain efficiency (front 1); 2.73 V with the cascode-gate follower of 20 units at 36 % (section "Cascode node"); 3.49 V with every other binding row met (the start point of attempt 2) |
-| vgs_hv, vgb_hv | 3.0 V | 1.81, 1.87 V | met | |
-| vdb_hv | 1.6 V | 5.66 V (ff_cold_high, k_half 0.6) | **missed** | 1.65 V before any RF for any design with the hv bulk on vss; 4.11 V over the whole run (front 1); no stack with an hv device in an isolated p-well reaches 40 % (section "Bound over the stack topologies"); attempt 4 has no hv device |
-| vsb_hv | 1.6 V | 1.27 V | met | |
+| pout | ≥ 14 dBm | 15.70 dBm | ss_hot_low, −0.2 | |
+| drain_eff | ≥ 40 % | 42.07 % | ss_hot_low, −0.2 | |
+| pae | ≥ 25 % | 29.99 % | ss_hot_low, −0.2 | |
+| gate_edge | ≤ 50 ps | 39.07 ps | ss_hot_low, 0 | |
+| duty_p | 47 to 53 % | 49.18 % | ss_hot_low, 0 | 49.39 % over 20 mismatch samples at tt (sample 19) |
+| duty_n | 47 to 53 % | 50.45 % | ff_cold_high, 0 | 50.56 % over 20 mismatch samples at tt (sample 13) |
+| vds_lv | ≤ 1.5 V | 1.453 V | ff_cold_high, 0 | `XMcg1_p` at 6.08 ns, at turn-on, about one period after the drive ramp ends |
+| vgd_lv | ≤ 1.6 V | 1.567 V | ff_cold_high, 0 | `XMcg2_n`, the top device, in steady state |
+| vgs_lv | ≤ 1.6 V | 1.577 V | ff_cold_high, 0 | `XMcg2_n` in steady state |
+| vgb_lv | ≤ 1.6 V | 1.577 V | ff_cold_high, 0 | `XMcg2_n` in steady state (bulk on its source) |
+| vdb_lv | ≤ 1.6 V | 1.475 V | ff_cold_high, −0.2 | `XMn3_n`, stage 3, at 3.18 ns as the soft start opens |
+| vsb_lv | ≤ 1.6 V | 1.272 V | ff_cold_high, 0.6 | `XMn1_p`, stage 1 on the first footer, at 1.49 ns as `en` rises |
+| vds_room | ≥ 0 V | 0.047 V | ff_cold_high, 0 | `XMcg1_p` |
+| vgd_room | ≥ 0 V | 0.033 V | ff_cold_high, 0 | `XMcg2_n` |
+| vgs_room | ≥ 0 V | 0.023 V | ff_cold_high, 0 | `XMcg2_n` |
+| vgb_room | ≥ 0 V | 0.023 V | ff_cold_high, 0 | `XMcg2_n` |
+| vdb_room | ≥ 0 V | 0.125 V | ff_cold_high, −0.2 | `XMn3_n` |
+| vsb_room | ≥ 0 V | 0.328 V | ff_cold_high, 0.6 | `XMn1_p` |
 
-No run of the study met vds_hv or vgd_hv with drain efficiency at or above 40 % at every corner. Over the whole run vds_hv stays above 3.0 V even where the steady-state peak meets it (front 1: 2.90 V in steady state, 3.10 V over the run), because the first periods after turn-on overshoot by 0.2 to 0.6 V. The bound over the stack topologies shows why. With ideal gate drive and no wiring, the plan's cascode reaches 38.9 % with vds_hv and vgd_hv held, and no topology with an hv device that can also hold vdb_hv reaches 40 %. A stack of three thin-oxide devices a half, the upper two in isolated p-wells, has no hv device at all. Its bound is 45.6 %, and attempt 4 on it meets rows 1 to 5 and every lv pair at every corner and k_half with 42.1 % drain efficiency at its worst. Its hv rows have no device to judge, and how the specification judges such a row is not settled, so attempt 2 stays chosen (section "Choice"). vds_hv, vgd_hv and vdb_hv stay pending, each narrowed to its own key with the figures above.
+Sign-off judges the duty rows on 20 mismatch samples at tt. Those figures come from `signoff run signoff/pa_core.toml -D variant=schematic -D layout=` on the schematic and benches of commit 2af9ed2, which also gave every nominal figure of the sizing file again, at every corner and k_half, to the printed digit. Its verdict is OPEN. Every row passes on the schematic and stays open, because `pa_core` is not laid out yet and its committed views are not written.
+
+Every MOS of `pa_core` is an lv device, so each room row is the lv maximum less the lv peak of the same pair, and the two sets of rows agree. The thinnest margins are those of the top device's gate in steady state (23 mV of vgs, 33 mV of vgd) and of `XMcg1`'s drain at turn-on (47 mV). The wells have no row of their own. The upper well of the p half rises 0.1004 V above its n-side, its own drain, at tt with k_half 0.6 (`well_xiso2_p_over_nside_v`). That is the 0.1 V that the design targets allow, passed by 0.4 mV. The lower wells stay within 35 mV of vcg1.
+
+The three attempts with the plan's cascode each missed rows vds_hv, vgd_hv and vdb_hv of the specification of their time (section "Attempt 2").
 
 ## Trade curve
 
-The trade curve asks how much drain efficiency a lower drain peak costs with the kit's stacks. `gwatta row6` (`make row6`) draws 120 points at random (seed 6) over the series, secondary and centre-tap capacitors, a shunt capacitor from each drain to vss, the cascode bias, the lv finger count and the hv-to-lv ratio, with the driver held. Each draw runs the steady bench at ss_hot_low and ff_hot_high, k_half 0. The draws are binned by their steady drain peak over vss at ff_hot_high in steps of 0.25 V, and each bin keeps its draw of highest drain efficiency at ss_hot_low. Every kept point is then run at every corner and k_half. The run took 18.5 min on three cores, on the schematic and benches of commit fcdd30d (attempt 1's driver with the enable, stage-3 pull-down at 1.5).
+The trade curve asks how much drain efficiency a lower drain peak costs with the plan's cascode of kit devices. `gwatta row6` (then `make row6`) drew 120 points at random (seed 6) over the series, secondary and centre-tap capacitors, a shunt capacitor from each drain to vss, the cascode bias, the lv finger count and the hv-to-lv ratio, with the driver held. Each draw ran the steady bench at ss_hot_low and ff_hot_high, k_half 0. The draws were binned by their steady drain peak over vss at ff_hot_high in steps of 0.25 V, and each bin kept its draw of highest drain efficiency at ss_hot_low. Every kept point was then run at every corner and k_half. The run took 18.5 min on three cores, on the schematic and benches of commit fcdd30d (attempt 1's driver with the enable, stage-3 pull-down at 1.5).
 
 ![Drain efficiency and output power against the steady drain peak at ff_hot_high](row6_trade.png)
 
@@ -47,7 +65,7 @@ The full tables, with the knobs of every point and each row 6 peak at its worst 
 
 ## Cascode node
 
-The cascode node x is set by the drain edges through the hv device's capacitances, not by vcas. `gwatta cascode` (`make cascode`) runs three ways to hold it on the chosen point, each at three sizes, at every corner and k_half −0.2, 0 and 0.6 (120 runs, 135 s on seven cores, commit efa7d95). The peaks below are of the switch devices alone (`XMcs` and `XMcg`), because the driver sets the lv peaks of the whole block. The source and both bulks of the switch are on vss, so lv vds, lv vdb and hv vsb all equal x over vss.
+The cascode node x is set by the drain edges through the hv device's capacitances, not by vcas. `gwatta cascode` (then `make cascode`) ran three ways to hold it on attempt 2's point, each at three sizes, at every corner and k_half −0.2, 0 and 0.6 (120 runs, 135 s on seven cores, commit efa7d95). The peaks below are of the switch devices alone (`XMcs` and `XMcg`), because the driver sets the lv peaks of the whole block. The source and both bulks of the switch are on vss, so lv vds, lv vdb and hv vsb all equal x over vss.
 
 | Way to hold x | Size | x over vss, whole run (V) | hv vds, whole run / steady (V) | hv vgd, whole run (V) | Drain efficiency, worst (%) | pout at ss_hot_low (dBm) |
 |---|---|---|---|---|---|---|
@@ -62,7 +80,7 @@ The cascode node x is set by the drain edges through the hv device's capacitance
 | | 1.80 V | 1.48 | **4.72** / **3.96** | **4.00** | **38.9** | 19.8 |
 | | 1.90 V | **1.57** | **4.70** / **3.96** | **3.98** | **37.2** | 19.8 |
 
-Each figure is the worst over every corner and k_half, and bold values miss the limit. Every lv peak of the switch stays below its limit except x at vcas 1.90 V. The full tables, with the corner of each worst value, are in `doc/row6_cascode.md`, a copy of the table that the command wrote.
+Each figure is the worst over every corner and k_half, and bold values miss the limit of that time (the hv rows were then 3.0 V for vds_hv and vgd_hv). Every lv peak of the switch stays below its limit except x at vcas 1.90 V. The full tables, with the corner of each worst value, are in `doc/row6_cascode.md`, a copy of the table that the command wrote.
 
 - With the kit's stacks x stays below its 1.5 V share in steady state (1.19 V at most), so the overshoot of x that an earlier coarse search saw does not appear. x does not limit row 6. The drain does, through vds_hv = drain − x.
 - A capacitor from x to vss slows x on the drain edge, which is the wrong way: x should rise toward 1.5 V while the drain peaks. Four units take 0.28 V off vds_hv for 3.3 to 4.9 points of drain efficiency.
@@ -73,7 +91,7 @@ Each figure is the worst over every corner and k_half, and bold values miss the 
 
 ### Enable
 
-`pa_core` has an enable input `en` (vdd logic). While `en` is low, both switch gates sit at vss and the block draws almost nothing from either supply.
+`pa_core` has an enable input `en` (vdd logic). While `en` is low, both switch gates sit at vss and the block draws almost nothing from either supply. The enable came with attempt 2 and attempt 4 keeps it. The resistances below are attempt 2's. In attempt 4 `XRen` is 18 µm long (about 4.7 kΩ), for a slower soft start (section "Search" of attempt 4).
 
 | Part | Instance | Action while en is low |
 |---|---|---|
@@ -83,7 +101,7 @@ Each figure is the worst over every corner and k_half, and bold values miss the 
 
 The stage-3 footer is shared by the halves, which pull down in turn, and is four times as wide as one half's stage-3 nmos. The first-stage footer is four times the nmos of one half's stages 1 and 2 and cross-coupled inverters. Both footer gates sit behind their own rppd, because `en` is driven against the board ground while the block's vss bounces by up to 0.8 V peak to peak at 3.6 GHz. With the first footer on `en` directly, its vgs reached 1.78 V (vgs_lv). The first-stage filter must be faster than the soft start: with the first stages and stage 3 on one slow filter, the cross-coupled inverters held one switch on at turn-on and vds_hv reached 9.35 V.
 
-The idle state is the DC operating point of the steady bench with `en` low (`tests/test_design.py`, `test_enable_low_parks_both_gates_at_vss`, on the chosen schematic):
+The idle state is the DC operating point of the steady bench with `en` low (`tests/test_design.py`, `test_enable_low_parks_both_gates_at_vss`). On attempt 2's schematic it gave:
 
 | Corner | Switch gates over vss | Power-stage supply current | Driver supply current |
 |---|---|---|---|
@@ -92,7 +110,7 @@ The idle state is the DC operating point of the steady bench with `en` low (`tes
 | ff_cold_high | 0.27 mV | 0.06 uA | 1.32 mA |
 | ff_hot_high | 0.39 mV | 52 uA | 1.39 mA |
 
-The driver's idle current is that of the last feedback resistors, which see a4 high and g low (1.1 mA for both halves at tt). Without the first-stage footer the self-biased stages drew 15 mA at tt and 46 mA at ff_hot_high while idle.
+The driver's idle current is that of the last feedback resistors, which see a4 high and g low (1.1 mA for both halves at tt). Without the first-stage footer the self-biased stages drew 15 mA at tt and 46 mA at ff_hot_high while idle. On attempt 4 the power-stage supply draws 0.08 uA at tt, 0.52 uA at ss_hot_low, 0.02 uA at ff_cold_high and 16 uA at ff_hot_high while idle (`idle_ma` of `design/pa_core.sizing.toml`).
 
 ### Turn-on
 
@@ -106,7 +124,7 @@ Every bench starts from the idle state. The drive ramps over 10 periods, and `en
 
 A slower start lowers the turn-on peak, and a faster one lets the gate bench, which measures only 6 periods after the ramp, settle. The chosen 3 um with a stage-3 footer of four (against two) held the 4 um peak (4.22 V) and took 1.8 ps off the edge. These runs were made with `gwatta.bench.simulate` on edited copies of the schematic, and are not repeated by any command of the project.
 
-`make study` (`gwatta study`) runs four starts on the chosen point at both fast corners and every k_half. The ramped drive is the steady bench. The early enable raises `en` at the first instant, before any drive. The abrupt start has full drive and `en` from the first instant. The supply ramp is the abrupt start with the power-stage supply ramped from 0 over 10 periods. Each cell is the largest over k_half, over the whole run, and bold values miss the limit.
+`make study` (`gwatta study`) runs four starts on the chosen point at both fast corners and every k_half, and reports every lv peak and room. The table below is attempt 2's, from the time when its peak rows held the hv pairs, and no run of it on attempt 4 is recorded here. The ramped drive is the steady bench. The early enable raises `en` at the first instant, before any drive. The abrupt start has full drive and `en` from the first instant. The supply ramp is the abrupt start with the power-stage supply ramped from 0 over 10 periods. Each cell is the largest over k_half, over the whole run, and bold values miss the limit.
 
 | Figure | Limit (V) | ramped drive, ff_cold_high | ramped drive, ff_hot_high | early enable, ff_cold_high | early enable, ff_hot_high | abrupt start, ff_cold_high | abrupt start, ff_hot_high | supply ramp, ff_cold_high | supply ramp, ff_hot_high |
 |---|---|---|---|---|---|---|---|---|---|
@@ -123,7 +141,7 @@ A slower start lowers the turn-on peak, and a faster one lets the gate bench, wh
 | vdb_hv_peak_v | 1.6 | **5.66** | **5.19** | **5.83** | **5.76** | **5.57** | **5.22** | **5.39** | **5.12** |
 | vsb_hv_peak_v | 1.6 | 1.27 | 1.24 | 1.27 | 1.24 | 1.27 | 1.25 | 1.38 | 1.44 |
 
-The table comes from `make study` (`gwatta study --jobs 2`) on the chosen schematic and sizing of commit 0ee5593.
+The table comes from `make study` (`gwatta study --jobs 2`) on attempt 2's schematic and sizing, commit 0ee5593.
 
 The runs read as follows. The device named below was read with `gwatta.measure.peak_devices` from the abrupt start at ff_cold_high, k_half 0.
 
@@ -230,7 +248,7 @@ The two tables above come from `make study` (`gwatta study --jobs 7`) on the sch
 - The cascode node x stays at or below 1.24 V over vss in steady state (vsb_hv), with vcas at 1.77 V at both fast corners. It reaches 1.56 V only in the first period of the ramp at ff_hot_high, where it sets vds_lv and vdb_lv over the whole run.
 - The whole-run drain peak of the ramped drive at ff_cold_high (10.0 to 10.5 V over vss) falls in period 3 to 4. While the drive is still small, the cross-coupled pair after stage 1 holds its state, so one switch stays on for 1.9 periods. The current in its feed bond wire then rises to 0.76 A, and the drain flies back when the switch opens. The abrupt drive skips that stage of the ramp and peaks at 6.6 V. The supply ramp peaks at 5.6 V, the lowest of the three.
 
-## Attempt 2: enable, soft start and a search for the least stress (chosen)
+## Attempt 2: enable, soft start and a search for the least stress
 
 ### Design
 
@@ -247,7 +265,7 @@ Attempt 2 keeps the topology of attempt 1 and adds the enable and soft start of 
 Among points with equal misses it takes the lowest stress, the largest ratio of a row 6 peak to its limit with vdb_hv left out, and then the higher drain efficiency. The search ran in two steps:
 
 1. `gwatta size --points 40 --rounds 14 --seed 9 --jobs 5` with a drain efficiency target of 41.5 %, ff_hot_high at k_half 0 and the edge of the steady bench, on commit fcdd30d. Its point is `design/row6/attempt2_start.sizing.toml`. It reached a stress of 1.41 (vds_hv 4.22 V, vgd_hv 3.49 V), but left 0.6 points of drain efficiency at ff_hot_high, k_half −0.2, and a gate-bench edge of 44.8 ps at ss_hot_low.
-2. `gwatta size --points 30 --rounds 16 --seed 12 --jobs 6 --start design/row6/attempt2_start.sizing.toml` (`make sizing`), with the targets above, on commit ae76aec. It wrote `design/pa_core.sizing.toml`, kept as `design/row6/attempt2.sizing.toml`.
+2. `gwatta size --points 30 --rounds 16 --seed 12 --jobs 6 --start design/row6/attempt2_start.sizing.toml` (then `make sizing`), with the targets above, on commit ae76aec. It wrote the sizing file of that time, kept as `design/row6/attempt2.sizing.toml`.
 
 Each step draws its points at random and then takes rounds of six steps around the best point so far.
 
@@ -263,7 +281,7 @@ Each step draws its points at random and then takes rounds of six steps around t
 
 ### Figures
 
-From `design/pa_core.sizing.toml`: the worst over k_half of each figure at each corner, over the whole run, edge and duty from the gate bench. Bold values miss the limit.
+From `design/row6/attempt2.sizing.toml`: the worst over k_half of each figure at each corner, over the whole run, edge and duty from the gate bench. Bold values miss the limit of that time.
 
 | Figure | Limit | tt | ss_hot_low | ff_cold_high | ff_hot_high |
 |---|---|---|---|---|---|
@@ -286,6 +304,18 @@ From `design/pa_core.sizing.toml`: the worst over k_half of each figure at each 
 | vsb_hv (V) | 1.6 | 1.13 | 1.00 | 1.27 | 1.24 |
 
 The hv device sets all three misses, at the first periods after turn-on. In steady state the worst vds_hv is 4.19 V and vgd_hv 3.45 V (ff_cold_high, k_half 0.6). Against attempt 1, the enable and soft start took vds_hv from 9.29 to 4.81 V and vds_lv from 1.56 to 1.49 V, and the search kept 1.9 points of drain efficiency and 9.9 ps of gate edge. The start point of the search shows what 1.3 points of efficiency and 3 to 5 ps of edge buy: 0.6 V off vds_hv and vgd_hv.
+
+### The hv rows
+
+When attempt 2 was made, the specification held six hv peak rows beside the lv rows, 3.0 V for vds_hv, vgd_hv, vgs_hv and vgb_hv and 1.6 V for vdb_hv and vsb_hv. Attempt 2 met every other binding row at every corner and missed three of these, all on the hv device. The last column gives the lowest figure that any run of the study reached, with what it cost.
+
+| Row | Limit | Attempt 2, worst | Lowest figure of the study |
+|---|---|---|---|
+| vds_hv | 3.0 V | 4.81 V (ff_cold_high, k_half 0.6) | 3.10 V at 34 % drain efficiency (trade curve, front 1); 4.22 V with every other binding row met (the start point of attempt 2) |
+| vgd_hv | 3.0 V | 4.12 V (ff_cold_high, k_half 0.6) | 2.36 V at 34 % drain efficiency (front 1); 2.73 V with the cascode-gate follower of 20 units at 36 % (section "Cascode node"); 3.49 V with every other binding row met (the start point of attempt 2) |
+| vdb_hv | 1.6 V | 5.66 V (ff_cold_high, k_half 0.6) | 1.65 V before any RF for any design with the hv bulk on vss; 4.11 V over the whole run (front 1) |
+
+No run of the study met vds_hv or vgd_hv with drain efficiency at or above 40 % at every corner. Over the whole run vds_hv stays above 3.0 V even where the steady-state peak meets it (front 1: 2.90 V in steady state, 3.10 V over the run), because the first periods after turn-on overshoot by 0.2 to 0.6 V. Among the attempts with the plan's cascode, attempt 2 was the only one that met every binding row but these three at every corner, with 1.9 points of drain efficiency, 6.7 of PAE, 9.9 ps of gate edge and 1.5 points of duty to spare over 20 mismatch samples (`doc/analysis.md` at commit e341061). The search over the stack topologies then found no stack with an hv device that reached 40 % with every pair held (section "Search over the stack topologies"), which led to attempt 4.
 
 ## Attempt 3: a cascode gate that follows the drain
 
@@ -315,69 +345,71 @@ Attempt 3 puts each half's hv gate on its own node, driven from its drain by a d
 
 The follower brings the peaks of the fast corners down (vds_hv 3.82 to 3.93 V, vgd_hv 3.10 to 3.16 V) but fails at ss_hot_low. There the drain overshoots at turn-on to 5.5 V over vss (vds_hv 4.62 V at 4.8 ns, against 2.47 V in steady state). The search's own run at ss_hot_low, k_half −0.2, already showed 4.42 V. The cause of the overshoot was not traced. The first stage also breaks vgs_lv and vgd_lv at ss_hot_low (1.64 and 1.61 V). At equal drain efficiency the follower costs 1.2 to 1.4 dB of output power against attempt 2's start point, and its steady-bench gate edge (42.0 ps at ss_hot_low) is the slowest of the three attempts.
 
-## Bound over the stack topologies
+## Search over the stack topologies
 
-The three attempts keep the plan's cascode, whose hv bulk sits on vss. With that bulk the hv drain is at the supply over the substrate before any RF (1.65 V at the fast corners), so vdb_hv can never hold 1.6 V. An hv device in an isolated p-well (nBuLay under a hole in NWell, with an NWell ring) can take its bulk from its own source, which makes vdb_hv equal vds_hv and lets a stack of such devices share the drain swing. The bound asks, for each stack, how much drain efficiency is left once every device holds its own pairs.
+The three attempts keep the plan's cascode, whose hv bulk sits on vss. With that bulk the hv drain is at the supply over the substrate before any RF (1.65 V at the fast corners), so vdb_hv can never hold 1.6 V. An hv device in an isolated p-well (nBuLay under a hole in NWell, with an NWell ring) can take its bulk from its own source, which makes vdb_hv equal vds_hv and lets a stack of such devices share the drain swing. The topology search looks, for each stack, for the most drain efficiency that it can find once every device holds its own pairs. It is a random search, so each figure below is the best that a search of so many draws and rounds reached, and a longer search can find a better point or a point where this one found none.
 
 ### Method
 
-`make bound` (`gwatta bound --draws 200 --rounds 4 --seed 17 --jobs 7`) runs `benches/bound.sp`: both halves of a kit stack in the stated output network, with the supply and vss on bond wires as in the steady bench, the gate biases ideal and decoupled on chip, and the gates driven by ideal pulses of the driver's edges (40 ps from 20 to 80 % at ss_hot_low, 20 ps at ff_cold_high). The drive starts from the idle state and its amplitude ramps over five periods, which stands in for the enable's soft start, so every whole-run peak carries the turn-on overshoot of its own node. Each point is a topology, a feed (drain or centre tap), the lv width, the width of each upper device, each gate's bias and the fraction of the drain swing that a capacitor couples onto it, the n-side net of each well, and the series, secondary, centre-tap and shunt capacitors. The search draws 200 points of each topology and then steps around the best point at each ceiling of the drain peak, with every limit and on the drain alone. A point is screened at ss_hot_low, where the efficiency is judged, and at ff_cold_high, where the drain peaked in each of 28 random stacks run at all four corners, each with k_half −0.2, 0 and 0.6. The best points are confirmed at ff_hot_high as well.
+`make topologies` (`gwatta topologies --draws 200 --rounds 4 --seed 17`, with `JOBS` runs at once) runs `benches/bound.sp` on every topology: both halves of a kit stack in the stated output network, with the supply and vss on bond wires as in the steady bench, the gate biases ideal and decoupled on chip, and the gates driven by ideal pulses of the driver's edges (40 ps from 20 to 80 % at ss_hot_low, 20 ps at ff_cold_high). The drive starts from the idle state and its amplitude ramps over five periods, which stands in for the enable's soft start, so every whole-run peak carries the turn-on overshoot of its own node. Each point is a topology, a feed (drain or centre tap), the lv width, the width of each upper device, each gate's bias and the fraction of the drain swing that a capacitor couples onto it, the n-side net of each well, and the series, secondary, centre-tap and shunt capacitors. The search draws 200 points of each topology and then takes 4 rounds of 6 steps around the best point at each ceiling of the drain peak, with every limit and again on the drain alone. A point is screened at ss_hot_low, where the efficiency is judged, and at ff_cold_high, where the drain peaked in each of 28 random stacks run at all four corners, each with k_half −0.2, 0 and 0.6. Up to three of the best screened points at each ceiling are confirmed at ss_hot_low, ff_cold_high and ff_hot_high, each at every k_half, and the first that still holds is taken.
 
-A point holds a ceiling when, over the whole run at every confirming corner and k_half, the drain stays below the ceiling, every device holds each pair that its topology can meet, no well rises more than 0.1 V above its n-side, and the output power at ss_hot_low is at least 14 dBm. The bound is the drain efficiency at ss_hot_low, the least over k_half, of the best point that holds. The bound on the drain alone drops the pair limits and so is at least as high as the bound. The kit's isolbox model stands between each well, its n-side and vss. Neither extraction carries these junctions, so the model stands in for them in this bench only.
+A point holds a ceiling when, over the whole run at every confirming corner and k_half, the drain stays below the ceiling, every device holds each pair that its topology can meet, no well rises more than 0.1 V above its n-side, and the output power at ss_hot_low is at least 14 dBm. Each pair is held to the maximum that the kit's model card states for the device's own type. The figure of a topology is the drain efficiency at ss_hot_low, the least over k_half, of the best point found that holds. On the drain alone the pair limits are dropped, so every point that holds every limit also holds the drain alone, and that figure is usually the higher. The kit's isolbox model stands between each well, its n-side and vss, because neither extraction carries these junctions.
 
-The run took 86 minutes on seven cores, and `doc/row6_bound.md` and `doc/row6_bound.png` hold its tables and plot.
+The figures come from the run of commit c4267c5, made before the command took its present name as `gwatta bound --draws 200 --rounds 4 --seed 17 --jobs 7`. It took 86 minutes on seven cores, and its report `doc/row6_bound.md` and plot `doc/row6_bound.png` keep the file names of that command. The report took the present wording at commit 9e6e782 with its figures unchanged.
 
 ![Drain efficiency against the drain ceiling for each topology](row6_bound.png)
 
 ### Topologies
 
-| Topology | Pairs it can meet | Holds | Over 1.65 V | Bound | On the drain alone | Cost in area and layout |
+| Topology | Pairs it can meet | Holds | Over 1.65 V | Best found | Best found on the drain alone | Cost in area and layout |
 |---|---|---|---|---|---|---|
-| lv under hv, bulks on vss (the plan's cascode) | all but vdb_hv, which sits at the supply before any RF | 4.5 V | 2.73 × VDD | 38.9 % | 39.5 % | no well; 4,590 µm² of devices a half at the bound's point; one gate bias (vcas) |
+| lv under hv, bulks on vss (the plan's cascode) | all but vdb_hv, which sits at the supply before any RF | 4.5 V | 2.73 × VDD | 38.9 % | 39.5 % | no well; 4,590 µm² of devices a half at the best point found; one gate bias (vcas) |
 | lv under hv, hv bulk on x in an isolated p-well | all | 3.1 V | 1.88 × VDD | none | 30.3 % | one well a half, with its p+ tap ring, NWell ring and nBuLay; the well's n-side needs a net that stays above x |
 | lv under two hv, each in its own isolated p-well | all | 4.7 V | 2.85 × VDD | 7.8 % | 41.8 % | two wells a half; the upper gate needs a bias of 2.3 to 3.5 V, above every supply of the block, so a pin or an on-chip source; 17,000 to 27,000 µm² a half |
 | lv under three hv, each in its own isolated p-well | all | 6.3 V | 3.82 × VDD | none | 29.0 % | three wells a half; two gate biases up to 3.4 V; 28,000 µm² a half |
-| lv under two lv, the upper ones each in its own isolated p-well | every lv pair; the stack has no hv device | 4.5 V | 2.73 × VDD | none in the run of all six; 45.6 % in its own run | 49.0 %; 51.4 % | two wells a half; gate biases of 1.09 V and 1.77 V with a follower, the second above vdd, so the cascode bias pin; 2,629 µm² a half at the bound's point; the hv rows have no device to judge |
-| lv under three lv, the upper ones each in its own isolated p-well | every lv pair; the stack has no hv device | 6.0 V | 3.64 × VDD | 39.7 % | 41.3 % | three wells a half; gate biases of 0.9, 2.0 and 1.7 V with followers, the 2.0 V above vdd; 6,900 µm² a half; the hv rows have no device to judge |
+| lv under two lv, the upper ones each in its own isolated p-well | every lv pair; the stack has no hv device | 4.5 V | 2.73 × VDD | none in the run of all six; 45.6 % in its own run | 49.0 %; 51.4 % | two wells a half; gate biases of 1.09 V and 1.77 V with a follower, the second above vdd, so the cascode bias pin; 2,629 µm² a half at the best point found |
+| lv under three lv, the upper ones each in its own isolated p-well | every lv pair; the stack has no hv device | 6.0 V | 3.64 × VDD | 39.7 % | 41.3 % | three wells a half; gate biases of 0.9, 2.0 and 1.7 V with followers, the 2.0 V above vdd; 6,900 µm² a half |
 
-Bounds are from `doc/row6_bound.md`, at each topology's own capacity, and for the stack of three thin-oxide devices also from `doc/row6_bound_lv_two.md`. A plain stack of two hv devices with their bulks on vss is not run: the upper device's source rises above 1.6 V over its bulk, so it fails vsb_hv as well as vdb_hv. The two stacks of thin-oxide devices are not in the plan's table. They are run because a thin-oxide device needs about a third of the hv width for the same on-resistance (621 against 1892 Ω·µm) and `switch_array` draws it in 0.60 against 1.01 µm² per µm, so it brings about a fifth of the isolation junction's charge for each ohm.
+Each figure is at the topology's own capacity, from `doc/row6_bound.md`, and for the stack of three thin-oxide devices also from `doc/row6_bound_lv_two.md`. A plain stack of two hv devices with their bulks on vss is not run, because the upper device's source rises above 1.6 V over its bulk and so fails vsb_hv as well as vdb_hv. The two stacks of thin-oxide devices are not in the plan's table. They are run because a thin-oxide device needs about a third of the hv width for the same on-resistance (621 against 1892 Ω·µm) and `switch_array` draws it in 0.60 against 1.01 µm² per µm, so it brings about a fifth of the isolation junction's charge for each ohm.
 
-### What the bound shows
+### What the search found
 
-- In the run of all six topologies, no topology reached 40 % with every pair it can meet. The best were the four thin-oxide devices (39.7 %) and the plan's cascode (38.9 %), both before the driver's real edges, the wiring and the block's own turn-on take their share. With the pair limits dropped, the same search reached 41.3 % and 39.5 %, so a better search under the full limits would have at most about 1.3 points above 40 % to find for these two, less than the room that the wiring needs. The stack of three thin-oxide devices reached 49.0 % on the drain alone but no point held every pair, so it was searched again on its own (below).
+- In the run of all six topologies, no topology reached 40 % with every pair it can meet. The best were the four thin-oxide devices (39.7 %) and the plan's cascode (38.9 %), both before the driver's real edges, the wiring and the block's own turn-on take their share. With the pair limits dropped, the same search reached 41.3 % and 39.5 %. A figure on the drain alone is itself the best of a random search, not a ceiling, so it does not limit what a longer search under every limit can find. The stack of three thin-oxide devices reached 49.0 % on the drain alone but no point found held every pair, so it was searched again on its own (below).
 - The plan's cascode with vds_hv and vgd_hv held runs its drain to 4.14 V at ff_cold_high, against 5.66 V for attempt 2, and reaches 38.9 % with ideal drive, against attempt 2's 41.9 % with its real driver. This agrees with the trade curve, whose front points below 4.5 V stay below 39 % at their worst corner.
-- The isolated hv wells cost their junction. The kit's isolbox card gives 0.97 fF/µm² between the well and nBuLay at zero bias, so a well around `switch_array`'s hv rows adds about 1 fF per µm of hv width, 2.6 times the device's own off-state drain capacitance (0.37 fF/µm). With the n-side on the cascode bias this charge loads x. With the n-side on the drain above, it couples x upward: the best two-hv stack on the drain alone (41.8 %) puts 2.58 V across its lv device. The stacks of two and three hv devices that hold every pair reach 7.8 % and none.
-- With the hv bulk on x, the stack holds 3.1 V, which is 1.88 × VDD at 1.65 V. The drain averages the supply over a period and sits near 0 V for about half of it, so it must average about twice the supply while the switch is off, and a peak of 1.88 × VDD leaves no room for the stack's edges. On the drain alone the bound at 3.1 V is 30.3 %, and no point held every pair.
-- The on-resistance that gives the best bound is 0.9 to 1.3 Ω a half at tt for the plan's cascode and for the four thin-oxide devices (section "On-resistance" of `doc/row6_bound.md`).
+- The isolated hv wells cost their junction. The kit's isolbox card gives 0.97 fF/µm² between the well and nBuLay at zero bias, so a well around `switch_array`'s hv rows adds about 1 fF per µm of hv width, 2.6 times the device's own off-state drain capacitance (0.37 fF/µm). With the n-side on the cascode bias this charge loads x. With the n-side on the drain above, it couples x upward, and the best two-hv stack found on the drain alone (41.8 %) puts 2.58 V across its lv device. The best stacks of two and three hv devices found with every pair held reach 7.8 % and none.
+- With the hv bulk on x, the stack holds 3.1 V, which is 1.88 × VDD at 1.65 V. The drain averages the supply over a period and sits near 0 V for about half of it, so it must average about twice the supply while the switch is off, and a peak of 1.88 × VDD leaves no room for the stack's edges. On the drain alone the best point found at 3.1 V gives 30.3 %, and no point found held every pair.
+- The best points found have 0.9 to 1.3 Ω a half at tt for the plan's cascode and for the four thin-oxide devices (section "On-resistance" of `doc/row6_bound.md`).
 
-A focused run of the stack of three thin-oxide devices (`gwatta bound --topology lv_two --draws 300 --rounds 16 --seed 31 --jobs 7`, 41 minutes on seven cores, commit 69965a4, `doc/row6_bound_lv_two.md`) found what the first run missed: 45.6 % at ss_hot_low with every lv pair held over the whole run at every confirming corner and k_half, 43.5 % at the lowest of all confirming runs, 16.16 dBm, a drain peak of 3.81 V and 1.80 Ω a half. Its point has 650 µm of lv under 1433 and 1479 µm, the middle gate on a plain 1.09 V bias that is also the n-side of its well, the top gate at 1.77 V plus 0.09 of its drain, the top well's n-side on its own drain, the supply on the centre tap, 0.70 pF of secondary and 2.80 pF from the centre tap, and 2,629 µm² of devices and wells a half. Its thinnest margins were vds_lv 1.475 V and vgd_lv 1.467 V. This is the only bound of the study that clears 40 % with room for turn-on and wiring, so attempt 4 is made on it. The stack has no hv device, so the hv rows have no device to judge.
+A focused run of the stack of three thin-oxide devices searched it with 300 draws and 16 rounds, where the run of all six had 200 and 4. It was made as `gwatta bound --topology lv_two --draws 300 --rounds 16 --seed 31 --jobs 7` on commit 69965a4 (41 minutes on seven cores, `doc/row6_bound_lv_two.md`), and today's form is `gwatta topologies --topology lv_two --draws 300 --rounds 16 --seed 31`. It found 45.6 % at ss_hot_low where the run of all six found none: every lv pair held over the whole run at every confirming corner and k_half, 43.5 % at the lowest of all confirming runs, 16.16 dBm, a drain peak of 3.81 V and 1.80 Ω a half. Its point has 650 µm of lv under 1433 and 1479 µm, the middle gate on a plain 1.09 V bias that is also the n-side of its well, the top gate at 1.77 V plus 0.09 of its drain, the top well's n-side on its own drain, the supply on the centre tap, 0.70 pF of secondary and 2.80 pF from the centre tap, and 2,629 µm² of devices and wells a half. Its thinnest margins were vds_lv 1.475 V and vgd_lv 1.467 V. It is the only point of the search that clears 40 % with room for turn-on and wiring, so attempt 4 is made on it.
 
 ### The isolation junction in ngspice
 
-At 80 °C and above, ngspice settles the kit's isolbox on operating points that break Kirchhoff's current law: with the well fed through a resistor, the solver reports the well some 8 V below its n-side and milliamperes through the junction, from the operating point and from a transient started with `uic` alike. The junction diode with its breakdown and the reverse-leakage diode beside it in `dpwdnw` produce it together, and neither does alone. The bound keeps to the real solution in three ways. It gives every well a first guess of 0.5 V, integrates with Gear's rule (which moved no figure of three test stacks by more than 0.01 points or 2 mV, and ran the stacks that stopped at "timestep too small" with the trapezoidal rule), and refuses a run whose stage draws more than 5 mA before any drive or whose reverse-biased junction carries more than 1 mA on average. The on-resistance deck leaves the junctions out, because they carry no DC in the on state. Between 2.0 % and 6.6 % of each isolated topology's screened points still failed one of these checks or stopped, against 0.5 % of the plan's cascode, and `doc/row6_bound.md` counts them. A signed-off bench with the isolbox at the hot corners will need the same care.
+At 80 °C and above, ngspice settles the kit's isolbox on operating points that break Kirchhoff's current law. With the well fed through a resistor, the solver reports the well some 8 V below its n-side and milliamperes through the junction, from the operating point and from a transient started with `uic` alike. The junction diode with its breakdown and the reverse-leakage diode beside it in `dpwdnw` produce it together, and neither does alone. The topology search keeps to the real solution in three ways. It gives every well a first guess of 0.5 V, integrates with Gear's rule (which moved no figure of three test stacks by more than 0.01 points or 2 mV, and ran the stacks that stopped at "timestep too small" with the trapezoidal rule), and refuses a run whose stage draws more than 5 mA before any drive or whose reverse-biased junction carries more than 1 mA on average. The on-resistance deck leaves the junctions out, because they carry no DC in the on state. Between 2.0 % and 6.6 % of each isolated topology's screened points still failed one of these checks or stopped, against 0.5 % of the plan's cascode, and `doc/row6_bound.md` counts them. The benches of `pa_core` take the same care (`doc/benches.md`, section "Network").
 
 ## Attempt 4: three thin-oxide devices a half, the upper two in isolated p-wells
 
 ### Design
 
-Attempt 4 is made on the only topology whose bound clears 40 % with room: an lv device under two lv devices, each upper one with its bulk on its own source in an isolated p-well (`design/row6/attempt4.spice`). The driver is that of attempt 2 with stages 3 and 4 scaled to the smaller switch. The middle gates sit on vcg1, a divider of the filtered cascode bias vcas_f that is also the n-side of the lower wells. The top gate of each half follows its drain through a cap_cmim divider about vcas_f, and the upper well's n-side is the device's own drain. The supply feeds the centre tap through one bond wire, so the drains drive the primary directly and there is no series capacitor. The schematic keeps every port of `pa_core` but out_p and out_n, which are the drains here.
+Attempt 4 is made on the only point of the topology search that cleared 40 % with room: an lv device under two lv devices, each upper one with its bulk on its own source in an isolated p-well. Its schematic is now `design/pa_core.spice`. The driver is that of attempt 2 with stages 3 and 4 scaled to the smaller switch. The middle gates sit on vcg1, a divider of the filtered cascode bias vcas_f that is also the n-side of the lower wells. The top gate of each half follows its drain through a cap_cmim divider about vcas_f, and the upper well's n-side is the device's own drain. The supply feeds the centre tap through one bond wire, so the drains drive the primary directly and there is no series capacitor. `pa_core` lost its ports out_p and out_n, because the drains now take their place.
 
-Neither extraction carries the isolation junctions, so both benches of the attempt (`design/row6/attempt4_steady.sp` and `attempt4_gate.sp`, otherwise the benches of `benches/`) add the kit's isolbox between each well, its n-side and vss, as a stand-in outside the block. Each junction takes the area of its device's rows with a 2 µm rim, as in the bound. At ff_cold_high the first runs settled vcg1 near 10 V on its divider with the lower wells 8 V below it, the isolbox pathology of the section "The isolation junction in ngspice" on the n-side, so the benches give vcg1 a first guess of 1.1 V beside the wells' 0.5 V, and a run whose stage draws more than 1 mA before any drive is refused.
+Neither extraction carries the isolation junctions, so both benches add the kit's isolbox between each well, its n-side and vss, as a stand-in outside the block. Each junction takes the area of its device's rows with a 2 µm rim, as in the topology search. At ff_cold_high the first runs settled vcg1 near 10 V on its divider with the lower wells 8 V below it, the isolbox fault of the section "The isolation junction in ngspice" on the n-side. The benches therefore give vcg1 a first guess of 1.1 V beside the wells' 0.5 V, and gwatta's own runs refuse a run whose stage draws more than 1 mA before any drive.
+
+The runs below were made on the attempt's own schematic and benches, `design/row6/attempt4.spice`, `design/row6/attempt4_steady.sp` and `design/row6/attempt4_gate.sp`. Commit 2af9ed2 moved them into `design/pa_core.spice`, `benches/steady.sp` and `benches/gate.sp`, and the old files are in git at commit 17f0e83 (`design/row6/README.md`).
 
 ### Search
 
-`gwatta attempt4` searches eleven knobs: the three device counts, the top-gate bias, the vcg1 fraction, the follower's fraction and total capacitance, the secondary and centre-tap capacitors, the last driver stage (stage 3 and its footer follow it at the ratios of `design/pa_core.spice`) and the length of the enable's rppd, which sets the soft start. Each point runs the steady bench at ss_hot_low (k_half −0.2), ff_cold_high (0.6), ff_hot_high (−0.2) and tt (0), and is judged on the worst of the four against targets with room for the wiring: 15 dBm, 42 % drain efficiency, 27 % PAE, 40 ps of edge, 49 to 51 % duty, and every lv pair 30 mV below its limit with each well at most 0.1 V above its n-side.
+`gwatta attempt4` searched eleven knobs: the three device counts, the top-gate bias, the vcg1 fraction, the follower's fraction and total capacitance, the secondary and centre-tap capacitors, the last driver stage (stage 3 and its footer follow it at fixed ratios) and the length of the enable's rppd, which sets the soft start. Each point ran the steady bench at ss_hot_low (k_half −0.2), ff_cold_high (0.6), ff_hot_high (−0.2) and tt (0), and was judged on the worst of the four against targets with room for the wiring: 15 dBm, 42 % drain efficiency, 27 % PAE, 40 ps of edge, 49 to 51 % duty, and every lv pair 30 mV below its limit with each well at most 0.1 V above its n-side. `gwatta size` now searches the same knobs against the same targets, with the room rows added.
 
 | Run | Command | Commit | Points | Time | Best, worst of the four runs |
 |---|---|---|---|---|---|
 | 1 | `gwatta attempt4 --points 120 --rounds 20 --seed 4 --jobs 6` | the code of 1e22c75 with the enable's rppd searched from 3 to 20 µm, before that range was widened | 241 | 26 min | 42.2 %, vds_lv 1.59 V at ff_cold_high at turn-on; record `design/row6/attempt4_start.toml` |
-| 2 | `make attempt4` (`gwatta attempt4 --knobs design/row6/attempt4_start.toml --points 40 --rounds 15 --seed 5 --jobs 6`) | 1e22c75, the enable's rppd from 3 to 40 µm | 131 | 17 min | 42.1 %, every lv pair held; record `design/row6/attempt4.toml` |
+| 2 | `make attempt4` of that time (`gwatta attempt4 --knobs design/row6/attempt4_start.toml --points 40 --rounds 15 --seed 5 --jobs 6`) | 1e22c75, the enable's rppd from 3 to 40 µm | 131 | 17 min | 42.1 %, every lv pair held; record `design/row6/attempt4.toml` |
 
-Run 1's best point met every figure but vds_lv, which XMcg1 broke by 0.09 V in the first periods after the enable (1.59 V at 4.3 ns against 1.49 V in steady state). A slower soft start took it away: with the enable's rppd at 20 µm the same point held 1.488 V over the whole run, and the steady-state efficiency did not move. Run 2 widened that knob and started from run 1's best. It chose 15, 35 and 24 instances of four 10 µm fingers (600, 1400 and 960 µm), a top gate at 1.842 V plus 0.131 of its drain (9.8 pF in all), vcg1 at 0.636 of vcas_f (1.17 V nominal), 0.692 pF of secondary and 2.47 pF from the centre tap, a last driver stage of 9 nmos and 13 pmos instances, and an enable's rppd of 18 µm (about 4.7 kΩ).
+Run 1's best point met every figure but vds_lv, which XMcg1 broke by 0.09 V in the first periods after the enable (1.59 V at 4.3 ns against 1.49 V in steady state). A slower soft start took it away. With the enable's rppd at 20 µm the same point held 1.488 V over the whole run, and the steady-state efficiency did not move. Run 2 widened that knob and started from run 1's best. It chose 15, 35 and 24 instances of four 10 µm fingers (600, 1400 and 960 µm), a top gate at 1.842 V plus 0.131 of its drain (9.8 pF in all), vcg1 at 0.636 of vcas_f (1.17 V nominal), 0.692 pF of secondary and 2.47 pF from the centre tap, a last driver stage of 9 nmos and 13 pmos instances, and an enable's rppd of 18 µm (about 4.7 kΩ).
 
 ### Figures
 
-Steady bench at every corner and k_half −0.2, 0 and 0.6, worst of the three; edge and duty from the gate bench at k_half 0; every peak over the whole run from idle through the soft start. From `design/row6/attempt4.toml`, written by run 2.
+Steady bench at every corner and k_half −0.2, 0 and 0.6, worst of the three, with edge and duty from the gate bench at k_half 0 and every peak over the whole run from idle through the soft start. The figures are those of `design/row6/attempt4.toml`, written by run 2, and `design/pa_core.sizing.toml` holds the same figures from the present schematic and benches (section "Result").
 
 | Figure | Limit | tt | ss_hot_low | ff_cold_high | ff_hot_high |
 |---|---|---|---|---|---|
@@ -393,18 +425,33 @@ Steady bench at every corner and k_half −0.2, 0 and 0.6, worst of the three; e
 | vdb_lv (V) | 1.6 | 1.31 | 1.15 | 1.48 | 1.43 |
 | vsb_lv (V) | 1.6 | 1.14 | 1.00 | 1.27 | 1.18 |
 | well over its n-side (V) | 0.1 | 0.10 | 0.08 | 0.09 | 0.07 |
-| hv pairs | | no hv device | | | |
 
-Attempt 4 holds rows pout, drain_eff, pae, gate_edge, duty_p and duty_n and every lv pair at every corner and k_half, with 2.1 points of drain efficiency over 40 % for the wiring. Its thinnest margins are on the top device of the n half at ff_cold_high in steady state, vgs_lv 1.577 V and vgd_lv 1.567 V (23 and 33 mV), and vds_lv 1.453 V on XMcg1 at turn-on. The upper well of the p half rises 0.100 V above its own drain for a moment at turn-on (tt, k_half 0.6, 4.7 ns). The lower wells stay within 34 mV of vcg1. At 0.1 V the kit's isolbox passes 7 nA in a 150 µm well at 125 °C (`tests/test_bound.py`, `test_the_forward_allowance_passes_nanoamperes`), so the junction does not conduct, but it is at the allowance and has no margin. The driver takes 26 to 48 mW against attempt 2's larger stages 3 and 4, which is where the PAE comes from.
+Attempt 4 holds rows pout, drain_eff, pae, gate_edge, duty_p and duty_n and every lv pair at every corner and k_half, with 2.1 points of drain efficiency over 40 % for the wiring. Its thinnest margins are on the top device of the n half at ff_cold_high in steady state, vgs_lv 1.577 V and vgd_lv 1.567 V (23 and 33 mV), and vds_lv 1.453 V on XMcg1 at turn-on (47 mV). The upper well of the p half rises 0.100 V above its own drain for a moment at turn-on (tt, k_half 0.6, 4.7 ns). The lower wells stay within 35 mV of vcg1 (`well_xiso1_p_over_nside_v` and `well_xiso1_n_over_nside_v` of `design/pa_core.sizing.toml`). At 0.1 V the kit's isolbox passes 7 nA in a 150 µm well at 125 °C (`tests/test_topologies.py`, `test_the_forward_allowance_passes_nanoamperes`), so the junction does not conduct, but it is at the allowance and has no margin. The driver takes 26 to 48 mW against attempt 2's larger stages 3 and 4, which is where the PAE comes from.
 
-Against its bound, attempt 4 loses 3.5 points at ss_hot_low (42.1 against 45.6 %), for the driver's real edges, the gate biases from on-chip dividers and the block's own soft start. The bound is the optimistic side of a kit-level attempt where it is judged: on attempt 2's switch and tuning the bound bench gives 42.7 % at ss_hot_low, k_half −0.2, against 41.9 % in the steady bench with the real driver (`tests/test_bound.py`, `test_bound_bench_is_optimistic_where_the_bound_judges`). At ff_cold_high its efficiency is 0.5 points below the steady bench's, which is a listed miss of the test that expected it higher at every corner (`tests/misses.txt`). What was not run: the abrupt start and the supply ramp of the section "Turn-on", mismatch samples, and signoff on this schematic.
+Against the best point of the topology search, attempt 4 loses 3.5 points at ss_hot_low (42.1 against 45.6 %), for the driver's real edges, the gate biases from on-chip dividers and the block's own soft start. The ideal-drive bench of the search is the optimistic side of a kit-level attempt where it is judged. On attempt 2's switch and tuning it gives 42.7 % at ss_hot_low, k_half −0.2, against 41.9 % in the steady bench with the real driver (`tests/test_topologies.py`, `test_ideal_drive_bench_is_optimistic_where_the_search_judges`). At ff_cold_high, k_half 0.6, its efficiency is 0.5 points below the steady bench's, which is a listed miss of the test that expected it higher at every corner (`test_ideal_drive_bench_tracks_the_steady_bench_on_the_start_point`, `tests/misses.txt`).
+
+The duty rows on 20 mismatch samples at tt and every row of the specification on the schematic were run later by sign-off (section "Result"). The early enable, the abrupt start and the supply ramp of the section "Turn-on" have not been run on attempt 4 for this document.
 
 ### What it meets, and what it leaves open
 
-Attempt 4 meets every pair of row 6 that has a device in it. Its six hv rows have no device to judge, so `gwatta.measure` prints no hv figure for it. Attempt 2 meets nine of the twelve pairs and misses vds_hv, vgd_hv and vdb_hv. Counted as rows with a figure that holds its limit, attempt 4 meets six and attempt 2 nine. Counted as rows that are not broken, attempt 4 meets twelve and attempt 2 nine. Which count the specification means, for a row of a device type that the block does not use, is the specification's to say, and this study does not decide it.
+The specification now judges every MOS against the maxima of its own type. Its six room rows take each device's room under its own type's maximum and the least over every MOS, and a device whose type has no maxima fails them. A variant that holds an sg13_hv_nmos adds the six hv peak rows beside these. The question of a row for a device type that the block does not use is therefore settled by the lock, and no hv row remains for `pa_core`.
+
+Attempt 4 meets all twelve rows of row 6, the six lv peak rows and the six room rows, at every corner and k_half on the schematic, with the worst figures of the section "Result". What it leaves open is the room that the wiring, the extraction and the starts will take:
+
+- The top device's vgs has 23 mV at ff_cold_high, XMcg1's vds has 47 mV at turn-on, and the upper well of the p half sits at its 0.1 V allowance.
+- The figures hold for the bench's start, with `en` raised under a ramped drive. The other starts and the loss of the cascode bias are rows 31, 32 and 35 of `doc/design_review.rst`.
+- Nothing yet checks the net that each well's n-side lands on after layout (row 34 of `doc/design_review.rst`).
 
 ## Choice
 
-Attempt 2 stays the chosen point of `design/pa_core.spice`, both benches and `design/pa_core.sizing.toml`. Attempt 4 meets the study's rule for a new chosen point on every figure it has: rows 1 to 5 held at every corner and k_half, every lv pair held, and 2.1 points of drain efficiency to spare. It does not meet it on the six hv rows, which have no figure. Until the specification says how such a row is judged, changing the chosen point would trade three rows that are measured and missed for six that are not measured at all. Among the attempts with the plan's cascode, attempt 2 is the only one that meets every binding row but the three hv peaks at every corner, with 1.9 points of drain efficiency, 6.7 of PAE, 9.9 ps of gate edge and 1.5 points of duty over the 20 mismatch samples (`doc/analysis.md`). Attempt 3 has the lowest hv peaks at the fast corners but misses lv rows and overshoots at ss_hot_low. The pending reasons of vds_hv, vgd_hv and vdb_hv name that question, and the review of a changed topology (one reviewer given only the specification and the architecture) waits for the choice.
+Attempt 4 is the switch of `pa_core`. It meets every binding row of the specification at every corner and k_half on the schematic, with 2.1 points of drain efficiency to spare, where attempt 2 missed three hv rows.
 
-If attempt 4 is chosen, the work that follows is: the switch core draws three lv devices a half with two isolated wells each, `pa_core`'s ports lose out_p and out_n, the benches take the centre-tap feed and the isolbox stand-ins, the sizing search and its tests take the knobs of `gwatta.studies.attempt4`, and the thin margins above (vgs_lv 23 mV, the upper well at its 0.1 V allowance) must survive the wiring and mismatch.
+An hv device cannot help this stack under the kit's stated maxima. With its bulk on vss, its drain breaks vdb_hv at idle, because the drain sits at the supply over the substrate before any RF (1.65 V at the fast corners). In an isolated well with its bulk on its own source, vdb_hv holds its drain swing to about 1.6 V. An lv device nearly matches that swing at a third of the on-resistance per µm or less (621 against 1892 to 3104 Ω·µm at tt).
+
+As context, a run made at the review of this choice put an sg13_hv_nmos at the top of attempt 4's stack in its own isolated well, with its gate free up to 3.0 V. Of 331 points searched at ss_hot_low and ff_cold_high, the best that held every lv and hv pair gave 38.6 % at ss_hot_low and 36.4 % at ff_hot_high, because the hv device carried 1.6 V at 2.3 times the on-resistance of attempt 4's top device. That run was not made by the project's code and is not repeated here.
+
+The work that follows from the choice:
+
+- The switch core draws three lv devices a half, with two isolated wells a half (issue 27). The isolated stack primitive that draws each well with its tap ring, NWell ring and nBuLay is issue 26.
+- The thin margins must survive the wiring and mismatch: the top device's vgs of 23 mV at ff_cold_high, XMcg1's vds of 47 mV at turn-on, and the upper well at its 0.1 V allowance.
+- The starts other than the bench's, and the order of the supply and the cascode bias, are issue 25.
