@@ -80,10 +80,9 @@ XMxn3_n a3_p a3_n s12 vss sg13_lv_nmos w=20u l=0.13u ng=2 m=3
 XMxp3_n a3_p a3_n vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=5
 
 * enable: stage 3 is a NAND of a3 and en_s, so a low en parks a4 high and both switch gates at vss
-* The enable reaches the shared footer through about 0.85 kohm, which with the footer's gate
-* makes a time constant near 3 ns. The footer opens over about two periods, and the stage's
-* current reaches 70 % of its final value in the first of them, so the start is softened, not
-* ramped.
+* The enable reaches the shared footer through XRen, about 4.7 kohm, which with the footer's
+* gate of about 1 pF makes a time constant near 5 ns, some nine periods. A faster enable let
+* XMcg1 pass vds_lv in the first periods after turn-on.
 XRen en en_s vss rppd w=1u l=17.985u b=0
 XMe3 s3 en_s vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=16
 

@@ -170,7 +170,7 @@ def simulate(folder, knobs, corner, k_half, models, area_per_um, deck=STEADY):
 def check_idle(figures):
     """The figures of a steady run, refused where the stage idles above IDLE_MA before any drive."""
     if not figures["idle_ma"] <= IDLE_MA:
-        raise RunError(f"the stage draws {figures['idle_ma']:.3g} mA before any drive, above {IDLE_MA} mA: "
+        raise RunError(f"the stage draws {figures['idle_ma']:.4g} mA before any drive, above {IDLE_MA:g} mA: "
                        "a false operating point")
     return figures
 

@@ -113,6 +113,12 @@ def test_row6_rows_of_the_specification():
     assert rooms == {name: 0 for name in bench.ROOMS}
 
 
+def test_idle_just_at_and_just_past_a_milliampere():
+    assert sizing.check_idle({"idle_ma": 1.0}) == {"idle_ma": 1.0}
+    with pytest.raises(RunError, match="1.001 mA before any drive, above 1 mA"):
+        sizing.check_idle({"idle_ma": 1.001})
+
+
 def test_a_run_that_idles_above_a_milliampere_is_refused(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "simulate", lambda *arguments: {"idle_ma": 4.2})
     with pytest.raises(RunError, match="4.2 mA before any drive"):

@@ -124,7 +124,7 @@ Every bench starts from the idle state. The drive ramps over 10 periods, and `en
 
 A slower start lowers the turn-on peak, and a faster one lets the gate bench, which measures only 6 periods after the ramp, settle. The chosen 3 um with a stage-3 footer of four (against two) held the 4 um peak (4.22 V) and took 1.8 ps off the edge. These runs were made with `gwatta.bench.simulate` on edited copies of the schematic, and are not repeated by any command of the project.
 
-`make study` (`gwatta study`) runs four starts on the chosen point at both fast corners and every k_half, and reports every lv peak and room. The table below is attempt 2's, from the time when its peak rows held the hv pairs, and no run of it on attempt 4 is recorded here. The ramped drive is the steady bench. The early enable raises `en` at the first instant, before any drive. The abrupt start has full drive and `en` from the first instant. The supply ramp is the abrupt start with the power-stage supply ramped from 0 over 10 periods. Each cell is the largest over k_half, over the whole run, and bold values miss the limit.
+`make study` (`gwatta study`) runs four starts on the chosen point at both fast corners and every k_half, and reports every lv peak and room. The table below is attempt 2's, from the time when its peak rows held the hv pairs. Attempt 4's is in the section "Attempt 4", subsection "Starts at the fast corners". The ramped drive is the steady bench. The early enable raises `en` at the first instant, before any drive. The abrupt start has full drive and `en` from the first instant. The supply ramp is the abrupt start with the power-stage supply ramped from 0 over 10 periods. Each cell is the largest over k_half, over the whole run, and bold values miss the limit.
 
 | Figure | Limit (V) | ramped drive, ff_cold_high | ramped drive, ff_hot_high | early enable, ff_cold_high | early enable, ff_hot_high | abrupt start, ff_cold_high | abrupt start, ff_hot_high | supply ramp, ff_cold_high | supply ramp, ff_hot_high |
 |---|---|---|---|---|---|---|---|---|---|
@@ -430,7 +430,33 @@ Attempt 4 holds rows pout, drain_eff, pae, gate_edge, duty_p and duty_n and ever
 
 Against the best point of the topology search, attempt 4 loses 3.5 points at ss_hot_low (42.1 against 45.6 %), for the driver's real edges, the gate biases from on-chip dividers and the block's own soft start. The ideal-drive bench of the search is the optimistic side of a kit-level attempt where it is judged. On attempt 2's switch and tuning it gives 42.7 % at ss_hot_low, k_half −0.2, against 41.9 % in the steady bench with the real driver (`tests/test_topologies.py`, `test_ideal_drive_bench_is_optimistic_where_the_search_judges`). At ff_cold_high, k_half 0.6, its efficiency is 0.5 points below the steady bench's, which is a listed miss of the test that expected it higher at every corner (`test_ideal_drive_bench_tracks_the_steady_bench_on_the_start_point`, `tests/misses.txt`).
 
-The duty rows on 20 mismatch samples at tt and every row of the specification on the schematic were run later by sign-off (section "Result"). The early enable, the abrupt start and the supply ramp of the section "Turn-on" have not been run on attempt 4 for this document.
+The duty rows on 20 mismatch samples at tt and every row of the specification on the schematic were run later by sign-off (section "Result").
+
+### Starts at the fast corners
+
+`gwatta study --jobs 4` ran the four starts of the section "Turn-on" on attempt 4 as `pa_core` (the schematic, benches and sizing of commit 2af9ed2), at both fast corners and every k_half. Each cell is the worst over k_half over the whole run, the largest peak or the least room, and bold values miss the row.
+
+| Figure | Limit (V) | ramped drive, ff_cold_high | ramped drive, ff_hot_high | early enable, ff_cold_high | early enable, ff_hot_high | abrupt start, ff_cold_high | abrupt start, ff_hot_high | supply ramp, ff_cold_high | supply ramp, ff_hot_high |
+|---|---|---|---|---|---|---|---|---|---|
+| vds_lv_peak_v | ≤ 1.5 | 1.453 | 1.433 | 1.451 | 1.427 | 1.441 | 1.431 | **1.514** | 1.443 |
+| vgd_lv_peak_v | ≤ 1.6 | 1.567 | 1.539 | 1.570 | 1.542 | **1.748** | **1.757** | **2.006** | **1.987** |
+| vgs_lv_peak_v | ≤ 1.6 | 1.577 | 1.558 | 1.580 | 1.561 | **1.769** | **1.785** | **2.006** | **1.987** |
+| vgb_lv_peak_v | ≤ 1.6 | 1.577 | 1.558 | 1.580 | 1.561 | **1.952** | **1.904** | **2.006** | **1.987** |
+| vdb_lv_peak_v | ≤ 1.6 | 1.475 | 1.433 | 1.494 | 1.427 | 1.441 | 1.431 | 1.514 | 1.443 |
+| vsb_lv_peak_v | ≤ 1.6 | 1.272 | 1.177 | 1.272 | 1.172 | 1.283 | 1.186 | 1.283 | 1.186 |
+| vds_room_v | ≥ 0 | 0.047 | 0.067 | 0.049 | 0.073 | 0.059 | 0.069 | **-0.014** | 0.057 |
+| vgd_room_v | ≥ 0 | 0.033 | 0.061 | 0.030 | 0.058 | **-0.148** | **-0.157** | **-0.406** | **-0.387** |
+| vgs_room_v | ≥ 0 | 0.023 | 0.042 | 0.020 | 0.039 | **-0.169** | **-0.185** | **-0.406** | **-0.387** |
+| vgb_room_v | ≥ 0 | 0.023 | 0.042 | 0.020 | 0.039 | **-0.352** | **-0.304** | **-0.406** | **-0.387** |
+| vdb_room_v | ≥ 0 | 0.125 | 0.167 | 0.106 | 0.173 | 0.159 | 0.169 | 0.086 | 0.157 |
+| vsb_room_v | ≥ 0 | 0.328 | 0.423 | 0.328 | 0.428 | 0.317 | 0.414 | 0.317 | 0.414 |
+
+The ramped drive and the early enable hold every row. The abrupt start and the supply ramp do not:
+
+- With full drive from the first instant, stage 1 breaks its gate pairs within 0.5 ns (XMn1_p and XMn1_n: vgb room −0.35 V, vgs room −0.17 V at ff_cold_high, k_half 0), because its input floats to vdd while the enable's footer is still off and the full drive swings about that level.
+- With the power-stage supply ramped from 0 and vcas already up, the top gate of each half sits about 2.0 V over its own source, drain and well at the start (XMcg2_p: vgd, vgs and vgb room −0.41 V at 0.11 ns), and XMcg1_n reaches 1.512 V of Vds later in the ramp (room −0.012 V at 8.2 ns).
+
+Neither start is a row of the specification's benches, and the locked bench's own start holds every row. They are the cases of findings 31 and 35 of `doc/design_review.rst`, whose mend (the idle state of the first stages, the order of the bias and the supply) comes with the issue of the starts.
 
 ### What it meets, and what it leaves open
 
