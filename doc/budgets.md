@@ -113,9 +113,9 @@ With fingers merged, the run time no longer follows the finger count. `cascode_f
 
 ## Schematic runs
 
-Until `pa_core` is laid out, CI runs its benches on the schematic, through the variant `schematic` of `signoff/pa_core.toml`: 12 steady runs, 4 gate runs and 80 gate runs of mismatch samples. On one core of the machine below, with nothing else running, one steady run of the schematic took 5.1 to 5.5 s (tt, ss_hot_low and ff_cold_high, ngspice and the post script) and one gate run 3.3 s (ngspice alone, ss_hot_low), measured with `taskset -c 5` around `gwatta.bench.simulate` and ngspice on 2026-12-22.
+Until `pa_core` is laid out, CI runs its benches on the schematic, through the variant `schematic` of `signoff/pa_core.toml`: 12 steady runs, 4 gate runs and 80 gate runs of mismatch samples. On one core of the machine below, with nothing else running, one steady run of the former schematic (lv under hv, 3,516 MOS fingers) took 5.1 to 5.5 s (tt, ss_hot_low and ff_cold_high, ngspice and the post script) and one gate run 3.3 s (ngspice alone, ss_hot_low), measured with `taskset -c 5` around `gwatta.bench.simulate` and ngspice on 2026-12-22.
 
-The schematic of `pa_core` holds 3,516 MOS fingers (`design/pa_core.sizing.toml`): 200 lv and 976 hv fingers of 10 um in the switch of each half, and the driver chains and cross-coupled inverters. That is 4.6 times the 760 fingers taken below, so the finger limits of one device per finger are far out of reach, and the benches must run on the reduced netlist.
+The schematic of `pa_core` holds 1,132 MOS fingers (`[fingers]` of `design/pa_core.sizing.toml`): 60, 140 and 96 fingers of 10 µm in the three devices of each half's switch, and the driver chains and cross-coupled inverters. The former schematic, with the lv device under an hv device, held 3,516. 1,132 is 1.5 times the 760 fingers taken below, so the finger limits of one device per finger are out of reach, and the benches must run on the reduced netlist.
 
 ## What this means for pa_core
 
