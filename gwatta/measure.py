@@ -445,12 +445,7 @@ def terminal_peaks(devices, voltage):
     """
     if not devices:
         raise MeasureError("no devices to take terminal peaks of")
-    cache = {}
-
-    def wave(net):
-        if net not in cache:
-            cache[net] = voltage(net)
-        return cache[net]
+    wave = functools.cache(voltage)
 
     found = {}
     for pair, (first, second) in PAIRS.items():
@@ -498,12 +493,7 @@ def rooms(devices, voltage, time, kit=None):
     if not devices:
         raise MeasureError("no MOS to take the room of")
     limits = {device.name: maxima(device, kit) for device in devices}
-    cache = {}
-
-    def wave(net):
-        if net not in cache:
-            cache[net] = voltage(net)
-        return cache[net]
+    wave = functools.cache(voltage)
 
     # room of every device, then the least of each pair
     found = {}
