@@ -145,4 +145,4 @@ Without `set num_threads=1`, ngspice 45 evaluates the devices on two OpenMP thre
 | pytest | `make pytest` | 1.7 s, 35 s once the hand analysis and its ngspice checks were added, and 46 s with the bench measurements and the sizing check (part of the CI runs below) | same |
 | signoff primitives | `signoff run signoff/primitives.toml` | 37 s with the four switch cells; 31 to 38 s with eleven cells (inverters, rppd, cmim arrays and straps added) and the benches `ron`, `rdc` and `cap` (`taskset -c 0,1`, 2026-12-22, issue 10) | same |
 | signoff pa_core | `signoff run signoff/pa_core.toml`, and with `-D variant=schematic -D layout=` | 1.3 s for the layout variant (no layout yet), 79 s for the schematic variant | same |
-| CI, whole | `taskset -c 6,7 bash .ci/run` in a fresh clone, empty HOME | 83 s, 75 s with the hand analysis (pip's cache warm), 164 s with the schematic benches, and 289 s with the primitives of issue 10 (`taskset -c 0,1`, 2026-12-22) | same |
+| CI, whole | `taskset -c 6,7 bash .ci/run` in a fresh clone, empty HOME | 83 s, 75 s with the hand analysis (pip's cache warm), 164 s with the schematic benches, 289 s with the primitives of issue 10 (`taskset -c 0,1`, 2026-12-22), and 250 s with the schematic of three lv devices a half (commit 67d127d, `taskset -c 6,7`, 2026-12-23) | same |
