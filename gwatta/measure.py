@@ -181,24 +181,24 @@ def peak(values):
     return float(np.abs(values).max())
 
 
-def largest(figures):
-    """(name, value) of the largest figure; of equal figures the first inserted wins."""
+def _pick(figures, choose, what):
+    """(name, value) that `choose` (max or min) picks; of equal figures the first inserted wins."""
     if not figures:
-        raise MeasureError("no figures to pick the largest of")
+        raise MeasureError(f"no figures to pick the {what} of")
     for name, value in figures.items():
         if not np.isfinite(value):
             raise MeasureError(f"figure {name} is {value}")
-    return max(figures.items(), key=lambda item: item[1])
+    return choose(figures.items(), key=lambda item: item[1])
+
+
+def largest(figures):
+    """(name, value) of the largest figure; of equal figures the first inserted wins."""
+    return _pick(figures, max, "largest")
 
 
 def least(figures):
     """(name, value) of the least figure; of equal figures the first inserted wins."""
-    if not figures:
-        raise MeasureError("no figures to pick the least of")
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise MeasureError(f"figure {name} is {value}")
-    return min(figures.items(), key=lambda item: item[1])
+    return _pick(figures, min, "least")
 
 
 # edges and duty
