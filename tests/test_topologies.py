@@ -399,7 +399,7 @@ def test_report_names_the_search_its_best_and_the_miss():
     screened = dict(HELD, ron_ohm=0.8, drain_eff_all_pct=44.0, vdb_hv_peak_v=2.0)
     best = {"x": {(3.1, False): None, (3.1, True): (point("x"), screened, screened)}}
     text = topologies.report(best, {"x": [(point("x"), screened)]}, {"x": []}, COMMAND, ("abc1234", []),
-                             LIMITS, FLOOR, 1.65)
+                             LIMITS, FLOOR, 1.65, 200, 4)
     print(text)
     row = next(line for line in text.splitlines() if line.startswith(f"| {topology.label} | 3.1 | 1.88 × VDD"))
     assert "| none | 45.0 | 1, 0 | 45.0, vdb_hv 2.00 V (1.6) |" in row
@@ -411,31 +411,6 @@ def test_report_names_the_search_its_best_and_the_miss():
 
     # the word stays only in the bench's file name
     assert "bound" not in text.replace("benches/bound.sp", "").lower()
-
-
-@pytest.mark.parametrize("command, words", [
-    ("gwatta topologies --rounds 4 --seed 17", "names no --draws count"),
-    ("gwatta topologies --draws 200 --seed 17", "names no --rounds count"),
-    ("gwatta topologies --draws 2x0 --rounds 4", "names no --draws count"),
-    ("gwatta topologies --draws 200 --rounds -4", "names no --rounds count"),
-])
-def test_report_of_a_command_without_its_counts_fails(command, words):
-    with pytest.raises(RunError, match=words):
-        topologies.report({}, {}, {}, command, ("abc1234", []), LIMITS, FLOOR, 1.65)
-
-
-def test_search_size_reads_the_counts():
-    assert topologies.search_size(COMMAND) == (200, 4)
-    assert topologies.search_size("gwatta topologies --rounds 16 --draws 300") == (300, 16)
-
-
-@pytest.mark.parametrize("draws, rounds", [(201, 4), (200, 3)])
-def test_run_refuses_a_command_of_other_counts(tmp_path, draws, rounds):
-    # refused before any ngspice run
-    with pytest.raises(RunError, match="does not name"):
-        topologies.run(["x"], draws, rounds, 1, 1, tmp_path, tmp_path / "report.md", tmp_path / "plot.png",
-                       COMMAND, log=print)
-    assert not any(tmp_path.iterdir())
 
 
 def test_screen_runs_every_k_half_where_efficiency_and_peaks_are_worst():
