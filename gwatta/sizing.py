@@ -65,8 +65,11 @@ def check(knobs, ranges=RANGES):
     """Refuse knobs that are not finite or lie outside the ranges."""
     for name, (low, high) in ranges.items():
         value = getattr(knobs, name)
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and low <= value <= high):
+        if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value)
+                                           and low <= value <= high):
             raise RunError(f"knob {name} = {value!r} is outside {low} to {high}")
+        if isinstance(Knobs.__dataclass_fields__[name].default, int) and not isinstance(value, int):
+            raise RunError(f"knob {name} = {value!r} is not a whole number of instances")
 
 
 # netlists
@@ -263,6 +266,14 @@ def _inline(values):
     return "{" + ", ".join(f"{key} = {_value(value)}" for key, value in values.items()) + "}"
 
 
+def _setting(value):
+    if isinstance(value, dict):
+        return _inline(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(_setting(item) for item in value) + "]"
+    return _value(value)
+
+
 def write(path, knobs, found, command, search_settings, area_per_um):
     """design/pa_core.sizing.toml: the search, the chosen knobs, the sizes they give and the figures
     of every confirming run."""
@@ -271,8 +282,7 @@ def write(path, knobs, found, command, search_settings, area_per_um):
              "# Figures of design/pa_core.spice in benches/steady.sp at every corner and k_half (gate edge and",
              "# duty from the same run), and [[gate]] of benches/gate.sp at k_half 0, each over the whole run.",
              "", "[search]"]
-    lines += [f"{key} = {_inline(value) if isinstance(value, dict) else _value(value)}"
-              for key, value in search_settings.items()]
+    lines += [f"{key} = {_setting(value)}" for key, value in search_settings.items()]
     lines += ["", "[knobs]"]
     lines += [f"{key} = {value!r}" for key, value in asdict(knobs).items()]
     lines += ["", "[bench]"]
@@ -292,9 +302,12 @@ def load(path=SIZING):
     """The knobs of a sizing file, with the file as data; fails on a missing or garbled file."""
     try:
         data = tomllib.loads(Path(path).read_text())
+        missing = [item.name for item in fields(Knobs) if item.name not in data["knobs"]]
         knobs = Knobs(**data["knobs"])
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise RunError(f"cannot read the knobs of {path}: {error}") from error
+    if missing:
+        raise RunError(f"cannot read the knobs of {path}: it has no {', '.join(missing)}")
     check(knobs)
     return knobs, data
 
@@ -321,7 +334,7 @@ def run(points, rounds, seed, jobs, work, output=SIZING, command="gwatta size", 
     log("every corner and k_half:")
     found = confirm(best, jobs, Path(work) / "confirm", log=log)
     settings = {"seed": seed, "points": points, "rounds": rounds, "round_points": ROUND_POINTS,
-                "runs": "; ".join(f"{name} k_half {k_half}" for name, k_half in SEARCH_RUNS),
+                "runs": [{"corner": name, "k_half": k_half} for name, k_half in SEARCH_RUNS],
                 "start": asdict(start), "ranges": {name: list(bounds) for name, bounds in ranges.items()}}
     write(output, best, found, command, settings, area)
     apply(best, area)

@@ -131,7 +131,8 @@ def test_section_refuses_a_missing_room_row(tmp_path):
 
 # the chosen point
 SEARCH = ('[search]\nseed = 5\npoints = 0\nrounds = 0\nround_points = 6\n'
-          'runs = "ss_hot_low k_half -0.2; ff_cold_high k_half 0.6; ff_hot_high k_half -0.2; tt k_half 0.0"\n'
+          'runs = [{corner = "ss_hot_low", k_half = -0.2}, {corner = "ff_cold_high", k_half = 0.6}, '
+          '{corner = "ff_hot_high", k_half = -0.2}, {corner = "tt", k_half = 0.0}]\n'
           'start = {KNOBS}\n')
 KNOBS = {"lv_m": "15", "cg1_m": "35", "cg2_m": "24", "vcas": "1.842", "g1_ratio": "0.636", "follow": "0.131",
          "follow_pf": "9.821", "c_sec_pf": "0.692", "centre_pf": "2.466", "stage4_n": "9", "en_um": "17.985"}
@@ -182,10 +183,10 @@ GARBLED = {
     "fraction above one": sizing_text({**KNOBS, "follow": "1.2"}),
     "infinite knob": sizing_text({**KNOBS, "en_um": "inf"}),
     "no search": sizing_text(search=""),
-    "runs missing": sizing_text(search=SEARCH.replace('runs = "', 'old = "')),
-    "runs garbled": sizing_text(search=SEARCH.replace("tt k_half 0.0", "tt at 0.0")),
-    "runs a number": sizing_text(search=re.sub(r'runs = ".*"', "runs = 3", SEARCH)),
-    "unknown corner": sizing_text(search=SEARCH.replace("tt k_half 0.0", "sf k_half 0.0")),
+    "runs missing": sizing_text(search=SEARCH.replace("runs = [", "old = [")),
+    "runs garbled": sizing_text(search=SEARCH.replace('k_half = 0.0}', 'k_half = "zero"}')),
+    "runs a number": sizing_text(search=re.sub(r"runs = \[.*\]", "runs = 3", SEARCH)),
+    "unknown corner": sizing_text(search=SEARCH.replace('"tt"', '"sf"')),
     "count missing": sizing_text(search=SEARCH.replace("rounds = 0\n", "")),
     "start missing": sizing_text(search=SEARCH.replace("start = {KNOBS}\n", "")),
     "no search but another point": sizing_text({**KNOBS, "lv_m": "16"}),

@@ -169,6 +169,27 @@ def test_sizing_file_round_trip_and_garbled(tmp_path):
             sizing.load(path)
 
 
+def test_load_refuses_a_missing_knob_and_a_count_that_is_not_whole(tmp_path):
+    path = tmp_path / "sizing.toml"
+    sizing.write(path, Knobs(), {}, "gwatta size", {"seed": 1}, AREA)
+    text = path.read_text()
+    path.write_text(re.sub(r"^follow = .*\n", "", text, flags=re.MULTILINE))
+    with pytest.raises(RunError, match="has no follow$"):
+        sizing.load(path)
+    path.write_text(text.replace("cg1_m = 36", "cg1_m = 35.5"))
+    with pytest.raises(RunError, match="cg1_m = 35.5 is not a whole number"):
+        sizing.load(path)
+    path.write_text(text.replace("cg1_m = 36", "cg1_m = true"))
+    with pytest.raises(RunError, match="cg1_m = True"):
+        sizing.load(path)
+
+
+def test_sizing_file_writes_the_search_runs_as_a_table():
+    knobs, data = sizing.load()
+    print(data["search"]["runs"])
+    assert [(run["corner"], run["k_half"]) for run in data["search"]["runs"]] == list(sizing.SEARCH_RUNS)
+
+
 def test_command_refuses_a_garbled_start(tmp_path, capsys):
     path = tmp_path / "garbled.toml"
     path.write_text("[knobs]\nwidth = 3\n")

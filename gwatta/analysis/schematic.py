@@ -4,9 +4,12 @@ import csv
 import math
 import re
 import tomllib
+from dataclasses import asdict
 from pathlib import Path
 
+from gwatta import sizing
 from gwatta.analysis.closed_form import AnalysisError
+from gwatta.bench import RunError
 
 CORNERS = ("tt", "ss_hot_low", "ff_cold_high", "ff_hot_high")
 BENCHES = "steady gate"
@@ -151,66 +154,45 @@ FINGER_BUDGET = 760
 
 INSTANCE_UM = 40.0   # four 10 um fingers
 
-# knobs of the sizing file: kind, unit and what each sets
+# knobs of the sizing file: unit and what each sets
 KNOBS = {
-    "lv_m": (int, "", "XMcs, the common-source device on vss, in instances of four 10 um fingers"),
-    "cg1_m": (int, "", "XMcg1, the middle device in its own isolated p-well"),
-    "cg2_m": (int, "", "XMcg2, the top device in its own isolated p-well"),
-    "vcas": (float, "V", "top-gate bias at tt, scaled by supply_scale at the other corners"),
-    "g1_ratio": (float, "", "vcg1, the middle gates' bias and the n-side of their wells, over vcas_f"),
-    "follow": (float, "", "share of the drain swing on the top gate, XCft over XCft and XCfb"),
-    "follow_pf": (float, "pF", "XCft and XCfb together"),
-    "c_sec_pf": (float, "pF", "secondary capacitor of the benches"),
-    "centre_pf": (float, "pF", "XCct from the primary's centre tap to vss"),
-    "stage4_n": (int, "", "XMn4, the nmos of the driver's last stage, in instances, which stage 3 and its "
-                          "footer follow"),
-    "en_um": (float, "um", "length of the enable's rppd XRen, which sets the soft start"),
+    "lv_m": ("", "XMcs, the common-source device on vss, in instances of four 10 um fingers"),
+    "cg1_m": ("", "XMcg1, the middle device in its own isolated p-well"),
+    "cg2_m": ("", "XMcg2, the top device in its own isolated p-well"),
+    "vcas": ("V", "top-gate bias at tt, scaled by supply_scale at the other corners"),
+    "g1_ratio": ("", "vcg1, the middle gates' bias and the n-side of their wells, over vcas_f"),
+    "follow": ("", "share of the drain swing on the top gate, XCft over XCft and XCfb"),
+    "follow_pf": ("pF", "XCft and XCfb together"),
+    "c_sec_pf": ("pF", "secondary capacitor of the benches"),
+    "centre_pf": ("pF", "XCct from the primary's centre tap to vss"),
+    "stage4_n": ("", "XMn4, the nmos of the driver's last stage, in instances, which stage 3 and its "
+                     "footer follow"),
+    "en_um": ("um", "length of the enable's rppd XRen, which sets the soft start"),
 }
-FRACTIONS = ("g1_ratio", "follow")
-RUN = re.compile(r"^\s*(\w+) k_half (\S+)\s*$")
 
 
-def _knobs(data, path):
+def _knobs(path):
+    """The knobs of a sizing file, read and checked by the sizing module."""
     try:
-        knobs = data["knobs"]
-    except KeyError as error:
-        raise AnalysisError(f"the sizing {path} has no [knobs]") from error
-    if not isinstance(knobs, dict):
-        raise AnalysisError(f"the sizing {path} has [knobs] = {knobs!r}, not a table")
-    unknown = sorted(set(knobs) - set(KNOBS))
-    if unknown:
-        raise AnalysisError(f"the sizing {path} has knobs {', '.join(unknown)} that the analysis does not know")
-    for name, (kind, _, _) in KNOBS.items():
-        if name not in knobs:
-            raise AnalysisError(f"the sizing {path} has no knob {name}")
-        value = knobs[name]
-        kinds = (int,) if kind is int else (int, float)
-        least = 1 if kind is int else 0
-        if isinstance(value, bool) or not isinstance(value, kinds) or not math.isfinite(value) or value < least:
-            raise AnalysisError(f"the sizing {path} has {name} = {value!r}, not a finite {kind.__name__} of "
-                                f"{least} or more")
-    for name in FRACTIONS:
-        if knobs[name] > 1:
-            raise AnalysisError(f"the sizing {path} has {name} = {knobs[name]!r}, a fraction above 1")
-    return knobs
+        knobs, _ = sizing.load(path)
+    except RunError as error:
+        raise AnalysisError(str(error)) from error
+    return asdict(knobs)
 
 
 def _runs(search, path):
     """The search runs of a sizing file as (corner, k_half)."""
-    text = search.get("runs") if isinstance(search, dict) else None
-    if not isinstance(text, str) or not text.strip():
+    runs = search.get("runs") if isinstance(search, dict) else None
+    if not isinstance(runs, list) or not runs:
         raise AnalysisError(f"the sizing {path} names no search runs")
     found = []
-    for part in text.split(";"):
-        match = RUN.match(part)
-        try:
-            corner, k_half = match.group(1), float(match.group(2))
-        except (AttributeError, ValueError) as error:
-            raise AnalysisError(f"the sizing {path} has the search run {part.strip()!r}, not 'CORNER k_half K'") \
-                from error
-        if corner not in CORNERS or not math.isfinite(k_half):
-            raise AnalysisError(f"the sizing {path} has the search run {part.strip()!r} at an unknown corner")
-        found.append((corner, k_half))
+    for run in runs:
+        corner = run.get("corner") if isinstance(run, dict) else None
+        k_half = run.get("k_half") if isinstance(run, dict) else None
+        if corner not in CORNERS or isinstance(k_half, bool) or not isinstance(k_half, (int, float)) \
+                or not math.isfinite(k_half):
+            raise AnalysisError(f"the sizing {path} has the search run {run!r}, not a corner and a k_half")
+        found.append((corner, float(k_half)))
     return found
 
 
@@ -252,7 +234,7 @@ def sizing_section(path):
         data = tomllib.loads(text)
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise AnalysisError(f"cannot read the sizing {path}: {error}") from error
-    knobs = _knobs(data, path)
+    knobs = _knobs(path)
     settings, start = _search(data.get("search"), path)
     runs = ", ".join(f"{corner} (k_half {k_half:g})" for corner, k_half in _runs(data["search"], path))
     command = _command(text, path)
@@ -272,7 +254,7 @@ def sizing_section(path):
                        f"XCfb {(1 - knobs['follow']) * knobs['follow_pf']:.3g} pF",
              "stage4_n": f"{knobs['stage4_n'] * INSTANCE_UM:g} um of nmos, XMp4 {stage4_p} instances"}
     rows = [f"| {name} | {knobs[name]:g}{' ' + unit if unit else ''} | {about} | {extra.get(name, '')} |"
-            for name, (_, unit, about) in KNOBS.items()]
+            for name, (unit, about) in KNOBS.items()]
 
     # how the search came to the point
     if settings["points"] or settings["rounds"]:
