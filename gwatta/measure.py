@@ -43,7 +43,12 @@ def read(path, names):
         listed = ", ".join(list(present.values())[:8])
         raise MeasureError(f"{path.name} holds no vector {', '.join(missing)} (it holds {listed}, ...)")
 
-    # load them
+    # Load the vectors in one pass. Read one by one, each kept a copy of the whole data block,
+    # some 30 times the file's size for the room figures.
+    try:
+        raw = RawRead(path, traces_to_read=[present[name.lower()] for name in wanted], verbose=False)
+    except Exception as error:
+        raise MeasureError(f"{path} is not a readable raw file ({type(error).__name__}: {error})") from error
     vectors = {}
     for name in wanted:
         try:
@@ -582,6 +587,29 @@ def probes(deck, schematic):
     return found, name
 
 
+def _stress(found, name, waves, wells, kit=None):
+    """Terminal peaks and rooms over the whole run, and each isolated well against its n-side."""
+    peaks = {}
+    for kind, group in kinds(found).items():
+        for pair, (value, _) in terminal_peaks(group, lambda net: waves[name(net)]).items():
+            peaks[f"v{pair}_{kind}_peak_v"] = value
+    least_rooms = rooms(found, lambda net: waves[name(net)], waves["time"], kit)
+    peaks.update({figure: room.value for figure, room in least_rooms.items()})
+    peaks.update(well_figures(waves, wells))
+    return peaks, least_rooms
+
+
+def stress_run(raw, deck, schematic, kit=None):
+    """The row 6 figures of a run in which the block need not switch (peaks, rooms and wells over
+    the whole run) and the Room that sets each room figure."""
+    found, name = probes(deck, schematic)
+    nets = {net for device in found for net in (device.drain, device.gate, device.source, device.bulk)}
+    wells = isolations(deck)
+    wanted = sorted({name(net) for net in nets} | {f"v({net})" for _, *pair in wells for net in pair})
+    waves = with_ground(read(raw, [wave for wave in wanted if wave != GROUND]))
+    return _stress(found, name, waves, wells, kit)
+
+
 def steady_figures(raw, deck, schematic):
     """Every steady.* figure of a steady run: raw file path, deck text as run, schematic text."""
     return steady_run(raw, deck, schematic)[0]
@@ -614,14 +642,7 @@ def steady_run(raw, deck, schematic, kit=None):
     if not (p_stage > 0 and p_driver > 0):
         raise MeasureError(f"DC power of the stage {p_stage} W or of the driver {p_driver} W is not positive")
 
-    # terminal peaks and rooms over the whole run, and each isolated well against its n-side
-    peaks = {}
-    for kind, group in kinds(found).items():
-        for pair, (value, _) in terminal_peaks(group, lambda net: waves[name(net)]).items():
-            peaks[f"v{pair}_{kind}_peak_v"] = value
-    least_rooms = rooms(found, lambda net: waves[name(net)], time, kit)
-    peaks.update({figure: room.value for figure, room in least_rooms.items()})
-    peaks.update(well_figures(waves, wells))
+    peaks, least_rooms = _stress(found, name, waves, wells, kit)
 
     # drain at switch-on, against the block's vss
     ground = waves[vss]

@@ -271,3 +271,13 @@ def test_post_names_what_sets_each_room(steady_run):
     print(f"  wells: {', '.join(wells)}")
     assert "well_xiso1_p_over_nside_v" in wells and len(wells) == 4
     assert figures["well_over_nside_v"] == max(figures[name] for name in wells)
+
+
+def test_stress_run_gives_the_row_6_figures_of_the_steady_run(steady_run):
+    deck, schematic = (steady_run / "run.sp").read_text(), SCHEMATIC.read_text()
+    figures, _ = measure.steady_run(steady_run / "steady.raw", deck, schematic)
+    stress, rooms = measure.stress_run(steady_run / "steady.raw", deck, schematic)
+    print(f"{len(stress)} row 6 figures, least vgs room {stress['vgs_room_v']:.4f} V at {rooms['vgs_room_v'].device}")
+    assert stress and all(stress[name] == figures[name] for name in stress)
+    assert set(bench.ROOMS) <= set(stress) and set(bench.PEAKS) <= set(stress)
+    assert "well_over_nside_v" in stress and "pout_dbm" not in stress
