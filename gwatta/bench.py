@@ -82,17 +82,24 @@ def origin(paths):
 
 
 # runs
-def header(corner, k_half, models):
-    """Model sections, temperature and parameters of one corner, as the first lines of a run."""
+def header(corner, k_half, models, seed=None):
+    """Model sections, temperature and parameters of one corner, as the first lines of a run.
+
+    With a seed, the MOS, resistor and capacitor sections are the kit's mismatch sections of the
+    corner and the run draws its mismatch from `.option seed`. The diode has no such section.
+    """
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 0):
+        raise RunError(f"seed {seed!r} is not a whole number of 0 or more")
+    mismatch = "" if seed is None else "_mismatch"
     try:
-        lines = [f"* {corner['name']}, k_half {k_half}",
-                 f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
-                 f".lib {models}/cornerMOShv.lib mos_{corner['process']}",
-                 f".lib {models}/cornerRES.lib res_{corner['res']}",
-                 f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
-                 f".lib {models}/cornerDIO.lib dio_{corner['process']}",
-                 f".temp {corner['temp']}",
-                 f".param vdd={corner['vdd']}"]
+        lines = [f"* {corner['name']}, k_half {k_half}" + ("" if seed is None else f", seed {seed}"),
+                 f".lib {models}/cornerMOSlv.lib mos_{corner['process']}{mismatch}",
+                 f".lib {models}/cornerMOShv.lib mos_{corner['process']}{mismatch}",
+                 f".lib {models}/cornerRES.lib res_{corner['res']}{mismatch}",
+                 f".lib {models}/cornerCAP.lib cap_{corner['cap']}{mismatch}",
+                 f".lib {models}/cornerDIO.lib dio_{corner['process']}"]
+        lines += [] if seed is None else [f".option seed={seed}"]
+        lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
         lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
     except KeyError as error:
         raise RunError(f"corner {corner.get('name', '?')} has no {error}") from error
@@ -132,18 +139,19 @@ def ngspice(folder, text):
     return log
 
 
-def run_deck(folder, cells, deck, corner, k_half, models):
-    """One ngspice run of a deck (text) on a sized schematic (text) at a corner; its log."""
+def run_deck(folder, cells, deck, corner, k_half, models, seed=None):
+    """One ngspice run of a deck (text) on a sized schematic (text) at a corner, with the mismatch
+    of `seed` if one is given; its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells)
-    return ngspice(folder, header(corner, k_half, models) + deck.split("\n", 1)[1])
+    return ngspice(folder, header(corner, k_half, models, seed) + deck.split("\n", 1)[1])
 
 
-def simulate(folder, cells, deck, corner, k_half, models):
+def simulate(folder, cells, deck, corner, k_half, models, seed=None):
     """One steady run; its steady figures and its gate edge and duty."""
     folder = Path(folder)
-    run_deck(folder, cells, deck, corner, k_half, models)
+    run_deck(folder, cells, deck, corner, k_half, models, seed)
 
     # measure with the benches' own code
     deck_run = (folder / "run.sp").read_text()

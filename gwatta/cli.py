@@ -10,13 +10,14 @@ from gwatta import measure, sizing
 from gwatta.analysis import operating, report
 from gwatta.analysis.closed_form import AnalysisError
 from gwatta.bench import RunError
-from gwatta.studies import topologies, turnon
+from gwatta.studies import margins, topologies, turnon
 
 
 # option bounds
 POSITIVE = ("vdd", "r_on")
 LEAST = {"points": 0, "rounds": 0, "jobs": 1, "draws": 1}
 FILES = ("sizing", "start")
+MARGINS = {"samples": (1, 1000), "seed": (0, None), "jobs": (1, 64)}
 
 
 class OptionError(ValueError):
@@ -42,6 +43,26 @@ def check(args):
         path = getattr(args, name, None)
         if path is not None and not Path(path).is_file():
             raise OptionError(f"{_option(name)} {path} is not a file")
+    if args.command == "margins":
+        check_margins(args)
+
+
+def check_margins(args):
+    """The counts, seed and paths of gwatta margins."""
+    for name, (least, most) in MARGINS.items():
+        value = getattr(args, name)
+        if value < least:
+            raise OptionError(f"{_option(name)} {value} is below {least}")
+        if most is not None and value > most:
+            raise OptionError(f"{_option(name)} {value} is above {most}")
+    if not args.work.strip():
+        raise OptionError("--work is empty")
+    if Path(args.work).is_file():
+        raise OptionError(f"--work {args.work} is a file")
+    if args.table is not None and not args.table.strip():
+        raise OptionError("--table is empty")
+    if args.table is not None and Path(args.table).is_dir():
+        raise OptionError(f"--table {args.table} is a folder")
 
 
 def analyse(args):
@@ -77,13 +98,27 @@ def size(args):
 def study(args):
     knobs, _ = sizing.load(Path(args.sizing))
     found = turnon.run(knobs, args.jobs, Path(args.work), log=lambda line: print(line, flush=True))
-    text = ("Peaks over the whole run:\n\n" + turnon.table(found) + "\nPeaks over the last "
-            f"{measure.MEASURED} periods of the ramped drive:\n\n"
-            + turnon.table(found, ("ramped drive",), steady=True))
+    text = ("Over the whole run:\n\n" + turnon.table(found) + "\nPeaks over the last "
+            f"{measure.MEASURED} periods of the ramped drive:\n\n" + turnon.steady_table(found))
     print(text, flush=True)
     if args.table:
         Path(args.table).write_text(text)
         print(f"study: wrote {args.table}", flush=True)
+    return 0
+
+
+def mismatch_margins(args):
+    knobs, _ = sizing.load(Path(args.sizing))
+    started = time.monotonic()
+    found = margins.run(knobs, args.samples, args.seed, args.jobs, Path(args.work),
+                        log=lambda line: print(line, flush=True))
+    text = margins.table(found)
+    print(text, flush=True)
+    if args.table:
+        Path(args.table).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.table).write_text(text)
+        print(f"margins: wrote {args.table}", flush=True)
+    print(f"margins: done in {time.monotonic() - started:.0f} s", flush=True)
     return 0
 
 
@@ -124,12 +159,21 @@ def command_line():
     command.add_argument("--output", default="design/pa_core.sizing.toml", help="sizing file to write")
     command.set_defaults(run=size)
 
-    command = commands.add_parser("study", help="row 6 peaks and rooms at the fast corners: ramped, abrupt, supply ramp")
+    command = commands.add_parser("study", help="row 6 peaks and rooms of every start at the fast corners")
     command.add_argument("--sizing", default="design/pa_core.sizing.toml", help="sizing file of the point")
     command.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each (default 4)")
     command.add_argument("--work", default="build/study", help="run folders (default build/study)")
     command.add_argument("--table", help="also write the Markdown table to this file")
     command.set_defaults(run=study)
+
+    command = commands.add_parser("margins", help="least row 6 rooms and largest well peak over mismatch samples")
+    command.add_argument("--sizing", default="design/pa_core.sizing.toml", help="sizing file of the point")
+    command.add_argument("--samples", type=int, default=20, help="mismatch samples at each corner (default 20)")
+    command.add_argument("--seed", type=int, default=1, help="seed of the first sample (default 1)")
+    command.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, one thread each (default 4)")
+    command.add_argument("--work", default="build/margins", help="run folders (default build/margins)")
+    command.add_argument("--table", help="also write the Markdown table to this file")
+    command.set_defaults(run=mismatch_margins)
 
     command = commands.add_parser("topologies", help="row 6 search of drain efficiency over stack topologies")
     command.add_argument("--topology", action="append", choices=list(topologies.TOPOLOGIES),
