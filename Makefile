@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := signoff/primitives.toml signoff/pa_core.toml
 
-.PHONY: all test venv layouts signoff pytest budget pictures inverter analysis sizing schematic study topologies clean
+.PHONY: all test venv layouts decks signoff pytest budget pictures inverter analysis sizing schematic study margins topologies clean
 
 all: layouts signoff
 
@@ -25,8 +25,12 @@ layouts: $(PY)
 pytest: $(PY)
 	$(PY) -m pytest
 
+# write the start benches of pa_core from benches/steady.sp
+decks: $(PY)
+	$(PY) -m gwatta.starts build/benches
+
 # pa_core has no layout yet, so its variant "schematic" judges every row on the schematic.
-signoff: layouts
+signoff: layouts decks
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || status=1; \
@@ -64,12 +68,16 @@ schematic: $(PY)
 study: $(PY)
 	$(VENV)/bin/gwatta study --jobs $(JOBS) --table build/study/table.md
 
+margins: $(PY)
+	$(VENV)/bin/gwatta margins --jobs $(JOBS) --table build/margins/table.md
+
 topologies: $(PY)
 	$(VENV)/bin/gwatta topologies --draws 200 --rounds 4 --seed 17 --jobs $(JOBS) --work build/topologies
 
 # the chosen knobs confirmed at every corner; --points and --rounds search about them
 sizing: $(PY)
-	$(VENV)/bin/gwatta size --points 0 --rounds 0 --seed 5 --jobs $(JOBS) --start design/row6/attempt4.toml
+	$(VENV)/bin/gwatta size --points 0 --rounds 0 --seed 5 --jobs $(JOBS) --start design/row6/attempt4.toml \
+	  --set vcas=1.992 --set g1_ratio=0.584 --set follow=0.155
 
 clean:
 	rm -rf build

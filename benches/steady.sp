@@ -5,7 +5,7 @@
 * sizes of the isolbox junctions are written by gwatta size from design/pa_core.sizing.toml.
 
 .param freq=1.8g period={1/freq} twopi=6.283185307
-.param vcas_nom=1.842 c_sec=0.692p p_in=3m ramp=10 en_at=2.5
+.param vcas_nom=1.992 c_sec=0.692p p_in=3m ramp=10 en_at=2.5
 .param v_src={sqrt(8*100*p_in)/2}
 .param l_bond=1n r_bond={twopi*freq*l_bond/50}
 .param l_half={1.5n/(1+k_half)} k_sec={2.25n/sqrt(12n*l_half)}

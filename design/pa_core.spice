@@ -19,7 +19,7 @@
 * P half: input coupling and driver chain
 XCin_p in_p a1_p cap_cmim w=30u l=30u m=1
 XRf1_p a2_p a1_p vss rppd w=1u l=3.5u b=1
-XMn1_p a2_p a1_p s12 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=1
+XMn1_p a2_p a1_p vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=1
 XMp1_p a2_p a1_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=2
 XRf2_p a3_p a2_p vss rppd w=1u l=3.5u b=1
 XMn2_p a3_p a2_p s12 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=3
@@ -33,18 +33,21 @@ XMn4_p g_p a4_p vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=9
 XMp4_p g_p a4_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=13
 
 * P half: stack of three lv devices, the upper two in isolated p-wells
-* The top gate follows its drain through XCft over XCfb, and is biased from vcas_f by XRcg2.
+* The top gate follows its drain through XCft over XCfb. Its DC bias divides between vcas_f
+* (XRcg2) and the centre tap (XRfl), so it stays within the gate maxima whichever of vcas and
+* the power-stage supply is up first.
 XMcs_p x1_p g_p vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=15
 XMcg1_p x2_p vcg1 x1_p x1_p sg13_lv_nmos w=40u l=0.13u ng=4 m=35
 XMcg2_p drain_p vcg2_p x2_p x2_p sg13_lv_nmos w=40u l=0.13u ng=4 m=24
-XCft_p drain_p vcg2_p cap_cmim w=29.235u l=29.235u m=1
-XCfb_p vcg2_p vss cap_cmim w=28.455u l=28.455u m=7
-XRcg2_p vcas_f vcg2_p vss rppd w=1u l=19.19u b=0
+XCft_p drain_p vcg2_p cap_cmim w=31.805u l=31.805u m=1
+XCfb_p vcg2_p vss cap_cmim w=28.06u l=28.06u m=7
+XRcg2_p vcas_f vcg2_p vss rppd w=1u l=2.51u b=0
+XRfl_p ct vcg2_p vss rppd w=1u l=6.215u b=0
 
 * N half: input coupling and driver chain
 XCin_n in_n a1_n cap_cmim w=30u l=30u m=1
 XRf1_n a2_n a1_n vss rppd w=1u l=3.5u b=1
-XMn1_n a2_n a1_n s12 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=1
+XMn1_n a2_n a1_n vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=1
 XMp1_n a2_n a1_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=2
 XRf2_n a3_n a2_n vss rppd w=1u l=3.5u b=1
 XMn2_n a3_n a2_n s12 vss sg13_lv_nmos w=40u l=0.13u ng=4 m=3
@@ -58,13 +61,16 @@ XMn4_n g_n a4_n vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=9
 XMp4_n g_n a4_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=4 m=13
 
 * N half: stack of three lv devices, the upper two in isolated p-wells
-* The top gate follows its drain through XCft over XCfb, and is biased from vcas_f by XRcg2.
+* The top gate follows its drain through XCft over XCfb. Its DC bias divides between vcas_f
+* (XRcg2) and the centre tap (XRfl), so it stays within the gate maxima whichever of vcas and
+* the power-stage supply is up first.
 XMcs_n x1_n g_n vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=15
 XMcg1_n x2_n vcg1 x1_n x1_n sg13_lv_nmos w=40u l=0.13u ng=4 m=35
 XMcg2_n drain_n vcg2_n x2_n x2_n sg13_lv_nmos w=40u l=0.13u ng=4 m=24
-XCft_n drain_n vcg2_n cap_cmim w=29.235u l=29.235u m=1
-XCfb_n vcg2_n vss cap_cmim w=28.455u l=28.455u m=7
-XRcg2_n vcas_f vcg2_n vss rppd w=1u l=19.19u b=0
+XCft_n drain_n vcg2_n cap_cmim w=31.805u l=31.805u m=1
+XCfb_n vcg2_n vss cap_cmim w=28.06u l=28.06u m=7
+XRcg2_n vcas_f vcg2_n vss rppd w=1u l=2.51u b=0
+XRfl_n ct vcg2_n vss rppd w=1u l=6.215u b=0
 
 * cross-coupled inverters between the halves, after stages 1 and 2
 * They hold the two chains in antiphase against the bounce of vss at 3.6 GHz, which
@@ -86,8 +92,10 @@ XMxp3_n a3_p a3_n vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=5
 XRen en en_s vss rppd w=1u l=17.985u b=0
 XMe3 s3 en_s vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=16
 
-* enable footer of stages 1 and 2 and the cross-coupled inverters
+* enable footer of stage 2 and the cross-coupled inverters
 * While en is low their outputs float up to vdd, so the self-biased stages draw no current.
+* Stage 1 has no footer and stays at its trip point while idle. With a footer its input
+* floated up to vdd, and full drive arriving before en took its gate 1.95 V over vss.
 * en is driven against board ground, and the block's vss bounces by up to 0.8 V peak to peak
 * at 3.6 GHz, so the footer gate sits behind its own filter to vss. The filter is kept faster
 * than the soft start: the first stages must run before stage 3 pulls down, or the
@@ -96,13 +104,14 @@ XRen12 en en_f vss rppd w=1u l=1u b=0
 XMe12 s12 en_f vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=24
 
 * supply decoupling, gate bias filter, primary centre-tap capacitor
-* vcas_f biases the top gates through XRcg2. vcg1, the middle gates' bias and the n-side of
-* their wells, is a fraction of vcas_f set by XRg1a over XRg1b, decoupled on chip.
+* vcas_f biases the top gates through XRcg2, against XRfl from ct. vcg1, the middle gates'
+* bias and the n-side of their wells, is a fraction of vcas_f set by XRg1a over XRg1b,
+* decoupled on chip.
 XCdec vdd vss cap_cmim w=30u l=30u m=75
 XRcas vcas vcas_f vss rppd w=10u l=1.8u b=0
 XCcas vcas_f vss cap_cmim w=30u l=30u m=15
-XRg1a vcas_f vcg1 vss rppd w=1u l=13.895u b=0
-XRg1b vcg1 vss vss rppd w=1u l=24.485u b=0
+XRg1a vcas_f vcg1 vss rppd w=1u l=1.345u b=0
+XRg1b vcg1 vss vss rppd w=1u l=2u b=0
 XCg1 vcg1 vss cap_cmim w=30u l=30u m=10
 XCct ct vss cap_cmim w=40.495u l=40.495u m=1
 .ends pa_core

@@ -29,13 +29,14 @@ class Knobs:
     en_um: float = 12.0
 
 
-RANGES = {"lv_m": (12, 26), "cg1_m": (24, 64), "cg2_m": (24, 64), "vcas": (1.5, 2.1), "g1_ratio": (0.5, 0.75),
+RANGES = {"lv_m": (12, 26), "cg1_m": (24, 64), "cg2_m": (24, 64), "vcas": (1.5, 2.4), "g1_ratio": (0.5, 0.75),
           "follow": (0.0, 0.2), "follow_pf": (3.0, 12.0), "c_sec_pf": (0.5, 1.0), "centre_pf": (1.4, 4.2),
           "stage4_n": (7, 16), "en_um": (3.0, 40.0)}
 
-# Each point runs where efficiency and edge are worst, where the drain peaks highest, at the
-# fast corner's lowest efficiency and at tt; it is judged on the worst of the four.
-SEARCH_RUNS = (("ss_hot_low", -0.2), ("ff_cold_high", 0.6), ("ff_hot_high", -0.2), ("tt", 0.0))
+# Each point runs where efficiency and edge are worst, and at both fast corners and tt with the
+# interleaved primary (k_half 0.6), where the turn-on peaks and the upper well's rise are highest;
+# it is judged on the worst of the four.
+SEARCH_RUNS = (("ss_hot_low", -0.2), ("ff_cold_high", 0.6), ("ff_hot_high", 0.6), ("tt", 0.6))
 ROUND_POINTS = 6
 
 # Design targets: the specification's rows with room left for wiring, extraction and mismatch.
@@ -56,7 +57,7 @@ STAGE3_PN = 14 / 12
 FOOTER_OF_STAGE3 = 47 / 12
 
 # The middle gates' divider XRg1a over XRg1b draws vcas over this total.
-G1_DIVIDER_OHM = 10e3
+G1_DIVIDER_OHM = 1e3
 
 MODEL = "sg13_lv_nmos"
 

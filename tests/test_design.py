@@ -145,7 +145,8 @@ def idle_run(folder, corner):
     knobs, _ = sizing.load()
     folder.mkdir(parents=True, exist_ok=True)
     deck = (ROOT / "benches" / "steady.sp").read_text()
-    deck = re.sub(r"^\.control.*?^\.endc", ".control\nop\nprint v(xdut.g_p) v(xdut.g_n) v(vss_i) i(vpa) i(vvdd)\n.endc",
+    deck = re.sub(r"^\.control.*?^\.endc",
+                  ".control\nop\nprint v(xdut.g_p) v(xdut.g_n) v(vss_i) v(xdut.vcas_f) v(ct) i(vpa) i(vvdd)\n.endc",
                   deck, flags=re.MULTILINE | re.DOTALL)
     (folder / "deck.sp").write_text(deck)
     cells, text = sizing.netlists(knobs, design.array_area_per_um(sizing.MODEL), deck=folder / "deck.sp")
@@ -159,7 +160,14 @@ def test_enable_low_parks_both_gates_at_vss(tmp_path, corner):
     print(f"  {corner}: " + ", ".join(f"{key} {value}" for key, value in values.items()))
     gates = [float(values[f"v(xdut.g_{half})"]) - float(values["v(vss_i)"]) for half in "pn"]
     assert max(abs(gate) for gate in gates) < 0.01
-    assert abs(float(values["i(vpa)"])) < 1e-4
+
+    # The stack is off, so the supply carries only the top gates' dividers, which return current
+    # from vcas_f through XRcg2 and XRfl into ct.
+    sizes = design.read_sizes(bench.SCHEMATIC.read_text(), {"XRcg2", "XRfl"})
+    ohms = sum(design.RPPD_OHM_PER_UM * float(sizes[stem]["l"].rstrip("u")) + design.RPPD_HEAD_OHM for stem in sizes)
+    dividers = 2 * (float(values["v(xdut.vcas_f)"]) - float(values["v(ct)"])) / ohms
+    print(f"  supply current {float(values['i(vpa)']) * 1e3:.4f} mA, the dividers' {dividers * 1e3:.4f} mA by hand")
+    assert abs(float(values["i(vpa)"]) - dividers) < 1e-4
 
 
 # schematic sizes

@@ -18,7 +18,7 @@ ROOMS = {"vds_room_v": 0.0, "vgs_room_v": 0.0}
 
 
 # knobs
-@pytest.mark.parametrize("name, value", [("lv_m", 11), ("lv_m", 27), ("vcas", 2.1001), ("follow", -0.001),
+@pytest.mark.parametrize("name, value", [("lv_m", 11), ("lv_m", 27), ("vcas", 2.4001), ("follow", -0.001),
                                          ("c_sec_pf", math.nan), ("en_um", 40.001), ("en_um", math.inf)])
 def test_knobs_just_outside_are_refused(name, value):
     with pytest.raises(RunError, match=name):
@@ -40,9 +40,9 @@ def test_instance_sizes_take_the_knobs():
             assert re.search(rf"^{stem}_{half} .* m={m}$", cells, re.MULTILINE), f"{stem}_{half} m={m}"
     assert re.search(r"^XMe3 .* m=24$", cells, re.MULTILINE)
     assert re.search(r"^XRen .* l=8u ", cells, re.MULTILINE)
-    # 6 x 47 / 12 = 23.5, rounded to even; divider of 4 and 6 kohm: (4000 - 70) / 256.9 and (6000 - 70) / 256.9 um
-    assert re.search(r"^XRg1a .* l=15.3u ", cells, re.MULTILINE)
-    assert re.search(r"^XRg1b .* l=23.085u ", cells, re.MULTILINE)
+    # 6 x 47 / 12 = 23.5, rounded to even; divider of 400 and 600 ohm: (400 - 70) / 256.9 and (600 - 70) / 256.9 um
+    assert re.search(r"^XRg1a .* l=1.285u ", cells, re.MULTILINE)
+    assert re.search(r"^XRg1b .* l=2.065u ", cells, re.MULTILINE)
 
 
 def test_a_follower_below_the_smallest_plate_is_refused():
