@@ -70,6 +70,11 @@ def rf_with_en_high(deck):
     return source(design.deck_settings(deck, {"ramp": f"{FIRST_INSTANT:g}"}), "Ven", "{vdd}")
 
 
+def rf_ramped_with_en_high(deck):
+    """The enable high from the operating point on, and the drive ramped over the bench's own ramp."""
+    return source(deck, "Ven", "{vdd}")
+
+
 def supply_ramp(deck):
     """The abrupt start with the power-stage supply rising from 0 and vcas already up."""
     return source(abrupt(deck), "Vpa", ramp(0, SUPPLY_RAMP_PERIODS, "vdd_pa"))
@@ -146,7 +151,8 @@ def power_down_vcas_up(deck):
 
 
 CASES = {"ramped drive": lambda deck: deck, "long run": long_run, "early enable": early_enable, "abrupt start": abrupt,
-         "en under RF": en_under_rf, "RF with en high": rf_with_en_high, "supply ramp": supply_ramp,
+         "en under RF": en_under_rf, "RF with en high": rf_with_en_high,
+         "RF ramped with en high": rf_ramped_with_en_high, "supply ramp": supply_ramp,
          "vcas on time": vcas_on_time, "vcas late": vcas_late, "vcas absent": vcas_absent,
          "supply falls": supply_falls, "vcas falls": vcas_falls, "power-up, vcas early": power_up_vcas_early,
          "power-up, vcas late": power_up_vcas_late, "power-down, vcas up": power_down_vcas_up}

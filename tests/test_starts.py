@@ -31,6 +31,7 @@ EXPECTED = {
     "abrupt start": {"settings"},
     "en under RF": {"settings"},
     "RF with en high": {"settings", "Ven"},
+    "RF ramped with en high": {"Ven"},
     "supply ramp": {"settings", "Vpa"},
     "vcas on time": {"settings", "Vpa", "Vcas", "tran"},
     "vcas late": {"settings", "Vpa", "Vcas", "tran"},
