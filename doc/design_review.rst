@@ -457,9 +457,14 @@ out on the chosen switch.
      - High. Can hide a row 6 failure.
      - The project's configuration judges the room rows with ``en`` rising under full RF
        and with RF arriving while ``en`` is high, at both fast corners.
-     - Not yet, the issue of the starts (issue 25). Today ``make study``
-       (``gwatta/studies/turnon.py``) runs the ramped drive, the early enable, the abrupt
-       start and the supply ramp on the chosen design and reports every peak and room.
+     - ``signoff/pa_core.toml`` judges the lv peak and room rows on ``start_en`` (``en``
+       rising under full drive) and ``start_rf`` (full drive arriving with ``en`` high) at
+       both fast corners and every k_half, on the schematic in CI. ``start_en`` holds
+       every row, after stage 1 lost its enable footer. ``start_rf`` breaks vds, vgd and
+       vdb of ``XMcg2_n`` by up to 0.85 V and stands in ``signoff/pending``. With ``en``
+       high and no drive the gates rest near vss and the stack draws nothing, so the
+       60 mA a half of the finding does not occur. ``make study`` runs these and the other
+       starts (``doc/row6_study.md``, section "Starts and bias order").
    * - 32
      - The lv top device cannot survive the loss of its gate bias.
      - With vcas absent or late at ff and 1.65 V on ct, the top gate sits at 0 V under a
@@ -467,7 +472,12 @@ out on the chosen switch.
      - Medium. Breaks row 6 when the bias is lost.
      - The upper gates get a floor derived from ct, and the supply-ramp start is run with
        vcas absent and with vcas late.
-     - Not yet, issue 25.
+     - The top gates' DC bias divides between vcas_f and ct, 0.7 to 0.3. With vcas at 0 at
+       ff_cold_high the top gate sits at 0.55 V and its vgd at 1.10 V
+       (``tests/test_bias.py``, against the divider by hand). ``make study`` runs the
+       supply ramp with vcas absent and 20 periods late, idle and driven. Idle, every pair
+       holds. Driven, with ``en`` up before vcas, the stack breaks, which stays open in
+       ``signoff/pending`` as a condition of use.
    * - 33
      - The room rows alone would take the maxima out of the lock.
      - A room row holds only ``min = 0``, so the maxima come from the kit reader. A reader
@@ -496,7 +506,11 @@ out on the chosen switch.
      - Medium. Breaks row 6 at power-up.
      - The upper gates' bias stays within 1.6 V of ct for every order and rate of the
        supply and the bias.
-     - Not yet, issue 25 (bias order).
+     - With the supply at 0 and vcas up at ff_cold_high the top gate sits at 1.39 V
+       (``tests/test_bias.py``). The idle power-up with vcas early and the power-down with
+       vcas up keep 0.13 V of room on the top gate, and the driven supply ramp holds
+       every row (``make study``). The bias network now settles in about 5 ns, so the supply's
+       rate does not matter down to a fall or a rise in 10 periods.
 
 Equations 4.19 to 4.21 and the cascode-node loss of chapter 5 are those of *High
 Efficiency Switching CMOS Power Amplifiers for Wireless Communications*. The centre-tap

@@ -209,3 +209,12 @@ def test_sizing_section_refuses_a_garbled_file(tmp_path, case):
 def test_sizing_section_refuses_a_missing_file(tmp_path):
     with pytest.raises(AnalysisError, match="cannot read"):
         schematic.sizing_section(tmp_path / "missing.toml")
+
+
+def test_start_names_the_knobs_that_the_command_sets():
+    from gwatta.analysis.schematic import _start
+    text = _start("gwatta size --points 0 --start design/row6/attempt4.toml --set vcas=1.992 --set follow=0.155")
+    print(text)
+    assert "`design/row6/attempt4.toml`" in text and "`vcas=1.992`, `follow=0.155`" in text
+    assert "with" not in _start("gwatta size --points 0 --start design/row6/attempt4.toml")
+    assert _start("gwatta size --points 0") == ""

@@ -159,7 +159,7 @@ KNOBS = {
     "lv_m": ("", "XMcs, the common-source device on vss, in instances of four 10 um fingers"),
     "cg1_m": ("", "XMcg1, the middle device in its own isolated p-well"),
     "cg2_m": ("", "XMcg2, the top device in its own isolated p-well"),
-    "vcas": ("V", "top-gate bias at tt, scaled by supply_scale at the other corners"),
+    "vcas": ("V", "cascode bias at tt, scaled by supply_scale at the other corners; the top gates take 0.7 of vcas_f and 0.3 of ct"),
     "g1_ratio": ("", "vcg1, the middle gates' bias and the n-side of their wells, over vcas_f"),
     "follow": ("", "share of the drain swing on the top gate, XCft over XCft and XCfb"),
     "follow_pf": ("pF", "XCft and XCfb together"),
@@ -224,7 +224,9 @@ def _start(command):
     if not match:
         return ""
     note = ", a record of the row 6 study (design/row6/README.md)" if match.group(1).startswith("design/row6/") else ""
-    return f", `{match.group(1)}`{note}"
+    changes = re.findall(r"--set (\S+)", command)
+    changed = f", with {', '.join(f'`{change}`' for change in changes)}" if changes else ""
+    return f", `{match.group(1)}`{note}{changed}"
 
 
 def sizing_section(path):

@@ -33,7 +33,7 @@ The bench settings are test conditions of the design. `gwatta size` writes `vcas
 
 | Setting | Value |
 |---|---|
-| `vcas_nom` | 1.842 V at 1.0 × supply |
+| `vcas_nom` | 1.992 V at 1.0 × supply |
 | `c_sec` | 0.692 pF |
 | `p_in` | 3 mW (4.8 dBm) available from the source |
 | `ramp` | 10 periods |
@@ -50,6 +50,17 @@ Each run starts from the DC operating point with no RF and `en` low, which is th
 | steady | 24 (10 ramp, 14 after) | the last 4 periods; peaks, rooms and wells over the whole run |
 | gate | 16 (10 ramp, 6 after) | the last 4 periods |
 
+## Starts
+
+Two more starts of the steady bench are rows of the project's own configuration, `signoff/pa_core.toml`. Each holds row 6 (the six lv peak rows and the six room rows, with the limits of the specification) at both fast corners and every k_half. Their decks are written by `make decks` (`python -m gwatta.starts build/benches`) from `benches/steady.sp`, so the network exists once, and both use the steady bench's post script.
+
+| Bench | Start |
+|---|---|
+| `start_en` | full drive from the first instant into the idle block, `en` raised 5 periods later |
+| `start_rf` | `en` high from the operating point on, full drive arriving at the first instant |
+
+`gwatta study` runs these and the other starts of `gwatta.starts` (`doc/row6_study.md`, section "Starts and bias order").
+
 ## Figures
 
 | Figure | How it is measured |
@@ -57,7 +68,7 @@ Each run starts from the DC operating point with no RF and `en` low, which is th
 | `pout_dbm` | 1.8 GHz component of the load voltage by FFT over the last 4 periods, into 50 ohm |
 | `drain_eff_pct` | output power over the mean power from `Vpa` |
 | `pae_pct` | (output power − `p_in`) over the mean power from `Vvdd`, `Vcas` and `Vpa` |
-| `pdc_driver_mw` | mean power from `Vvdd` and `Vcas` (the bias draws microwatts) |
+| `pdc_driver_mw` | mean power from `Vvdd` and `Vcas` (the bias dividers draw about 2.5 mA from `Vcas`) |
 | `pdc_stage_mw` | mean power from `Vpa` |
 | `idle_ma` | current of `Vpa` at the DC operating point, with `en` low |
 | `v??_lv_peak_v` | largest absolute voltage of each terminal pair over the whole run and over every sg13_lv_nmos and sg13_lv_pmos |
@@ -94,7 +105,7 @@ SIGNOFF_CORNER=tt build/venv/bin/python benches/post.py steady --run build/schem
 
 ## Runs outside signoff
 
-The design commands `gwatta size`, `gwatta study` and `gwatta topologies` run ngspice without signoff, through `gwatta.bench`. It takes the sized schematic and the deck as text, writes its own header of model sections, temperature and parameters for the corner (`gwatta.bench.header`), and runs ngspice on one thread in a folder for each run. `gwatta.sizing.netlists` gives `gwatta size` and `gwatta study` those texts for a set of knobs, with the instance sizes written into `design/pa_core.spice` and the bench settings and isolbox sides into the deck. `gwatta topologies` runs its own benches, `benches/bound.sp` and `benches/bound_ron.sp`. On the chosen point, every figure of `design/pa_core.sizing.toml` at every corner and k_half agreed to the printed digit with `signoff run signoff/pa_core.toml -D variant=schematic -D layout=` on commit 2af9ed2.
+The design commands `gwatta size`, `gwatta study`, `gwatta margins` and `gwatta topologies` run ngspice without signoff, through `gwatta.bench`. It takes the sized schematic and the deck as text, writes its own header of model sections, temperature and parameters for the corner (`gwatta.bench.header`), and runs ngspice on one thread in a folder for each run. `gwatta.sizing.netlists` gives `gwatta size` and `gwatta study` those texts for a set of knobs, with the instance sizes written into `design/pa_core.spice` and the bench settings and isolbox sides into the deck. `gwatta topologies` runs its own benches, `benches/bound.sp` and `benches/bound_ron.sp`. On the chosen point of commit 2af9ed2, every figure of the sizing file of that time at every corner and k_half agreed to the printed digit with `signoff run signoff/pa_core.toml -D variant=schematic -D layout=`. With a seed, `gwatta.bench.header` takes the kit's mismatch sections of the MOS, resistor and capacitor libraries and `.option seed`, as `gwatta margins` does for its samples.
 
 A run of your own goes the same way:
 
