@@ -22,6 +22,9 @@ PAIRS = ("ds", "gd", "gs", "gb", "db", "sb")
 PEAKS = [f"v{pair}_lv_peak_v" for pair in PAIRS]
 ROOMS = [f"v{pair}_room_v" for pair in PAIRS]
 
+# The fast corners with +10 % supply, cold and hot, where row 6 peaks highest
+FAST = ("ff_cold_high", "ff_hot_high")
+
 
 class RunError(RuntimeError):
     """An input of a run is missing or wrong, or a run failed."""

@@ -56,7 +56,8 @@ STAGE3_OF_STAGE4 = 12 / 30
 STAGE3_PN = 14 / 12
 FOOTER_OF_STAGE3 = 47 / 12
 
-# The middle gates' divider XRg1a over XRg1b draws vcas over this total.
+# The middle gates' divider XRg1a over XRg1b draws vcas over this total. With XCg1 it settles in
+# about 3 ns, so the drop of the wells at turn-on has recovered before the steady bench measures.
 G1_DIVIDER_OHM = 1e3
 
 MODEL = "sg13_lv_nmos"

@@ -32,12 +32,17 @@ def source(deck, name, value):
     return text
 
 
-def extended(deck, periods):
-    """The deck with its transient run `periods` periods longer."""
+def _tran(deck):
+    """Step and stop of the deck's one tran line, as written."""
     found = re.findall(r"^tran (\S+) (\S+)", deck, flags=re.MULTILINE)
     if len(found) != 1:
         raise RunError(f"the deck has {len(found)} tran lines, not one")
-    step, stop = found[0]
+    return found[0]
+
+
+def extended(deck, periods):
+    """The deck with its transient run `periods` periods longer."""
+    step, stop = _tran(deck)
     longer = measure.number(stop) + periods / measure.parameters(deck)["freq"]
     return re.sub(r"^tran \S+ \S+", f"tran {step} {longer:.6g}", deck, flags=re.MULTILINE)
 
@@ -65,8 +70,8 @@ def en_under_rf(deck):
 
 
 def rf_with_en_high(deck):
-    """The enable high from the operating point on, so the chain idles self-biased, and full drive
-    arriving at the first instant."""
+    """The enable high from the operating point on, with no drive there, and full drive arriving at
+    the first instant."""
     return source(design.deck_settings(deck, {"ramp": f"{FIRST_INSTANT:g}"}), "Ven", "{vdd}")
 
 
@@ -104,10 +109,7 @@ def fall(start, periods, level):
 
 def periods_run(deck):
     """Whole periods of the deck's transient."""
-    found = re.findall(r"^tran \S+ (\S+)", deck, flags=re.MULTILINE)
-    if len(found) != 1:
-        raise RunError(f"the deck has {len(found)} tran lines, not one")
-    return round(measure.number(found[0]) * measure.parameters(deck)["freq"])
+    return round(measure.number(_tran(deck)[1]) * measure.parameters(deck)["freq"])
 
 
 def supply_falls(deck):

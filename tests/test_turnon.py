@@ -69,14 +69,14 @@ def test_steady_table_reads_the_last_periods():
     assert "| ff_cold_high | 1.350 |" in text and "1.300" not in text
 
 
-def fake_simulate(result):
-    def simulate(folder, cells, deck, corner, k_half, models):
+def fake_run(result):
+    def run_deck(folder, cells, deck, corner, k_half, models):
         if isinstance(result, Exception):
             raise result
         (folder / "run.sp").write_text(deck)
         (folder / "cells.spice").write_text(cells)
-        return dict(result)
-    return simulate
+        return ""
+    return run_deck
 
 
 @pytest.mark.parametrize("result, message", [
@@ -84,9 +84,10 @@ def fake_simulate(result):
     ({name: 1.0 for name in bench.PEAKS} | {"idle_ma": 0.0}, "gives no vds_room_v"),
 ])
 def test_a_start_that_fails_or_prints_no_room_fails(tmp_path, monkeypatch, result, message):
-    monkeypatch.setattr(bench, "simulate", fake_simulate(result))
+    monkeypatch.setattr(bench, "run_deck", fake_run(result))
+    figures = {} if isinstance(result, Exception) else dict(result)
+    monkeypatch.setattr(turnon.measure, "steady_run", lambda *args, **kwargs: (dict(figures), {}))
     monkeypatch.setattr(turnon.measure, "peak_devices", lambda *args, **kwargs: {})
-    monkeypatch.setattr(turnon.measure, "stress_run", lambda *args, **kwargs: ({}, {}))
     knobs, _ = sizing.load()
     print(f"start with {message!r} expected")
     with pytest.raises(RunError, match=message):

@@ -5,10 +5,9 @@ import statistics
 from pathlib import Path
 
 from gwatta import bench, design, measure, sizing
-from gwatta.bench import ROOMS, RunError
+from gwatta.bench import FAST, ROOMS, RunError
 from gwatta.design import WELL_FORWARD_V
 
-FAST = ("ff_cold_high", "ff_hot_high")
 WELL = "well_over_nside_v"
 FIGURES = (*ROOMS, WELL)
 

@@ -13,7 +13,7 @@ import numpy as np
 
 from gwatta import bench, measure
 from gwatta import kit as kitdata
-from gwatta.bench import RunError
+from gwatta.bench import FAST, RunError
 from gwatta.design import FINGER_UM, FINGERS, RIM_UM, WELL_FORWARD_V, array_area_per_um, well_side
 from gwatta.kit import KitError
 from gwatta.measure import MeasureError
@@ -38,7 +38,6 @@ EDGES_PS = {"tt": 26.0, "ss_hot_low": 40.0, "ff_cold_high": 20.0, "ff_hot_high":
 # all 28, and each k_half set it for some of them.
 K_HALVES = (-0.2, 0.0, 0.6)
 WEAK = "ss_hot_low"
-FAST = ("ff_cold_high", "ff_hot_high")
 SCREEN = tuple((corner, k_half) for corner in (WEAK, FAST[0]) for k_half in K_HALVES)
 RON_CORNER = "tt"
 ROUND_POINTS = 6
@@ -50,7 +49,6 @@ WELL_GUESS_V = 0.5
 # junction's solution, and the run is refused.
 JUNCTION_LIMIT_A = 1e-3
 FORWARD_V = 0.3
-
 
 
 @dataclass(frozen=True)

@@ -4,24 +4,21 @@ from pathlib import Path
 
 from gwatta import bench, design, measure, sizing
 from gwatta.starts import CASES, STRESS_ONLY
-from gwatta.bench import PEAKS, ROOMS, RunError
+from gwatta.bench import FAST, PEAKS, ROOMS, RunError
 from gwatta.design import WELL_FORWARD_V
-
-FAST = ("ff_cold_high", "ff_hot_high")
 
 
 def _peaks(folder, knobs, corner, k_half, models, area, deck, schematic=bench.SCHEMATIC, keep=False,
            stress_only=False):
     cells, text = sizing.netlists(knobs, area, schematic=schematic, deck=deck)
+    bench.run_deck(folder, cells, text, corner, k_half, models)
     raw = Path(folder) / "steady.raw"
-    if stress_only:
-        bench.run_deck(folder, cells, text, corner, k_half, models)
-        figures = {}
-    else:
-        figures = sizing.check_idle(bench.simulate(folder, cells, text, corner, k_half, models))
     run, cells = (Path(folder) / "run.sp").read_text(), (Path(folder) / "cells.spice").read_text()
-    stress, rooms = measure.stress_run(raw, run, cells)
-    figures.update(stress)
+    if stress_only:
+        figures, rooms = measure.stress_run(raw, run, cells)
+    else:
+        figures, rooms = measure.steady_run(raw, run, cells)
+        sizing.check_idle(figures)
     steady = measure.peak_devices(raw, run, cells, periods=measure.MEASURED)
     figures["steady"] = {figure: value for figure, (value, _, _) in steady.items()}
     figures["devices"] = {figure: (room.device, room.instant) for figure, room in rooms.items()}
