@@ -20,7 +20,9 @@ def room_line(figure, room, corner, k_half):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of a pa_core testbench run")
-    parser.add_argument("bench", choices=("steady", "gate"))
+    parser.add_argument("bench", choices=("steady", "gate", "stop"),
+                        help="stop: a run that ends with the block parked, which gives the row 6 figures "
+                             "over the whole run and the switch gates at its end")
     parser.add_argument("--run", type=Path, default=None, help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--schematic", type=Path, default=Path("design/pa_core.spice"))
     args = parser.parse_args(argv)
@@ -34,9 +36,12 @@ def main(argv=None):
     try:
         deck = (folder / "run.sp").read_text()
         schematic = args.schematic.read_text()
-        raw = folder / f"{args.bench}.raw"
+        raw = folder / ("gate.raw" if args.bench == "gate" else "steady.raw")
         if args.bench == "steady":
             figures, rooms = measure.steady_run(raw, deck, schematic)
+        elif args.bench == "stop":
+            figures, rooms = measure.stress_run(raw, deck, schematic)
+            figures.update(measure.gate_end(raw, deck, schematic))
         else:
             figures = measure.gate_figures(raw, deck, schematic)
     except (MeasureError, OSError) as error:

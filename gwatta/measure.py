@@ -610,6 +610,21 @@ def stress_run(raw, deck, schematic, kit=None):
     return _stress(found, name, waves, wells, kit)
 
 
+def gate_end(raw, deck, schematic):
+    """gate_end_v: the higher switch gate against the block's vss over the last MEASURED periods of
+    a run, which shows whether the block is parked at its end."""
+    freq = parameters(deck)["freq"]
+    _, name = probes(deck, schematic)
+    wanted = [name(VSS)] + [name(net) for net in GATES.values()]
+    waves = with_ground(read(raw, [wave for wave in wanted if wave != GROUND]))
+    time = waves["time"]
+    start, _ = window(time, freq, MEASURED)
+    inside = time >= start
+    ground = waves[name(VSS)][inside]
+    ends = {net: float(np.max(waves[name(net)][inside] - ground)) for net in GATES.values()}
+    return {"gate_end_v": largest(ends)[1]}
+
+
 def steady_figures(raw, deck, schematic):
     """Every steady.* figure of a steady run: raw file path, deck text as run, schematic text."""
     return steady_run(raw, deck, schematic)[0]

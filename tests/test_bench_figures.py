@@ -114,9 +114,9 @@ def simulate(folder, deck, raw):
     return run_ngspice(folder, deck, CELL, raw)
 
 
-def post(*options, cwd, environment=None):
-    """Run benches/post.py steady with `options` in `cwd`."""
-    run = subprocess.run([sys.executable, str(POST), "steady", *map(str, options)], cwd=cwd, capture_output=True,
+def post(*options, cwd, environment=None, bench="steady"):
+    """Run benches/post.py `bench` with `options` in `cwd`."""
+    run = subprocess.run([sys.executable, str(POST), bench, *map(str, options)], cwd=cwd, capture_output=True,
                          text=True, timeout=60, env=environment or os.environ)
     print(f"  post.py exit {run.returncode}, {len(run.stdout.splitlines())} lines out, stderr {run.stderr.strip()!r}")
     return run
@@ -445,3 +445,64 @@ def test_highest_well_over_its_n_side_in_either_order(steady, order):
 
 def test_no_well_figure_without_isolbox(figures):
     assert "well_over_nside_v" not in figures
+
+
+# the turn-off: switch gates at the end of the run
+# Both gates pulse from 0 to vdd (1.2 V) against vss_i through the last periods.
+GATE_HIGH = {"p": "Vin_p in_p vss_i pulse(0 {vdd} {4*period+80p}", "n": "Vin_n in_n vss_i pulse(0 {vdd} {4*period+80p+period/2}"}
+
+
+def test_gate_end_by_hand(steady):
+    found = measure.gate_end(steady.raw, steady.deck, steady.cell)
+    print(f"  gate_end_v {found['gate_end_v']:.6g} V, by hand 1.2 V")
+    assert sorted(found) == ["gate_end_v"] and found["gate_end_v"] == pytest.approx(1.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("low", ["p", "n"])
+def test_gate_end_takes_the_higher_gate_in_either_order(tmp_path, low):
+    deck = edit(STEADY_DECK.read_text(), {GATE_HIGH[low]: GATE_HIGH[low].replace("pulse(0 {vdd}", "pulse(0 0.9")})
+    raw = simulate(tmp_path, deck, "steady.raw")
+    found = measure.gate_end(raw, deck, CELL.read_text())["gate_end_v"]
+    print(f"  {low} gate to 0.9 V: gate_end_v {found:.6g} V, by hand 1.2 V")
+    assert found == pytest.approx(1.2, abs=1e-3)
+
+
+def test_gate_end_of_parked_gates_and_one_late_pulse(tmp_path):
+    # both gates held at 50 mV: parked
+    deck = edit(STEADY_DECK.read_text(), {GATE_HIGH["p"]: "Vin_p in_p vss_i 50m\n*", GATE_HIGH["n"]: "Vin_n in_n vss_i 50m\n*"})
+    (tmp_path / "parked").mkdir()
+    raw = simulate(tmp_path / "parked", deck, "steady.raw")
+    parked = measure.gate_end(raw, deck, CELL.read_text())["gate_end_v"]
+    # one pulse of the n gate to 0.15 V in the last period only
+    late = edit(deck, {"Vin_n in_n vss_i 50m": "Vin_n in_n vss_i pwl(0 50m 6.3n 50m 6.35n 150m 6.45n 150m 6.5n 50m)"})
+    (tmp_path / "late").mkdir()
+    raw = simulate(tmp_path / "late", late, "steady.raw")
+    pulse = measure.gate_end(raw, late, CELL.read_text())["gate_end_v"]
+    print(f"  parked {parked:.6g} V (by hand 0.05), late pulse {pulse:.6g} V (by hand 0.15)")
+    assert parked == pytest.approx(0.05, abs=1e-3) and pulse == pytest.approx(0.15, abs=1e-3)
+
+
+def test_gate_end_refuses_a_short_run_and_a_deck_without_the_block(tmp_path, steady):
+    deck = edit(STEADY_DECK.read_text(), {"tran 1p 6.66667n": "tran 1p 1.94444n"})
+    raw = simulate(tmp_path, deck, "steady.raw")
+    with pytest.raises(MeasureError, match="shorter than the 4 periods"):
+        measure.gate_end(raw, deck, CELL.read_text())
+    with pytest.raises(MeasureError):
+        measure.gate_end(steady.raw, drop(steady.deck, "Xdut "), steady.cell)
+
+
+def test_post_stop_prints_the_row_6_figures_and_the_gates_at_the_end(steady, figures):
+    run = post("--run", steady.folder, "--schematic", CELL, cwd=steady.folder, bench="stop")
+    assert run.returncode == 0 and not run.stderr
+    printed = dict(re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in run.stdout.splitlines()
+                   if not line.startswith("# "))
+    print(f"  {sorted(printed)}")
+    assert "gate_end_v" in printed and "pout_dbm" not in printed and "drain_eff_pct" not in printed
+    for name in ("vds_lv_peak_v", "vgd_room_v", "vds_hv_peak_v", "vdb_room_v"):
+        assert float(printed[name]) == pytest.approx(figures[name], rel=1e-5)
+
+
+def test_post_stop_fails_without_a_raw_file(steady, tmp_path):
+    (tmp_path / "run.sp").write_text(steady.deck)
+    run = post("--run", tmp_path, "--schematic", CELL, cwd=tmp_path, bench="stop")
+    assert run.returncode != 0 and "steady.raw does not exist" in run.stderr and not run.stdout

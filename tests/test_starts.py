@@ -18,7 +18,11 @@ CONFIG = ROOT / "signoff" / "pa_core.toml"
 LIMITS = ROOT / "signoff" / "pa_core.limits.toml"
 
 PAIRS = ("ds", "gd", "gs", "gb", "db", "sb")
-BENCHES = ("start_en", "start_rf")
+BENCHES = ("start_en", "start_rf", "stop_en")
+# post script of each bench that does not share the steady bench's
+POSTS = {"stop_en": "python3 benches/post.py stop"}
+# rows of a bench beyond the twelve of row 6: name, figure and maximum
+EXTRA = {"stop_en": [("stop_en_gate_end", "stop_en.gate_end_v", 0.1)]}
 FAST = ["ff_cold_high", "ff_hot_high"]
 K_HALF = [-0.2, 0.0, 0.6]
 
@@ -38,6 +42,7 @@ EXPECTED = {
     "vcas absent": {"settings", "Vpa", "Vcas", "tran"},
     "supply falls": {"Vpa", "tran"},
     "vcas falls": {"Vcas", "tran"},
+    "en falls": {"Ven", "tran"},
     "long run": {"tran"},
     "power-up, vcas early": {"settings", "Ven", "Vpa", "tran"},
     "power-up, vcas late": {"settings", "Ven", "Vpa", "Vcas", "tran"},
@@ -99,6 +104,11 @@ def test_sign_off_starts_hold_their_settings():
     assert measure.parameters(text)["ramp"] == pytest.approx(starts.FIRST_INSTANT)
     assert [line for line in text.splitlines() if line.startswith("Ven ")] == ["Ven en 0 {vdd}"]
 
+    text = starts.en_falls(DECK)
+    assert [line for line in text.splitlines() if line.startswith("Ven ")] == [
+        "Ven en 0 pwl(0 0 {en_at*period} 0 {en_at*period+50p} {vdd} {20*period} {vdd} {20*period+50p} 0)"]
+    assert starts.EN_FALLS_PERIODS == 20 and starts.periods_run(text) == 20 + starts.STOP_PERIODS
+
 
 # refusals
 @pytest.mark.parametrize("name", ["Vpa", "Vcas", "Ven"])
@@ -136,7 +146,7 @@ def test_ramp_and_fall_values():
 
 # ramp and fall take no deck, so the starts that place them are refused in their stead
 @pytest.mark.parametrize("case, name", [("supply ramp", "Vpa"), ("vcas on time", "Vcas"), ("vcas late", "Vcas"),
-                                        ("supply falls", "Vpa"), ("vcas falls", "Vcas")])
+                                        ("supply falls", "Vpa"), ("vcas falls", "Vcas"), ("en falls", "Ven")])
 def test_ramped_and_falling_starts_refuse_a_missing_or_doubled_source(case, name):
     with pytest.raises(RunError):
         starts.CASES[case](without(f"{name} "))
@@ -147,7 +157,7 @@ def test_ramped_and_falling_starts_refuse_a_missing_or_doubled_source(case, name
 # written decks
 def test_write_decks_writes_both_starts(tmp_path):
     paths = starts.write_decks(tmp_path / "benches")
-    assert sorted(path.name for path in paths) == ["start_en.sp", "start_rf.sp"]
+    assert sorted(path.name for path in paths) == ["start_en.sp", "start_rf.sp", "stop_en.sp"]
     for name, start in starts.STARTS.items():
         lines = (tmp_path / "benches" / f"{name}.sp").read_text().splitlines()
         print(f"{name}: {lines[0]}")
@@ -160,6 +170,8 @@ def test_write_decks_writes_both_starts(tmp_path):
     assert "ramp=0.001 en_at=5" in text and "Ven en 0 pwl(" in text
     text = (tmp_path / "benches" / "start_rf.sp").read_text()
     assert "ramp=0.001 en_at=2.5" in text and "\nVen en 0 {vdd}\n" in text
+    text = (tmp_path / "benches" / "stop_en.sp").read_text()
+    assert "ramp=10 en_at=2.5" in text and "{20*period+50p} 0)\n" in text and "\ntran 0.5p 5.11111e-08 " in text
 
 
 def test_write_decks_refuses_a_file_and_a_garbled_bench(tmp_path):
@@ -216,8 +228,9 @@ def row_faults(config, limits):
             continue
         if entry.get("deck") != f"build/benches/{bench}.sp":
             faults.append(f"bench {bench}: deck {entry.get('deck')!r}")
-        if entry.get("post") != steady_post:
-            faults.append(f"bench {bench}: post {entry.get('post')!r}, not the steady bench's {steady_post!r}")
+        post = POSTS.get(bench, steady_post)
+        if entry.get("post") != post:
+            faults.append(f"bench {bench}: post {entry.get('post')!r}, not {post!r}")
 
     # rows against the locked ones
     expected = set()
@@ -245,6 +258,18 @@ def row_faults(config, limits):
                 for key in ("reason", "about"):
                     if not str(row.get(key) or "").strip():
                         faults.append(f"{name}: no {key}")
+    for bench, extra in EXTRA.items():
+        for name, figure, bound in extra:
+            expected.add(name)
+            row = rows.get(name)
+            if row is None:
+                faults.append(f"no row {name}")
+                continue
+            for key, value in {"figure": figure, "max": bound, "unit": "V", "at": {"k_half": K_HALF}}.items():
+                if row.get(key) != value:
+                    faults.append(f"{name}: {key} {row.get(key)!r}, not {value!r}")
+            if sorted(row.get("corners") or []) != FAST or "min" in row:
+                faults.append(f"{name}: corners {row.get('corners')!r} or a second bound")
     for name in rows:
         if str(name).startswith(tuple(f"{bench}_" for bench in BENCHES)) and name not in expected:
             faults.append(f"row {name} is not one of the start rows")
@@ -289,6 +314,11 @@ def edited(files, name, key, value, source=0):
     ("start_rf", "post", "python3 benches/post.py gate", 0),
     ("steady", "post", "python3 benches/post.py steady --run x", 0),
     ("start_en", "deck", "benches/steady.sp", 0),
+    ("stop_en", "post", "python3 benches/post.py steady", 0),
+    ("stop_en_vds_lv", "max", 1.5001, 0),
+    ("stop_en_vgd_room", "at", {"k_half": [0.0]}, 0),
+    ("stop_en_gate_end", "max", 0.2, 0),
+    ("stop_en_gate_end", "corners", ["ff_cold_high"], 0),
     ("vds_lv", "max", 1.4, 1),
     ("vgd_lv", "max", 1.7, 1),
 ])
@@ -306,7 +336,7 @@ def test_row_faults_catch_missing_and_extra_rows(files):
     config["spec"].append({"name": "start_rf_vdd_lv", "figure": "start_rf.vdd_lv_peak_v", "max": 9})
     assert "row start_rf_vdd_lv is not one of the start rows" in row_faults(config, limits)
 
-    assert len(row_faults({}, limits)) == 3 + 24
+    assert len(row_faults({}, limits)) == 1 + 3 + 36 + 1
     assert row_faults(files[0], {}) == ["no locked row v%s_%s with a %s" % (pair, suffix, bound)
                                         for bench in BENCHES for pair in PAIRS
                                         for suffix, bound in (("lv", "max"), ("room", "min"))]
