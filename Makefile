@@ -77,7 +77,7 @@ topologies: $(PY)
 # the chosen knobs confirmed at every corner; --points and --rounds search about them
 sizing: $(PY)
 	$(VENV)/bin/gwatta size --points 0 --rounds 0 --seed 5 --jobs $(JOBS) --start design/row6/attempt4.toml \
-	  --set vcas=1.992 --set g1_ratio=0.584 --set follow=0.155
+	  --set vcas=1.992 --set g1_ratio=0.584 --set follow=0.155 --set en_um=24
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@
 * sizes of the isolbox junctions are written by gwatta size from design/pa_core.sizing.toml.
 
 .param freq=1.8g period={1/freq} twopi=6.283185307
-.param vcas_nom=1.992 c_sec=0.692p p_in=3m ramp=10 en_at=2.5
+.param vcas_nom=1.992 c_sec=0.692p p_in=3m ramp=10 en_at=0.001
 .param v_src={sqrt(8*100*p_in)/2}
 .param l_bond=1n r_bond={twopi*freq*l_bond/50}
 .param l_half={1.5n/(1+k_half)} k_sec={2.25n/sqrt(12n*l_half)}
@@ -20,7 +20,8 @@ Vcas vcas 0 {vcas_nom*supply_scale}
 Lcas vcas vcas_w {l_bond}
 Rcas vcas_w vcas_i {r_bond}
 
-* enable, raised `en_at` periods into the drive ramp
+* enable, raised `en_at` periods into the drive ramp: at its first instant, so that the soft start
+* (about 6 ns at ss_hot_low) has ended before the measured periods
 Ven en 0 pwl(0 0 {en_at*period} 0 {en_at*period+50p} {vdd})
 
 * power-stage supply, one bond wire to the centre tap

@@ -85,22 +85,46 @@ XMxp3_p a3_n a3_p vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=5
 XMxn3_n a3_p a3_n s12 vss sg13_lv_nmos w=20u l=0.13u ng=2 m=3
 XMxp3_n a3_p a3_n vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=5
 
-* enable: stage 3 is a NAND of a3 and en_s, so a low en parks a4 high and both switch gates at vss
-* The enable reaches the shared footer through XRen, about 4.7 kohm, which with the footer's
-* gate of about 1 pF makes a time constant near 5 ns, some nine periods. A faster enable let
-* XMcg1 pass vds_lv in the first periods after turn-on.
-XRen en en_s vss rppd w=1u l=17.985u b=0
+* enable
+* en is driven against board ground, and the block's vss bounces by up to 0.8 V peak to peak at
+* 3.6 GHz, so en is filtered to vss (XRenq, XCenq) and inverted to enb, which times the rest.
+XRenq en en_q vss rppd w=1u l=2u b=0
+XCenq en_q vss cap_cmim w=10u l=10u m=1
+XMbp enb en_q vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+XMbn enb en_q vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+
+* soft start and soft stop
+* Stage 3 is a NAND of a3 and en_s, so a low en_s parks a4 high and both switch gates at vss.
+* The duty of the switch gates goes from none to full within about 0.1 V of en_s near the
+* footer's threshold, and crossed much faster than 0.1 V/ns the first or last periods overshoot
+* the steady drain peak. en_s therefore rises through XMsr and XRen and falls through XMsf and
+* XRsf, three times slower. Once en_s passes the trip of XMtp over XMtn, XMsa1 and XMsa2 take it
+* to vdd, so stage 3 reaches full strength soon after the soft start; they are off while en is low.
+XMsr en_sr enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+XRen en_sr en_s vss rppd w=1u l=24u b=0
+XMsf en_sf enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XRsf en_s en_sf vss rppd w=1u l=72u b=0
+XMtp en_t en_s vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMtn en_t en_s vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+XMsa1 en_a enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1 m=1
+XMsa2 en_s en_t en_a vdd sg13_lv_pmos w=20u l=0.13u ng=1 m=1
 XMe3 s3 en_s vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=16
 
 * enable footer of stage 2 and the cross-coupled inverters
 * While en is low their outputs float up to vdd, so the self-biased stages draw no current.
 * Stage 1 has no footer and stays at its trip point while idle. With a footer its input
 * floated up to vdd, and full drive arriving before en took its gate 1.95 V over vss.
-* en is driven against board ground, and the block's vss bounces by up to 0.8 V peak to peak
-* at 3.6 GHz, so the footer gate sits behind its own filter to vss. The filter is kept faster
-* than the soft start: the first stages must run before stage 3 pulls down, or the
-* cross-coupled inverters hold one switch on for periods.
-XRen12 en en_f vss rppd w=1u l=1u b=0
+* en_f is en_q or en_s (the NOR XMkp1, XMkp2, XMkn1, XMkn2 into XMfp and XMfn), so the footer
+* turns on with en, before stage 3 pulls down, and off only once en_s has parked stage 3. With
+* stage 3 still driving after this footer let go, a3 floated up on both halves and both
+* switch gates were high together. XMkn2 is 16 times XMkp2 and XMkp1 in series, so the NOR
+* trips below stage 3's threshold.
+XMkp1 en_k en_q vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMkp2 en_p en_s en_k vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMkn1 en_p en_q vss vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1
+XMkn2 en_p en_s vss vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1
+XMfp en_f en_p vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=1
+XMfn en_f en_p vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1
 XMe12 s12 en_f vss vss sg13_lv_nmos w=40u l=0.13u ng=4 m=24
 
 * supply decoupling, gate bias filter, primary centre-tap capacitor

@@ -167,7 +167,7 @@ KNOBS = {
     "centre_pf": ("pF", "XCct from the primary's centre tap to vss"),
     "stage4_n": ("", "XMn4, the nmos of the driver's last stage, in instances, which stage 3 and its "
                      "footer follow"),
-    "en_um": ("um", "length of the enable's rppd XRen, which sets the soft start"),
+    "en_um": ("um", "length of XRen, the rppd through which en_s rises, which sets the soft start"),
 }
 
 
