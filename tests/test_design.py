@@ -170,6 +170,33 @@ def test_enable_low_parks_both_gates_at_vss(tmp_path, corner):
     assert abs(float(values["i(vpa)"]) - dividers) < 1e-4
 
 
+
+# enable network: each node's DC level with en low and with en high, no drive
+ENABLE_NODES = ("en_q", "enb", "en_s", "en_t", "en_p", "en_f")
+ENABLE_LEVELS = {0: {"en_q": 0, "enb": 1, "en_s": 0, "en_t": 1, "en_p": 1, "en_f": 0},
+                 1: {"en_q": 1, "enb": 0, "en_s": 1, "en_t": 0, "en_p": 0, "en_f": 1}}
+
+
+@pytest.mark.parametrize("level", [0, 1])
+@pytest.mark.parametrize("corner", ["ss_hot_low", "ff_cold_high"])
+def test_enable_nodes_settle_at_the_rails(tmp_path, corner, level):
+    knobs, _ = sizing.load()
+    deck = (ROOT / "benches" / "steady.sp").read_text()
+    deck = re.sub(r"^Ven en 0 .*$", f"Ven en 0 {{{level}*vdd}}", deck, flags=re.MULTILINE)
+    probes = " ".join(f"v(xdut.{node})" for node in ENABLE_NODES)
+    deck = re.sub(r"^\.control.*?^\.endc", f".control\nop\nprint {probes} v(vss_i) v(vdd_i)\n.endc", deck,
+                  flags=re.MULTILINE | re.DOTALL)
+    (tmp_path / "deck.sp").write_text(deck)
+    cells, text = sizing.netlists(knobs, design.array_area_per_um(sizing.MODEL), deck=tmp_path / "deck.sp")
+    log = bench.run_deck(tmp_path, cells, text, bench.corners()[corner], 0.0, bench.models_folder())
+    values = {key: float(value) for key, value in re.findall(r"^(\S+) = (\S+)$", log, re.MULTILINE)}
+    vss, vdd = values["v(vss_i)"], values["v(vdd_i)"]
+    found = {node: (values[f"v(xdut.{node})"] - vss) / (vdd - vss) for node in ENABLE_NODES}
+    print(f"  {corner}, en {level}: " + ", ".join(f"{node} {value:.3f}" for node, value in found.items()))
+    for node, wanted in ENABLE_LEVELS[level].items():
+        assert abs(found[node] - wanted) < 0.05, node
+
+
 # schematic sizes
 def test_apply_changes_both_halves_and_nothing_else():
     text = design.apply(TEMPLATE, {"XMcs": {"m": "60"}, "XCdec": {"m": "80"}})
