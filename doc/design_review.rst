@@ -9,7 +9,7 @@ reduced-netlist extraction, row 21 corrects row 1, and rows 22 to 24 come from t
 of the operating point with the kit's stacks. Rows 25 to 30 come from the review of the
 row 6 study against the kit's own files, and the row 6 topology search (``make topologies``)
 answers them. Rows 31 to 35 come from the review of the switch choice and from the runs held
-out on the chosen switch.
+out on the chosen switch, and row 36 from the bench of the turn-off.
 
 .. list-table::
    :header-rows: 1
@@ -511,6 +511,12 @@ out on the chosen switch.
        vcas up keep 0.13 V of room on the top gate, and the driven supply ramp holds
        every row (``make study``). The bias network now settles in about 5 ns, so the supply's
        rate does not matter down to a fall or a rise in 10 periods.
+   * - 36
+     - Lowering en under drive broke the top devices.
+     - Stage 2 lost its footer before stage 3 parked: 3.88 V on XMcg2.
+     - High. Breaks row 6.
+     - Stage 2's footer holds until stage 3 parks; en_s falls slowly.
+     - Bench ``stop_en``.
 
 Equations 4.19 to 4.21 and the cascode-node loss of chapter 5 are those of *High
 Efficiency Switching CMOS Power Amplifiers for Wireless Communications*. The centre-tap

@@ -8,7 +8,7 @@ Both commands install what they need (a Python venv in `build/venv` with numpy, 
 
 | Command | Does |
 |---|---|
-| `make` | Builds every layout and netlist into `build/`, writes the start decks of `pa_core` (`make decks`), then runs `signoff run` on every configuration in `signoff/`, and on the variant `schematic` of `pa_core`, which judges every row on the schematic until the block is laid out |
+| `make` | Builds every layout and netlist into `build/`, writes the start and turn-off decks of `pa_core` (`make decks`), then runs `signoff run` on every configuration in `signoff/`, and on the variant `schematic` of `pa_core`, which judges every row on the schematic until the block is laid out |
 | `make test` | Runs the tests (pytest), then the same builds and sign-off runs, whole |
 
 The design commands below run outside CI, one thread per ngspice run, `JOBS` runs at once (default 4).
@@ -47,7 +47,7 @@ The project needs these tools on the machine: KLayout, Magic, Netgen, ngspice 45
 | `gwatta/bench.py` | Paths of the design files, the reader of the specification's corners and rows, and the ngspice runs of a deck at a corner on a process pool |
 | `gwatta/design.py` | The edits that write sizes into the schematic and the decks, the cap_cmim and rppd sizes of a value, and the isolated well's area |
 | `gwatta/sizing.py` | Transistor-level sizing of `pa_core`: its knobs, the sizes they give, the search, its confirmation at every corner and the sizing file |
-| `gwatta/starts.py` | The starts of the steady bench (drive, enable, supply and vcas sources changed in `benches/steady.sp`), and the decks of the sign-off starts |
+| `gwatta/starts.py` | The starts and the turn-off of the steady bench (drive, enable, supply and vcas sources changed in `benches/steady.sp`), and the decks of the sign-off starts and turn-off |
 | `gwatta/studies/turnon.py` | Row 6 over every start: peaks, rooms and wells at the fast corners |
 | `gwatta/studies/margins.py` | The least room of each pair over mismatch samples at the fast corners |
 | `gwatta/studies/topologies.py` | The row 6 search over stack topologies: the best drain efficiency that a random search reached for each (hv bulk on vss, hv or lv devices in isolated p-wells), each device held to its own type's maxima |

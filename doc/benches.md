@@ -37,13 +37,13 @@ The bench settings are test conditions of the design. `gwatta size` writes `vcas
 | `c_sec` | 0.692 pF |
 | `p_in` | 3 mW (4.8 dBm) available from the source |
 | `ramp` | 10 periods |
-| `en_at` | 2.5 periods |
+| `en_at` | 2.5 periods in the steady bench, the first instant (0.001 periods) in the gate bench |
 
 The source's available power is 3 mW, where the hand analysis took 1 mW. The bounce of vss at the second harmonic (finding 7 of `doc/design_review.rst`) reaches the first stage as a common-mode input of 0.3 to 0.4 V amplitude and skews its duty. Without the cross-coupled inverters of `pa_core`, the gate duty read 55.4 % at tt and 59.4 % at ff_cold_high with 3 mW, and at ss_hot_low with 1 mW the halves stopped switching in antiphase (15 % drain efficiency). Attempt 2's schematic still met rows 1 to 5 with 1 mW at tt, ss_hot_low and ff_cold_high (gate duty 50.0 to 52.1 %), so 3 mW is a margin, not a need. These runs were made with `gwatta.bench.simulate` on edited copies of the deck and of attempt 2's schematic, and are not repeated by any command of the project.
 
 ## Runs
 
-Each run starts from the DC operating point with no RF and `en` low, which is the idle state of the block. The drive then ramps to full amplitude over 10 periods, and `en` rises 2.5 periods into the ramp, once the driver chain swings rail to rail. The enable's rppd and the stage-3 footer then soften the start (`doc/row6_study.md`, section "Idle and turn-on").
+Each run starts from the DC operating point with no RF and `en` low, which is the idle state of the block. The drive then ramps to full amplitude over 10 periods. In the steady bench `en` rises 2.5 periods into the ramp, once the driver chain swings rail to rail. The gate bench raises `en` at its first instant, so that the soft start has ended before its 6 measured periods after the ramp (section "Idle and turn-on" of `doc/row6_study.md` describes the soft start).
 
 | Bench | Periods | Measured over |
 |---|---|---|
@@ -52,12 +52,13 @@ Each run starts from the DC operating point with no RF and `en` low, which is th
 
 ## Starts
 
-Two more starts of the steady bench are rows of the project's own configuration, `signoff/pa_core.toml`. Each holds row 6 (the six lv peak rows and the six room rows, with the limits of the specification) at both fast corners and every k_half. Their decks are written by `make decks` (`python -m gwatta.starts build/benches`) from `benches/steady.sp`, so the network exists once, and both use the steady bench's post script.
+Two more starts and one turn-off of the steady bench are benches of the project's own configuration, `signoff/pa_core.toml`. Each is judged on row 6 (the six lv peak rows and the six room rows, with the limits of the specification) at both fast corners and every k_half. Their decks are written by `make decks` (`python -m gwatta.starts build/benches`) from `benches/steady.sp`, so the network exists once. The two starts use the steady bench's post script. The turn-off ends with the block parked, so its post script, `benches/post.py stop`, prints the row 6 figures over the whole run and `gate_end_v`, and no steady figures; its row `stop_en_gate_end` shows that the soft stop ended within the run.
 
 | Bench | Start |
 |---|---|
 | `start_en` | full drive from the first instant into the idle block, `en` raised 5 periods later |
 | `start_rf` | `en` high from the operating point on, full drive arriving at the first instant |
+| `stop_en` | the steady bench with `en` lowered in 50 ps 20 periods in, under full drive in steady state, run on for 72 periods (92 in all); the soft stop parks both gates 28 to 32 ns after `en` falls at the fast corners |
 
 `gwatta study` runs these and the other starts of `gwatta.starts` (`doc/row6_study.md`, section "Starts and bias order").
 
@@ -81,10 +82,11 @@ Two more starts of the steady bench are rows of the project's own configuration,
 | `vss_bounce_mv` | peak-to-peak voltage of the block's vss against board ground over the last 4 periods |
 | `edge_ps` | slowest 20 % to 80 % of vdd transition, rising or falling, of either switch gate against vss |
 | `duty_p_pct`, `duty_n_pct` | time above 0.5 × vdd over the last 4 periods, for each gate against vss |
+| `gate_end_v` | the higher switch gate against vss over the last 4 periods of the turn-off (`post.py stop` only) |
 
 The peak and room figures read the device list from `design/pa_core.spice`, with the MOS of every model and those inside subcircuits of the netlist under their instance path. A net that is a port of the block is probed at the bench node it is wired to (vss is `vss_i`), and an inner net as `xdut.NET`. A MOS whose model has no maxima in the kit voids the run, so no device can go unjudged. The post script also fails, and so voids the run, when the raw file, a vector, a parameter or a window is missing, or a value is not a number.
 
-After the figures of a steady run, `post.py` prints one comment line for each room figure, naming the device, its model, the pair, the instant and the corner that set it:
+After the figures of a steady run or a turn-off, `post.py` prints one comment line for each room figure, naming the device, its model, the pair, the instant and the corner that set it:
 
 ```
 # vgs_room_v 0.0234508 V: XMcg2_n (sg13_lv_nmos), abs(Vgs) 1.57655 V against its 1.6 V maximum at 13.2444 ns, corner ff_cold_high, k_half 0

@@ -8,34 +8,36 @@ The commands of the earlier runs (`gwatta row6`, `gwatta cascode`, `gwatta attem
 
 ## Result
 
-The chosen design, attempt 4 with the changes of the section "Starts and bias order", meets every binding row at every corner and k_half on the schematic. The table gives the worst figure of each row over every corner and k_half = −0.2, 0 and 0.6, over the whole run, from `signoff run signoff/pa_core.toml -D variant=schematic -D layout=` on commit 0828ee6, whose verdict is OPEN because `pa_core` is not laid out yet. Edge and duty come from the gate bench at k_half 0, and duty over 20 mismatch samples at tt. The device and instant that set each row 6 figure are taken from the comment lines that `benches/post.py` printed in the same run. The sizing file, `design/pa_core.sizing.toml`, was written by `make sizing` (`gwatta size --points 0 --rounds 0 --seed 5 --jobs 8 --start design/row6/attempt4.toml --set vcas=1.992 --set g1_ratio=0.584 --set follow=0.155`), and every nominal figure of the sign-off run is the same as in that file.
+The chosen design, attempt 4 with the changes of the section "Starts and bias order", meets every binding row at every corner and k_half on the schematic. The table gives the worst figure of each row over every corner and k_half = −0.2, 0 and 0.6, over the whole run, from `signoff run signoff/pa_core.toml -D variant=schematic -D layout=` on commit da9e320, whose verdict is OPEN because `pa_core` is not laid out yet. Edge and duty come from the gate bench at k_half 0, and duty over 20 mismatch samples at tt. The device and instant that set each row 6 figure are taken from the comment lines that `benches/post.py` printed in the same run. The sizing file, `design/pa_core.sizing.toml`, was written by `make sizing` (`gwatta size --points 0 --rounds 0 --seed 5 --jobs 6 --start design/row6/attempt4.toml --set vcas=1.992 --set g1_ratio=0.584 --set follow=0.155 --set en_um=24`), and every nominal figure of the sign-off run is the same as in that file.
 
 | Row | Limit | Worst | Corner, k_half | Set by |
 |---|---|---|---|---|
-| pout | ≥ 14 dBm | 15.70 dBm | ss_hot_low, −0.2 | |
-| drain_eff | ≥ 40 % | 41.42 % | ss_hot_low, −0.2 | |
-| pae | ≥ 25 % | 28.82 % | ss_hot_low, −0.2 | |
-| gate_edge | ≤ 50 ps | 38.74 ps | ss_hot_low, 0 | |
-| duty_p | 47 to 53 % | 49.49 % | tt, 0 | sample 19 of 20 |
-| duty_n | 47 to 53 % | 50.44 % | tt, 0 | sample 15 of 20 |
-| vds_lv | ≤ 1.5 V | 1.425 V | ff_cold_high, −0.2 | `XMn4_n`, the last driver stage, at 5.67 ns |
-| vgd_lv | ≤ 1.6 V | 1.495 V | ff_cold_high, −0.2 | `XMcg2_n`, the top device, in steady state |
-| vgs_lv | ≤ 1.6 V | 1.506 V | ff_cold_high, −0.2 | `XMcg2_n` in steady state |
-| vgb_lv | ≤ 1.6 V | 1.506 V | ff_cold_high, −0.2 | `XMcg2_n` in steady state (bulk on its source) |
-| vdb_lv | ≤ 1.6 V | 1.438 V | ff_cold_high, −0.2 | `XMn2_p`, stage 2, at 1.52 ns as `en` rises |
-| vsb_lv | ≤ 1.6 V | 1.173 V | ff_cold_high, 0.6 | `XMn3_p`, stage 3, at 1.53 ns |
-| vds_room | ≥ 0 V | 0.075 V | ff_cold_high, −0.2 | `XMn4_n` |
-| vgd_room | ≥ 0 V | 0.105 V | ff_cold_high, −0.2 | `XMcg2_n` |
-| vgs_room | ≥ 0 V | 0.094 V | ff_cold_high, −0.2 | `XMcg2_n` |
-| vgb_room | ≥ 0 V | 0.094 V | ff_cold_high, −0.2 | `XMcg2_n` |
-| vdb_room | ≥ 0 V | 0.162 V | ff_cold_high, −0.2 | `XMn2_p` |
-| vsb_room | ≥ 0 V | 0.427 V | ff_cold_high, 0.6 | `XMn3_p` |
+| pout | ≥ 14 dBm | 15.65 dBm | ss_hot_low, −0.2 | |
+| drain_eff | ≥ 40 % | 40.88 % | ss_hot_low, −0.2 | |
+| pae | ≥ 25 % | 28.34 % | ss_hot_low, −0.2 | |
+| gate_edge | ≤ 50 ps | 38.54 ps | ss_hot_low, 0 | |
+| duty_p | 47 to 53 % | 51.34 % | tt, 0 | sample 16 of 20 |
+| duty_n | 47 to 53 % | 51.38 % | tt, 0 | sample 10 of 20 |
+| vds_lv | ≤ 1.5 V | 1.414 V | ff_cold_high, −0.2 | `XMcg1_n`, the middle device, at 8.75 ns |
+| vgd_lv | ≤ 1.6 V | 1.483 V | ff_cold_high, −0.2 | `XMcg2_n`, the top device, in steady state |
+| vgs_lv | ≤ 1.6 V | 1.493 V | ff_cold_high, −0.2 | `XMcg2_n` in steady state |
+| vgb_lv | ≤ 1.6 V | 1.493 V | ff_cold_high, −0.2 | `XMcg2_n` in steady state (bulk on its source) |
+| vdb_lv | ≤ 1.6 V | 1.446 V | ff_cold_high, −0.2 | `XMn2_p`, stage 2, at 1.53 ns as `en` rises |
+| vsb_lv | ≤ 1.6 V | 1.145 V | ff_cold_high, 0 | `XMn3_p`, stage 3, at 1.26 ns |
+| vds_room | ≥ 0 V | 0.086 V | ff_cold_high, −0.2 | `XMcg1_n` |
+| vgd_room | ≥ 0 V | 0.117 V | ff_cold_high, −0.2 | `XMcg2_n` |
+| vgs_room | ≥ 0 V | 0.107 V | ff_cold_high, −0.2 | `XMcg2_n` |
+| vgb_room | ≥ 0 V | 0.107 V | ff_cold_high, −0.2 | `XMcg2_n` |
+| vdb_room | ≥ 0 V | 0.154 V | ff_cold_high, −0.2 | `XMn2_p` |
+| vsb_room | ≥ 0 V | 0.455 V | ff_cold_high, 0 | `XMn3_p` |
 
-The same run judges the project's rows of the two starts of `signoff/pa_core.toml`. `start_en` (full drive, `en` raised 5 periods in) holds all twelve at both fast corners. `start_rf` (full drive with `en` already high) breaks vds, vgd and vdb of `XMcg2_n` by up to 0.85 V, and these six items stand in `signoff/pending` (section "Starts and bias order").
+The drain efficiency at ss_hot_low is read while the network still settles after the soft start, which ends later at the slow corner: run 20 periods longer, the same schematic gives 41.45 % there (`gwatta.bench.simulate` on the steady deck extended by `gwatta.starts.extended`, a run not repeated by any command).
 
-Every MOS of `pa_core` is an lv device, so each room row is the lv maximum less the lv peak of the same pair, and the two sets of rows agree. The wells have no row of their own. The upper well of the p half rises 0.139 V above its n-side, its own drain, at tt with k_half 0.6 (`well_xiso2_p_over_nside_v` of the sizing file), past the 0.1 V that the design holds each well to, and that figure stands in `signoff/pending`. The lower wells stay within 42 mV of vcg1.
+The same run judges the project's rows of the two starts and the turn-off of `signoff/pa_core.toml`. `start_en` (full drive, `en` raised 5 periods in) holds all twelve at both fast corners, with 82 mV of vds room at least (`XMfp` at 0.10 ns, ff_cold_high, k_half −0.2). `stop_en` (`en` lowered under full drive 20 periods in) holds all twelve, with 83 mV of vgs room at least (`XMcg2_p` at 25.75 ns, ff_cold_high, k_half 0), and both switch gates sit within 14 mV of vss at its end. `start_rf` (full drive with `en` already high) breaks vds, vgd and vdb of `XMcg2_n` by up to 0.84 V, and these six items stand in `signoff/pending` (section "Starts and bias order").
 
-Against attempt 4 as chosen (42.07 % at ss_hot_low, 23 mV of vgs room at ff_cold_high on the bench), the design gave up 0.65 points of drain efficiency for room. Part of the old room was not real: attempt 4's gate bias had not settled within the bench (section "Starts and bias order").
+Every MOS of `pa_core` is an lv device, so each room row is the lv maximum less the lv peak of the same pair, and the two sets of rows agree. The wells have no row of their own. The upper well of the p half rises 0.119 V above its n-side, its own drain, at ff_cold_high with k_half 0.6, and 0.118 V at tt with k_half 0.6 (`well_over_nside_v` of the sizing file), past the 0.1 V that the design holds each well to, and that figure stands in `signoff/pending`. The lower wells stay within 45 mV of vcg1.
+
+Against attempt 4 as chosen (42.07 % at ss_hot_low, 23 mV of vgs room at ff_cold_high on the bench), the design gave up 1.2 points of drain efficiency on the bench for room. Part of the old room was not real: attempt 4's gate bias had not settled within the bench (section "Starts and bias order").
 
 The three attempts with the plan's cascode each missed rows vds_hv, vgd_hv and vdb_hv of the specification of their time (section "Attempt 2").
 
@@ -93,15 +95,17 @@ Each figure is the worst over every corner and k_half, and bold values miss the 
 
 ### Enable
 
-`pa_core` has an enable input `en` (vdd logic). While `en` is low, both switch gates sit at vss and the block draws almost nothing from either supply. The enable came with attempt 2 and attempt 4 keeps it. The resistances below are attempt 2's. In attempt 4 `XRen` is 18 µm long (about 4.7 kΩ), for a slower soft start (section "Search" of attempt 4).
+`pa_core` has an enable input `en` (vdd logic). While `en` is low, both switch gates sit at vss and the block draws almost nothing from the power-stage supply. The enable came with attempt 2. The enable network below is the one that the turn-off under drive forced (section "Starts and bias order").
 
-| Part | Instance | Action while en is low |
+| Part | Instances | Action |
 |---|---|---|
-| Stage 3 | `XMn3_p/n` on the shared footer `XMe3`, pull-up `XMpe3_p/n` | stage 3 is a NAND of a3 and en_s, so a4 is held high and stage 4 holds g at vss |
-| Stage-3 footer filter | `XRen` (rppd, about 0.85 kohm) | with the footer's gate it makes the soft start, a time constant near 3 ns |
-| First-stage footer | `XMe12`, behind `XRen12` (rppd, about 0.33 kohm) | stages 1 and 2 and the cross-coupled inverters lose their path to vss, so their outputs float up to vdd and the self-biased stages draw no current |
+| Input filter | `XRenq` (rppd, 2 um) and `XCenq` (cmim, 10 um square) into the inverter `XMbp`, `XMbn`, which gives enb | `en` is driven against the board ground while the block's vss bounces by up to 0.8 V peak to peak at 3.6 GHz, so every device is timed from enb against vss |
+| Stage 3 | `XMn3_p/n` on the shared footer `XMe3`, pull-up `XMpe3_p/n` | stage 3 is a NAND of a3 and en_s, so a low en_s holds a4 high and stage 4 holds g at vss |
+| Soft start and soft stop | en_s rises through `XMsr` and `XRen` (rppd, 24 um), and falls through `XMsf` and `XRsf` (rppd, 72 um) | the duty of the switch gates grows and shrinks over several periods as en_s crosses the footer's threshold |
+| Accelerator | the inverter `XMtp`, `XMtn` on en_s into `XMsa2`, in series with `XMsa1` on enb | once en_s passes the inverter's trip, it is taken to vdd, so stage 3 reaches full strength soon after the soft start; off while `en` is low |
+| Footer of stage 2 and the cross-coupled inverters | `XMe12`, gate en_f, from the NOR `XMkp1`, `XMkp2`, `XMkn1`, `XMkn2` of en_q and en_s into `XMfp`, `XMfn` | en_f rises with `en`, before stage 3 pulls down, and falls only once en_s has parked stage 3; while it is low, the outputs of stage 2 and the cross-coupled inverters float up to vdd and the self-biased stages draw no current |
 
-The stage-3 footer is shared by the halves, which pull down in turn, and is four times as wide as one half's stage-3 nmos. The first-stage footer is four times the nmos of one half's stages 1 and 2 and cross-coupled inverters. Both footer gates sit behind their own rppd, because `en` is driven against the board ground while the block's vss bounces by up to 0.8 V peak to peak at 3.6 GHz. With the first footer on `en` directly, its vgs reached 1.78 V (vgs_lv). The first-stage filter must be faster than the soft start: with the first stages and stage 3 on one slow filter, the cross-coupled inverters held one switch on at turn-on and vds_hv reached 9.35 V.
+The stage-3 footer is shared by the halves, which pull down in turn, and is four times as wide as one half's stage-3 nmos. `XMkn2` is 16 times `XMkp1` and `XMkp2` in series, so the NOR trips below stage 3's threshold at both fast corners. Stage 1 has no footer (section "Starts and bias order").
 
 The idle state is the DC operating point of the steady bench with `en` low (`tests/test_design.py`, `test_enable_low_parks_both_gates_at_vss`). On attempt 2's schematic it gave:
 
@@ -116,7 +120,7 @@ The driver's idle current is that of the last feedback resistors, which see a4 h
 
 ### Turn-on
 
-Every bench starts from the idle state. The drive ramps over 10 periods, and `en` rises 2.5 periods into the ramp, once the chain swings rail to rail. The stage-3 footer then opens over about two periods: on the start point of attempt 2 at ff_cold_high, the power-stage current reached 70 % of its final value in the first period after the gates started to switch. The filter time constant was chosen from three values on the start point of attempt 2:
+Every bench starts from the idle state. The drive ramps over 10 periods, and in the steady bench `en` rises 2.5 periods into the ramp, once the chain swings rail to rail (the gate bench raises it at its first instant, `doc/benches.md`). The rest of this subsection is attempt 2's enable, a single filter on each footer. The stage-3 footer then opens over about two periods: on the start point of attempt 2 at ff_cold_high, the power-stage current reached 70 % of its final value in the first period after the gates started to switch. The filter time constant was chosen from three values on the start point of attempt 2:
 
 | XRen length (rppd, w 1 um) | Whole-run vds_hv, ff_cold_high, k_half 0.6 | Steady vds_hv | Gate-bench edge, ss_hot_low |
 |---|---|---|---|
@@ -481,8 +485,9 @@ A transmitter does not always start `pa_core` the way the steady bench does. It 
 | Stage 1 has no enable footer | With its footer off, the stage-1 input floated up to vdd through its feedback resistor, and full drive arriving before `en` took its gate 1.95 V over vss (vgb room −0.446 V on `XMn1_n` at ff_cold_high, en under RF) | Stage 1 of both halves stays at its trip point while idle and draws 2.4 to 10.3 mA from vdd with `en` low (ss_hot_low to ff_hot_high, `tests/test_design.py`, `test_enable_low_parks_both_gates_at_vss`) |
 | The top gates' DC bias divides between vcas_f (`XRcg2`) and the centre tap (`XRfl`), 0.7 to 0.3 | With vcas absent and 1.65 V on ct, the top gate sat at 0 V under its drain (finding 32), and with vcas up and the supply at 0 it sat 2.0 V over its source, drain and well (finding 35) | vcas rises from 1.842 to 1.992 V to keep the top gate's DC level, and the dividers return about 0.3 mA from vcas_f into ct |
 | The upper gates' bias settles in about 5 ns: `XRcg2` and `XRfl` give 500 Ω into the follower's 9.8 pF, and the vcg1 divider is 1 kΩ in all (`G1_DIVIDER_OHM`) in place of 10 kΩ | See below | vcas draws about 2.5 mA |
+| An enable sequencer: stage 2's footer (en_f) is the OR of `en` and en_s, and en_s falls three times slower than it rises, through `XRsf` (section "Enable") | With `en` lowered under drive, stage 2 lost its footer about 5 ns before stage 3 parked, both switch gates were high together, and the stacks let go of about 0.3 A into their drains (3.88 V of vds on `XMcg2_n` at ff_cold_high, k_half 0) | The soft stop takes 28 to 32 ns at the fast corners, and the soft start ends later at ss_hot_low, so the gate bench raises `en` at its first instant; 14 small devices, two rppd of 24 and 72 µm and a 10 µm cmim |
 
-The first two are the mends that the issue of the starts asked for. The third came from a run that the steady bench cannot make. With attempt 4's bias network (5 kΩ into 9.8 pF on the top gate and a 10 kΩ divider into 13.5 pF on vcg1, time constants of about 50 and 32 ns), the drop of the wells and sources at turn-on pulls vcg1 from 1.28 to 1.09 V at ff_cold_high, and it recovers over some 100 ns, far past the bench's 24 periods (13.3 ns). Run on for 250 periods more, the same schematic with the ct divider added showed vgs room −0.073 V on `XMcg2_n` at ff_cold_high, k_half 0, where the bench read +0.029 V. The bench measured a bias that had not settled. With the faster network, the long run and the bench differ by 19 mV at most (the rows "ramped drive" and "long run" below).
+The first two are the mends that the issue of the starts asked for, and the fourth the mend of the turn-off. The third came from a run that the steady bench cannot make. With attempt 4's bias network (5 kΩ into 9.8 pF on the top gate and a 10 kΩ divider into 13.5 pF on vcg1, time constants of about 50 and 32 ns), the drop of the wells and sources at turn-on pulls vcg1 from 1.28 to 1.09 V at ff_cold_high, and it recovers over some 100 ns, far past the bench's 24 periods (13.3 ns). Run on for 250 periods more, the same schematic with the ct divider added showed vgs room −0.073 V on `XMcg2_n` at ff_cold_high, k_half 0, where the bench read +0.029 V. The bench measured a bias that had not settled. With the faster network, the long run and the bench differ by 26 mV at most (vgs room of `XMcg2` at ff_cold_high, the rows "ramped drive" and "long run" below).
 
 The faster bias moved the stack's balance, so the top gate's follower was set again. Runs of the follower fraction at 0.135, 0.145, 0.155 and 0.165 traded the least room of the starts at k_half 0.6 (−0.023, +0.008, +0.038 and +0.064 V, abrupt start and supply ramp at ff_cold_high) against drain efficiency at ss_hot_low (42.2, 41.8, 41.4 and 41.0 %). The design takes 0.155. `make sizing` writes it: `gwatta size --points 0 --rounds 0 --seed 5 --start design/row6/attempt4.toml --set vcas=1.992 --set g1_ratio=0.584 --set follow=0.155`, which confirms the knobs at every corner and k_half without a search. A search about these knobs (`gwatta size --points 24 --rounds 6 --seed 11` with the device counts, capacitors and last stage held, 36 points and 6 rounds) found no point with more room at the same efficiency; its best took a slower soft start that the gate bench's 6 settled periods do not allow (44.8 ps edge and 47.9 % duty at ss_hot_low).
 
@@ -503,114 +508,121 @@ The faster bias moved the stack's balance, so the top gate's follower was set ag
 | vcas absent | full from the first instant | from the first instant | from 0 over 10 periods | 0 | 84 |
 | supply falls | as the ramped drive | as the ramped drive | to 0 over 10 periods from period 24 | up | 84 |
 | vcas falls | as the ramped drive | as the ramped drive | up | to 0 over 10 periods from period 24 | 84 |
+| en falls | as the ramped drive | rises 2.5 periods in, falls in 50 ps 20 periods in | up | up | 92 |
 | power-up, vcas early | none | low | from 0 over 10 periods | up | 84 |
 | power-up, vcas late | none | low | from 0 over 10 periods | from 0 over 10 periods, 20 periods late | 104 |
 | power-down, vcas up | none | low | to 0 over 10 periods from period 24 | up | 84 |
 
-Every start is the steady bench with its drive, enable, supply or vcas source changed by `gwatta.starts`, so the network is written once. The starts en under RF and RF with en high are also rows of the project's configuration (`start_en` and `start_rf` in `signoff/pa_core.toml`), where signoff judges the six lv peak rows and the six room rows of each at both fast corners and every k_half.
+Every start is the steady bench with its drive, enable, supply or vcas source changed by `gwatta.starts`, so the network is written once. The starts en under RF, RF with en high and en falls are also benches of the project's configuration (`start_en`, `start_rf` and `stop_en` in `signoff/pa_core.toml`), where signoff judges the six lv peak rows and the six room rows of each at both fast corners and every k_half.
 
 ### Figures
 
-`gwatta study --jobs 8 --work build/study/runs --table build/study/table.md` on commit 0828ee6 ran every start at both fast corners and k_half −0.2, 0 and 0.6. Each cell is the worst over k_half, over the whole run: the largest peak, the least room, and the largest rise of each well over its n-side. Bold values miss a row of the specification, or for the wells the design's own 0.1 V.
+`gwatta study --jobs 6 --work build/study/runs --table build/study/table.md` on commit da9e320 ran every start at both fast corners and k_half −0.2, 0 and 0.6. Each cell is the worst over k_half, over the whole run: the largest peak, the least room, and the largest rise of each well over its n-side. Bold values miss a row of the specification, or for the wells the design's own 0.1 V.
 
 | Start | Corner | vds (≤ 1.5 V) | vgd (≤ 1.6 V) | vgs (≤ 1.6 V) | vgb (≤ 1.6 V) | vdb (≤ 1.6 V) | vsb (≤ 1.6 V) |
 |---|---|---|---|---|---|---|---|
-| ramped drive | ff_cold_high | 1.425 | 1.495 | 1.506 | 1.506 | 1.438 | 1.173 |
-| ramped drive | ff_hot_high | 1.423 | 1.466 | 1.487 | 1.487 | 1.423 | 1.131 |
-| long run | ff_cold_high | 1.425 | 1.514 | 1.524 | 1.524 | 1.438 | 1.173 |
-| long run | ff_hot_high | 1.423 | 1.482 | 1.504 | 1.504 | 1.423 | 1.131 |
-| early enable | ff_cold_high | 1.421 | 1.499 | 1.510 | 1.510 | 1.421 | 1.256 |
-| early enable | ff_hot_high | 1.414 | 1.470 | 1.492 | 1.492 | 1.414 | 1.150 |
-| abrupt start | ff_cold_high | 1.462 | 1.499 | 1.510 | 1.510 | 1.462 | 1.166 |
-| abrupt start | ff_hot_high | 1.433 | 1.470 | 1.491 | 1.491 | 1.433 | 1.129 |
-| en under RF | ff_cold_high | 1.434 | 1.490 | 1.500 | 1.500 | 1.434 | 1.155 |
-| en under RF | ff_hot_high | 1.448 | 1.462 | 1.484 | 1.484 | 1.448 | 1.179 |
-| RF with en high | ff_cold_high | **2.345** | **2.425** | 1.516 | 1.516 | **2.345** | 0.063 |
-| RF with en high | ff_hot_high | **2.111** | **2.243** | 1.495 | 1.495 | **2.111** | 0.077 |
-| RF ramped with en high | ff_cold_high | **3.189** | **3.353** | **1.708** | **1.708** | **3.189** | 0.064 |
-| RF ramped with en high | ff_hot_high | **3.247** | **3.006** | 1.496 | 1.496 | **3.247** | 0.072 |
-| supply ramp | ff_cold_high | 1.461 | 1.492 | 1.503 | 1.503 | 1.461 | 1.166 |
-| supply ramp | ff_hot_high | 1.396 | 1.463 | 1.484 | 1.484 | 1.396 | 1.129 |
-| vcas on time | ff_cold_high | **1.837** | **1.657** | 1.524 | 1.524 | **1.837** | 1.167 |
-| vcas on time | ff_hot_high | **1.714** | **1.604** | 1.503 | 1.503 | **1.714** | 1.129 |
-| vcas late | ff_cold_high | **1.796** | **1.621** | 1.524 | 1.524 | **1.796** | 1.166 |
-| vcas late | ff_hot_high | **1.673** | 1.567 | 1.503 | 1.503 | **1.673** | 1.129 |
-| vcas absent | ff_cold_high | 1.422 | 1.421 | 1.422 | 1.422 | 1.422 | 1.166 |
-| vcas absent | ff_hot_high | 1.411 | 1.410 | 1.411 | 1.411 | 1.411 | 1.129 |
-| supply falls | ff_cold_high | 1.425 | 1.532 | 1.533 | 1.533 | 1.438 | 1.173 |
-| supply falls | ff_hot_high | 1.423 | 1.529 | 1.530 | 1.530 | 1.423 | 1.131 |
-| vcas falls | ff_cold_high | **1.575** | 1.496 | 1.507 | 1.507 | 1.575 | 1.173 |
-| vcas falls | ff_hot_high | 1.455 | 1.467 | 1.489 | 1.489 | 1.455 | 1.131 |
-| power-up, vcas early | ff_cold_high | 1.320 | 1.389 | 1.389 | 1.389 | 1.321 | 1.134 |
-| power-up, vcas early | ff_hot_high | 1.318 | 1.395 | 1.395 | 1.395 | 1.318 | 1.107 |
-| power-up, vcas late | ff_cold_high | 1.319 | 1.299 | 1.322 | 1.322 | 1.321 | 1.134 |
-| power-up, vcas late | ff_hot_high | 1.318 | 1.293 | 1.319 | 1.319 | 1.318 | 1.106 |
-| power-down, vcas up | ff_cold_high | 1.320 | 1.471 | 1.471 | 1.471 | 1.323 | 1.135 |
-| power-down, vcas up | ff_hot_high | 1.319 | 1.468 | 1.468 | 1.468 | 1.319 | 1.107 |
+| ramped drive | ff_cold_high | 1.414 | 1.483 | 1.493 | 1.493 | 1.446 | 1.145 |
+| ramped drive | ff_hot_high | 1.385 | 1.455 | 1.476 | 1.476 | 1.417 | 1.117 |
+| long run | ff_cold_high | 1.414 | 1.508 | 1.519 | 1.519 | 1.446 | 1.145 |
+| long run | ff_hot_high | 1.385 | 1.474 | 1.496 | 1.496 | 1.417 | 1.117 |
+| early enable | ff_cold_high | 1.413 | 1.489 | 1.499 | 1.499 | 1.420 | 1.266 |
+| early enable | ff_hot_high | 1.384 | 1.459 | 1.480 | 1.480 | 1.424 | 1.156 |
+| abrupt start | ff_cold_high | 1.431 | 1.489 | 1.499 | 1.499 | 1.431 | 1.142 |
+| abrupt start | ff_hot_high | 1.409 | 1.459 | 1.481 | 1.481 | 1.409 | 1.113 |
+| en under RF | ff_cold_high | 1.418 | 1.477 | 1.488 | 1.488 | 1.425 | 1.142 |
+| en under RF | ff_hot_high | 1.397 | 1.450 | 1.471 | 1.471 | 1.412 | 1.168 |
+| RF with en high | ff_cold_high | **2.344** | **2.424** | 1.509 | 1.509 | **2.344** | 0.110 |
+| RF with en high | ff_hot_high | **2.110** | **2.241** | 1.488 | 1.488 | **2.110** | 0.134 |
+| RF ramped with en high | ff_cold_high | **3.191** | **3.354** | **1.707** | **1.707** | **3.191** | 0.111 |
+| RF ramped with en high | ff_hot_high | **3.264** | **3.005** | 1.488 | 1.488 | **3.264** | 0.116 |
+| supply ramp | ff_cold_high | 1.492 | 1.483 | 1.494 | 1.494 | 1.492 | 1.142 |
+| supply ramp | ff_hot_high | 1.409 | 1.454 | 1.475 | 1.475 | 1.410 | 1.113 |
+| vcas on time | ff_cold_high | **1.842** | **1.651** | 1.518 | 1.518 | **1.842** | 1.142 |
+| vcas on time | ff_hot_high | **1.715** | 1.593 | 1.495 | 1.495 | **1.715** | 1.113 |
+| vcas late | ff_cold_high | **1.796** | **1.621** | 1.518 | 1.518 | **1.796** | 1.142 |
+| vcas late | ff_hot_high | **1.673** | 1.568 | 1.495 | 1.495 | **1.673** | 1.113 |
+| vcas absent | ff_cold_high | 1.431 | 1.428 | 1.430 | 1.430 | 1.431 | 1.142 |
+| vcas absent | ff_hot_high | 1.409 | 1.409 | 1.410 | 1.410 | 1.410 | 1.113 |
+| en falls | ff_cold_high | 1.414 | 1.506 | 1.517 | 1.517 | 1.446 | 1.145 |
+| en falls | ff_hot_high | 1.385 | 1.475 | 1.497 | 1.497 | 1.417 | 1.117 |
+| supply falls | ff_cold_high | 1.414 | 1.526 | 1.527 | 1.527 | 1.446 | 1.145 |
+| supply falls | ff_hot_high | 1.385 | 1.523 | 1.524 | 1.524 | 1.417 | 1.117 |
+| vcas falls | ff_cold_high | **1.573** | 1.484 | 1.495 | 1.495 | 1.573 | 1.145 |
+| vcas falls | ff_hot_high | 1.457 | 1.456 | 1.477 | 1.477 | 1.457 | 1.117 |
+| power-up, vcas early | ff_cold_high | 1.324 | 1.389 | 1.389 | 1.389 | 1.324 | 1.134 |
+| power-up, vcas early | ff_hot_high | 1.323 | 1.395 | 1.395 | 1.395 | 1.323 | 1.105 |
+| power-up, vcas late | ff_cold_high | 1.324 | 1.322 | 1.322 | 1.322 | 1.324 | 1.134 |
+| power-up, vcas late | ff_hot_high | 1.323 | 1.322 | 1.322 | 1.322 | 1.323 | 1.105 |
+| power-down, vcas up | ff_cold_high | 1.326 | 1.471 | 1.471 | 1.471 | 1.326 | 1.134 |
+| power-down, vcas up | ff_hot_high | 1.324 | 1.468 | 1.468 | 1.468 | 1.324 | 1.105 |
 
 | Start | Corner | vds room | vgd room | vgs room | vgb room | vdb room | vsb room | Least room |
 |---|---|---|---|---|---|---|---|---|
-| ramped drive | ff_cold_high | 0.075 | 0.105 | 0.094 | 0.094 | 0.162 | 0.427 | XMn4_n vds at 5.67 ns, k_half -0.2 |
-| ramped drive | ff_hot_high | 0.077 | 0.134 | 0.113 | 0.113 | 0.177 | 0.469 | XMcg2_n vds at 4.18 ns, k_half 0.6 |
-| long run | ff_cold_high | 0.075 | 0.086 | 0.076 | 0.076 | 0.162 | 0.427 | XMn4_n vds at 5.67 ns, k_half -0.2 |
-| long run | ff_hot_high | 0.077 | 0.118 | 0.096 | 0.096 | 0.177 | 0.469 | XMcg2_n vds at 4.18 ns, k_half 0.6 |
-| early enable | ff_cold_high | 0.079 | 0.101 | 0.090 | 0.090 | 0.179 | 0.344 | XMn4_p vds at 4.29 ns, k_half -0.2 |
-| early enable | ff_hot_high | 0.086 | 0.130 | 0.108 | 0.108 | 0.186 | 0.450 | XMn4_p vds at 3.74 ns, k_half -0.2 |
-| abrupt start | ff_cold_high | 0.038 | 0.101 | 0.090 | 0.090 | 0.138 | 0.434 | XMcg2_p vds at 3.33 ns, k_half 0.6 |
-| abrupt start | ff_hot_high | 0.067 | 0.130 | 0.109 | 0.109 | 0.167 | 0.471 | XMcg2_p vds at 2.78 ns, k_half 0.6 |
-| en under RF | ff_cold_high | 0.066 | 0.110 | 0.100 | 0.100 | 0.166 | 0.445 | XMcg2_n vds at 5.85 ns, k_half 0.6 |
-| en under RF | ff_hot_high | 0.052 | 0.138 | 0.116 | 0.116 | 0.152 | 0.421 | XMcg2_p vds at 5.56 ns, k_half 0.6 |
-| RF with en high | ff_cold_high | **-0.845** | **-0.825** | 0.084 | 0.084 | **-0.745** | 1.537 | XMcg2_n vds at 0.81 ns, k_half 0 |
-| RF with en high | ff_hot_high | **-0.611** | **-0.643** | 0.105 | 0.105 | **-0.511** | 1.523 | XMcg2_n vgd at 0.81 ns, k_half 0 |
-| RF ramped with en high | ff_cold_high | **-1.689** | **-1.753** | **-0.108** | **-0.108** | **-1.589** | 1.536 | XMcg2_n vgd at 0.96 ns, k_half -0.2 |
-| RF ramped with en high | ff_hot_high | **-1.747** | **-1.406** | 0.104 | 0.104 | **-1.647** | 1.528 | XMcg2_p vds at 1.30 ns, k_half -0.2 |
-| supply ramp | ff_cold_high | 0.039 | 0.108 | 0.097 | 0.097 | 0.139 | 0.434 | XMcg2_n vds at 6.43 ns, k_half 0.6 |
-| supply ramp | ff_hot_high | 0.104 | 0.137 | 0.116 | 0.116 | 0.204 | 0.471 | XMn4_p vds at 3.72 ns, k_half 0.6 |
-| vcas on time | ff_cold_high | **-0.337** | **-0.057** | 0.076 | 0.076 | **-0.237** | 0.433 | XMcg2_p vds at 8.29 ns, k_half 0 |
-| vcas on time | ff_hot_high | **-0.214** | **-0.004** | 0.097 | 0.097 | **-0.114** | 0.471 | XMcg2_p vds at 7.73 ns, k_half 0.6 |
-| vcas late | ff_cold_high | **-0.296** | **-0.021** | 0.076 | 0.076 | **-0.196** | 0.434 | XMcg2_p vds at 19.40 ns, k_half 0 |
-| vcas late | ff_hot_high | **-0.173** | 0.033 | 0.097 | 0.097 | **-0.073** | 0.471 | XMcg2_n vds at 18.57 ns, k_half 0.6 |
-| vcas absent | ff_cold_high | 0.078 | 0.179 | 0.178 | 0.178 | 0.178 | 0.434 | XMn4_n vds at 4.00 ns, k_half -0.2 |
-| vcas absent | ff_hot_high | 0.089 | 0.190 | 0.189 | 0.189 | 0.189 | 0.471 | XMn4_n vds at 3.44 ns, k_half -0.2 |
-| supply falls | ff_cold_high | 0.075 | 0.068 | 0.067 | 0.067 | 0.162 | 0.427 | XMcg2_n vgs at 19.04 ns, k_half 0.6 |
-| supply falls | ff_hot_high | 0.077 | 0.071 | 0.070 | 0.070 | 0.177 | 0.469 | XMcg2_n vgs at 19.05 ns, k_half 0.6 |
-| vcas falls | ff_cold_high | **-0.075** | 0.104 | 0.093 | 0.093 | 0.025 | 0.427 | XMcg2_p vds at 19.40 ns, k_half -0.2 |
-| vcas falls | ff_hot_high | 0.045 | 0.133 | 0.111 | 0.111 | 0.145 | 0.469 | XMcg2_n vds at 19.69 ns, k_half -0.2 |
-| power-up, vcas early | ff_cold_high | 0.180 | 0.211 | 0.211 | 0.211 | 0.279 | 0.466 | XMp4_p vds at 6.07 ns, k_half -0.2 |
-| power-up, vcas early | ff_hot_high | 0.182 | 0.205 | 0.205 | 0.205 | 0.282 | 0.493 | XMp4_p vds at 6.11 ns, k_half -0.2 |
-| power-up, vcas late | ff_cold_high | 0.181 | 0.301 | 0.278 | 0.278 | 0.279 | 0.466 | XMp4_p vds at 6.06 ns, k_half -0.2 |
-| power-up, vcas late | ff_hot_high | 0.182 | 0.307 | 0.281 | 0.281 | 0.282 | 0.494 | XMp4_n vds at 6.06 ns, k_half -0.2 |
-| power-down, vcas up | ff_cold_high | 0.180 | 0.129 | 0.129 | 0.129 | 0.277 | 0.465 | XMcg2_n vgd at 19.09 ns, k_half -0.2 |
-| power-down, vcas up | ff_hot_high | 0.181 | 0.132 | 0.132 | 0.132 | 0.281 | 0.493 | XMcg2_p vgd at 19.15 ns, k_half -0.2 |
+| ramped drive | ff_cold_high | 0.086 | 0.117 | 0.107 | 0.107 | 0.154 | 0.455 | XMcg1_n vds at 8.75 ns, k_half -0.2 |
+| ramped drive | ff_hot_high | 0.115 | 0.145 | 0.124 | 0.124 | 0.183 | 0.483 | XMn4_n vds at 6.22 ns, k_half 0 |
+| long run | ff_cold_high | 0.086 | 0.092 | 0.081 | 0.081 | 0.154 | 0.455 | XMcg2_p vgs at 151.30 ns, k_half 0 |
+| long run | ff_hot_high | 0.115 | 0.126 | 0.104 | 0.104 | 0.183 | 0.483 | XMcg2_n vgs at 150.48 ns, k_half -0.2 |
+| early enable | ff_cold_high | 0.087 | 0.111 | 0.101 | 0.101 | 0.180 | 0.334 | XMcg1_p vds at 7.36 ns, k_half -0.2 |
+| early enable | ff_hot_high | 0.116 | 0.141 | 0.120 | 0.120 | 0.176 | 0.444 | XMn4_p vds at 4.84 ns, k_half 0 |
+| abrupt start | ff_cold_high | 0.069 | 0.111 | 0.101 | 0.101 | 0.169 | 0.458 | XMfp vds at 0.11 ns, k_half 0.6 |
+| abrupt start | ff_hot_high | 0.091 | 0.141 | 0.119 | 0.119 | 0.191 | 0.487 | XMfp vds at 0.11 ns, k_half 0.6 |
+| en under RF | ff_cold_high | 0.082 | 0.123 | 0.112 | 0.112 | 0.175 | 0.458 | XMfp vds at 0.10 ns, k_half -0.2 |
+| en under RF | ff_hot_high | 0.103 | 0.150 | 0.129 | 0.129 | 0.188 | 0.432 | XMfp vds at 0.10 ns, k_half -0.2 |
+| RF with en high | ff_cold_high | **-0.844** | **-0.824** | 0.091 | 0.091 | **-0.744** | 1.490 | XMcg2_n vds at 0.81 ns, k_half 0 |
+| RF with en high | ff_hot_high | **-0.610** | **-0.641** | 0.112 | 0.112 | **-0.510** | 1.466 | XMcg2_n vgd at 0.81 ns, k_half 0 |
+| RF ramped with en high | ff_cold_high | **-1.691** | **-1.754** | **-0.107** | **-0.107** | **-1.591** | 1.489 | XMcg2_n vgd at 0.96 ns, k_half -0.2 |
+| RF ramped with en high | ff_hot_high | **-1.764** | **-1.405** | 0.112 | 0.112 | **-1.664** | 1.484 | XMcg2_p vds at 1.30 ns, k_half -0.2 |
+| supply ramp | ff_cold_high | 0.008 | 0.117 | 0.106 | 0.106 | 0.108 | 0.458 | XMcg2_n vds at 6.43 ns, k_half 0.6 |
+| supply ramp | ff_hot_high | 0.091 | 0.146 | 0.125 | 0.125 | 0.190 | 0.487 | XMfp vds at 0.11 ns, k_half 0 |
+| vcas on time | ff_cold_high | **-0.342** | **-0.051** | 0.082 | 0.082 | **-0.242** | 0.458 | XMcg2_p vds at 8.29 ns, k_half 0 |
+| vcas on time | ff_hot_high | **-0.215** | 0.007 | 0.105 | 0.105 | **-0.115** | 0.487 | XMcg2_n vds at 7.46 ns, k_half 0.6 |
+| vcas late | ff_cold_high | **-0.296** | **-0.021** | 0.082 | 0.082 | **-0.196** | 0.458 | XMcg2_p vds at 19.40 ns, k_half 0 |
+| vcas late | ff_hot_high | **-0.173** | 0.032 | 0.105 | 0.105 | **-0.073** | 0.487 | XMcg2_n vds at 18.57 ns, k_half 0.6 |
+| vcas absent | ff_cold_high | 0.069 | 0.172 | 0.170 | 0.170 | 0.169 | 0.458 | XMfp vds at 0.11 ns, k_half 0 |
+| vcas absent | ff_hot_high | 0.091 | 0.191 | 0.190 | 0.190 | 0.190 | 0.487 | XMfp vds at 0.11 ns, k_half 0 |
+| en falls | ff_cold_high | 0.086 | 0.094 | 0.083 | 0.083 | 0.154 | 0.455 | XMcg2_p vgs at 25.75 ns, k_half 0 |
+| en falls | ff_hot_high | 0.115 | 0.125 | 0.103 | 0.103 | 0.183 | 0.483 | XMcg2_p vgs at 26.32 ns, k_half 0 |
+| supply falls | ff_cold_high | 0.086 | 0.074 | 0.073 | 0.073 | 0.154 | 0.455 | XMcg2_n vgs at 19.04 ns, k_half 0.6 |
+| supply falls | ff_hot_high | 0.115 | 0.077 | 0.076 | 0.076 | 0.183 | 0.483 | XMcg2_n vgs at 19.05 ns, k_half 0.6 |
+| vcas falls | ff_cold_high | **-0.073** | 0.116 | 0.105 | 0.105 | 0.027 | 0.455 | XMcg2_p vds at 19.40 ns, k_half -0.2 |
+| vcas falls | ff_hot_high | 0.043 | 0.144 | 0.123 | 0.123 | 0.143 | 0.483 | XMcg2_n vds at 19.69 ns, k_half -0.2 |
+| power-up, vcas early | ff_cold_high | 0.176 | 0.211 | 0.211 | 0.211 | 0.276 | 0.466 | XMfp vds at 23.24 ns, k_half 0.6 |
+| power-up, vcas early | ff_hot_high | 0.177 | 0.205 | 0.205 | 0.205 | 0.277 | 0.495 | XMfp vds at 24.93 ns, k_half 0 |
+| power-up, vcas late | ff_cold_high | 0.176 | 0.278 | 0.278 | 0.278 | 0.276 | 0.466 | XMfp vds at 21.93 ns, k_half -0.2 |
+| power-up, vcas late | ff_hot_high | 0.177 | 0.278 | 0.278 | 0.278 | 0.277 | 0.495 | XMfp vds at 26.30 ns, k_half -0.2 |
+| power-down, vcas up | ff_cold_high | 0.174 | 0.129 | 0.129 | 0.129 | 0.274 | 0.466 | XMcg2_p vgd at 19.09 ns, k_half -0.2 |
+| power-down, vcas up | ff_hot_high | 0.176 | 0.132 | 0.132 | 0.132 | 0.276 | 0.495 | XMcg2_n vgd at 19.15 ns, k_half -0.2 |
 
 | Start | Corner | xiso1_p | xiso2_p | xiso1_n | xiso2_n |
 |---|---|---|---|---|---|
-| ramped drive | ff_cold_high | 0.035 | **0.128** | 0.035 | 0.064 |
-| ramped drive | ff_hot_high | 0.028 | 0.062 | 0.025 | 0.074 |
-| long run | ff_cold_high | 0.035 | **0.128** | 0.035 | 0.064 |
-| long run | ff_hot_high | 0.028 | 0.062 | 0.025 | 0.074 |
-| early enable | ff_cold_high | 0.035 | 0.056 | 0.043 | **0.124** |
-| early enable | ff_hot_high | 0.026 | 0.077 | 0.026 | 0.062 |
-| abrupt start | ff_cold_high | 0.035 | 0.062 | 0.029 | **0.126** |
-| abrupt start | ff_hot_high | 0.025 | 0.070 | 0.032 | 0.062 |
-| en under RF | ff_cold_high | 0.035 | 0.059 | 0.042 | **0.125** |
-| en under RF | ff_hot_high | 0.024 | 0.071 | 0.032 | 0.063 |
-| RF with en high | ff_cold_high | 0.033 | 0.020 | 0.055 | **0.108** |
-| RF with en high | ff_hot_high | -0.006 | 0.015 | 0.022 | 0.086 |
-| RF ramped with en high | ff_cold_high | 0.027 | 0.055 | 0.035 | **0.108** |
-| RF ramped with en high | ff_hot_high | -0.012 | 0.058 | 0.010 | 0.085 |
-| supply ramp | ff_cold_high | -0.232 | 0.013 | -0.232 | 0.034 |
-| supply ramp | ff_hot_high | -0.117 | 0.023 | -0.117 | 0.014 |
-| vcas on time | ff_cold_high | 0.060 | 0.002 | 0.067 | 0.002 |
-| vcas on time | ff_hot_high | 0.044 | 0.002 | 0.051 | 0.002 |
-| vcas late | ff_cold_high | 0.080 | 0.002 | 0.090 | 0.002 |
-| vcas late | ff_hot_high | 0.057 | 0.002 | 0.065 | 0.002 |
-| vcas absent | ff_cold_high | 0.080 | 0.002 | 0.090 | 0.002 |
-| vcas absent | ff_hot_high | 0.057 | 0.002 | 0.065 | 0.002 |
-| supply falls | ff_cold_high | 0.035 | **0.128** | 0.035 | 0.064 |
-| supply falls | ff_hot_high | 0.028 | 0.062 | 0.025 | 0.074 |
-| vcas falls | ff_cold_high | 0.035 | **0.128** | 0.035 | 0.064 |
-| vcas falls | ff_hot_high | 0.028 | 0.062 | 0.025 | 0.074 |
+| ramped drive | ff_cold_high | 0.037 | 0.057 | 0.035 | **0.119** |
+| ramped drive | ff_hot_high | 0.029 | 0.064 | 0.023 | 0.084 |
+| long run | ff_cold_high | 0.037 | 0.057 | 0.035 | **0.119** |
+| long run | ff_hot_high | 0.029 | 0.064 | 0.023 | 0.084 |
+| early enable | ff_cold_high | 0.035 | **0.118** | 0.038 | 0.058 |
+| early enable | ff_hot_high | 0.023 | 0.085 | 0.029 | 0.064 |
+| abrupt start | ff_cold_high | 0.035 | **0.119** | 0.037 | 0.056 |
+| abrupt start | ff_hot_high | 0.023 | 0.083 | 0.028 | 0.063 |
+| en under RF | ff_cold_high | 0.034 | **0.114** | 0.039 | 0.056 |
+| en under RF | ff_hot_high | 0.023 | 0.084 | 0.029 | 0.064 |
+| RF with en high | ff_cold_high | 0.032 | 0.020 | 0.055 | **0.108** |
+| RF with en high | ff_hot_high | -0.006 | 0.014 | 0.021 | 0.086 |
+| RF ramped with en high | ff_cold_high | 0.027 | 0.055 | 0.034 | **0.108** |
+| RF ramped with en high | ff_hot_high | -0.013 | 0.058 | 0.010 | 0.085 |
+| supply ramp | ff_cold_high | -0.232 | 0.055 | -0.232 | 0.055 |
+| supply ramp | ff_hot_high | -0.117 | 0.039 | -0.117 | 0.039 |
+| vcas on time | ff_cold_high | 0.046 | 0.000 | 0.045 | 0.000 |
+| vcas on time | ff_hot_high | 0.038 | 0.000 | 0.039 | 0.000 |
+| vcas late | ff_cold_high | 0.091 | 0.000 | 0.095 | 0.000 |
+| vcas late | ff_hot_high | 0.069 | 0.000 | 0.074 | 0.000 |
+| vcas absent | ff_cold_high | 0.091 | 0.000 | 0.095 | 0.000 |
+| vcas absent | ff_hot_high | 0.069 | 0.000 | 0.074 | 0.000 |
+| en falls | ff_cold_high | 0.037 | 0.057 | 0.035 | **0.119** |
+| en falls | ff_hot_high | 0.029 | 0.064 | 0.023 | 0.084 |
+| supply falls | ff_cold_high | 0.037 | 0.057 | 0.035 | **0.119** |
+| supply falls | ff_hot_high | 0.029 | 0.064 | 0.023 | 0.084 |
+| vcas falls | ff_cold_high | 0.037 | 0.057 | 0.035 | **0.119** |
+| vcas falls | ff_hot_high | 0.029 | 0.064 | 0.023 | 0.084 |
 | power-up, vcas early | ff_cold_high | -0.140 | 0.000 | -0.140 | 0.000 |
 | power-up, vcas early | ff_hot_high | 0.008 | 0.005 | 0.008 | 0.005 |
 | power-up, vcas late | ff_cold_high | 0.065 | 0.000 | 0.065 | 0.000 |
@@ -622,49 +634,49 @@ The lv peaks over the last 4 periods of the ramped drive:
 
 | Corner | vds_lv_peak_v | vgd_lv_peak_v | vgs_lv_peak_v | vgb_lv_peak_v | vdb_lv_peak_v | vsb_lv_peak_v |
 |---|---|---|---|---|---|---|
-| ff_cold_high | 1.376 | 1.495 | 1.506 | 1.506 | 1.376 | 0.072 |
-| ff_hot_high | 1.362 | 1.466 | 1.487 | 1.487 | 1.362 | 0.079 |
+| ff_cold_high | 1.378 | 1.483 | 1.493 | 1.493 | 1.378 | 0.443 |
+| ff_hot_high | 1.361 | 1.455 | 1.476 | 1.476 | 1.361 | 0.531 |
 
 ### What the starts show
 
-The block holds row 6 at both fast corners for the bench's start, for `en` raised under full drive, for full drive with `en` raised at once, for the supply ramped from 0 with vcas up, absent or late while idle, and for the supply falling in 10 periods with vcas up, idle or driven. The least room of these is 38 mV of vds on `XMcg2_p` at 3.33 ns in the abrupt start at ff_cold_high, k_half 0.6. The bias-order cases of finding 32 and 35 hold by a wide margin: with the block idle, the top gate keeps at least 0.13 V of room whichever supply is up, and the DC operating point at ff_cold_high agrees with the divider by hand within 5 mV (`tests/test_bias.py`: 0.547 V on the top gate with vcas at 0, 1.390 V with the supply at 0).
+The block holds row 6 at both fast corners for the bench's start, for `en` raised under full drive, for full drive with `en` raised at once, for `en` lowered under full drive, for the supply ramped from 0 with vcas up, absent or late while idle, and for the supply falling in 10 periods with vcas up, idle or driven. The least room of these is 8 mV of vds on `XMcg2_n` at 6.43 ns in the supply ramp at ff_cold_high, k_half 0.6; the next is 69 mV, on `XMfp` in the abrupt start. The bias-order cases of finding 32 and 35 hold by a wide margin: with the block idle, the top gate keeps at least 0.13 V of room whichever supply is up, and the DC operating point at ff_cold_high agrees with the divider by hand within 5 mV (`tests/test_bias.py`: 0.547 V on the top gate with vcas at 0, 1.390 V with the supply at 0).
 
 Three kinds of start break the stack, each in the first periods of full drive on a stack that is not ready for it:
 
-- **RF arriving with `en` high** (`start_rf`): vds room −0.845 V and vgd room −0.825 V on `XMcg2_n` at 0.81 ns, ff_cold_high. With `en` high and no drive, the gates rest near vss and the stack draws nothing (the plan expected 60 mA a half, but the operating point puts both gates within 3 mV of vss), so the first period of full drive is an abrupt start with no soft start, which acts only on a rising `en`. A drive ramped over 10 periods does not help (the row "RF ramped with en high", down to −1.75 V): the self-biased chain switches the gates rail to rail from the first small periods, and the stack meets full current with its feed at rest. One change was tried and did not help: the last stage without its feedback resistor, which parks the gate low in the same way (−1.003 V at ff_cold_high, k_half 0, on attempt 4's bias network with stage 1 still footed). A soft start that senses the drive's arrival was not built.
-- **Drive and `en` present while vcas rises** (vcas on time, vcas late): vds room down to −0.337 V on `XMcg2_p` at ff_cold_high. The driven stack conducts before its upper gates reach their bias. A second footer of stage 3 with its gate on vcg1, so that the driver's pull-down follows the bias, moved these to −0.279 and −0.218 V at ff_cold_high, k_half 0 (`build/wip` runs of an edited schematic, not repeated by any command) and was not kept.
-- **vcas falling under drive** (vcas falls): vds room −0.075 V on `XMcg2_p` at ff_cold_high.
+- **RF arriving with `en` high** (`start_rf`): vds room −0.844 V and vgd room −0.824 V on `XMcg2_n` at 0.81 ns, ff_cold_high. With `en` high and no drive, the gates rest near vss and the stack draws nothing (the plan expected 60 mA a half, but the operating point puts both gates within 3 mV of vss), so the first period of full drive is an abrupt start with no soft start, which acts only on a rising `en`. A drive ramped over 10 periods does not help (the row "RF ramped with en high", down to −1.76 V, and −0.107 V of vgs room at ff_cold_high): the self-biased chain switches the gates rail to rail from the first small periods, and the stack meets full current with its feed at rest. One change was tried and did not help: the last stage without its feedback resistor, which parks the gate low in the same way (−1.003 V at ff_cold_high, k_half 0, on attempt 4's bias network with stage 1 still footed). A soft start that senses the drive's arrival was not built.
+- **Drive and `en` present while vcas rises** (vcas on time, vcas late): vds room down to −0.342 V on `XMcg2_p` at ff_cold_high. The driven stack conducts before its upper gates reach their bias. A second footer of stage 3 with its gate on vcg1, so that the driver's pull-down follows the bias, moved these to −0.279 and −0.218 V at ff_cold_high, k_half 0 (`build/wip` runs of an edited schematic, not repeated by any command) and was not kept.
+- **vcas falling under drive** (vcas falls): vds room −0.073 V on `XMcg2_p` at ff_cold_high.
 
-These stay open in `signoff/pending`. The datasheet will state them as conditions of use: hold `en` low whenever the drive is absent and raise it under the drive (the start `en under RF`, which holds), raise it only when vcas and the power-stage supply are up, and lower it before either falls.
+These stay open in `signoff/pending`. The datasheet will state them as conditions of use: hold `en` low whenever the drive is absent and raise it under the drive (the start `en under RF`, which holds), raise it only when vcas and the power-stage supply are up, and lower it before either falls, keeping both up until the soft stop has parked the gates, 28 to 32 ns after `en` falls at the fast corners (the start `en falls`, which holds).
 
-The upper well of the p half rises 0.128 V over its drain at ff_cold_high, k_half 0.6, and 0.139 V at tt, k_half 0.6 (`design/pa_core.sizing.toml`), in the first periods after the soft start. That passes the design's own 0.1 V allowance, where the kit's isolbox carries 7 nA in a 150 µm well at 125 °C. By the diode law at 125 °C the junction carries about three times that at 0.14 V, which was not simulated. The wells have no row, and the figure stands in `signoff/pending`.
+The upper well of the p half rises 0.119 V over its drain at ff_cold_high, k_half 0.6, and 0.118 V at tt, k_half 0.6 (`design/pa_core.sizing.toml`), in the first periods after the soft start. That passes the design's own 0.1 V allowance, where the kit's isolbox carries 7 nA in a 150 µm well at 125 °C. By the diode law at 125 °C the junction carries about three times that at 0.14 V, which was not simulated. The wells have no row, and the figure stands in `signoff/pending`.
 
 ### Thin margins over mismatch
 
-`gwatta margins --samples 20 --seed 1 --jobs 3 --work build/margins/runs --table build/margins/table.md` on commit 762f091 ran the steady bench at ff_cold_high and ff_hot_high, k_half 0.6, nominal and on 20 mismatch samples (seeds 1 to 20), with the kit's mismatch sections of the MOS, resistor and capacitor libraries.
+`gwatta margins --samples 20 --seed 1 --jobs 2 --work build/margins/runs --table build/margins/table.md` on commit da9e320 ran the steady bench at ff_cold_high and ff_hot_high, k_half 0.6, nominal and on 20 mismatch samples (seeds 1 to 20), with the kit's mismatch sections of the MOS, resistor and capacitor libraries.
 
 | Corner | Figure | Limit (V) | Nominal (V) | Worst of 20 samples (V) | Device | Seed | At (ns) | Median (V) |
 |---|---|---|---|---|---|---|---|---|
-| ff_cold_high | vds_room_v | ≥ 0 | 0.0759 | 0.0173 | XMcg2_n | 7 | 4.73 | 0.0748 |
-| ff_cold_high | vgd_room_v | ≥ 0 | 0.1272 | 0.1243 | XMcg2_n | 5 | 13.24 | 0.1272 |
-| ff_cold_high | vgs_room_v | ≥ 0 | 0.1082 | 0.1054 | XMcg2_n | 5 | 13.24 | 0.1082 |
-| ff_cold_high | vgb_room_v | ≥ 0 | 0.1082 | 0.1054 | XMcg2_n | 5 | 13.24 | 0.1082 |
-| ff_cold_high | vdb_room_v | ≥ 0 | 0.1626 | 0.1173 | XMcg2_n | 7 | 4.73 | 0.1607 |
-| ff_cold_high | vsb_room_v | ≥ 0 | 0.4274 | 0.4256 | XMn3_p | 8 | 1.53 | 0.4268 |
-| ff_cold_high | well_over_nside_v | ≤ 0.1 | **0.1275** | **0.1298** | xiso2_p | 13 |  | **0.1268** |
-| ff_hot_high | vds_room_v | ≥ 0 | 0.0766 | 0.0520 | XMcg2_n | 1 | 4.18 | 0.0748 |
-| ff_hot_high | vgd_room_v | ≥ 0 | 0.1600 | 0.1550 | XMcg2_p | 13 | 13.01 | 0.1587 |
-| ff_hot_high | vgs_room_v | ≥ 0 | 0.1273 | 0.1231 | XMcg2_p | 13 | 13.01 | 0.1261 |
-| ff_hot_high | vgb_room_v | ≥ 0 | 0.1273 | 0.1231 | XMcg2_p | 13 | 13.01 | 0.1261 |
-| ff_hot_high | vdb_room_v | ≥ 0 | 0.1766 | 0.1520 | XMcg2_n | 1 | 4.18 | 0.1748 |
-| ff_hot_high | vsb_room_v | ≥ 0 | 0.4691 | 0.4658 | XMn3_p | 12 | 1.52 | 0.4691 |
-| ff_hot_high | well_over_nside_v | ≤ 0.1 | 0.0741 | 0.0769 | xiso2_n | 6 |  | 0.0736 |
+| ff_cold_high | vds_room_v | ≥ 0 | 0.1001 | 0.0690 | XMcg2_p | 2 | 7.82 | 0.0984 |
+| ff_cold_high | vgd_room_v | ≥ 0 | 0.1413 | 0.1384 | XMcg2_n | 5 | 13.24 | 0.1414 |
+| ff_cold_high | vgs_room_v | ≥ 0 | 0.1220 | 0.1192 | XMcg2_n | 5 | 13.24 | 0.1220 |
+| ff_cold_high | vgb_room_v | ≥ 0 | 0.1220 | 0.1192 | XMcg2_n | 5 | 13.24 | 0.1220 |
+| ff_cold_high | vdb_room_v | ≥ 0 | 0.1544 | 0.1489 | XMn2_p | 1 | 1.53 | 0.1541 |
+| ff_cold_high | vsb_room_v | ≥ 0 | 0.4553 | 0.4542 | XMn3_p | 5 | 1.26 | 0.4552 |
+| ff_cold_high | well_over_nside_v | ≤ 0.1 | **0.1195** | **0.1269** | xiso2_n | 17 |  | **0.1190** |
+| ff_hot_high | vds_room_v | ≥ 0 | 0.1162 | 0.1147 | XMn4_n | 5 | 6.22 | 0.1163 |
+| ff_hot_high | vgd_room_v | ≥ 0 | 0.1727 | 0.1685 | XMcg2_p | 13 | 13.01 | 0.1726 |
+| ff_hot_high | vgs_room_v | ≥ 0 | 0.1401 | 0.1364 | XMcg2_p | 13 | 13.01 | 0.1400 |
+| ff_hot_high | vgb_room_v | ≥ 0 | 0.1401 | 0.1364 | XMcg2_p | 13 | 13.01 | 0.1400 |
+| ff_hot_high | vdb_room_v | ≥ 0 | 0.1830 | 0.1804 | XMn3_p | 16 | 2.92 | 0.1832 |
+| ff_hot_high | vsb_room_v | ≥ 0 | 0.4827 | 0.4787 | XMn3_p | 10 | 1.54 | 0.4827 |
+| ff_hot_high | well_over_nside_v | ≤ 0.1 | 0.0843 | 0.0875 | xiso2_n | 17 |  | 0.0846 |
 
-No sample breaks a row. The least room over the samples is 17 mV of vds on `XMcg2_n` at turn-on (ff_cold_high, seed 7), against 76 mV nominal, so mismatch takes up to 59 mV of that margin. The top gate's rooms move by at most 5 mV. The upper well rises to 0.130 V at ff_cold_high, past the 0.1 V allowance in every sample, as it does nominally.
+No sample breaks a row. The least room over the samples is 69 mV of vds on `XMcg2_p` at turn-on (ff_cold_high, seed 2), against 100 mV nominal, so mismatch takes up to 31 mV of that margin. The top gate's rooms move by at most 4 mV. The upper well rises to 0.127 V at ff_cold_high, past the 0.1 V allowance in every sample, as it does nominally.
 
 ## Choice
 
-Attempt 4 is the switch of `pa_core`, with the changes of the section "Starts and bias order". It meets every binding row of the specification at every corner and k_half on the schematic, with 1.4 points of drain efficiency to spare, where attempt 2 missed three hv rows.
+Attempt 4 is the switch of `pa_core`, with the changes of the section "Starts and bias order". It meets every binding row of the specification at every corner and k_half on the schematic, with 0.9 points of drain efficiency to spare on the bench (1.5 once the network has settled), where attempt 2 missed three hv rows.
 
 An hv device cannot help this stack under the kit's stated maxima. With its bulk on vss, its drain breaks vdb_hv at idle, because the drain sits at the supply over the substrate before any RF (1.65 V at the fast corners). In an isolated well with its bulk on its own source, vdb_hv holds its drain swing to about 1.6 V. An lv device nearly matches that swing at a third of the on-resistance per µm or less (621 against 1892 to 3104 Ω·µm at tt).
 
@@ -673,5 +685,5 @@ As context, a run made at the review of this choice put an sg13_hv_nmos at the t
 The work that follows from the choice:
 
 - The switch core draws three lv devices a half, with two isolated wells a half (issue 27). The isolated stack primitive that draws each well with its tap ring, NWell ring and nBuLay is issue 26.
-- The margins must survive the wiring: 75 mV of vds on the bench at ff_cold_high, 38 mV over the starts that hold and 17 mV over 20 mismatch samples, with the upper well already past its 0.1 V allowance (section "Starts and bias order").
+- The margins must survive the wiring: 86 mV of vds on the bench at ff_cold_high, 8 mV over the starts that hold (the supply ramp) and 69 mV over 20 mismatch samples, with the upper well already past its 0.1 V allowance (section "Starts and bias order").
 - The starts that break the stack (full drive with `en` already high, drive and `en` present before vcas is up or while it falls) are conditions of use of the datasheet until a soft start that senses the drive is built.
