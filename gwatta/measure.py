@@ -613,16 +613,9 @@ def stress_run(raw, deck, schematic, kit=None):
 def gate_end(raw, deck, schematic):
     """gate_end_v: the higher switch gate against the block's vss over the last MEASURED periods of
     a run, which shows whether the block is parked at its end."""
-    freq = parameters(deck)["freq"]
-    _, name = probes(deck, schematic)
-    wanted = [name(VSS)] + [name(net) for net in GATES.values()]
-    waves = with_ground(read(raw, [wave for wave in wanted if wave != GROUND]))
-    time = waves["time"]
-    start, _ = window(time, freq, MEASURED)
+    time, gates, start, _ = _gate_waves(raw, deck, schematic)
     inside = time >= start
-    ground = waves[name(VSS)][inside]
-    ends = {net: float(np.max(waves[name(net)][inside] - ground)) for net in GATES.values()}
-    return {"gate_end_v": largest(ends)[1]}
+    return {"gate_end_v": largest({half: float(np.max(voltage[inside])) for half, voltage in gates.items()})[1]}
 
 
 def steady_figures(raw, deck, schematic):
@@ -674,21 +667,25 @@ def steady_run(raw, deck, schematic, kit=None):
     return figures, least_rooms
 
 
-def gate_figures(raw, deck, schematic):
-    """edge_ps, duty_p_pct and duty_n_pct of a gate run."""
-    values = parameters(deck)
-    vdd, freq = values["vdd"], values["freq"]
+def _gate_waves(raw, deck, schematic):
+    """Time, each switch gate against the block's vss by half, and the measured window of a run."""
     _, name = probes(deck, schematic)
     wanted = [name(VSS)] + [name(net) for net in GATES.values()]
     waves = with_ground(read(raw, [wave for wave in wanted if wave != GROUND]))
     time = waves["time"]
-    start, stop = window(time, freq, MEASURED)
+    start, stop = window(time, parameters(deck)["freq"], MEASURED)
     ground = waves[name(VSS)]
+    return time, {half: waves[name(net)] - ground for half, net in GATES.items()}, start, stop
+
+
+def gate_figures(raw, deck, schematic):
+    """edge_ps, duty_p_pct and duty_n_pct of a gate run."""
+    vdd = parameters(deck)["vdd"]
+    time, gates, start, stop = _gate_waves(raw, deck, schematic)
 
     # slowest 20-80 edge of either gate, duty of each
     slowest, figures = 0.0, {}
-    for half, net in GATES.items():
-        voltage = waves[name(net)] - ground
+    for half, voltage in gates.items():
         rises, falls = edges(time, voltage, 0.2 * vdd, 0.8 * vdd, start, stop)
         slowest = max(slowest, max(rises), max(falls))
         figures[f"duty_{half}_pct"] = 100 * duty(time, voltage, 0.5 * vdd, start, stop)

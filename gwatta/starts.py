@@ -132,8 +132,11 @@ def vcas_falls(deck):
 def en_falls(deck):
     """The steady run with en lowered in 50 ps EN_FALLS_PERIODS periods in, under full drive, and
     run on for STOP_PERIODS periods after it."""
-    text = source(deck, "Ven", f"pwl(0 0 {{en_at*period}} 0 {{en_at*period+50p}} {{vdd}} "
-                               f"{{{EN_FALLS_PERIODS}*period}} {{vdd}} {{{EN_FALLS_PERIODS}*period+50p}} 0)")
+    found = re.findall(r"^Ven \S+ \S+ (pwl\(.*\{vdd\})\)\s*$", deck, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise RunError(f"the deck has {len(found)} lines of source Ven that rise to {{vdd}}, not one")
+    falling = f"{found[0]} {{{EN_FALLS_PERIODS}*period}} {{vdd}} {{{EN_FALLS_PERIODS}*period+50p}} 0)"
+    text = source(deck, "Ven", falling)
     return extended(text, EN_FALLS_PERIODS + STOP_PERIODS - periods_run(text))
 
 
@@ -169,7 +172,8 @@ CASES = {"ramped drive": lambda deck: deck, "long run": long_run, "early enable"
          "en under RF": en_under_rf, "RF with en high": rf_with_en_high,
          "RF ramped with en high": rf_ramped_with_en_high, "supply ramp": supply_ramp,
          "vcas on time": vcas_on_time, "vcas late": vcas_late, "vcas absent": vcas_absent,
-         "en falls": en_falls, "supply falls": supply_falls, "vcas falls": vcas_falls, "power-up, vcas early": power_up_vcas_early,
+         "en falls": en_falls, "supply falls": supply_falls, "vcas falls": vcas_falls,
+         "power-up, vcas early": power_up_vcas_early,
          "power-up, vcas late": power_up_vcas_late, "power-down, vcas up": power_down_vcas_up}
 
 # Starts that end with the block idle or a supply at 0, where the steady figures mean nothing;

@@ -340,3 +340,9 @@ def test_row_faults_catch_missing_and_extra_rows(files):
     assert row_faults(files[0], {}) == ["no locked row v%s_%s with a %s" % (pair, suffix, bound)
                                         for bench in BENCHES for pair in PAIRS
                                         for suffix, bound in (("lv", "max"), ("room", "min"))]
+
+
+def test_en_falls_refuses_an_enable_that_does_not_rise_to_vdd():
+    for value in ("0", "{vdd}", "pwl(0 0 1n 1.2)"):
+        with pytest.raises(RunError, match="rise to"):
+            starts.en_falls(starts.source(DECK, "Ven", value))
