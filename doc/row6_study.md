@@ -485,7 +485,7 @@ A transmitter does not always start `pa_core` the way the steady bench does. It 
 | Stage 1 has no enable footer | With its footer off, the stage-1 input floated up to vdd through its feedback resistor, and full drive arriving before `en` took its gate 1.95 V over vss (vgb room −0.446 V on `XMn1_n` at ff_cold_high, en under RF) | Stage 1 of both halves stays at its trip point while idle and draws 2.4 to 10.3 mA from vdd with `en` low (ss_hot_low to ff_hot_high, `tests/test_design.py`, `test_enable_low_parks_both_gates_at_vss`) |
 | The top gates' DC bias divides between vcas_f (`XRcg2`) and the centre tap (`XRfl`), 0.7 to 0.3 | With vcas absent and 1.65 V on ct, the top gate sat at 0 V under its drain (finding 32), and with vcas up and the supply at 0 it sat 2.0 V over its source, drain and well (finding 35) | vcas rises from 1.842 to 1.992 V to keep the top gate's DC level, and the dividers return about 0.3 mA from vcas_f into ct |
 | The upper gates' bias settles in about 5 ns: `XRcg2` and `XRfl` give 500 Ω into the follower's 9.8 pF, and the vcg1 divider is 1 kΩ in all (`G1_DIVIDER_OHM`) in place of 10 kΩ | See below | vcas draws about 2.5 mA |
-| An enable sequencer: stage 2's footer (en_f) is the OR of `en` and en_s, and en_s falls three times slower than it rises, through `XRsf` (section "Enable") | With `en` lowered under drive, stage 2 lost its footer about 5 ns before stage 3 parked, both switch gates were high together, and the stacks let go of about 0.3 A into their drains (3.88 V of vds on `XMcg2_n` at ff_cold_high, k_half 0) | The soft stop takes 28 to 32 ns at the fast corners, and the soft start ends later at ss_hot_low, so the gate bench raises `en` at its first instant; 14 small devices, two rppd of 24 and 72 µm and a 10 µm cmim |
+| An enable sequencer: stage 2's footer (en_f) is the OR of `en` and en_s, and en_s falls three times slower than it rises, through `XRsf` (section "Enable") | With `en` lowered under drive, stage 2 lost its footer about 5 ns before stage 3 parked, both switch gates were high together, and the stacks let go of about 0.3 A into their drains (3.88 V of vds on `XMcg2_n` at ff_cold_high, k_half 0) | The soft stop takes 28 to 32 ns at the fast corners, and the soft start ends later at ss_hot_low, so the gate bench raises `en` at its first instant; 14 small MOS devices, the rppd `XRsf` of 72 µm and the cmim `XCenq` of 10 µm square, and `XRen` grows from 18 to 24 µm |
 
 The first two are the mends that the issue of the starts asked for, and the fourth the mend of the turn-off. The third came from a run that the steady bench cannot make. With attempt 4's bias network (5 kΩ into 9.8 pF on the top gate and a 10 kΩ divider into 13.5 pF on vcg1, time constants of about 50 and 32 ns), the drop of the wells and sources at turn-on pulls vcg1 from 1.28 to 1.09 V at ff_cold_high, and it recovers over some 100 ns, far past the bench's 24 periods (13.3 ns). Run on for 250 periods more, the same schematic with the ct divider added showed vgs room −0.073 V on `XMcg2_n` at ff_cold_high, k_half 0, where the bench read +0.029 V. The bench measured a bias that had not settled. With the faster network, the long run and the bench differ by 26 mV at most (vgs room of `XMcg2` at ff_cold_high, the rows "ramped drive" and "long run" below).
 
