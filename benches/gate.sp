@@ -21,7 +21,8 @@ Lcas vcas vcas_w {l_bond}
 Rcas vcas_w vcas_i {r_bond}
 
 * enable, raised `en_at` periods into the drive ramp: at its first instant, so that the soft start
-* (about 6 ns at ss_hot_low) has ended before the measured periods
+* is all but over when the measured periods begin at 6.67 ns (en_s reaches 0.9 vdd at 6.35 ns at
+* ff_cold_high, 6.57 ns at tt and 7.65 ns at ss_hot_low)
 Ven en 0 pwl(0 0 {en_at*period} 0 {en_at*period+50p} {vdd})
 
 * power-stage supply, one bond wire to the centre tap

@@ -98,8 +98,9 @@ XMbn enb en_q vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 * The duty of the switch gates goes from none to full within about 0.1 V of en_s near the
 * footer's threshold, and where en_s crosses it faster than about 0.1 V/ns the first or last
 * periods overshoot the steady drain peak. en_s therefore rises through XMsr and XRen and falls
-* through XMsf and XRsf, three times the resistance. Once en_s passes the trip of XMtp over XMtn, XMsa1 and XMsa2 take it
-* to vdd, so stage 3 reaches full strength soon after the soft start; they are off while en is low.
+* through XMsf and XRsf, three times the resistance. Once en_s passes the trip of XMtp over XMtn,
+* XMsa1 and XMsa2 take it to vdd, so stage 3 reaches full strength soon after the soft start;
+* they are off while en is low.
 XMsr en_sr enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XRen en_sr en_s vss rppd w=1u l=24u b=0
 XMsf en_sf enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1

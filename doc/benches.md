@@ -43,7 +43,7 @@ The source's available power is 3 mW, where the hand analysis took 1 mW. The bou
 
 ## Runs
 
-Each run starts from the DC operating point with no RF and `en` low, which is the idle state of the block. The drive then ramps to full amplitude over 10 periods. In the steady bench `en` rises 2.5 periods into the ramp, once the driver chain swings rail to rail. The gate bench raises `en` at its first instant, so that the soft start has ended before its 6 measured periods after the ramp (section "Idle and turn-on" of `doc/row6_study.md` describes the soft start).
+Each run starts from the DC operating point with no RF and `en` low, which is the idle state of the block. The drive then ramps to full amplitude over 10 periods. In the steady bench `en` rises 2.5 periods into the ramp, once the driver chain swings rail to rail. The gate bench raises `en` at its first instant, so that the soft start is all but over when its 4 measured periods begin at 6.67 ns: en_s reaches 0.9 × vdd at 6.35 ns at ff_cold_high, 6.57 ns at tt and 7.65 ns at ss_hot_low (section "Idle and turn-on" of `doc/row6_study.md` describes the soft start).
 
 | Bench | Periods | Measured over |
 |---|---|---|
