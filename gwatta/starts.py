@@ -3,6 +3,7 @@
 import argparse
 import re
 import sys
+from functools import partial
 from pathlib import Path
 
 from gwatta import design, measure
@@ -69,9 +70,10 @@ def abrupt(deck):
     return design.deck_settings(early_enable(deck), {"ramp": f"{FIRST_INSTANT:g}"})
 
 
-def en_under_rf(deck):
-    """Full drive from the first instant into the idle block, the enable raised under it."""
-    return design.deck_settings(deck, {"ramp": f"{FIRST_INSTANT:g}", "en_at": f"{EN_UNDER_RF_PERIODS:g}"})
+def en_under_rf(deck, periods=EN_UNDER_RF_PERIODS):
+    """Full drive from the first instant into the idle block, the enable raised under it `periods`
+    periods in."""
+    return design.deck_settings(deck, {"ramp": f"{FIRST_INSTANT:g}", "en_at": f"{periods:g}"})
 
 
 def rf_with_en_high(deck):
@@ -183,11 +185,19 @@ STRESS_ONLY = {"power-up, vcas early", "power-up, vcas late", "power-down, vcas 
 
 
 
-# Decks of the sign-off benches
-STARTS = {"start_en": en_under_rf, "start_rf": rf_with_en_high, "stop_en": en_falls}
+# Decks of the sign-off benches. en comes from logic that knows nothing of the carrier, so
+# start_en is run again with en raised a quarter period either side of its own instant, where
+# the turn-on once broke the top device.
+EN_OFF_PHASE_PERIODS = {"start_en_quarter": EN_UNDER_RF_PERIODS + 0.25,
+                        "start_en_three_quarters": EN_UNDER_RF_PERIODS + 0.75}
+STARTS = {"start_en": en_under_rf,
+          **{name: partial(en_under_rf, periods=periods) for name, periods in EN_OFF_PHASE_PERIODS.items()},
+          "start_rf": rf_with_en_high, "stop_en": en_falls}
 TITLES = {
     "start_en": f"* pa_core start_en testbench: full drive from the first instant into the idle block, "
                 f"en raised {EN_UNDER_RF_PERIODS} periods later",
+    **{name: f"* pa_core {name} testbench: full drive from the first instant into the idle block, "
+             f"en raised {periods} periods later" for name, periods in EN_OFF_PHASE_PERIODS.items()},
     "start_rf": "* pa_core start_rf testbench: en high from the operating point on, full drive from the first instant",
     "stop_en": f"* pa_core stop_en testbench: the steady bench with en lowered under full drive {EN_FALLS_PERIODS} periods in, "
                f"run on for {STOP_PERIODS} periods",

@@ -18,7 +18,7 @@ CONFIG = ROOT / "signoff" / "pa_core.toml"
 LIMITS = ROOT / "signoff" / "pa_core.limits.toml"
 
 PAIRS = ("ds", "gd", "gs", "gb", "db", "sb")
-BENCHES = ("start_en", "start_rf", "stop_en")
+BENCHES = ("start_en", "start_en_quarter", "start_en_three_quarters", "start_rf", "stop_en")
 # post script of each bench that does not share the steady bench's
 POSTS = {"stop_en": "python3 benches/post.py stop"}
 # rows of a bench beyond the twelve of row 6: name, figure and maximum
@@ -99,6 +99,12 @@ def test_start_changes_only_its_own_lines(case):
 def test_sign_off_starts_hold_their_settings():
     values = measure.parameters(starts.en_under_rf(DECK))
     assert values["ramp"] == pytest.approx(starts.FIRST_INSTANT) and values["en_at"] == starts.EN_UNDER_RF_PERIODS
+    for name, periods in (("start_en_quarter", 5.25), ("start_en_three_quarters", 5.75)):
+        text = starts.STARTS[name](DECK)
+        values = measure.parameters(text)
+        print(f"{name}: en_at {values['en_at']}")
+        assert values["ramp"] == pytest.approx(starts.FIRST_INSTANT) and values["en_at"] == periods
+        assert changed(text) == {"settings"}
 
     text = starts.rf_with_en_high(DECK)
     assert measure.parameters(text)["ramp"] == pytest.approx(starts.FIRST_INSTANT)
@@ -157,7 +163,7 @@ def test_ramped_and_falling_starts_refuse_a_missing_or_doubled_source(case, name
 # written decks
 def test_write_decks_writes_both_starts(tmp_path):
     paths = starts.write_decks(tmp_path / "benches")
-    assert sorted(path.name for path in paths) == ["start_en.sp", "start_rf.sp", "stop_en.sp"]
+    assert sorted(path.name for path in paths) == sorted(f"{name}.sp" for name in BENCHES)
     for name, start in starts.STARTS.items():
         lines = (tmp_path / "benches" / f"{name}.sp").read_text().splitlines()
         print(f"{name}: {lines[0]}")
@@ -168,6 +174,10 @@ def test_write_decks_writes_both_starts(tmp_path):
 
     text = (tmp_path / "benches" / "start_en.sp").read_text()
     assert "ramp=0.001 en_at=5" in text and "Ven en 0 pwl(" in text
+    text = (tmp_path / "benches" / "start_en_quarter.sp").read_text()
+    assert "ramp=0.001 en_at=5.25" in text and "en raised 5.25 periods later" in text
+    text = (tmp_path / "benches" / "start_en_three_quarters.sp").read_text()
+    assert "ramp=0.001 en_at=5.75" in text and "en raised 5.75 periods later" in text
     text = (tmp_path / "benches" / "start_rf.sp").read_text()
     assert "ramp=0.001 en_at=2.5" in text and "\nVen en 0 {vdd}\n" in text
     text = (tmp_path / "benches" / "stop_en.sp").read_text()
@@ -314,6 +324,9 @@ def edited(files, name, key, value, source=0):
     ("start_rf", "post", "python3 benches/post.py gate", 0),
     ("steady", "post", "python3 benches/post.py steady --run x", 0),
     ("start_en", "deck", "benches/steady.sp", 0),
+    ("start_en_quarter", "deck", "build/benches/start_en.sp", 0),
+    ("start_en_three_quarters_vds_room", "figure", "start_en.vds_room_v", 0),
+    ("start_en_quarter_vgd_lv", "at", {"k_half": [-0.2, 0.0]}, 0),
     ("stop_en", "post", "python3 benches/post.py steady", 0),
     ("stop_en_vds_lv", "max", 1.5001, 0),
     ("stop_en_vgd_room", "at", {"k_half": [0.0]}, 0),
@@ -336,7 +349,7 @@ def test_row_faults_catch_missing_and_extra_rows(files):
     config["spec"].append({"name": "start_rf_vdd_lv", "figure": "start_rf.vdd_lv_peak_v", "max": 9})
     assert "row start_rf_vdd_lv is not one of the start rows" in row_faults(config, limits)
 
-    assert len(row_faults({}, limits)) == 1 + 3 + 36 + 1
+    assert len(row_faults({}, limits)) == 1 + 5 + 60 + 1
     assert row_faults(files[0], {}) == ["no locked row v%s_%s with a %s" % (pair, suffix, bound)
                                         for bench in BENCHES for pair in PAIRS
                                         for suffix, bound in (("lv", "max"), ("room", "min"))]
