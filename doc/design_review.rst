@@ -9,7 +9,8 @@ reduced-netlist extraction, row 21 corrects row 1, and rows 22 to 24 come from t
 of the operating point with the kit's stacks. Rows 25 to 30 come from the review of the
 row 6 study against the kit's own files, and the row 6 topology search (``make topologies``)
 answers them. Rows 31 to 35 come from the review of the switch choice and from the runs held
-out on the chosen switch, and row 36 from the bench of the turn-off.
+out on the chosen switch, row 36 from the bench of the turn-off, and row 37 from the
+benches of en's instant.
 
 .. list-table::
    :header-rows: 1
@@ -517,6 +518,12 @@ out on the chosen switch, and row 36 from the bench of the turn-off.
      - High. Breaks row 6.
      - Stage 2's footer holds until stage 3 parks; en_s falls slowly.
      - Bench ``stop_en``.
+   * - 37
+     - en raised off the benches' instant broke the top device.
+     - 1.66 V on XMcg2 at ff_cold_high, en at 5.25 periods.
+     - High. Breaks row 6.
+     - Row 36's soft start widens the gate pulses over four periods.
+     - Benches ``start_en_quarter``, ``start_en_three_quarters``.
 
 Equations 4.19 to 4.21 and the cascode-node loss of chapter 5 are those of *High
 Efficiency Switching CMOS Power Amplifiers for Wireless Communications*. The centre-tap

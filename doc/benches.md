@@ -52,15 +52,17 @@ Each run starts from the DC operating point with no RF and `en` low, which is th
 
 ## Starts
 
-Two more starts and one turn-off of the steady bench are benches of the project's own configuration, `signoff/pa_core.toml`. Each is judged on row 6 (the six lv peak rows and the six room rows, with the limits of the specification) at both fast corners and every k_half. Their decks are written by `make decks` (`python -m gwatta.starts build/benches`) from `benches/steady.sp`, so the network exists once. The two starts use the steady bench's post script. The turn-off ends with the block parked, so its post script, `benches/post.py stop`, prints the row 6 figures over the whole run and `gate_end_v`, and no steady figures; its row `stop_en_gate_end` shows that the soft stop ended within the run.
+Four more starts and one turn-off of the steady bench are benches of the project's own configuration, `signoff/pa_core.toml`. Each is judged on row 6 (the six lv peak rows and the six room rows, with the limits of the specification) at both fast corners and every k_half. Their decks are written by `make decks` (`python -m gwatta.starts build/benches`) from `benches/steady.sp`, so the network exists once. The starts use the steady bench's post script. The turn-off ends with the block parked, so its post script, `benches/post.py stop`, prints the row 6 figures over the whole run and `gate_end_v`, and no steady figures; its row `stop_en_gate_end` shows that the soft stop ended within the run.
 
 | Bench | Start |
 |---|---|
 | `start_en` | full drive from the first instant into the idle block, `en` raised 5 periods later |
+| `start_en_quarter` | as `start_en`, with `en` raised 5.25 periods in |
+| `start_en_three_quarters` | as `start_en`, with `en` raised 5.75 periods in |
 | `start_rf` | `en` high from the operating point on, full drive arriving at the first instant |
 | `stop_en` | the steady bench with `en` lowered in 50 ps 20 periods in, under full drive in steady state, run on for 72 periods (92 in all); the soft stop parks both gates 28 to 32 ns after `en` falls at the fast corners |
 
-`gwatta study` runs these and the other starts of `gwatta.starts` (`doc/row6_study.md`, section "Starts and bias order").
+`gwatta study` runs `start_en`, `start_rf` and `stop_en` and the other starts of `gwatta.starts`, but not the two starts with `en` off the bench's instant (`doc/row6_study.md`, section "Starts and bias order").
 
 ## Figures
 

@@ -35,6 +35,8 @@ The drain efficiency at ss_hot_low is read while the network still settles after
 
 The same run judges the project's rows of the two starts and the turn-off of `signoff/pa_core.toml`. `start_en` (full drive, `en` raised 5 periods in) holds all twelve at both fast corners, with 82 mV of vds room at least (`XMfp` at 0.10 ns, ff_cold_high, k_half −0.2). `stop_en` (`en` lowered under full drive 20 periods in) holds all twelve, with 83 mV of vgs room at least (`XMcg2_p` at 25.75 ns, ff_cold_high, k_half 0), and both switch gates sit within 14 mV of vss at its end. `start_rf` (full drive with `en` already high) breaks vds, vgd and vdb of `XMcg2_n` by up to 0.84 V, and these six items stand in `signoff/pending` (section "Starts and bias order").
 
+The same command on commit 0c114e4, which adds the benches `start_en_quarter` and `start_en_three_quarters` (`en` raised 5.25 and 5.75 periods into full drive), gave the same figure for every row above. Both new benches hold all twelve rows at both fast corners and every k_half, with 75 and 72 mV of vds room at least (`XMsr`, the enable network's pull-up, at 3.06 and 3.34 ns, ff_cold_high, k_half 0), before the switches start (section "Instant of en").
+
 Every MOS of `pa_core` is an lv device, so each room row is the lv maximum less the lv peak of the same pair, and the two sets of rows agree. The wells have no row of their own. The upper well of the p half rises 0.119 V above its n-side, its own drain, at ff_cold_high with k_half 0.6, and 0.118 V at tt with k_half 0.6 (`well_over_nside_v` of the sizing file), past the 0.1 V that the design holds each well to, and that figure stands in `signoff/pending`. The lower wells stay within 45 mV of vcg1.
 
 Against attempt 4 as chosen (42.07 % at ss_hot_low, 23 mV of vgs room at ff_cold_high on the bench), the design gave up 1.2 points of drain efficiency on the bench for room. Part of the old room was not real: attempt 4's gate bias had not settled within the bench (section "Starts and bias order").
@@ -513,7 +515,7 @@ The faster bias moved the stack's balance, so the top gate's follower was set ag
 | power-up, vcas late | none | low | from 0 over 10 periods | from 0 over 10 periods, 20 periods late | 104 |
 | power-down, vcas up | none | low | to 0 over 10 periods from period 24 | up | 84 |
 
-Every start is the steady bench with its drive, enable, supply or vcas source changed by `gwatta.starts`, so the network is written once. The starts en under RF, RF with en high and en falls are also benches of the project's configuration (`start_en`, `start_rf` and `stop_en` in `signoff/pa_core.toml`), where signoff judges the six lv peak rows and the six room rows of each at both fast corners and every k_half.
+Every start is the steady bench with its drive, enable, supply or vcas source changed by `gwatta.starts`, so the network is written once. The starts en under RF, RF with en high and en falls are also benches of the project's configuration (`start_en`, `start_rf` and `stop_en` in `signoff/pa_core.toml`), where signoff judges the six lv peak rows and the six room rows of each at both fast corners and every k_half. The start en under RF is also run as two more benches, with `en` raised 5.25 and 5.75 periods in (`start_en_quarter` and `start_en_three_quarters`).
 
 ### Figures
 
@@ -639,7 +641,7 @@ The lv peaks over the last 4 periods of the ramped drive:
 
 ### What the starts show
 
-The block holds row 6 at both fast corners for the bench's start, for `en` raised under full drive, for full drive with `en` raised at once, for `en` lowered under full drive, for the supply ramped from 0 with vcas up, absent or late while idle, and for the supply falling in 10 periods with vcas up, idle or driven. The least room of these is 8 mV of vds on `XMcg2_n` at 6.43 ns in the supply ramp at ff_cold_high, k_half 0.6; the next is 69 mV, on `XMfp` in the abrupt start. The bias-order cases of finding 32 and 35 hold by a wide margin: with the block idle, the top gate keeps at least 0.13 V of room whichever supply is up, and the DC operating point at ff_cold_high agrees with the divider by hand within 5 mV (`tests/test_bias.py`: 0.547 V on the top gate with vcas at 0, 1.390 V with the supply at 0).
+The block holds row 6 at both fast corners for the bench's start, for `en` raised under full drive at any instant of the carrier tried (section "Instant of en"), for full drive with `en` raised at once, for `en` lowered under full drive, for the supply ramped from 0 with vcas up, absent or late while idle, and for the supply falling in 10 periods with vcas up, idle or driven. The least room of these is 8 mV of vds on `XMcg2_n` at 6.43 ns in the supply ramp at ff_cold_high, k_half 0.6; the next is 69 mV, on `XMfp` in the abrupt start. The bias-order cases of finding 32 and 35 hold by a wide margin: with the block idle, the top gate keeps at least 0.13 V of room whichever supply is up, and the DC operating point at ff_cold_high agrees with the divider by hand within 5 mV (`tests/test_bias.py`: 0.547 V on the top gate with vcas at 0, 1.390 V with the supply at 0).
 
 Three kinds of start break the stack, each in the first periods of full drive on a stack that is not ready for it:
 
@@ -647,9 +649,34 @@ Three kinds of start break the stack, each in the first periods of full drive on
 - **Drive and `en` present while vcas rises** (vcas on time, vcas late): vds room down to −0.342 V on `XMcg2_p` at ff_cold_high. The driven stack conducts before its upper gates reach their bias. A second footer of stage 3 with its gate on vcg1, so that the driver's pull-down follows the bias, moved these to −0.279 and −0.218 V at ff_cold_high, k_half 0 (`build/wip` runs of an edited schematic, not repeated by any command) and was not kept.
 - **vcas falling under drive** (vcas falls): vds room −0.073 V on `XMcg2_p` at ff_cold_high.
 
-These stay open in `signoff/pending`. The datasheet will state them as conditions of use: hold `en` low whenever the drive is absent and raise it under the drive (the start `en under RF`, which holds), raise it only when vcas and the power-stage supply are up, and lower it before either falls, keeping both up until the soft stop has parked the gates, 28 to 32 ns after `en` falls at the fast corners (the start `en falls`, which holds).
+These stay open in `signoff/pending`. The datasheet will state them as conditions of use: hold `en` low whenever the drive is absent and raise it under the drive (the start `en under RF`, which holds at every instant of the carrier tried), raise it only when vcas and the power-stage supply are up, and lower it before either falls, keeping both up until the soft stop has parked the gates, 28 to 32 ns after `en` falls at the fast corners (the start `en falls`, which holds).
 
 The upper well of the p half rises 0.119 V over its drain at ff_cold_high, k_half 0.6, and 0.118 V at tt, k_half 0.6 (`design/pa_core.sizing.toml`), in the first periods after the soft start. That passes the design's own 0.1 V allowance, where the kit's isolbox carries 7 nA in a 150 µm well at 125 °C. By the diode law at 125 °C the junction carries about three times that at 0.14 V, which was not simulated. The wells have no row, and the figure stands in `signoff/pending`.
+
+### Instant of en
+
+`en` comes from logic that knows nothing of the carrier, so the turn-on must hold wherever in the RF period `en` rises. The soft start shapes the first periods of switching rather than only delaying them. While en_s crosses the threshold of the stage-3 footer, stage 3 pulls down weakly, and the pulses of the switch gates widen over about four periods. The table gives the width of each switch gate above 0.6 V and the higher drain peak, period by period, for `start_en_quarter` (`en` at 5.25 periods) at ff_cold_high, k_half 0.6. It comes from one run of that deck through `gwatta.bench.run_deck` on commit 0c114e4, read from its raw file by a `build/wip` script that no command repeats.
+
+| Period of the run | g_p width (ps) | g_n width (ps) | Drain peak (V) |
+|---|---|---|---|
+| 12 | 119 | 72 | 2.38 |
+| 13 | 188 | 212 | 3.51 |
+| 14 | 234 | 250 | 3.48 |
+| 15 | 258 | 264 | 3.34 |
+| 16 | 283 | 280 | 3.51 |
+| 23 (steady) | 283 | 282 | 3.61 |
+
+In this run the first drain peaks stay below the steady one. Runs of the same kind on commit 0c114e4, 336 in all, moved `en` through the period at both fast corners and every k_half:
+
+| Case | Instants of `en` (periods) | Least room, any device | Least room, switch stack |
+|---|---|---|---|
+| `start_en`, `en` in 50 ps from an ideal source | 5 to 5.9375, 16 instants | 70 mV (`XMsr`, before the switching starts) | 86 mV (`XMcg1_n`, steady state) |
+| steady bench, as above | 2.5 to 3.4375, 16 instants | 84 mV | 85 mV (`XMcg2_p` at 6.13 ns, turn-on) |
+| `start_en`, `en` from 50 Ω with a 100 ps edge | 5 to 5.875, 8 instants | 72 mV | 86 mV |
+| `start_en`, `en` from 50 Ω with a 1 ns edge | 5 to 5.875, 8 instants | 82 mV | 88 mV |
+| steady bench, `en` from 50 Ω with a 100 ps edge | 2.5 to 3.375, 8 instants | 86 mV | 86 mV |
+
+Every least room is at ff_cold_high. No instant tried breaks a row. With the ideal source, the highest drain peak of the first three periods of switching is at most 0.16 V above the steady peak (ff_hot_high, k_half −0.2). Signoff judges three of these instants, 5, 5.25 and 5.75 periods, on the rows of `start_en`, `start_en_quarter` and `start_en_three_quarters` (section "Result"). The other instants and the driven `en` have no row.
 
 ### Thin margins over mismatch
 
