@@ -186,8 +186,7 @@ STRESS_ONLY = {"power-up, vcas early", "power-up, vcas late", "power-down, vcas 
 
 
 # Decks of the sign-off benches. en comes from logic that knows nothing of the carrier, so
-# start_en is run again with en raised a quarter period either side of its own instant, where
-# the turn-on once broke the top device.
+# start_en is also run with en raised a quarter period either side of its own instant.
 EN_OFF_PHASE_PERIODS = {"start_en_quarter": EN_UNDER_RF_PERIODS + 0.25,
                         "start_en_three_quarters": EN_UNDER_RF_PERIODS + 0.75}
 STARTS = {"start_en": en_under_rf,

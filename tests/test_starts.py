@@ -161,7 +161,7 @@ def test_ramped_and_falling_starts_refuse_a_missing_or_doubled_source(case, name
 
 
 # written decks
-def test_write_decks_writes_both_starts(tmp_path):
+def test_write_decks_writes_every_start(tmp_path):
     paths = starts.write_decks(tmp_path / "benches")
     assert sorted(path.name for path in paths) == sorted(f"{name}.sp" for name in BENCHES)
     for name, start in starts.STARTS.items():
