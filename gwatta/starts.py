@@ -184,19 +184,15 @@ STRESS_ONLY = {"power-up, vcas early", "power-up, vcas late", "power-down, vcas 
                "en falls"}
 
 
-
 # Decks of the sign-off benches. en comes from logic that knows nothing of the carrier, so
 # start_en is also run with en raised a quarter period either side of its own instant.
-EN_OFF_PHASE_PERIODS = {"start_en_quarter": EN_UNDER_RF_PERIODS + 0.25,
-                        "start_en_three_quarters": EN_UNDER_RF_PERIODS + 0.75}
-STARTS = {"start_en": en_under_rf,
-          **{name: partial(en_under_rf, periods=periods) for name, periods in EN_OFF_PHASE_PERIODS.items()},
+EN_UNDER_RF_BENCHES = {"start_en": EN_UNDER_RF_PERIODS, "start_en_quarter": EN_UNDER_RF_PERIODS + 0.25,
+                       "start_en_three_quarters": EN_UNDER_RF_PERIODS + 0.75}
+STARTS = {**{name: partial(en_under_rf, periods=periods) for name, periods in EN_UNDER_RF_BENCHES.items()},
           "start_rf": rf_with_en_high, "stop_en": en_falls}
 TITLES = {
-    "start_en": f"* pa_core start_en testbench: full drive from the first instant into the idle block, "
-                f"en raised {EN_UNDER_RF_PERIODS} periods later",
     **{name: f"* pa_core {name} testbench: full drive from the first instant into the idle block, "
-             f"en raised {periods} periods later" for name, periods in EN_OFF_PHASE_PERIODS.items()},
+             f"en raised {periods} periods later" for name, periods in EN_UNDER_RF_BENCHES.items()},
     "start_rf": "* pa_core start_rf testbench: en high from the operating point on, full drive from the first instant",
     "stop_en": f"* pa_core stop_en testbench: the steady bench with en lowered under full drive {EN_FALLS_PERIODS} periods in, "
                f"run on for {STOP_PERIODS} periods",
