@@ -9,7 +9,7 @@ CI must end within 60 minutes on a two-core machine, and 15 minutes of that are 
 | pytest, with its ngspice checks | 5 min | 46 s (analysis, measurements, the sizing check at tt and their ngspice runs included) |
 | signoff primitives | 4 min | 31 s (eleven cells and three benches, on two cores) |
 | signoff pa_core: DRC, LVS, extraction | 8 min | not measured yet (no layout) |
-| signoff pa_core: benches | 10 min | 606 s on the schematic on two cores (variant `schematic`, 114 runs with the turn-off bench), 6 s past this part, measured in CI while a second CI ran on two other cores, and 1295 s in a later CI run (section "Sign-off runs"); past this part either way; not measured on the reduced netlist yet |
+| signoff pa_core: benches | 10 min | 620 s on the schematic on two cores (variant `schematic`, 126 runs with the two benches of en's instant, commit 7ae57ae, in CI), 20 s past this part; 606 s and 1295 s for the 114 runs before them (section "Sign-off runs"); not measured on the reduced netlist yet |
 | signoff pa_core: faults | 8 min | not measured yet (no faults) |
 | klayout-pex and re-simulation | 3 min | not measured yet (not built) |
 
@@ -113,7 +113,7 @@ With fingers merged, the run time no longer follows the finger count. `cascode_f
 
 ## Schematic runs
 
-Until `pa_core` is laid out, CI runs its benches on the schematic, through the variant `schematic` of `signoff/pa_core.toml`: 12 steady runs, 12 runs of the two start benches and 6 of the turn-off bench (92 periods each) at the fast corners, 4 gate runs and 80 gate runs of mismatch samples. On one core of the machine below, with nothing else running, one steady run of the former schematic (lv under hv, 3,516 MOS fingers) took 5.1 to 5.5 s (tt, ss_hot_low and ff_cold_high, ngspice and the post script) and one gate run 3.3 s (ngspice alone, ss_hot_low), measured with `taskset -c 5` around `gwatta.bench.simulate` and ngspice on 2026-12-22.
+Until `pa_core` is laid out, CI runs its benches on the schematic, through the variant `schematic` of `signoff/pa_core.toml`: 12 steady runs, 24 runs of the four start benches and 6 of the turn-off bench (92 periods each) at the fast corners, 4 gate runs and 80 gate runs of mismatch samples. On one core of the machine below, with nothing else running, one steady run of the former schematic (lv under hv, 3,516 MOS fingers) took 5.1 to 5.5 s (tt, ss_hot_low and ff_cold_high, ngspice and the post script) and one gate run 3.3 s (ngspice alone, ss_hot_low), measured with `taskset -c 5` around `gwatta.bench.simulate` and ngspice on 2026-12-22.
 
 The schematic of `pa_core` holds 1,132 MOS fingers (`[fingers]` of `design/pa_core.sizing.toml`): 60, 140 and 96 fingers of 10 µm in the three devices of each half's switch, and the driver chains and cross-coupled inverters. The former schematic, with the lv device under an hv device, held 3,516. 1,132 is 1.5 times the 760 fingers taken below, so the finger limits of one device per finger are out of reach, and the benches must run on the reduced netlist.
 
@@ -144,5 +144,5 @@ Without `set num_threads=1`, ngspice 45 evaluates the devices on two OpenMP thre
 | build | `make layouts` | 0.7 s | same |
 | pytest | `make pytest` | 1.7 s, 35 s once the hand analysis and its ngspice checks were added, and 46 s with the bench measurements and the sizing check (part of the CI runs below) | same |
 | signoff primitives | `signoff run signoff/primitives.toml` | 37 s with the four switch cells; 31 to 38 s with eleven cells (inverters, rppd, cmim arrays and straps added) and the benches `ron`, `rdc` and `cap` (`taskset -c 0,1`, 2026-12-22, issue 10) | same |
-| signoff pa_core | `signoff run signoff/pa_core.toml`, and with `-D variant=schematic -D layout=` | 1.3 s for the layout variant (no layout yet), 79 s for the schematic variant; 606 s for it on two cores with the turn-off bench (commit 85b5f7d, in CI, `taskset -c 6,7`, 2026-12-23) | same |
-| CI, whole | `taskset -c 6,7 bash .ci/run` in a fresh clone, empty HOME | 83 s, 75 s with the hand analysis (pip's cache warm), 164 s with the schematic benches, 289 s with the primitives of issue 10 (`taskset -c 0,1`, 2026-12-22), 250 s with the schematic of three lv devices a half (commit 67d127d, `taskset -c 6,7`, 2026-12-23), 267 s with the two start benches of `pa_core`, 12 more steady runs (commit 451c78f, `taskset -c 6,7`, 2026-12-23), and 917 s with the turn-off bench, the enable network and pytest at 193 s (commit 85b5f7d, `taskset -c 6,7`, 2026-12-23, while a second CI of commit 9c75e0c ran on cores 4 and 5 and took 906 s); a later run of commit 8c1f9ca on the same cores took 1733 s, with the schematic benches at 1295 s, after a CI on those cores had been stopped with pkill, so the two figures bracket the cost and the cause of the difference was not found | same |
+| signoff pa_core | `signoff run signoff/pa_core.toml`, and with `-D variant=schematic -D layout=` | 1.3 s for the layout variant (no layout yet), 79 s for the schematic variant; 606 s for it on two cores with the turn-off bench (commit 85b5f7d, in CI, `taskset -c 6,7`, 2026-12-23), 620 s with the two benches of en's instant (commit 7ae57ae, in CI) and 216 s on eight cores (commit 0c114e4) | same |
+| CI, whole | `taskset -c 6,7 bash .ci/run` in a fresh clone, empty HOME | 83 s, 75 s with the hand analysis (pip's cache warm), 164 s with the schematic benches, 289 s with the primitives of issue 10 (`taskset -c 0,1`, 2026-12-22), 250 s with the schematic of three lv devices a half (commit 67d127d, `taskset -c 6,7`, 2026-12-23), 267 s with the two start benches of `pa_core`, 12 more steady runs (commit 451c78f, `taskset -c 6,7`, 2026-12-23), and 917 s with the turn-off bench, the enable network and pytest at 193 s (commit 85b5f7d, `taskset -c 6,7`, 2026-12-23, while a second CI of commit 9c75e0c ran on cores 4 and 5 and took 906 s); a later run of commit 8c1f9ca on the same cores took 1733 s, with the schematic benches at 1295 s, after a CI on those cores had been stopped with pkill, so the two figures bracket the cost and the cause of the difference was not found; 1089 s for commit 628a69f, and 986 s with the two benches of en's instant, 24 more start runs, and pytest at 241 s (commit 7ae57ae, `taskset -c 6,7`, 2026-12-23, with pytest of the working tree on cores 0 to 5 for its first 4 minutes) | same |
