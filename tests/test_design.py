@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from conftest import run_ngspice
-from gwatta import bench, design, measure, sizing
+from gwatta import bench, design, measure, sizing, starts
 from gwatta.bench import RunError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -140,17 +140,24 @@ def test_sizing_figures_reproduce_at_tt(tmp_path):
         assert figures[key] == pytest.approx(recorded[key], rel=1e-4), key
 
 
-def idle_run(folder, corner):
-    """DC operating point of the steady bench, enable low and no drive."""
+def operating_point(folder, corner, probes, en_level=None):
+    """DC operating point of the steady bench with no drive, printing `probes`; en as the bench
+    holds it at the start (low), or held at `en_level` times vdd."""
     knobs, _ = sizing.load()
     folder.mkdir(parents=True, exist_ok=True)
     deck = (ROOT / "benches" / "steady.sp").read_text()
-    deck = re.sub(r"^\.control.*?^\.endc",
-                  ".control\nop\nprint v(xdut.g_p) v(xdut.g_n) v(vss_i) v(xdut.vcas_f) v(ct) i(vpa) i(vvdd)\n.endc",
-                  deck, flags=re.MULTILINE | re.DOTALL)
+    if en_level is not None:
+        deck = starts.source(deck, "Ven", f"{{{en_level}*vdd}}")
+    deck = re.sub(r"^\.control.*?^\.endc", f".control\nop\nprint {probes}\n.endc", deck,
+                  flags=re.MULTILINE | re.DOTALL)
     (folder / "deck.sp").write_text(deck)
     cells, text = sizing.netlists(knobs, design.array_area_per_um(sizing.MODEL), deck=folder / "deck.sp")
     return bench.run_deck(folder, cells, text, bench.corners()[corner], 0.0, bench.models_folder())
+
+
+def idle_run(folder, corner):
+    """DC operating point of the steady bench, enable low and no drive."""
+    return operating_point(folder, corner, "v(xdut.g_p) v(xdut.g_n) v(vss_i) v(xdut.vcas_f) v(ct) i(vpa) i(vvdd)")
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot_low", "ff_cold_high", "ff_hot_high"])
@@ -170,7 +177,6 @@ def test_enable_low_parks_both_gates_at_vss(tmp_path, corner):
     assert abs(float(values["i(vpa)"]) - dividers) < 1e-4
 
 
-
 # enable network: each node's DC level with en low and with en high, no drive
 ENABLE_NODES = ("en_q", "enb", "en_s", "en_t", "en_p", "en_f")
 ENABLE_LEVELS = {0: {"en_q": 0, "enb": 1, "en_s": 0, "en_t": 1, "en_p": 1, "en_f": 0},
@@ -180,15 +186,8 @@ ENABLE_LEVELS = {0: {"en_q": 0, "enb": 1, "en_s": 0, "en_t": 1, "en_p": 1, "en_f
 @pytest.mark.parametrize("level", [0, 1])
 @pytest.mark.parametrize("corner", ["ss_hot_low", "ff_cold_high"])
 def test_enable_nodes_settle_at_the_rails(tmp_path, corner, level):
-    knobs, _ = sizing.load()
-    deck = (ROOT / "benches" / "steady.sp").read_text()
-    deck = re.sub(r"^Ven en 0 .*$", f"Ven en 0 {{{level}*vdd}}", deck, flags=re.MULTILINE)
     probes = " ".join(f"v(xdut.{node})" for node in ENABLE_NODES)
-    deck = re.sub(r"^\.control.*?^\.endc", f".control\nop\nprint {probes} v(vss_i) v(vdd_i)\n.endc", deck,
-                  flags=re.MULTILINE | re.DOTALL)
-    (tmp_path / "deck.sp").write_text(deck)
-    cells, text = sizing.netlists(knobs, design.array_area_per_um(sizing.MODEL), deck=tmp_path / "deck.sp")
-    log = bench.run_deck(tmp_path, cells, text, bench.corners()[corner], 0.0, bench.models_folder())
+    log = operating_point(tmp_path, corner, f"{probes} v(vss_i) v(vdd_i)", en_level=level)
     values = {key: float(value) for key, value in re.findall(r"^(\S+) = (\S+)$", log, re.MULTILINE)}
     vss, vdd = values["v(vss_i)"], values["v(vdd_i)"]
     found = {node: (values[f"v(xdut.{node})"] - vss) / (vdd - vss) for node in ENABLE_NODES}
