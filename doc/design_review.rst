@@ -9,8 +9,8 @@ reduced-netlist extraction, row 21 corrects row 1, and rows 22 to 24 come from t
 of the operating point with the kit's stacks. Rows 25 to 30 come from the review of the
 row 6 study against the kit's own files, and the row 6 topology search (``make topologies``)
 answers them. Rows 31 to 35 come from the review of the switch choice and from the runs held
-out on the chosen switch, row 36 from the bench of the turn-off, and row 37 from the
-benches of en's instant.
+out on the chosen switch, row 36 from the bench of the turn-off, row 37 from the
+benches of en's instant, and row 38 from a reading of the documents against the block.
 
 .. list-table::
    :header-rows: 1
@@ -524,6 +524,13 @@ benches of en's instant.
      - High. Breaks row 6.
      - Row 36's soft start widens the gate pulses over four periods.
      - Benches ``start_en_quarter``, ``start_en_three_quarters``.
+   * - 38
+     - Drive below 3 mW was called safe.
+     - At 0.3 mW the block misses row 2 at ss_hot_low; at 0.1 mW it breaks row 6 at
+       ff_cold_high.
+     - High. Breaks rows 2 and 6.
+     - Rows specified at 3 mW only.
+     - ``doc/benches.md``.
 
 Equations 4.19 to 4.21 and the cascode-node loss of chapter 5 are those of *High
 Efficiency Switching CMOS Power Amplifiers for Wireless Communications*. The centre-tap

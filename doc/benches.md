@@ -39,7 +39,7 @@ The bench settings are test conditions of the design. `gwatta size` writes `vcas
 | `ramp` | 10 periods |
 | `en_at` | 2.5 periods in the steady bench, the first instant (0.001 periods) in the gate bench |
 
-The source's available power is 3 mW, where the hand analysis took 1 mW. The bounce of vss at the second harmonic (finding 7 of `doc/design_review.rst`) reaches the first stage as a common-mode input of 0.3 to 0.4 V amplitude and skews its duty. Without the cross-coupled inverters of `pa_core`, the gate duty read 55.4 % at tt and 59.4 % at ff_cold_high with 3 mW, and at ss_hot_low with 1 mW the halves stopped switching in antiphase (15 % drain efficiency). Attempt 2's schematic still met rows 1 to 5 with 1 mW at tt, ss_hot_low and ff_cold_high (gate duty 50.0 to 52.1 %), so 3 mW is a margin, not a need. These runs were made with `gwatta.bench.simulate` on edited copies of the deck and of attempt 2's schematic, and are not repeated by any command of the project.
+The rows are specified at 3 mW (4.8 dBm) available from the 100 ohm differential source, where the hand analysis took 1 mW; less drive is not specified. Harness runs on b028eb9, which no command repeats, show what less drive does. At 1 mW the gate bench's edge at ss_hot_low rises from 38.5 to 47.1 ps against 50 ps, and the steady bench still holds rows 1, 2 and 6 at ss_hot_low (k_half 0) and ff_cold_high (k_half -0.2 and 0.6). At 0.3 mW the drain efficiency at ss_hot_low falls to 39.7 %, below row 2. At 0.1 mW vds of the lv devices reaches 3.92 V at ff_cold_high (k_half 0.6) against 1.5 V, and the run at ss_hot_low stops on a time step too small. The starts and the other corners were not run below 3 mW. The bounce of vss at the second harmonic (finding 7 of `doc/design_review.rst`) reaches the first stage as a common-mode input of 0.3 to 0.4 V amplitude and skews its duty. Without the cross-coupled inverters of `pa_core`, the gate duty read 55.4 % at tt and 59.4 % at ff_cold_high with 3 mW, and at ss_hot_low with 1 mW the halves stopped switching in antiphase (15 % drain efficiency). These runs were made with `gwatta.bench.simulate` on edited copies of the deck and of attempt 2's schematic, and are not repeated by any command of the project.
 
 ## Runs
 
