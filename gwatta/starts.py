@@ -185,7 +185,7 @@ STRESS_ONLY = {"power-up, vcas early", "power-up, vcas late", "power-down, vcas 
 
 
 # Decks of the sign-off benches. en comes from logic that knows nothing of the carrier, so
-# start_en is also run with en raised a quarter period either side of its own instant.
+# start_en is also run with en raised a quarter and three quarters of a period after its own instant.
 EN_UNDER_RF_BENCHES = {"start_en": EN_UNDER_RF_PERIODS, "start_en_quarter": EN_UNDER_RF_PERIODS + 0.25,
                        "start_en_three_quarters": EN_UNDER_RF_PERIODS + 0.75}
 STARTS = {**{name: partial(en_under_rf, periods=periods) for name, periods in EN_UNDER_RF_BENCHES.items()},
