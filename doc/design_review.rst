@@ -10,7 +10,7 @@ of the operating point with the kit's stacks. Rows 25 to 30 come from the review
 row 6 study against the kit's own files, and the row 6 topology search (``make topologies``)
 answers them. Rows 31 to 35 come from the review of the switch choice and from the runs held
 out on the chosen switch, row 36 from the bench of the turn-off, row 37 from the
-benches of en's instant, and row 38 from a reading of the documents against the block.
+benches of en's instant, and rows 38 and 39 from readings of the documents against the block.
 
 .. list-table::
    :header-rows: 1
@@ -531,6 +531,12 @@ benches of en's instant, and row 38 from a reading of the documents against the 
      - High. Breaks rows 2 and 6.
      - Rows specified at 3 mW only.
      - ``doc/benches.md``.
+   * - 39
+     - The conditions of use let the drive go with en.
+     - Drive removed before the gates park breaks the top device at both fast corners.
+     - High. Breaks row 6.
+     - Drive, vcas and supply held until the gates park.
+     - ``doc/row6_study.md``.
 
 Equations 4.19 to 4.21 and the cascode-node loss of chapter 5 are those of *High
 Efficiency Switching CMOS Power Amplifiers for Wireless Communications*. The centre-tap

@@ -649,7 +649,7 @@ Three kinds of start break the stack, each in the first periods of full drive on
 - **Drive and `en` present while vcas rises** (vcas on time, vcas late): vds room down to −0.342 V on `XMcg2_p` at ff_cold_high. The driven stack conducts before its upper gates reach their bias. A second footer of stage 3 with its gate on vcg1, so that the driver's pull-down follows the bias, moved these to −0.279 and −0.218 V at ff_cold_high, k_half 0 (`build/wip` runs of an edited schematic, not repeated by any command) and was not kept.
 - **vcas falling under drive** (vcas falls): vds room −0.073 V on `XMcg2_p` at ff_cold_high.
 
-These stay open in `signoff/pending`. The datasheet will state them as conditions of use: hold `en` low whenever the drive is absent and raise it under the drive (the start `en under RF`, which holds at every instant of the carrier tried), raise it only when vcas and the power-stage supply are up, and lower it before either falls, keeping both up until the soft stop has parked the gates, 28 to 32 ns after `en` falls at the fast corners (the start `en falls`, which holds).
+These stay open in `signoff/pending`. The datasheet will state them as conditions of use: hold `en` low whenever the drive is absent and raise it under the drive (the start `en under RF`, which holds at every instant of the carrier tried), raise it only when vcas and the power-stage supply are up, and lower it before the drive, vcas or the supply goes, keeping all three up until the soft stop has parked the gates, 28 to 32 ns after `en` falls at the fast corners (the start `en falls`, which holds); the drive removed before then breaks the top device at both fast corners.
 
 The upper well of the p half rises 0.119 V over its drain at ff_cold_high, k_half 0.6, and 0.118 V at tt, k_half 0.6 (`design/pa_core.sizing.toml`), in the first periods after the soft start. That passes the design's own 0.1 V allowance, where the kit's isolbox carries 7 nA in a 150 µm well at 125 °C. By the diode law at 125 °C the junction carries about three times that at 0.14 V, which was not simulated. The wells have no row, and the figure stands in `signoff/pending`.
 
@@ -713,4 +713,4 @@ The work that follows from the choice:
 
 - The switch core draws three lv devices a half, with two isolated wells a half (issue 27). The isolated stack primitive that draws each well with its tap ring, NWell ring and nBuLay is issue 26.
 - The margins must survive the wiring: 86 mV of vds on the bench at ff_cold_high, 8 mV over the starts that hold (the supply ramp) and 69 mV over 20 mismatch samples, with the upper well already past its 0.1 V allowance (section "Starts and bias order").
-- The starts that break the stack (full drive with `en` already high, drive and `en` present before vcas is up or while it falls) are conditions of use of the datasheet until a soft start that senses the drive is built.
+- The starts that break the stack (full drive with `en` already high, drive and `en` present before vcas is up or while it falls, the drive removed while the soft stop runs) are conditions of use of the datasheet until a soft start that senses the drive is built.
