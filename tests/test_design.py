@@ -145,7 +145,7 @@ def operating_point(folder, corner, probes, en_level=None):
     holds it at the start (low), or held at `en_level` times vdd."""
     knobs, _ = sizing.load()
     folder.mkdir(parents=True, exist_ok=True)
-    deck = (ROOT / "benches" / "steady.sp").read_text()
+    deck = bench.STEADY.read_text()
     if en_level is not None:
         deck = starts.source(deck, "Ven", f"{{{en_level}*vdd}}")
     deck = re.sub(r"^\.control.*?^\.endc", f".control\nop\nprint {probes}\n.endc", deck,
